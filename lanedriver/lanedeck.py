@@ -1,0 +1,168 @@
+"""Whole-lane transient deck: stimulus, lane instance, channel and far-end receiver."""
+
+from dataclasses import dataclass, field
+
+from lanedriver import measure
+
+BIT_RATE = 25e9
+UI = 1.0 / BIT_RATE
+WORD_BITS = 16
+WORD_PERIOD = WORD_BITS * UI
+CLOCK_PERIOD = 2 * UI
+
+LEVELS = [
+    "circuits/levels/ser2.sp",
+    "circuits/levels/ser_tree.sp",
+    "circuits/levels/final_stage.sp",
+    "circuits/levels/driver.sp",
+    "circuits/levels/tx_lane.sp",
+]
+CHANNEL = "channel/channel.sp"
+
+# RATIO SETTINGS (post slice enables, slice 12 down to 9)
+POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
+
+
+@dataclass
+class LaneSetup:
+    """Bench settings of one whole-lane run."""
+
+    words: int = 22
+    ratio: float = 2.0
+    rst_release: float = 0.8e-9          # host releases the divider reset here
+    first_wclk_edge: float = 1.46e-9      # nominal first rising wclk edge after release
+    data_delay: float = 320e-12           # d changes half a word after each wclk rise
+    edge: float = 15e-12                  # 10-90 % edges of bench clock and data
+    step: float = 0.5e-12
+    offset_code: int = 0
+    tap_code: int = 0
+    seed: int = 0x7F
+    levels: list = field(default_factory=lambda: list(LEVELS))
+
+    @property
+    def stop(self):
+        return self.first_wclk_edge + (self.words + 1) * WORD_PERIOD
+
+    def bits(self):
+        return measure.prbs7(self.words * WORD_BITS, state=self.seed)
+
+
+def _code_bits(value, width):
+    """Sign-magnitude code as a list of 0/1, most significant (sign) first."""
+    magnitude = abs(value)
+    if magnitude >= 1 << (width - 1):
+        raise ValueError(f"code {value} does not fit {width} bits")
+    bits = [1 if value < 0 else 0]
+    bits += [(magnitude >> k) & 1 for k in range(width - 2, -1, -1)]
+    return bits
+
+
+def _pwl_word_source(name, node, levels, setup, vdd="vdd"):
+    """CMOS data source through 100 ohm: one level per word, changing at the data instants."""
+    points = [(0.0, levels[0])]
+    for word, level in enumerate(levels):
+        start = setup.first_wclk_edge + word * WORD_PERIOD + setup.data_delay
+        if word and level != levels[word - 1]:
+            points.append((start, levels[word - 1]))
+            points.append((start + setup.edge / 0.8, level))
+    text = " ".join(f"{t:.6e} {{{vdd}*{v}}}" for t, v in points)
+    return [f"V{name} {name}_src 0 pwl({text})", f"R{name} {name}_src {node} 100"]
+
+
+def stimulus(setup):
+    """Bench sources: supply, clock, reference current, reset, controls and data."""
+    lines = []
+    ramp = 100e-12
+    lines += [
+        "* SUPPLY AND FAR-END TERMINATION SUPPLY",
+        f"Vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})",
+        f"Vrx vddrx 0 pwl(0 0 {ramp:.3e} {{vdd}})",
+        "Vss vss 0 0",
+        "",
+        "* BENCH CLOCK, 50 OHM A SIDE",
+    ]
+    period = CLOCK_PERIOD
+    rise = setup.edge / 0.8
+    width = period / 2 - rise
+    lines += [
+        f"Vckp ckp_src 0 pulse(0 0.4 0 {rise:.3e} {rise:.3e} {width:.4e} {period:.4e})",
+        f"Vckn ckn_src 0 pulse(0.4 0 0 {rise:.3e} {rise:.3e} {width:.4e} {period:.4e})",
+        "Rckp ckp_src ckp_pad 50",
+        "Rckn ckn_src ckn_pad 50",
+        "",
+        "* REFERENCE CURRENT, 100 UA WITH 1 MEG SOURCE RESISTANCE",
+        "Iref vdd iref_node 100u",
+        "Riref vdd iref_node 1meg",
+        "",
+        "* DIVIDER RESET FROM THE HOST",
+        f"Vrst rst_src 0 pwl(0 0 {ramp:.3e} {{vdd}} {setup.rst_release:.4e} {{vdd}} "
+        f"{setup.rst_release + rise:.4e} 0)",
+        "Rrst rst_src rst 100",
+        "",
+        "* STATIC CONTROLS",
+    ]
+    post = POST_CODES[setup.ratio]
+    statics = {"half": 0, "idle": 0, "cmpclk": 0, "swap1": 0, "swap0": 0}
+    for index, bit in zip(range(3, -1, -1), post):
+        statics[f"post{index}"] = int(bit)
+    for index in range(12):
+        statics[f"calmask{index}"] = 0
+    for prefix, value in (("off", setup.offset_code), ("tap", setup.tap_code), ("trim", 0)):
+        for index, bit in zip(range(5, -1, -1), _code_bits(value, 6)):
+            statics[f"{prefix}{index}"] = bit
+    for name, level in statics.items():
+        lines.append(f"V{name} {name} 0 pwl(0 0 {ramp:.3e} {{vdd*{level}}})")
+    lines += ["", "* DATA WORDS, BIT 0 SENT FIRST"]
+    bits = setup.bits()
+    for index in range(WORD_BITS):
+        levels = [bits[word * WORD_BITS + index] for word in range(setup.words)]
+        lines += _pwl_word_source(f"d{index}", f"d{index}", levels, setup)
+    return lines
+
+
+def lane_instance():
+    ports = ["vdd", "vss", "ckp_pad", "ckn_pad", "iref_node", "rst"]
+    ports += [f"d{index}" for index in range(15, -1, -1)]
+    ports += ["wclk", "half", "idle"]
+    ports += [f"post{index}" for index in range(3, -1, -1)]
+    ports += [f"calmask{index}" for index in range(11, -1, -1)]
+    for prefix in ("off", "tap", "trim"):
+        ports += [f"{prefix}{index}" for index in range(5, -1, -1)]
+    ports += ["cmpclk", "swap1", "swap0", "cmpout", "txp", "txn"]
+    return ["* LANE", "Xlane " + " ".join(ports) + " tx_lane", "Cwclk wclk vss 20f"]
+
+
+def far_end():
+    return [
+        "* CHANNEL AND BENCH RECEIVER, 150 FF PADS, 50 OHM TO VDD",
+        "Xchannel txp txn rxp rxn channel",
+        "Cpadrxp rxp 0 150f",
+        "Cpadrxn rxn 0 150f",
+        "Rrxp vddrx rxp 50",
+        "Rrxn vddrx rxn 50",
+    ]
+
+
+def deck(setup, header, netlist, waveform_file="lane.txt"):
+    """Complete deck text; header and netlist are the corner's and the cells' files."""
+    lines = ["lanedriverslice whole lane, PRBS7 through pads and channel", ""]
+    lines += [f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in setup.levels]
+    lines += [f".include {CHANNEL}", ""]
+    lines += stimulus(setup) + [""] + lane_instance() + [""] + far_end() + [""]
+    lines += [
+        ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS),
+        f".tran {setup.step:.3e} {setup.stop:.4e} uic",
+        ".control",
+        "run",
+        f"wrdata {waveform_file} v(rxp)-v(rxn) v(txp)-v(txn) i(Vdd) i(Vrx) v(wclk) "
+        + " ".join(f"v({n})" for n in CLOCK_NETS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Final-stage and first-divider clock (ckf) and prescaler clock (cin), one side each
+CLOCK_NETS = ["xlane.ckfp", "xlane.cinp"]
+WAVEFORM_COLUMNS = ["rx", "tx", "i_vdd", "i_rx", "wclk", "ckf", "cin"]

@@ -1,0 +1,78 @@
+"""Far-end link check: decisions against the bits sent, then the eye at the latency found."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from lanedriver import measure
+
+PHASES = 16
+
+
+@dataclass(frozen=True)
+class LinkResult:
+    errors: int
+    bits_checked: int
+    latency: int          # received UI index of sent bit 0, counted from t_start
+    inverted: bool
+    eye_height: float     # waveform units
+    eye_width: float      # UI
+    eye_phase: float      # UI after the start of a labelled UI
+    t_start: float
+
+
+def link_check(t, v, sent, ui, t_start):
+    """Slices v at 0 on a grid of phases, keeps the phase with fewest errors, and opens the eye."""
+    t = np.asarray(t, dtype=float)
+    count = int(np.floor((t[-1] - t_start) / ui)) - 2
+    if count < measure.MIN_OVERLAP_BITS:
+        raise ValueError(f"only {count} UI of waveform after t_start")
+
+    # Decision phase, the middle of the widest run of best phases
+    comparisons = []
+    for step in range(PHASES):
+        phase = (step + 0.5) / PHASES
+        received = (measure.sample(t, v, t_start + phase * ui, ui, count) > 0).astype(np.uint8)
+        comparisons.append(measure.compare_bits(sent, received))
+    scores = [(c.inverted, c.errors) for c in comparisons]
+    best = min(scores)
+    good = [score == best for score in scores]
+    if all(good):
+        middle = PHASES // 2
+    else:
+        start = good.index(False)
+        run, run_start, longest = 0, None, (0, 0)
+        for offset in range(1, PHASES + 1):
+            step = (start + offset) % PHASES
+            if good[step]:
+                run_start = step if run == 0 else run_start
+                run += 1
+                longest = max(longest, (run, run_start))
+            else:
+                run = 0
+        middle = (longest[1] + (longest[0] - 1) // 2) % PHASES
+    comparison = comparisons[middle]
+
+    # Eye over the compared span
+    latency = comparison.latency
+    first = max(0, -latency)
+    last = min(len(sent), count - latency)
+    eye = measure.eye(t, v, ui, t_start, sent[first:last], latency=latency + first)
+    return LinkResult(errors=comparison.errors, bits_checked=comparison.bits_checked,
+                      latency=latency, inverted=comparison.inverted, eye_height=eye.height,
+                      eye_width=eye.width, eye_phase=eye.phase, t_start=t_start)
+
+
+def swing(t, v, t_start):
+    """Peak-to-peak of a single-ended clock net after t_start, in the waveform's units."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("time and value must be one-dimensional and of one length")
+    inside = t >= t_start
+    if np.count_nonzero(inside) < 16:
+        raise ValueError(f"fewer than 16 samples after {t_start}")
+    window = v[inside]
+    if not np.all(np.isfinite(window)):
+        raise ValueError("the waveform holds values that are not finite")
+    return float(window.max() - window.min())
