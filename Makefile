@@ -5,7 +5,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup test lane signoff channel-plot clean
+CORNER ?= tt
+BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
+
+.PHONY: setup test lane signoff channel-plot blocks clean
 
 setup: $(VENV)/.done
 
@@ -24,6 +27,14 @@ test: setup
 
 signoff: setup
 	signoff run signoff/lane.toml
+
+# Block benches at one corner, each in build/run/<bench>.<corner>
+blocks:
+	@for deck in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$deck .sp); \
+	  echo "== $$name $(CORNER)"; \
+	  benches/ngrun $(CORNER) $$deck build/run/$$name.$(CORNER) || exit 1; \
+	done
 
 channel-plot: setup
 	$(PY) channel/plot_loss.py

@@ -19,6 +19,9 @@ LEVELS = [
 ]
 CHANNEL = "channel/channel.sp"
 
+# Bias nets at their typical values (bias block bench)
+BIAS_START = {"xlane.vbcs": 0.43, "xlane.vbref": 0.59}
+
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)
 POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
 
@@ -29,11 +32,11 @@ class LaneSetup:
 
     words: int = 22
     ratio: float = 2.0
-    rst_release: float = 0.8e-9          # host releases the divider reset here
-    first_wclk_edge: float = 1.46e-9      # nominal first rising wclk edge after release
+    rst_release: float = 1.245e-9        # host releases the divider reset here, between clock edges
+    first_wclk_edge: float = 1.70e-9      # nominal first rising wclk edge after release
     data_delay: float = 320e-12           # d changes half a word after each wclk rise
     edge: float = 15e-12                  # 10-90 % edges of bench clock and data
-    step: float = 0.5e-12
+    step: float = 2e-12                   # largest time step
     offset_code: int = 0
     tap_code: int = 0
     seed: int = 0x7F
@@ -72,11 +75,10 @@ def _pwl_word_source(name, node, levels, setup, vdd="vdd"):
 def stimulus(setup):
     """Bench sources: supply, clock, reference current, reset, controls and data."""
     lines = []
-    ramp = 100e-12
     lines += [
         "* SUPPLY AND FAR-END TERMINATION SUPPLY",
-        f"Vdd vdd 0 pwl(0 0 {ramp:.3e} {{vdd}})",
-        f"Vrx vddrx 0 pwl(0 0 {ramp:.3e} {{vdd}})",
+        "Vdd vdd 0 {vdd}",
+        "Vrx vddrx 0 {vdd}",
         "Vss vss 0 0",
         "",
         "* BENCH CLOCK, 50 OHM A SIDE",
@@ -95,12 +97,12 @@ def stimulus(setup):
         "Riref vdd iref_node 1meg",
         "",
         "* DIVIDER RESET FROM THE HOST",
-        f"Vrst rst_src 0 pwl(0 0 {ramp:.3e} {{vdd}} {setup.rst_release:.4e} {{vdd}} "
-        f"{setup.rst_release + rise:.4e} 0)",
+        f"Vrst rst_src 0 pwl(0 {{vdd}} {setup.rst_release:.4e} {{vdd}} {setup.rst_release + rise:.4e} 0)",
         "Rrst rst_src rst 100",
         "",
         "* STATIC CONTROLS",
     ]
+    # No calibration runs yet, so the trim DACs sit at their zero codes and no device carries mismatch
     post = POST_CODES[setup.ratio]
     statics = {"half": 0, "idle": 0, "cmpclk": 0, "swap1": 0, "swap0": 0}
     for index, bit in zip(range(3, -1, -1), post):
@@ -111,7 +113,7 @@ def stimulus(setup):
         for index, bit in zip(range(5, -1, -1), _code_bits(value, 6)):
             statics[f"{prefix}{index}"] = bit
     for name, level in statics.items():
-        lines.append(f"V{name} {name} 0 pwl(0 0 {ramp:.3e} {{vdd*{level}}})")
+        lines.append(f"V{name} {name} 0 {{vdd*{level}}}")
     lines += ["", "* DATA WORDS, BIT 0 SENT FIRST"]
     bits = setup.bits()
     for index in range(WORD_BITS):
@@ -150,7 +152,11 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
     lines += [f".include {path}" for path in setup.levels]
     lines += [f".include {CHANNEL}", ""]
     lines += stimulus(setup) + [""] + lane_instance() + [""] + far_end() + [""]
+    # The bias nets start near their operating point, so the replica loop only trims them to the
+    # corner's own values before reset is released, instead of a 5 ns cold start
     lines += [
+        ".ic " + " ".join(f"v({net})={value}" for net, value in BIAS_START.items()),
+        ".options klu",
         ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS),
         f".tran {setup.step:.3e} {setup.stop:.4e} uic",
         ".control",

@@ -49,9 +49,10 @@ def read(path, root, netlist=None, title=True):
         raise FileNotFoundError(f"netlist file not found: {path}")
     netlist = netlist or Netlist()
     netlist.files.append(str(path))
-    lines = _logical_lines(path.read_text(errors="replace"))
-    if title and lines:
-        lines = lines[1:]
+    text = path.read_text(errors="replace")
+    if title:
+        text = text.split("\n", 1)[1] if "\n" in text else ""
+    lines = _logical_lines(text)
     current = None
     in_control = False
     for line in lines:

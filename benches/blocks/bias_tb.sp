@@ -1,0 +1,39 @@
+bias block bench
+.include corner.spice
+.include circuits/bias.sp
+
+* SUPPLY AND REFERENCE, 100 UA WITH A 10 MEG SOURCE RESISTANCE
+Vdd vdd 0 {vdd}
+Iref 0 irefpin 100u
+Rirefsource irefpin 0 10Meg
+Xbias vdd 0 irefpin vbcs vbref bias
+
+* SLICE UNIT ON VBREF AT VDS 0.3 V
+Vslice slicedrain 0 0.3
+Nslice slicedrain vbref 0 0 nmos_lvt l=21n nfin=25
+
+* CML STAGES ON VBCS, SWITCH ON, OWN SUPPLY
+Vstage vstage 0 {vdd}
+Rl84 vstage out84 {25k/84*rscale}
+Nsw84 out84 vstage cs84 0 nmos_lvt l=21n nfin=84
+Nt84 cs84 vbcs 0 0 nmos_lvt l=21n nfin=84
+Rl16 vstage out16 {25k/16*rscale}
+Nsw16 out16 vstage cs16 0 nmos_lvt l=21n nfin=16
+Nt16 cs16 vbcs 0 0 nmos_lvt l=21n nfin=16
+
+.control
+op
+let slice_ma = -1000*i(vslice)
+let drop84 = v(vstage) - v(out84)
+let drop16 = v(vstage) - v(out16)
+let target = v(vdd)*0.3/0.7
+let bias_ma = -1000*i(vdd)
+echo "vbref_v = $&v(vbref)"
+echo "vbcs_v = $&v(vbcs)"
+echo "slice25_ma = $&slice_ma"
+echo "drop84_v = $&drop84"
+echo "drop16_v = $&drop16"
+echo "drop_target_v = $&target"
+echo "bias_supply_ma = $&bias_ma"
+.endc
+.end

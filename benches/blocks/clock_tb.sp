@@ -1,0 +1,119 @@
+clock path bench, clk_in to rate_mux to three div2 to cml2cmos, full speed
+.include corner.spice
+.include circuits/bias.sp
+.include circuits/clk_in.sp
+.include circuits/rate_mux.sp
+.include circuits/div2.sp
+.include circuits/cml2cmos.sp
+
+.param period=80p release=6.05n
+
+* SUPPLIES, ONE PER BLOCK FOR ITS CURRENT
+Vddbias vddbias 0 pwl(0 0 100p {vdd})
+Vddclkin vddclkin 0 pwl(0 0 100p {vdd})
+Vddmux vddmux 0 pwl(0 0 100p {vdd})
+Vddpre vddpre 0 pwl(0 0 100p {vdd})
+Vdddiv vdddiv 0 pwl(0 0 100p {vdd})
+Vddc2c vddc2c 0 pwl(0 0 100p {vdd})
+Vddload vddload 0 pwl(0 0 100p {vdd})
+
+* REFERENCE CURRENT, 100 UA WITH A 10 MEG SOURCE RESISTANCE
+Iref 0 iref 100u
+Rirefsource iref 0 10Meg
+
+* 12.5 GHZ CLOCK, 0.6 V OPEN CIRCUIT PER SIDE BEHIND 50 OHM, 15 PS EDGES
+Vclkp clkpsrc 0 pulse(0 0.6 0.5n 15p 15p {period/2-15p} {period})
+Vclkn clknsrc 0 pulse(0.6 0 0.5n 15p 15p {period/2-15p} {period})
+Rclkp clkpsrc padp 50
+Rclkn clknsrc padn 50
+
+* HOST CONTROLS THROUGH 200 OHM
+* The reset falls about 25 ps after a ckf rising edge, so the next ckf rising edge starts the dividers.
+Vrst rstsrc 0 pwl(0 0 100p {vdd} {release} {vdd} {release+20p} 0)
+Rrst rstsrc rst 200
+Vhalf halfsrc 0 0
+Rhalf halfsrc half 200
+
+* CLOCK PATH
+Xbias vddbias 0 iref vbcs vbref bias
+Xclkin vddclkin 0 padp padn vbcs ckp ckn clk_in
+Xprescaler vddpre 0 ckp ckn rst bp bn div2
+Xratemux vddmux 0 vbcs ckp ckn bp bn half ckfp ckfn rate_mux
+Xdiv42 vdddiv 0 ckfp ckfn rst ck42p ck42n div2
+Xdiv84 vdddiv 0 ck42p ck42n rst ck84p ck84n div2
+Xdiv168 vdddiv 0 ck84p ck84n rst ck168p ck168n div2
+Xcml2cmos vddc2c 0 ck168p ck168n wclk cml2cmos
+
+* LOADS
+* Final stage, five latches and two muxes, as 84 RVT fins of clock gate per side.
+Nfinalp 0 ckfp 0 0 nmos_rvt l=21n nfin=84
+Nfinaln 0 ckfn 0 0 nmos_rvt l=21n nfin=84
+* One ser2 stage per divider output, four latch clock pairs of 12 fins.
+Nser42p 0 ck42p 0 0 nmos_rvt l=21n nfin=48
+Nser42n 0 ck42n 0 0 nmos_rvt l=21n nfin=48
+Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48
+Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48
+Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48
+Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48
+* Sixteen flip-flop clock pins (0.5 fF each) as inverter gates, plus 20 fF of logic and wire.
+Nflopn flopn wclk 0 0 nmos_lvt l=21n nfin=64
+Nflopp flopn wclk vddload vddload pmos_lvt l=21n nfin=64
+Clogic wclk 0 20f
+
+.tran 0.5p 10.5n uic
+
+* DIVIDER PERIODS
+.meas tran period_b trig par('v(bp)-v(bn)') val=0 td=7n rise=1 targ par('v(bp)-v(bn)') val=0 td=7n rise=2
+.meas tran period_ck42 trig par('v(ck42p)-v(ck42n)') val=0 td=7n rise=1 targ par('v(ck42p)-v(ck42n)') val=0 td=7n rise=2
+.meas tran period_ck84 trig par('v(ck84p)-v(ck84n)') val=0 td=7n rise=1 targ par('v(ck84p)-v(ck84n)') val=0 td=7n rise=2
+.meas tran period_ck168 trig par('v(ck168p)-v(ck168n)') val=0 td=7n rise=1 targ par('v(ck168p)-v(ck168n)') val=0 td=7n rise=2
+.meas tran period_wclk trig v(wclk) val={vdd/2} td=7n rise=1 targ v(wclk) val={vdd/2} td=7n rise=2
+
+* SWINGS
+.meas tran ckf_diffmax max par('v(ckfp)-v(ckfn)') from=9n to=10n
+.meas tran ckf_diffmin min par('v(ckfp)-v(ckfn)') from=9n to=10n
+.meas tran ckf_low min v(ckfp) from=9n to=10n
+.meas tran ckf_high max v(ckfp) from=9n to=10n
+.meas tran ck_diffmax max par('v(ckp)-v(ckn)') from=9n to=10n
+.meas tran ck_diffmin min par('v(ckp)-v(ckn)') from=9n to=10n
+.meas tran ck_low min v(ckp) from=9n to=10n
+.meas tran ck42_low min v(ck42p) from=8n to=10n
+.meas tran ck42_high max v(ck42p) from=8n to=10n
+.meas tran vbcs_v find v(vbcs) at=9n
+.meas tran vbref_v find v(vbref) at=9n
+
+* WORD CLOCK
+.meas tran wclk_mean avg v(wclk) from=7.94n to=10.5n
+.meas tran wclk_rise trig v(wclk) val={0.2*vdd} td=7n rise=1 targ v(wclk) val={0.8*vdd} td=7n rise=1
+
+* SUPPLY CURRENTS OVER FOUR WORD-CLOCK PERIODS
+.meas tran i_bias avg i(Vddbias) from=7.94n to=10.5n
+.meas tran i_clkin avg i(Vddclkin) from=7.94n to=10.5n
+.meas tran i_ratemux avg i(Vddmux) from=7.94n to=10.5n
+.meas tran i_prescaler avg i(Vddpre) from=7.94n to=10.5n
+.meas tran i_dividers avg i(Vdddiv) from=7.94n to=10.5n
+.meas tran i_cml2cmos avg i(Vddc2c) from=7.94n to=10.5n
+
+* START PHASE AFTER RESET RELEASE
+.meas tran t_ckf when par('v(ckfp)-v(ckfn)')=0 rise=1 td={release}
+.meas tran t_ck42 when par('v(ck42p)-v(ck42n)')=0 rise=1 td={release}
+.meas tran t_ck84 when par('v(ck84p)-v(ck84n)')=0 rise=1 td={release}
+.meas tran t_ck168 when par('v(ck168p)-v(ck168n)')=0 rise=1 td={release}
+.meas tran t_wclk when v(wclk)={vdd/2} rise=1 td={release}
+
+.meas tran ckf_swing_mvppd param='1000*(ckf_diffmax-ckf_diffmin)'
+.meas tran ck_swing_mvppd param='1000*(ck_diffmax-ck_diffmin)'
+.meas tran wclk_duty_pct param='100*wclk_mean/vdd'
+.meas tran delay_ckf_to_ck42 param='t_ck42-t_ckf'
+.meas tran delay_ckf_to_ck84 param='t_ck84-t_ckf'
+.meas tran delay_ckf_to_ck168 param='t_ck168-t_ckf'
+.meas tran delay_ckf_to_wclk param='t_wclk-t_ckf'
+.meas tran delay_ck168_to_wclk param='t_wclk-t_ck168'
+.meas tran supply_bias_ma param='-1000*i_bias'
+.meas tran supply_clkin_ma param='-1000*i_clkin'
+.meas tran supply_ratemux_ma param='-1000*i_ratemux'
+.meas tran supply_prescaler_ma param='-1000*i_prescaler'
+.meas tran supply_dividers3_ma param='-1000*i_dividers'
+.meas tran supply_cml2cmos_ma param='-1000*i_cml2cmos'
+
+.end

@@ -1,0 +1,253 @@
+driver block bench
+.include corner.spice
+.include circuits/predriver.sp
+.include circuits/predriver_last.sp
+.include circuits/slice.sp
+.include circuits/slice_main.sp
+.include circuits/offset_dac.sp
+.include circuits/tap_dac.sp
+.include circuits/cmos_inv.sp
+.include circuits/bias.sp
+.include circuits/levels/driver.sp
+
+* STATE
+.param idl=0 posts=0 offc=0 tapc=0 maskc=0 mainbit=1 postbit=0
+.param vh={vdd} vl={vdd-0.3*vdd/0.7}
+
+* BIAS
+Iref vdd iref 100u
+Xbias vdd 0 iref vbcs vbref bias
+
+* SUPPLY
+* The transients start from the operating point instead of a supply ramp, because the bias loop takes
+* nanoseconds to start from zero and the driver holds no latch.
+Vdd vdd 0 {vdd}
+
+* DATA
+* The post stream is the main stream one UI (40 ps) later.
+Vmainp mainpsrc 0 dc {mainbit ? vh : vl} pwl(
++0p {vl} 975p {vl} 985p {vh} 1455p {vh} 1465p {vl} 1935p {vl} 1945p {vh} 1975p {vh} 1985p {vl} 2015p {vl} 2025p {vh} 2055p {vh} 2065p {vl} 2095p {vl} 2105p {vh} 2175p {vh} 2185p {vl} 2255p {vl} 2265p {vh} 2375p {vh} 2385p {vl})
+Vmainn mainnsrc 0 dc {mainbit ? vl : vh} pwl(
++0p {vh} 975p {vh} 985p {vl} 1455p {vl} 1465p {vh} 1935p {vh} 1945p {vl} 1975p {vl} 1985p {vh} 2015p {vh} 2025p {vl} 2055p {vl} 2065p {vh} 2095p {vh} 2105p {vl} 2175p {vl} 2185p {vh} 2255p {vh} 2265p {vl} 2375p {vl} 2385p {vh})
+Vpostp postpsrc 0 dc {postbit ? vh : vl} pwl(
++0p {vl} 1015p {vl} 1025p {vh} 1495p {vh} 1505p {vl} 1975p {vl} 1985p {vh} 2015p {vh} 2025p {vl} 2055p {vl} 2065p {vh} 2095p {vh} 2105p {vl} 2135p {vl} 2145p {vh} 2215p {vh} 2225p {vl} 2295p {vl} 2305p {vh} 2415p {vh} 2425p {vl})
+Vpostn postnsrc 0 dc {postbit ? vl : vh} pwl(
++0p {vh} 1015p {vh} 1025p {vl} 1495p {vl} 1505p {vh} 1975p {vh} 1985p {vl} 2015p {vl} 2025p {vh} 2055p {vh} 2065p {vl} 2095p {vl} 2105p {vh} 2135p {vh} 2145p {vl} 2215p {vl} 2225p {vh} 2295p {vh} 2305p {vl} 2415p {vl} 2425p {vh})
+Rmainp mainpsrc mainp 50
+Rmainn mainnsrc mainn 50
+Rpostp postpsrc postp 50
+Rpostn postnsrc postn 50
+
+* CONTROLS
+Vidle idle 0 {idl*vdd}
+Vpost3 post3 0 {vdd*(floor(posts/8)-2*floor(posts/16))}
+Vpost2 post2 0 {vdd*(floor(posts/4)-2*floor(posts/8))}
+Vpost1 post1 0 {vdd*(floor(posts/2)-2*floor(posts/4))}
+Vpost0 post0 0 {vdd*(floor(posts/1)-2*floor(posts/2))}
+Voff5 off5 0 {offc < 0 ? vdd : 0}
+Voff4 off4 0 {vdd*(floor(abs(offc)/16)-2*floor(abs(offc)/32))}
+Voff3 off3 0 {vdd*(floor(abs(offc)/8)-2*floor(abs(offc)/16))}
+Voff2 off2 0 {vdd*(floor(abs(offc)/4)-2*floor(abs(offc)/8))}
+Voff1 off1 0 {vdd*(floor(abs(offc)/2)-2*floor(abs(offc)/4))}
+Voff0 off0 0 {vdd*(floor(abs(offc)/1)-2*floor(abs(offc)/2))}
+Vtap5 tap5 0 {tapc < 0 ? vdd : 0}
+Vtap4 tap4 0 {vdd*(floor(abs(tapc)/16)-2*floor(abs(tapc)/32))}
+Vtap3 tap3 0 {vdd*(floor(abs(tapc)/8)-2*floor(abs(tapc)/16))}
+Vtap2 tap2 0 {vdd*(floor(abs(tapc)/4)-2*floor(abs(tapc)/8))}
+Vtap1 tap1 0 {vdd*(floor(abs(tapc)/2)-2*floor(abs(tapc)/4))}
+Vtap0 tap0 0 {vdd*(floor(abs(tapc)/1)-2*floor(abs(tapc)/2))}
+Vcalmask11 calmask11 0 {vdd*(floor(maskc/2048)-2*floor(maskc/4096))}
+Vcalmask10 calmask10 0 {vdd*(floor(maskc/1024)-2*floor(maskc/2048))}
+Vcalmask9 calmask9 0 {vdd*(floor(maskc/512)-2*floor(maskc/1024))}
+Vcalmask8 calmask8 0 {vdd*(floor(maskc/256)-2*floor(maskc/512))}
+Vcalmask7 calmask7 0 {vdd*(floor(maskc/128)-2*floor(maskc/256))}
+Vcalmask6 calmask6 0 {vdd*(floor(maskc/64)-2*floor(maskc/128))}
+Vcalmask5 calmask5 0 {vdd*(floor(maskc/32)-2*floor(maskc/64))}
+Vcalmask4 calmask4 0 {vdd*(floor(maskc/16)-2*floor(maskc/32))}
+Vcalmask3 calmask3 0 {vdd*(floor(maskc/8)-2*floor(maskc/16))}
+Vcalmask2 calmask2 0 {vdd*(floor(maskc/4)-2*floor(maskc/8))}
+Vcalmask1 calmask1 0 {vdd*(floor(maskc/2)-2*floor(maskc/4))}
+Vcalmask0 calmask0 0 {vdd*(floor(maskc/1)-2*floor(maskc/2))}
+
+* DRIVER
+Xdrv vdd 0 vbcs vbref idle mainp mainn postp postn post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 txp txn driver
+
+* PADS AND FAR END
+Cpadp txp 0 150f
+Cpadn txn 0 150f
+Rfarp txp vdd 50
+Rfarn txn vdd 50
+
+.control
+* Each analysis makes a new plot, so results are carried in variables.
+
+* PARKED OFFSET AND OFFSET DAC
+alterparam idl=1
+reset
+op
+let tmp = v(txp)-v(txn)
+set parked = $&tmp
+alterparam offc=31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offpos = $&tmp
+alterparam offc=-31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offneg = $&tmp
+alterparam offc=0
+alterparam idl=0
+
+* DC LEVELS AT RATIO 2
+alterparam posts=7
+alterparam mainbit=1
+alterparam postbit=0
+reset
+op
+let tmp = v(txp)-v(txn)
+set vab = $&tmp
+let tmp = @n.xdrv.xmainfirst.ntail[ids]+@n.xdrv.xmainlast.ntail[ids]+@n.xdrv.xpostfirst.ntail[ids]+@n.xdrv.xpostlast.ntail[ids]
+set ipre = $&tmp
+let tmp = @n.xdrv.xslice1.nmaintail[ids]+@n.xdrv.xslice2.nmaintail[ids]+@n.xdrv.xslice3.nmaintail[ids]+@n.xdrv.xslice4.nmaintail[ids]+@n.xdrv.xslice5.nmaintail[ids]+@n.xdrv.xslice6.nmaintail[ids]+@n.xdrv.xslice7.nmaintail[ids]+@n.xdrv.xslice8.nmaintail[ids]+@n.xdrv.xslice9.nmaintail[ids]+@n.xdrv.xslice10.nmaintail[ids]+@n.xdrv.xslice11.nmaintail[ids]+@n.xdrv.xslice12.nmaintail[ids]+@n.xdrv.xslice9.nposttail[ids]+@n.xdrv.xslice10.nposttail[ids]+@n.xdrv.xslice11.nposttail[ids]+@n.xdrv.xslice12.nposttail[ids]
+set islice = $&tmp
+let tmp = @n.xdrv.xoffset.nmaintail0[ids]+@n.xdrv.xoffset.nmaintail1[ids]+@n.xdrv.xoffset.nmaintail2[ids]+@n.xdrv.xoffset.nmaintail3[ids]+@n.xdrv.xoffset.nmaintail4[ids]+@n.xdrv.xoffset.nposttail0[ids]+@n.xdrv.xoffset.nposttail1[ids]+@n.xdrv.xoffset.nposttail2[ids]+@n.xdrv.xoffset.nposttail3[ids]+@n.xdrv.xoffset.nposttail4[ids]+@n.xdrv.xoffset.nref[ids]+@n.xdrv.xoffset.nudiode[ids]+@n.xdrv.xtap.ntail0[ids]+@n.xdrv.xtap.ntail1[ids]+@n.xdrv.xtap.ntail2[ids]+@n.xdrv.xtap.ntail3[ids]+@n.xdrv.xtap.ntail4[ids]+@n.xdrv.xtap.nref[ids]+@n.xdrv.xtap.nudiode[ids]
+set idac = $&tmp
+let tmp = -i(vdd)
+set itotal = $&tmp
+alterparam mainbit=0
+alterparam postbit=1
+reset
+op
+let tmp = v(txp)-v(txn)
+set vba = $&tmp
+alterparam mainbit=1
+reset
+op
+let tmp = v(txp)-v(txn)
+set vpp = $&tmp
+alterparam mainbit=0
+alterparam postbit=0
+reset
+op
+let tmp = v(txp)-v(txn)
+set vnn = $&tmp
+
+* TAP DAC REACH AT CONSTANT DATA
+alterparam mainbit=1
+alterparam postbit=1
+alterparam tapc=31
+reset
+op
+let tmp = v(txp)-v(txn)
+set tappos = $&tmp
+alterparam tapc=-31
+reset
+op
+let tmp = v(txp)-v(txn)
+set tapneg = $&tmp
+alterparam tapc=31
+alterparam offc=31
+reset
+op
+let tmp = @n.xdrv.xoffset.nmaintail0[ids]+@n.xdrv.xoffset.nmaintail1[ids]+@n.xdrv.xoffset.nmaintail2[ids]+@n.xdrv.xoffset.nmaintail3[ids]+@n.xdrv.xoffset.nmaintail4[ids]+@n.xdrv.xoffset.nposttail0[ids]+@n.xdrv.xoffset.nposttail1[ids]+@n.xdrv.xoffset.nposttail2[ids]+@n.xdrv.xoffset.nposttail3[ids]+@n.xdrv.xoffset.nposttail4[ids]+@n.xdrv.xoffset.nref[ids]+@n.xdrv.xoffset.nudiode[ids]+@n.xdrv.xtap.ntail0[ids]+@n.xdrv.xtap.ntail1[ids]+@n.xdrv.xtap.ntail2[ids]+@n.xdrv.xtap.ntail3[ids]+@n.xdrv.xtap.ntail4[ids]+@n.xdrv.xtap.nref[ids]+@n.xdrv.xtap.nudiode[ids]
+set idacfull = $&tmp
+alterparam tapc=0
+alterparam offc=0
+
+* CALMASK AT RATIO 2
+* Slices 1 to 3 keep their main pairs against post slices 9 to 11, so the pads should balance.
+alterparam maskc=2296
+reset
+op
+let tmp = v(txp)-v(txn)
+set calnull = $&tmp
+alterparam maskc=0
+
+* RATIO 1 TRANSIENT
+alterparam posts=0
+reset
+tran 0.5p 2.5n
+let vd = v(txp)-v(txn)
+meas tran tcross when vd=0 rise=1 from=0.9n
+let ta = tcross-20p
+let tb = tcross+460p
+meas tran r1zero find vd at=$&ta
+meas tran r1one find vd at=$&tb
+let lev10 = r1zero+0.1*(r1one-r1zero)
+let lev90 = r1zero+0.9*(r1one-r1zero)
+meas tran t10 when vd=$&lev10 rise=1 from=0.9n
+meas tran t90 when vd=$&lev90 rise=1 from=0.9n
+meas tran m1p find v(xdrv.main1p) at=$&tb
+meas tran m1n find v(xdrv.main1n) at=$&tb
+meas tran m2p find v(xdrv.main2p) at=$&tb
+meas tran m2n find v(xdrv.main2n) at=$&tb
+meas tran padlow find v(txn) at=$&tb
+let tmp = r1one-r1zero
+set swing1 = $&tmp
+let tmp = t90-t10
+set rise1 = $&tmp
+let tmp = m1p-m1n
+set pre1 = $&tmp
+let tmp = m2p-m2n
+set pre2 = $&tmp
+set padlow = $&padlow
+let vm = v(xdrv.main2p)-v(xdrv.main2n)
+let ta = tcross-60p
+meas tran g0 find vm at=$&ta
+meas tran g1 find vm at=$&tb
+let lev10 = g0+0.1*(g1-g0)
+let lev90 = g0+0.9*(g1-g0)
+meas tran g10 when vm=$&lev10 rise=1 from=0.9n
+meas tran g90 when vm=$&lev90 rise=1 from=0.9n
+let tmp = g90-g10
+set gaterise = $&tmp
+
+* RATIO 2 TRANSIENT
+alterparam posts=7
+reset
+tran 0.5p 2.5n
+let vd = v(txp)-v(txn)
+meas tran tcross when vd=0 rise=1 from=0.9n
+let ta = tcross-20p
+let tb = tcross+20p
+let tc = tcross+460p
+let td = tcross+500p
+meas tran zsteady find vd at=$&ta
+meas tran otrans find vd at=$&tb
+meas tran osteady find vd at=$&tc
+meas tran ztrans find vd at=$&td
+
+* REPORT
+let parked_offset_mv = $parked*1000
+let offset_reach_pos_mv = ($offpos - $parked)*1000
+let offset_reach_neg_mv = ($offneg - $parked)*1000
+let tap_reach_pos_mv = ($tappos - $vpp)*1000
+let tap_reach_neg_mv = ($tapneg - $vpp)*1000
+let swing_ratio1_mvppd = $swing1*1000
+let rise_10_90_ps = $rise1*1e12
+let gate_rise_10_90_ps = $gaterise*1e12
+let predriver1_mvppd = 2000*$pre1
+let predriver2_mvppd = 2000*$pre2
+let pad_low_mv = $padlow*1000
+let trans_high_mv = otrans*1000
+let trans_low_mv = ztrans*1000
+let steady_high_mv = osteady*1000
+let steady_low_mv = zsteady*1000
+let ratio2_tran = (otrans-ztrans)/(osteady-zsteady)
+let dc_ab_mv = $vab*1000
+let calmask_null_mv = $calnull*1000
+let dc_amb_mv = $vpp*1000
+let ratio2_dc = ($vab - $vba)/($vpp - $vnn)
+let i_predrivers_ma = $ipre*1000
+let i_slices_ma = $islice*1000
+let i_dacs_zero_ma = $idac*1000
+let i_dacs_full_ma = $idacfull*1000
+let i_total_ma = $itotal*1000
+print parked_offset_mv offset_reach_pos_mv offset_reach_neg_mv tap_reach_pos_mv tap_reach_neg_mv
+print swing_ratio1_mvppd rise_10_90_ps gate_rise_10_90_ps predriver1_mvppd predriver2_mvppd pad_low_mv
+print trans_high_mv trans_low_mv steady_high_mv steady_low_mv ratio2_tran dc_ab_mv dc_amb_mv ratio2_dc calmask_null_mv
+print i_predrivers_ma i_slices_ma i_dacs_zero_ma i_dacs_full_ma i_total_ma
+.endc
+.end

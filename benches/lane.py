@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Command bench of the lane: `lane` runs the corner's whole transistor deck."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lanedriver import lanedeck, link, measure, netlist  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+LOG_ERRORS = ("error", "simulation interrupted", "timestep too small", "no simulations run",
+              "aborted")
+
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                 "SIGNOFF_CORNER") if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane bench: {', '.join(missing)} not set; run it through signoff")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def run_ngspice(folder, deck_name):
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi, root=ROOT))
+    log_path = folder / (Path(deck_name).stem + ".log")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace").lower()
+    bad = [word for word in LOG_ERRORS if word in text]
+    if result.returncode != 0 or bad:
+        raise SystemExit(f"ngspice failed in {folder} (exit {result.returncode}; {', '.join(bad)})")
+    return log_path
+
+
+def lane(env, setup):
+    folder = env["dir"]
+    deck = lanedeck.deck(setup, env["header"], env["netlist"])
+    (folder / "lane.sp").write_text(deck)
+    problems = netlist.ip_violations(netlist.read(folder / "lane.sp", ROOT))
+    if problems:
+        raise SystemExit("lane bench: the deck holds elements the lane may not hold:\n  "
+                         + "\n  ".join(problems))
+    log("lane: simulating " + str(folder / "lane.sp"))
+    run_ngspice(folder, "lane.sp")
+
+    time, values = measure.read_wrdata(folder / "lane.txt", columns=2 * len(lanedeck.WAVEFORM_COLUMNS))
+    signals = dict(zip(lanedeck.WAVEFORM_COLUMNS, values.T))
+
+    sent = setup.bits()
+    settled = setup.first_wclk_edge + lanedeck.WORD_PERIOD
+    result = link.link_check(time, signals["rx"], sent, lanedeck.UI,
+                                t_start=setup.first_wclk_edge + 4 * lanedeck.WORD_PERIOD)
+    energy = measure.energy_per_bit(time, signals["i_vdd"] + signals["i_rx"], env["vdd"],
+                                    t_start=setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
+                                    bit_rate=lanedeck.BIT_RATE, drawn_is_negative=True)
+    figures = {
+        "bit_errors": result.errors,
+        "bits_checked": result.bits_checked,
+        "eye_height_mv": 1e3 * result.eye_height,
+        "eye_width_ui": result.eye_width,
+        "energy_pj_per_bit": 1e12 * energy,
+        "ckf_swing_mv": 1e3 * link.swing(time, signals["ckf"], settled),
+        "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled),
+    }
+    if result.inverted:
+        log("lane: the far-end stream is inverted against the bits sent")
+    try:
+        from lanedriver import plots
+        plots.eye_png(folder / "eye.png", time, signals["rx"], lanedeck.UI, result,
+                      title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']} (schematic)")
+    except Exception as error:  # the plot is for people, the figures stand without it
+        log(f"lane: eye plot not written: {error}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("--words", type=int, help="shorter run while designing (sign-off uses the default)")
+    args = parser.parse_args()
+    env = environment()
+    setup = lanedeck.LaneSetup()
+    if args.words:
+        setup.words = args.words
+    figures = lane(env, setup)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

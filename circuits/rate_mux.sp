@@ -1,0 +1,75 @@
+.subckt rate_mux vdd vss vbcs ap an bp bn half ckp ckn
+
+* SELECT INPUT
+Nhalfinvp halfb half vdd vdd pmos_lvt l=21n nfin=2 ; minimum inverter, the latch gates are its only load
+Nhalfinvn halfb half vss vss nmos_lvt l=21n nfin=2 ; matched to Nhalfinvp
+
+* SELECT RETIMING
+* Two latches on b make a flip-flop on the falling edge of b, so s1 moves while a is high and b is
+* low. The third latch, transparent while a is low, then hands it to the mux before b rises again.
+Rs0p vdd s0p {4.8k*rscale} ; 0.1 mA select latches, a third of a divider latch
+Rs0n vdd s0n {4.8k*rscale} ; matched to Rs0p
+Ns0trackp s0n half s0track vss nmos_lvt l=21n nfin=8 ; a third of the divider pair, CMOS input switches it fully
+Ns0trackn s0p halfb s0track vss nmos_lvt l=21n nfin=8 ; matched to Ns0trackp
+Ns0holdp s0n s0p s0hold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
+Ns0holdn s0p s0n s0hold vss nmos_lvt l=21n nfin=8 ; matched to Ns0holdp
+Ns0clocktrack s0track bp vss vss nmos_rvt l=21n nfin=6 ; transparent while b is high, a third of the divider clock device
+Ns0clockhold s0hold bn vss vss nmos_rvt l=21n nfin=6 ; matched to Ns0clocktrack
+
+Rs1p vdd s1p {4.8k*rscale} ; same as the first select latch
+Rs1n vdd s1n {4.8k*rscale} ; matched to Rs1p
+Ns1trackp s1n s0p s1track vss nmos_lvt l=21n nfin=8 ; same as the first select latch
+Ns1trackn s1p s0n s1track vss nmos_lvt l=21n nfin=8 ; matched to Ns1trackp
+Ns1holdp s1n s1p s1hold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
+Ns1holdn s1p s1n s1hold vss nmos_lvt l=21n nfin=8 ; matched to Ns1holdp
+Ns1clocktrack s1track bn vss vss nmos_rvt l=21n nfin=6 ; transparent while b is low
+Ns1clockhold s1hold bp vss vss nmos_rvt l=21n nfin=6 ; matched to Ns1clocktrack
+
+Rselp vdd selp {4.8k*rscale} ; large swing takes the off select device below 0.25 V
+Rseln vdd seln {4.8k*rscale} ; matched to Rselp
+Nseltrackp seln s1p seltrack vss nmos_lvt l=21n nfin=8 ; same as the first select latch
+Nseltrackn selp s1n seltrack vss nmos_lvt l=21n nfin=8 ; matched to Nseltrackp
+Nselholdp seln selp selhold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
+Nselholdn selp seln selhold vss nmos_lvt l=21n nfin=8 ; matched to Nselholdp
+Nselclocktrack seltrack an vss vss nmos_rvt l=21n nfin=6 ; transparent while a is low
+Nselclockhold selhold ap vss vss nmos_rvt l=21n nfin=6 ; matched to Nselclocktrack
+
+* CLOCK MUX
+Rmuxp vdd muxp {600*rscale} ; 0.3 V at the 0.5 mA mux current
+Rmuxn vdd muxn {600*rscale} ; matched to Rmuxp
+Napairp muxn ap asource vss nmos_lvt l=21n nfin=24 ; 24 fins pass 12.5 GHz with a 5 ps load pole
+Napairn muxp an asource vss nmos_lvt l=21n nfin=24 ; matched to Napairp
+Nbpairp muxn bp bsource vss nmos_lvt l=21n nfin=24 ; same as the a pair so both speeds see one delay
+Nbpairn muxp bn bsource vss nmos_lvt l=21n nfin=24 ; matched to Nbpairp
+Naselect asource seln vss vss nmos_lvt l=21n nfin=24 ; sets the mux current while a is selected
+Nbselect bsource selp vss vss nmos_lvt l=21n nfin=24 ; matched to Naselect
+
+* FINAL-STAGE CLOCK BUFFER ON VBCS
+Rbufp vdd ckp {25k/84*rscale} ; constant-swing load for the 84-fin tail
+Rbufn vdd ckn {25k/84*rscale} ; matched to Rbufp
+Nbufpairp ckn muxp bufcommon vss nmos_lvt l=21n nfin=84 ; as wide as the tail, like the replica switch, so the tail sees the replica Vds
+Nbufpairn ckp muxn bufcommon vss nmos_lvt l=21n nfin=84 ; matched to Nbufpairp
+Nbuftail bufcommon vbcs vss vss nmos_lvt l=21n nfin=84 ; 1 mA drives seven clock pairs and a divider in about 4 ps
+
+* WIRE LOADS
+Cw_halfb halfb vss {0.15f*wirescale}
+Cw_s0p s0p vss {0.15f*wirescale}
+Cw_s0n s0n vss {0.15f*wirescale}
+Cw_s0track s0track vss {0.15f*wirescale}
+Cw_s0hold s0hold vss {0.15f*wirescale}
+Cw_s1p s1p vss {0.15f*wirescale}
+Cw_s1n s1n vss {0.15f*wirescale}
+Cw_s1track s1track vss {0.15f*wirescale}
+Cw_s1hold s1hold vss {0.15f*wirescale}
+Cw_selp selp vss {0.15f*wirescale}
+Cw_seln seln vss {0.15f*wirescale}
+Cw_seltrack seltrack vss {0.15f*wirescale}
+Cw_selhold selhold vss {0.15f*wirescale}
+Cw_muxp muxp vss {0.15f*wirescale}
+Cw_muxn muxn vss {0.15f*wirescale}
+Cw_asource asource vss {0.15f*wirescale}
+Cw_bsource bsource vss {0.15f*wirescale}
+Cw_bufcommon bufcommon vss {0.15f*wirescale}
+Cw_ckp ckp vss {0.15f*wirescale}
+Cw_ckn ckn vss {0.15f*wirescale}
+.ends rate_mux

@@ -1,0 +1,22 @@
+.subckt slice_main vdd vss vbref mainp mainn enmain txp txn
+
+* MAIN PAIR
+Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
+Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
+Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=25 ; 0.667 mA from vbref, 25 fins hold the unit within 3 %
+
+* TAIL GATE SWITCH
+* The enable switches the tail gate between vbref and vss, because a series switch has no headroom under the pads.
+Ninvp mainoff enmain vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
+Ninvn mainoff enmain vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
+Npassn vbref enmain maingate vss nmos_lvt l=21n nfin=2 ; passes vbref with no DC current, size sets settling only
+Npassp vbref mainoff maingate vdd pmos_lvt l=21n nfin=2 ; passes vbref near the top where the nFET is weak
+Ngnd maingate mainoff vss vss nmos_lvt l=21n nfin=2 ; holds the tail gate low when disabled
+
+* WIRE LOADS
+Cw_txp txp vss {0.15f*wirescale}
+Cw_txn txn vss {0.15f*wirescale}
+Cw_mainsource mainsource vss {0.15f*wirescale}
+Cw_maingate maingate vss {0.15f*wirescale}
+Cw_mainoff mainoff vss {0.15f*wirescale}
+.ends slice_main

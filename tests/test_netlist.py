@@ -1,0 +1,128 @@
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from lanedriver import lanedeck, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+
+
+def configuration():
+    return tomllib.loads((ROOT / "signoff/lane.toml").read_text())
+
+
+def lane_bench():
+    benches = [b for b in configuration()["bench"] if b["name"] == "lane"]
+    assert len(benches) == 1
+    return benches[0]
+
+
+def kit_cell_text(name):
+    text = KIT_NETLIST.read_text()
+    blocks = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.M | re.S | re.I)
+    parts = [b.group(0) for b in blocks if b.group(1) == name or b.group(1).startswith(f"PM_{name}%")]
+    assert parts, f"kit cell {name} not in {KIT_NETLIST}"
+    # signoff hands kit cells over with their devices renamed for the OSDI models
+    return re.sub(r"^M", "NM", "\n".join(parts), flags=re.M)
+
+
+def cells_netlist(tmp_path, replace=None):
+    """The lane bench's cells as signoff hands them over, with an optional cell file swapped."""
+    config = configuration()
+    replace = replace or {}
+    kit = {c["name"] for c in config.get("cell", []) if c.get("schematic") == ""}
+    texts = []
+    for cell in lane_bench()["cell"]:
+        if cell in kit:
+            texts.append(kit_cell_text(cell))
+        else:
+            source = replace.get(cell, ROOT / "circuits" / f"{cell}.sp")
+            texts.append(Path(source).read_text())
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + "\n".join(texts) + "\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=0.7\n")
+    return header, path
+
+
+def lane_deck(tmp_path, replace=None):
+    header, cells = cells_netlist(tmp_path, replace)
+    deck = tmp_path / "lane.sp"
+    deck.write_text(lanedeck.deck(lanedeck.LaneSetup(), header, cells))
+    return netlist.read(deck, ROOT)
+
+
+# IP HOLDS NO IDEAL ELEMENT
+
+def test_lane_deck_holds_no_ideal_element(tmp_path):
+    deck = lane_deck(tmp_path)
+    assert netlist.ip_violations(deck) == []
+    assert "tx_lane" in deck.subcircuits
+
+
+def test_planted_behavioural_latch_is_found(tmp_path):
+    deck = lane_deck(tmp_path, replace={"cml_latch": CASES / "behavioural_latch.sp"})
+    problems = netlist.ip_violations(deck)
+    assert any("cml_latch" in p and "Bq" in p for p in problems), problems
+
+
+def test_ideal_source_at_the_bench_is_found(tmp_path):
+    deck = lane_deck(tmp_path)
+    deck.top.append(("Eamp", ["Eamp", "a", "0", "b", "0", "10"]))
+    assert netlist.ip_violations(deck) == ["bench: Eamp is an ideal or behavioural element"]
+
+
+def test_undefined_subcircuit_fails(tmp_path):
+    deck = lane_deck(tmp_path)
+    del deck.subcircuits["cml_mux"]
+    with pytest.raises(KeyError):
+        netlist.ip_violations(deck)
+
+
+def test_missing_include_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("title\n.include does/not/exist.sp\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        netlist.read(deck, ROOT)
+
+
+# LISTED CELLS HOLD TRANSISTORS
+
+def test_every_listed_cell_holds_transistors(tmp_path):
+    _, cells = cells_netlist(tmp_path)
+    parsed = netlist.read(cells, ROOT)
+    for cell in configuration()["library"]["cells"]:
+        assert netlist.device_count(parsed, cell) > 0, cell
+
+
+def test_planted_resistor_only_cell_is_found(tmp_path):
+    _, cells = cells_netlist(tmp_path, replace={"slice": CASES / "resistor_slice.sp"})
+    parsed = netlist.read(cells, ROOT)
+    assert netlist.device_count(parsed, "slice") == 0
+    assert netlist.device_count(parsed, "predriver") > 0
+
+
+# CORNERS
+
+def test_locked_corners_span_the_ranges():
+    limits = tomllib.loads((ROOT / "signoff/lane.limits.toml").read_text())
+    corners = {c["name"]: c for c in limits["corner"]}
+    assert set(corners) == {"tt", "ss", "ff"}
+    assert corners["ss"]["vdd"] == pytest.approx(0.665) and corners["ss"]["temp"] == 125
+    assert corners["ff"]["vdd"] == pytest.approx(0.735) and corners["ff"]["temp"] == -40
+    assert corners["ss"]["params"]["rscale"] == pytest.approx(1.15)
+    assert corners["ff"]["params"]["rscale"] == pytest.approx(0.85)
+
+
+# LANE BENCH RUNS ONE SEED
+
+def test_lane_bench_has_no_seed_loop():
+    bench = lane_bench()
+    assert "samples" not in bench
+    source = (ROOT / "benches/lane.py").read_text()
+    assert "delvtrand" not in source and "SIGNOFF_SEED" not in source
