@@ -126,49 +126,88 @@ ratio 1 and a ratio of 1.993 from DC levels at ratio 2, untrimmed.
 Lane figures
 ------------
 
-The lane bench (`signoff sim signoff/lane.toml lane --corner tt`) runs the whole transistor lane at
-ratio 2 with PRBS7 words, through the channel into the 50 ohm bench receiver. The trim DACs are at
-their zero codes and no device carries mismatch, because calibration is not built yet.
+The lane bench runs the whole transistor lane at ratio 2 with PRBS7 words, through the channel
+into the 50 ohm bench receiver. The trim DACs are at their zero codes and no device carries
+mismatch, because calibration is not built yet. The figures below are from the whole sign-off run
+of commit c03c9b9 (`signoff run signoff/lane.toml`, called by .ci/run on a clean clone), which runs
+the lane at each corner with the wire loads as estimated and doubled.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - tt, wire loads doubled
+     - ss
+     - ff
      - Limit
    * - Bit errors / bits compared
+     - 0 / 302
      - 0 / 302
      - 0 / 302
      - 0 / at least 254
    * - Far-end eye height (mV)
      - 69.1
-     - 68.4
+     - 51.1
+     - 70.2
      - at least 40
    * - Far-end eye width (UI)
      - 0.797
-     - 0.792
-     - at least 0.45 (0.5 stretch with doubled loads)
+     - 0.694
+     - 0.810
+     - at least 0.45
    * - Energy (pJ/bit)
      - 0.852
-     - 0.852
-     - at most 1.8 (1.2 stretch)
+     - 0.656
+     - 1.104
+     - at most 1.8 at tt (1.2 stretch)
    * - Clock swing at the final stage and first divider (mV a side)
      - 300.9
-     - 300.7
+     - 248.1
+     - 319.8
      - at least 250
    * - Clock swing at the prescaler (mV a side)
      - 289.9
-     - 289.6
+     - 271.7
+     - 306.1
      - at least 250
 
-Doubling the wire loads costs 0.8 mV of eye height and 0.005 UI of eye width at tt. The energy
-counts the lane's supply and the far-end termination supply, so it includes the part of the slice
-current that arrives through the receiver's 50 ohm loads. The bench clock's own power is not
-counted.
+With the wire loads doubled every run is still error-free, and the figures move as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, wire loads doubled
+     - tt
+     - ss
+     - ff
+   * - Far-end eye height (mV)
+     - 68.4 (-0.8)
+     - 54.0 (+2.9)
+     - 70.1 (-0.2)
+   * - Far-end eye width (UI)
+     - 0.792 (-0.005)
+     - 0.708 (+0.014)
+     - 0.809 (-0.001)
+   * - Clock swing at the final stage (mV a side)
+     - 300.6 (-0.3)
+     - 247.9 (-0.2)
+     - 319.8 (0.0)
+   * - Energy (pJ/bit)
+     - 0.852
+     - 0.656
+     - 1.104
+
+At ss the eye opens slightly with the heavier wires. The cause has not been traced yet, and the
+timing of the final stage against its clock is the first place to look.
+The final-stage clock swings 248 mV a side at ss, short of the 250 mV that the project holds the
+tail-less clock pairs to, and signoff/pending lists it. The energy counts the lane's supply and the
+far-end termination supply, so it includes the part of the slice current that arrives through the
+receiver's 50 ohm loads. The bench clock's own power is not counted.
 
 A lane run costs about 44 CPU seconds a simulated nanosecond with KLU and a 2 ps largest step,
-or about 2.7 CPU seconds a compared bit (13.7 minutes for 16.4 ns at tt).
+or about 2 CPU seconds a simulated bit (13.7 minutes for 16.4 ns at tt in
+`signoff sim signoff/lane.toml lane --corner tt`). The whole sign-off run took 14.4 minutes on
+8 cores.
 
 Block figures at tt
 -------------------

@@ -16,17 +16,21 @@ d[15:0] -> 16 kit flip-flops on wclk -> ser 16:8 -> ser 8:4 -> ser 4:2 -> final 
 
 ## Results
 
-The figures come from the schematic (transistors with estimated wire loads) in the lane bench at
-ratio 2, untrimmed and without mismatch, made by `signoff sim signoff/lane.toml lane --corner tt`.
+The figures come from the schematic (transistors with estimated wire loads), in the lane bench
+at ratio 2, untrimmed and without mismatch. They were made by the whole sign-off run of commit
+c03c9b9 (`signoff run signoff/lane.toml`, called by .ci/run on a clean clone), except the pad swing.
 
-| Row | Limit | tt | Source |
-|---|---|---|---|
-| PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | 0 / 302 | schematic, lane run |
-| Far-end eye height, ratio 2 | at least 40 mV | 69.1 mV | schematic, lane run |
-| Far-end eye width, ratio 2 | at least 0.45 UI | 0.797 UI | schematic, lane run |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | 0.792 UI | schematic, lane run |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | 0.852 pJ/bit | schematic, lane run |
-| Pad swing, ratio 1 | at least 300 mVppd | 425 mVppd | schematic, driver block bench (not a sign-off row yet) |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | 0 / 302 | 0 / 302 | 0 / 302 |
+| Far-end eye height, ratio 2 | at least 40 mV | 69.1 mV | 51.1 mV | 70.2 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | 0.797 UI | 0.694 UI | 0.810 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | 0.792 UI | 0.708 UI | 0.809 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | 0.852 pJ/bit | | |
+| Pad swing, ratio 1 | at least 300 mVppd | 425 mVppd | 408 mVppd | 410 mVppd |
+
+The pad swing comes from the driver block bench (benches/blocks/driver_tb.sp) at each corner. It is
+not a sign-off row yet, because the blocks bench is not built.
 
 The model, calibration, logic and flow rows are not built yet and stand in signoff/pending, with
 the one lane figure still short (the final-stage clock swing at ss). doc/datasheet.rst has the block
