@@ -8,7 +8,7 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: setup test lane signoff channel-plot blocks clean
+.PHONY: setup test lane signoff channel channel-plot blocks clean
 
 setup: $(VENV)/.done
 
@@ -35,6 +35,10 @@ blocks:
 	  echo "== $$name $(CORNER)"; \
 	  benches/ngrun $(CORNER) $$deck build/run/$$name.$(CORNER) || exit 1; \
 	done
+
+# Ladder fit, writes channel/channel.sp
+channel: setup
+	$(PY) channel/fit.py
 
 channel-plot: setup
 	$(PY) channel/plot_loss.py

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lanedriver import measure
+
 # TARGETS
 Z0 = 50.0
 NYQUIST = 12.5e9
@@ -198,20 +200,10 @@ def delay_from_s21(f, s21, at=NYQUIST):
     return float(np.interp(at, f, -np.gradient(phase, 2 * np.pi * f)))
 
 
-def read_wrdata(path, columns):
-    """Numeric table written by ngspice wrdata (with wr_vecnames), first column rising."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no data")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise ValueError(f"{path}: not a number table ({error})") from None
-    if table.ndim != 2 or table.shape[1] != columns:
-        raise ValueError(f"{path}: expected {columns} columns")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"{path}: non-finite values or a scale that does not rise")
-    return table
+def read_table(path, columns):
+    """A single-scale wrdata file as one array, scale in the first column."""
+    scale, values = measure.read_wrdata(path, columns, single_scale=True)
+    return np.column_stack([scale, values])
 
 
 def run_bench(deck, rundir):

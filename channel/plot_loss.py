@@ -22,7 +22,7 @@ def main():
 
     # NGSPICE AC RUN
     figures = fit.run_bench("channel/ac_tb.sp", args.rundir)
-    table = fit.read_wrdata(args.rundir / "ac.txt", 3)
+    table = fit.read_table(args.rundir / "ac.txt", 3)
     f = table[:, 0]
     simulated = fit.loss_db(table[:, 1] + 1j * table[:, 2])
 

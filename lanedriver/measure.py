@@ -27,13 +27,17 @@ class Eye:
 
 # WAVEFORM FILES
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, single_scale=False):
     """Read an ngspice wrdata file of time/value column pairs.
 
     Returns (time, values) with values shaped (samples, columns // 2).
+    With single_scale (ngspice's wr_singlescale) the file holds one scale column followed by
+    columns - 1 value columns (a complex vector takes two), and values has columns - 1 columns.
     A first line of names (wr_vecnames) is accepted.
     """
-    if columns < 2 or columns % 2:
+    if single_scale and columns < 2:
+        raise ValueError(f"columns must be at least 2, got {columns}")
+    if not single_scale and (columns < 2 or columns % 2):
         raise ValueError(f"columns must be a positive even count, got {columns}")
 
     path = Path(path)
@@ -65,7 +69,7 @@ def read_wrdata(path, columns):
 
     # Equal neighbours are allowed because wrdata prints 9 digits, which can merge two close time steps
     time = data[:, 0]
-    if np.any(data[:, 0::2] != time[:, None]):
+    if not single_scale and np.any(data[:, 0::2] != time[:, None]):
         raise ValueError(f"{path}: time columns disagree")
     if np.any(np.diff(time) < 0):
         row = int(np.argmax(np.diff(time) < 0)) + 2
@@ -73,7 +77,7 @@ def read_wrdata(path, columns):
     if time[-1] <= time[0]:
         raise ValueError(f"{path}: time does not advance")
 
-    return time, data[:, 1::2]
+    return time, (data[:, 1:] if single_scale else data[:, 1::2])
 
 
 def _is_header(fields):

@@ -17,7 +17,7 @@ PULSE_CENTRE = 100e-12 + 2.5e-12 + 20e-12
 def ac_run(tmp_path_factory):
     rundir = tmp_path_factory.mktemp("channel_ac")
     figures = fit.run_bench("channel/ac_tb.sp", rundir)
-    table = fit.read_wrdata(rundir / "ac.txt", 3)
+    table = fit.read_table(rundir / "ac.txt", 3)
     return figures, table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
@@ -25,7 +25,7 @@ def ac_run(tmp_path_factory):
 def pulse_run(tmp_path_factory):
     rundir = tmp_path_factory.mktemp("channel_pulse")
     figures = fit.run_bench("channel/pulse_tb.sp", rundir)
-    return figures, fit.read_wrdata(rundir / "pulse.txt", 3)
+    return figures, fit.read_table(rundir / "pulse.txt", 3)
 
 
 def test_loss_at_nyquist(ac_run):
@@ -83,12 +83,12 @@ def test_reader_rejects_garbled_output(tmp_path, text):
     path = tmp_path / "pulse.txt"
     path.write_text(text)
     with pytest.raises(ValueError):
-        fit.read_wrdata(path, 3)
+        fit.read_table(path, 3)
 
 
 def test_reader_rejects_missing_output(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        fit.read_wrdata(tmp_path / "absent.txt", 3)
+    with pytest.raises(ValueError):
+        fit.read_table(tmp_path / "absent.txt", 3)
 
 
 def test_failed_run_raises(tmp_path):

@@ -316,3 +316,28 @@ def test_energy_start_before_waveform_fails():
     t = np.linspace(10e-12, 10 * WORD, 50)
     with pytest.raises(ValueError, match="precedes"):
         energy_per_bit(t, np.full(t.shape, -1e-3), 0.7, 0.0, BIT_RATE, drawn_is_negative=True)
+
+
+# SINGLE-SCALE FILES
+
+def test_single_scale_file_keeps_every_value_column(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency s21 s21\n 1e9 0.5 -0.25\n 2e9 0.25 -0.5\n")
+    scale, values = read_wrdata(path, 3, single_scale=True)
+    assert list(scale) == [1e9, 2e9]
+    assert values.shape == (2, 2)
+    assert values[0, 0] == 0.5 and values[1, 1] == -0.5
+
+
+def test_single_scale_file_is_not_read_as_pairs(tmp_path):
+    path = tmp_path / "pulse.txt"
+    path.write_text(" time vout vin\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    with pytest.raises(ValueError):
+        read_wrdata(path, 3)
+
+
+def test_single_scale_file_with_a_scale_going_back_fails(tmp_path):
+    path = tmp_path / "pulse.txt"
+    path.write_text(" time vout vin\n 1e-12 0.1 0.2\n 0 0.3 0.4\n")
+    with pytest.raises(ValueError):
+        read_wrdata(path, 3, single_scale=True)
