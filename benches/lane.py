@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lanedriver import lanedeck, link, measure, netlist  # noqa: E402
+from lanedriver import lanedeck, link, measure, netlist, plots  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -73,7 +73,7 @@ def lane(env, setup):
     sent = setup.bits()
     settled = setup.first_wclk_edge + lanedeck.WORD_PERIOD
     result = link.link_check(time, signals["rx"], sent, lanedeck.UI,
-                                t_start=setup.first_wclk_edge + 4 * lanedeck.WORD_PERIOD)
+                             t_start=setup.first_wclk_edge + 4 * lanedeck.WORD_PERIOD)
     energy = measure.energy_per_bit(time, signals["i_vdd"] + signals["i_rx"], env["vdd"],
                                     t_start=setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
                                     bit_rate=lanedeck.BIT_RATE, drawn_is_negative=True)
@@ -88,12 +88,8 @@ def lane(env, setup):
     }
     if result.inverted:
         log("lane: the far-end stream is inverted against the bits sent")
-    try:
-        from lanedriver import plots
-        plots.eye_png(folder / "eye.png", time, signals["rx"], lanedeck.UI, result,
-                      title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']} (schematic)")
-    except Exception as error:  # the plot is for people, the figures stand without it
-        log(f"lane: eye plot not written: {error}")
+    plots.eye_png(folder / "eye.png", time, signals["rx"], lanedeck.UI, result,
+                  title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']} (schematic)")
     return figures
 
 

@@ -60,7 +60,7 @@ def _code_bits(value, width):
     return bits
 
 
-def _pwl_word_source(name, node, levels, setup, vdd="vdd"):
+def _pwl_word_source(name, node, levels, setup):
     """CMOS data source through 100 ohm: one level per word, changing at the data instants."""
     points = [(0.0, levels[0])]
     for word, level in enumerate(levels):
@@ -68,7 +68,7 @@ def _pwl_word_source(name, node, levels, setup, vdd="vdd"):
         if word and level != levels[word - 1]:
             points.append((start, levels[word - 1]))
             points.append((start + setup.edge / 0.8, level))
-    text = " ".join(f"{t:.6e} {{{vdd}*{v}}}" for t, v in points)
+    text = " ".join(f"{t:.6e} {{vdd*{v}}}" for t, v in points)
     return [f"V{name} {name}_src 0 pwl({text})", f"R{name} {name}_src {node} 100"]
 
 

@@ -58,7 +58,11 @@ def link_check(t, v, sent, ui, t_start):
     first = max(0, -latency)
     last = min(len(sent), count - latency)
     eye = measure.eye(t, v, ui, t_start, sent[first:last], latency=latency + first)
-    return LinkResult(errors=comparison.errors, bits_checked=comparison.bits_checked,
+    # The lane must not invert, so an inverted stream counts its errors against the bits as sent
+    errors = comparison.errors
+    if comparison.inverted:
+        errors = comparison.bits_checked - comparison.errors
+    return LinkResult(errors=errors, bits_checked=comparison.bits_checked,
                       latency=latency, inverted=comparison.inverted, eye_height=eye.height,
                       eye_width=eye.width, eye_phase=eye.phase, t_start=t_start)
 

@@ -47,6 +47,8 @@ def test_inverted_stream_is_reported():
     t, v = nrz(1 - sent, 0.05, delay=3 * UI)
     result = link.link_check(t, v, sent, UI, t_start=1 * UI)
     assert result.inverted
+    # Every bit is wrong against the bits as sent
+    assert result.errors == result.bits_checked
 
 
 def test_half_amplitude_halves_the_height():
