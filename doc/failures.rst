@@ -112,6 +112,17 @@ Trim reach larger than planned (open)
 Whole lane
 ----------
 
+Operating point of the kit flip-flop at 25 C
+   A deck with the kit's DFFHQNx1 found no DC operating point at 25 C (gmin and source stepping
+   both failed), although the same deck converged at 27 C. Every transient bench skips the
+   operating point with uic. Block benches ramp vdd from zero, and the lane bench holds vdd from
+   the start and sets only its bias nets with .ic.
+
+Resistor-only cell for the pad loads
+   The two on-chip 50 ohm loads first stood in a leaf cell of their own, which held no transistor
+   and broke the rule that every listed cell does. They now stand in the driver level beside the
+   slices they terminate.
+
 Lane run far over its CPU budget
    The first whole-lane deck ran at about 140 CPU seconds a simulated nanosecond, so a 16 ns lane
    would have taken 40 minutes. The default sparse solver spent about 0.12 s on each time point of
@@ -124,3 +135,18 @@ Bias start-up longer than the lane's lead-in
    behind 400 fF of compensation, so after 1 ns vbref had reached 0.43 V of 0.59 V and vbcs
    0.14 V of 0.43 V. The lane bench starts both nets at their typical values, and the replica loop
    trims them to the corner's own values before the host releases the divider reset.
+
+Measurements
+------------
+
+Eye labelled one UI off
+   The link check first took the first phase with the fewest bit errors, which can sit at the edge
+   of the open region. The eye was then labelled one UI off and refused as misaligned. The check
+   now takes the middle of the widest run of best phases on a circular phase grid
+   (tests/test_link.py).
+
+Inverted stream counted as error-free
+   The bit comparison searches both polarities, and the link check reported an inverted lane with
+   the errors counted at the inverted polarity, so a lane with swapped outputs would have shown no
+   bit errors. An inverted stream now counts its errors against the bits as sent, and the test of
+   an inverted stream requires every bit to be an error.
