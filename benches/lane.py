@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Command bench of the lane: `lane` runs the corner's whole transistor deck."""
 
 import argparse
 import os

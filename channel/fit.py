@@ -1,5 +1,3 @@
-"""Fits the RLGC ladder of one channel side and writes channel/channel.sp."""
-
 import argparse
 import subprocess
 from dataclasses import dataclass, replace
@@ -275,7 +273,7 @@ def netlist(ladder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Channel ladder fit")
     parser.add_argument("--output", type=Path, default=NETLIST)
     args = parser.parse_args()
 

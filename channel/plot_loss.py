@@ -1,5 +1,3 @@
-"""Plots the channel insertion loss from ngspice and from the ladder's ABCD matrices."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -15,7 +13,7 @@ import fit  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Channel insertion loss plot")
     parser.add_argument("--rundir", type=Path, default=fit.ROOT / "build" / "run" / "channel_ac")
     parser.add_argument("--output", type=Path, default=fit.ROOT / "doc" / "plots" / "channel_loss.png")
     args = parser.parse_args()

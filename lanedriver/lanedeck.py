@@ -1,5 +1,3 @@
-"""Whole-lane transient deck: stimulus, lane instance, channel and far-end receiver."""
-
 from dataclasses import dataclass, field
 
 from lanedriver import measure

@@ -1,5 +1,3 @@
-"""Far-end link check: decisions against the bits sent, then the eye at the latency found."""
-
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""SPICE netlist reader for the lane's structural checks (elements, subcircuits, includes)."""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

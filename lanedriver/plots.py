@@ -1,5 +1,3 @@
-"""Small PNG plots for the datasheet."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Measurement chain on an ideal 8 mA current-steering driver through pads, channel and receiver."""
-
 import shutil
 import subprocess
 
