@@ -8,7 +8,7 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: setup test lane signoff channel channel-plot blocks clean
+.PHONY: setup test lane logic signoff channel channel-plot blocks rtl-check clean
 
 setup: $(VENV)/.done
 
@@ -21,6 +21,10 @@ $(VENV)/.done: pyproject.toml
 lane: setup
 	signoff sim signoff/lane.toml lane --corner tt
 	cp build/signoff/lane.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
+
+# Controller cases on the model and the reset test in Icarus
+logic: setup
+	$(PY) benches/logic.py
 
 test: setup
 	$(PY) -m pytest -q
@@ -35,6 +39,15 @@ blocks:
 	  echo "== $$name $(CORNER)"; \
 	  benches/ngrun $(CORNER) $$deck build/run/$$name.$(CORNER) || exit 1; \
 	done
+
+# Controller synthesis with the latch check, then an Icarus compile
+RTL := $(wildcard rtl/*.sv)
+
+rtl-check:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -s rtl/synth_check.ys
+	! grep -qi 'latch inferred' build/rtl/synth.log
+	iverilog -g2012 -Wall -o build/rtl/lane_ctrl.vvp $(RTL)
 
 # Ladder fit, writes channel/channel.sp
 channel: setup
