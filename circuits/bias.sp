@@ -1,14 +1,11 @@
 .subckt bias vdd vss iref vbcs vbref
 
 * SLICE REFERENCE
-* The diode is 3 fins plus a four-high stack of 1-fin devices, because 25:3.75 has no whole-fin
-* ratio. Its size was set so that a 25-fin mirror at Vds 0.3 V sinks 0.667 mA at tt.
-Nref0 iref vbref vss vss nmos_lvt l=21n nfin=3 ; bulk of the 25:3.75 diode
-Nref1 iref vbref ref1 vss nmos_lvt l=21n nfin=1 ; four-high stack adds the remaining fraction of a fin
-Nref2 ref1 vbref ref2 vss nmos_lvt l=21n nfin=1 ; second of the four
-Nref3 ref2 vbref ref3 vss nmos_lvt l=21n nfin=1 ; third of the four
-Nref4 ref3 vbref vss vss nmos_lvt l=21n nfin=1 ; last of the four
-Rfilter iref vbref {2k*rscale} ; gate-line filter, carries no DC so vbref equals the diode voltage
+* iref runs through a 6:40 copy of a slice half, so the reference tail sits at the Vds of the slice
+* tails with their pair on. The pair copy's gate is at vdd like an on pair's gate.
+Nrefpair iref vdd refsource vss nmos_slvt l=21n nfin=14 ; 96 fins scaled by 6:40, rounded down
+Nreftail refsource vbref vss vss nmos_lvt l=21n nfin=6 ; 40-fin slice tail scaled by 6:40
+Rfilter iref vbref {2k*rscale} ; gate-line filter, carries no DC so vbref equals the reference voltage
 Cfilter vbref vss {200f*cscale} ; holds vbref against tail kick-back, 0.4 ns with Rfilter
 
 * SWING TARGET
@@ -25,17 +22,15 @@ Ninp mirror target amptail vss nmos_slvt l=21n nfin=4 ; SLVT pair keeps its tail
 Ninn stage1 replica amptail vss nmos_slvt l=21n nfin=4 ; matched to Ninp
 Nmirror mirror mirror vdd vdd pmos_lvt l=21n nfin=2 ; 2 fins carry half the 50 uA tail
 Nout stage1 mirror vdd vdd pmos_lvt l=21n nfin=2 ; matched to Nmirror
-Namptail amptail vbref vss vss nmos_lvt l=21n nfin=2 ; 2 fins on vbref give about 50 uA
-Ndrive vbcs stage1 vdd vdd pmos_lvt l=21n nfin=6 ; 6 fins against the 1-fin sink hold the drop within 2 % at every corner
-Nsink vbcs vbref vss vss nmos_lvt l=21n nfin=1 ; 27 uA pull-down, enough slew back after start-up
+Namptail amptail vbref vss vss nmos_lvt l=21n nfin=3 ; 3 fins on vbref give about 50 uA
+Ndrive vbcs stage1 vdd vdd pmos_lvt l=21n nfin=6 ; 6 fins against the 2-fin sink hold the drop within 2 % at every corner
+Nsink vbcs vbref vss vss nmos_lvt l=21n nfin=2 ; 33 uA pull-down, enough slew back after start-up
 Ccomp vbcs vss {400f*cscale} ; load compensation makes vbcs the dominant pole, settles in 5 ns at ss
 
 * WIRE LOADS
 Cw_iref iref vss {0.15f*wirescale}
 Cw_vbref vbref vss {0.15f*wirescale}
-Cw_ref1 ref1 vss {0.15f*wirescale}
-Cw_ref2 ref2 vss {0.15f*wirescale}
-Cw_ref3 ref3 vss {0.15f*wirescale}
+Cw_refsource refsource vss {0.15f*wirescale}
 Cw_target target vss {0.15f*wirescale}
 Cw_replica replica vss {0.15f*wirescale}
 Cw_common common vss {0.15f*wirescale}

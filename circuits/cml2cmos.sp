@@ -1,7 +1,8 @@
 .subckt cml2cmos vdd vss ckp ckn wclk
 
 * INPUT INVERTERS
-* DC coupled so that wclk stays low while the dividers are held in reset.
+* DC coupled, so wclk follows ckp even when the clock stops. The lane feeds ck168n to ckp, and the
+* divider reset holds ck168n high, so wclk sits high while the dividers are held in reset.
 Nampp1 yp ckp vdd vdd pmos_lvt l=21n nfin=3 ; 3:2 against the nFET lifts the trip point to the 0.41 V input centre
 Namppn yp ckp vss vss nmos_lvt l=21n nfin=2 ; 2 fins, light load on the divider output
 Nampn1 yn ckn vdd vdd pmos_lvt l=21n nfin=3 ; matched to Nampp1

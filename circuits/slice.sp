@@ -3,13 +3,13 @@
 * MAIN PAIR
 Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
 Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=25 ; 0.667 mA from vbref, 25 fins hold the unit within 3 %
+Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=40 ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
 
 * POST PAIR
 * Crossed onto the pads so that the post stream subtracts.
 Npostp txp postp postsource vss nmos_slvt l=21n nfin=96 ; same as the main pair
 Npostn txn postn postsource vss nmos_slvt l=21n nfin=96 ; same as the main pair
-Nposttail postsource postgate vss vss nmos_lvt l=21n nfin=25 ; 0.667 mA from vbref, 25 fins hold the unit within 3 %
+Nposttail postsource postgate vss vss nmos_lvt l=21n nfin=40 ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
 
 * MAIN TAIL GATE SWITCH
 * Each enable switches its tail gate between vbref and vss, because a series switch has no headroom under the pads.

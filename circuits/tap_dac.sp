@@ -1,10 +1,10 @@
 .subckt tap_dac vdd vss vbref c5 c4 c3 c2 c1 c0 postp postn txp txn
 
 * UNIT REFERENCE
-Nref pref vbref vss vss nmos_lvt l=21n nfin=2 ; 53 uA from vbref
+Nref pref vbref vss vss nmos_lvt l=21n nfin=3 ; 50 uA from vbref
 Npdiode pref pref vdd vdd pmos_lvt l=21n nfin=6 ; one-to-one with the mirror
-Npmirror unit pref vdd vdd pmos_lvt l=21n nfin=6 ; 53 uA into the unit diode, ratio raised because the unit tails sit at a lower drain voltage than the diode
-Nudiode unit unit vss vss nmos_lvt l=21n nfin=2 ; 27 uA a fin in the diode gives about 17 uA a fin in the tails, full scale 20 % of four post slices
+Npmirror unit pref vdd vdd pmos_lvt l=21n nfin=6 ; 40 uA into the unit diode at tt, ratio raised because the unit tails sit at a lower drain voltage than the diode
+Nudiode unit unit vss vss nmos_lvt l=21n nfin=2 ; 20 uA a fin in the diode gives about 17 uA a fin in the tails at tt, full scale 20 % of four post slices
 
 * SIGN
 Nsigninvp c5b c5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size

@@ -18,7 +18,7 @@ LEVELS = [
 CHANNEL = "channel/channel.sp"
 
 # Bias nets at their typical values (bias block bench)
-BIAS_START = {"xlane.vbcs": 0.43, "xlane.vbref": 0.59}
+BIAS_START = {"xlane.vbcs": 0.43, "xlane.vbref": 0.47}
 
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)
 POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
@@ -37,6 +37,7 @@ class LaneSetup:
     step: float = 2e-12                   # largest time step
     offset_code: int = 0
     tap_code: int = 0
+    cmptrim_code: int = 0
     seed: int = 0x7F
     levels: list = field(default_factory=lambda: list(LEVELS))
 
@@ -100,14 +101,13 @@ def stimulus(setup):
         "",
         "* STATIC CONTROLS",
     ]
-    # No calibration runs yet, so the trim DACs sit at their zero codes and no device carries mismatch
     post = POST_CODES[setup.ratio]
     statics = {"half": 0, "idle": 0, "cmpclk": 0, "swap1": 0, "swap0": 0}
     for index, bit in zip(range(3, -1, -1), post):
         statics[f"post{index}"] = int(bit)
     for index in range(12):
         statics[f"calmask{index}"] = 0
-    for prefix, value in (("off", setup.offset_code), ("tap", setup.tap_code), ("trim", 0)):
+    for prefix, value in (("off", setup.offset_code), ("tap", setup.tap_code), ("trim", setup.cmptrim_code)):
         for index, bit in zip(range(5, -1, -1), _code_bits(value, 6)):
             statics[f"{prefix}{index}"] = bit
     for name, level in statics.items():
@@ -134,7 +134,9 @@ def lane_instance():
 
 def far_end():
     return [
-        "* CHANNEL AND BENCH RECEIVER, 150 FF PADS, 50 OHM TO VDD",
+        "* PADS, CHANNEL AND BENCH RECEIVER, 150 FF PADS AT BOTH ENDS, 50 OHM TO VDD",
+        "Cpadtxp txp 0 150f",
+        "Cpadtxn txn 0 150f",
         "Xchannel txp txn rxp rxn channel",
         "Cpadrxp rxp 0 150f",
         "Cpadrxn rxn 0 150f",

@@ -18,15 +18,14 @@ module lane_prbs (
   lane_sync ones_command (.clk(cclk), .rst_n(rst_n), .in(constant_ones), .out(ones_sync));
 
   // x^7 + x^6 + 1, bit 0 sent first
-  function automatic logic [31:0] prbs_word(input logic [6:0] last);
-    logic [38:0] stream;
-    stream = {32'd0, last};
-    for (int n = 7; n < 39; n++)
-      stream[n] = stream[n-7] ^ stream[n-6];
-    return stream[38:7];
-  endfunction
+  // Unrolled as nets, because Icarus spends most of a calibration run in a looping function here.
+  logic [38:0] stream;
 
-  assign prbs_next = prbs_word(history);
+  assign stream[6:0] = history;
+  for (genvar n = 7; n < 39; n++) begin : prbs_bits
+    assign stream[n] = stream[n-7] ^ stream[n-6];
+  end
+  assign prbs_next = stream[38:7];
 
   always_ff @(posedge cclk or negedge rst_n)
     if (!rst_n) begin

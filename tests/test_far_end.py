@@ -24,7 +24,7 @@ def ideal_deck(bits, main, post, wave):
     delay = 0.2e-9
     lines = ["ideal current-steering driver through the lane's far end", f".include {ROOT}/{lanedeck.CHANNEL}"]
     lines += ["Vdd vdd 0 0.7", "Vrx vddrx 0 0.7"]
-    lines += ["Rlp vdd txp 50", "Rln vdd txn 50", "Cpp txp 0 150f", "Cpn txn 0 150f"]
+    lines += ["Rlp vdd txp 50", "Rln vdd txn 50"]
     lines += [f"Imain txp txn pwl({current_pwl(bits, -main / 2, delay)})"]
     lines += [f"Ipost txp txn pwl({current_pwl(bits, post / 2, delay + UI)})"]
     lines += [f"Idcp txp 0 {(main + post) / 2}", f"Idcn txn 0 {(main + post) / 2}"]

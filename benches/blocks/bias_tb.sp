@@ -8,9 +8,10 @@ Iref 0 irefpin 100u
 Rirefsource irefpin 0 10Meg
 Xbias vdd 0 irefpin vbcs vbref bias
 
-* SLICE UNIT ON VBREF AT VDS 0.3 V
-Vslice slicedrain 0 0.3
-Nslice slicedrain vbref 0 0 nmos_lvt l=21n nfin=25
+* SLICE HALF ON VBREF, PAD LOW 0.2 V UNDER VDD
+Vslice padlow 0 {vdd-0.2}
+Npair padlow vdd slicesource 0 nmos_slvt l=21n nfin=96
+Nslice slicesource vbref 0 0 nmos_lvt l=21n nfin=40
 
 * CML STAGES ON VBCS, SWITCH ON, OWN SUPPLY
 Vstage vstage 0 {vdd}
@@ -30,7 +31,8 @@ let target = v(vdd)*0.3/0.7
 let bias_ma = -1000*i(vdd)
 echo "vbref_v = $&v(vbref)"
 echo "vbcs_v = $&v(vbcs)"
-echo "slice25_ma = $&slice_ma"
+echo "slice_ma = $&slice_ma"
+echo "slice_tail_vds_v = $&v(slicesource)"
 echo "drop84_v = $&drop84"
 echo "drop16_v = $&drop16"
 echo "drop_target_v = $&target"

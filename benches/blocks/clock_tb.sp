@@ -42,7 +42,8 @@ Xratemux vddmux 0 vbcs ckp ckn bp bn half ckfp ckfn rate_mux
 Xdiv42 vdddiv 0 ckfp ckfn rst ck42p ck42n div2
 Xdiv84 vdddiv 0 ck42p ck42n rst ck84p ck84n div2
 Xdiv168 vdddiv 0 ck84p ck84n rst ck168p ck168n div2
-Xcml2cmos vddc2c 0 ck168p ck168n wclk cml2cmos
+* cml2cmos takes ck168n on its ckp input, as in the lane.
+Xcml2cmos vddc2c 0 ck168n ck168p wclk cml2cmos
 
 * LOADS
 * Final stage, five latches and two muxes, as 84 RVT fins of clock gate per side.
@@ -83,6 +84,7 @@ Clogic wclk 0 20f
 .meas tran vbref_v find v(vbref) at=9n
 
 * WORD CLOCK
+.meas tran wclk_in_reset find v(wclk) at={release-0.5n}
 .meas tran wclk_mean avg v(wclk) from=7.94n to=10.5n
 .meas tran wclk_rise trig v(wclk) val={0.2*vdd} td=7n rise=1 targ v(wclk) val={0.8*vdd} td=7n rise=1
 

@@ -81,24 +81,96 @@ Rfarn txn vdd 50
 .control
 * Each analysis makes a new plot, so results are carried in variables.
 
-* PARKED OFFSET AND OFFSET DAC
+* PARKED OFFSET AND OFFSET DAC AT EACH RATIO
 alterparam idl=1
+alterparam posts=0
+alterparam offc=0
 reset
 op
 let tmp = v(txp)-v(txn)
-set parked = $&tmp
+set parked1 = $&tmp
 alterparam offc=31
 reset
 op
 let tmp = v(txp)-v(txn)
-set offpos = $&tmp
+set offpos1 = $&tmp
 alterparam offc=-31
 reset
 op
 let tmp = v(txp)-v(txn)
-set offneg = $&tmp
+set offneg1 = $&tmp
+alterparam posts=3
+alterparam offc=0
+reset
+op
+let tmp = v(txp)-v(txn)
+set parked15 = $&tmp
+alterparam offc=31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offpos15 = $&tmp
+alterparam offc=-31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offneg15 = $&tmp
+alterparam posts=7
+alterparam offc=0
+reset
+op
+let tmp = v(txp)-v(txn)
+set parked2 = $&tmp
+alterparam offc=31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offpos2 = $&tmp
+alterparam offc=-31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offneg2 = $&tmp
+alterparam posts=15
+alterparam offc=0
+reset
+op
+let tmp = v(txp)-v(txn)
+set parked3 = $&tmp
+alterparam offc=31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offpos3 = $&tmp
+alterparam offc=-31
+reset
+op
+let tmp = v(txp)-v(txn)
+set offneg3 = $&tmp
 alterparam offc=0
 alterparam idl=0
+
+* SLICE CURRENT AT RATIOS 1 AND 3
+* Ratio 3 is taken with constant data, where eight main pairs and four post pairs pull opposite pads.
+alterparam posts=0
+alterparam mainbit=1
+alterparam postbit=0
+reset
+op
+let tmp = @n.xdrv.xslice1.nmaintail[ids]+@n.xdrv.xslice2.nmaintail[ids]+@n.xdrv.xslice3.nmaintail[ids]+@n.xdrv.xslice4.nmaintail[ids]+@n.xdrv.xslice5.nmaintail[ids]+@n.xdrv.xslice6.nmaintail[ids]+@n.xdrv.xslice7.nmaintail[ids]+@n.xdrv.xslice8.nmaintail[ids]+@n.xdrv.xslice9.nmaintail[ids]+@n.xdrv.xslice10.nmaintail[ids]+@n.xdrv.xslice11.nmaintail[ids]+@n.xdrv.xslice12.nmaintail[ids]+@n.xdrv.xslice9.nposttail[ids]+@n.xdrv.xslice10.nposttail[ids]+@n.xdrv.xslice11.nposttail[ids]+@n.xdrv.xslice12.nposttail[ids]
+set islice1 = $&tmp
+let tmp = v(xdrv.xslice1.mainsource)
+set tailvds1 = $&tmp
+let tmp = @n.xdrv.xslice1.nmaintail[gm]/@n.xdrv.xslice1.nmaintail[gds]
+set tailgain1 = $&tmp
+let tmp = v(vbref)
+set vbref = $&tmp
+alterparam posts=15
+alterparam postbit=1
+reset
+op
+let tmp = @n.xdrv.xslice1.nmaintail[ids]+@n.xdrv.xslice2.nmaintail[ids]+@n.xdrv.xslice3.nmaintail[ids]+@n.xdrv.xslice4.nmaintail[ids]+@n.xdrv.xslice5.nmaintail[ids]+@n.xdrv.xslice6.nmaintail[ids]+@n.xdrv.xslice7.nmaintail[ids]+@n.xdrv.xslice8.nmaintail[ids]+@n.xdrv.xslice9.nmaintail[ids]+@n.xdrv.xslice10.nmaintail[ids]+@n.xdrv.xslice11.nmaintail[ids]+@n.xdrv.xslice12.nmaintail[ids]+@n.xdrv.xslice9.nposttail[ids]+@n.xdrv.xslice10.nposttail[ids]+@n.xdrv.xslice11.nposttail[ids]+@n.xdrv.xslice12.nposttail[ids]
+set islice3 = $&tmp
 
 * DC LEVELS AT RATIO 2
 alterparam posts=7
@@ -220,11 +292,22 @@ meas tran osteady find vd at=$&tc
 meas tran ztrans find vd at=$&td
 
 * REPORT
-let parked_offset_mv = $parked*1000
-let offset_reach_pos_mv = ($offpos - $parked)*1000
-let offset_reach_neg_mv = ($offneg - $parked)*1000
+let parked_offset_ratio1_mv = $parked1*1000
+let offset_reach_pos_ratio1_mv = ($offpos1 - $parked1)*1000
+let offset_reach_neg_ratio1_mv = ($offneg1 - $parked1)*1000
+let parked_offset_ratio1_5_mv = $parked15*1000
+let offset_reach_pos_ratio1_5_mv = ($offpos15 - $parked15)*1000
+let offset_reach_neg_ratio1_5_mv = ($offneg15 - $parked15)*1000
+let parked_offset_ratio2_mv = $parked2*1000
+let offset_reach_pos_ratio2_mv = ($offpos2 - $parked2)*1000
+let offset_reach_neg_ratio2_mv = ($offneg2 - $parked2)*1000
+let parked_offset_ratio3_mv = $parked3*1000
+let offset_reach_pos_ratio3_mv = ($offpos3 - $parked3)*1000
+let offset_reach_neg_ratio3_mv = ($offneg3 - $parked3)*1000
+let offset_step_ratio1_mv = ($offpos1 - $offneg1)*1000/62
 let tap_reach_pos_mv = ($tappos - $vpp)*1000
 let tap_reach_neg_mv = ($tapneg - $vpp)*1000
+let tap_step_mv = ($tapneg - $tappos)*1000/62
 let swing_ratio1_mvppd = $swing1*1000
 let rise_10_90_ps = $rise1*1e12
 let gate_rise_10_90_ps = $gaterise*1e12
@@ -241,13 +324,23 @@ let calmask_null_mv = $calnull*1000
 let dc_amb_mv = $vpp*1000
 let ratio2_dc = ($vab - $vba)/($vpp - $vnn)
 let i_predrivers_ma = $ipre*1000
-let i_slices_ma = $islice*1000
+let i_slices_ratio1_ma = $islice1*1000
+let i_slices_ratio2_ma = $islice*1000
+let i_slices_ratio3_ma = $islice3*1000
+let tail_vds_ratio1_mv = $tailvds1*1000
+let tail_gm_gds_ratio1 = $tailgain1
+let vbref_mv = $vbref*1000
 let i_dacs_zero_ma = $idac*1000
 let i_dacs_full_ma = $idacfull*1000
 let i_total_ma = $itotal*1000
-print parked_offset_mv offset_reach_pos_mv offset_reach_neg_mv tap_reach_pos_mv tap_reach_neg_mv
+print parked_offset_ratio1_mv offset_reach_pos_ratio1_mv offset_reach_neg_ratio1_mv
+print parked_offset_ratio1_5_mv offset_reach_pos_ratio1_5_mv offset_reach_neg_ratio1_5_mv
+print parked_offset_ratio2_mv offset_reach_pos_ratio2_mv offset_reach_neg_ratio2_mv
+print parked_offset_ratio3_mv offset_reach_pos_ratio3_mv offset_reach_neg_ratio3_mv
+print offset_step_ratio1_mv tap_reach_pos_mv tap_reach_neg_mv tap_step_mv
 print swing_ratio1_mvppd rise_10_90_ps gate_rise_10_90_ps predriver1_mvppd predriver2_mvppd pad_low_mv
 print trans_high_mv trans_low_mv steady_high_mv steady_low_mv ratio2_tran dc_ab_mv dc_amb_mv ratio2_dc calmask_null_mv
-print i_predrivers_ma i_slices_ma i_dacs_zero_ma i_dacs_full_ma i_total_ma
+print i_slices_ratio1_ma i_slices_ratio2_ma i_slices_ratio3_ma tail_vds_ratio1_mv tail_gm_gds_ratio1 vbref_mv
+print i_predrivers_ma i_dacs_zero_ma i_dacs_full_ma i_total_ma
 .endc
 .end
