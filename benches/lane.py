@@ -9,7 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lanedriver import lanedeck, link, measure, netlist, plots  # noqa: E402
+from lanedriver.environment import use_project_python  # noqa: E402
+
+use_project_python(__file__)
+
+from lanedriver import blocks, lanedeck, link, measure, netlist, plots  # noqa: E402
+from model import plots as model_plots  # noqa: E402
+from model import pulse  # noqa: E402
+
+# Mismatch seed of the lane run, one of the blocks bench's seeds
+LANE_SEED = 1
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -55,9 +64,36 @@ def run_ngspice(folder, deck_name):
     return log_path
 
 
+def calibrate(setup, folder):
+    """Measures the blocks at the lane's seed, calibrates on the model with the RTL, applies the codes."""
+    block_env = blocks.environment()
+    netlist_path = blocks.seeded_netlist(block_env, LANE_SEED, folder / "blocks")
+    run = blocks.measure_seed(block_env, LANE_SEED, folder / "blocks", netlist=netlist_path, with_corner=True)
+    params_path = folder / "params.json"
+    run.params.save(params_path)
+    codes_path = folder / "codes.json"
+    blocks.tb_run(["calibrate", "--out", codes_path, "--trace", folder / "trace.json", params_path],
+                  folder / "calibrate.log")
+    entry = blocks.read_codes(codes_path, 1)[0]
+    if entry["state"] != "RUN":
+        raise SystemExit(f"lane bench: calibration at seed {LANE_SEED} ended in FAIL "
+                         f"(code {entry['fail_code']}, ratio index {entry['fail_ratio']})")
+
+    key = f"{setup.ratio:g}"
+    setup.offset_code = blocks.code_of(entry, "offset", key)
+    setup.tap_code = blocks.code_of(entry, "tap", key) if setup.ratio != 1.0 else 0
+    setup.cmptrim_code = blocks.code_of(entry, "cmptrim", "parked")
+    # The seeded netlist holds the level files, one copy of a cell per instance
+    setup.levels = []
+    log(f"lane: seed {LANE_SEED}, offset {setup.offset_code}, tap {setup.tap_code}, "
+        f"cmptrim {setup.cmptrim_code}")
+    return run.params, netlist_path
+
+
 def lane(env, setup):
     folder = env["dir"]
-    deck = lanedeck.deck(setup, env["header"], env["netlist"])
+    params, cells = calibrate(setup, folder)
+    deck = lanedeck.deck(setup, env["header"], cells)
     (folder / "lane.sp").write_text(deck)
     problems = netlist.ip_violations(netlist.read(folder / "lane.sp", ROOT))
     if problems:
@@ -76,19 +112,32 @@ def lane(env, setup):
     energy = measure.energy_per_bit(time, signals["i_vdd"] + signals["i_rx"], env["vdd"],
                                     t_start=setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
                                     bit_rate=lanedeck.BIT_RATE, drawn_is_negative=True)
+
+    # Model eye at the same corner, seed and ratio
+    model_height, model_width, far_end = pulse.lane_eye(params, ratio=setup.ratio)
+    height = 1e3 * result.eye_height
     figures = {
         "bit_errors": result.errors,
         "bits_checked": result.bits_checked,
-        "eye_height_mv": 1e3 * result.eye_height,
+        "eye_height_mv": height,
         "eye_width_ui": result.eye_width,
         "energy_pj_per_bit": 1e12 * energy,
         "ckf_swing_mv": 1e3 * link.swing(time, signals["ckf"], settled),
         "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled),
+        "model_eye_height_mv": model_height,
+        "model_eye_width_ui": model_width,
     }
+    # A closed transistor eye leaves the agreement row without its figure, so the row fails
+    if height > 0:
+        figures["model_eye_error_pct"] = measure.relative_error_pct(model_height, height)
+    else:
+        log(f"lane: the transistor eye is closed ({height:.2f} mV), so the model is not compared")
     if result.inverted:
         log("lane: the far-end stream is inverted against the bits sent")
     plots.eye_png(folder / "eye.png", time, signals["rx"], lanedeck.UI, result,
-                  title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']} (schematic)")
+                  title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED} (schematic)")
+    model_plots.comparison_png(folder / "eye_model.png", far_end, folder / "eye.png",
+                               title=f"Model, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED}")
     return figures
 
 

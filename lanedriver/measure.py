@@ -241,6 +241,16 @@ def energy_per_bit(t, i_supply, vdd, t_start, bit_rate, word_bits=16, *, drawn_i
     return vdd * drawn / bit_rate
 
 
+def relative_error_pct(value, reference):
+    """|value - reference| in % of reference, which must be positive (an eye height, a swing)."""
+    value, reference = float(value), float(reference)
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise ValueError(f"values must be finite, got {value} and {reference}")
+    if reference <= 0:
+        raise ValueError(f"reference {reference} must be positive")
+    return 100.0 * abs(value - reference) / reference
+
+
 def _as_waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lanedriver.measure import compare_bits, energy_per_bit, eye, prbs7, read_wrdata, sample
+from lanedriver.measure import (compare_bits, energy_per_bit, eye, prbs7, read_wrdata, relative_error_pct,
+                                sample)
 
 UI = 40e-12
 AMPLITUDE = 0.05
@@ -341,3 +342,17 @@ def test_single_scale_file_with_a_scale_going_back_fails(tmp_path):
     path.write_text(" time vout vin\n 1e-12 0.1 0.2\n 0 0.3 0.4\n")
     with pytest.raises(ValueError):
         read_wrdata(path, 3, single_scale=True)
+
+
+# RELATIVE ERROR
+
+def test_relative_error_is_taken_against_the_reference():
+    assert relative_error_pct(60.0, 50.0) == pytest.approx(20.0)
+    assert relative_error_pct(50.0, 60.0) == pytest.approx(100.0 / 6)
+    assert relative_error_pct(40.0, 50.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("value, reference", [(10.0, 0.0), (10.0, -5.0), (float("nan"), 5.0), (1.0, float("inf"))])
+def test_relative_error_refuses_a_bad_reference(value, reference):
+    with pytest.raises(ValueError):
+        relative_error_pct(value, reference)

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lanedriver.environment import use_project_python  # noqa: E402
+
+use_project_python(__file__)
+
+from lanedriver import blockdecks, blocks  # noqa: E402
+from model.params import RATIOS, ratio_key  # noqa: E402
+
+# Mismatch seeds of the sign-off run. Every FinFET of the IP carries delvtrand from
+# default_rng(seed), sigma 25 mV over the square root of nfin; a positive value lowers its threshold.
+SEEDS = tuple(range(1, 21))
+# This seed also gets the step responses and timing, and the idle-exit and rate-change cases
+MODE_SEED = 1
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, help="first N seeds only, while designing (sign-off runs all)")
+    args = parser.parse_args()
+    seeds = SEEDS[:args.seeds] if args.seeds else SEEDS
+    env = blocks.environment()
+    folder = env.folder
+    log(f"blocks: corner {env.corner}, seeds {seeds[0]}..{seeds[-1]}, sigma "
+        f"{blocks.mismatch.SIGMA_ONE_FIN * 1e3:g} mV over the square root of nfin")
+
+    # PARAMETERS PER SEED
+    start = blocks.cpu_seconds()
+    runs, paths = [], []
+    for seed in seeds:
+        run = blocks.measure_seed(env, seed, folder / f"seed{seed}", with_corner=seed == MODE_SEED)
+        path = folder / f"params_seed{seed}.json"
+        run.params.save(path)
+        runs.append(run)
+        paths.append(path)
+        log(f"blocks: seed {seed} measured in {run.seconds:.1f} CPU s ({run.strobes} comparator strobes)")
+    measured = blocks.cpu_seconds()
+
+    # CALIBRATION ON THE MODEL
+    blocks.tb_run(["calibrate", "--out", folder / "codes.json", *paths], folder / "calibrate.log")
+    entries = blocks.match_codes(blocks.read_codes(folder / "codes.json", len(paths)), paths)
+    calibrated = blocks.cpu_seconds()
+
+    # CODES BACK TO THE TRANSISTORS
+    rows = []
+    for run, entry in zip(runs, entries):
+        row = blocks.Row(run.seed, run.params, entry)
+        if entry["state"] == "FAIL":
+            log(f"blocks: seed {run.seed} ended in FAIL (code {entry.get('fail_code')}, ratio index "
+                f"{entry.get('fail_ratio')}), so its residual and ratios are not applied")
+        else:
+            row.applied = blocks.apply_codes(env, run, entry)
+        rows.append(row)
+    applied = blocks.cpu_seconds()
+
+    # IDLE EXIT AND RATE CHANGE ON THE MODEL
+    blocks.tb_run(["modes", "--out", folder / "modes.json", paths[seeds.index(MODE_SEED)]], folder / "modes.log")
+    modes = blocks.read_modes(folder / "modes.json")
+    finished = blocks.cpu_seconds()
+
+    # TABLE
+    log("blocks: per-seed table (pad mV, comparator flip points at the pad, codes from the logic on the model)")
+    for line in blocks.table(rows):
+        log("  " + line)
+    log(f"blocks: CPU s parameters {measured - start:.0f}, calibration {calibrated - measured:.0f}, "
+        f"residuals {applied - calibrated:.0f}, modes {finished - applied:.0f}, total {finished - start:.0f}")
+    timing = runs[seeds.index(MODE_SEED)].params.timing
+    log(f"blocks: seed {MODE_SEED} wake {timing.wake_ns:.3f} ns, rate settle {timing.rate_settle_ns:.3f} ns, "
+        f"final-stage duty-cycle error {timing.dcd_ps:.2f} ps")
+
+    # FIGURES
+    done = [row for row in rows if row.applied]
+    failures = len(rows) - len(done)
+    figures = {
+        "offset_raw_mv": blocks.worst_magnitude(run.params.driver.parked_mv[ratio_key(r)] for run in runs for r in RATIOS),
+        "calibration_failures": failures,
+    }
+    if done:
+        figures["pad_swing_mvppd"] = blocks.worst_low(row.applied.swing_mvppd for row in done)
+        figures["offset_residual_mv"] = blocks.worst_magnitude(
+            row.applied.residual_mv[ratio_key(r)] for row in done for r in RATIOS)
+        figures["ratio_error_pct"] = blocks.worst_magnitude(
+            row.applied.ratio_error_pct[ratio_key(r)] for row in done for r in RATIOS)
+        figures["comparator_residual_mv"] = blocks.worst_magnitude(row.applied.comparator_residual_mv for row in done)
+    figures.update(modes)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not done:
+        log("blocks: every seed ended in FAIL, so no residual, ratio or swing was measured")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blockdecks.SimulationError, ValueError, RuntimeError, FileNotFoundError) as error:
+        log(f"blocks: {error}")
+        sys.exit(1)

@@ -1,0 +1,324 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from lanedriver import blockdecks as decks
+from lanedriver import blocks
+from model import params as model
+
+
+# CODES AND CONTROLS
+
+def test_code_bits_are_sign_magnitude():
+    assert decks.code_bits(5) == [0, 0, 0, 1, 0, 1]
+    assert decks.code_bits(-31) == [1, 1, 1, 1, 1, 1]
+    assert decks.code_bits(0) == [0] * 6
+    with pytest.raises(ValueError):
+        decks.code_bits(32)
+
+
+def test_controls_of_a_state():
+    levels = decks.DriverState(ratio=2.0, idle=0, offset=-3, tap=16, calmask=0b101).controls()
+    assert [levels[f"post{k}"] for k in range(4)] == [1, 1, 1, 0]
+    assert levels["idle"] == 0
+    assert [levels[f"off{k}"] for k in range(5, -1, -1)] == [1, 0, 0, 0, 1, 1]
+    assert [levels[f"tap{k}"] for k in range(5, -1, -1)] == [0, 1, 0, 0, 0, 0]
+    assert [levels[f"calmask{k}"] for k in range(3)] == [1, 0, 1]
+
+
+def test_subset_mask_leaves_only_the_subset():
+    assert decks.subset_mask((1, 2)) == 0xFFC
+    assert decks.subset_mask((7, 8, 12)) == 0x73F
+    assert all(sum(map(len, subsets)) == 12 - {1.5: 2, 2.0: 3, 3.0: 4}[ratio] and
+               all(len(s) == {1.5: 2, 2.0: 3, 3.0: 4}[ratio] for s in subsets)
+               for ratio, subsets in decks.TAP_SUBSETS.items())
+
+
+def test_schedule_gives_idle_changes_the_longer_window():
+    states = [decks.DriverState(idle=1), decks.DriverState(idle=1, offset=31), decks.DriverState(idle=0)]
+    plan = decks.schedule(states)
+    assert np.diff(plan.starts) == pytest.approx([decks.SETTLE_FIRST, decks.SETTLE_CODE])
+    assert plan.stop - plan.starts[-1] == pytest.approx(decks.SETTLE_IDLE)
+    assert all(start < sample < start + 2.01e-9 for start, sample in zip(plan.starts, plan.samples))
+
+
+# DRIVER WAVEFORMS
+
+def write_driver_waveform(path, plan, vdiff, vcm=0.6):
+    time = np.linspace(0, plan.stop, 2001)
+    columns = [vcm + vdiff(time) / 2, vcm - vdiff(time) / 2] + [np.full_like(time, 6.5e-4)] * 16
+    path.write_text("\n".join(" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)) + "\n")
+
+
+def test_driver_samples_read_at_each_window_end(tmp_path):
+    states = [decks.DriverState(offset=c) for c in (0, 31, -31)]
+    plan = decks.schedule(states)
+    levels = [0.001, 0.015, -0.014]
+    write_driver_waveform(tmp_path / "driver.txt", plan,
+                          lambda t: np.select([t < plan.starts[1], t < plan.starts[2]], levels[:2], levels[2]))
+    samples = decks.read_driver(tmp_path / "driver.txt", states, plan)
+    assert [s.vdiff_mv for s in samples] == pytest.approx([1.0, 15.0, -14.0], abs=1e-6)
+    assert samples[0].vcm_mv == pytest.approx(600.0)
+    assert samples[0].main_ma == pytest.approx([0.65] * 12) and len(samples[0].post_ma) == 4
+
+
+def test_driver_waveform_too_short_fails(tmp_path):
+    states = [decks.DriverState(), decks.DriverState(offset=5)]
+    plan = decks.schedule(states)
+    write_driver_waveform(tmp_path / "driver.txt", decks.Schedule([0], [0], plan.stop / 2), lambda t: 0 * t)
+    with pytest.raises(decks.SimulationError):
+        decks.read_driver(tmp_path / "driver.txt", states, plan)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(ValueError):
+        decks.read_driver(tmp_path / "none.txt", [decks.DriverState()], decks.schedule([decks.DriverState()]))
+
+
+# LOG VALUES AND SEARCHES
+
+def test_log_values_are_read_once():
+    assert decks.values("a = 1.5\nb = -2e-3\n", ["a", "b"]) == {"a": 1.5, "b": -0.002}
+    with pytest.raises(decks.SimulationError):
+        decks.values("a = 1\na = 2\n", ["a"])
+    with pytest.raises(decks.SimulationError):
+        decks.values("a = 1\n", ["b"])
+    with pytest.raises(decks.SimulationError):
+        decks.values("a = nan\n", ["a"])
+
+
+def test_searches_are_read_by_name():
+    searches = [decks.Search("parked", 600), decks.Search("trimplus", 600, trim=31)]
+    log = "flip_parked = -3.25\nstrobes_parked = 5\nflip_trimplus = 41.5\nstrobes_trimplus = 4\nsearch_done = 1\n"
+    flips, strobes = decks.read_searches(log, searches)
+    assert flips == {"parked": -3.25, "trimplus": 41.5} and strobes == 9
+
+
+def test_failed_search_fails():
+    with pytest.raises(decks.SimulationError, match="bracket"):
+        decks.read_searches("search_fault = 3\n", [decks.Search("parked", 600)])
+    with pytest.raises(decks.SimulationError):
+        decks.read_searches("flip_parked = 1\nstrobes_parked = 3\n", [decks.Search("parked", 600)])
+
+
+def test_comparator_deck_sets_trim_and_base():
+    deck = decks.comparator_deck("h.spice", "n.spice", [decks.Search("parked", 600),
+                                                         decks.Search("trimminus", 600, trim=-5, guess_mv=-40, base="parked")], 0.7)
+    assert "alter vtrim5 dc = 0.7" in deck and "alter vtrim2 dc = 0.7" in deck and "alter vtrim1 dc = 0" in deck
+    assert "let x = flip_parked + -0.040000" in deck
+    assert deck.splitlines()[0] and deck.rstrip().endswith(".end")
+
+
+# WAKE, DUTY CYCLE AND RATE SETTLING
+
+def test_wake_time_of_an_exponential():
+    time = np.linspace(0, 5e-9, 50001)
+    tau = 100e-12
+    vd = np.where(time < 1e-9, 0.0, -0.1 * (1 - np.exp(-(time - 1e-9) / tau)))
+    assert decks.wake_time(time, vd, 1e-9, 4e-9) == pytest.approx(tau * math.log(20), rel=0.01)
+
+
+def test_wake_time_counts_the_last_excursion():
+    time = np.linspace(0, 4e-9, 40001)
+    vd = np.where(time < 1.05e-9, 0.0, 0.2)
+    vd = np.where((time > 1.5e-9) & (time < 1.6e-9), 0.15, vd)
+    assert decks.wake_time(time, vd, 1e-9, 3.5e-9) == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def test_wake_time_without_a_change_fails():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError):
+        decks.wake_time(time, np.zeros_like(time), 1e-9, 3e-9)
+
+
+def alternating(ui_even, ui_odd, count=20, start=0.5e-9):
+    edges = [start]
+    for k in range(count):
+        edges.append(edges[-1] + (ui_even if k % 2 == 0 else ui_odd))
+    time = np.linspace(0, edges[-1] + 40e-12, 40001)
+    signal = np.ones_like(time) * 0.3
+    for k in range(len(edges) - 1):
+        signal[(time >= edges[k]) & (time < edges[k + 1])] = 0.3 if k % 2 else -0.3
+    return time, signal
+
+
+@pytest.mark.parametrize("even, odd", [(42e-12, 38e-12), (38e-12, 42e-12)])
+def test_duty_error_in_both_orders(even, odd):
+    time, signal = alternating(even, odd)
+    assert decks.duty_error(time, signal, 0.45e-9, 40e-12) == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_duty_error_of_a_garbled_stream_fails():
+    time, signal = alternating(40e-12, 40e-12)
+    signal[(time > 0.6e-9) & (time < 0.7e-9)] = 0.3
+    with pytest.raises(ValueError):
+        decks.duty_error(time, signal, 0.45e-9, 40e-12)
+
+
+def clock(rises, stop, vdd=0.7):
+    time = np.linspace(0, stop, 200001)
+    wave = np.zeros_like(time)
+    for first, second in zip(rises, rises[1:]):
+        wave[(time >= first) & (time < (first + second) / 2)] = vdd
+    return time, wave
+
+
+def test_rate_settle_time():
+    rises = [0.2e-9 + 0.64e-9 * k for k in range(7)]
+    rises += [rises[-1] + 0.9e-9]
+    rises += [rises[-1] + 1.28e-9 * k for k in range(1, 6)]
+    time, wave = clock(rises, rises[-1] + 0.1e-9)
+    edge = 4.0e-9
+    assert decks.rate_settle(time, wave, edge, 0.7, 1.28e-9) == pytest.approx(rises[7] - edge, abs=2e-12)
+
+
+def test_rate_that_never_settles_fails():
+    rises = [0.2e-9 + 0.64e-9 * k for k in range(16)]
+    time, wave = clock(rises, rises[-1] + 0.1e-9)
+    with pytest.raises(ValueError):
+        decks.rate_settle(time, wave, 4e-9, 0.7, 1.28e-9)
+
+
+# WORST OF
+
+@pytest.mark.parametrize("values", [[1.0, -4.0, 3.0], [3.0, -4.0, 1.0]])
+def test_worst_magnitude_in_both_orders(values):
+    assert blocks.worst_magnitude(values) == 4.0
+
+
+@pytest.mark.parametrize("values", [[410.0, 395.0], [395.0, 410.0]])
+def test_worst_low_in_both_orders(values):
+    assert blocks.worst_low(values) == 395.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_of_garbled_input_fails(values):
+    with pytest.raises(ValueError):
+        blocks.worst_magnitude(values)
+    with pytest.raises(ValueError):
+        blocks.worst_low(values)
+
+
+# RATIO, PARAMETERS AND CODES
+
+def test_ratio_error_known_answers():
+    assert blocks.ratio_error(200, -200, 100, -100, 2.0) == pytest.approx(0.0)
+    assert blocks.ratio_error(210, -210, 100, -100, 2.0) == pytest.approx(5.0)
+    assert blocks.ratio_error(190, -190, 100, -100, 2.0) == pytest.approx(-5.0)
+    with pytest.raises(ValueError):
+        blocks.ratio_error(200, -200, 50, 50, 2.0)
+
+
+def synthetic_samples(offset_step=0.5, tap_step=-0.45):
+    samples = []
+    for state in blocks.parameter_states():
+        main = [0.667] * 12
+        post = [0.0] * 4
+        if state.idle:
+            vd, cm = 0.2 * state.ratio + offset_step * state.offset, 600.0
+        else:
+            count = {1.0: 0, 1.5: 2, 2.0: 3, 3.0: 4}[state.ratio]
+            post = [0.667] * count + [0.0] * (4 - count)
+            sign = 1 if state.main else -1
+            vd = 25.0 * sign * 0.667 * (12 - count) + tap_step * state.tap + 0.02 * state.offset
+            cm = 650.0 if state.calmask else 590.0
+        samples.append(decks.DriverSample(state, vd, cm, main, post))
+    return samples
+
+
+def test_driver_parameters_from_known_samples():
+    driver = blocks.driver_parameters(synthetic_samples(), 0.7)
+    assert driver.r_pad_ohm == pytest.approx(25.0)
+    assert driver.parked_mv["2"] == pytest.approx(0.4)
+    assert driver.offset_parked["3"].at(31) == pytest.approx(15.5)
+    assert driver.offset_parked["1"].at(-31) == pytest.approx(-15.5)
+    assert driver.tap.at(31) == pytest.approx(-13.95)
+    assert driver.offset_running.at(31) == pytest.approx(0.62)
+    assert driver.common_mode_mv == {"parked": 600.0, "1.5": 650.0, "2": 650.0, "3": 650.0}
+    assert driver.post_ma == pytest.approx([0.667] * 4)
+
+
+def test_driver_parameters_with_a_state_missing_fail():
+    samples = synthetic_samples()[1:]
+    with pytest.raises(ValueError):
+        blocks.driver_parameters(samples, 0.7)
+
+
+def test_subset_mismatch_of_one_strong_slice():
+    driver = blocks.driver_parameters(synthetic_samples(), 0.7)
+    driver.main_ma[0] += 0.02
+    values = blocks.subset_mismatch_mv(driver, 1.5)
+    assert values[0] == pytest.approx(0.5) and values[1:] == pytest.approx([0.0] * 4)
+
+
+def test_comparator_parameters_from_flips():
+    common = {"parked": 600.0, "1.5": 660.0, "2": 650.0, "3": 640.0}
+    flips = {"parked": -3.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5, "trimminus": -44.0, "trimplus": 37.0}
+    comparator = blocks.comparator_parameters(flips, common)
+    assert comparator.offset_mv == {"parked": -3.0, "1.5": -6.0, "2": -5.0, "3": -4.5}
+    assert comparator.trim.at(31) == pytest.approx(40.0) and comparator.trim.at(-31) == pytest.approx(-41.0)
+
+
+def entry(**changes):
+    base = {"params": "p.json", "seed": 1, "state": "RUN", "offset": {"1": 3, "1.5": -2, "2": 0, "3": 5},
+            "tap": {"1.5": 4, "2": -1, "3": 2}, "cmptrim": {"parked": 1, "1.5": 2, "2": 3, "3": 4}}
+    base.update(changes)
+    return base
+
+
+def test_apply_states_carry_each_ratio_codes():
+    states = blocks.apply_states(entry())
+    parked = [s for s in states if s.idle]
+    assert [(s.ratio, s.offset, s.tap) for s in parked] == [(1.0, 3, 0), (1.5, -2, 4), (2.0, 0, -1), (3.0, 5, 2)]
+    assert len(states) == 4 + 16
+
+
+def test_garbled_codes_fail():
+    with pytest.raises(ValueError):
+        blocks.apply_states(entry(offset={"1": 3}))
+    with pytest.raises(ValueError):
+        blocks.apply_states(entry(tap={"1.5": 40, "2": 0, "3": 0}))
+
+
+def test_codes_match_the_parameter_files_in_any_order(tmp_path):
+    paths = [tmp_path / "params_seed1.json", tmp_path / "params_seed2.json"]
+    entries = [entry(params=str(paths[1]), seed=2), entry(params=str(paths[0]), seed=1)]
+    assert [e["seed"] for e in blocks.match_codes(entries, paths)] == [1, 2]
+    with pytest.raises(ValueError):
+        blocks.match_codes(entries[:1], paths)
+
+
+def test_codes_file_checks(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps([entry()]))
+    assert blocks.read_codes(path, 1)[0]["state"] == "RUN"
+    with pytest.raises(ValueError):
+        blocks.read_codes(path, 2)
+    path.write_text(json.dumps([entry(state="CMP_TRIM")]))
+    with pytest.raises(ValueError):
+        blocks.read_codes(path, 1)
+    path.write_text("not json")
+    with pytest.raises(ValueError):
+        blocks.read_codes(path, 1)
+
+
+def test_modes_file_checks(tmp_path):
+    path = tmp_path / "modes.json"
+    path.write_text(json.dumps({"idle_exit_bit_errors": 0, "rate_change_bit_errors": 2, "retrain_count": 0, "cases": []}))
+    assert blocks.read_modes(path) == {"idle_exit_bit_errors": 0, "rate_change_bit_errors": 2, "retrain_count": 0}
+    path.write_text(json.dumps({"idle_exit_bit_errors": 0}))
+    with pytest.raises(ValueError):
+        blocks.read_modes(path)
+
+
+def test_table_has_one_line_a_seed():
+    driver = blocks.driver_parameters(synthetic_samples(), 0.7)
+    comparator = blocks.comparator_parameters(
+        {"parked": -3.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5, "trimminus": -44.0, "trimplus": 37.0},
+        driver.common_mode_mv)
+    lane = model.LaneParams("tt", 1, 1.0, "schematic", driver, comparator)
+    applied = blocks.Applied({"1": 0.1, "1.5": -0.2, "2": 0.3, "3": 0.0}, {"1": 0.0, "1.5": 1.0, "2": -0.5, "3": 2.0}, 410.0, 0.2)
+    lines = blocks.table([blocks.Row(1, lane, entry(), applied), blocks.Row(2, lane, entry(state="FAIL"))])
+    assert len(lines) == 3 and "not applied" in lines[2] and "+2.00" in lines[1]
