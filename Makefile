@@ -17,10 +17,14 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# Typical lane: figures on the terminal, eye plot in doc/plots
+# Typical lane: figures on the terminal, eye, model eye and training plots in doc/plots
+LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
+
 lane: setup
 	signoff sim signoff/lane.toml lane --corner tt
-	cp build/signoff/lane.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
+	cp $(LANE_RUN)/eye.png doc/plots/eye_tt.png
+	cp $(LANE_RUN)/eye_model.png doc/plots/eye_model_tt.png
+	cp $(LANE_RUN)/training.png doc/plots/training_tt.png
 
 # Controller cases on the model and the reset test in Icarus
 logic: setup

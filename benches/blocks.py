@@ -36,15 +36,17 @@ def main():
         f"{blocks.mismatch.SIGMA_ONE_FIN * 1e3:g} mV over the square root of nfin")
 
     # PARAMETERS PER SEED
+    # The mode seed goes first, because every other seed takes its comparator trim transfer
     start = blocks.cpu_seconds()
-    runs, paths = [], []
-    for seed in seeds:
-        run = blocks.measure_seed(env, seed, folder / f"seed{seed}", with_corner=seed == MODE_SEED)
-        path = folder / f"params_seed{seed}.json"
-        run.params.save(path)
-        runs.append(run)
-        paths.append(path)
+    measured_runs = {}
+    for seed in sorted(seeds, key=lambda seed: seed != MODE_SEED):
+        run = blocks.measure_seed(env, seed, folder / f"seed{seed}", with_corner=seed == MODE_SEED,
+                                  trim_from=measured_runs.get(MODE_SEED))
+        run.params.save(folder / f"params_seed{seed}.json")
+        measured_runs[seed] = run
         log(f"blocks: seed {seed} measured in {run.seconds:.1f} CPU s ({run.strobes} comparator strobes)")
+    runs = [measured_runs[seed] for seed in seeds]
+    paths = [folder / f"params_seed{seed}.json" for seed in seeds]
     measured = blocks.cpu_seconds()
 
     # CALIBRATION ON THE MODEL
@@ -78,6 +80,9 @@ def main():
     timing = runs[seeds.index(MODE_SEED)].params.timing
     log(f"blocks: seed {MODE_SEED} wake {timing.wake_ns:.3f} ns, rate settle {timing.rate_settle_ns:.3f} ns, "
         f"final-stage duty-cycle error {timing.dcd_ps:.2f} ps")
+    trim = runs[seeds.index(MODE_SEED)].params.comparator.trim
+    log(f"blocks: comparator trim transfer of the corner (seed {MODE_SEED}), code:mV "
+        + " ".join(f"{code}:{mv:+.2f}" for code, mv in zip(trim.codes, trim.mv)))
 
     # FIGURES
     done = [row for row in rows if row.applied]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -138,6 +139,9 @@ def lane(env, setup):
                   title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED} (schematic)")
     model_plots.comparison_png(folder / "eye_model.png", far_end, folder / "eye.png",
                                title=f"Model, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED}")
+    trace = json.loads((folder / "trace.json").read_text())
+    plots.training_png(folder / "training.png", trace["steps"],
+                       f"Calibration on the model, {env['corner']}, seed {LANE_SEED} (model and RTL)")
     return figures
 
 

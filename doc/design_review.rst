@@ -2,7 +2,8 @@ Design review of the lane plan
 ==============================
 
 The plan was reviewed before any design work against the specification alone, by working concrete
-cases through it by arithmetic. A second review of the plan added two cases. We keep each failing
+cases through it by arithmetic. A second review of the plan added two cases, and a third review of
+the revised plan (logic, calibration, model and benches) added findings 8 and 9. We keep each failing
 case here with its severity, the fix that went into the plan, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the table says so and signoff/pending
 carries the part.
@@ -26,17 +27,19 @@ First review
      - Blocks ratio_error and offset_residual, and every lane row at a failing seed
      - The comparator has its own 6-bit offset trim of about 24 mV at its input, found first with
        both inputs on txp. The tap DAC spans 20 % of the post group.
-     - The sense comparator block bench measures the trim reach. The per-seed table of the
-       blocks bench and the logic case with a 5 mV comparator offset at ratio 1.5 are not built
-       yet.
+     - The blocks bench prints, per seed and corner, the raw offset, the comparator offset at
+       the parked and each tap common mode, the subset mismatch and each trim's reach at the pad,
+       and counts failed calibrations (row calibration_failures). The logic bench case
+       comparator_offset_5mv_ratio_15 must reach RUN.
    * - 2
      - Ratio 3 trimmed against a single 4-slice subset leaves 4.7 % at the worst of 20 seeds,
        against 5 %.
      - Margin, can block ratio_error
      - The tap code is found for every disjoint k-slice subset of the main group and the mean is
        kept. calmask reaches all 12 main pairs.
-     - calmask is wired to every main pair in the driver. The subset loop lives in the calibration
-       logic and the model, which are not built yet.
+     - The blocks bench prints each seed's ratio error (row ratio_error). The logic bench case
+       tap_code_every_subset compares every subset with the first subset alone at a parameter
+       set with a large subset mismatch.
    * - 3
      - Tailed stages biased from the fixed iref swing 26 % less at the fast corner, so the clock
        pairs of the tail-less latches are half on in both phases.
@@ -59,7 +62,9 @@ First review
      - Logic start-up and reset_unknowns
      - The divider reset comes from the host only. The register block, a word-clock watchdog and
        the time-outs run on the host-bus clock.
-     - The lane takes rst from the host (the bench). The logic and its cases are not built yet.
+     - The lane takes rst from the host (the bench). The logic bench cases
+       no_word_clock_at_bring_up and host_reset_held_1us, and the Icarus reset test with wclk
+       stopped high and stopped low (row reset_unknowns).
    * - 6
      - At its end codes the offset DAC shifts the running driver's switching point by 5 to 15 mV,
        up to 0.8 ps of duty-cycle error, and through the main pre-driver alone its reach at
@@ -97,7 +102,9 @@ Second review
      - Blocks offset_residual
      - One offset code is found and stored per ratio, with that ratio's pairs enabled, and
        offset_residual is the worst over all four ratios.
-     - Not built yet. The rule stands in the calibration plan and signoff/pending lists it.
+     - The blocks bench measures the residual at all four ratios with each ratio's own code
+       (row offset_residual). The logic bench case ratio_change_in_run checks that a ratio change
+       applies that ratio's offset code.
    * - B
      - Nothing fixed the timing between wclk and d. With the launch flip-flops read as bench
        stand-ins, routed logic that delivers d late makes the first latch capture a changing
@@ -107,3 +114,37 @@ Second review
        from the logic's own clock edge. The d port window is given in the datasheet.
      - The lane bench drives d half a word after the wclk edge. The flow constraint and the bench
        at both ends of the window are not built yet, and signoff/pending lists them.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - With the sequencer on wclk/2, a held rst or a missing bench clock left FAIL written into
+       status with no clock to park the lane, and a host rst pulse in RUN froze the core with
+       idle low and let it resume from a corrupt state.
+     - Logic failures, the time-out requirement, lane bits after a clock loss
+     - The sequencer, calibration, time-outs, FAIL and every static control run on hclk. The
+       watchdog holds the core and word domains in reset while wclk is absent, and losing wclk
+       outside a rate change ends in FAIL.
+     - The logic bench cases no_word_clock_at_bring_up, word_clock_lost_in_offset and
+       word_clock_lost_in_run, each ending in FAIL with the lane parked and then restarting
+       cleanly.
+   * - 9
+     - The comparator trimmed with the pads parked was used in the tap steps, where the pads sit
+       up to 71 mV higher. Its residual there, with the subset mismatch and the search noise,
+       could put one swap state's flip out of the tap DAC's reach.
+     - Calibration failures, blocks ratio_error
+     - The comparator is trimmed again in swap 10 in each tap configuration before its searches,
+       and the model takes the comparator's offset at each common mode.
+     - The blocks bench measures the comparator at the parked and each tap common mode for every
+       seed and prints them. The logic bench case comparator_common_mode_shift_ratio_15 must
+       reach RUN.

@@ -23,17 +23,28 @@ Tap DAC tails in triode
    full scale was 0.36 mA instead of 0.54 mA. The bit switches now have twice their tail's fins,
    the sign switches 64 fins and the pairs 48, with a 1:1 PMOS mirror.
 
-Slice tail bias at ss (open)
-   A 25-fin LVT tail needs about 0.70 V of gate drive at ss to sink 0.667 mA at 0.31 V of Vds,
-   which is above the 0.665 V supply. The bias mirror also assumes 0.3 V of Vds where the slice
-   tails sit at 0.37 V, so the slices carry 6 % too much at tt and 12 % at ff. The fix planned is
-   a larger tail (an SLVT device or about 32 LVT fins) and a mirror reference held at the slice
-   tail's Vds.
+Slice tail bias at ss
+   The slices carried 8.50 mA at tt, 8.93 mA at ff and 7.72 mA at ss against 8.0 mA. The diode
+   that set vbref sat at its own gate voltage while the slice tails sit at 0.32 to 0.47 V of Vds
+   behind their pairs, and a 25-fin LVT tail needed 0.68 V of gate at ss, above the supply. Each
+   tail now has 40 LVT fins, and iref runs through a 6:40 copy of a slice half in the bias cell,
+   so the reference tail sits near the Vds of the slice tails. The driver bench gives 8.03, 7.90
+   and 8.14 mA at ratio 1 (tt, ss, ff).
 
-Offset DAC reach at ss (open)
-   The offset DAC reaches 10.3 mV at the pad at ss against 16 mV, because the slice gain and the
-   iref-derived DAC unit both fall there. The fix planned is a DAC unit derived from vbcs, so its
-   drop across the pre-driver load holds over corners.
+Offset DAC reach at ss
+   The offset DAC reached 16.0 mV at the pad at tt but 10.3 mV at ss. The gain of the parked
+   slice pairs, which run near weak inversion, falls by about 28 % from tt to ss, and 4-fin LVT
+   steering devices pulled the bit nodes to 0.09 V at ss. A unit taken from vbcs would not follow
+   that gain, because its drop across the pre-driver load tracks vdd. The unit is now the Vgs
+   difference of two SLVT pFETs of unequal density across a resistor, which rises from tt to ss
+   like the inverse gm of the slice pairs, and the steering devices are 16-fin SLVT. The driver
+   bench gives 18.1, 16.9 and 18.0 mV at ratio 1 (tt, ss, ff).
+
+Word clock level in reset
+   The cml2cmos comment said that wclk stays low while the dividers are held in reset. The cell's
+   output follows its ckp input, and the lane feeds it ck168n, which the reset holds high, so wclk
+   is high in reset. The clock bench had fed ck168p. It now wires the cell as the lane does, and
+   the comment says high (clock_tb at tt).
 
 Serialiser
 ----------
@@ -104,10 +115,17 @@ Offset at code 0 from the trim lines
    differ between the two sides, which gave 4.5 mV of offset at code 0. A small decoupling
    capacitor on each control line brings it to 0.09 mV.
 
-Trim reach larger than planned (open)
+Trim reach larger than planned
    Once the control lines were decoupled the varactors act in full, and the reach is 39 mV at the
-   input at tt against about 24 mV planned, with a 1.26 mV step. It still covers the comparator's
-   own offset. Diluting the trim with fixed capacitance on the integrating nodes is the planned fix.
+   input at tt against about 24 mV planned, with a 1.26 mV step. It covers the comparator's own
+   offset, and every driver trim takes the mean of both swap states, so the coarse step cancels
+   in the codes. The revised plan keeps it.
+
+Trim not linear in the code
+   Each varactor adds to the capacitance of the node it loads, so the trim shifts the flip by
+   7.3 mV at code 4 and 14.9 mV at code 9 where a straight line through the end codes gives 5.2
+   and 11.7 mV. A model transfer through three codes left up to 4.3 mV of comparator residual with
+   the parked code on the transistors. The blocks bench now measures the trim at more codes.
 
 Whole lane
 ----------
@@ -136,8 +154,45 @@ Bias start-up longer than the lane's lead-in
    0.14 V of 0.43 V. The lane bench starts both nets at their typical values, and the replica loop
    trims them to the corner's own values before the host releases the divider reset.
 
+Block measurements
+------------------
+
+Mismatch on shared subcircuit definitions
+   A delvtrand appended to the device lines of the cells netlist gives every instance of a cell
+   the same draws, so the eight main slices would carry identical shifts, the subset mismatch
+   would vanish and the pair offsets would add coherently. The seeded netlist makes one copy of a
+   cell for each instance path under tx_lane, each with its own draws, and a cell's own name keeps
+   the draws of its first instance, so a block deck and the whole lane see the same devices
+   (tests/test_mismatch.py).
+
+Comparator decisions at a coarse time step
+   At a 5 ps largest step the comparator stopped on a time step too small at the strobe edge,
+   and the strobes that ran decided a -2 mV input as 1. At 2 ps the decisions agree with 1 ps.
+   A strobe then costs about 0.5 s of CPU, so the flip searches run in one transient, stopped and
+   resumed with alter between strobes. Strobes of 0.25 ns left the integrating node loaded by the
+   trim varactors short of its precharge, and the searches strobe every 0.4 ns.
+
+Latch split is not the decision
+   The latch split read during regeneration is linear in the input over about 8 mV, but its zero
+   sits 1.5 to 2.5 mV from the decision's flip and moves with the trim code. The search uses it
+   only to place strobes, and it ends on the decisions.
+
+Driver transients stall at control edges
+   With mismatch some seeds stop with a time step too small about 10 ps after a post enable or a
+   code edge, reported at the iref node. It comes with the shifted thresholds of the slice enable
+   switches and the calmask inverters, and it moves with the largest step and the edge time. The
+   driver runs repeat with the next setting of a fixed list after a stall.
+
 Measurements
 ------------
+
+Ideal-switch eye read low
+   An ideal 8 mA switch at ratio 2 through the pads and channel gave 60.4 mV and 0.75 UI in an
+   ngspice check against 68.5 mV and 0.83 UI from the model. The eye window started 1.3 ns after
+   the stream began, and the channel's 0.1 GHz skin branch (L/R of 1.6 ns) keeps the level held
+   before the stream at the far end for several nanoseconds. Over the last two of five PRBS7
+   periods ngspice gives 68.48 mV and 0.827 UI against the model's 68.51 mV and 0.827 UI
+   (tests/test_model_eye.py).
 
 Eye labelled one UI off
    The link check first took the first phase with the fewest bit errors, which can sit at the edge

@@ -137,9 +137,12 @@ class Schedule:
     stop: float
 
 
-# An idle change moves the bias of the pre-drivers and needs about 2 ns to settle to 0.1 %
+# Windows against a sample taken after twice their length at tt (seed 2): an idle or ratio change
+# leaves a 0.33 ns tail of up to 10 mV (0.07 % of the swing at 2 ns, 0.003 % at 3 ns), and a data
+# change drifts for about 1 ns, which moved the ratios by 0.03 % at 0.8 ns and under 0.01 % at 1.2 ns.
 SETTLE_FIRST = 1.0e-9
-SETTLE_IDLE = 2.0e-9
+SETTLE_IDLE = 3.0e-9
+SETTLE_DATA = 1.2e-9
 SETTLE_CODE = 0.8e-9
 EDGE = 20e-12
 # Edge delay of each control group inside a window. KLU stalled (time step too small) where a ratio
@@ -158,6 +161,8 @@ def schedule(states):
             length = SETTLE_FIRST
         elif state.idle != states[index - 1].idle or state.ratio != states[index - 1].ratio:
             length = SETTLE_IDLE
+        elif (state.main, state.post) != (states[index - 1].main, states[index - 1].post):
+            length = SETTLE_DATA
         else:
             length = SETTLE_CODE
         starts.append(time)
@@ -175,7 +180,7 @@ def _pwl(levels, starts, scale, delay=0.0, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edge=EDGE):
+def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edge=EDGE, options=""):
     """One transient through every state in turn; each is sampled at the end of its window."""
     plan = schedule(states)
     lines = ["driver DC states in one transient", *includes(header, netlist), "",
@@ -201,7 +206,7 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
               "Cpadp txp 0 150f", "Cpadn txn 0 150f", "Rfarp txp vdd 50", "Rfarn txn vdd 50", ""]
     tails = tail_vectors()
     # Gear integration, because trapezoidal steps failed on the bias node at a ratio change
-    lines += [".options klu method=gear", ".save v(txp) v(txn) " + " ".join(tails),
+    lines += [f".options klu method=gear {options}".rstrip(), ".save v(txp) v(txn) " + " ".join(tails),
               f".tran {step:.3e} {plan.stop:.5e}", ".control", "run",
               f"wrdata {waveform} v(txp) v(txn) " + " ".join(tails), ".endc", ".end"]
     return "\n".join(lines) + "\n", plan
@@ -211,13 +216,18 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
 # the bias reference node), and which (largest step, edge) pairs go through changes from seed to
 # seed. It comes with the mismatch of the slice enable switches and the calmask inverters. 5 ps
 # control edges under a 100 ps largest step went through on every seed tried, and the run is
-# repeated with the next pair of this list after a stall.
-DRIVER_RUNS = ((100e-12, 5e-12), (50e-12, 5e-12), (50e-12, 20e-12), (40e-12, 20e-12), (70e-12, 20e-12))
+# repeated with the next pair of this list after a stall. A 200 ps largest step went through on
+# seeds 1 to 3 at tt for about 12 % less CPU, and its samples lie closer to those of longer windows.
+# Seed 2 at ff stalls with 5 to 50 ps edges under 20 to 200 ps, but goes through with 1 ps edges
+# under 100 ps, 2 ps under 50 ps, and a charge tolerance of 1e-16 (about 40 % more CPU).
+DRIVER_RUNS = ((200e-12, 5e-12, ""), (100e-12, 5e-12, ""), (100e-12, 1e-12, ""), (50e-12, 2e-12, ""),
+               (50e-12, 20e-12, ""), (200e-12, 5e-12, "chgtol=1e-16"))
 
 
 def run_driver(folder, header, netlist, states):
     """Driver states sampled on the transistors."""
-    texts = [driver_deck(header, netlist, states, step=step, edge=edge)[0] for step, edge in DRIVER_RUNS]
+    texts = [driver_deck(header, netlist, states, step=step, edge=edge, options=options)[0]
+             for step, edge, options in DRIVER_RUNS]
     run(folder, "driver", texts[0], fallbacks=texts[1:])
     return read_driver(Path(folder) / "driver.txt", states, schedule(states))
 
@@ -264,6 +274,10 @@ SEARCH_STROBES = 14
 BRACKET_MV = 1.0
 STEP_MV = 12.0
 MARGIN_MV = 0.8
+# A wide bracket is cut by a strobe just across the flip that the split predicts, when the split at
+# the flip is known from the base search, and by its centre otherwise
+AIM_MV = 0.45
+INSIDE_MV = 0.25
 
 
 def _strobe_block(level):
@@ -295,7 +309,7 @@ def _strobe_block(level):
 """
 
 
-def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0)):
+def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0), step=2e-12):
     """Flip points by a bracketing search in one transient, stopped and resumed for each strobe.
 
     Each strobe reads the decision and the latch split (latp - latn) when the latch common mode
@@ -303,7 +317,7 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0)):
     until the decisions bracket the flip, aiming at the split found at the flip of the base search
     when the trim code is the same. The split's zero is not the flip itself, because the
     latch and the trim varactors add up to about 2 mV later in the decision, so the bracket is
-    then halved on decisions alone down to 1 mV, and the flip is its centre. Within about 0.5 mV of
+    then narrowed on decisions down to 1 mV, and the flip is its centre. Within about 0.5 mV of
     the flip a decision can follow the one before, so two decisions that cross by less than 1 mV
     also end the search, at their centre.
     """
@@ -317,16 +331,18 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0)):
              "* SWAP AND TRIM THROUGH 1K"]
     for index, bit in zip((1, 0), swap):
         lines += [f"Vswap{index} swap{index}src 0 {{vdd*{bit}}}", f"Rswap{index} swap{index}src swap{index} 1k"]
-    for index in range(5, -1, -1):
-        lines += [f"Vtrim{index} trim{index}src 0 0", f"Rtrim{index} trim{index}src trim{index} 1k"]
+    # The trim lines start at the first search's code, so that the operating point settles them
+    for index, bit in zip(range(5, -1, -1), code_bits(searches[0].trim)):
+        lines += [f"Vtrim{index} trim{index}src 0 {vdd * bit:g}", f"Rtrim{index} trim{index}src trim{index} 1k"]
     lines += ["", "* COMPARATOR AND ITS LOAD",
               "Xcmp vdd vss txp txn cmpclk swap1 swap0 trim5 trim4 trim3 trim2 trim1 trim0 cmpout sense_cmp",
               "Nloadp loadx cmpout vdd vdd pmos_lvt l=21n nfin=2", "Nloadn loadx cmpout vss vss nmos_lvt l=21n nfin=2",
               "Cwire cmpout vss {1f*wirescale}", "",
               ".control", f"let vdd = {vdd}", "let strobe = 0",
               f"stop when time > {STROBE_DELAY - 50e-12:.4e}",
-              f"tran 2p {STROBE_PERIOD * (SEARCH_STROBES + 2) * (len(searches) + 1):.4e}"]
+              f"tran {step:.3e} {STROBE_PERIOD * (SEARCH_STROBES + 2) * (len(searches) + 1):.4e}"]
     strobe = _strobe_block(level)
+    previous = searches[0].trim
     for search in searches:
         # CODE CHANGE
         lines += [f"* {search.name.upper()}"]
@@ -336,15 +352,16 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0)):
         base = next((s for s in searches if s.name == search.base), None)
         target = f"split_{search.base}" if base and base.trim == search.trim else "0"
         lines += [f"let cm = {search.cm_mv * 1e-3:.6f}", f"let x = {start}{search.guess_mv * 1e-3:.6f}",
-                  f"let target = {target}",
+                  f"let target = {target}", f"let guided = {0 if target == '0' else 1}",
                   "let lowset = 0", "let highset = 0", "let count = 0", "let done = 0",
                   "let xlow = 0", "let xhigh = 0", "let dlow = 0", "let dhigh = 0", "let flip = 0",
                   f"let margin = {MARGIN_MV * 1e-3:.4e}"]
-        if search.trim != 0 or search is searches[0]:
+        if search.trim != previous:
             # Skip one strobe so that the trim control lines settle
             lines += ["let vpv = cm", "let vnv = cm", "alter vp dc = $&vpv", "alter vn dc = $&vnv",
                       f"let tnext = {STROBE_DELAY:.4e} + strobe*{STROBE_PERIOD:.4e} + {STROBE_PERIOD - 50e-12:.4e}",
                       "delete all", "stop when time > $&tnext", "resume", "let strobe = strobe + 1"]
+        previous = search.trim
         lines += ["while done = 0", strobe.rstrip("\n"),
                   "    let count = count + 1",
                   "    if dec = 1",
@@ -366,7 +383,18 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0)):
                   "        let flip = (xlow + xhigh)/2",
                   "        let done = 1",
                   "      else",
+                  f"        let aim = x + (target - dread)/{gain}",
+                  "        if dec = 1",
+                  f"          let aim = aim - {AIM_MV * 1e-3:.4e}",
+                  "        else",
+                  f"          let aim = aim + {AIM_MV * 1e-3:.4e}",
+                  "        end",
                   "        let x = (xlow + xhigh)/2",
+                  f"        if guided = 1 and width > {2 * BRACKET_MV * 1e-3:.4e}",
+                  f"          if aim > xlow + {INSIDE_MV * 1e-3:.4e} and aim < xhigh - {INSIDE_MV * 1e-3:.4e}",
+                  "            let x = aim",
+                  "          end",
+                  "        end",
                   "      end",
                   "    else",
                   f"      let move = (target - dread)/{gain}",
@@ -394,6 +422,18 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0)):
                   f"echo strobes_{search.name} = $&count"]
     lines += ["echo search_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# A strobe edge can stop the run on a time step that is too small (node cmpclk, seed 1 at ff), and
+# the search is then repeated at a smaller largest step, where the decisions agree with 2 ps.
+SEARCH_STEPS = (2e-12, 1.5e-12, 1e-12)
+
+
+def run_searches(folder, header, netlist, searches, vdd):
+    """Flip points (pad mV) and the strobe count of the searches, in one comparator run."""
+    texts = [comparator_deck(header, netlist, searches, vdd, step=step) for step in SEARCH_STEPS]
+    log = run(folder, "comparator", texts[0], allowed=SEARCH_NOTES, fallbacks=texts[1:])
+    return read_searches(log, searches)
 
 
 def read_searches(log, searches):

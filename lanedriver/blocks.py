@@ -17,7 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 OFFSET_CODES = (-31, 0, 31)
 TAP_CODES = (-31, -16, 0, 16, 31)
-TRIM_CODES = (-31, 0, 31)
+# The comparator trim is measured once a corner, at the mode seed. Its shape comes from the loading
+# of the trim varactors on the integrating nodes and is steeper near code 0 (1.65 mV a code up to
+# code 12, 1.3 beyond 16 at tt), so the codes are dense where the parked codes fall.
+TRIM_CODES = (-31, -16, -12, -8, -4, 0, 4, 8, 12, 16, 31)
+TRIM_GUESS_MV = 1.5
 BENCH_PAD_FF = 150.0
 NOMINAL_RATIOS = {1.0: 1.0, 1.5: 1.5, 2.0: 2.0, 3.0: 3.0}
 STEP_RATIO = 2.0
@@ -134,22 +138,47 @@ def driver_parameters(samples, vdd):
         common_mode_mv=common)
 
 
-def comparator_searches(common_mode_mv, reach_mv=40.0):
+def comparator_searches(common_mode_mv):
+    """Flip points at trim 0: parked and in the first subset configuration of each tap ratio."""
     searches = [decks.Search("parked", common_mode_mv["parked"])]
     searches += [decks.Search(f"tap{ratio_key(r).replace('.', 'p')}", common_mode_mv[ratio_key(r)], base="parked")
                  for r in TAP_RATIOS]
-    searches += [decks.Search(f"trim{'minus' if code < 0 else 'plus'}", common_mode_mv["parked"], trim=code,
-                              guess_mv=math.copysign(reach_mv, code), base="parked")
-                 for code in TRIM_CODES if code]
     return searches
 
 
-def comparator_parameters(flips, common_mode_mv):
-    offsets = {"parked": flips["parked"]}
-    offsets.update({ratio_key(r): flips[f"tap{ratio_key(r).replace('.', 'p')}"] for r in TAP_RATIOS})
-    trim = [flips["trimminus"] - flips["parked"], 0.0, flips["trimplus"] - flips["parked"]]
-    return model.Comparator(offset_mv=offsets, common_mode_mv=dict(common_mode_mv),
-                            trim=model.Transfer(list(TRIM_CODES), trim))
+def trim_name(code):
+    return f"trim{'minus' if code < 0 else 'plus'}{abs(code)}"
+
+
+def trim_searches(common_mode_mv):
+    """Flip points at the trim codes, parked, each search starting from the next code toward 0."""
+    searches = []
+    for side in (1, -1):
+        base, last = "parked", 0
+        for code in sorted((c for c in TRIM_CODES if c * side > 0), key=abs):
+            searches.append(decks.Search(trim_name(code), common_mode_mv["parked"], trim=code,
+                                         guess_mv=TRIM_GUESS_MV * (code - last), base=base))
+            base, last = trim_name(code), code
+    return searches
+
+
+def _flip(flips, name):
+    try:
+        return float(flips[name])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"comparator: no flip point for {name}") from None
+
+
+def trim_transfer(flips):
+    """Flip-point shift against the trim code, from the searches of trim_searches."""
+    parked = _flip(flips, "parked")
+    return model.Transfer(list(TRIM_CODES), [_flip(flips, trim_name(c)) - parked if c else 0.0 for c in TRIM_CODES])
+
+
+def comparator_parameters(flips, common_mode_mv, trim):
+    offsets = {"parked": _flip(flips, "parked")}
+    offsets.update({ratio_key(r): _flip(flips, f"tap{ratio_key(r).replace('.', 'p')}") for r in TAP_RATIOS})
+    return model.Comparator(offset_mv=offsets, common_mode_mv=dict(common_mode_mv), trim=trim)
 
 
 # ONE SEED
@@ -164,8 +193,14 @@ class SeedRun:
     seconds: float = 0.0
 
 
-def measure_seed(env, seed, folder, netlist=None, with_corner=False):
-    """Measures one seed's parameters on the transistors; with_corner adds step responses and timing."""
+def measure_seed(env, seed, folder, netlist=None, with_corner=False, trim_from=None):
+    """Measures one seed's parameters on the transistors.
+
+    with_corner adds the comparator trim transfer, the step responses and the timing. Every other
+    seed takes the trim transfer of trim_from, the run of the corner's mode seed.
+    """
+    if not with_corner and trim_from is None:
+        raise ValueError(f"seed {seed}: no trim transfer, so measure the corner's mode seed first")
     start = cpu_seconds()
     folder = Path(folder)
     netlist = netlist or seeded_netlist(env, seed, folder)
@@ -173,15 +208,20 @@ def measure_seed(env, seed, folder, netlist=None, with_corner=False):
     driver = driver_parameters(samples, env.vdd)
 
     searches = comparator_searches(driver.common_mode_mv)
-    log = decks.run(folder, "comparator", decks.comparator_deck(env.header, netlist, searches, env.vdd),
-                    allowed=decks.SEARCH_NOTES)
-    flips, strobes = decks.read_searches(log, searches)
-    comparator = comparator_parameters(flips, driver.common_mode_mv)
+    if with_corner:
+        searches += trim_searches(driver.common_mode_mv)
+    flips, strobes = decks.run_searches(folder, env.header, netlist, searches, env.vdd)
+    trim = trim_transfer(flips) if with_corner else trim_from.params.comparator.trim
+    comparator = comparator_parameters(flips, driver.common_mode_mv, trim)
 
     result = model.LaneParams(corner=env.corner, seed=seed, wirescale=env.wirescale, source="schematic",
                               driver=driver, comparator=comparator)
     if with_corner:
         result.step, result.timing = measure_corner(env, netlist, folder)
+        result.notes.append(f"comparator trim transfer measured on this seed at codes {', '.join(map(str, TRIM_CODES))}")
+    else:
+        result.notes.append(f"comparator trim transfer of the corner, measured on seed {trim_from.seed}: its shape "
+                            "comes from the loading of the trim varactors, and the offsets are this seed's own")
     result.notes.append(f"mismatch seed {seed}: delvtrand from default_rng({seed}), "
                         f"{mismatch.SIGMA_ONE_FIN * 1e3:g} mV over the square root of nfin")
     return SeedRun(seed, result, netlist, folder, strobes, cpu_seconds() - start)
@@ -268,13 +308,20 @@ def apply_codes(env, run, entry, folder=None):
     """The seed's codes on its transistors: parked residual, ratios, swing and comparator residual."""
     folder = Path(folder or run.folder / "applied")
     residual, errors, swing = applied_results(decks.run_driver(folder, env.header, run.netlist, apply_states(entry)))
-    trim = code_of(entry, "cmptrim", "parked")
-    search = decks.Search("residual", run.params.comparator.common_mode_mv["parked"], trim=trim,
-                          guess_mv=run.params.comparator.offset_mv["parked"] + run.params.comparator.trim.at(trim))
-    log = decks.run(folder, "comparator", decks.comparator_deck(env.header, run.netlist, [search], env.vdd),
-                    allowed=decks.SEARCH_NOTES)
-    flips, _ = decks.read_searches(log, [search])
+    search = residual_search(run.params, code_of(entry, "cmptrim", "parked"))
+    if search is None:
+        return Applied(residual, errors, swing, run.params.comparator.offset_mv["parked"])
+    flips, _ = decks.run_searches(folder, env.header, run.netlist, [search], env.vdd)
     return Applied(residual, errors, swing, flips["residual"])
+
+
+def residual_search(params, trim):
+    """Flip search at the parked trim code; none at code 0, where the parked search of the seed is the answer."""
+    if trim == 0:
+        return None
+    comparator = params.comparator
+    return decks.Search("residual", comparator.common_mode_mv["parked"], trim=trim,
+                        guess_mv=comparator.offset_mv["parked"] + comparator.trim.at(trim))
 
 
 # MODEL AND RTL

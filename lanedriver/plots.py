@@ -35,3 +35,38 @@ def eye_png(path, t, v, ui, result, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+TRACE_CODES = (("cmptrim", "comparator trim", "tab:green"), ("offset", "offset", "tab:blue"),
+               ("tap", "tap", "tab:red"))
+
+
+def training_png(path, steps, title):
+    """Codes the logic applied at each majority decision of one calibration, with the decisions."""
+    if not steps:
+        raise ValueError("the trace holds no decision")
+    for number, step in enumerate(steps):
+        missing = [name for name, _, _ in TRACE_CODES if name not in step] + [n for n in ("kind", "decision")
+                                                                             if n not in step]
+        if missing:
+            raise ValueError(f"trace step {number} lacks {', '.join(missing)}")
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(7.2, 3.6), dpi=100)
+    index = np.arange(len(steps))
+    for name, label, colour in TRACE_CODES:
+        codes = np.array([step[name] for step in steps])
+        axes.step(index, codes, where="mid", color=colour, linewidth=1.0, label=label)
+        searching = np.array([step["kind"] == {"cmptrim": "trim"}.get(name, name) for step in steps])
+        ones = searching & np.array([step["decision"] == 1 for step in steps])
+        axes.plot(index[ones], codes[ones], "o", color=colour, markersize=2.5)
+        axes.plot(index[searching & ~ones], codes[searching & ~ones], "o", mfc="none", color=colour,
+                  markersize=2.5)
+    axes.set_xlabel("majority decision")
+    axes.set_ylabel("code")
+    axes.set_ylim(-34, 34)
+    axes.set_title(f"{title}\nfilled marker: decision 1, open marker: decision 0", fontsize=9)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -41,7 +41,14 @@ def test_schedule_gives_idle_changes_the_longer_window():
     plan = decks.schedule(states)
     assert np.diff(plan.starts) == pytest.approx([decks.SETTLE_FIRST, decks.SETTLE_CODE])
     assert plan.stop - plan.starts[-1] == pytest.approx(decks.SETTLE_IDLE)
-    assert all(start < sample < start + 2.01e-9 for start, sample in zip(plan.starts, plan.samples))
+    assert all(start < sample < start + decks.SETTLE_IDLE for start, sample in zip(plan.starts, plan.samples))
+
+
+def test_schedule_gives_data_changes_their_window():
+    states = [decks.DriverState(idle=0), decks.DriverState(idle=0, main=0), decks.DriverState(idle=0, main=0, tap=3)]
+    plan = decks.schedule(states)
+    assert np.diff(plan.starts) == pytest.approx([decks.SETTLE_FIRST, decks.SETTLE_DATA])
+    assert plan.stop - plan.starts[-1] == pytest.approx(decks.SETTLE_CODE)
 
 
 # DRIVER WAVEFORMS
@@ -108,6 +115,16 @@ def test_comparator_deck_sets_trim_and_base():
                                                          decks.Search("trimminus", 600, trim=-5, guess_mv=-40, base="parked")], 0.7)
     assert "alter vtrim5 dc = 0.7" in deck and "alter vtrim2 dc = 0.7" in deck and "alter vtrim1 dc = 0" in deck
     assert "let x = flip_parked + -0.040000" in deck
+    assert "let guided = 0" in deck and "let guided = 1" not in deck
+    assert "Vtrim5 trim5src 0 0\n" in deck and deck.count("let strobe = strobe + 1") == 3
+
+
+def test_comparator_deck_starts_at_the_first_code():
+    deck = decks.comparator_deck("h.spice", "n.spice", [decks.Search("residual", 600, trim=-5, guess_mv=-3)], 0.7)
+    assert "Vtrim5 trim5src 0 0.7\n" in deck and "Vtrim1 trim1src 0 0\n" in deck and "Vtrim0 trim0src 0 0.7\n" in deck
+    assert deck.count("let strobe = strobe + 1") == 1
+    deck = decks.comparator_deck("h.spice", "n.spice", [decks.Search("parked", 600), decks.Search("tap2", 650, base="parked")], 0.7)
+    assert "let target = split_parked" in deck and deck.count("let guided = 1") == 1
     assert deck.splitlines()[0] and deck.rstrip().endswith(".end")
 
 
@@ -253,12 +270,72 @@ def test_subset_mismatch_of_one_strong_slice():
     assert values[0] == pytest.approx(0.5) and values[1:] == pytest.approx([0.0] * 4)
 
 
+def trim_flips(parked=-3.0, slope=1.6):
+    flips = {"parked": parked}
+    flips.update({blocks.trim_name(c): parked + slope * c * (1 - abs(c) / 124) for c in blocks.TRIM_CODES if c})
+    return flips
+
+
+def test_trim_transfer_from_flips():
+    transfer = blocks.trim_transfer(trim_flips())
+    assert transfer.codes == list(blocks.TRIM_CODES)
+    assert transfer.at(0) == 0.0
+    assert transfer.at(4) == pytest.approx(1.6 * 4 * (1 - 4 / 124))
+    assert transfer.at(-31) == pytest.approx(-1.6 * 31 * 0.75)
+    assert transfer.at(-16) < -transfer.at(8) * 1.5
+
+
+def test_trim_transfer_with_a_code_missing_fails():
+    flips = trim_flips()
+    del flips[blocks.trim_name(-8)]
+    with pytest.raises(ValueError, match="trimminus8"):
+        blocks.trim_transfer(flips)
+
+
+def test_trim_searches_start_from_the_code_before():
+    searches = blocks.trim_searches({"parked": 600.0})
+    assert sorted(s.trim for s in searches) == sorted(c for c in blocks.TRIM_CODES if c)
+    by_name = {s.name: s for s in searches}
+    assert by_name["trimplus4"].base == "parked" and by_name["trimminus4"].base == "parked"
+    assert by_name["trimplus31"].base == "trimplus16" and by_name["trimminus12"].base == "trimminus8"
+    assert by_name["trimplus31"].guess_mv == pytest.approx(15 * blocks.TRIM_GUESS_MV)
+    assert by_name["trimminus12"].guess_mv == pytest.approx(-4 * blocks.TRIM_GUESS_MV)
+    names = [s.name for s in searches]
+    assert all(names.index(s.base) < names.index(s.name) for s in searches if s.base != "parked")
+
+
 def test_comparator_parameters_from_flips():
     common = {"parked": 600.0, "1.5": 660.0, "2": 650.0, "3": 640.0}
-    flips = {"parked": -3.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5, "trimminus": -44.0, "trimplus": 37.0}
-    comparator = blocks.comparator_parameters(flips, common)
+    flips = {"parked": -3.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5}
+    trim = blocks.trim_transfer(trim_flips())
+    comparator = blocks.comparator_parameters(flips, common, trim)
     assert comparator.offset_mv == {"parked": -3.0, "1.5": -6.0, "2": -5.0, "3": -4.5}
-    assert comparator.trim.at(31) == pytest.approx(40.0) and comparator.trim.at(-31) == pytest.approx(-41.0)
+    assert comparator.trim is trim
+    with pytest.raises(ValueError):
+        blocks.comparator_parameters({"parked": -3.0, "tap1p5": -6.0, "tap3": -4.5}, common, trim)
+
+
+def test_seed_searches_stay_at_trim_0():
+    searches = blocks.comparator_searches({"parked": 600.0, "1.5": 660.0, "2": 650.0, "3": 640.0})
+    assert [s.name for s in searches] == ["parked", "tap1p5", "tap2", "tap3"]
+    assert all(s.trim == 0 for s in searches) and searches[2].cm_mv == 650.0
+
+
+def test_residual_search_at_the_parked_code():
+    driver = blocks.driver_parameters(synthetic_samples(), 0.7)
+    comparator = blocks.comparator_parameters({"parked": -9.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5},
+                                              driver.common_mode_mv, blocks.trim_transfer(trim_flips()))
+    lane = model.LaneParams("tt", 1, 1.0, "schematic", driver, comparator)
+    assert blocks.residual_search(lane, 0) is None
+    search = blocks.residual_search(lane, 8)
+    assert search.trim == 8 and search.cm_mv == 600.0
+    assert search.guess_mv == pytest.approx(-9.0 + 1.6 * 8 * (1 - 8 / 124))
+    assert blocks.residual_search(lane, -8).guess_mv == pytest.approx(-9.0 - 1.6 * 8 * (1 - 8 / 124))
+
+
+def test_seed_without_a_trim_transfer_fails():
+    with pytest.raises(ValueError, match="mode seed"):
+        blocks.measure_seed(None, 2, "unused")
 
 
 def entry(**changes):
@@ -315,9 +392,8 @@ def test_modes_file_checks(tmp_path):
 
 def test_table_has_one_line_a_seed():
     driver = blocks.driver_parameters(synthetic_samples(), 0.7)
-    comparator = blocks.comparator_parameters(
-        {"parked": -3.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5, "trimminus": -44.0, "trimplus": 37.0},
-        driver.common_mode_mv)
+    comparator = blocks.comparator_parameters({"parked": -3.0, "tap1p5": -6.0, "tap2": -5.0, "tap3": -4.5},
+                                              driver.common_mode_mv, blocks.trim_transfer(trim_flips()))
     lane = model.LaneParams("tt", 1, 1.0, "schematic", driver, comparator)
     applied = blocks.Applied({"1": 0.1, "1.5": -0.2, "2": 0.3, "3": 0.0}, {"1": 0.0, "1.5": 1.0, "2": -0.5, "3": 2.0}, 410.0, 0.2)
     lines = blocks.table([blocks.Row(1, lane, entry(), applied), blocks.Row(2, lane, entry(state="FAIL"))])
