@@ -1,10 +1,10 @@
 .subckt tap_dac vdd vss vbref c5 c4 c3 c2 c1 c0 postp postn txp txn
 
 * UNIT REFERENCE
-Nref pref vbref vss vss nmos_lvt l=21n nfin=3 ; 50 uA from vbref
-Npdiode pref pref vdd vdd pmos_lvt l=21n nfin=6 ; one-to-one with the mirror
-Npmirror unit pref vdd vdd pmos_lvt l=21n nfin=6 ; 40 uA into the unit diode at tt, ratio raised because the unit tails sit at a lower drain voltage than the diode
-Nudiode unit unit vss vss nmos_lvt l=21n nfin=2 ; 20 uA a fin in the diode gives about 17 uA a fin in the tails at tt, full scale 20 % of four post slices
+Nref pref vbref vss vss nmos_lvt l=21n nfin=12 ; 0.2 mA from vbref, four times the old reference for a halved mismatch
+Npdiode pref pref vdd vdd pmos_lvt l=21n nfin=24 ; four times the old diode at the same density
+Npmirror unit pref vdd vdd pmos_lvt l=21n nfin=23 ; 23:24 holds the tap step under 0.5 mV at ff
+Nudiode unit unit vss vss nmos_slvt l=21n nfin=8 ; SLVT keeps 0.1 V more across the mirror at ss, 25 uA a fin
 
 * SIGN
 Nsigninvp c5b c5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
@@ -12,15 +12,15 @@ Nsigninvn c5b c5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
 
 * BITS
 Nswitch0 sum c0 bit0 vss nmos_slvt l=21n nfin=2 ; twice its tail, so the stack under the pads keeps the tail out of triode
-Ntail0 bit0 unit vss vss nmos_lvt l=21n nfin=1 ; binary weight 1 of the unit
+Ntail0 bit0 unit vss vss nmos_slvt l=21n nfin=1 ; binary weight 1 of the unit
 Nswitch1 sum c1 bit1 vss nmos_slvt l=21n nfin=4 ; twice its tail, so the stack under the pads keeps the tail out of triode
-Ntail1 bit1 unit vss vss nmos_lvt l=21n nfin=2 ; binary weight 2 of the unit
+Ntail1 bit1 unit vss vss nmos_slvt l=21n nfin=2 ; binary weight 2 of the unit
 Nswitch2 sum c2 bit2 vss nmos_slvt l=21n nfin=8 ; twice its tail, so the stack under the pads keeps the tail out of triode
-Ntail2 bit2 unit vss vss nmos_lvt l=21n nfin=4 ; binary weight 4 of the unit
+Ntail2 bit2 unit vss vss nmos_slvt l=21n nfin=4 ; binary weight 4 of the unit
 Nswitch3 sum c3 bit3 vss nmos_slvt l=21n nfin=16 ; twice its tail, so the stack under the pads keeps the tail out of triode
-Ntail3 bit3 unit vss vss nmos_lvt l=21n nfin=8 ; binary weight 8 of the unit
+Ntail3 bit3 unit vss vss nmos_slvt l=21n nfin=8 ; binary weight 8 of the unit
 Nswitch4 sum c4 bit4 vss nmos_slvt l=21n nfin=32 ; twice its tail, so the stack under the pads keeps the tail out of triode
-Ntail4 bit4 unit vss vss nmos_lvt l=21n nfin=16 ; binary weight 16 of the unit
+Ntail4 bit4 unit vss vss nmos_slvt l=21n nfin=16 ; binary weight 16 of the unit
 
 * SIGN STEERING
 Nsame samesource c5b sum vss nmos_slvt l=21n nfin=64 ; drops about 65 mV at full scale, which the stack under the pads can spare
