@@ -65,8 +65,9 @@ def run_ngspice(folder, deck_name):
     return log_path
 
 
-def calibrate(setup, folder):
-    """Measures the blocks at the lane's seed, calibrates on the model with the RTL, applies the codes."""
+def calibrate(env, setup):
+    """Measures the blocks at the lane's seed, calibrates with the RTL on the model, sets codes and bias start."""
+    folder = env["dir"]
     block_env = blocks.environment()
     netlist_path = blocks.seeded_netlist(block_env, LANE_SEED, folder / "blocks")
     run = blocks.measure_seed(block_env, LANE_SEED, folder / "blocks", netlist=netlist_path, with_corner=True)
@@ -88,12 +89,18 @@ def calibrate(setup, folder):
     setup.levels = []
     log(f"lane: seed {LANE_SEED}, offset {setup.offset_code}, tap {setup.tap_code}, "
         f"cmptrim {setup.cmptrim_code}")
+
+    # The bias loop starts at the corner's own operating point, because from the typical values its
+    # reference takes about 8 ns to settle at ss
+    (folder / "bias.sp").write_text(lanedeck.bias_deck(env["header"], netlist_path))
+    setup.bias_start = lanedeck.bias_start(run_ngspice(folder, "bias.sp").read_text(errors="replace"))
     return run.params, netlist_path
+
 
 
 def lane(env, setup):
     folder = env["dir"]
-    params, cells = calibrate(setup, folder)
+    params, cells = calibrate(env, setup)
     deck = lanedeck.deck(setup, env["header"], cells)
     (folder / "lane.sp").write_text(deck)
     problems = netlist.ip_violations(netlist.read(folder / "lane.sp", ROOT))

@@ -1,12 +1,39 @@
 .subckt bias vdd vss iref vbcs vbref
 
+* IREF INPUT MIRROR
+* Both mirrors drop part of their headroom across source resistors, because resistors match far
+* better than FinFET thresholds, and the 100 uA input alone would set the slice current only to 6 %.
+Niref iref iref irefsource vss nmos_slvt l=21n nfin=96 ; 96 fins for matching, about 1 uA a fin
+Rniref irefsource vss {2k*rscale} ; 0.2 V of degeneration keeps Nfold saturated at ss
+Nfold fold iref foldsource vss nmos_slvt l=21n nfin=192 ; 2:1 copy of the input, 200 uA
+Rnfold foldsource vss {1k*rscale} ; half of Rniref
+
+* FOLDING MIRROR
+* Rfold lifts the diode's drain to the copy's drain level, and the amplifier below holds the two
+* drains equal, so both pFETs see the same voltages even where the copy is near triode at ss.
+Npfold folddrain fold pfoldsource vdd pmos_slvt l=21n nfin=192 ; 3:10 to the copy, wide to match at low density
+Rpfold vdd pfoldsource {400*rscale} ; 80 mV of degeneration, what the copy's headroom allows at ss
+Rfold folddrain fold {350*rscale} ; 70 mV lift, puts the copy's drain near the pad low level
+Npcopy copydrain fold pcopysource vdd pmos_slvt l=21n nfin=640 ; 667 uA into the slice-half copy
+Rpcopy vdd pcopysource {120*rscale} ; 3:10 of Rpfold
+
 * SLICE REFERENCE
-* iref runs through a 6:40 copy of a slice half, so the reference tail sits at the Vds of the slice
-* tails with their pair on. The pair copy's gate is at vdd like an on pair's gate.
-Nrefpair iref vdd refsource vss nmos_slvt l=21n nfin=14 ; 96 fins scaled by 6:40, rounded down
-Nreftail refsource vbref vss vss nmos_lvt l=21n nfin=6 ; 40-fin slice tail scaled by 6:40
-Rfilter iref vbref {2k*rscale} ; gate-line filter, carries no DC so vbref equals the reference voltage
+* A full slice half carries the slice current, so its tail matches a slice tail in fins and density.
+Nrefpair copydrain vdd refsource vss nmos_slvt l=21n nfin=96 ; slice pair, gate at vdd like an on pair
+Nreftail refsource refgate vss vss nmos_lvt l=21n nfin=40 ; slice tail
+Rfilter refgate vbref {2k*rscale} ; gate-line filter, carries no DC so vbref equals the reference voltage
 Cfilter vbref vss {200f*cscale} ; holds vbref against tail kick-back, 0.4 ns with Rfilter
+
+* COPY DRAIN AMPLIFIER
+* The amplifier moves the tail gate until the copy's drain meets the diode's drain. Ccopy makes the
+* copy act as a diode above the amplifier's bandwidth.
+Ncopyinp copymirror copydrain copyamptail vss nmos_slvt l=21n nfin=32 ; 32 fins keep the drain offset near 6 mV
+Ncopyinn refgate folddrain copyamptail vss nmos_slvt l=21n nfin=32 ; matched to Ncopyinp
+Ncopymirror copymirror copymirror vdd vdd pmos_lvt l=21n nfin=16 ; 16 fins for matching
+Ncopyout refgate copymirror vdd vdd pmos_lvt l=21n nfin=16 ; matched to Ncopymirror
+Ncopyamptail copyamptail iref copyampsource vss nmos_slvt l=21n nfin=12 ; 12.5 uA at the input density
+Rcopyamptail copyampsource vss {16k*rscale} ; 12:96 of Rniref
+Ccopy copydrain refgate {200f*cscale} ; couples gate and drain above the amplifier's bandwidth
 
 * SWING TARGET
 Rtop vdd target {30k*rscale} ; 3:4 divider puts the target 0.3/0.7 of vdd below vdd at 10 uA
@@ -29,8 +56,19 @@ Ccomp vbcs vss {400f*cscale} ; load compensation makes vbcs the dominant pole, s
 
 * WIRE LOADS
 Cw_iref iref vss {0.15f*wirescale}
-Cw_vbref vbref vss {0.15f*wirescale}
+Cw_irefsource irefsource vss {0.15f*wirescale}
+Cw_fold fold vss {0.15f*wirescale}
+Cw_foldsource foldsource vss {0.15f*wirescale}
+Cw_pfoldsource pfoldsource vss {0.15f*wirescale}
+Cw_pcopysource pcopysource vss {0.15f*wirescale}
+Cw_folddrain folddrain vss {0.15f*wirescale}
+Cw_copydrain copydrain vss {0.15f*wirescale}
 Cw_refsource refsource vss {0.15f*wirescale}
+Cw_refgate refgate vss {0.15f*wirescale}
+Cw_vbref vbref vss {0.15f*wirescale}
+Cw_copymirror copymirror vss {0.15f*wirescale}
+Cw_copyamptail copyamptail vss {0.15f*wirescale}
+Cw_copyampsource copyampsource vss {0.15f*wirescale}
 Cw_target target vss {0.15f*wirescale}
 Cw_replica replica vss {0.15f*wirescale}
 Cw_common common vss {0.15f*wirescale}

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 
 from lanedriver import measure
@@ -17,7 +18,8 @@ LEVELS = [
 ]
 CHANNEL = "channel/channel.sp"
 
-# Bias nets at their typical values (bias block bench)
+# Bias nets at their typical values (bias block bench); the lane bench replaces them with the
+# corner's own operating point
 BIAS_START = {"xlane.vbcs": 0.43, "xlane.vbref": 0.47}
 
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)
@@ -40,6 +42,7 @@ class LaneSetup:
     cmptrim_code: int = 0
     seed: int = 0x7F
     levels: list = field(default_factory=lambda: list(LEVELS))
+    bias_start: dict = field(default_factory=lambda: dict(BIAS_START))
 
     @property
     def stop(self):
@@ -145,6 +148,42 @@ def far_end():
     ]
 
 
+def bias_deck(header, netlist):
+    """Operating point of the bias cell alone, fed as the lane feeds it."""
+    return "\n".join([
+        "lanedriverslice bias operating point", f".include {header}", f".include {netlist}",
+        "Vdd vdd 0 {vdd}", "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
+        "Xbias vdd 0 iref_node vbcs vbref bias",
+        ".control", "op", "print all", ".endc", ".end"]) + "\n"
+
+
+def bias_start(log_text):
+    """Lane .ic values from the bias deck's printout: its ports and every node inside the cell.
+
+    The slow reference loop then starts where it settles, instead of trimming for tens of ns.
+    """
+    values = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*([\w.]+) = (\S+)\s*$", line)
+        if not match or "#" in line:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"bias operating point: cannot read {line.strip()!r}") from None
+        if name in ("vbcs", "vbref"):
+            values[f"xlane.{name}"] = value
+        elif name == "iref_node":
+            values[name] = value
+        elif name.startswith("xbias."):
+            values[f"xlane.{name}"] = value
+    missing = [net for net in ("xlane.vbcs", "xlane.vbref", "iref_node") if net not in values]
+    if missing or len(values) < 4:
+        raise ValueError(f"bias operating point: {', '.join(missing) or 'internal nodes'} not in the printout")
+    return values
+
+
 def deck(setup, header, netlist, waveform_file="lane.txt"):
     """Complete deck text; header and netlist are the corner's and the cells' files."""
     lines = ["lanedriverslice whole lane, PRBS7 through pads and channel", ""]
@@ -155,7 +194,7 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
     # The bias nets start near their operating point, so the replica loop only trims them to the
     # corner's own values before reset is released, instead of a 5 ns cold start
     lines += [
-        ".ic " + " ".join(f"v({net})={value}" for net, value in BIAS_START.items()),
+        ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in setup.bias_start.items()),
         ".options klu",
         ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS),
         f".tran {setup.step:.3e} {setup.stop:.4e} uic",
