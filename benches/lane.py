@@ -2,6 +2,7 @@
 
 import argparse
 import json
+from dataclasses import replace
 import os
 import subprocess
 import sys
@@ -14,12 +15,15 @@ from lanedriver.environment import use_project_python  # noqa: E402
 
 use_project_python(__file__)
 
-from lanedriver import blocks, lanedeck, link, measure, netlist, plots  # noqa: E402
+from lanedriver import blocks, lanedeck, link, measure, netlist, plots, stepdecks  # noqa: E402
 from model import plots as model_plots  # noqa: E402
 from model import pulse  # noqa: E402
+from model.params import POST_ENABLES  # noqa: E402
 
 # Mismatch seed of the lane run, one of the blocks bench's seeds
 LANE_SEED = 1
+# Bits are compared from word 4 after the first wclk edge, the eye from word 6
+EYE_START_WORDS = 6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -71,6 +75,7 @@ def calibrate(env, setup):
     block_env = blocks.environment()
     netlist_path = blocks.seeded_netlist(block_env, LANE_SEED, folder / "blocks")
     run = blocks.measure_seed(block_env, LANE_SEED, folder / "blocks", netlist=netlist_path, with_corner=True)
+    run.params.step = final_stage_steps(env, netlist_path, run.params, folder / "steps", setup.ratio)
     params_path = folder / "params.json"
     run.params.save(params_path)
     codes_path = folder / "codes.json"
@@ -98,6 +103,24 @@ def calibrate(env, setup):
 
 
 
+def final_stage_steps(env, netlist_path, params, folder, ratio):
+    """The model's steps through the clock path and final stage, as the pre-drivers see them in the lane."""
+    folder.mkdir(parents=True, exist_ok=True)
+    waves = {}
+    for setting in (1.0, ratio):
+        name = f"step_ratio{setting:g}"
+        (folder / f"{name}.sp").write_text(
+            stepdecks.final_step_deck(env["header"], netlist_path, setting, f"{name}.txt"))
+        run_ngspice(folder, f"{name}.sp")
+        waves[setting] = stepdecks.read_run(folder / f"{name}.txt")
+
+    # Share of the main pair current left on the main stream at the ratio
+    main = params.driver.main_ma
+    kept = [main[k] for k in range(12) if k < 8 or not POST_ENABLES[ratio] >> (k - 8) & 1]
+    steps = stepdecks.final_steps(waves[1.0], waves[ratio], sum(kept) / sum(main))
+    return replace(params.step, ratio=ratio, time_ps=steps.time_ps, main_mv=steps.main_mv, post_mv=steps.post_mv)
+
+
 def lane(env, setup):
     folder = env["dir"]
     params, cells = calibrate(env, setup)
@@ -117,18 +140,23 @@ def lane(env, setup):
     settled = setup.first_wclk_edge + lanedeck.WORD_PERIOD
     result = link.link_check(time, signals["rx"], sent, lanedeck.UI,
                              t_start=setup.first_wclk_edge + 4 * lanedeck.WORD_PERIOD)
+    # The eye starts two words later than the bit count, because the channel's slowest skin branch
+    # (L/R of 1.6 ns) still carries the level held before the first word, a run PRBS7 never holds
+    settled_eye = link.link_check(time, signals["rx"], sent, lanedeck.UI,
+                                  t_start=setup.first_wclk_edge + EYE_START_WORDS * lanedeck.WORD_PERIOD)
     energy = measure.energy_per_bit(time, signals["i_vdd"] + signals["i_rx"], env["vdd"],
                                     t_start=setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
                                     bit_rate=lanedeck.BIT_RATE, drawn_is_negative=True)
 
     # Model eye at the same corner, seed and ratio
     model_height, model_width, far_end = pulse.lane_eye(params, ratio=setup.ratio)
-    height = 1e3 * result.eye_height
+    height = 1e3 * settled_eye.eye_height
     figures = {
         "bit_errors": result.errors,
         "bits_checked": result.bits_checked,
         "eye_height_mv": height,
-        "eye_width_ui": result.eye_width,
+        "eye_width_ui": settled_eye.eye_width,
+        "eye_bits": settled_eye.bits_checked,
         "energy_pj_per_bit": 1e12 * energy,
         "ckf_swing_mv": 1e3 * link.swing(time, signals["ckf"], settled),
         "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled),
@@ -140,9 +168,9 @@ def lane(env, setup):
         figures["model_eye_error_pct"] = measure.relative_error_pct(model_height, height)
     else:
         log(f"lane: the transistor eye is closed ({height:.2f} mV), so the model is not compared")
-    if result.inverted:
+    if result.inverted or settled_eye.inverted:
         log("lane: the far-end stream is inverted against the bits sent")
-    plots.eye_png(folder / "eye.png", time, signals["rx"], lanedeck.UI, result,
+    plots.eye_png(folder / "eye.png", time, signals["rx"], lanedeck.UI, settled_eye,
                   title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED} (schematic)")
     model_plots.comparison_png(folder / "eye_model.png", far_end, folder / "eye.png",
                                title=f"Model, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED}")

@@ -46,6 +46,42 @@ Word clock level in reset
    is high in reset. The clock bench had fed ck168p. It now wires the cell as the lane does, and
    the comment says high (clock_tb at tt).
 
+Offset DAC reach over mismatch seeds
+   With mismatch the parked reach at ratio 1 ran from 13.0 to 26.3 mV over the 20 seeds at tt,
+   against 18.1 mV nominal. The 8-fin unit diode, the 16-fin bit tail and the 8-fin dense pFET of
+   the unit generator moved it most (15, 9 and 4 % for a 10 mV shift). The diode now has 32 fins,
+   every tail twice its fins, all with source resistors that drop 60 mV, and the dense pFET 32
+   fins. The degeneration resistor was lowered so the nominal reach is about 20 mV at every
+   corner. Seeds 1 to 20 at tt give 17.9 to 23.2 mV (driver states of the blocks bench per seed).
+
+Tap DAC reach over mismatch seeds
+   The tap reach ran from 10.1 to 15.1 mV over the seeds at tt and down to 9.3 mV on one seed at
+   ss. Its 3-fin reference, 6-fin pFET pair and 2-fin unit diode each gave about 4 % of spread.
+   They are four times larger at the same density, and the unit diode and tails are SLVT so the
+   pFET mirror keeps more Vds at ss. Seeds 1 to 20 at tt give 11.8 to 14.9 mV.
+
+Slice current over mismatch seeds
+   The slice current at ratio 1 ran from 7.12 to 9.43 mA over the seeds at tt (7.4 % at one
+   sigma), and the worst seed at ff gave 317 mVppd of pad swing, because iref set vbref through a
+   6-fin reference tail. A 100 uA reference at slice density cannot match better than about 6 %
+   whatever its width. iref now feeds a full slice-half copy at 0.667 mA through a 2:1 nFET mirror
+   and a 3:10 pFET mirror, both with source resistors, and a small amplifier holds the copy's drain
+   at the pFET diode's drain so both pFETs see the same voltages at ss. A series stack as the
+   reference matched well but tracked the slice tails badly over corners. Seeds 1 to 20 at tt give
+   7.60 to 8.38 mA (2.8 % at one sigma) for 0.87 mA more supply current.
+
+Tap DAC reach at ss (open)
+   The nominal tap reach is 10.6 mV at ss and 15.1 mV at ff, a ratio of 1.43 where the pad load
+   alone accounts for 1.16, so the step limit of 0.5 mV at ff caps the reach at ss. One seed gives
+   9.89 mV at ss. That still covers the worst subset mismatch and comparator residual seen (about
+   5 mV) twice over. The cause of the spread over corners is not traced yet.
+
+Reference start-up at ss
+   From a supply ramp the new reference settles in about 20 ns at ss, because its 12.5 uA
+   amplifier slews a 200 fF coupling capacitor. The bring-up waits 5 us before calibration, so the
+   product is not affected. The lane bench starts every bias node at the corner's own operating
+   point, since from typical values the reference still moved by 3 % at 4 ns.
+
 Serialiser
 ----------
 
@@ -125,7 +161,9 @@ Trim not linear in the code
    Each varactor adds to the capacitance of the node it loads, so the trim shifts the flip by
    7.3 mV at code 4 and 14.9 mV at code 9 where a straight line through the end codes gives 5.2
    and 11.7 mV. A model transfer through three codes left up to 4.3 mV of comparator residual with
-   the parked code on the transistors. The blocks bench now measures the trim at more codes.
+   the parked code on the transistors. The blocks bench now measures the trim once a corner at
+   eleven codes, and every seed takes that transfer with its own offsets. The worst residual at tt
+   fell to 2.55 mV.
 
 Whole lane
 ----------
@@ -181,10 +219,54 @@ Driver transients stall at control edges
    With mismatch some seeds stop with a time step too small about 10 ps after a post enable or a
    code edge, reported at the iref node. It comes with the shifted thresholds of the slice enable
    switches and the calmask inverters, and it moves with the largest step and the edge time. The
-   driver runs repeat with the next setting of a fixed list after a stall.
+   driver runs repeat with the next setting of a fixed list after a stall, which ends with 1 ps
+   edges and a tighter charge tolerance. Comparator runs that stop at a strobe edge repeat at a
+   1.5 ps and then a 1 ps largest step.
+
+Driver windows too short for the ratios
+   Against windows twice as long, a 2 ns window after an idle change left 0.14 mV on 207 mV, and
+   0.8 ns windows after a data change moved the ratios by 0.04 %. The windows are now 3 ns after an
+   idle or ratio change and 1.2 ns after a data change (under 0.02 mV and 0.015 %).
+
+Comparator operating point at ff
+   On some seeds at ff the comparator found no operating point at any time step, because gmin and
+   source stepping met a singular matrix at the thermal nodes of the trim varactors. Those runs
+   start from zero with a 1 Tohm shunt on every node and the strobe low. Where a started run also
+   works, the flips move by at most 0.05 mV. Which seeds need it changes with every netlist edit,
+   since the mismatch draws are dealt out in instance order.
+
+Blocks bench stopped by a failed calibration
+   With the tap DAC dead (the planted fault) every calibration ended in FAIL, and the mode cases,
+   which start from RUN, stopped the bench before it printed. The mode cases now run only when the
+   mode seed reached RUN, and the bench prints what it measured, so the missing figures fail their
+   rows.
+
+Bias settling after an enable change (open)
+   After a post enable change at ss the parked offset DAC output at its end codes still moves by
+   about 0.1 mV between 1.5 and 6 ns, and running levels in 3 ns windows sit 0.4 to 1.8 mV under a
+   DC sweep, because the reference loop of the slice bias recovers slowly from the tail-gate kick.
+   Ratios and residuals are differences within one window and move far less, so the windows stay.
+
+Blocks bench over its CPU budget (open)
+   The blocks bench takes 797, 886 and 1195 CPU seconds at tt, ss and ff (three corners at once on
+   eight cores) against 12 minutes. Each seed costs two driver transients of about 8 s, whose time
+   goes into the control edges, about 15 comparator strobes at about 0.6 s, and 7 s of calibration
+   in Icarus. At ff most comparator runs need the start from zero at a 1 or 1.5 ps step. Settle
+   windows, the state order, the trim measured once a corner and fewer strobes a flip brought tt
+   from 843 to 797 s.
 
 Measurements
 ------------
+
+Lane eye read during the channel's start-up
+   The lane's eye at ss read 46.4 mV against 61.0 mV from the model, 31 % apart. Over the first
+   nanosecond of its window the far end still carried the level held before the first word, through
+   the channel's 0.1 GHz skin branch, and the eye from one nanosecond later read 53.0 mV. The lane
+   bench now counts bits from word 4 after the first word-clock edge and takes the eye from word 6
+   (270 bits). The model's steps were also measured with ideal 10 ps edges at the pre-driver input,
+   so the model missed what the final stage and the clock path's own ckf do to the edges at ss. The
+   lane bench now measures the steps through the clock path and final stage, which gives 57.5 mV
+   at ss (ss lane run of seed 1, offline check of both changes on its waveforms).
 
 Ideal-switch eye read low
    An ideal 8 mA switch at ratio 2 through the pads and channel gave 60.4 mV and 0.75 UI in an

@@ -43,26 +43,53 @@ def run(folder, name, text, allowed=(), fallbacks=()):
 
     fallbacks are further deck texts, tried in turn while a run stops on a time step that is too small.
     """
+    return run_first(folder, name, [text, *fallbacks], allowed)[0]
+
+
+def run_first(folder, name, texts, allowed=()):
+    """Runs the decks of texts in turn until one goes through; returns its log and its index.
+
+    A deck that stops on a time step that is too small is followed by the next one, and a deck whose
+    operating point failed by the next one that starts without it (uic).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi, root=ROOT))
-    (folder / f"{name}.sp").write_text(text)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    log = log_path.read_text(errors="replace")
+    index = 0
+    while True:
+        (folder / f"{name}.sp").write_text(texts[index])
+        log_path = folder / f"{name}.log"
+        with open(log_path, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        log = log_path.read_text(errors="replace")
+        bad = log_faults(log, allowed)
+        if result.returncode == 0 and not bad:
+            return log, index
+        later = range(index + 1, len(texts))
+        if operating_point_failed(log):
+            later = [k for k in later if starts_without_op(texts[k])]
+        if "timestep too small" not in bad or not later:
+            raise SimulationError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}; {', '.join(bad)})")
+        with open(folder / f"{name}.failed.log", "a") as failed:
+            failed.write(log)
+        index = later[0]
+
+
+def log_faults(log, allowed=()):
     lines = [line.lower() for line in log.splitlines()]
-    bad = sorted({word for line in lines for word in LOG_ERRORS
-                  if word in line and not any(note in line for note in allowed)})
-    if result.returncode != 0 or bad:
-        if fallbacks and "timestep too small" in bad:
-            with open(folder / f"{name}.failed.log", "a") as failed:
-                failed.write(log)
-            return run(folder, name, fallbacks[0], allowed, fallbacks[1:])
-        raise SimulationError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}; {', '.join(bad)})")
-    return log
+    return sorted({word for line in lines for word in LOG_ERRORS
+                   if word in line and not any(note in line for note in allowed)})
+
+
+def operating_point_failed(log):
+    text = log.lower()
+    return "transient op failed" in text or "initial timepoint" in text
+
+
+def starts_without_op(text):
+    return re.search(r"(?im)^\s*\.?tran\s.*\suic\s*$", text) is not None
 
 
 def values(log, names):
@@ -224,12 +251,23 @@ DRIVER_RUNS = ((200e-12, 5e-12, ""), (100e-12, 5e-12, ""), (100e-12, 1e-12, ""),
                (50e-12, 20e-12, ""), (200e-12, 5e-12, "chgtol=1e-16"))
 
 
-def run_driver(folder, header, netlist, states):
-    """Driver states sampled on the transistors."""
-    texts = [driver_deck(header, netlist, states, step=step, edge=edge, options=options)[0]
-             for step, edge, options in DRIVER_RUNS]
-    run(folder, "driver", texts[0], fallbacks=texts[1:])
-    return read_driver(Path(folder) / "driver.txt", states, schedule(states))
+def rotated(count, first):
+    """Indices 0..count-1, starting at first and wrapping round."""
+    if not 0 <= first < count:
+        raise ValueError(f"no run entry {first} of {count}")
+    return [*range(first, count), *range(first)]
+
+
+def run_driver(folder, header, netlist, states, first=0):
+    """Driver states sampled on the transistors, and the index of the DRIVER_RUNS pair that went through.
+
+    The pairs are tried from first on, and then from the start of the list.
+    """
+    order = rotated(len(DRIVER_RUNS), first)
+    texts = [driver_deck(header, netlist, states, step=DRIVER_RUNS[k][0], edge=DRIVER_RUNS[k][1],
+                         options=DRIVER_RUNS[k][2])[0] for k in order]
+    _, index = run_first(folder, "driver", texts)
+    return read_driver(Path(folder) / "driver.txt", states, schedule(states)), order[index]
 
 
 @dataclass
@@ -309,7 +347,7 @@ def _strobe_block(level):
 """
 
 
-def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0), step=2e-12):
+def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0), step=2e-12, from_zero=False):
     """Flip points by a bracketing search in one transient, stopped and resumed for each strobe.
 
     Each strobe reads the decision and the latch split (latp - latn) when the latch common mode
@@ -337,10 +375,16 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0), step=
     lines += ["", "* COMPARATOR AND ITS LOAD",
               "Xcmp vdd vss txp txn cmpclk swap1 swap0 trim5 trim4 trim3 trim2 trim1 trim0 cmpout sense_cmp",
               "Nloadp loadx cmpout vdd vdd pmos_lvt l=21n nfin=2", "Nloadn loadx cmpout vss vss nmos_lvt l=21n nfin=2",
-              "Cwire cmpout vss {1f*wirescale}", "",
-              ".control", f"let vdd = {vdd}", "let strobe = 0",
+              "Cwire cmpout vss {1f*wirescale}", ""]
+    start = ""
+    if from_zero:
+        # Every node starts at 0 V and the low strobe precharges the latch before the first edge.
+        # The shunt holds the thermal nodes of the trim varactors, where the matrix went singular.
+        lines += [".options rshunt=1e12"]
+        start = " uic"
+    lines += [".control", f"let vdd = {vdd}", "let strobe = 0",
               f"stop when time > {STROBE_DELAY - 50e-12:.4e}",
-              f"tran {step:.3e} {STROBE_PERIOD * (SEARCH_STROBES + 2) * (len(searches) + 1):.4e}"]
+              f"tran {step:.3e} {STROBE_PERIOD * (SEARCH_STROBES + 2) * (len(searches) + 1):.4e}{start}"]
     strobe = _strobe_block(level)
     previous = searches[0].trim
     for search in searches:
@@ -425,15 +469,23 @@ def comparator_deck(header, netlist, searches, vdd, gain=3.0, swap=(0, 0), step=
 
 
 # A strobe edge can stop the run on a time step that is too small (node cmpclk, seed 1 at ff), and
-# the search is then repeated at a smaller largest step, where the decisions agree with 2 ps.
-SEARCH_STEPS = (2e-12, 1.5e-12, 1e-12)
+# the search is then repeated at a smaller largest step, where the decisions agree with 2 ps. On some
+# seeds at ff (1 and 2) no operating point is found at any step, because gmin and source stepping
+# fail with a singular matrix at the varactor thermal nodes. Those runs start from zero instead,
+# which moved the flips of seed 1 at ff by up to 0.05 mV against a started run.
+SEARCH_RUNS = ((2e-12, False), (1.5e-12, False), (1e-12, False), (2e-12, True), (1.5e-12, True), (1e-12, True))
 
 
-def run_searches(folder, header, netlist, searches, vdd):
-    """Flip points (pad mV) and the strobe count of the searches, in one comparator run."""
-    texts = [comparator_deck(header, netlist, searches, vdd, step=step) for step in SEARCH_STEPS]
-    log = run(folder, "comparator", texts[0], allowed=SEARCH_NOTES, fallbacks=texts[1:])
-    return read_searches(log, searches)
+def run_searches(folder, header, netlist, searches, vdd, first=0):
+    """Flip points (pad mV), the strobe count, and the index of the SEARCH_RUNS entry that went through.
+
+    The entries are tried from first on, and then from the start of the list.
+    """
+    order = rotated(len(SEARCH_RUNS), first)
+    texts = [comparator_deck(header, netlist, searches, vdd, step=SEARCH_RUNS[k][0], from_zero=SEARCH_RUNS[k][1])
+             for k in order]
+    log, index = run_first(folder, "comparator", texts, allowed=SEARCH_NOTES)
+    return (*read_searches(log, searches), order[index])
 
 
 def read_searches(log, searches):
@@ -590,6 +642,8 @@ def read_duty(path):
 RATE_RELEASE = 2.05e-9
 RATE_EDGE = 4.013e-9
 RATE_STOP = 10.5e-9
+# The settling moved by 0.6 ps from a 2 ps to a 4 ps largest step (ss, seed 1) for 40 % less CPU
+RATE_STEP = 4e-12
 
 
 def rate_deck(header, netlist, waveform="rate.txt"):
@@ -621,7 +675,7 @@ def rate_deck(header, netlist, waveform="rate.txt"):
              "Cwclk wclk 0 36f", "",
              # The bias nets start near their operating point so that the replica loop settles before reset
              ".ic v(vbcs)=0.43 v(vbref)=0.59",
-             ".options klu", ".save v(wclk)", f".tran 2p {RATE_STOP:.5e}", ".control", "run",
+             ".options klu", ".save v(wclk)", f".tran {RATE_STEP:.0e} {RATE_STOP:.5e}", ".control", "run",
              f"wrdata {waveform} v(wclk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

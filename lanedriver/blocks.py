@@ -36,6 +36,8 @@ class Environment:
     vdd: float
     wirescale: float
     rscale: float
+    driver_first: int = 0     # first DRIVER_RUNS entry of the next driver run
+    search_first: int = 0     # first SEARCH_RUNS entry of the next comparator run
 
 
 def environment():
@@ -204,13 +206,13 @@ def measure_seed(env, seed, folder, netlist=None, with_corner=False, trim_from=N
     start = cpu_seconds()
     folder = Path(folder)
     netlist = netlist or seeded_netlist(env, seed, folder)
-    samples = decks.run_driver(folder, env.header, netlist, parameter_states())
+    samples = run_driver(env, folder, netlist, parameter_states())
     driver = driver_parameters(samples, env.vdd)
 
     searches = comparator_searches(driver.common_mode_mv)
     if with_corner:
         searches += trim_searches(driver.common_mode_mv)
-    flips, strobes = decks.run_searches(folder, env.header, netlist, searches, env.vdd)
+    flips, strobes = run_searches(env, folder, netlist, searches)
     trim = trim_transfer(flips) if with_corner else trim_from.params.comparator.trim
     comparator = comparator_parameters(flips, driver.common_mode_mv, trim)
 
@@ -225,6 +227,24 @@ def measure_seed(env, seed, folder, netlist=None, with_corner=False, trim_from=N
     result.notes.append(f"mismatch seed {seed}: delvtrand from default_rng({seed}), "
                         f"{mismatch.SIGMA_ONE_FIN * 1e3:g} mV over the square root of nfin")
     return SeedRun(seed, result, netlist, folder, strobes, cpu_seconds() - start)
+
+
+def run_driver(env, folder, netlist, states):
+    """Driver run that starts with the entry of DRIVER_RUNS that went through on the run before.
+
+    The charge tolerance entry, about 40 % slower, is never carried on, because the next seed mostly
+    goes through with the first entry after an early and cheap stall.
+    """
+    samples, passed = decks.run_driver(folder, env.header, netlist, states, env.driver_first)
+    env.driver_first = passed if passed < len(decks.DRIVER_RUNS) - 1 else 0
+    return samples
+
+
+def run_searches(env, folder, netlist, searches):
+    """Comparator run that starts with the entry of SEARCH_RUNS that went through on the run before."""
+    flips, strobes, env.search_first = decks.run_searches(folder, env.header, netlist, searches, env.vdd,
+                                                          env.search_first)
+    return flips, strobes
 
 
 def cpu_seconds():
@@ -270,6 +290,11 @@ def code_of(entry, group, key):
     return value
 
 
+# Ratio 1 enables no post pair, so the post stream moves nothing and V11 = V10, V00 = V01
+APPLY_DATA = {ratio: ((1, 0), (0, 1), (1, 1), (0, 0)) for ratio in TAP_RATIOS}
+APPLY_DATA[1.0] = ((1, 0), (0, 0))
+
+
 def apply_states(entry):
     S = decks.DriverState
     states = []
@@ -280,7 +305,7 @@ def apply_states(entry):
     for ratio in RATIOS:
         key = ratio_key(ratio)
         tap = code_of(entry, "tap", key) if ratio in TAP_RATIOS else 0
-        for main, post in ((1, 0), (0, 1), (1, 1), (0, 0)):
+        for main, post in APPLY_DATA[ratio]:
             states.append(S(ratio=ratio, idle=0, main=main, post=post, offset=code_of(entry, "offset", key), tap=tap))
     return states
 
@@ -297,8 +322,9 @@ def applied_results(samples):
     for ratio in RATIOS:
         key = ratio_key(ratio)
         residual[key] = _find(samples, ratio=ratio, idle=1).vdiff_mv
-        level = {(m, p): _find(samples, ratio=ratio, idle=0, main=m, post=p).vdiff_mv
-                 for m, p in ((1, 0), (0, 1), (1, 1), (0, 0))}
+        level = {(m, p): _find(samples, ratio=ratio, idle=0, main=m, post=p).vdiff_mv for m, p in APPLY_DATA[ratio]}
+        if ratio == 1.0:
+            level[1, 1], level[0, 1] = level[1, 0], level[0, 0]
         errors[key] = ratio_error(level[1, 0], level[0, 1], level[1, 1], level[0, 0], NOMINAL_RATIOS[ratio])
     one = {m: _find(samples, ratio=1.0, idle=0, main=m, post=0).vdiff_mv for m in (0, 1)}
     return residual, errors, one[1] - one[0]
@@ -307,11 +333,12 @@ def applied_results(samples):
 def apply_codes(env, run, entry, folder=None):
     """The seed's codes on its transistors: parked residual, ratios, swing and comparator residual."""
     folder = Path(folder or run.folder / "applied")
-    residual, errors, swing = applied_results(decks.run_driver(folder, env.header, run.netlist, apply_states(entry)))
+    samples = run_driver(env, folder, run.netlist, apply_states(entry))
+    residual, errors, swing = applied_results(samples)
     search = residual_search(run.params, code_of(entry, "cmptrim", "parked"))
     if search is None:
         return Applied(residual, errors, swing, run.params.comparator.offset_mv["parked"])
-    flips, _ = decks.run_searches(folder, env.header, run.netlist, [search], env.vdd)
+    flips, _ = run_searches(env, folder, run.netlist, [search])
     return Applied(residual, errors, swing, flips["residual"])
 
 

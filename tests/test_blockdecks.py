@@ -1,5 +1,7 @@
 import json
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -126,6 +128,75 @@ def test_comparator_deck_starts_at_the_first_code():
     deck = decks.comparator_deck("h.spice", "n.spice", [decks.Search("parked", 600), decks.Search("tap2", 650, base="parked")], 0.7)
     assert "let target = split_parked" in deck and deck.count("let guided = 1") == 1
     assert deck.splitlines()[0] and deck.rstrip().endswith(".end")
+
+
+def test_comparator_deck_from_zero():
+    searches = [decks.Search("parked", 600)]
+    started = decks.comparator_deck("h.spice", "n.spice", searches, 0.7)
+    zero = decks.comparator_deck("h.spice", "n.spice", searches, 0.7, from_zero=True)
+    assert not decks.starts_without_op(started) and "rshunt" not in started
+    assert decks.starts_without_op(zero) and ".options rshunt=1e12" in zero
+    assert any(s[1] for s in decks.SEARCH_RUNS) and not decks.SEARCH_RUNS[0][1]
+
+
+# RUNNING NGSPICE
+
+OP_FAILED = "Error: Transient op failed, timestep too small\ndoAnalyses: TRAN:  Timestep too small; initial timepoint\n"
+STALLED = "doAnalyses: TRAN:  Timestep too small; time = 7.2e-09, timestep = 2.5e-22\n"
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """ngspice stand-in: the deck's second line names the log it leaves."""
+    ran = []
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+    def fake(command, cwd, stdout, stderr):
+        text = (Path(cwd) / command[-1]).read_text()
+        ran.append(text.splitlines()[0])
+        stdout.write(text.split("\n", 2)[1].replace("|", "\n"))
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(decks.subprocess, "run", fake)
+    return ran
+
+
+def deck(name, log, uic=False):
+    return f"{name}\n{log.replace(chr(10), '|')}\n.tran 1p 1n{' uic' if uic else ''}\n"
+
+
+def test_stalled_run_goes_to_the_next_deck(tmp_path, fake_ngspice):
+    texts = [deck("a", STALLED), deck("b", "value = 1"), deck("c", "value = 2", uic=True)]
+    log, index = decks.run_first(tmp_path, "x", texts)
+    assert index == 1 and "value = 1" in log and fake_ngspice == ["a", "b"]
+    assert "initial" not in (tmp_path / "x.failed.log").read_text()
+
+
+def test_failed_operating_point_goes_to_a_deck_from_zero(tmp_path, fake_ngspice):
+    texts = [deck("a", OP_FAILED), deck("b", "value = 1"), deck("c", "value = 2", uic=True)]
+    log, index = decks.run_first(tmp_path, "x", texts)
+    assert index == 2 and fake_ngspice == ["a", "c"]
+
+
+def test_failed_operating_point_without_a_deck_from_zero_fails(tmp_path, fake_ngspice):
+    with pytest.raises(decks.SimulationError):
+        decks.run_first(tmp_path, "x", [deck("a", OP_FAILED), deck("b", "value = 1")])
+    with pytest.raises(decks.SimulationError, match="error"):
+        decks.run_first(tmp_path, "x", [deck("a", "Error: no such vector"), deck("b", "value = 1")])
+
+
+def test_runs_start_at_the_entry_that_went_through():
+    assert decks.rotated(6, 0) == [0, 1, 2, 3, 4, 5]
+    assert decks.rotated(6, 2) == [2, 3, 4, 5, 0, 1]
+    with pytest.raises(ValueError):
+        decks.rotated(6, 6)
+
+
+@pytest.mark.parametrize("passed, first", [(1, 1), (len(decks.DRIVER_RUNS) - 1, 0)])
+def test_driver_entry_carried_to_the_next_run(monkeypatch, passed, first):
+    monkeypatch.setattr(decks, "run_driver", lambda folder, header, netlist, states, start: (["sample"], passed))
+    env = blocks.Environment("h", "n", "f", "tt", 0.7, 1.0, 1.0)
+    assert blocks.run_driver(env, "f", "n", []) == ["sample"] and env.driver_first == first
 
 
 # WAKE, DUTY CYCLE AND RATE SETTLING
@@ -349,7 +420,36 @@ def test_apply_states_carry_each_ratio_codes():
     states = blocks.apply_states(entry())
     parked = [s for s in states if s.idle]
     assert [(s.ratio, s.offset, s.tap) for s in parked] == [(1.0, 3, 0), (1.5, -2, 4), (2.0, 0, -1), (3.0, 5, 2)]
-    assert len(states) == 4 + 16
+    assert len(states) == 4 + 2 + 3 * 4
+    assert [(s.main, s.post) for s in states if not s.idle and s.ratio == 1.0] == [(1, 0), (0, 0)]
+
+
+def applied_samples(levels):
+    """Samples of the apply states with pad levels from levels[ratio][(main, post)] and parked 0.5 mV a ratio."""
+    samples = []
+    for state in blocks.apply_states(entry()):
+        vd = 0.5 * state.ratio if state.idle else levels[state.ratio][state.main, state.post]
+        samples.append(decks.DriverSample(state, vd, 600.0, [0.667] * 12, [0.0] * 4))
+    return samples
+
+
+def test_applied_results_known_answers():
+    levels = {1.0: {(1, 0): 200.0, (0, 0): -200.0}}
+    for ratio, error in ((1.5, 0.0), (2.0, 1.0), (3.0, -2.0)):
+        # V11 - V00 = 100 mV, so V10 - V01 = 100 * ratio * (1 + error)
+        half = 50.0 * ratio * (1 + error / 100)
+        levels[ratio] = {(1, 0): half, (0, 1): -half, (1, 1): 50.0, (0, 0): -50.0}
+    residual, errors, swing = blocks.applied_results(applied_samples(levels))
+    assert residual == pytest.approx({"1": 0.5, "1.5": 0.75, "2": 1.0, "3": 1.5})
+    assert errors == pytest.approx({"1": 0.0, "1.5": 0.0, "2": 1.0, "3": -2.0})
+    assert swing == pytest.approx(400.0)
+
+
+def test_applied_results_with_a_state_missing_fail():
+    levels = {r: {(1, 0): 100.0, (0, 1): -100.0, (1, 1): 50.0, (0, 0): -50.0} for r in (1.0, 1.5, 2.0, 3.0)}
+    samples = [s for s in applied_samples(levels) if not (s.state.ratio == 2.0 and (s.state.main, s.state.post) == (1, 1))]
+    with pytest.raises(ValueError):
+        blocks.applied_results(samples)
 
 
 def test_garbled_codes_fail():
