@@ -10,8 +10,14 @@ d[n-1] at full rate, and two pre-driver stages for each stream drive 12 output s
 0.667 mA into two on-chip 50 ohm loads. Slices 9 to 12 carry either stream, so the ratio
 (a+b)/(a-b) is set to 1, 1.5, 2 or 3 by enabling their post pairs.
 
-All figures are from the schematic (transistors with estimated wire loads of 0.15 fF a net). Each
-figure names the run that made it.
+The controller lane_ctrl trims the output offset at each ratio and the tap current at ratios 1.5,
+2 and 3 through one StrongARM comparator at the pads, which swaps its inputs so that its own
+offset cancels. The Python model takes its parameters from block simulations at the same corner
+and seed, calibrates with the RTL in Icarus, and the codes it finds are applied to the
+transistors.
+
+Figures are from the schematic (transistors with estimated wire loads of 0.15 fF a net) unless
+they say model. Each figure names the run that made it.
 
 Ports
 -----
@@ -84,9 +90,10 @@ so d has one word period (640 ps at full speed) less the flip-flops' setup time.
 changes d 320 ps after each rising edge of wclk. The limits of the window have not been swept,
 and the flow's output constraint for d is not written yet.
 
-After the host releases rst between two clock edges, every divider starts on the next rising edge
-of the final-stage clock, so the word-clock phase is known. In the typical lane run the first
-rising edge of wclk comes 457 ps after the release.
+wclk sits high while the host holds the dividers in reset. After the host releases rst between two
+clock edges, every divider starts on the next rising edge of the final-stage clock, so the
+word-clock phase is known. In the typical lane run the first rising edge of wclk comes 457 ps
+after the release.
 
 Ratio settings
 --------------
@@ -120,17 +127,342 @@ Ratio settings
      - 2.667
      - 133
 
-The currents and swings are the design values. The driver block bench at tt gives 425 mVppd at
-ratio 1 and a ratio of 1.993 from DC levels at ratio 2, untrimmed.
+The currents and swings are the design values. The driver block bench (benches/blocks/driver_tb.sp)
+gives 401, 415 and 372 mVppd at ratio 1 at tt, ss and ff, slice currents of 8.02, 7.87 and
+8.09 mA, and a ratio of 1.996 from DC levels at ratio 2 at tt, untrimmed and without mismatch.
+
+Controller
+----------
+
+lane_ctrl (rtl/) drives every CMOS input of the lane except rst and reads wclk and cmpout. The
+sequencer, the calibration engine, the time-outs and every static control of the lane run on the
+host clock hclk (100 MHz), so the logic can park the lane when the lane makes no word clock. PRBS7
+(x^7 + x^6 + 1, bit 0 first) runs on 32-bit words on cclk, which one register divides from wclk,
+and the 32:16 stage on wclk sends the low half first. hrst_n asserts asynchronously in every
+domain and is released through two registers in each. A watchdog sends a toggle through two wclk
+registers and back, and while no toggle returns for 16 hclk cycles it holds the core and word
+domains in reset. Losing wclk in any state but OFF, WAIT_CLOCK, FAIL and RATE ends in FAIL.
+
+.. list-table:: Host ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - hclk, hrst_n
+     - in
+     - host clock (100 MHz) and asynchronous reset, active low
+   * - bus_valid, bus_write, bus_addr[4:0], bus_wdata[31:0]
+     - in
+     - one register access each hclk cycle while bus_valid is high
+   * - bus_rdata[31:0]
+     - out
+     - read data, registered, valid the cycle after a read access
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields (reset value)
+   * - 0
+     - CTRL
+     - [0] start, writes only, restarts bring-up from any state and is the only way out of FAIL;
+       [2:1] ratio 0 to 3 for 1, 1.5, 2, 3 (2); [3] half (0); [4] idle (0); [5] PRBS enable (1)
+   * - 1
+     - STATUS, read only
+     - [3:0] state; [7:4] fail code; [9:8] fail ratio; [10] wclk present; [11] words valid
+   * - 2
+     - OFFSET
+     - offset codes of ratio 1, 1.5, 2 and 3 in [5:0], [13:8], [21:16], [29:24] (0)
+   * - 3
+     - TAP
+     - tap codes of ratio 1.5, 2 and 3 in [13:8], [21:16], [29:24] (0)
+   * - 4
+     - CMPTRIM
+     - comparator trim parked in [5:0], and in the tap configuration of ratio 1.5, 2 and 3 in
+       [13:8], [21:16], [29:24] (0)
+   * - 5
+     - WAKE
+     - [15:0] hclk cycles from idle exit to valid words (200)
+   * - 6
+     - SETTLE
+     - [15:0] hclk cycles from the half switch to idle exit (200)
+   * - 7
+     - CLOCK
+     - [15:0] hclk cycles allowed for wclk at bring-up (1000)
+   * - 8
+     - BIAS
+     - [15:0] hclk cycles of bias settling before calibration (500)
+   * - 9
+     - STEP
+     - [19:0] time-out of one calibration step in hclk cycles (10000)
+   * - 10
+     - CALCOUNT, read only
+     - [15:0] calibration passes started since reset
+   * - 11
+     - ID, read only
+     - 0x1a4e0001
+
+Codes are sign and magnitude, sign first (bit 5 set for a negative code). A positive offset code
+raises txp against txn, a positive tap code adds to the post current, and a positive comparator
+trim raises the comparator's flip point.
+
+.. list-table:: States and fail codes
+   :header-rows: 1
+
+   * - State
+     - Value
+     - Lane
+   * - OFF, WAIT_CLOCK, BIAS_WAIT
+     - 0, 1, 2
+     - parked (idle high)
+   * - CMP_TRIM, OFFSET, TAP
+     - 3, 4, 5
+     - calibrating
+   * - RUN, IDLE, WAKE
+     - 6, 7, 10
+     - running, parked with codes held, running before words are valid
+   * - RATE
+     - 8
+     - parked while half switches and the clocks settle
+   * - FAIL
+     - 9
+     - parked, fail code 1 no word clock, 2 comparator trim out of range, 3 offset out of range,
+       4 tap out of range, 5 step time-out, with the ratio in STATUS[9:8]
+
+Calibration takes each decision as the majority of 8 comparator strobes (cmpclk high one hclk
+cycle and low one) after 16 cycles of settling, so a decision lasts 36 hclk cycles. A search
+decides at -31 and +31 first, fails when both ends agree, and then bisects to the pair of
+adjacent codes whose decisions differ, taking the upper one. Means of codes are rounded once
+toward minus infinity. The steps are:
+
+- Comparator trim with both comparator inputs on txp (swap 10) and the driver parked.
+- Offset for each ratio, parked with that ratio's post enables, from the flip codes in swap 00
+  and 01.
+- Tap for ratios 1.5, 2 and 3 with constant all-ones words and the ratio's offset code. The
+  comparator is trimmed again in that configuration, then calmask leaves one disjoint k-slice
+  subset of the ratio's main group against its k post slices ({1,2} {3,4} {5,6} {7,8} {11,12} at
+  ratio 1.5, {1,2,3} {4,5,6} {7,8,12} at ratio 2, {1,2,3,4} {5,6,7,8} at ratio 3), and the tap
+  code is the mean of both swap states over every subset.
+
+A whole calibration takes about 99 us (256 decisions). Idle exit waits WAKE before words are
+valid, and a rate change parks the lane, switches half, waits SETTLE and leaves through WAKE.
+Neither starts a calibration, and CALCOUNT shows it.
+
+
+
+Trims and calibration
+---------------------
+
+Every FinFET of the IP carries a threshold shift (delvtrand) drawn from a normal distribution with
+a sigma of 25 mV over the square root of its fin count. The seeded netlist makes one copy of a
+cell for each instance in the lane, each with its own draws from numpy's default_rng(seed), and a
+positive shift lowers the threshold in this kit's model build. The kit's launch flip-flops carry
+none. The blocks bench runs seeds 1 to 20 at each corner, and the lane bench runs seed 1.
+
+For each seed the blocks bench measures the model's parameters on the transistors, runs lane_ctrl
+in Icarus on the model of that seed, applies the codes it finds to the transistor driver and
+comparator, and measures the parked offset at each ratio with that ratio's code and the ratios
+from the four DC levels (main and post stream high or low). The comparator's trim transfer is
+measured once a corner at eleven codes on seed 1, because its shape comes from the varactors'
+loading, and every seed's flip points at the parked and the three tap common modes are its own.
+
+.. list-table:: Trim reach at the pad, driver block bench without mismatch
+   :header-rows: 1
+
+   * - Trim
+     - tt
+     - ss
+     - ff
+     - Step at tt
+   * - Offset DAC, ratio 1 (mV)
+     - 20.3
+     - 19.1
+     - 19.9
+     - 0.66 mV
+   * - Offset DAC, ratio 3 (mV)
+     - 32.0
+     - 30.1
+     - 31.4
+     -
+   * - Tap DAC (mV)
+     - 13.9
+     - 10.9
+     - 15.1
+     - 0.44 mV
+   * - Comparator trim at the pad, seed 1 (mV)
+     - 43.0
+     - 35.5
+     - 58.4
+     - 1.6 mV near code 0
+
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the CI run of commit d5e30d8
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Raw offset, worst seed and ratio (mV)
+     - 3.16 (seed 7)
+     - 2.17 (seed 1)
+     - 3.93 (seed 7)
+   * - Residual offset after trim, worst (mV)
+     - 1.32 (seed 10)
+     - 1.16 (seed 11)
+     - 1.37 (seed 19)
+   * - Ratio error after trim, worst (%)
+     - 1.62 (seed 7)
+     - 3.31 (seed 9)
+     - 1.17 (seed 1)
+   * - Comparator offset at the pad, parked and tap common modes (mV)
+     - -23.7 to +19.2
+     - -22.7 to +18.7
+     - -23.3 to +19.5
+   * - Subset mismatch at the pad, worst (mV)
+     - 2.73
+     - 2.05
+     - 3.38
+   * - Offset codes, tap codes, comparator trim codes
+     - -4..5, -3..4, -11..17
+     - -3..4, -3..2, -14..18
+     - -5..6, -5..4, -8..10
+   * - Lowest reach over seeds: offset DAC, tap DAC, comparator trim (mV)
+     - 18.2, 12.1, 43.0
+     - 17.8, 9.9, 35.5
+     - 17.1, 11.8, 58.4
+   * - Comparator residual with the parked code, worst (mV)
+     - 2.84
+     - 2.98
+     - 2.86
+   * - Failed calibrations
+     - 0
+     - 0
+     - 0
+
+Every trim's reach covers the worst seed with margin. The calibration codes sit within about a
+fifth of each range.
+
+The comparator residual is the flip point left with the parked trim code on the transistors. It
+is up to about 3 mV because the trim step near code 0 is 1.65 to 1.85 mV and the search takes the
+upper code of its flip pair. The offset and tap codes take the mean of both swap states, so it
+cancels in them. The ratio errors are all negative and largest at ratio 3 and at ss, where the
+transition level compresses as the slice tails near the pad low level lose headroom.
+
+Model and link budget
+---------------------
+
+The model (model/) reads the parameter file that its bench has just measured. It builds each side
+of the channel from the element values of channel/channel.sp as ABCD matrices with the 150 fF pads
+and the 50 ohm receiver, turns the measured pad steps into the driver's Norton current through the
+bench load, and superposes the far-end main and post pulses over PRBS7 at ratio 2. The lane bench
+measures those steps through the clock path, the final stage and the driver at its own seed, so
+the pre-drivers see the final stage's edges on the clock path's own ckf. The model's eye is
+compared with the transistor lane's at the same corner, seed and ratio.
+
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, CI run of commit d5e30d8
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Transistor eye height (mV), schematic
+     - 65.0
+     - 53.0
+     - 63.8
+   * - Model eye height (mV), model
+     - 64.1
+     - 57.5
+     - 62.9
+   * - Height error against the transistors (%)
+     - 1.4
+     - 8.6
+     - 1.3
+   * - Transistor eye width (UI), schematic
+     - 0.812
+     - 0.726
+     - 0.826
+   * - Model eye width (UI), model
+     - 0.795
+     - 0.755
+     - 0.811
+
+The link budget takes the model's eye and subtracts the stated noise and jitter at a bit error
+rate of 1e-12. The error rate it gives is an estimate under these assumptions, and a lane run of
+about 300 bits proves no low error rate.
+
+.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1 (estimate)
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss
+     - ff
+     - Basis
+   * - Eye height (mV)
+     - 64.1
+     - 57.5
+     - 62.9
+     - model
+   * - Eye width (UI)
+     - 0.795
+     - 0.755
+     - 0.811
+     - model
+   * - Receiver noise (mV rms)
+     - 1.0
+     - 1.0
+     - 1.0
+     - assumed
+   * - Random jitter (ps rms)
+     - 0.30
+     - 0.30
+     - 0.30
+     - assumed
+   * - Final-stage duty-cycle error as deterministic jitter (ps)
+     - 0.49
+     - 0.60
+     - 0.56
+     - schematic
+   * - Height less noise at 1e-12 (mV)
+     - 50.0
+     - 43.5
+     - 48.9
+     - estimate
+   * - Width less jitter at 1e-12 (ps)
+     - 27.1
+     - 25.4
+     - 27.7
+     - estimate
+   * - Voltage Q
+     - 32.1
+     - 28.8
+     - 31.5
+     - estimate
+   * - Bit error rate
+     - 9e-226
+     - 2e-182
+     - 1e-217
+     - estimate
+
+The comparator noise (1 mV rms at its input) acts only in calibration, where the model adds it to
+each strobe. The wake time (idle exit to 95 % of the swing) is 0.11, 0.19 and 0.08 ns and the
+rate-change settling 0.59, 0.61 and 0.57 ns at tt, ss and ff, far inside the 2 us of the WAKE and
+SETTLE reset values.
 
 Lane figures
 ------------
 
-The lane bench runs the whole transistor lane at ratio 2 with PRBS7 words, through the channel
-into the 50 ohm bench receiver. The trim DACs are at their zero codes and no device carries
-mismatch, because calibration is not built yet. The figures below are from the whole sign-off run
-of commit c03c9b9 (`signoff run signoff/lane.toml`, called by .ci/run on a clean clone), which runs
-the lane at each corner with the wire loads as estimated and doubled.
+The lane bench runs the whole transistor lane at ratio 2 with PRBS7 words, through the 150 fF
+transmit pads and the channel into the 50 ohm bench receiver. Every device carries the mismatch of
+seed 1, and the trims hold the codes that lane_ctrl found on the model of that seed. Bits are
+compared from word 4 after the first word-clock edge (302 bits). The eye is taken from word 6
+(270 bits), because over the first nanosecond the far end still carries the level held before the
+first word through the channel's slowest skin branch. The figures below are from the whole
+sign-off run of commit d5e30d8 (`signoff run signoff/lane.toml`, called by .ci/run on a clean
+clone), which runs the lane at each corner with the wire loads as estimated and doubled.
 
 .. list-table::
    :header-rows: 1
@@ -140,35 +472,40 @@ the lane at each corner with the wire loads as estimated and doubled.
      - ss
      - ff
      - Limit
+   * - Codes offset, tap, comparator trim
+     - 3, 4, 0
+     - 2, 2, 0
+     - 3, 4, 1
+     -
    * - Bit errors / bits compared
      - 0 / 302
      - 0 / 302
      - 0 / 302
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 69.1
-     - 51.1
-     - 70.2
+     - 65.0
+     - 53.0
+     - 63.8
      - at least 40
    * - Far-end eye width (UI)
-     - 0.797
-     - 0.694
-     - 0.810
+     - 0.812
+     - 0.726
+     - 0.826
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.852
-     - 0.656
-     - 1.104
+     - 0.880
+     - 0.691
+     - 1.125
      - at most 1.8 at tt (1.2 stretch)
    * - Clock swing at the final stage and first divider (mV a side)
-     - 300.9
-     - 248.1
-     - 319.8
+     - 309.7
+     - 249.2
+     - 333.1
      - at least 250
    * - Clock swing at the prescaler (mV a side)
-     - 289.9
-     - 271.7
-     - 306.1
+     - 306.7
+     - 277.5
+     - 326.2
      - at least 250
 
 With the wire loads doubled every run is still error-free, and the figures move as follows.
@@ -181,33 +518,29 @@ With the wire loads doubled every run is still error-free, and the figures move 
      - ss
      - ff
    * - Far-end eye height (mV)
-     - 68.4 (-0.8)
-     - 54.0 (+2.9)
-     - 70.1 (-0.2)
+     - 64.7 (-0.3)
+     - 50.3 (-2.7)
+     - 63.4 (-0.4)
    * - Far-end eye width (UI)
-     - 0.792 (-0.005)
-     - 0.708 (+0.014)
-     - 0.809 (-0.001)
+     - 0.810 (-0.002)
+     - 0.708 (-0.018)
+     - 0.824 (-0.002)
    * - Clock swing at the final stage (mV a side)
-     - 300.6 (-0.3)
-     - 247.9 (-0.2)
-     - 319.8 (0.0)
-   * - Energy (pJ/bit)
-     - 0.852
-     - 0.656
-     - 1.104
+     - 309.5 (-0.3)
+     - 248.9 (-0.3)
+     - 333.0 (-0.1)
+   * - Model eye error (%)
+     - 1.2
+     - 13.8
+     - 0.9
 
-At ss the eye opens slightly with the heavier wires. The cause has not been traced yet, and the
-timing of the final stage against its clock is the first place to look.
-The final-stage clock swings 248 mV a side at ss, short of the 250 mV that the project holds the
+The final-stage clock swings 249 mV a side at ss, short of the 250 mV that the project holds the
 tail-less clock pairs to, and signoff/pending lists it. The energy counts the lane's supply and the
 far-end termination supply, so it includes the part of the slice current that arrives through the
-receiver's 50 ohm loads. The bench clock's own power is not counted.
-
-A lane run costs about 44 CPU seconds a simulated nanosecond with KLU and a 2 ps largest step,
-or about 2 CPU seconds a simulated bit (13.7 minutes for 16.4 ns at tt in
-`signoff sim signoff/lane.toml lane --corner tt`). The whole sign-off run took 14.4 minutes on
-8 cores.
+receiver's 50 ohm loads. The bench clock's own power is not counted. Before the lane deck runs, the
+bench measures seed 1's blocks (about 2 CPU minutes), calibrates on the model in Icarus and
+starts every node of the bias cell at the corner's operating point. A lane point took 16 to 19
+minutes in that run, with eight runs sharing eight cores.
 
 Block figures at tt
 -------------------
@@ -219,13 +552,13 @@ Block figures at tt
      - Supply current (mA)
      - Bench
    * - Output slices
-     - 8.50
+     - 8.02
      - driver_tb
    * - Pre-drivers, four stages
-     - 5.77
+     - 5.75
      - driver_tb
    * - Offset and tap DACs at code 0
-     - 0.16
+     - 0.56
      - driver_tb
    * - Final stage
      - 3.70
@@ -245,38 +578,22 @@ Block figures at tt
    * - cml2cmos
      - 0.04
      - clock_tb
-   * - Bias
-     - 0.17
-     - clock_tb
+   * - Bias, with the slice reference
+     - 1.06
+     - bias_tb
 
-The benches are in benches/blocks/ and run with `make blocks CORNER=tt`.
+The driver and bias figures are from the block benches of the repaired slice reference and DACs,
+the others from the first lane's block benches. The benches are in benches/blocks/ and run with
+`make blocks CORNER=tt`.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Trim
-     - Reach
-     - Step
-     - Bench
-   * - Offset DAC at the pad
-     - 16.0 mV
-     - 0.52 mV
-     - driver_tb
-   * - Tap DAC at the pad, ratio 2
-     - 14.0 mV
-     - 0.45 mV
-     - driver_tb
-   * - Comparator trim at its input
-     - 39 mV
-     - 1.26 mV
-     - sense_cmp_tb
-
-The comparator trim reaches further than the 24 mV planned, with a coarser step. The comparator
-decides correctly at 0.5 mV of input at tt, ss and ff, with 51 ps from strobe to output at tt.
+The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 51 ps from strobe to
+output at tt (sense_cmp_tb). The trim reaches of the table in Trims and calibration replace the
+first lane's figures.
 
 Not built yet
 -------------
 
-Half speed and idle run in the blocks (the rate mux block bench switches full to half to full
-speed cleanly at ss and ff), but no sign-off bench covers them yet. Calibration, mismatch seeds,
-the logic, the model and the flow are not built. signoff/pending lists each of them.
+Half speed runs in the blocks (the rate mux block bench switches full to half to full speed
+cleanly at ss and ff), but no sign-off bench covers it yet. The flow of the controller, the timing
+of the d port and the crossed corners are not built. signoff/pending lists each of them with its
+reason.

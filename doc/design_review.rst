@@ -81,7 +81,10 @@ First review
      - The lane bench runs one seed and only the blocks bench loops over seeds. Faults aim at
        short benches.
      - tests/test_netlist.py checks that the lane bench has no seed loop. The run time of the
-       whole sign-off run is read from its report.
+       whole sign-off run is read from its report. The CI run of commit d5e30d8 spent 34 minutes
+       on the rows on 8 cores and about 25 more on the three faults, because the blocks bench
+       takes 13 to 20 CPU minutes a corner and each circuit fault reruns it at every corner. This
+       finding is open again, and signoff/pending carries the blocks bench time.
 
 Second review
 -------------

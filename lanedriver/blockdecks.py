@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import measure
+from lanedriver import lanedeck, measure
 from model.params import POST_ENABLES, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -207,8 +207,12 @@ def _pwl(levels, starts, scale, delay=0.0, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edge=EDGE, options=""):
-    """One transient through every state in turn; each is sampled at the end of its window."""
+def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edge=EDGE, options="", bias=None):
+    """One transient through every state in turn; each is sampled at the end of its window.
+
+    bias ({net: volts} of the bias cell's own operating point) seeds the operating point, because on
+    some seeds the reference loop alone leaves ngspice without one.
+    """
     plan = schedule(states)
     lines = ["driver DC states in one transient", *includes(header, netlist), "",
              "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcs vbref bias", "",
@@ -232,6 +236,9 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
               "Xdrv " + " ".join(ports) + " driver",
               "Cpadp txp 0 150f", "Cpadn txn 0 150f", "Rfarp txp vdd 50", "Rfarn txn vdd 50", ""]
     tails = tail_vectors()
+    if bias:
+        lines += [".nodeset " + " ".join(f"v({'iref' if net == 'iref_node' else net})={value:.6g}"
+                                         for net, value in bias.items())]
     # Gear integration, because trapezoidal steps failed on the bias node at a ratio change
     lines += [f".options klu method=gear {options}".rstrip(), ".save v(txp) v(txn) " + " ".join(tails),
               f".tran {step:.3e} {plan.stop:.5e}", ".control", "run",
@@ -264,8 +271,10 @@ def run_driver(folder, header, netlist, states, first=0):
     The pairs are tried from first on, and then from the start of the list.
     """
     order = rotated(len(DRIVER_RUNS), first)
+    log, _ = run_first(folder, "bias", [lanedeck.bias_deck(header, netlist)])
+    bias = lanedeck.bias_values(log)
     texts = [driver_deck(header, netlist, states, step=DRIVER_RUNS[k][0], edge=DRIVER_RUNS[k][1],
-                         options=DRIVER_RUNS[k][2])[0] for k in order]
+                         options=DRIVER_RUNS[k][2], bias=bias)[0] for k in order]
     _, index = run_first(folder, "driver", texts)
     return read_driver(Path(folder) / "driver.txt", states, schedule(states)), order[index]
 

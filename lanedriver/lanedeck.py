@@ -157,31 +157,32 @@ def bias_deck(header, netlist):
         ".control", "op", "print all", ".endc", ".end"]) + "\n"
 
 
-def bias_start(log_text):
-    """Lane .ic values from the bias deck's printout: its ports and every node inside the cell.
-
-    The slow reference loop then starts where it settles, instead of trimming for tens of ns.
-    """
+def bias_values(log_text):
+    """Bias deck printout as {net: volts}: iref_node, vbcs, vbref and every node inside the cell."""
     values = {}
     for line in log_text.splitlines():
         match = re.match(r"^\s*([\w.]+) = (\S+)\s*$", line)
         if not match or "#" in line:
             continue
         name, text = match.groups()
+        if name not in ("vbcs", "vbref", "iref_node") and not name.startswith("xbias."):
+            continue
         try:
-            value = float(text)
+            values[name] = float(text)
         except ValueError:
             raise ValueError(f"bias operating point: cannot read {line.strip()!r}") from None
-        if name in ("vbcs", "vbref"):
-            values[f"xlane.{name}"] = value
-        elif name == "iref_node":
-            values[name] = value
-        elif name.startswith("xbias."):
-            values[f"xlane.{name}"] = value
-    missing = [net for net in ("xlane.vbcs", "xlane.vbref", "iref_node") if net not in values]
+    missing = [net for net in ("vbcs", "vbref", "iref_node") if net not in values]
     if missing or len(values) < 4:
         raise ValueError(f"bias operating point: {', '.join(missing) or 'internal nodes'} not in the printout")
     return values
+
+
+def bias_start(log_text):
+    """Lane .ic values from the bias deck's printout, on the lane's own net names.
+
+    The slow reference loop then starts where it settles, instead of trimming for tens of ns.
+    """
+    return {(net if net == "iref_node" else f"xlane.{net}"): value for net, value in bias_values(log_text).items()}
 
 
 def deck(setup, header, netlist, waveform_file="lane.txt"):

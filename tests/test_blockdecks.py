@@ -498,3 +498,13 @@ def test_table_has_one_line_a_seed():
     applied = blocks.Applied({"1": 0.1, "1.5": -0.2, "2": 0.3, "3": 0.0}, {"1": 0.0, "1.5": 1.0, "2": -0.5, "3": 2.0}, 410.0, 0.2)
     lines = blocks.table([blocks.Row(1, lane, entry(), applied), blocks.Row(2, lane, entry(state="FAIL"))])
     assert len(lines) == 3 and "not applied" in lines[2] and "+2.00" in lines[1]
+
+
+def test_driver_deck_seeds_its_operating_point_from_the_bias():
+    states = [decks.DriverState(ratio=1.0, idle=1, offset=0)]
+    bias = {"iref_node": 0.4, "vbcs": 0.43, "vbref": 0.47, "xbias.fold": 0.41}
+    text, _ = decks.driver_deck("header.spice", "cells.spice", states, bias=bias)
+    line = next(l for l in text.splitlines() if l.startswith(".nodeset"))
+    assert "v(iref)=0.4" in line and "v(xbias.fold)=0.41" in line and "iref_node" not in line
+    plain, _ = decks.driver_deck("header.spice", "cells.spice", states)
+    assert ".nodeset" not in plain

@@ -27,10 +27,16 @@ def test_bias_start_lands_in_the_deck(tmp_path):
 
 
 def test_bias_start_without_vbref_fails():
-    with pytest.raises(ValueError, match="xlane.vbref"):
+    with pytest.raises(ValueError, match="vbref"):
         lanedeck.bias_start(PRINTOUT.replace("vbref =", "vbrefx ="))
 
 
 def test_bias_start_refuses_a_garbled_value():
     with pytest.raises(ValueError, match="cannot read"):
         lanedeck.bias_start(PRINTOUT.replace("3.8931875217e-01", "3.89e-01x"))
+
+
+def test_bias_values_keep_the_bias_deck_names():
+    values = lanedeck.bias_values(PRINTOUT)
+    assert set(values) == {"iref_node", "vbcs", "vbref", "xbias.fold", "xbias.refgate"}
+    assert values["vbcs"] == pytest.approx(0.44464974436)

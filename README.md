@@ -4,51 +4,77 @@ lanedriverslice is the transmit lane of a 25 Gb/s NRZ host link for an accelerat
 12.5 Gb/s half-speed mode and an idle state that keeps its trained codes. It is a current-mode
 (CML) design with one-tap pre-emphasis on ASAP7 predictive FinFET models at 0.7 V, written as
 hand-written SPICE for ngspice. The output stage steers 8 mA between two 50 ohm loads, and its main
-and post-tap currents a and b set the emphasis ratio (a+b)/(a-b) to 1, 1.5, 2 or 3.
+and post-tap currents a and b set the emphasis ratio (a+b)/(a-b) to 1, 1.5, 2 or 3. A SystemVerilog
+controller trims the output offset and the tap current through one sense comparator at the pads,
+and a Python model carries the channel, the eye, the link budget and the lane as the controller
+sees it.
 
 ```
 ck 12.5 GHz -> clk_in -+-> div2 (prescaler) --+
                        +--------------------> rate_mux -> ckf -> div2 -> div2 -> div2 -> cml2cmos -> wclk
 d[15:0] -> 16 kit flip-flops on wclk -> ser 16:8 -> ser 8:4 -> ser 4:2 -> final stage (main, post)
         -> pre-drivers (main, post) -> 12 slices -> txp/txn -> channel -> 50 ohm receiver
-           offset DAC, tap DAC, bias (constant-swing replica, iref mirror), sense_cmp at the pads
+           offset DAC, tap DAC, bias (constant-swing replica, iref reference), sense_cmp at the pads
+lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, enables, strobe
+          (wclk): PRBS7 words and the 32:16 stage -> d[15:0]           <- cmpout, wclk
 ```
 
 ## Results
 
-The figures come from the schematic (transistors with estimated wire loads), in the lane bench
-at ratio 2, untrimmed and without mismatch. They were made by the whole sign-off run of commit
-c03c9b9 (`signoff run signoff/lane.toml`, called by .ci/run on a clean clone), except the pad swing.
+The figures come from the whole sign-off run of commit d5e30d8 (`signoff run signoff/lane.toml`,
+called by .ci/run on a clean clone). The lane runs at ratio 2 with mismatch seed 1 and the codes
+that lane_ctrl found on the model of that seed. The blocks rows are the worst of mismatch seeds 1
+to 20, each calibrated by lane_ctrl on its own model and its codes applied to the transistors.
+Source says where a figure comes from: the schematic (transistors with estimated wire loads), the
+model, or the RTL.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | 0 / 302 | 0 / 302 | 0 / 302 |
-| Far-end eye height, ratio 2 | at least 40 mV | 69.1 mV | 51.1 mV | 70.2 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | 0.797 UI | 0.694 UI | 0.810 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | 0.792 UI | 0.708 UI | 0.809 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | 0.852 pJ/bit | | |
-| Pad swing, ratio 1 | at least 300 mVppd | 425 mVppd | 408 mVppd | 410 mVppd |
+| Row | Limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 302 | 0 / 302 | 0 / 302 |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 65.0 mV | 53.0 mV | 63.8 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.812 UI | 0.726 UI | 0.826 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.810 UI | 0.708 UI | 0.824 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.880 pJ/bit | | |
+| Final-stage clock swing, a side (project row) | at least 250 mV | schematic | 309.7 mV | 249.2 mV, open | 333.1 mV |
+| Model eye height | | model | 64.1 mV | 57.5 mV | 62.9 mV |
+| Model eye against the transistors' | at most 20 % | model and schematic | 1.4 % | 8.6 % | 1.3 % |
+| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 379.5 mVppd | 387.3 mVppd | 347.5 mVppd |
+| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.32 mV | 1.16 mV | 1.37 mV |
+| Raw offset, worst seed and ratio | reported | schematic | 3.16 mV | 2.17 mV | 3.93 mV |
+| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.62 % | 3.31 % | 1.17 % |
+| Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
+| Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
+| Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
+| Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
+| Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 18 / 3 | | |
+| Controller outputs unknown after reset | 0 | RTL | 0 | | |
 
-The pad swing comes from the driver block bench (benches/blocks/driver_tb.sp) at each corner. It is
-not a sign-off row yet, because the blocks bench is not built.
-
-The model, calibration, logic and flow rows are not built yet and stand in signoff/pending, with
-the one lane figure still short (the final-stage clock swing at ss). doc/datasheet.rst has the block
-figures, doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
+The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel has
+settled from the level held before the first word. Bits are compared from word 4. signoff/pending
+lists what is still open, with its figure: the final-stage clock swing at ss, the half-speed rows,
+the flow rows and the parts not built yet. doc/datasheet.rst has the controller's registers, the
+calibration summary per corner and the link budget, doc/design_review.rst the review of the plan,
+and doc/failures.rst the design failures.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
+![Model eye beside the transistor eye at tt](doc/plots/eye_model_tt.png)
+
+![Calibration trace at tt](doc/plots/training_tt.png)
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 and the
-ASAP7 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is
-signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which
-CI prints on every run.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
+Verilog, Yosys and the ASAP7 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from
+`signoff run signoff/lane.toml` is signed off. SIGNOFF OPEN means that everything that failed is
+on the list in signoff/pending, which CI prints on every run.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, runs the typical-corner lane through `signoff sim`, prints its figures and writes doc/plots/eye_tt.png |
-| `make test` | Sets up the Python environment and runs the project tests |
+| `make lane` | Sets up the Python environment, runs the typical-corner lane through `signoff sim` (the lane takes 16 to 19 minutes a point, and `signoff sim` runs the estimated and the doubled wire loads side by side), prints its figures and writes the eye, model eye and training plots to doc/plots |
+| `make test` | Sets up the Python environment (cocotb from the package registry) and runs the project tests |
+| `make logic` | Runs the controller's cocotb cases and reset test in Icarus |
+| `make rtl-check` | Synthesises the controller with Yosys and fails on any latch |
 | `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole |
 
 ## Layout
@@ -57,8 +83,11 @@ CI prints on every run.
 |---|---|
 | circuits/ | One leaf block a file; circuits/levels/ holds the serialiser cell, tree, final stage, driver and tx_lane, which instantiate the leaves |
 | channel/ | The RLGC ladder of the channel, its fit and its benches |
-| benches/ | The lane command bench (lane.py), block benches in benches/blocks/, and ngrun for design runs |
-| lanedriver/ | Lane deck, measurements, netlist checks and plots |
+| rtl/ | lane_ctrl, one module a file |
+| tb/ | The cocotb bench of lane_ctrl around the lane model, and the calibration entry the benches call |
+| model/ | Parameter file, channel, pulse and eye, link budget, and the lane as the controller sees it |
+| benches/ | The lane, blocks and logic command benches, block benches in benches/blocks/, and ngrun for design runs |
+| lanedriver/ | Lane deck, mismatch, block measurements, measurements, netlist checks and plots |
 | signoff/ | lane.toml, the copied limits and the pending list |
 | doc/ | Datasheet, design review table, failure notes, plots |
-| tests/ | Project tests, with their own cases in tests/cases/ |
+| tests/ | Project tests, their own cases in tests/cases/ and the planted faults in tests/faults/ |
