@@ -297,7 +297,7 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - 58.4
      - 1.6 mV near code 0
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the CI run of commit d5e30d8
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the CI run of commit 6c88f17
    :header-rows: 1
 
    * - Figure
@@ -306,7 +306,7 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - ff
    * - Raw offset, worst seed and ratio (mV)
      - 3.16 (seed 7)
-     - 2.17 (seed 1)
+     - 2.13 (seed 5)
      - 3.93 (seed 7)
    * - Residual offset after trim, worst (mV)
      - 1.32 (seed 10)
@@ -361,7 +361,7 @@ measures those steps through the clock path, the final stage and the driver at i
 the pre-drivers see the final stage's edges on the clock path's own ckf. The model's eye is
 compared with the transistor lane's at the same corner, seed and ratio.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, CI run of commit d5e30d8
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, CI run of commit 6c88f17
    :header-rows: 1
 
    * - Figure
@@ -461,7 +461,7 @@ seed 1, and the trims hold the codes that lane_ctrl found on the model of that s
 compared from word 4 after the first word-clock edge (302 bits). The eye is taken from word 6
 (270 bits), because over the first nanosecond the far end still carries the level held before the
 first word through the channel's slowest skin branch. The figures below are from the whole
-sign-off run of commit d5e30d8 (`signoff run signoff/lane.toml`, called by .ci/run on a clean
+sign-off run of commit 6c88f17 (`signoff run signoff/lane.toml`, called by .ci/run on a clean
 clone), which runs the lane at each corner with the wire loads as estimated and doubled.
 
 .. list-table::

@@ -235,6 +235,13 @@ Comparator operating point at ff
    works, the flips move by at most 0.05 mV. Which seeds need it changes with every netlist edit,
    since the mismatch draws are dealt out in instance order.
 
+Driver operating point lost on a faulted netlist
+   In the CI run of commit d5e30d8 the planted tap DAC fault made seed 9's driver deck at tt fail
+   its operating point on every fallback (the transient operating point stopped at node iref),
+   so the blocks bench exited and the fault counted as not caught. The healthy netlist had gone
+   through at every corner. Every driver deck now runs the bias cell's own operating point first
+   and gives it to ngspice as a nodeset, and the faulted seed then goes through on its first try.
+
 Blocks bench stopped by a failed calibration
    With the tap DAC dead (the planted fault) every calibration ended in FAIL, and the mode cases,
    which start from RUN, stopped the bench before it printed. The mode cases now run only when the
@@ -248,12 +255,13 @@ Bias settling after an enable change (open)
    Ratios and residuals are differences within one window and move far less, so the windows stay.
 
 Blocks bench over its CPU budget (open)
-   The blocks bench takes 797, 886 and 1195 CPU seconds at tt, ss and ff (three corners at once on
-   eight cores) against 12 minutes. Each seed costs two driver transients of about 8 s, whose time
-   goes into the control edges, about 15 comparator strobes at about 0.6 s, and 7 s of calibration
-   in Icarus. At ff most comparator runs need the start from zero at a 1 or 1.5 ps step. Settle
-   windows, the state order, the trim measured once a corner and fewer strobes a flip brought tt
-   from 843 to 797 s.
+   The blocks bench takes 846, 908 and 1241 CPU seconds at tt, ss and ff in the CI run of
+   commit 6c88f17 (eight runs sharing eight cores) against 12 minutes. Each seed costs two driver
+   transients of about 8 s, whose time goes into the control edges, about 15 comparator strobes
+   at about 0.6 s, and 7 s of calibration in Icarus. At ff most comparator runs need the start
+   from zero at a 1 or 1.5 ps step. Settle windows, the state order, the trim measured once a
+   corner and fewer strobes a flip brought tt from 843 to 797 s in design runs, and the repaired
+   slice reference and bias nodeset cost some of it back.
 
 Measurements
 ------------

@@ -207,7 +207,8 @@ def _pwl(levels, starts, scale, delay=0.0, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edge=EDGE, options="", bias=None):
+def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edge=EDGE, options="", bias=None,
+                from_zero=False):
     """One transient through every state in turn; each is sampled at the end of its window.
 
     bias ({net: volts} of the bias cell's own operating point) seeds the operating point, because on
@@ -236,12 +237,17 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
               "Xdrv " + " ".join(ports) + " driver",
               "Cpadp txp 0 150f", "Cpadn txn 0 150f", "Rfarp txp vdd 50", "Rfarn txn vdd 50", ""]
     tails = tail_vectors()
+    start = ""
     if bias:
-        lines += [".nodeset " + " ".join(f"v({'iref' if net == 'iref_node' else net})={value:.6g}"
-                                         for net, value in bias.items())]
+        # From zero the bias nodes take the bias cell's own operating point, the rest settle in the
+        # first window
+        card = ".ic" if from_zero else ".nodeset"
+        lines += [card + " " + " ".join(f"v({'iref' if net == 'iref_node' else net})={value:.6g}"
+                                        for net, value in bias.items())]
+        start = " uic" if from_zero else ""
     # Gear integration, because trapezoidal steps failed on the bias node at a ratio change
     lines += [f".options klu method=gear {options}".rstrip(), ".save v(txp) v(txn) " + " ".join(tails),
-              f".tran {step:.3e} {plan.stop:.5e}", ".control", "run",
+              f".tran {step:.3e} {plan.stop:.5e}{start}", ".control", "run",
               f"wrdata {waveform} v(txp) v(txn) " + " ".join(tails), ".endc", ".end"]
     return "\n".join(lines) + "\n", plan
 
@@ -256,6 +262,9 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
 # under 100 ps, 2 ps under 50 ps, and a charge tolerance of 1e-16 (about 40 % more CPU).
 DRIVER_RUNS = ((200e-12, 5e-12, ""), (100e-12, 5e-12, ""), (100e-12, 1e-12, ""), (50e-12, 2e-12, ""),
                (50e-12, 20e-12, ""), (200e-12, 5e-12, "chgtol=1e-16"))
+
+
+DRIVER_STARTS_FROM_ZERO = ((200e-12, 5e-12), (50e-12, 2e-12))
 
 
 def rotated(count, first):
@@ -275,8 +284,14 @@ def run_driver(folder, header, netlist, states, first=0):
     bias = lanedeck.bias_values(log)
     texts = [driver_deck(header, netlist, states, step=DRIVER_RUNS[k][0], edge=DRIVER_RUNS[k][1],
                          options=DRIVER_RUNS[k][2], bias=bias)[0] for k in order]
+    # Some seeds of a changed netlist find no operating point even from the bias cell's own, so the
+    # last tries start from zero with the bias nodes set
+    texts += [driver_deck(header, netlist, states, step=step, edge=edge, bias=bias, from_zero=True)[0]
+              for step, edge in DRIVER_STARTS_FROM_ZERO]
     _, index = run_first(folder, "driver", texts)
-    return read_driver(Path(folder) / "driver.txt", states, schedule(states)), order[index]
+    # A run from zero is not carried to the next seed
+    carried = order[index] if index < len(order) else 0
+    return read_driver(Path(folder) / "driver.txt", states, schedule(states)), carried
 
 
 @dataclass

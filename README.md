@@ -21,7 +21,7 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 ## Results
 
-The figures come from the whole sign-off run of commit d5e30d8 (`signoff run signoff/lane.toml`,
+The figures come from the whole sign-off run of commit 6c88f17 (`signoff run signoff/lane.toml`,
 called by .ci/run on a clean clone). The lane runs at ratio 2 with mismatch seed 1 and the codes
 that lane_ctrl found on the model of that seed. The blocks rows are the worst of mismatch seeds 1
 to 20, each calibrated by lane_ctrl on its own model and its codes applied to the transistors.
@@ -40,7 +40,7 @@ model, or the RTL.
 | Model eye against the transistors' | at most 20 % | model and schematic | 1.4 % | 8.6 % | 1.3 % |
 | Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 379.5 mVppd | 387.3 mVppd | 347.5 mVppd |
 | Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.32 mV | 1.16 mV | 1.37 mV |
-| Raw offset, worst seed and ratio | reported | schematic | 3.16 mV | 2.17 mV | 3.93 mV |
+| Raw offset, worst seed and ratio | reported | schematic | 3.16 mV | 2.13 mV | 3.93 mV |
 | Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.62 % | 3.31 % | 1.17 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
@@ -71,7 +71,7 @@ on the list in signoff/pending, which CI prints on every run.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, runs the typical-corner lane through `signoff sim` (the lane takes 16 to 19 minutes a point, and `signoff sim` runs the estimated and the doubled wire loads side by side), prints its figures and writes the eye, model eye and training plots to doc/plots |
+| `make lane` | Sets up the Python environment, runs the typical-corner lane through `signoff sim` (the lane takes 16 to 19 minutes a point in the CI run of commit 6c88f17, and `signoff sim` runs the estimated and the doubled wire loads side by side), prints its figures and writes the eye, model eye and training plots to doc/plots |
 | `make test` | Sets up the Python environment (cocotb from the package registry) and runs the project tests |
 | `make logic` | Runs the controller's cocotb cases and reset test in Icarus |
 | `make rtl-check` | Synthesises the controller with Yosys and fails on any latch |
