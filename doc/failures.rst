@@ -241,6 +241,9 @@ Driver operating point lost on a faulted netlist
    so the blocks bench exited and the fault counted as not caught. The healthy netlist had gone
    through at every corner. Every driver deck now runs the bias cell's own operating point first
    and gives it to ngspice as a nodeset, and the faulted seed then goes through on its first try.
+   In the next CI run (commit 6c88f17) seed 4 at ff failed the same way with the nodeset, so the
+   last driver decks start from zero with the bias nodes set to that operating point, which the
+   faulted seed 4 at ff goes through.
 
 Blocks bench stopped by a failed calibration
    With the tap DAC dead (the planted fault) every calibration ended in FAIL, and the mode cases,
