@@ -15,7 +15,7 @@ from lanedriver.environment import use_project_python  # noqa: E402
 
 use_project_python(__file__)
 
-from lanedriver import blocks, lanedeck, link, measure, netlist, plots, stepdecks  # noqa: E402
+from lanedriver import blockdecks, blocks, lanedeck, link, measure, netlist, plots, stepdecks  # noqa: E402
 from model import plots as model_plots  # noqa: E402
 from model import pulse  # noqa: E402
 from model.params import POST_ENABLES  # noqa: E402
@@ -24,18 +24,6 @@ from model.params import POST_ENABLES  # noqa: E402
 LANE_SEED = 1
 # Bits are compared from word 4 after the first wclk edge, the eye from word 6
 EYE_START_WORDS = 6
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {osdi}
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-LOG_ERRORS = ("error", "simulation interrupted", "timestep too small", "no simulations run",
-              "aborted")
-
 
 def log(message):
     print(message, file=sys.stderr)
@@ -57,13 +45,13 @@ def environment():
 
 def run_ngspice(folder, deck_name):
     osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi, root=ROOT))
+    (folder / ".spiceinit").write_text(blockdecks.SPICEINIT.format(osdi=osdi, root=ROOT))
     log_path = folder / (Path(deck_name).stem + ".log")
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace").lower()
-    bad = [word for word in LOG_ERRORS if word in text]
+    bad = [word for word in blockdecks.LOG_ERRORS if word in text]
     if result.returncode != 0 or bad:
         raise SystemExit(f"ngspice failed in {folder} (exit {result.returncode}; {', '.join(bad)})")
     return log_path
