@@ -62,3 +62,45 @@ channel-plot: setup
 
 clean:
 	rm -rf build
+
+# Bathtub of the lane runs at tt, ss and ff, each folder holding the lane bench's bathtub.json
+BATHTUB_RUNS ?= build/signoff/lane/spec/lane/tt build/signoff/lane/spec/lane/ss build/signoff/lane/spec/lane/ff
+
+.PHONY: bathtub
+bathtub: setup
+	$(PY) model/bathtub_plot.py --output doc/plots/bathtub.png $(BATHTUB_RUNS)
+
+# Every block bench at tt, ss, ff and the four crossed corners, two runs at a time, into doc/results
+.PHONY: crossed
+crossed: setup
+	$(PY) -m lanedriver.crossed --out doc/results/crossed_corners.txt
+
+# Every lane and blocks row at wire loads x1 and x2, tt, ss and ff, from one run (about 40 minutes on 8 cores)
+WIRE_RUN := build/wire-loads
+
+.PHONY: wire-loads
+wire-loads: setup
+	signoff sim signoff/lane.toml lane blocks --corner tt,ss,ff --at wirescale=1,2 $(if $(JOBS),-j $(JOBS)) --out $(WIRE_RUN) | tee $(WIRE_RUN).log
+	$(PY) -m lanedriver.wireloads $(WIRE_RUN)/spec/values.csv --out doc/results/wire_loads.txt \
+	  --run "'signoff sim signoff/lane.toml lane blocks --corner tt,ss,ff --at wirescale=1,2' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes in the working tree')"
+
+# Pad duty cycle at the offset DAC's end codes, tt, ss and ff at both wire loads, two runs at a time
+.PHONY: offset-duty
+offset-duty: setup
+	$(PY) -m lanedriver.duty --out doc/results/offset_dac_duty.txt --folder build/offset-duty
+
+# Rate change sweep of the clock path at tt, ss and ff, two runs at a time, into doc/results
+.PHONY: rate-sweep
+rate-sweep: setup
+	$(PY) -m lanedriver.ratesweep --jobs 2 --folder build/rate-sweep --out doc/results/rate_change_sweep.txt
+
+# Divider reset release swept over one ckf period at tt, ss and ff, two ngspice runs at a time
+.PHONY: reset-sweep
+reset-sweep: setup
+	$(PY) -m lanedriver.clocksweep --run build/reset-sweep --out doc/results/divider_reset_sweep.txt
+
+# Final-stage setup and hold margins at every corner, crossing and doubled wire load, both speeds,
+# two ngspice runs at a time
+.PHONY: final-timing
+final-timing: setup
+	$(PY) -m lanedriver.timing all build/final-timing/cases doc/results/final_stage_timing.txt

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,7 +12,7 @@ from lanedriver.environment import use_project_python  # noqa: E402
 
 use_project_python(__file__)
 
-from lanedriver import blockdecks, blocks  # noqa: E402
+from lanedriver import blockdecks, blocks, halfdeck  # noqa: E402
 from model.params import RATIOS, ratio_key  # noqa: E402
 
 # Mismatch seeds of the sign-off run. Every FinFET of the IP carries delvtrand from
@@ -35,13 +36,21 @@ def main():
     log(f"blocks: corner {env.corner}, seeds {seeds[0]}..{seeds[-1]}, sigma "
         f"{blocks.mismatch.SIGMA_ONE_FIN * 1e3:g} mV over the square root of nfin")
 
+    # HALF SPEED
+    # One ngspice run beside the seed loop, on the mode seed's devices with every code at 0, since
+    # it needs no calibration and an untrimmed offset is the harder case
+    start = blocks.cpu_seconds()
+    mode_netlist = blocks.seeded_netlist(env, MODE_SEED, folder / f"seed{MODE_SEED}")
+    background = ThreadPoolExecutor(max_workers=1)
+    half = background.submit(halfdeck.half_rate, env.header, mode_netlist, env.vdd, folder / "half", blockdecks.run)
+
     # PARAMETERS PER SEED
     # The mode seed goes first, because every other seed takes its comparator trim transfer
-    start = blocks.cpu_seconds()
     measured_runs = {}
     for seed in sorted(seeds, key=lambda seed: seed != MODE_SEED):
         run = blocks.measure_seed(env, seed, folder / f"seed{seed}", with_corner=seed == MODE_SEED,
-                                  trim_from=measured_runs.get(MODE_SEED))
+                                  trim_from=measured_runs.get(MODE_SEED),
+                                  netlist=mode_netlist if seed == MODE_SEED else None)
         run.params.save(folder / f"params_seed{seed}.json")
         measured_runs[seed] = run
         log(f"blocks: seed {seed} measured in {run.seconds:.1f} CPU s ({run.strobes} comparator strobes)")
@@ -76,6 +85,8 @@ def main():
     else:
         log(f"blocks: the idle-exit and rate-change cases were not run, because the calibration of seed {MODE_SEED} "
             f"ended in FAIL (code {mode_entry.get('fail_code')}), so no mode figure is printed")
+    half_result, _ = half.result()
+    background.shutdown()
     finished = blocks.cpu_seconds()
 
     # TABLE
@@ -83,7 +94,11 @@ def main():
     for line in blocks.table(rows):
         log("  " + line)
     log(f"blocks: CPU s parameters {measured - start:.0f}, calibration {calibrated - measured:.0f}, "
-        f"residuals {applied - calibrated:.0f}, modes {finished - applied:.0f}, total {finished - start:.0f}")
+        f"residuals {applied - calibrated:.0f}, modes and half speed {finished - applied:.0f}, "
+        f"total {finished - start:.0f} (the half-speed run is counted where it was waited for)")
+    log(f"blocks: half speed at ratio {halfdeck.HalfSetup().ratio:g}, seed {MODE_SEED}, codes 0: "
+        f"{half_result.errors} errors in {half_result.bits_checked} bits, eye {half_result.eye_height_mv:.1f} mV "
+        f"and {half_result.eye_width_ui:.3f} UI at the far end")
     timing = runs[seeds.index(MODE_SEED)].params.timing
     log(f"blocks: seed {MODE_SEED} wake {timing.wake_ns:.3f} ns, rate settle {timing.rate_settle_ns:.3f} ns, "
         f"final-stage duty-cycle error {timing.dcd_ps:.2f} ps")
@@ -97,6 +112,12 @@ def main():
     figures = {
         "offset_raw_mv": blocks.worst_magnitude(run.params.driver.parked_mv[ratio_key(r)] for run in runs for r in RATIOS),
         "calibration_failures": failures,
+        "half_rate_bit_errors": half_result.errors,
+        "half_rate_bits_checked": half_result.bits_checked,
+        "half_rate_eye_height_mv": half_result.eye_height_mv,
+        "half_rate_eye_width_ui": half_result.eye_width_ui,
+        "half_rate_setup_ps": half_result.setup_ps,
+        "half_rate_hold_ps": half_result.hold_ps,
     }
     if done:
         figures["pad_swing_mvppd"] = blocks.worst_low(row.applied.swing_mvppd for row in done)

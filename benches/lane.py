@@ -15,9 +15,9 @@ from lanedriver.environment import use_project_python  # noqa: E402
 
 use_project_python(__file__)
 
-from lanedriver import blockdecks, blocks, lanedeck, link, measure, netlist, plots, stepdecks  # noqa: E402
+from lanedriver import blockdecks, blocks, lanedeck, link, measure, netlist, plots, stepdecks, timing  # noqa: E402
 from model import plots as model_plots  # noqa: E402
-from model import pulse  # noqa: E402
+from model import bathtub_plot, pulse  # noqa: E402
 from model.params import POST_ENABLES  # noqa: E402
 
 # Mismatch seed of the lane run, one of the blocks bench's seeds
@@ -136,6 +136,10 @@ def lane(env, setup):
                                     t_start=setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
                                     bit_rate=lanedeck.BIT_RATE, drawn_is_negative=True)
 
+    # Final-stage inputs against the ckf edges that sample them, once the tree carries words
+    margins = timing.final_stage_margins(time, {"even": signals["even"], "odd": signals["odd"]},
+                                         signals["ckf_diff"], setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD)
+
     # Model eye at the same corner, seed and ratio
     model_height, model_width, far_end = pulse.lane_eye(params, ratio=setup.ratio)
     height = 1e3 * settled_eye.eye_height
@@ -148,6 +152,8 @@ def lane(env, setup):
         "energy_pj_per_bit": 1e12 * energy,
         "ckf_swing_mv": 1e3 * link.swing(time, signals["ckf"], settled),
         "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled),
+        "final_setup_ps": margins.setup_ps,
+        "final_hold_ps": margins.hold_ps,
         "model_eye_height_mv": model_height,
         "model_eye_width_ui": model_width,
     }
@@ -162,6 +168,8 @@ def lane(env, setup):
                   title=f"Far-end eye, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED} (schematic)")
     model_plots.comparison_png(folder / "eye_model.png", far_end, folder / "eye.png",
                                title=f"Model, ratio {setup.ratio:g}, {env['corner']}, seed {LANE_SEED}")
+    bathtub_plot.bathtub_record(folder / "bathtub.json", env["corner"], settled_eye.phases,
+                                1e3 * settled_eye.openings, *pulse.eye_openings(far_end))
     trace = json.loads((folder / "trace.json").read_text())
     plots.training_png(folder / "training.png", trace["steps"],
                        f"Calibration on the model, {env['corner']}, seed {LANE_SEED} (model and RTL)")

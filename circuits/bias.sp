@@ -26,13 +26,16 @@ Cfilter vbref vss {200f*cscale} ; holds vbref against tail kick-back, 0.4 ns wit
 
 * COPY DRAIN AMPLIFIER
 * The amplifier moves the tail gate until the copy's drain meets the diode's drain. Ccopy makes the
-* copy act as a diode above the amplifier's bandwidth.
-Ncopyinp copymirror copydrain copyamptail vss nmos_slvt l=21n nfin=32 ; 32 fins keep the drain offset near 6 mV
-Ncopyinn refgate folddrain copyamptail vss nmos_slvt l=21n nfin=32 ; matched to Ncopyinp
+* copy act as a diode above the amplifier's bandwidth. At FF and 125 C its input sits near 0.5 V and
+* the tail gate needs 0.43 V, so an SLVT pair left the output on its own tail node and the slices
+* 4 % high. The pair is LVT to take the tail node lower, and the tail's source resistor drops 0.1 V
+* instead of 0.2 V so the tail keeps its current at SS and -40 C, where the input sits near 0.4 V.
+Ncopyinp copymirror copydrain copyamptail vss nmos_lvt l=21n nfin=32 ; 32 fins keep the drain offset near 6 mV, LVT for output reach at hot FF
+Ncopyinn refgate folddrain copyamptail vss nmos_lvt l=21n nfin=32 ; matched to Ncopyinp
 Ncopymirror copymirror copymirror vdd vdd pmos_lvt l=21n nfin=16 ; 16 fins for matching
 Ncopyout refgate copymirror vdd vdd pmos_lvt l=21n nfin=16 ; matched to Ncopymirror
-Ncopyamptail copyamptail iref copyampsource vss nmos_slvt l=21n nfin=12 ; 12.5 uA at the input density
-Rcopyamptail copyampsource vss {16k*rscale} ; 12:96 of Rniref
+Ncopyamptail copyamptail iref copyampsource vss nmos_slvt l=21n nfin=12 ; about 20 uA at tt on the input density
+Rcopyamptail copyampsource vss {8k*rscale} ; half of 12:96 of Rniref, for the tail's headroom at cold SS
 Ccopy copydrain refgate {200f*cscale} ; couples gate and drain above the amplifier's bandwidth
 
 * SWING TARGET

@@ -3,10 +3,13 @@
 * INPUT INVERTERS
 * DC coupled, so wclk follows ckp even when the clock stops. The lane feeds ck168n to ckp, and the
 * divider reset holds ck168n high, so wclk sits high while the dividers are held in reset.
-Nampp1 yp ckp vdd vdd pmos_lvt l=21n nfin=3 ; 3:2 against the nFET lifts the trip point to the 0.41 V input centre
-Namppn yp ckp vss vss nmos_lvt l=21n nfin=2 ; 2 fins, light load on the divider output
-Nampn1 yn ckn vdd vdd pmos_lvt l=21n nfin=3 ; matched to Nampp1
-Nampnn yn ckn vss vss nmos_lvt l=21n nfin=2 ; matched to Namppn
+* The divider's low level rises to 0.28 V at SS, 125 C and low resistors, and it bumps by about
+* 0.1 V when the dividing clock switches. An LVT 3:2 inverter tripped at 0.34 V there and made a
+* second wclk pulse each word. SLVT 4 fins over one RVT fin put the trip at 0.42 to 0.46 V.
+Nampp1 yp ckp vdd vdd pmos_slvt l=21n nfin=4 ; strong pFET lifts the trip point near the input centre
+Namppn yp ckp vss vss nmos_rvt l=21n nfin=1 ; weak nFET, 5 fins in all keep the divider's load
+Nampn1 yn ckn vdd vdd pmos_slvt l=21n nfin=4 ; matched to Nampp1
+Nampnn yn ckn vss vss nmos_rvt l=21n nfin=1 ; matched to Namppn
 
 * SECOND STAGE WITH CROSS COUPLING
 Nsharpp1 zp yp vdd vdd pmos_lvt l=21n nfin=3 ; restores rail swing, 3 fins outweigh the keeper

@@ -1,5 +1,34 @@
 .subckt div2 vdd vss ckp ckn rst qp qn
 
+* RESET RETIMING
+* rst sets both retiming latches at once and is sampled on the rising clock edge. The second latch
+* lets the master go only while the clock is high, when it holds, so the master tracks for a whole
+* low phase before the edge that starts the divider. The slave reset stays on rst, because the
+* master holds 0 whenever rst falls.
+Nrstinvp rstb rst vdd vdd pmos_lvt l=21n nfin=2 ; minimum inverter, two latch gates are its load
+Nrstinvn rstb rst vss vss nmos_lvt l=21n nfin=2 ; matched to Nrstinvp
+Rsamplep vdd samplep {6.4k*rscale} ; 0.1 mA latches, the swing takes the next gates below 0.25 V at ss
+Rsamplen vdd samplen {6.4k*rscale} ; matched to Rsamplep
+Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=8 ; CMOS input switches the pair fully
+Nsampletrackn samplep rstb sampletrack vss nmos_lvt l=21n nfin=8 ; matched to Nsampletrackp
+Nsampleholdp samplen samplep samplehold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
+Nsampleholdn samplep samplen samplehold vss nmos_lvt l=21n nfin=8 ; matched to Nsampleholdp
+Nsampleclocktrack sampletrack ckn vss vss nmos_rvt l=21n nfin=3 ; transparent while ck low, small clock load
+Nsampleclockhold samplehold ckp vss vss nmos_rvt l=21n nfin=5 ; stronger than the track device against its leakage at the clock low
+Nsampleset samplen rst vss vss nmos_lvt l=21n nfin=4 ; sets the latch in reset whatever the clock does
+
+Rreleasep vdd releasep {12.8k*rscale} ; half the sampling latch current, it has a whole clock-high phase to move
+Rreleasen vdd releasen {12.8k*rscale} ; matched to Rreleasep
+Nreleasetrackp releasen samplep releasetrack vss nmos_lvt l=21n nfin=8 ; same as the sampling latch
+Nreleasetrackn releasep samplen releasetrack vss nmos_lvt l=21n nfin=8 ; matched to Nreleasetrackp
+Nreleaseholdp releasen releasep releasehold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
+Nreleaseholdn releasep releasen releasehold vss nmos_lvt l=21n nfin=8 ; matched to Nreleaseholdp
+Nreleaseclocktrack releasetrack ckp vss vss nmos_rvt l=21n nfin=3 ; transparent while ck high
+Nreleaseclockhold releasehold ckn vss vss nmos_rvt l=21n nfin=5 ; stronger than the track device, as in the sampling latch
+Nreleaseset releasen rst vss vss nmos_lvt l=21n nfin=4 ; sets the latch in reset whatever the clock does
+Nheldp held releasen vdd vdd pmos_lvt l=21n nfin=3 ; with the RVT nFET it trips near 0.45 V, midway in the latch swing
+Nheldn held releasen vss vss nmos_rvt l=21n nfin=2 ; pulls the master reset gate down within the clock-high phase
+
 * MASTER LATCH, TRANSPARENT WHILE CK LOW
 Rmp vdd mp {1600*rscale} ; 1.6k keeps the hold loop gain above 1 at the hot slow corner
 Rmn vdd mn {1600*rscale} ; matched to Rmp
@@ -9,7 +38,7 @@ Nmasterholdp mn mp masterhold vss nmos_lvt l=21n nfin=32 ; low density gives the
 Nmasterholdn mp mn masterhold vss nmos_lvt l=21n nfin=32 ; matched to Nmasterholdp
 Nmasterclocktrack mastertrack ckn vss vss nmos_rvt l=21n nfin=12 ; RVT for the on/off ratio at a 0.4 V clock low, smaller than the hold side
 Nmasterclockhold masterhold ckp vss vss nmos_rvt l=21n nfin=20 ; 20 against 12 keeps the held state against track leakage at 0.2 V clock swing
-Nmasterreset mp rst vss vss nmos_lvt l=21n nfin=16 ; outsinks the 0.3 mA latch current so m reads 0 against the tracking pair
+Nmasterreset mp held vss vss nmos_lvt l=21n nfin=16 ; outsinks the 0.3 mA latch current so m reads 0 against the tracking pair
 
 * SLAVE LATCH, TRANSPARENT WHILE CK HIGH
 Rqp vdd qp {1600*rscale} ; 1.6k keeps the hold loop gain above 1 at the hot slow corner
@@ -31,4 +60,14 @@ Cw_mastertrack mastertrack vss {0.15f*wirescale}
 Cw_masterhold masterhold vss {0.15f*wirescale}
 Cw_slavetrack slavetrack vss {0.15f*wirescale}
 Cw_slavehold slavehold vss {0.15f*wirescale}
+Cw_rstb rstb vss {0.15f*wirescale}
+Cw_samplep samplep vss {0.15f*wirescale}
+Cw_samplen samplen vss {0.15f*wirescale}
+Cw_sampletrack sampletrack vss {0.15f*wirescale}
+Cw_samplehold samplehold vss {0.15f*wirescale}
+Cw_releasep releasep vss {0.15f*wirescale}
+Cw_releasen releasen vss {0.15f*wirescale}
+Cw_releasetrack releasetrack vss {0.15f*wirescale}
+Cw_releasehold releasehold vss {0.15f*wirescale}
+Cw_held held vss {0.15f*wirescale}
 .ends div2

@@ -35,8 +35,10 @@ Nselclocktrack seltrack an vss vss nmos_rvt l=21n nfin=6 ; transparent while a i
 Nselclockhold selhold ap vss vss nmos_rvt l=21n nfin=6 ; matched to Nselclocktrack
 
 * CLOCK MUX
-Rmuxp vdd muxp {600*rscale} ; 0.3 V at the 0.5 mA mux current
-Rmuxn vdd muxn {600*rscale} ; matched to Rmuxp
+* The mux current is set by its own select devices, not by vbcs, so its swing follows the
+* resistors. 600 ohm left ckf at 219 mV a side at ss with resistors 15 % low.
+Rmuxp vdd muxp {850*rscale} ; 0.25 V a side at ss with resistors 15 % low, where the mux carries least
+Rmuxn vdd muxn {850*rscale} ; matched to Rmuxp
 Napairp muxn ap asource vss nmos_lvt l=21n nfin=24 ; 24 fins pass 12.5 GHz with a 5 ps load pole
 Napairn muxp an asource vss nmos_lvt l=21n nfin=24 ; matched to Napairp
 Nbpairp muxn bp bsource vss nmos_lvt l=21n nfin=24 ; same as the a pair so both speeds see one delay
@@ -45,10 +47,14 @@ Naselect asource seln vss vss nmos_lvt l=21n nfin=24 ; sets the mux current whil
 Nbselect bsource selp vss vss nmos_lvt l=21n nfin=24 ; matched to Naselect
 
 * FINAL-STAGE CLOCK BUFFER ON VBCS
+* The mux swings only about 0.2 V a side at ss with the lane's input clock, and a pair as wide as
+* the tail then left 7 % of the tail current on its off side, so ckf swung 246 mV. The pair is twice
+* the tail and steers at half the density. Its common source sits higher than the replica's, which
+* adds about 0.05 mA to the tail current at ss.
 Rbufp vdd ckp {25k/84*rscale} ; constant-swing load for the 84-fin tail
 Rbufn vdd ckn {25k/84*rscale} ; matched to Rbufp
-Nbufpairp ckn muxp bufcommon vss nmos_lvt l=21n nfin=84 ; as wide as the tail, like the replica switch, so the tail sees the replica Vds
-Nbufpairn ckp muxn bufcommon vss nmos_lvt l=21n nfin=84 ; matched to Nbufpairp
+Nbufpairp ckn muxp bufcommon vss nmos_lvt l=21n nfin=168 ; twice the tail, steers fully on the mux swing at ss
+Nbufpairn ckp muxn bufcommon vss nmos_lvt l=21n nfin=168 ; matched to Nbufpairp
 Nbuftail bufcommon vbcs vss vss nmos_lvt l=21n nfin=84 ; 1 mA drives seven clock pairs and a divider in about 4 ps
 
 * WIRE LOADS

@@ -350,6 +350,45 @@ upper code of its flip pair. The offset and tap codes take the mean of both swap
 cancels in them. The ratio errors are all negative and largest at ratio 3 and at ss, where the
 transition level compresses as the slice tails near the pad low level lose headroom.
 
+Channel
+-------
+
+Each side of the bench channel is an RLGC ladder of six T sections followed by a lossless 50 ohm
+line, with no coupling between the sides. channel/fit.py fits it to 14.0 dB of insertion loss at
+12.5 GHz between 50 ohm terminations (pads excluded), 1.5 ohm of DC resistance and 0.8 ns of
+delay, with the loss split evenly between skin-effect and dielectric branches. The whole loss sits
+in 24 ps of ladder, so the ladder's characteristic impedance sqrt(Z/Y) falls from 85 ohm at
+0.1 GHz to 39 ohm at 12.5 GHz and the channel reflects like a package with a mismatched trace.
+The mismatch is kept, as it stands in for such a package. The return loss is 13.0 dB at worst in
+the band to 25 GHz, at its top end.
+
+The figures below are computed from the ladder's ABCD matrices by channel/plot_loss.py
+(`make channel-plot`, working tree of 20 December 2026), which draws doc/plots/channel_loss.png
+and checks the insertion loss against an ngspice .ac run of channel/ac_tb.sp (14.00 dB at
+12.5 GHz in both). The channel holds plain element values, so its figures do not change with the corner.
+
+.. list-table:: Channel reflection between 50 ohm terminations, pads excluded
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - S11 (dB)
+     - Ladder characteristic impedance (ohm)
+     - Input impedance, far end in 50 ohm (ohm)
+   * - 0.1
+     - -21.4
+     - 85 - j29
+     - 58 + j5
+   * - 12.5
+     - -16.4
+     - 39 - j3
+     - 37 - j2
+   * - 25 (worst return loss)
+     - -13.0
+     - 38 - j2
+     - 32 + j4
+
+.. image:: plots/channel_loss.png
+
 Model and link budget
 ---------------------
 

@@ -33,7 +33,7 @@ class LaneSetup:
     words: int = 22
     ratio: float = 2.0
     rst_release: float = 1.245e-9        # host releases the divider reset here, between clock edges
-    first_wclk_edge: float = 1.70e-9      # nominal first rising wclk edge after release
+    first_wclk_edge: float = 2.267e-9     # nominal first rising wclk edge, 1.022 ns after the release at tt
     data_delay: float = 320e-12           # d changes half a word after each wclk rise
     edge: float = 15e-12                  # 10-90 % edges of bench clock and data
     step: float = 2e-12                   # largest time step
@@ -197,12 +197,13 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
     lines += [
         ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in setup.bias_start.items()),
         ".options klu",
-        ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS),
+        ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS)
+        + " " + " ".join(f"v({n}p) v({n}n)" for n in FINAL_INPUTS),
         f".tran {setup.step:.3e} {setup.stop:.4e} uic",
         ".control",
         "run",
         f"wrdata {waveform_file} v(rxp)-v(rxn) v(txp)-v(txn) i(Vdd) i(Vrx) v(wclk) "
-        + " ".join(f"v({n})" for n in CLOCK_NETS),
+        + " ".join(f"v({n})" for n in CLOCK_NETS) + " " + " ".join(f"v({n}p)-v({n}n)" for n in FINAL_INPUTS),
         ".endc",
         ".end",
     ]
@@ -211,4 +212,6 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
 
 # Final-stage and first-divider clock (ckf) and prescaler clock (cin), one side each
 CLOCK_NETS = ["xlane.ckfp", "xlane.cinp"]
-WAVEFORM_COLUMNS = ["rx", "tx", "i_vdd", "i_rx", "wclk", "ckf", "cin"]
+# Final-stage clock and inputs, differential, for its setup and hold margins
+FINAL_INPUTS = ["xlane.ckf", "xlane.s4even", "xlane.s4odd"]
+WAVEFORM_COLUMNS = ["rx", "tx", "i_vdd", "i_rx", "wclk", "ckf", "cin", "ckf_diff", "even", "odd"]

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -17,6 +17,8 @@ class LinkResult:
     eye_width: float      # UI
     eye_phase: float      # UI after the start of a labelled UI
     t_start: float
+    phases: np.ndarray = field(repr=False, default=None)      # bathtub grid, UI
+    openings: np.ndarray = field(repr=False, default=None)    # waveform units
 
 
 def link_check(t, v, sent, ui, t_start):
@@ -55,14 +57,16 @@ def link_check(t, v, sent, ui, t_start):
     latency = comparison.latency
     first = max(0, -latency)
     last = min(len(sent), count - latency)
-    eye = measure.eye(t, v, ui, t_start, sent[first:last], latency=latency + first)
+    phases, openings = measure.eye_openings(t, v, ui, t_start, sent[first:last], latency=latency + first)
+    eye = measure.eye_from_openings(phases, openings)
     # The lane must not invert, so an inverted stream counts its errors against the bits as sent
     errors = comparison.errors
     if comparison.inverted:
         errors = comparison.bits_checked - comparison.errors
     return LinkResult(errors=errors, bits_checked=comparison.bits_checked,
                       latency=latency, inverted=comparison.inverted, eye_height=eye.height,
-                      eye_width=eye.width, eye_phase=eye.phase, t_start=t_start)
+                      eye_width=eye.width, eye_phase=eye.phase, t_start=t_start,
+                      phases=phases, openings=openings)
 
 
 def swing(t, v, t_start):

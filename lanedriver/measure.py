@@ -163,12 +163,13 @@ def sample(t, v, t0, ui, count):
     return _interpolate(t, v, t0 + ui * np.arange(count))
 
 
-def eye(t, v, ui, t_start, bits, latency=0, points_per_ui=64):
-    """Threshold-free eye of a differential waveform labelled by the sent bits.
+def eye_openings(t, v, ui, t_start, bits, latency=0, points_per_ui=64):
+    """Eye opening against sampling phase (bathtub) of a differential waveform labelled by the sent bits.
 
-    bits[k] is taken as the bit whose UI nominally starts at t_start + (k + latency)*ui.
-    Openings are computed over 2 UI, from half a UI before to half a UI after that UI,
-    so the eye centre may sit anywhere within it and the waveform must cover the span.
+    Returns (phases in UI, openings in waveform units). bits[k] is taken as the bit whose UI nominally
+    starts at t_start + (k + latency)*ui, and the phases run over 2 UI, from half a UI before to half a
+    UI after that UI, so the waveform must cover the span. The opening at a phase is the lowest sample
+    of a one less the highest sample of a zero, negative where the eye is shut.
     """
     t, v = _as_waveform(t, v)
     bits = _as_bits(bits, "bits")
@@ -182,13 +183,36 @@ def eye(t, v, ui, t_start, bits, latency=0, points_per_ui=64):
     steps = np.diff(bits.astype(np.int8))
     if not (steps > 0).any() or not (steps < 0).any():
         raise ValueError("bits must hold both a rising and a falling transition")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("waveform holds values that are not finite")
 
-    # Openings over the phase grid
     phases = -0.5 + np.arange(2 * points_per_ui) / points_per_ui
     starts = t_start + (np.arange(bits.size) + latency) * ui
     instants = starts[:, None] + phases[None, :] * ui
     values = _interpolate(t, v, instants.ravel()).reshape(instants.shape)
-    openings = values[ones].min(axis=0) - values[~ones].max(axis=0)
+    return phases, values[ones].min(axis=0) - values[~ones].max(axis=0)
+
+
+def eye(t, v, ui, t_start, bits, latency=0, points_per_ui=64):
+    """Threshold-free eye of a differential waveform labelled by the sent bits.
+
+    Height is the largest opening of eye_openings, width the span of positive opening around it,
+    so the eye centre may sit anywhere within the labelled UI.
+    """
+    phases, openings = eye_openings(t, v, ui, t_start, bits, latency, points_per_ui)
+    return eye_from_openings(phases, openings)
+
+
+def eye_from_openings(phases, openings):
+    """Eye height, width and phase from openings on a uniform phase grid in UI."""
+    phases = np.asarray(phases, dtype=float)
+    openings = np.asarray(openings, dtype=float)
+    if phases.ndim != 1 or phases.shape != openings.shape or phases.size < 3:
+        raise ValueError(f"phases and openings must be one-dimensional, of one length and at least 3, "
+                         f"got {phases.shape} and {openings.shape}")
+    spacing = np.diff(phases)
+    if not np.all(np.isfinite(openings)) or not np.all(spacing > 0) or np.ptp(spacing) > 1e-9 * spacing[0]:
+        raise ValueError("openings must be finite on a uniform rising phase grid")
 
     best = int(np.argmax(openings))
     height = float(openings[best])
@@ -206,7 +230,7 @@ def eye(t, v, ui, t_start, bits, latency=0, points_per_ui=64):
         raise ValueError("eye stays open to the edge of the 2 UI window, so the bits are misaligned")
 
     # Crossings interpolated between grid points
-    step = 1.0 / points_per_ui
+    step = (phases[-1] - phases[0]) / (phases.size - 1)
     left_phase = phases[left] - step * openings[left] / (openings[left] - openings[left - 1])
     right_phase = phases[right] + step * openings[right] / (openings[right] - openings[right + 1])
     return Eye(height=height, width=float(right_phase - left_phase), phase=float(phases[best]))

@@ -360,3 +360,28 @@ def summary(channel, nyquist=12.5e9, band=(0.1e9, 25e9)):
         "dc_resistance_ohm": float(channel.abcd(np.array([0.0]))[:, 0, 0, 1].real.mean()),
         "delay_ns": float(delay * 1e9),
     }
+
+
+# RETURN LOSS
+
+def input_impedance(abcd, load_ohm=Z0):
+    """Zin = (A ZL + B) / (C ZL + D) at port 1 with port 2 ending in load_ohm (Pozar, section 4.4)."""
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    return (a * load_ohm + b) / (c * load_ohm + d)
+
+
+def reflection(impedance, reference=Z0):
+    """Gamma = (Z - Z0) / (Z + Z0) (Pozar, section 2.3)."""
+    impedance = np.asarray(impedance)
+    return (impedance - reference) / (impedance + reference)
+
+
+def characteristic_impedance(series_impedance, shunt_admittance):
+    """Z0 = sqrt(Z / Y) of a ladder cell, the line's sqrt((R + jwL) / (G + jwC)) (Pozar, section 2.1)."""
+    return np.sqrt(np.asarray(series_impedance) / np.asarray(shunt_admittance))
+
+
+def magnitude_db(s):
+    """20 log10 |s|, minus infinity where s is exactly zero."""
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(s))

@@ -204,3 +204,14 @@ def lane_eye(params, ratio=2.0, bits=PRBS_PERIOD * 4, half=False, channel=None):
     result = far_end_eye(main, post, step.driver_r_ohm, step.driver_c_ff, HALF_UI if half else UI, bits,
                          channel)
     return result.eye.height, result.eye.width, result
+
+
+# BATHTUB
+
+def eye_openings(far_end, points_per_ui=64):
+    """Far-end opening (mV) against sampling phase (UI from the start of the labelled UI).
+
+    The curve's peak is far_end.eye's height, as both come from the same phase grid.
+    """
+    return measure.eye_openings(far_end.time, far_end.mv, far_end.ui, far_end.t_start, far_end.bits,
+                                points_per_ui=points_per_ui)

@@ -356,3 +356,85 @@ def test_relative_error_is_taken_against_the_reference():
 def test_relative_error_refuses_a_bad_reference(value, reference):
     with pytest.raises(ValueError):
         relative_error_pct(value, reference)
+
+
+# EYE_OPENINGS
+
+from lanedriver.measure import eye_from_openings, eye_openings  # noqa: E402
+
+
+def clean_opening(phases):
+    """Opening of nrz() with 0.5 UI raised-cosine edges: 2A sin(2 pi d) within a quarter UI of the
+    nearest boundary (d from it, positive inside the UI), 2A inside and -2A outside."""
+    distance = np.minimum(phases, 1 - phases)
+    return 2 * AMPLITUDE * np.sin(2 * np.pi * np.clip(distance, -0.25, 0.25))
+
+
+def test_openings_of_clean_nrz():
+    bits = prbs7(127)
+    t, v = nrz(bits)
+    phases, openings = eye_openings(t, v, UI, 0.0, bits)
+    assert phases.size == 128
+    assert phases[0] == -0.5 and phases[-1] == pytest.approx(1.5 - 1 / 64)
+    assert np.max(np.abs(openings - clean_opening(phases))) < 0.01 * AMPLITUDE
+    assert eye_from_openings(phases, openings).width == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.25, -0.125])
+def test_openings_move_with_the_waveform(shift):
+    bits = prbs7(127)
+    _, reference = eye_openings(*nrz(bits), UI, 0.0, bits)
+    phases, moved = eye_openings(*nrz(bits, shift=shift), UI, 0.0, bits)
+    samples = int(round(shift * 64))
+    if samples > 0:
+        assert np.allclose(moved[samples:], reference[:-samples], atol=0.01 * AMPLITUDE)
+    else:
+        assert np.allclose(moved[:samples], reference[-samples:], atol=0.01 * AMPLITUDE)
+    assert np.max(np.abs(moved - clean_opening(phases - shift))) < 0.01 * AMPLITUDE
+
+
+def test_openings_give_the_eye():
+    bits = prbs7(127)
+    t, v = nrz(bits, rise_offsets=(0.0, 0.1), fall_offsets=(-0.1, 0.0))
+    phases, openings = eye_openings(t, v, UI, 0.0, bits)
+    assert eye_from_openings(phases, openings) == eye(t, v, UI, 0.0, bits)
+    assert openings.max() == eye(t, v, UI, 0.0, bits).height
+
+
+def test_openings_of_an_inverted_waveform_are_shut_everywhere():
+    bits = prbs7(127)
+    t, v = nrz(bits)
+    _, openings = eye_openings(t, -v, UI, 0.0, bits)
+    assert np.allclose(openings, -2 * AMPLITUDE, rtol=0.01)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short_time", "bits", "outside", "grid", "ui"])
+def test_openings_of_garbled_input_raise(garble):
+    bits = prbs7(127)
+    t, v = nrz(bits)
+    arguments = dict(t=t, v=v, ui=UI, t_start=0.0, bits=bits)
+    if garble == "nan":
+        arguments["v"] = np.where(np.arange(v.size) == 500, np.nan, v)
+    elif garble == "short_time":
+        arguments["t"] = t[:-1]
+    elif garble == "bits":
+        arguments["bits"] = np.where(bits == 1, 2, 0)
+    elif garble == "outside":
+        arguments["t_start"] = 5 * UI
+    elif garble == "grid":
+        arguments["points_per_ui"] = 4
+    else:
+        arguments["ui"] = 0.0
+    with pytest.raises(ValueError):
+        eye_openings(**arguments)
+
+
+@pytest.mark.parametrize("phases, openings", [
+    (np.linspace(0, 1, 10), np.ones(9)),
+    (np.array([0.0, 0.1, 0.3, 0.4]), np.array([-1.0, 1.0, 1.0, -1.0])),
+    (np.linspace(0, 1, 4)[::-1], np.array([-1.0, 1.0, 1.0, -1.0])),
+    (np.linspace(0, 1, 4), np.array([-1.0, np.nan, 1.0, -1.0])),
+])
+def test_eye_from_garbled_openings_raises(phases, openings):
+    with pytest.raises(ValueError):
+        eye_from_openings(phases, openings)

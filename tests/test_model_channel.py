@@ -182,3 +182,61 @@ def test_garbled_channel_file_raises(tmp_path, old, new):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError):
         channel.Channel.read(path).abcd(np.array([1e9]))
+
+
+# RETURN LOSS
+
+def test_matched_line_reflects_nothing():
+    f = np.linspace(0.1e9, 25e9, 250)
+    abcd = channel.line_abcd(f, 50.0, 0.5e-9)
+    s11, _ = channel.s_parameters(abcd)
+    assert np.all(channel.magnitude_db(s11) < -200)
+    assert np.allclose(channel.input_impedance(abcd), 50.0, atol=1e-9)
+    assert np.all(np.abs(channel.reflection(channel.input_impedance(abcd))) < 1e-12)
+
+
+def test_short_reflects_everything():
+    f = np.linspace(0.1e9, 25e9, 250)
+    short = channel.shunt_abcd(np.full(f.shape, 1e9, dtype=complex))
+    s11, s21 = channel.s_parameters(short)
+    assert np.allclose(channel.magnitude_db(s11), 0.0, atol=1e-6)
+    assert np.allclose(s11, -1.0, atol=1e-6)
+    assert np.all(np.abs(s21) < 1e-6)
+    line = channel.line_abcd(f, 50.0, 0.5e-9)
+    assert np.allclose(channel.magnitude_db(channel.reflection(channel.input_impedance(line, 0.0))), 0.0,
+                       atol=1e-9)
+
+
+def test_quarter_wave_turns_a_short_into_an_open():
+    f = np.array([1e9])
+    line = channel.line_abcd(f, 50.0, 0.25e-9)
+    assert abs(channel.input_impedance(line, 0.0)[0]) > 1e9
+    assert channel.reflection(channel.input_impedance(line, 0.0))[0] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("load_ohm, gamma", [(100.0, 1 / 3), (25.0, -1 / 3)])
+def test_mismatched_load_at_the_end_of_a_matched_line(load_ohm, gamma):
+    f = np.array([1e9, 5e9])
+    delay = 0.5e-9
+    zin = channel.input_impedance(channel.line_abcd(f, 50.0, delay), load_ohm)
+    assert np.allclose(channel.reflection(zin), gamma * np.exp(-4j * np.pi * f * delay), atol=1e-12)
+    assert np.allclose(channel.magnitude_db(channel.reflection(zin)), 20 * np.log10(1 / 3), atol=1e-9)
+
+
+def test_characteristic_impedance_of_a_lossless_cell():
+    omega = 2 * np.pi * 1e9
+    assert channel.characteristic_impedance(1j * omega * 250e-9, 1j * omega * 100e-12) == pytest.approx(50.0)
+    assert channel.characteristic_impedance(1j * omega * 400e-9, 1j * omega * 100e-12) == pytest.approx(63.2456,
+                                                                                                      rel=1e-5)
+
+
+def test_lane_channel_return_loss_and_impedance(lane_channel):
+    f = np.array([0.1e9, 12.5e9, 25e9])
+    s11, _ = lane_channel.s_parameters(f)
+    abcd = lane_channel.abcd(f)
+    assert np.allclose(channel.reflection(channel.input_impedance(abcd)).mean(0), s11, atol=1e-12)
+    assert channel.magnitude_db(s11[2]) == pytest.approx(-13.0, abs=0.1)
+    ladder = fit_module().fit()
+    z0 = channel.characteristic_impedance(ladder.series_impedance(f), ladder.shunt_admittance(f))
+    assert z0[0].real == pytest.approx(85.2, abs=0.5)
+    assert z0[1].real == pytest.approx(39.0, abs=0.5)

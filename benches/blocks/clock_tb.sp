@@ -28,7 +28,8 @@ Rclkp clkpsrc padp 50
 Rclkn clknsrc padn 50
 
 * HOST CONTROLS THROUGH 200 OHM
-* The reset falls about 25 ps after a ckf rising edge, so the next ckf rising edge starts the dividers.
+* The reset falls about 25 ps after a ckf rising edge and the next ckf rising edge samples it. ck42
+* first rises one ckf period after that edge, ck84 three and ck168 seven, and wclk four more.
 Vrst rstsrc 0 pwl(0 0 100p {vdd} {release} {vdd} {release+20p} 0)
 Rrst rstsrc rst 200
 Vhalf halfsrc 0 0
@@ -96,7 +97,12 @@ Clogic wclk 0 20f
 .meas tran i_dividers avg i(Vdddiv) from=7.94n to=10.5n
 .meas tran i_cml2cmos avg i(Vddc2c) from=7.94n to=10.5n
 
-* START PHASE AFTER RESET RELEASE
+* CLOCK-TO-OUTPUT DELAY OF THE 4:2 DIVIDER, RUNNING
+.meas tran t_ckf_run when par('v(ckfp)-v(ckfn)')=0 rise=1 td=9.02n
+.meas tran t_ck42_run when par('v(ck42p)-v(ck42n)')=0 cross=1 td=9.02n
+.meas tran delay_ckf_to_ck42_run param='t_ck42_run-t_ckf_run'
+
+* START AFTER RESET RELEASE
 .meas tran t_ckf when par('v(ckfp)-v(ckfn)')=0 rise=1 td={release}
 .meas tran t_ck42 when par('v(ck42p)-v(ck42n)')=0 rise=1 td={release}
 .meas tran t_ck84 when par('v(ck84p)-v(ck84n)')=0 rise=1 td={release}
@@ -111,6 +117,7 @@ Clogic wclk 0 20f
 .meas tran delay_ckf_to_ck168 param='t_ck168-t_ckf'
 .meas tran delay_ckf_to_wclk param='t_wclk-t_ckf'
 .meas tran delay_ck168_to_wclk param='t_wclk-t_ck168'
+.meas tran wclk_after_release param='t_wclk-release'
 .meas tran supply_bias_ma param='-1000*i_bias'
 .meas tran supply_clkin_ma param='-1000*i_clkin'
 .meas tran supply_ratemux_ma param='-1000*i_ratemux'

@@ -39,8 +39,19 @@ Nloadn3 0 q3n 0 0 nmos_rvt l=21n nfin=48
 .meas tran q1_high max v(q1p) from=3n to=5n
 .meas tran supply_three_ma avg i(Vdd) from=3.04n to=4.32n
 
-* START PHASE AFTER RESET RELEASE
+* CLOCK-TO-OUTPUT DELAY, RUNNING
+.meas tran t_ck_run when par('v(ckp)-v(ckn)')=0 rise=1 td=3n
+.meas tran t_q1_run when par('v(q1p)-v(q1n)')=0 cross=1 td=3n
+.meas tran delay_ck_to_q1 param='t_q1_run-t_ck_run'
+
+* START AFTER RESET RELEASE
+* rst is sampled on the first rising clock edge after the release, and q1 first rises one clock
+* period later.
 .meas tran t_ck when par('v(ckp)-v(ckn)')=0 rise=1 td=2.065n
 .meas tran t_q1 when par('v(q1p)-v(q1n)')=0 rise=1 td=2.065n
-.meas tran delay_ck_to_q1 param='t_q1-t_ck'
+.meas tran t_q2 when par('v(q2p)-v(q2n)')=0 rise=1 td=2.065n
+.meas tran t_q3 when par('v(q3p)-v(q3n)')=0 rise=1 td=2.065n
+.meas tran start_q1 param='t_q1-t_ck'
+.meas tran start_q2 param='t_q2-t_ck'
+.meas tran start_q3 param='t_q3-t_ck'
 .end

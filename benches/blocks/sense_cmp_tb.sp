@@ -14,7 +14,7 @@ Rclk clksrc cmpclk 200
 
 * PAD DRIVE
 * One input per strobe, changed in the precharge half. txp alone steps by 10 mV while strobe 8 is held, for the input capacitance
-Vdiff vdiff 0 pwl(0n 20m 2.3n 20m 2.32n -20m 4.3n -20m 4.32n 2m 6.3n 2m 6.32n -2m 8.3n -2m 8.32n 1m 10.3n 1m 10.32n -1m 12.3n -1m 12.32n 0.5m 14.3n 0.5m 14.32n -0.5m 16.3n -0.5m 16.32n 20m 20.3n 20m 20.32n 1m 22.3n 1m 22.32n -1m 24.3n -1m 24.32n 20m 26.3n 20m 26.32n -20m 28.3n -20m 28.32n 20m 30.3n 20m 30.32n -20m 32.3n -20m 32.32n 20m 34.3n 20m 34.32n -20m 36.3n -20m 36.32n -2m 68.3n 2m 68.32n 18m 116.3n 42m 116.32n -42m 164.3n -18m)
+Vdiff vdiff 0 pwl(0n 20m 2.3n 20m 2.32n -20m 4.3n -20m 4.32n 2m 6.3n 2m 6.32n -2m 8.3n -2m 8.32n 1m 10.3n 1m 10.32n -1m 12.3n -1m 12.32n 0.5m 14.3n 0.5m 14.32n -0.5m 16.3n -0.5m 16.32n 20m 20.3n 20m 20.32n 1m 22.3n 1m 22.32n -1m 24.3n -1m 24.32n 20m 26.3n 20m 26.32n -20m 28.3n -20m 28.32n 20m 30.3n 20m 30.32n -20m 32.3n -20m 32.32n 20m 34.3n 20m 34.32n -20m 36.3n -20m 36.32n -2m 68.3n 2m 68.32n 18m 116.3n 66m 116.32n -66m 164.3n -18m)
 Vstep vstep 0 pwl(0 0 17.4n 0 17.42n 10m 18.4n 10m 18.42n 0)
 Bp srcp 0 v={cm}+v(vdiff)/2+v(vstep)
 Bn srcn 0 v={cm}-v(vdiff)/2
@@ -97,7 +97,7 @@ let reach_n31_mv = flipn31 - flip0
 let trim_step_mv = (flipp31 - flipn31)/62
 
 * SUMMARY
-echo "ramp step per strobe (mV) = 0.25 1 1"
+echo "ramp step per strobe (mV) = 0.25 2 2"
 print flip0
 print flipp31
 print flipn31

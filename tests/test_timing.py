@@ -1,0 +1,241 @@
+import numpy as np
+import pytest
+
+from lanedriver.timing import (SPEEDS, CaseResult, Margins, centred_start, final_stage_margins, read_case, report,
+                               timing_deck)
+
+PERIOD = 80e-12
+STEP = 0.25e-12
+EDGE = 10e-12
+
+
+def clock(time, period=PERIOD, phase=0.0):
+    """Differential ckf whose rising zero crossings fall at phase + k*period."""
+    return 0.3 * np.sin(2 * np.pi * (time - phase) / period)
+
+
+def data(time, crossings, start_high=False):
+    """Differential data with linear edges of EDGE centred on the given crossing instants."""
+    level = np.full(time.shape, 0.25 if start_high else -0.25)
+    sign = -1 if start_high else 1
+    for instant in crossings:
+        ramp = np.clip((time - instant) / EDGE + 0.5, 0, 1)
+        level = level + sign * 0.5 * ramp
+        sign = -sign
+    return level
+
+
+def axis(stop=2e-9):
+    return np.arange(0, stop, STEP)
+
+
+# KNOWN ANSWERS
+
+def test_known_answer():
+    time = axis()
+    # Crossings 20 ps after rising edges 5, 7, 9 and 12
+    even = data(time, [k * PERIOD + 20e-12 for k in (5, 7, 9, 12)])
+    margins = final_stage_margins(time, {"even": even}, clock(time), t_start=0.2e-9)
+    assert margins.setup_ps == pytest.approx(60.0, abs=0.3)
+    assert margins.hold_ps == pytest.approx(20.0, abs=0.3)
+    assert margins.transitions == 4
+
+
+def test_crossings_before_start_are_ignored():
+    time = axis()
+    even = data(time, [1 * PERIOD + 3e-12, 6 * PERIOD + 30e-12, 8 * PERIOD + 50e-12])
+    margins = final_stage_margins(time, {"even": even}, clock(time), t_start=4 * PERIOD)
+    assert margins.transitions == 2
+    assert margins.hold_ps == pytest.approx(30.0, abs=0.3)
+    assert margins.setup_ps == pytest.approx(30.0, abs=0.3)
+
+
+def test_half_speed_period():
+    time = axis(4e-9)
+    odd = data(time, [k * 2 * PERIOD + 120e-12 for k in (3, 4, 6)], start_high=True)
+    margins = final_stage_margins(time, {"odd": odd}, clock(time, 2 * PERIOD), t_start=0.1e-9)
+    assert margins.setup_ps == pytest.approx(40.0, abs=0.3)
+    assert margins.hold_ps == pytest.approx(120.0, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [("even", "odd"), ("odd", "even")])
+def test_worst_of_two_inputs_in_both_orders(order):
+    time = axis()
+    # One input is short of setup, the other of hold
+    late = data(time, [k * PERIOD + 70e-12 for k in (4, 6, 8)])
+    early = data(time, [k * PERIOD + 12e-12 for k in (5, 9)])
+    signals = {order[0]: late, order[1]: early}
+    margins = final_stage_margins(time, signals, clock(time), t_start=0.1e-9)
+    assert margins.setup_ps == pytest.approx(10.0, abs=0.3)
+    assert margins.setup_input == order[0]
+    assert margins.hold_ps == pytest.approx(12.0, abs=0.3)
+    assert margins.hold_input == order[1]
+    assert margins.transitions == 5
+
+
+@pytest.mark.parametrize("order", [(25e-12, 35e-12), (35e-12, 25e-12)])
+def test_worst_transition_within_one_input(order):
+    time = axis()
+    even = data(time, [5 * PERIOD + order[0], 8 * PERIOD + order[1]])
+    margins = final_stage_margins(time, {"even": even}, clock(time), t_start=0.1e-9)
+    assert margins.hold_ps == pytest.approx(25.0, abs=0.3)
+    assert margins.setup_ps == pytest.approx(45.0, abs=0.3)
+
+
+def test_inverted_clock_moves_the_edges():
+    # An inverted ckf puts the sampling edge half a period away, so a swapped side is caught
+    time = axis()
+    even = data(time, [k * PERIOD + 20e-12 for k in (5, 7)])
+    straight = final_stage_margins(time, {"even": even}, clock(time), t_start=0.1e-9)
+    swapped = final_stage_margins(time, {"even": even}, -clock(time), t_start=0.1e-9)
+    assert straight.hold_ps == pytest.approx(20.0, abs=0.3)
+    assert swapped.hold_ps == pytest.approx(60.0, abs=0.3)
+    assert swapped.setup_ps == pytest.approx(20.0, abs=0.3)
+
+
+def test_data_polarity_does_not_matter():
+    time = axis()
+    crossings = [k * PERIOD + 15e-12 for k in (5, 6, 9)]
+    a = final_stage_margins(time, {"even": data(time, crossings)}, clock(time), t_start=0.1e-9)
+    b = final_stage_margins(time, {"even": -data(time, crossings)}, clock(time), t_start=0.1e-9)
+    assert a == b
+
+
+# MISSING AND GARBLED INPUTS
+
+def test_no_transition_raises():
+    time = axis()
+    with pytest.raises(ValueError, match="no data transition"):
+        final_stage_margins(time, {"even": np.full(time.shape, 0.2)}, clock(time), t_start=0.1e-9)
+
+
+def test_transitions_only_before_start_raise():
+    time = axis()
+    even = data(time, [2 * PERIOD + 20e-12])
+    with pytest.raises(ValueError, match="no data transition"):
+        final_stage_margins(time, {"even": even}, clock(time), t_start=1e-9)
+
+
+def test_no_clock_edge_raises():
+    time = axis()
+    even = data(time, [5 * PERIOD + 20e-12])
+    with pytest.raises(ValueError, match="rising crossings"):
+        final_stage_margins(time, {"even": even}, np.full(time.shape, -0.3), t_start=0.1e-9)
+
+
+def test_missing_clock_edge_raises():
+    time = axis()
+    ckf = clock(time)
+    gap = (time > 6.2 * PERIOD) & (time < 7.6 * PERIOD)
+    ckf[gap] = -0.3
+    even = data(time, [5 * PERIOD + 20e-12])
+    with pytest.raises(ValueError, match="ckf periods"):
+        final_stage_margins(time, {"even": even}, ckf, t_start=0.1e-9)
+
+
+def test_transition_before_first_edge_raises():
+    time = axis()
+    ckf = np.where(time > 10 * PERIOD, clock(time), -0.3)
+    even = data(time, [4 * PERIOD + 20e-12, 12 * PERIOD + 20e-12])
+    with pytest.raises(ValueError, match="before the first"):
+        final_stage_margins(time, {"even": even}, ckf, t_start=0.1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "empty"])
+def test_garbled_input_raises(garble):
+    time = axis()
+    even = data(time, [5 * PERIOD + 20e-12])
+    if garble == "nan":
+        even[100] = np.nan
+        inputs = {"even": even}
+    elif garble == "short":
+        inputs = {"even": even[:-5]}
+    else:
+        inputs = {}
+    with pytest.raises(ValueError):
+        final_stage_margins(time, inputs, clock(time), t_start=0.1e-9)
+
+
+def test_time_going_backwards_raises():
+    time = axis()
+    even = data(time, [5 * PERIOD + 20e-12])
+    time = time.copy()
+    time[50], time[51] = time[51], time[50]
+    with pytest.raises(ValueError, match="time"):
+        final_stage_margins(time, {"even": even}, clock(time), t_start=0.1e-9)
+
+
+def test_start_outside_waveform_raises():
+    time = axis()
+    even = data(time, [5 * PERIOD + 20e-12])
+    with pytest.raises(ValueError, match="outside"):
+        final_stage_margins(time, {"even": even}, clock(time), t_start=3e-9)
+
+
+# DECK AND WAVEFORM FILE
+
+@pytest.mark.parametrize("name", ["full", "half"])
+def test_deck_has_the_real_clock_path(name):
+    deck = timing_deck(SPEEDS[name])
+    for instance in ("Xclkin", "Xprescale", "Xratemux", "Xdiv42", "Xser4_0", "Xser4_1", "Xfinal", "Xmainfirst"):
+        assert f"\n{instance} " in deck
+    half = [line for line in deck.splitlines() if line.startswith("Vhalf")]
+    assert half == [f"Vhalf halfsrc 0 {'{vdd}' if SPEEDS[name].half else '0'}"]
+
+
+def test_read_case_from_a_waveform_file(tmp_path):
+    speed = SPEEDS["full"]
+    time = np.arange(0, 4e-9, STEP)
+    ckf = clock(time)
+    ck42 = -0.3 * np.sin(2 * np.pi * (time - 5e-12) / (2 * PERIOD))
+    even = data(time, [k * PERIOD + 30e-12 for k in range(34, 46, 3)])
+    odd = data(time, [k * PERIOD + 50e-12 for k in range(34, 46, 2)])
+    feed = data(time, [k * 2 * PERIOD + 85e-12 for k in range(17, 23)])
+    columns = [even, odd, ckf, ck42, feed, feed, feed, feed, even, odd]
+    rows = np.column_stack([time] + columns)
+    np.savetxt(tmp_path / "timing.txt", rows, fmt="%.9e")
+    result = read_case(tmp_path / "timing.txt", speed)
+    assert result.final.hold_ps == pytest.approx(30.0, abs=0.5)
+    assert result.final.setup_ps == pytest.approx(30.0, abs=0.5)
+    assert result.feed.hold_ps == pytest.approx(80.0, abs=0.5)
+
+
+def test_read_case_rejects_missing_column(tmp_path):
+    time = np.arange(0, 4e-9, STEP)
+    rows = np.column_stack([time] + [clock(time)] * 9)
+    np.savetxt(tmp_path / "timing.txt", rows, fmt="%.9e")
+    with pytest.raises(ValueError, match="columns"):
+        read_case(tmp_path / "timing.txt", SPEEDS["full"])
+
+
+
+# STIMULUS PHASE AND REPORT
+
+def test_centred_start_follows_ck42(tmp_path):
+    speed = SPEEDS["full"]
+    time = np.arange(0, 3e-9, STEP)
+    # ck42 falls at 1.8 ns + k*160 ps and the inputs cross 100 ps after a fall, 20 ps late
+    ck42 = -0.3 * np.sin(2 * np.pi * (time - 1.8e-9) / (2 * PERIOD))
+    feed = data(time, [1.8e-9 + 100e-12 + k * 2 * PERIOD for k in range(6)])
+    columns = [clock(time)] * 3 + [ck42] + [feed] * 4 + [clock(time)] * 2
+    np.savetxt(tmp_path / "timing.txt", np.column_stack([time] + columns), fmt="%.9e")
+    assert centred_start(tmp_path / "timing.txt", speed, 2.0e-9) == pytest.approx(1.98e-9, abs=0.3e-12)
+    early = data(time, [1.8e-9 + 50e-12 + k * 2 * PERIOD for k in range(6)])
+    columns[4:8] = [early] * 4
+    np.savetxt(tmp_path / "timing.txt", np.column_stack([time] + columns), fmt="%.9e")
+    assert centred_start(tmp_path / "timing.txt", speed, 2.0e-9) == pytest.approx(2.03e-9, abs=0.3e-12)
+
+
+def test_report_counts_failures_and_errors():
+    good = CaseResult(final=Margins(40.0, 38.0, 28, "even", "odd"), feed=Margins(80.0, 79.0, 20, "s8_0", "s8_1"))
+    short = CaseResult(final=Margins(72.0, 7.9, 28, "even", "odd"), feed=Margins(80.0, 79.0, 20, "s8_0", "s8_1"))
+    results = [("tt", "tt", (), "full", good), ("ss", "ss", ("wirescale=2",), "half", short),
+               ("ff", "ff", (), "full", RuntimeError("ngrun failed"))]
+    text, failures = report(results, "make final-timing", "schematic")
+    lines = text.splitlines()
+    assert lines[0] == "Generated by `make final-timing`."
+    assert failures == 2
+    assert [line.split()[-1] for line in lines if line.startswith(("tt ", "ss "))] == ["PASS", "FAIL"]
+    assert any(line.startswith("ff ") and "FAIL" in line for line in lines)
+    assert "1 of 3 cases pass, FAIL" in text
+    assert "worst hold 7.9 ps" in text
