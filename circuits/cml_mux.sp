@@ -1,7 +1,7 @@
 .subckt cml_mux vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {1850*rscale} ; 0.25 mA, a 30 ps time constant with the delay load still settles inside the 80 ps bit
+Rp vdd qp {1850*rscale} ; 0.25 mA settles a fast latch input well inside the 80 ps bit
 Rn vdd qn {1850*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
@@ -17,13 +17,6 @@ N4 qp bn y vss nmos_lvt l=21n nfin=16 ; matches N3
 * idle pair then pulls the output towards its own bit.
 N5 x ckp vss vss nmos_rvt l=21n nfin=8 ; sets the 0.25 mA of the cell with the data pair
 N6 y ckn vss vss nmos_rvt l=21n nfin=8 ; matches N5
-
-* LAUNCH DELAY
-* The 4:2 data would leave about 19 ps after the ckf rising edge that the final stage samples on,
-* because only the first divider and this mux lie between them. These loads move the crossing to
-* the middle of the 80 ps bit, which also keeps it 40 ps clear of the edge in half speed.
-Cdelayp qp vss {16f*cscale} ; 1850 ohm times 16 fF adds about 18 ps at tt
-Cdelayn qn vss {16f*cscale} ; matches Cdelayp
 
 * WIRE
 Cw_qp qp vss {0.15f*wirescale}

@@ -106,6 +106,17 @@ Latches lost their bit during hold
    tt. The port order was corrected. The stream now leaves the final stage 2 UI earlier with the
    same bit order (serialiser block bench at tt).
 
+Delay loads on the 4:2 mux cost eye
+   The 4:2 data cross about 19 ps after the rising ckf edge that the final stage samples on,
+   because only the first divider (about 14 ps) and the 4:2 mux (about 5 ps) lie between them.
+   That is 18.8 ps of hold at tt and 14.5 ps at the worst case of the timing bench, inside the
+   8 ps the project holds it to. To centre the crossing in the bit, 16 fF were tried on each 4:2 mux
+   output. The timing bench then gave at least 26.7 ps of hold, but the slower 4:2 edges reached the
+   final-stage latches with 123 mV instead of 222 mV at the sampling edge at ss, and the lane eye at
+   tt fell from 65 to 59 mV and from 0.81 to 0.77 UI, with the model 10 % high. The loads were
+   removed. The first lane's review had read about 4 ps of hold from one side of ckf, and the lane
+   bench now measures the margins on the differential nets.
+
 Clock path and bias
 -------------------
 
@@ -142,6 +153,39 @@ Word clock inverted during a long reset
 vbref diode short of current
    A plain 4-fin diode sits at 0.54 V of Vds against 0.3 V in the mirror, and DIBL cut the
    mirrored current to 0.569 mA. A 3-fin diode over a stack of 1-fin devices gives 0.673 mA.
+
+Divider start set by the release instant
+   rst pulled each divider's latches down directly, so where the release fell between two clock
+   edges decided which edge started each divider. Each div2 now samples rst with two small latches
+   on its own input clock and lets go of its master only while the clock is high, so the chain
+   starts on one ckf edge and every later divider on an edge that is already fixed. The first cut of
+   the sampling latch (4.8 kohm loads, 2- and 4-fin clock devices) sat at 0.30 V low at ss, near its
+   inverter's trip point, and let the second divider start early. 6.4 kohm loads, 3- and 5-fin clock
+   devices and a 2-fin RVT pull-down in the inverter give lows of 0.13 to 0.23 V. The first wclk
+   edge now comes 1.022 ns after the release at tt, seven ckf periods later than before, and each
+   divider draws 0.1 mA more.
+
+Final-stage clock short at ss
+   The rate mux's current comes from its own select devices, so at ss its output swung about 0.2 V
+   a side with the lane's input clock. The ckf buffer pair, as wide as its tail, left 7 % of the
+   tail current on its off side, and ckf swung 249 mV a side in the lane at ss. The pair is now
+   twice the tail (168 fins). With resistors 15 % low at ss the mux swing fell further and ckf
+   reached only 219 mV a side in a bench driven like the lane, so the mux loads went from 600 to
+   850 ohm, which gives 264 mV there and 318 mV at ff with resistors 15 % high.
+
+Second word-clock pulse at ss with low resistors
+   At ss with resistors 15 % low the low level of ck168 rises to 0.28 V and bumps by about 0.1 V
+   when ck84 switches, and the cml2cmos input inverters tripped at 0.34 V, so wclk showed a 383 ps
+   period. SLVT 4-fin pFETs over 1-fin RVT nFETs move the trip point to 0.42 to 0.46 V with the same
+   load on the divider.
+
+Slice reference high when fast and hot at low supply
+   At FF, 125 C and 0.665 V with resistors 15 % low the amplifier that holds the slice copy's drain
+   ran its output onto its own tail node, the copy's drain sat 20 mV low and a slice half drew
+   4.3 % too much. An LVT input pair lowers the tail node by about 50 mV, and the amplifier's tail
+   resistor went from 16 to 8 kohm, because the LVT pair alone starved it at SS and -40 C. The
+   slice half is now 2.2 % high there. At FF, 125 C and 0.735 V, which no crossing covers, it is
+   still 5.2 % high.
 
 Sense comparator
 ----------------
@@ -298,3 +342,21 @@ Inverted stream counted as error-free
    the errors counted at the inverted polarity, so a lane with swapped outputs would have shown no
    bit errors. An inverted stream now counts its errors against the bits as sent, and the test of
    an inverted stream requires every bit to be an error.
+
+Half-speed run started before the input clock
+   The input clock's centre tap charges 500 fF through its 1.7 kohm divider from 0 V, about
+   2.5 ns, and until then the prescaler ran free at a 60 ps period, so the first ck42 periods of the
+   half-speed run were 120 to 244 ps. The half-speed deck starts the centre tap and both inputs at
+   6/7 of vdd, and ck42 runs at 320 ps from the divider start.
+
+Timing-bench data on the 4:2 sampling edge
+   The edge on which the dividers start depends on the corner and, in half speed, on the
+   prescaler's phase, so data timed for tt reached the 4:2 inputs 0.2 to 4.8 ps from the ck42
+   edge at ss and ff. The timing bench and the half-speed block run now read ck42 and the input
+   crossings from the run, place the data midway between the sampling edges and run once more,
+   and fail when the inputs still change within 0.3 of their bit from a sampling edge.
+
+Reset sweep at a 2 ps step
+   With a largest step of 2 ps the wclk latency at ff differed by 3.7 ps between two release
+   positions while ck168 agreed to 0.1 ps. The reset sweep runs at 0.5 ps, and the positions agree
+   within 1.2 ps.
