@@ -90,10 +90,14 @@ so d has one word period (640 ps at full speed) less the flip-flops' setup time.
 changes d 320 ps after each rising edge of wclk. The limits of the window have not been swept,
 and the flow's output constraint for d is not written yet.
 
-wclk sits high while the host holds the dividers in reset. After the host releases rst between two
-clock edges, every divider starts on the next rising edge of the final-stage clock, so the
-word-clock phase is known. In the typical lane run the first rising edge of wclk comes 457 ps
-after the release.
+wclk sits high while the host holds the dividers in reset. Each divider samples rst on its own
+input clock and lets go of its master only while that clock is high, so the 4:2 divider's sampling
+edge on ckf starts the whole chain, and every later divider starts on an edge that is already
+fixed. The host's release is taken on a rising ckf edge when rst crosses half the supply at least
+12.5 ps before it at tt (14.0 ps at ss, 11.1 ps at ff), and on the next edge otherwise. Either way
+every divider starts in step, and only the latency moves by one ckf period. The first rising edge
+of wclk then comes 12 ckf edges and 77 ps after the release at tt (13 edges and 16 ps at ss, 12 and
+65 ps at ff), about 1.02 ns. Reset is asserted at once, without retiming.
 
 Ratio settings
 --------------
@@ -497,11 +501,12 @@ Lane figures
 The lane bench runs the whole transistor lane at ratio 2 with PRBS7 words, through the 150 fF
 transmit pads and the channel into the 50 ohm bench receiver. Every device carries the mismatch of
 seed 1, and the trims hold the codes that lane_ctrl found on the model of that seed. Bits are
-compared from word 4 after the first word-clock edge (302 bits). The eye is taken from word 6
+compared from word 4 after the first word-clock edge (301 bits). The eye is taken from word 6
 (270 bits), because over the first nanosecond the far end still carries the level held before the
-first word through the channel's slowest skin branch. The figures below are from the whole
-sign-off run of commit 6c88f17 (`signoff run signoff/lane.toml`, called by .ci/run on a clean
-clone), which runs the lane at each corner with the wire loads as estimated and doubled.
+first word through the channel's slowest skin branch. The figures below are from the wire-load run
+(`make wire-loads JOBS=6` on commit 33fadc5, that is `signoff sim signoff/lane.toml lane blocks
+--corner tt,ss,ff --at wirescale=1,2`), whose runs at the estimated wire loads are the same decks
+that the sign-off run makes.
 
 .. list-table::
    :header-rows: 1
@@ -512,74 +517,186 @@ clone), which runs the lane at each corner with the wire loads as estimated and 
      - ff
      - Limit
    * - Codes offset, tap, comparator trim
-     - 3, 4, 0
-     - 2, 2, 0
-     - 3, 4, 1
+     - 1, 0, 10
+     - 1, -1, 12
+     - 1, 0, 7
      -
    * - Bit errors / bits compared
-     - 0 / 302
-     - 0 / 302
-     - 0 / 302
+     - 0 / 301
+     - 0 / 301
+     - 0 / 301
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 65.0
-     - 53.0
-     - 63.8
+     - 59.0
+     - 50.7
+     - 58.5
      - at least 40
    * - Far-end eye width (UI)
-     - 0.812
-     - 0.726
-     - 0.826
+     - 0.774
+     - 0.717
+     - 0.798
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.880
-     - 0.691
-     - 1.125
+     - 0.888
+     - 0.700
+     - 1.135
      - at most 1.8 at tt (1.2 stretch)
+   * - Model eye height (mV) and its error against the transistors (%)
+     - 65.1, 10.4
+     - 60.1, 18.5
+     - 63.7, 8.8
+     - error at most 20
    * - Clock swing at the final stage and first divider (mV a side)
-     - 309.7
-     - 249.2
-     - 333.1
+     - 322.9
+     - 298.2
+     - 338.8
      - at least 250
    * - Clock swing at the prescaler (mV a side)
-     - 306.7
-     - 277.5
-     - 326.2
+     - 301.2
+     - 274.7
+     - 322.8
      - at least 250
 
-With the wire loads doubled every run is still error-free, and the figures move as follows.
+The eye and the model's agreement are lower than in the sign-off run of commit 6c88f17 (65.0,
+53.0 and 63.8 mV, errors of 1.4, 8.6 and 1.3 %), while the model stayed within 2 mV. The worst
+bits are isolated bits after runs, and the far end wanders by about 8 mV with the running
+disparity while the pads wander by 1.5 mV. doc/failures.rst keeps this as an open item. Every
+figure still meets its row.
 
-.. list-table::
+The energy counts the lane's supply and the far-end termination supply, so it includes the part of
+the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
+not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 2 CPU minutes),
+calibrates on the model in Icarus and starts every node of the bias cell at the corner's operating
+point. The bathtub below gives the far-end opening against the sampling phase from the model (lines)
+beside the transistor lane (points), each centred on its own best phase.
+
+.. image:: plots/bathtub.png
+
+Half speed
+----------
+
+In half speed the rate mux hands the prescaler's 6.25 GHz to the final stage, and the lane sends
+12.5 Gb/s. The blocks bench runs it once a corner on seed 1's devices with every trim code at 0,
+which is the harder case for the offset: the clock path from the bench clock through the
+prescaler, rate mux and first divider, the two 4:2 cells, the final stage, both pre-driver chains,
+the 12 slices, the sense comparator as a load, the 150 fF pads and the channel into the 50 ohm
+receiver, at ratio 2. The 4:2 inputs carry PRBS7 from bench sources through 200 ohm, placed midway
+between the ck42 edges that sample them, from a short run of the same clock path.
+
+TBD_HALF
+
+Clock path
+----------
+
+The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt) releases rst at eight
+instants 10 ps apart over one ckf period at tt, ss and ff. In every position all dividers and wclk
+start in step, no divided clock or wclk shows a pulse shorter than a quarter of its period, and the
+latency moves by exactly one ckf period when the release falls inside the sampling window given
+under Word interface.
+
+The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt) switches from full to
+half to full speed with both edges of half moved over one input period in 10 ps steps, at tt, ss
+and ff. No position shows a ckf gap longer than 80.5 ps or a ckf pulse shorter than 39.3 ps, the
+half-speed period is 160.0 ps, and every position counts 11 rising wclk edges, as position 0 does.
+The select changes on a prescaler edge, so where the half edge falls picks one of two prescaler
+periods for the switch. At 18 of the 24 positions the half-speed wclk comes 160 ps earlier than at
+position 0, and at ss position 2 the full-speed wclk after the round trip comes 79.3 ps earlier,
+each exactly one divider count (STEP in the file). The logic counts wclk edges and needs no fixed
+latency, but two lanes sharing the clock tree could leave a rate change one count apart, which
+signoff/pending lists for the second lane.
+
+The final-stage clock now swings 298 mV a side in the lane at ss (249 mV in the run of commit
+6c88f17), after the ckf buffer pair was doubled and the mux loads raised from 600 to 850 ohm. In a
+bench driven like the lane it gives 264 mV at ss with resistors 15 % low, the crossing that set the
+loads. The rate mux draws about 1.9 mA at tt with the wider pair.
+
+Final-stage timing
+------------------
+
+The 4:2 data reach the final stage about 19 ps after the rising ckf edge that samples them,
+because only the first divider and the 4:2 mux lie between that edge and the data. The lane bench
+measures the setup and hold margins at the final stage's differential inputs against the rising
+crossings of ckf, and the blocks bench does the same in half speed. The project holds both to at
+least 8 ps. The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) covers the
+corners, the crossings and the doubled wire loads in both speeds, with nominal devices.
+
+.. list-table:: Final-stage margins in the lane (schematic, seed 1, wire-load run)
    :header-rows: 1
 
-   * - Figure, wire loads doubled
+   * - Margin (ps)
      - tt
      - ss
      - ff
-   * - Far-end eye height (mV)
-     - 64.7 (-0.3)
-     - 50.3 (-2.7)
-     - 63.4 (-0.4)
-   * - Far-end eye width (UI)
-     - 0.810 (-0.002)
-     - 0.708 (-0.018)
-     - 0.824 (-0.002)
-   * - Clock swing at the final stage (mV a side)
-     - 309.5 (-0.3)
-     - 248.9 (-0.3)
-     - 333.0 (-0.1)
-   * - Model eye error (%)
-     - 1.2
-     - 13.8
-     - 0.9
+     - Row
+   * - Setup, wire loads as estimated
+     - 60.5
+     - 57.9
+     - 62.2
+     - at least 8
+   * - Hold, wire loads as estimated
+     - 18.7
+     - 20.8
+     - 17.1
+     - at least 8
+   * - Setup, wire loads doubled
+     - 59.8
+     - 57.1
+     - 61.7
+     - at least 8
+   * - Hold, wire loads doubled
+     - 19.4
+     - 21.6
+     - 17.7
+     - at least 8
 
-The final-stage clock swings 249 mV a side at ss, short of the 250 mV that the project holds the
-tail-less clock pairs to, and signoff/pending lists it. The energy counts the lane's supply and the
-far-end termination supply, so it includes the part of the slice current that arrives through the
-receiver's 50 ohm loads. The bench clock's own power is not counted. Before the lane deck runs, the
-bench measures seed 1's blocks (about 2 CPU minutes), calibrates on the model in Icarus and
-starts every node of the bias cell at the corner's operating point. A lane point took 16 to 19
-minutes in that run, with eight runs sharing eight cores.
+Over the timing bench's 20 cases the worst setup margin is 56.8 ps (ss, doubled wire loads, full
+speed) and the worst hold margin 16.3 ps (ss with resistors 15 % low, half speed). In half speed
+the setup margin grows by the extra 80 ps of the bit and the hold margin stays where it is.
+
+Offset DAC duty cycle
+---------------------
+
+At its end codes the offset DAC shifts the slice gates' switching point, which turns into
+duty-cycle error at the pad. `make offset-duty` (doc/results/offset_dac_duty.txt) runs both
+pre-driver chains, the 12 slices and both DACs with a 1010 pattern at 25 Gb/s at codes -31, 0 and
++31, ratios 1 and 2, tt, ss and ff, with the wire loads as estimated and doubled, on the working
+tree of 20 December 2026 at 14:37 (the bias cell's later mend is not in it). The error is half the
+difference of the high and low times at the midpoint of the settled levels.
+
+.. list-table:: Largest duty-cycle move against code 0 (schematic, no mismatch)
+   :header-rows: 1
+
+   * - Corner
+     - Ratio 1 (ps)
+     - Ratio 2 (ps)
+     - Allowance (ps)
+   * - tt
+     - 0.60
+     - 0.77
+     - 4.0
+   * - ss
+     - 0.83
+     - 1.09
+     - 4.0
+   * - ff
+     - 0.43
+     - 0.54
+     - 4.0
+
+Doubling the wire loads moves these by under 0.02 ps. The post chain's last pre-driver has 2.75
+times the load resistance of the main chain's, so the DAC's equal currents shift the post gates
+2.6 times as far as the main gates, and ratio 2 moves more than ratio 1. Trained offset codes sit
+within -5 to +6, about a fifth of the end codes.
+
+Crossed corners
+---------------
+
+TBD_CROSSED
+
+Doubled wire loads
+------------------
+
+TBD_WIRE
 
 Block figures at tt
 -------------------

@@ -48,14 +48,21 @@ First review
        on iref.
      - The lane bench prints the single-ended swing of the final-stage clock (which also clocks
        the first divider) and of the prescaler clock, held by the rows clock_swing_final and
-       clock_swing_prescaler at every corner.
+       clock_swing_prescaler at every corner, and clock_swing_final_wire2 with doubled wire loads.
+       `make crossed` (doc/results/crossed_corners.txt) runs the clock and serialiser block
+       benches at slow transistors with resistors 15 % low and the other crossings. It found
+       the final-stage clock at 219 mV a side there in a bench driven like the lane, and the
+       rate mux loads were raised to 850 ohm.
    * - 4
      - With the prescaler powered down in full speed, the retimed select of the rate mux waits
        for a low on a stopped input, and every clock stops, the logic's included.
      - Blocks first_word_rate and no_retraining
      - The prescaler runs in both speeds.
-     - The prescaler has no enable in the lane netlist. The clock-path bench that sweeps the
-       half edge over one input period is not built yet.
+     - The prescaler has no enable in the lane netlist. `make rate-sweep`
+       (doc/results/rate_change_sweep.txt) switches full to half to full with the half edge at
+       eight positions over one input period at tt, ss and ff, and checks the ckf gaps and
+       pulses, the wclk edge count and the latency. The idle-exit and rate-change cases of the
+       blocks bench run each direction on the model (rows first_word_rate and no_retraining).
    * - 5
      - Reset and time-outs on the lane's own clock can stop that clock for good, and a missing
        iref leaves no clock to time out on.
@@ -72,8 +79,12 @@ First review
      - Margin
      - The DAC steers into the loads of both last pre-driver stages. The shift is counted in the
        0.1 UI duty-cycle allowance.
-     - The driver block bench measures the DAC's reach at the pad. The duty-cycle bench at the
-       end codes is not built yet.
+     - The driver block bench measures the DAC's reach at the pad. `make offset-duty`
+       (doc/results/offset_dac_duty.txt) runs the pre-drivers and slices with a 1010 pattern at
+       codes -31, 0 and +31, ratios 1 and 2, tt, ss and ff, wire loads as estimated and doubled.
+       The duty-cycle error moves by 1.09 ps at most (ss), inside the 4 ps allowance but over the
+       0.8 ps first estimated, because the post chain's last pre-driver has 2.75 times the load
+       resistance of the main chain's.
    * - 7
      - CI time was 29 to 35 minutes on 8 cores once the doubled-wire-load row ran the lane at
        every corner and the lane repeated the 20-seed loop.
@@ -151,3 +162,40 @@ Review of the revised plan
      - The blocks bench measures the comparator at the parked and each tap common mode for every
        seed and prints them. The logic bench case comparator_common_mode_shift_ratio_15 must
        reach RUN.
+
+Review of the first lane
+------------------------
+
+The first lane was read as netlists and waveforms, and five repairs came out of it. Each is
+listed with the run that shows it mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Item
+     - Seen
+     - Repair and the run that shows it
+   * - Slice current
+     - 8.50 mA at tt, 8.93 mA at ff and 7.72 mA at ss against 8.0 mA.
+     - A 40-fin tail and a slice-half copy in the bias cell. The driver block bench gives 8.02,
+       7.87 and 8.09 mA at ratio 1, and `make crossed` holds it within 3 % at the crossings
+       except FF at 125 C and 0.735 V, which no crossing covers (5.2 % high).
+   * - Offset DAC reach
+     - 10.3 mV at the pad at ss.
+     - A unit that follows the slice gain. The blocks bench prints each seed's reach, at least
+       17 mV at every corner.
+   * - Final-stage hold margin
+     - The 4:2 data were read about 4 ps after the sampling edge at tt.
+     - Measured on the differential nets, the margin was 18.8 ps at tt and at least 14.5 ps in
+       the timing bench. The lane bench prints final_setup_ps and final_hold_ps at every corner
+       and both wire loads, and the blocks bench the same in half speed, each held to at least
+       8 ps by the project's rows. `make final-timing` covers the crossings.
+   * - Word clock in reset
+     - A comment said wclk stays low in reset.
+     - The comment and the datasheet say high, and the logic's reset test runs with wclk stopped
+       high and low.
+   * - Channel return loss
+     - 13 dB at worst, from a short ladder.
+     - Kept as a package-like mismatch. The datasheet and the channel plot give S11 (`make
+       channel-plot`).

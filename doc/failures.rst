@@ -106,16 +106,17 @@ Latches lost their bit during hold
    tt. The port order was corrected. The stream now leaves the final stage 2 UI earlier with the
    same bit order (serialiser block bench at tt).
 
-Delay loads on the 4:2 mux cost eye
+Hold margin at the final stage
    The 4:2 data cross about 19 ps after the rising ckf edge that the final stage samples on,
    because only the first divider (about 14 ps) and the 4:2 mux (about 5 ps) lie between them.
-   That is 18.8 ps of hold at tt and 14.5 ps at the worst case of the timing bench, inside the
-   8 ps the project holds it to. To centre the crossing in the bit, 16 fF were tried on each 4:2 mux
-   output. The timing bench then gave at least 26.7 ps of hold, but the slower 4:2 edges reached the
-   final-stage latches with 123 mV instead of 222 mV at the sampling edge at ss, and the lane eye at
-   tt fell from 65 to 59 mV and from 0.81 to 0.77 UI, with the model 10 % high. The loads were
-   removed. The first lane's review had read about 4 ps of hold from one side of ckf, and the lane
-   bench now measures the margins on the differential nets.
+   The first lane's review had read about 4 ps from one side of ckf. On the differential nets the
+   timing bench gave 18.8 ps of hold at tt and 14.5 ps at its worst case, inside the 8 ps the
+   project holds it to. 16 fF on each 4:2 mux output were tried to centre the crossing, which gave
+   at least 26.7 ps, but the slower 4:2 edges reached the final-stage latches with 123 mV instead
+   of 222 mV at ss. They were taken out when the lane eye at tt was found at 59 mV instead of 65 mV
+   in the same run. The lane without them gave 59.0 mV as well, so they were not the cause of that
+   loss (see Eye loss since the clock-path changes). They stay out, as the margin meets its row
+   without them.
 
 Clock path and bias
 -------------------
@@ -360,3 +361,14 @@ Reset sweep at a 2 ps step
    With a largest step of 2 ps the wclk latency at ff differed by 3.7 ps between two release
    positions while ck168 agreed to 0.1 ps. The reset sweep runs at 0.5 ps, and the positions agree
    within 1.2 ps.
+
+Eye loss since the clock-path changes (open)
+   The lane at seed 1 gives 59.0 mV and 0.774 UI at tt and 50.7 mV at ss in the wire-load run,
+   against 65.0 and 53.0 mV in the sign-off run of commit 6c88f17, while the model stays at 65 and
+   60 mV, so the model's error against the transistors grew from 1.4 to 10.4 % at tt and from 8.6
+   to 18.5 % at ss (limit 20 %). The worst bits at tt are isolated bits after runs of five, and the
+   far end wanders by about 8 mV with the running disparity of each 40-bit window, while the pads
+   wander by 1.5 mV. Between the two runs the rate mux, the dividers, cml2cmos and the bias cell
+   changed, the lane starts its words 0.57 ns later, and the new devices changed seed 1's draws and
+   its codes (offset 1, tap 0, comparator trim 10 against 3, 4 and 0). Which of these moved the eye
+   has not been run down yet.

@@ -431,6 +431,30 @@ def report(outcome, corners, command, source, sampling=None):
     return "\n".join(lines) + "\n", failures
 
 
+def judge_folder(corners, folder, command, when):
+    """Report from the waveforms of an earlier sweep, the bisection runs included."""
+    outcome, sampling = {}, {}
+    for corner in corners:
+        for k in range(POSITIONS):
+            try:
+                outcome[corner, k] = read_position(Path(folder) / f"{corner}_{k}" / "sweep.txt", corner)
+            except (OSError, ValueError) as fault:
+                outcome[corner, k] = str(fault)
+        measured = [outcome[corner, k] for k in range(POSITIONS) if isinstance(outcome[corner, k], Position)]
+        bisected = sorted(Path(folder).glob(f"{corner}_bisect*/sweep.txt"))
+        if not measured or not bisected:
+            sampling[corner] = "no bisection runs in the folder"
+            continue
+        reference = reference_starts(measured)
+        found = [read_position(path, corner) for path in bisected]
+        on_time = [p for p in found if not sampled_late(p, reference)]
+        late = [p for p in found if sampled_late(p, reference)]
+        sampling[corner] = (max(on_time, key=lambda p: p.release) if on_time else None,
+                            min(late, key=lambda p: p.release) if late else None)
+    source = f"schematic (transistors), waveforms of the runs made at {when}, judged again"
+    return report(outcome, corners, command, source, sampling)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
@@ -439,7 +463,15 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--cell", default="circuits/div2.sp", help="divider cell, to compare another version")
     parser.add_argument("--command", default="make reset-sweep", help="command named in the results file")
+    parser.add_argument("--judge-only", metavar="WHEN",
+                        help="judge the waveforms already in the run folder, made at WHEN, without running ngspice")
     args = parser.parse_args(argv)
+    if args.judge_only:
+        text, failures = judge_folder(args.corners, ROOT / args.run, args.command, args.judge_only)
+        if args.out:
+            Path(args.out).write_text(text)
+        print(text, end="")
+        return 1 if failures else 0
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("clocksweep: PDK_ROOT is not set")
     outcome = sweep(args.corners, ROOT / args.run, workers=args.workers, cell=args.cell)

@@ -108,8 +108,8 @@ class Criterion:
 SWING_A_SIDE = ("A tail-less latch's clock pair needs 250 mV a side, and below that its off device conducts in "
                 "both phases (design review finding 3, clock swing rows of the lane)")
 HALVES = "A divide-by-two output rises once every two input periods, and a missing or extra edge moves it a period"
-SLICE_TOTAL = "Output stage carries 8.0 mA within 3 % at every corner (architecture, output stage)"
-OFFSET_REACH = "Offset DAC reaches at least 16 mV at the pad at every corner and ratio (architecture, trims)"
+SLICE_TOTAL = "Output stage carries 8.0 mA within 3 % at every corner (Transmit lane architecture, Data path and output stage)"
+OFFSET_REACH = "Offset DAC reaches at least 16 mV at the pad at every corner and ratio (Transmit lane architecture, Trim and calibration)"
 ONE = "A positive input must decide 1 (rail within 10 %)"
 ZERO = "A negative input must decide 0 (rail within 10 %)"
 
@@ -129,7 +129,7 @@ DERIVED = (
 CRITERIA = (
     # BIAS
     Criterion("bias_tb", "slice_ma", 0.6467, 0.6867, unit="mA",
-              reason="One slice half of the 12 on vbref, 8.0 mA / 12 within 3 % (architecture, output stage)"),
+              reason="One slice half of the 12 on vbref, 8.0 mA / 12 within 3 % (Transmit lane architecture, Data path and output stage)"),
     Criterion("bias_tb", "drop84_v", 0.25, scale=1.0, unit="V",
               reason="Load drop of a tailed stage on vbcs is the clock swing it hands the tail-less clock pairs, "
                      "at least 250 mV a side (design review finding 3)"),
@@ -195,12 +195,12 @@ CRITERIA = (
     Criterion("driver_tb", "offset_reach_pos_ratio3_mv", 16, unit="mV", reason=OFFSET_REACH),
     Criterion("driver_tb", "offset_reach_neg_ratio3_mv", maximum=-16, unit="mV", reason=OFFSET_REACH),
     Criterion("driver_tb", "tap_reach_pos_mv", maximum=-10, unit="mV",
-              reason="Tap DAC reach at the pad, at least the 10 mV planned at ss (architecture, trims)"),
+              reason="Tap DAC reach at the pad, at least the 10 mV planned at ss (Transmit lane architecture, Trim and calibration)"),
     Criterion("driver_tb", "tap_reach_neg_mv", 10, unit="mV",
-              reason="Tap DAC reach at the pad, at least the 10 mV planned at ss (architecture, trims)"),
+              reason="Tap DAC reach at the pad, at least the 10 mV planned at ss (Transmit lane architecture, Trim and calibration)"),
     Criterion("driver_tb", "ratio2_dc", 1.9, 2.1, reason="Untrimmed ratio 2 from DC levels, within the 5 % that "
               "trim must close (the specification's ratio row)"),
-    Criterion("driver_tb", "pad_low_mv", unit="mV", reason="Reported, 451 mV planned at ss (architecture, budgets)"),
+    Criterion("driver_tb", "pad_low_mv", unit="mV", reason="Reported, 451 mV planned at ss (Transmit lane architecture, Budgets)"),
     Criterion("driver_tb", "rise_10_90_ps", unit="ps", reason="Reported"),
 
     # SENSE COMPARATOR
@@ -217,9 +217,9 @@ CRITERIA = (
     Criterion("sense_cmp_tb", "reach_n31_mv", maximum=-23.7, unit="mV",
               reason="Trim covers the comparator's own offset, up to 23.7 mV over 20 seeds (datasheet)"),
     Criterion("sense_cmp_tb", "delay_p1mv_ps", maximum=1000, unit="ps",
-              reason="Decision within the 1 ns evaluation half of a strobe (architecture, logic)"),
+              reason="Decision within the 1 ns evaluation half of a strobe (Transmit lane architecture, Logic)"),
     Criterion("sense_cmp_tb", "delay_n1mv_ps", maximum=1000, unit="ps",
-              reason="Decision within the 1 ns evaluation half of a strobe (architecture, logic)"),
+              reason="Decision within the 1 ns evaluation half of a strobe (Transmit lane architecture, Logic)"),
     Criterion("sense_cmp_tb", "supply_ua", unit="uA", reason="Reported"),
 )
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 40e-12
 PERIOD = 2 * UI
 ALLOWANCE = 0.1 * UI  # duty-cycle error of the eye budget
-DAC_SHARE = 0.8e-12  # the offset DAC's part of it in the plan
+DAC_SHARE = 0.8e-12  # the offset DAC's share, as first estimated
 CODES = (-31, 0, 31)
 RATIOS = {1: 0, 2: 7}  # ratio and its post enables
 CORNERS = ("tt", "ss", "ff")
@@ -286,8 +286,8 @@ def report(cases, source, changed=()):
         "takes out the DC shift that the DAC makes on purpose and is where a receiver with its",
         "offset trimmed slices. Zero is zero differential. The duty error is (high - low)/2 in ps",
         "and move is a code's error minus code 0's at the same corner, wire load and ratio. A case",
-        f"passes when both moves are within the 0.1 UI allowance ({ALLOWANCE * 1e12:.1f} ps). The plan gives the",
-        f"offset DAC {DAC_SHARE * 1e12:.1f} ps of it.",
+        f"passes when both moves are within the 0.1 UI allowance ({ALLOWANCE * 1e12:.1f} ps). The offset DAC was",
+        f"first estimated to take {DAC_SHARE * 1e12:.1f} ps of it.",
         "",
         "| Corner | Wire scale | Ratio | Code | Midpoint (mV) | Error, midpoint (ps) | Move, midpoint (ps) "
         "| Error, zero (ps) | Move, zero (ps) | Verdict |",
@@ -297,7 +297,7 @@ def report(cases, source, changed=()):
         f"Summary: {'PASS' if failed == 0 else 'FAIL'}, {len(rows) - failed} of {len(rows)} cases within "
         f"{ALLOWANCE * 1e12:.1f} ps. Largest move at the midpoint {move * 1e12:+.3f} ps "
         f"({case.corner}, wire scale {case.wirescale}, ratio {case.ratio}, code {case.code:+d}), "
-        f"{'within' if abs(move) <= DAC_SHARE else 'over'} the plan's {DAC_SHARE * 1e12:.1f} ps. "
+        f"{'within' if abs(move) <= DAC_SHARE else 'over'} the {DAC_SHARE * 1e12:.1f} ps first estimated. "
         f"Largest move at zero differential {largest_zero * 1e12:.3f} ps.",
     ]
     return "\n".join(lines) + "\n"

@@ -75,6 +75,12 @@ on the list in signoff/pending, which CI prints on every run.
 | `make test` | Sets up the Python environment (cocotb from the package registry) and runs the project tests |
 | `make logic` | Runs the controller's cocotb cases and reset test in Icarus |
 | `make rtl-check` | Synthesises the controller with Yosys and fails on any latch |
+| `make wire-loads JOBS=6` | Runs the lane and blocks benches at tt, ss and ff with the wire loads as estimated and doubled (about 45 minutes on 8 cores) and writes doc/results/wire_loads.txt |
+| `make crossed` | Runs every block bench in benches/blocks/ at the locked corners and the four crossings of the ranges, and writes doc/results/crossed_corners.txt |
+| `make reset-sweep`, `make rate-sweep` | Sweep the divider reset release and the half edge over one clock period at tt, ss and ff |
+| `make final-timing` | Setup and hold margins at the final stage's inputs over the corners, crossings, doubled wire loads and both speeds |
+| `make offset-duty` | Pad duty cycle at the offset DAC's end codes |
+| `make bathtub` | Draws doc/plots/bathtub.png from three lane run folders |
 | `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole |
 
 ## Layout
