@@ -301,7 +301,7 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - 58.4
      - 1.6 mV near code 0
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the CI run of commit 6c88f17
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit 1e9abbd
    :header-rows: 1
 
    * - Figure
@@ -309,44 +309,44 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - ss
      - ff
    * - Raw offset, worst seed and ratio (mV)
-     - 3.16 (seed 7)
-     - 2.13 (seed 5)
-     - 3.93 (seed 7)
+     - 3.93 (seed 16)
+     - 2.89 (seed 16)
+     - 4.88 (seed 16)
    * - Residual offset after trim, worst (mV)
-     - 1.32 (seed 10)
-     - 1.16 (seed 11)
-     - 1.37 (seed 19)
+     - 1.26 (seed 11)
+     - 1.14 (seed 7)
+     - 0.98 (seed 17)
    * - Ratio error after trim, worst (%)
-     - 1.62 (seed 7)
-     - 3.31 (seed 9)
-     - 1.17 (seed 1)
+     - 1.84 (seed 19)
+     - 3.48 (seed 12)
+     - 1.24 (seed 16)
    * - Comparator offset at the pad, parked and tap common modes (mV)
-     - -23.7 to +19.2
-     - -22.7 to +18.7
-     - -23.3 to +19.5
+     - -28.2 to +17.3
+     - -26.7 to +17.0
+     - -27.0 to +18.6
    * - Subset mismatch at the pad, worst (mV)
-     - 2.73
-     - 2.05
-     - 3.38
+     - 2.74
+     - 2.43
+     - 3.21
    * - Offset codes, tap codes, comparator trim codes
-     - -4..5, -3..4, -11..17
-     - -3..4, -3..2, -14..18
-     - -5..6, -5..4, -8..10
+     - -5..3, -5..3, -10..18
+     - -4..2, -4..2, -12..22
+     - -7..3, -4..5, -7..12
    * - Lowest reach over seeds: offset DAC, tap DAC, comparator trim (mV)
-     - 18.2, 12.1, 43.0
-     - 17.8, 9.9, 35.5
-     - 17.1, 11.8, 58.4
+     - 17.8, 12.3, 45.2
+     - 17.5, 10.2, 37.6
+     - 16.8, 12.2, 60.8
    * - Comparator residual with the parked code, worst (mV)
-     - 2.84
-     - 2.98
-     - 2.86
+     - 2.03
+     - 2.45
+     - 2.99
    * - Failed calibrations
      - 0
      - 0
      - 0
 
-Every trim's reach covers the worst seed with margin. The calibration codes sit within about a
-fifth of each range.
+Every trim's reach covers the worst seed with margin. The offset and tap codes sit within about a
+quarter of their ranges, and the comparator trim codes reach 22 of 31 at ss.
 
 The comparator residual is the flip point left with the parked trim code on the transistors. It
 is up to about 3 mV because the trim step near code 0 is 1.65 to 1.85 mV and the search takes the
@@ -583,7 +583,31 @@ the 12 slices, the sense comparator as a load, the 150 fF pads and the channel i
 receiver, at ratio 2. The 4:2 inputs carry PRBS7 from bench sources through 200 ohm, placed midway
 between the ck42 edges that sample them, from a short run of the same clock path.
 
-TBD_HALF
+.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit 1e9abbd (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - Bit errors / bits compared
+     - 0 / 82
+     - 0 / 82
+     - 0 / 82
+     - 0 / at least 64
+   * - Far-end eye height (mV) and width (UI)
+     - 153.9, 0.933
+     - 159.1, 0.928
+     - 141.1, 0.930
+     -
+   * - Final-stage setup / hold margin (ps)
+     - 140.7 / 18.9
+     - 138.4 / 20.8
+     - 142.3 / 17.2
+     - at least 8
+
+The half-speed run costs about 390 CPU seconds a corner, run beside the seed loop.
 
 Clock path
 ----------
@@ -691,12 +715,114 @@ within -5 to +6, about a fifth of the end codes.
 Crossed corners
 ---------------
 
-TBD_CROSSED
+`make crossed` (doc/results/crossed_corners.txt) runs every block bench in benches/blocks/ at the
+three locked corners and at four crossings of the specification's ranges, each at the estimated
+wire loads, and judges each figure against its block's own row.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Case
+     - Models
+     - Temperature
+     - Supply
+     - Resistors and capacitors
+   * - ss_cold
+     - SS
+     - -40 C
+     - 0.665 V
+     - 15 % high
+   * - ff_hot_low
+     - FF
+     - 125 C
+     - 0.665 V
+     - 15 % low
+   * - ss_low_passives
+     - SS
+     - 125 C
+     - 0.665 V
+     - 15 % low
+   * - ff_high_passives
+     - FF
+     - -40 C
+     - 0.735 V
+     - 15 % high
+
+47 of the 49 runs pass. Three failures at the crossings were mended in their blocks, and every bench
+was run again on the mended cells:
+
+- ff_hot_low: a slice half drew 4.3 % over its share of 8 mA, because the amplifier that holds the
+  slice copy's drain ran out of output range. Its input pair is LVT and its tail resistor halved,
+  and it is now 2.2 % over (3 % allowed).
+- ss_low_passives: wclk showed a second pulse each word, because the ck168 low level rose to the
+  trip point of cml2cmos's input inverters. Their trip point moved from 0.34 V to about 0.44 V.
+- ss_low_passives: the final-stage clock swung 200 mV a side in the clock bench (219 mV with the
+  lane's input clock), because the rate mux's own current falls with the resistors. The ckf buffer
+  pair was doubled and the mux loads raised to 850 ohm, and the bench now gives 290 mV.
+
+Two runs still fail, and signoff/pending lists both:
+
+- ss_low_passives: the tap DAC reaches 9.1 mV at the pad against the 10 mV planned, because its
+  fixed current meets a pad load that falls with the resistors. It still covers the worst subset
+  mismatch and comparator residual, about 6.4 mV.
+- ff_high_passives: the driver bench finds no operating point in its ratio 3 state at offset code
+  -31 (node iref). Its other eleven states there converge and meet their rows.
+
+The serialiser bench stays error-free at every crossing, the sense comparator resolves 0.5 mV, and
+the clock path divides correctly with wclk at 48.4 to 50 % duty.
 
 Doubled wire loads
 ------------------
 
-TBD_WIRE
+Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
+this kit's layout step. doc/results/wire_loads.txt (`make wire-loads`, run on commit 33fadc5)
+gives each lane row at both loads, its move and the margin left to its limit with the loads
+doubled. Every lane run stays error-free.
+
+.. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - Far-end eye height (mV)
+     - 58.6 (-0.3), 18.6 left
+     - 50.1 (-0.6), 10.1 left
+     - 58.4 (-0.2), 18.4 left
+   * - Far-end eye width (UI)
+     - 0.773 (-0.001), 0.323 left
+     - 0.713 (-0.004), 0.263 left
+     - 0.797 (-0.001), 0.347 left
+   * - Energy (pJ/bit)
+     - 0.888 (+0.000), 0.912 left
+     -
+     -
+   * - Model eye error (%)
+     - 10.8 (+0.4), 9.2 left
+     - 19.5 (+1.0), 0.5 left
+     - 8.9 (+0.1), 11.1 left
+   * - Final-stage clock swing (mV a side)
+     - 322.8 (-0.1), 72.8 left
+     - 297.9 (-0.3), 47.9 left
+     - 338.7 (-0.1), 88.7 left
+   * - Prescaler clock swing (mV a side)
+     - 300.9 (-0.2), 50.9 left
+     - 274.2 (-0.5), 24.2 left
+     - 322.5 (-0.2), 72.5 left
+   * - Final-stage setup / hold (ps)
+     - 59.8 / 19.4 (-0.7 / +0.7)
+     - 57.1 / 21.6 (-0.9 / +0.8)
+     - 61.7 / 17.7 (-0.5 / +0.5)
+
+The stretch eye width of 0.5 UI holds at every corner with 0.21 UI to spare at ss. The model's
+agreement is the row closest to its limit, 0.5 % short of 20 % at ss with the loads doubled.
+
+The blocks rows at doubled wire loads were not recorded in this run. Its blocks runs, and a second
+run of them, reached their time-out while other runs shared the cores, and signoff/pending lists
+them. The block benches that did run with doubled loads move little: the final-stage margins by
+under 1.1 ps in the timing bench, the offset DAC's duty-cycle move by under 0.02 ps, and the
+final-stage clock by 0.2 mV in the clock bench.
 
 Block figures at tt
 -------------------
@@ -749,7 +875,5 @@ first lane's figures.
 Not built yet
 -------------
 
-Half speed runs in the blocks (the rate mux block bench switches full to half to full speed
-cleanly at ss and ff), but no sign-off bench covers it yet. The flow of the controller, the timing
-of the d port and the crossed corners are not built. signoff/pending lists each of them with its
-reason.
+The flow of the controller and the timing of the d port are not built. signoff/pending lists them,
+and the open items of the blocks, each with its reason.

@@ -309,7 +309,10 @@ Blocks bench over its CPU budget (open)
    at about 0.6 s, and 7 s of calibration in Icarus. At ff most comparator runs need the start
    from zero at a 1 or 1.5 ps step. Settle windows, the state order, the trim measured once a
    corner and fewer strobes a flip brought tt from 843 to 797 s in design runs, and the repaired
-   slice reference and bias nodeset cost some of it back.
+   slice reference and bias nodeset cost some of it back. The half-speed run added about 390 CPU
+   seconds a corner (1294 and 1405 s at tt and ss in the CI run of commit 1e9abbd). In a design
+   run that shared eight cores with a whole sign-off run, six blocks runs passed their 30-minute
+   time-out, so the time-out is now 40 minutes and every time-out of the configuration is doubled.
 
 Measurements
 ------------

@@ -57,3 +57,11 @@ def test_unknown_row_fails(tmp_path):
 def test_rows_of_the_project_read():
     rows = wireloads.read_rows()
     assert rows["eye_height"].minimum == 40 and rows["offset_residual"].maximum == 5
+
+
+def test_wire2_row_stands_for_its_base_row(tmp_path):
+    path = write(tmp_path, "row,where,value\neye_height,ss,53\neye_height_wire2,ss wirescale=2.0,50\n")
+    values = wireloads.read_values(path)
+    assert values[("eye_height", "ss", 2.0)] == 50
+    line = next(line for line in wireloads.table(values, ROWS) if line.startswith("eye_height"))
+    assert line.split()[4] == "-3"

@@ -21,28 +21,34 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 ## Results
 
-The figures come from the whole sign-off run of commit 6c88f17 (`signoff run signoff/lane.toml`,
-called by .ci/run on a clean clone). The lane runs at ratio 2 with mismatch seed 1 and the codes
-that lane_ctrl found on the model of that seed. The blocks rows are the worst of mismatch seeds 1
-to 20, each calibrated by lane_ctrl on its own model and its codes applied to the transistors.
-Source says where a figure comes from: the schematic (transistors with estimated wire loads), the
-model, or the RTL.
+The lane figures come from the wire-load run (`make wire-loads JOBS=6` on commit 33fadc5), which
+ran the lane bench at tt, ss and ff with the wire loads as estimated and doubled. The blocks and
+logic figures come from the clean-clone `.ci/run` of commit 1e9abbd (`signoff run
+signoff/lane.toml` whole, with an empty HOME), which makes the same lane decks. The lane runs at
+ratio 2 with mismatch seed 1 and the codes that lane_ctrl found on the model of that seed. The
+blocks rows are the worst of mismatch seeds 1 to 20, each calibrated by lane_ctrl on its own model
+and its codes applied to the transistors. Source says where a figure comes from: the schematic
+(transistors with estimated wire loads), the model, or the RTL. doc/results/wire_loads.txt gives
+every row at doubled wire loads.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 302 | 0 / 302 | 0 / 302 |
-| Far-end eye height, ratio 2 | at least 40 mV | schematic | 65.0 mV | 53.0 mV | 63.8 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.812 UI | 0.726 UI | 0.826 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.810 UI | 0.708 UI | 0.824 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.880 pJ/bit | | |
-| Final-stage clock swing, a side (project row) | at least 250 mV | schematic | 309.7 mV | 249.2 mV, open | 333.1 mV |
-| Model eye height | | model | 64.1 mV | 57.5 mV | 62.9 mV |
-| Model eye against the transistors' | at most 20 % | model and schematic | 1.4 % | 8.6 % | 1.3 % |
-| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 379.5 mVppd | 387.3 mVppd | 347.5 mVppd |
-| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.32 mV | 1.16 mV | 1.37 mV |
-| Raw offset, worst seed and ratio | reported | schematic | 3.16 mV | 2.13 mV | 3.93 mV |
-| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.62 % | 3.31 % | 1.17 % |
+| PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 301 | 0 / 301 | 0 / 301 |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.0 mV | 50.7 mV | 58.5 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.774 UI | 0.717 UI | 0.798 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.773 UI | 0.713 UI | 0.797 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.888 pJ/bit | | |
+| Final-stage clock swing, a side (project row) | at least 250 mV | schematic | 322.9 mV | 298.2 mV | 338.8 mV |
+| Final-stage setup / hold margin (project rows) | at least 8 ps | schematic | 60.5 / 18.7 ps | 57.9 / 20.8 ps | 62.2 / 17.1 ps |
+| Model eye height | | model | 65.1 mV | 60.1 mV | 63.7 mV |
+| Model eye against the transistors' | at most 20 % | model and schematic | 10.4 % | 18.5 % | 8.8 % |
+| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.2 mVppd | 387.3 mVppd | 344.7 mVppd |
+| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.26 mV | 1.14 mV | 0.98 mV |
+| Raw offset, worst seed and ratio | reported | schematic | 3.93 mV | 2.89 mV | 4.88 mV |
+| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.84 % | 3.48 % | 1.24 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
+| Half speed, 12.5 Gb/s: bit errors / bits compared | 0 / at least 64 | schematic | 0 / 82 | 0 / 82 | 0 / 82 |
+| Half-speed final-stage setup / hold margin (project rows) | at least 8 ps | schematic | 140.7 / 18.9 ps | 138.4 / 20.8 ps | 142.3 / 17.2 ps |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
 | Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
 | Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
@@ -50,15 +56,19 @@ model, or the RTL.
 | Controller outputs unknown after reset | 0 | RTL | 0 | | |
 
 The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel has
-settled from the level held before the first word. Bits are compared from word 4. signoff/pending
-lists what is still open, with its figure: the final-stage clock swing at ss, the half-speed rows,
-the flow rows and the parts not built yet. doc/datasheet.rst has the controller's registers, the
-calibration summary per corner and the link budget, doc/design_review.rst the review of the plan,
-and doc/failures.rst the design failures.
+settled from the level held before the first word. Bits are compared from word 4. The eye and the
+model's agreement are lower than in the sign-off run of commit 6c88f17 (65.0 mV and 1.4 % at tt),
+and doc/failures.rst keeps that as an open item. signoff/pending lists what is still open, with
+its figure: the flow rows, the d port, the layout fault and the open items of the blocks.
+doc/datasheet.rst has the controller's registers, the calibration summary per corner, the link
+budget, the clock path, half speed, timing, duty-cycle, crossed-corner and wire-load results,
+doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
 ![Model eye beside the transistor eye at tt](doc/plots/eye_model_tt.png)
+
+![Eye opening against sampling phase, model and transistors](doc/plots/bathtub.png)
 
 ![Calibration trace at tt](doc/plots/training_tt.png)
 
