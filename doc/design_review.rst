@@ -94,8 +94,10 @@ First review
      - tests/test_netlist.py checks that the lane bench has no seed loop. The run time of the
        whole sign-off run is read from its report. The CI run of commit d5e30d8 spent 34 minutes
        on the rows on 8 cores and about 25 more on the three faults, because the blocks bench
-       takes 13 to 20 CPU minutes a corner and each circuit fault reruns it at every corner. This
-       finding is open again, and signoff/pending carries the blocks bench time.
+       takes 13 to 20 CPU minutes a corner and each circuit fault reruns it at every corner. The
+       clean-clone run of commit 1e9abbd spent 3446 s on the rows, with design sweeps sharing the
+       cores, and the half-speed run added about 390 CPU seconds to each blocks run. This finding
+       is open again, and signoff/pending carries the blocks bench time.
 
 Second review
 -------------
