@@ -776,7 +776,7 @@ Doubled wire loads
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
 this kit's layout step. doc/results/wire_loads.txt (`make wire-loads`, run on commit 33fadc5)
-gives each lane row at both loads, its move and the margin left to its limit with the loads
+gives every lane and blocks row at both loads, its move and the margin left to its limit with the loads
 doubled. Every lane run stays error-free.
 
 .. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
@@ -818,11 +818,38 @@ doubled. Every lane run stays error-free.
 The stretch eye width of 0.5 UI holds at every corner with 0.21 UI to spare at ss. The model's
 agreement is the row closest to its limit, 0.5 % short of 20 % at ss with the loads doubled.
 
-The blocks rows at doubled wire loads were not recorded in this run. Its blocks runs, and a second
-run of them, reached their time-out while other runs shared the cores, and signoff/pending lists
-them. The block benches that did run with doubled loads move little: the final-stage margins by
-under 1.1 ps in the timing bench, the offset DAC's duty-cycle move by under 0.02 ps, and the
-final-stage clock by 0.2 mV in the clock bench.
+The blocks rows at doubled loads come from a run of the blocks bench alone (`signoff sim
+signoff/lane.toml blocks --corner tt,ss,ff --at wirescale=2` on commit 5cfc20a), against the
+clean-clone sign-off run of commit 1e9abbd at the estimated loads, because the wire-load run's
+blocks runs reached their time-out. Every blocks row holds, and none moves much.
+
+.. list-table:: Blocks rows with the wire loads doubled (schematic, worst of seeds 1 to 20), move and margin left
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - Pad swing, ratio 1 (mVppd)
+     - 378.2 (-0.0), 78.2 left
+     - 387.1 (-0.2), 87.1 left
+     - 344.6 (-0.0), 44.6 left
+   * - Residual offset after trim (mV)
+     - 1.02 (-0.24), 3.98 left
+     - 1.02 (-0.11), 3.98 left
+     - 0.98 (+0.00), 4.02 left
+   * - Ratio error after trim (%)
+     - 1.68 (-0.16), 3.32 left
+     - 3.23 (-0.25), 1.77 left
+     - 1.24 (-0.00), 3.76 left
+   * - Half-speed bit errors / bits, setup / hold (ps)
+     - 0 / 82, 139.9 / 19.6
+     - 0 / 82, 137.5 / 21.7
+     - 0 / 82, 141.8 / 17.8
+   * - Calibration failures, first-word errors, retraining
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
 
 Block figures at tt
 -------------------

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (ROOT / "signoff/lane.limits.toml", ROOT / "signoff/lane.toml")
 CORNERS = ("tt", "ss", "ff")
+RTL_BENCHES = ("logic.", "flow.")
 
 
 @dataclass
@@ -19,6 +20,7 @@ class Row:
     unit: str = ""
     stretch: bool = False
     corners: tuple = CORNERS
+    figure: str = ""
 
     def margin(self, value):
         """Distance to the limit, positive while the row is met; None for a row with no limit."""
@@ -36,7 +38,8 @@ def read_rows(paths=CONFIGS):
     for path in paths:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             rows[spec["name"]] = Row(spec["name"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                                     spec.get("stretch", False), tuple(spec.get("corners", CORNERS)))
+                                     spec.get("stretch", False), tuple(spec.get("corners", CORNERS)),
+                                     spec.get("figure", ""))
     return rows
 
 
@@ -84,6 +87,9 @@ def table(values, rows):
         row = rows.get(name)
         if row is None:
             raise ValueError(f"row {name} is in the values but in no configuration")
+        # The logic and its flow carry no transistor wire loads
+        if row.figure.startswith(RTL_BENCHES):
+            continue
         for corner in row.corners:
             single = values.get((name, corner, 1.0))
             double = values.get((name, corner, 2.0))
