@@ -69,7 +69,7 @@ def run_first(folder, name, texts, allowed=()):
             return log, index
         later = range(index + 1, len(texts))
         if operating_point_failed(log):
-            later = [k for k in later if starts_without_op(texts[k])]
+            later = [k for k in later if starts_without_op(texts[k]) or has_nodeset(texts[k])]
         if "timestep too small" not in bad or not later:
             raise SimulationError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}; {', '.join(bad)})")
         with open(folder / f"{name}.failed.log", "a") as failed:
@@ -86,6 +86,10 @@ def log_faults(log, allowed=()):
 def operating_point_failed(log):
     text = log.lower()
     return "transient op failed" in text or "initial timepoint" in text
+
+
+def has_nodeset(text):
+    return re.search(r"(?im)^\s*\.nodeset\s", text) is not None
 
 
 def starts_without_op(text):
@@ -533,7 +537,7 @@ STEP_POINTS = 301
 AC_FREQUENCY = 10e9
 
 
-def step_deck(header, netlist, ratio=2.0, waveform="step.txt", step=2e-12):
+def step_deck(header, netlist, ratio=2.0, waveform="step.txt", step=2e-12, bias=None):
     """Idle exit with both streams low, then a main step and a post step; an .ac for the pad capacitance."""
     enables = POST_ENABLES[float(ratio)]
     edge = 10e-12
@@ -555,8 +559,11 @@ def step_deck(header, netlist, ratio=2.0, waveform="step.txt", step=2e-12):
     lines += ["", "* DRIVER, 150 FF PADS AND 50 OHM FAR END TO VDD, AC PROBE ON TXP",
               "Xdrv " + " ".join(ports) + " driver",
               "Cpadp txp 0 150f", "Cpadn txn 0 150f", "Rfarp txp vdd 50", "Rfarn txn vdd 50",
-              "Iprobe 0 txp dc 0 ac 1", "",
-              ".options klu method=gear", ".save v(txp) v(txn)",
+              "Iprobe 0 txp dc 0 ac 1", ""]
+    if bias:
+        lines += [".nodeset " + " ".join(f"v({'iref' if net == 'iref_node' else net})={value:.6g}"
+                                         for net, value in bias.items())]
+    lines += [".options klu method=gear", ".save v(txp) v(txn)",
               f".tran {step:.3e} {POST_STEP + STEP_WINDOW:.5e}", ".control", "run",
               f"wrdata {waveform} v(txp)-v(txn)",
               f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",

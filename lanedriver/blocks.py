@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lanedriver import blockdecks as decks
-from lanedriver import mismatch
+from lanedriver import lanedeck, mismatch
 from lanedriver.lanedeck import LEVELS
 from model import params as model
 from model.params import RATIOS, TAP_RATIOS, ratio_key
@@ -257,6 +257,9 @@ def measure_corner(env, netlist, folder):
     """Step responses at ratio 2, wake time, final-stage duty-cycle error and rate-change settling."""
     folder = Path(folder)
     texts = [decks.step_deck(env.header, netlist, STEP_RATIO, step=step) for step in (2e-12, 1.5e-12, 2.5e-12)]
+    # A seed whose operating point fails takes the bias cell's own as a nodeset
+    log, _ = decks.run_first(folder, "bias", [lanedeck.bias_deck(env.header, netlist)])
+    texts.append(decks.step_deck(env.header, netlist, STEP_RATIO, bias=lanedeck.bias_values(log)))
     log = decks.run(folder, "step", texts[0], fallbacks=texts[1:])
     step = decks.read_step(folder / "step.txt", log)
     decks.run(folder, "duty", decks.duty_deck(env.header, netlist))
