@@ -290,6 +290,13 @@ Driver operating point lost on a faulted netlist
    last driver decks start from zero with the bias nodes set to that operating point, which the
    faulted seed 4 at ff goes through.
 
+Step deck operating point on a faulted netlist
+   With the tap DAC fault planted and the new divider devices, seed 1 at ff found no operating
+   point in the step deck (node iref) at any of its three steps, and the blocks bench stopped in
+   the clean-clone run of commit 1e9abbd. The step deck now has a last fallback with the bias
+   cell's own operating point as a nodeset, which that seed's deck reaches and passes. No whole
+   sign-off run has been made on the fix yet.
+
 Blocks bench stopped by a failed calibration
    With the tap DAC dead (the planted fault) every calibration ended in FAIL, and the mode cases,
    which start from RUN, stopped the bench before it printed. The mode cases now run only when the
