@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 
 import argparse
+import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,8 +22,6 @@ from model.params import RATIOS, ratio_key  # noqa: E402
 SEEDS = tuple(range(1, 21))
 # This seed also gets the step responses and timing, and the idle-exit and rate-change cases
 MODE_SEED = 1
-
-
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -39,41 +39,55 @@ def main():
     # HALF SPEED
     # One ngspice run beside the seed loop, on the mode seed's devices with every code at 0, since
     # it needs no calibration and an untrimmed offset is the harder case
-    start = blocks.cpu_seconds()
+    started = time.monotonic()
     mode_netlist = blocks.seeded_netlist(env, MODE_SEED, folder / f"seed{MODE_SEED}")
     background = ThreadPoolExecutor(max_workers=1)
     half = background.submit(halfdeck.half_rate, env.header, mode_netlist, env.vdd, folder / "half", blockdecks.run)
+    pool = ThreadPoolExecutor(max_workers=blocks.workers())
+    log(f"blocks: {blocks.workers()} workers for {blocks.GROUPS} seed groups")
 
     # PARAMETERS PER SEED
     # The mode seed goes first, because every other seed takes its comparator trim transfer
-    measured_runs = {}
-    for seed in sorted(seeds, key=lambda seed: seed != MODE_SEED):
-        run = blocks.measure_seed(env, seed, folder / f"seed{seed}", with_corner=seed == MODE_SEED,
-                                  trim_from=measured_runs.get(MODE_SEED),
-                                  netlist=mode_netlist if seed == MODE_SEED else None)
-        run.params.save(folder / f"params_seed{seed}.json")
-        measured_runs[seed] = run
-        log(f"blocks: seed {seed} measured in {run.seconds:.1f} CPU s ({run.strobes} comparator strobes)")
+    mode_run = blocks.measure_seed(env, MODE_SEED, folder / f"seed{MODE_SEED}", with_corner=True, netlist=mode_netlist)
+    others = [seed for seed in seeds if seed != MODE_SEED]
+    measured_runs = {MODE_SEED: mode_run}
+    def measure(own, seed):
+        run = blocks.measure_seed(own, seed, folder / f"seed{seed}", trim_from=mode_run)
+        log(f"blocks: seed {seed} measured ({run.strobes} comparator strobes)")
+        return run
+    log(f"blocks: seed {MODE_SEED} measured ({mode_run.strobes} comparator strobes) in "
+        f"{time.monotonic() - started:.0f} s")
+    measured_runs.update(zip(others, blocks.in_groups(pool, env, others, measure)))
+    for seed in seeds:
+        measured_runs[seed].params.save(folder / f"params_seed{seed}.json")
     runs = [measured_runs[seed] for seed in seeds]
     paths = [folder / f"params_seed{seed}.json" for seed in seeds]
-    measured = blocks.cpu_seconds()
+    measured = time.monotonic()
 
     # CALIBRATION ON THE MODEL
-    blocks.tb_run(["calibrate", "--out", folder / "codes.json", *paths], folder / "calibrate.log")
-    entries = blocks.match_codes(blocks.read_codes(folder / "codes.json", len(paths)), paths)
-    calibrated = blocks.cpu_seconds()
+    # One logic run a group, each with its own simulation folder beside its codes file
+    parts = blocks.groups(list(range(len(paths))))
+    def calibrate(part):
+        index = parts.index(part)
+        blocks.tb_run(["calibrate", "--out", folder / f"codes{index}.json", *(paths[k] for k in part)],
+                      folder / f"calibrate{index}.log")
+        return blocks.read_codes(folder / f"codes{index}.json", len(part))
+    found = [entry for entries in pool.map(calibrate, parts) for entry in entries]
+    entries = blocks.match_codes(found, paths)
+    calibrated = time.monotonic()
 
     # CODES BACK TO THE TRANSISTORS
-    rows = []
-    for run, entry in zip(runs, entries):
-        row = blocks.Row(run.seed, run.params, entry)
-        if entry["state"] == "FAIL":
-            log(f"blocks: seed {run.seed} ended in FAIL (code {entry.get('fail_code')}, ratio index "
-                f"{entry.get('fail_ratio')}), so its residual and ratios are not applied")
-        else:
-            row.applied = blocks.apply_codes(env, run, entry)
-        rows.append(row)
-    applied = blocks.cpu_seconds()
+    rows = [blocks.Row(run.seed, run.params, entry) for run, entry in zip(runs, entries)]
+    for row in rows:
+        if row.entry["state"] == "FAIL":
+            log(f"blocks: seed {row.seed} ended in FAIL (code {row.entry.get('fail_code')}, ratio index "
+                f"{row.entry.get('fail_ratio')}), so its residual and ratios are not applied")
+    applicable = [index for index, row in enumerate(rows) if row.entry["state"] != "FAIL"]
+    applied_runs = blocks.in_groups(pool, env, applicable, lambda own, index: blocks.apply_codes(own, runs[index],
+                                                                                        rows[index].entry))
+    for index, applied_run in zip(applicable, applied_runs):
+        rows[index].applied = applied_run
+    applied = time.monotonic()
 
     # IDLE EXIT AND RATE CHANGE ON THE MODEL
     # The mode cases start from RUN, so they need the mode seed's calibration to have reached it
@@ -87,15 +101,16 @@ def main():
             f"ended in FAIL (code {mode_entry.get('fail_code')}), so no mode figure is printed")
     half_result, _ = half.result()
     background.shutdown()
-    finished = blocks.cpu_seconds()
+    pool.shutdown()
+    finished = time.monotonic()
 
     # TABLE
     log("blocks: per-seed table (pad mV, comparator flip points at the pad, codes from the logic on the model)")
     for line in blocks.table(rows):
         log("  " + line)
-    log(f"blocks: CPU s parameters {measured - start:.0f}, calibration {calibrated - measured:.0f}, "
-        f"residuals {applied - calibrated:.0f}, modes and half speed {finished - applied:.0f}, "
-        f"total {finished - start:.0f} (the half-speed run is counted where it was waited for)")
+    log(f"blocks: wall s parameters {measured - started:.0f}, calibration {calibrated - measured:.0f}, "
+        f"residuals {applied - calibrated:.0f}, modes and the rest of half speed {finished - applied:.0f}; "
+        f"CPU s of the bench and its runs {blocks.cpu_seconds():.0f}")
     log(f"blocks: half speed at ratio {halfdeck.HalfSetup().ratio:g}, seed {MODE_SEED}, codes 0: "
         f"{half_result.errors} errors in {half_result.bits_checked} bits, eye {half_result.eye_height_mv:.1f} mV "
         f"and {half_result.eye_width_ui:.3f} UI at the far end")

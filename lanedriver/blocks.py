@@ -4,7 +4,7 @@ import os
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from lanedriver import blockdecks as decks
@@ -57,6 +57,31 @@ def seeded_netlist(env, seed, folder):
     folder.mkdir(parents=True, exist_ok=True)
     return mismatch.write([env.netlist, *(ROOT / level for level in LEVELS)], seed,
                           folder / f"cells_seed{seed}.spice").resolve()
+
+
+# SEED GROUPS
+# Seeds go in four fixed groups, one worker a group. Each group carries its own solver settings from
+# seed to seed, so the figures do not depend on how many groups run at once.
+GROUPS = 4
+
+
+def workers():
+    return max(1, min(GROUPS, (os.cpu_count() or 1) // 2))
+
+
+def groups(items):
+    return [items[k::GROUPS] for k in range(GROUPS) if items[k::GROUPS]]
+
+
+def in_groups(pool, env, items, work):
+    """work(env, item) over items, group by group on pool, each group in order with its own copy of env."""
+    def run_group(group):
+        own = replace(env)
+        return [(item, work(own, item)) for item in group]
+    done = {}
+    for results in pool.map(run_group, groups(items)):
+        done.update(results)
+    return [done[item] for item in items]
 
 
 # WORST OF
@@ -192,41 +217,41 @@ class SeedRun:
     netlist: Path
     folder: Path
     strobes: int = 0
-    seconds: float = 0.0
 
 
 def measure_seed(env, seed, folder, netlist=None, with_corner=False, trim_from=None):
     """Measures one seed's parameters on the transistors.
 
-    with_corner adds the comparator trim transfer, the step responses and the timing. Every other
-    seed takes the trim transfer of trim_from, the run of the corner's mode seed.
+    with_corner adds the step responses and the timing. A seed without trim_from measures its own
+    comparator trim transfer; every other seed takes that of trim_from, the run of the corner's mode seed.
     """
-    if not with_corner and trim_from is None:
-        raise ValueError(f"seed {seed}: no trim transfer, so measure the corner's mode seed first")
-    start = cpu_seconds()
+    own_trim = trim_from is None
+    if with_corner and not own_trim:
+        raise ValueError(f"seed {seed}: the corner's mode seed measures its own trim transfer")
     folder = Path(folder)
     netlist = netlist or seeded_netlist(env, seed, folder)
     samples = run_driver(env, folder, netlist, parameter_states())
     driver = driver_parameters(samples, env.vdd)
 
     searches = comparator_searches(driver.common_mode_mv)
-    if with_corner:
+    if own_trim:
         searches += trim_searches(driver.common_mode_mv)
     flips, strobes = run_searches(env, folder, netlist, searches)
-    trim = trim_transfer(flips) if with_corner else trim_from.params.comparator.trim
+    trim = trim_transfer(flips) if own_trim else trim_from.params.comparator.trim
     comparator = comparator_parameters(flips, driver.common_mode_mv, trim)
 
     result = model.LaneParams(corner=env.corner, seed=seed, wirescale=env.wirescale, source="schematic",
                               driver=driver, comparator=comparator)
     if with_corner:
         result.step, result.timing = measure_corner(env, netlist, folder)
+    if own_trim:
         result.notes.append(f"comparator trim transfer measured on this seed at codes {', '.join(map(str, TRIM_CODES))}")
     else:
         result.notes.append(f"comparator trim transfer of the corner, measured on seed {trim_from.seed}: its shape "
                             "comes from the loading of the trim varactors, and the offsets are this seed's own")
     result.notes.append(f"mismatch seed {seed}: delvtrand from default_rng({seed}), "
                         f"{mismatch.SIGMA_ONE_FIN * 1e3:g} mV over the square root of nfin")
-    return SeedRun(seed, result, netlist, folder, strobes, cpu_seconds() - start)
+    return SeedRun(seed, result, netlist, folder, strobes)
 
 
 def run_driver(env, folder, netlist, states):

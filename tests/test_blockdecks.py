@@ -404,9 +404,9 @@ def test_residual_search_at_the_parked_code():
     assert blocks.residual_search(lane, -8).guess_mv == pytest.approx(-9.0 - 1.6 * 8 * (1 - 8 / 124))
 
 
-def test_seed_without_a_trim_transfer_fails():
+def test_corner_seed_with_a_borrowed_trim_transfer_fails():
     with pytest.raises(ValueError, match="mode seed"):
-        blocks.measure_seed(None, 2, "unused")
+        blocks.measure_seed(None, 2, "unused", with_corner=True, trim_from=object())
 
 
 def entry(**changes):
@@ -517,3 +517,22 @@ def test_driver_deck_from_zero_sets_the_bias_nodes():
     assert any(l.startswith(".ic ") and "v(vbref)=0.47" in l for l in text.splitlines())
     assert decks.starts_without_op(text)
     assert not decks.starts_without_op(decks.driver_deck("header.spice", "cells.spice", states, bias=bias)[0])
+
+
+def test_seed_groups_are_fixed_and_keep_the_order():
+    assert blocks.groups([2, 3, 4, 5, 6, 7]) == [[2, 6], [3, 7], [4], [5]]
+    assert blocks.groups([9]) == [[9]]
+    env = blocks.Environment("h", "n", "f", "tt", 0.7, 1.0, 1.0)
+    seen = []
+
+    def work(own, item):
+        seen.append((item, own.driver_first))
+        own.driver_first += 1
+        return item * 10
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        assert blocks.in_groups(pool, env, [5, 1, 4, 2, 3], work) == [50, 10, 40, 20, 30]
+    # Each group starts from the caller's settings and carries its own; the caller's stay as they were
+    assert sorted(seen) == [(1, 0), (2, 0), (3, 1), (4, 0), (5, 0)]
+    assert env.driver_first == 0
