@@ -12,10 +12,10 @@ Rnfold foldsource vss {1k*rscale} ; half of Rniref
 * Rfold lifts the diode's drain to the copy's drain level, and the amplifier below holds the two
 * drains equal, so both pFETs see the same voltages even where the copy is near triode at ss.
 Npfold folddrain fold pfoldsource vdd pmos_slvt l=21n nfin=192 ; 3:10 to the copy, wide to match at low density
-Rpfold vdd pfoldsource {400*rscale} ; 80 mV of degeneration, what the copy's headroom allows at ss
+Rpfold vdd pfoldsource {600*rscale} ; 120 mV of degeneration lowers the fold node, so Nfold's drain stays nearer Niref's at hot FF
 Rfold folddrain fold {350*rscale} ; 70 mV lift, puts the copy's drain near the pad low level
 Npcopy copydrain fold pcopysource vdd pmos_slvt l=21n nfin=640 ; 667 uA into the slice-half copy
-Rpcopy vdd pcopysource {120*rscale} ; 3:10 of Rpfold
+Rpcopy vdd pcopysource {180*rscale} ; 3:10 of Rpfold
 
 * SLICE REFERENCE
 * A full slice half carries the slice current, so its tail matches a slice tail in fins and density.
@@ -26,16 +26,17 @@ Cfilter vbref vss {200f*cscale} ; holds vbref against tail kick-back, 0.4 ns wit
 
 * COPY DRAIN AMPLIFIER
 * The amplifier moves the tail gate until the copy's drain meets the diode's drain. Ccopy makes the
-* copy act as a diode above the amplifier's bandwidth. At FF and 125 C its input sits near 0.5 V and
-* the tail gate needs 0.43 V, so an SLVT pair left the output on its own tail node and the slices
-* 4 % high. The pair is LVT to take the tail node lower, and the tail's source resistor drops 0.1 V
-* instead of 0.2 V so the tail keeps its current at SS and -40 C, where the input sits near 0.4 V.
-Ncopyinp copymirror copydrain copyamptail vss nmos_lvt l=21n nfin=32 ; 32 fins keep the drain offset near 6 mV, LVT for output reach at hot FF
-Ncopyinn refgate folddrain copyamptail vss nmos_lvt l=21n nfin=32 ; matched to Ncopyinp
-Ncopymirror copymirror copymirror vdd vdd pmos_lvt l=21n nfin=16 ; 16 fins for matching
-Ncopyout refgate copymirror vdd vdd pmos_lvt l=21n nfin=16 ; matched to Ncopymirror
-Ncopyamptail copyamptail iref copyampsource vss nmos_slvt l=21n nfin=12 ; about 20 uA at tt on the input density
-Rcopyamptail copyampsource vss {8k*rscale} ; half of 12:96 of Rniref, for the tail's headroom at cold SS
+* copy act as a diode above the amplifier's bandwidth. At FF, 125 C and 0.735 V its input sits near
+* 0.53 V and the tail gate needs 0.43 V, so an LVT pair left its output 45 mV above its tail node and
+* the slices 5 % high. The pair and its load are RVT, which takes the tail node lower and brings the
+* load's diode nearer the output there. At SS and -40 C the tail source drops only 0.05 V and the tail
+* current falls to about 10 uA, which still holds the two drains within 6 mV.
+Ncopyinp copymirror copydrain copyamptail vss nmos_rvt l=21n nfin=32 ; 32 fins keep the drain offset near 6 mV, RVT for output reach at hot FF
+Ncopyinn refgate folddrain copyamptail vss nmos_rvt l=21n nfin=32 ; matched to Ncopyinp
+Ncopymirror copymirror copymirror vdd vdd pmos_rvt l=21n nfin=16 ; 16 fins for matching, RVT puts its gate near the output level at hot FF
+Ncopyout refgate copymirror vdd vdd pmos_rvt l=21n nfin=16 ; matched to Ncopymirror
+Ncopyamptail copyamptail iref copyampsource vss nmos_slvt l=21n nfin=12 ; about 27 uA at tt with the 4k source resistor
+Rcopyamptail copyampsource vss {4k*rscale} ; a quarter of 12:96 of Rniref, for the tail's headroom under the RVT pair at cold SS
 Ccopy copydrain refgate {200f*cscale} ; couples gate and drain above the amplifier's bandwidth
 
 * SWING TARGET

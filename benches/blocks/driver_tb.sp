@@ -18,6 +18,23 @@ driver block bench
 Iref vdd iref 100u
 Xbias vdd 0 iref vbcs vbref bias
 
+* BIAS NODESET
+* Every operating point after the first starts from the bias cell's solution of the first, because
+* from the default start the ratio 3 state at offset code -31 found none at FF, -40 C and 0.735 V with
+* resistors 15 % high (node iref). The values below are the tt solution, used by the first op only.
+.param bias_iref=0.400 bias_vbref=0.468 bias_vbcs=0.430 bias_irefsource=0.200 bias_fold=0.407
++ bias_foldsource=0.200 bias_pfoldsource=0.620 bias_pcopysource=0.620 bias_folddrain=0.477 bias_copydrain=0.477
++ bias_refsource=0.372 bias_refgate=0.468 bias_copymirror=0.449 bias_copyamptail=0.254 bias_copyampsource=0.170
++ bias_target=0.400 bias_replica=0.396 bias_common=0.246 bias_mirror=0.278 bias_stage1=0.318
++ bias_amptail=0.124
+.nodeset v(iref)={bias_iref} v(vbref)={bias_vbref} v(vbcs)={bias_vbcs}
++ v(xbias.irefsource)={bias_irefsource} v(xbias.fold)={bias_fold} v(xbias.foldsource)={bias_foldsource}
++ v(xbias.pfoldsource)={bias_pfoldsource} v(xbias.pcopysource)={bias_pcopysource} v(xbias.folddrain)={bias_folddrain}
++ v(xbias.copydrain)={bias_copydrain} v(xbias.refsource)={bias_refsource} v(xbias.refgate)={bias_refgate}
++ v(xbias.copymirror)={bias_copymirror} v(xbias.copyamptail)={bias_copyamptail} v(xbias.copyampsource)={bias_copyampsource}
++ v(xbias.target)={bias_target} v(xbias.replica)={bias_replica} v(xbias.common)={bias_common}
++ v(xbias.mirror)={bias_mirror} v(xbias.stage1)={bias_stage1} v(xbias.amptail)={bias_amptail}
+
 * SUPPLY
 * The transients start from the operating point instead of a supply ramp, because the bias loop takes
 * nanoseconds to start from zero and the driver holds no latch.
@@ -89,6 +106,28 @@ reset
 op
 let tmp = v(txp)-v(txn)
 set parked1 = $&tmp
+* bias nodeset from the parked operating point
+alterparam bias_iref=$&v(iref)
+alterparam bias_vbref=$&v(vbref)
+alterparam bias_vbcs=$&v(vbcs)
+alterparam bias_irefsource=$&v(xbias.irefsource)
+alterparam bias_fold=$&v(xbias.fold)
+alterparam bias_foldsource=$&v(xbias.foldsource)
+alterparam bias_pfoldsource=$&v(xbias.pfoldsource)
+alterparam bias_pcopysource=$&v(xbias.pcopysource)
+alterparam bias_folddrain=$&v(xbias.folddrain)
+alterparam bias_copydrain=$&v(xbias.copydrain)
+alterparam bias_refsource=$&v(xbias.refsource)
+alterparam bias_refgate=$&v(xbias.refgate)
+alterparam bias_copymirror=$&v(xbias.copymirror)
+alterparam bias_copyamptail=$&v(xbias.copyamptail)
+alterparam bias_copyampsource=$&v(xbias.copyampsource)
+alterparam bias_target=$&v(xbias.target)
+alterparam bias_replica=$&v(xbias.replica)
+alterparam bias_common=$&v(xbias.common)
+alterparam bias_mirror=$&v(xbias.mirror)
+alterparam bias_stage1=$&v(xbias.stage1)
+alterparam bias_amptail=$&v(xbias.amptail)
 alterparam offc=31
 reset
 op
