@@ -104,3 +104,9 @@ reset-sweep: setup
 .PHONY: final-timing
 final-timing: setup
 	$(PY) -m lanedriver.timing all build/final-timing/cases doc/results/final_stage_timing.txt
+
+# Controller through the stock flow on ASAP7, figures on the terminal, routed layout in doc/plots
+.PHONY: flow
+flow: setup
+	$(PY) benches/flow.py --out build/flow
+	cp build/flow/layout.png doc/plots/layout.png

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lanedriver.flowreports import ReportError, figures  # noqa: E402
+
+DESIGN = Path("results") / "asap7" / "lane_ctrl" / "base"
+
+
+def fail(reason):
+    print(f"flow bench: {reason}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="lane_ctrl through the stock flow on ASAP7")
+    parser.add_argument("--out", type=Path, help="run folder when SIGNOFF_DIR is unset")
+    args = parser.parse_args()
+
+    folder = os.environ.get("SIGNOFF_DIR") or args.out
+    if not folder:
+        fail("no run folder: set SIGNOFF_DIR or give --out")
+    folder = Path(folder).resolve()
+    if not os.environ.get("FLOW_HOME"):
+        fail("FLOW_HOME is not set")
+
+    # FLOW
+    # The stock makefile skips every step whose result exists, so a new run starts from an empty folder.
+    work = folder / "flow"
+    shutil.rmtree(work, ignore_errors=True)
+    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], env=environment)
+    if run.returncode != 0:
+        fail(f"flow/run.sh exited with {run.returncode}, log in {work / 'flow.log'}")
+
+    # FIGURES
+    try:
+        values = figures(work)
+    except ReportError as error:
+        fail(str(error))
+
+    # LAYOUT PICTURE
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    picture = subprocess.run(
+        [python, "-m", "lanedriver.layoutplot", str(work / DESIGN / "6_final.gds"), str(folder / "layout.png")],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+    if picture.returncode != 0:
+        reason = (picture.stderr.strip().splitlines() or [f"exit code {picture.returncode}"])[-1]
+        fail(f"layout.png not written: {reason}")
+
+    for name, value in values.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        elif name.endswith("_ns"):
+            print(f"{name} = {value:.4f}")
+        else:
+            print(f"{name} = {value:.2f}")
+
+
+if __name__ == "__main__":
+    main()
