@@ -85,10 +85,46 @@ Ports
 Word interface
 --------------
 
-The logic launches d on the rising edge of wclk and the lane captures it on the next rising edge,
-so d has one word period (640 ps at full speed) less the flip-flops' setup time. The lane bench
-changes d 320 ps after each rising edge of wclk. The limits of the window have not been swept,
-and the flow's output constraint for d is not written yet.
+The lane captures d[15:0] in 16 kit flip-flops (DFFHQNx1_ASAP7_75t_R) on the rising edge of wclk.
+At their D pins each word must be valid from 60 ps before that edge until 40 ps after it, and d may
+change freely outside this window. The logic's flow holds d to it with output delays of 80 ps
+(max) and -60 ps (min) against wclk at the logic's port, which leaves 20 ps of skew either way
+between wclk at the flip-flops and at the logic. The kit's slow Liberty asks under 35 ps of setup
+and 40 ps of hold of this flip-flop at slews up to 80 ps. The lane bench changes d 320 ps after
+each rising edge of wclk, in the middle of the window.
+
+The d_port bench drives each D pin through a kit inverter so that it crosses vdd/2 at exactly both
+ends of the window, with the word's complement in between. The clock comes from the lane's own
+cml2cmos, fed by a 640 ps CML clock through 200 ohm and loaded by the 16 flip-flops and 20 fF
+toward the logic. Each QN drives the tree's first CMOS inverter.
+
+.. list-table:: Word port at both ends of the window, d_port bench (schematic, no mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - Words checked / bits captured wrong
+     - 16 / 0
+     - 16 / 0
+     - 16 / 0
+     - at least 16 / 0
+   * - D change after the wclk edge / arrival before the next (ps)
+     - 39.95 / 59.85
+     - 39.77 / 60.02
+     - 40.14 / 59.78
+     -
+   * - wclk 20-80 % rise at the flip-flops (ps)
+     - 18.0
+     - 30.5
+     - 11.6
+     -
+
+Hold is the tighter end. In design runs of the same bench at ss with the hold end moved in, every
+word was still captured at 25 ps but not at 20 ps, so the 40 ps allowance keeps 15 to 20 ps at
+nominal devices. Setup still held at 30 ps.
 
 wclk sits high while the host holds the dividers in reset. Each divider samples rst on its own
 input clock and lets go of its master only while that clock is high, so the 4:2 divider's sampling
@@ -626,8 +662,9 @@ The select changes on a prescaler edge, so where the half edge falls picks one o
 periods for the switch. At 18 of the 24 positions the half-speed wclk comes 160 ps earlier than at
 position 0, and at ss position 2 the full-speed wclk after the round trip comes 79.3 ps earlier,
 each exactly one divider count (STEP in the file). The logic counts wclk edges and needs no fixed
-latency, but two lanes sharing the clock tree could leave a rate change one count apart, which
-signoff/pending lists for the second lane.
+latency, but two lanes sharing the clock tree could leave a rate change one count apart. A second
+lane must therefore reset its dividers after a rate change, or take a half edge that is retimed on
+the shared prescaler.
 
 The final-stage clock now swings 298 mV a side in the lane at ss (249 mV in the run of commit
 6c88f17), after the ckf buffer pair was doubled and the mux loads raised from 600 to 850 ohm. In a

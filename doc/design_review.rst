@@ -5,8 +5,6 @@ The plan was reviewed before any design work against the specification alone, by
 cases through it by arithmetic. A second review of the plan added two cases, and a third review of
 the revised plan (logic, calibration, model and benches) added findings 8 and 9. We keep each failing
 case here with its severity, the fix that went into the plan, and the test or run that covers it.
-Where that test belongs to a part that is not built yet, the table says so and signoff/pending
-carries the part.
 
 First review
 ------------
@@ -61,8 +59,11 @@ First review
      - The prescaler has no enable in the lane netlist. `make rate-sweep`
        (doc/results/rate_change_sweep.txt) switches full to half to full with the half edge at
        eight positions over one input period at tt, ss and ff, and checks the ckf gaps and
-       pulses, the wclk edge count and the latency. The idle-exit and rate-change cases of the
-       blocks bench run each direction on the model (rows first_word_rate and no_retraining).
+       pulses, the wclk edge count and the latency. No ckf gap or runt and no lost wclk edge was
+       found. The latency moves by one divider count where the half edge picks the other prescaler
+       period, which a single lane does not see and a second lane sharing the clock tree must
+       allow for. The idle-exit and rate-change cases of the blocks bench run each direction on
+       the model (rows first_word_rate and no_retraining).
    * - 5
      - Reset and time-outs on the lane's own clock can stop that clock for good, and a missing
        iref leaves no clock to time out on.
@@ -95,9 +96,9 @@ First review
        whole sign-off run is read from its report. The CI run of commit d5e30d8 spent 34 minutes
        on the rows on 8 cores and about 25 more on the three faults, because the blocks bench
        takes 13 to 20 CPU minutes a corner and each circuit fault reruns it at every corner. The
-       clean-clone run of commit 1e9abbd spent 3446 s on the rows, with design sweeps sharing the
-       cores, and the half-speed run added about 390 CPU seconds to each blocks run. This finding
-       is open again, and signoff/pending carries the blocks bench time.
+       blocks bench now runs its seeds in four fixed groups in parallel, and both circuit faults
+       aim at the calibration bench, which measures, calibrates and trims the lane's own seed in
+       about a minute. The whole run's time is in the README.
 
 Second review
 -------------
@@ -128,8 +129,10 @@ Second review
      - Lane bits in the assembled product
      - The 16 launch flip-flops sit inside tx_lane, clocked by wclk, so d has a whole word period
        from the logic's own clock edge. The d port window is given in the datasheet.
-     - The lane bench drives d half a word after the wclk edge. The flow constraint and the bench
-       at both ends of the window are not built yet, and signoff/pending lists them.
+     - The flow constrains d against wclk at the logic's port (flow/constraint.sdc), and the flow
+       bench reports the d paths' setup and hold slack at the slow and fast corners (rows
+       setup_slack and hold_slack). The d_port bench changes every bit at both ends of the
+       window at tt, ss and ff and must capture every word (rows d_port_errors and d_port_words).
 
 Review of the revised plan
 --------------------------
@@ -180,9 +183,10 @@ listed with the run that shows it mended.
      - Repair and the run that shows it
    * - Slice current
      - 8.50 mA at tt, 8.93 mA at ff and 7.72 mA at ss against 8.0 mA.
-     - A 40-fin tail and a slice-half copy in the bias cell. The driver block bench gives 8.02,
-       7.87 and 8.09 mA at ratio 1, and `make crossed` holds it within 3 % at the crossings
-       except FF at 125 C and 0.735 V, which no crossing covers (5.2 % high).
+     - A 40-fin tail and a slice-half copy in the bias cell, whose copy amplifier is RVT with
+       degeneration in the folding mirror. The driver block bench holds the slices within 3 % of
+       8.0 mA at tt, ss, ff and the crossings of `make crossed`, and at FF, 125 C and 0.735 V
+       (2.6 % high, doc/attempts/slice_current_ff_hot.rst).
    * - Offset DAC reach
      - 10.3 mV at the pad at ss.
      - A unit that follows the slice gain. The blocks bench prints each seed's reach, at least

@@ -70,11 +70,13 @@ Slice current over mismatch seeds
    reference matched well but tracked the slice tails badly over corners. Seeds 1 to 20 at tt give
    7.60 to 8.38 mA (2.8 % at one sigma) for 0.87 mA more supply current.
 
-Tap DAC reach at ss (open)
-   The nominal tap reach is 10.6 mV at ss and 15.1 mV at ff, a ratio of 1.43 where the pad load
-   alone accounts for 1.16, so the step limit of 0.5 mV at ff caps the reach at ss. One seed gives
-   9.89 mV at ss. That still covers the worst subset mismatch and comparator residual seen (about
-   5 mV) twice over. The cause of the spread over corners is not traced yet.
+Tap DAC reach at ss
+   The nominal tap reach was 10.6 mV at ss and 15.1 mV at ff, and 9.1 mV at ss with resistors 15 %
+   low, against the 10 mV planned. The spread over corners was in the DAC's own current. The 8-fin
+   unit diode sat at 0.41 to 0.46 V of gate while the tails keep only 0.18 to 0.27 V under the
+   pads, so both mirrors lost current at ss. With a 32-fin diode, four tail fins a unit, wider bit
+   and sign switches and a 48-fin pFET diode, the reach is 12.3 mV at ss with resistors 15 % low
+   and 15.0 mV at ff with a 0.48 mV step (doc/attempts/tap_dac_reach_ss.rst).
 
 Reference start-up at ss
    From a supply ramp the new reference settles in about 20 ns at ss, because its 12.5 uA
@@ -185,8 +187,15 @@ Slice reference high when fast and hot at low supply
    ran its output onto its own tail node, the copy's drain sat 20 mV low and a slice half drew
    4.3 % too much. An LVT input pair lowers the tail node by about 50 mV, and the amplifier's tail
    resistor went from 16 to 8 kohm, because the LVT pair alone starved it at SS and -40 C. The
-   slice half is now 2.2 % high there. At FF, 125 C and 0.735 V, which no crossing covers, it is
-   still 5.2 % high.
+   slice half was then 2.2 % high there, but 5.2 % high at FF, 125 C and 0.735 V, which no
+   crossing covers.
+
+Slice current at FF, 125 C and 0.735 V
+   Two errors of about 2.7 % each added up there. The folding mirror's drain sat 0.19 V above the
+   reference's, and the copy amplifier's LVT pair kept 45 mV across itself, so the copy's drain sat
+   20 mV low. An RVT pair and load, a 4 kohm tail resistor and 120 mV of degeneration in the
+   folding mirror bring the slice half to 2.6 % and ratio 3 to 2.9 % high there. Every crossing
+   passes, with ss at ratio 1 0.8 % inside its limit (doc/attempts/slice_current_ff_hot.rst).
 
 Sense comparator
 ----------------
@@ -290,6 +299,13 @@ Driver operating point lost on a faulted netlist
    last driver decks start from zero with the bias nodes set to that operating point, which the
    faulted seed 4 at ff goes through.
 
+Driver bench operating point at FF with resistors 15 % high
+   The ratio 3 state at offset code -31 found no operating point at FF, -40 C, 0.735 V with
+   resistors 15 % high, even when run alone, while it converges from a nodeset of the bias cell's
+   nodes and gives -36.75 mV against +36.74 mV at code +31. The driver bench now takes the bias
+   cell's solution from its first operating point as a nodeset for every later one
+   (doc/attempts/crossed_driver_op.rst).
+
 Step deck operating point on a faulted netlist
    With the tap DAC fault planted and the new divider devices, seed 1 at ff found no operating
    point in the step deck (node iref) at any of its three steps, and the blocks bench stopped in
@@ -309,17 +325,16 @@ Bias settling after an enable change (open)
    DC sweep, because the reference loop of the slice bias recovers slowly from the tail-gate kick.
    Ratios and residuals are differences within one window and move far less, so the windows stay.
 
-Blocks bench over its CPU budget (open)
-   The blocks bench takes 846, 908 and 1241 CPU seconds at tt, ss and ff in the CI run of
-   commit 6c88f17 (eight runs sharing eight cores) against 12 minutes. Each seed costs two driver
+Blocks bench over its time budget
+   The blocks bench took 846, 908 and 1241 CPU seconds at tt, ss and ff in the CI run of commit
+   6c88f17 (eight runs sharing eight cores) against 12 minutes a corner. Each seed costs two driver
    transients of about 8 s, whose time goes into the control edges, about 15 comparator strobes
-   at about 0.6 s, and 7 s of calibration in Icarus. At ff most comparator runs need the start
-   from zero at a 1 or 1.5 ps step. Settle windows, the state order, the trim measured once a
-   corner and fewer strobes a flip brought tt from 843 to 797 s in design runs, and the repaired
-   slice reference and bias nodeset cost some of it back. The half-speed run added about 390 CPU
-   seconds a corner (1294 and 1405 s at tt and ss in the CI run of commit 1e9abbd). In a design
-   run that shared eight cores with a whole sign-off run, six blocks runs passed their 30-minute
-   time-out, so the time-out is now 40 minutes and every time-out of the configuration is doubled.
+   at about 0.6 s, and 7 s of calibration in Icarus. Settle windows, the state order, the trim
+   measured once a corner and fewer strobes a flip brought tt from 843 to 797 s in design runs, and
+   the half-speed run added about 390 CPU seconds a corner. The circuit faults then reran the bench
+   at every corner. The seeds now run in four fixed groups in parallel after the mode seed, each
+   group carrying its own solver settings, so the figures are those of a serial run. Both circuit
+   faults aim at the calibration bench, which takes the lane's seed alone.
 
 Measurements
 ------------
@@ -382,3 +397,43 @@ Eye loss since the clock-path changes (open)
    changed, the lane starts its words 0.57 ns later, and the new devices changed seed 1's draws and
    its codes (offset 1, tap 0, comparator trim 10 against 3, 4 and 0). Which of these moved the eye
    has not been run down yet.
+
+Word port
+---------
+
+Word-port deck slow at a 1 ps step
+   With the 16 kit flip-flops and their parasitics (about 8,900 equations), a 1 ps largest step
+   took 14 Newton iterations a point, and 3 ns cost 711 CPU s at tt. Started with uic at a 5 ps
+   largest step it takes about 3.5 iterations a point, and a corner runs in 65 to 110 CPU s.
+
+Time step too small at ck168p
+   At a 10 ps largest step with trapezoidal integration the runs stopped when all 16 D inputs
+   switched together. The bench runs at 5 ps with 0.15 fF times wirescale on the ck168 nets, and a
+   run that still stops is repeated at 10 ps and then 2 ps with gear integration.
+
+Driver delays read from power-up
+   Started with uic, the D nets cross vdd/2 while the supply comes up, and the clock run read those
+   crossings as the trial edges. Only crossings after the start of the trial window are taken.
+
+Controller flow
+---------------
+
+Placement abort
+   Timing-driven global placement aborted in 3_3_place_gp on an assertion in the resizer's
+   required-time update. Placement runs wirelength-driven, and timing is repaired after it.
+
+Clock tree crash on the core clock
+   The tree builder crashed (signal 11) with cclk generated on the inverter after the divider
+   register, because the stock step repair_clock_inverters replaced that inverter by one copy per
+   register and left the clock on a deleted pin. A PRE_CTS_TCL marks the gate dont_touch.
+
+Routing stall
+   At 45 % utilisation and a density of 0.6 the router was left with two M1 spacing violations at
+   flip-flop pins, and its stubborn-tile passes ran for minutes each, growing to 3.3 GB. With
+   utilisation 35 %, density 0.45 and one site of padding it routed clean.
+
+Fast corner dropped from CORNERS is not caught
+   The planned layout fault, hold repaired at the slow corner alone, leaves the design clean,
+   because no hold repair happens at either corner (the worst fast hold slack is about 22 ps
+   without it). The planted fault is an output delay of d entered as the window's end.
+
