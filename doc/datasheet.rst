@@ -292,6 +292,45 @@ Neither starts a calibration, and CALCOUNT shows it.
 
 
 
+Controller layout
+-----------------
+
+lane_ctrl goes through the kit's stock OpenROAD flow by one script (flow/run.sh with
+flow/config.mk and flow/constraint.sdc, `make flow`). Synthesis maps against the slow library,
+and every later step repairs at the slow and fast corners with a 5 % derate (0.95 early, 1.05
+late) and 20 ps of hold margin. The core is placed at 35 % utilisation. The flow's own report
+step then loads the routed database with its extracted parasitics, one corner at a time, and
+reports the worst slack of each.
+
+The SDC (in ps) holds hclk at 10 ns, wclk at 640 ps and the core clock cclk as wclk divided by
+two, generated on the gate after its register. hclk and the wclk pair are asynchronous. Host
+ports get 2 ns of input and output delay against hclk, every output 2 fF of load, and d the window
+of Word interface.
+
+.. list-table:: Routed controller, flow bench (routed layout with extracted parasitics)
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack (ns)
+     - 0.0987
+     - 0.3826
+   * - Worst hold slack (ns)
+     - 0.0605
+     - 0.0223
+   * - d port setup / hold slack (ns)
+     - 0.3283 / 0.1185
+     - 0.4493 / 0.0290
+
+The routed block has 3584 cells in 459.2 um2 of standard-cell area, and detailed routing ends
+with no violation. Its 473 registers are all the kit's asynchronous set/reset flip-flop, because
+every domain resets asynchronously. The flow takes about 9 minutes on 6 cores, 5 of them in
+detailed routing.
+
+.. image:: plots/layout.png
+   :width: 50%
+
 Trims and calibration
 ---------------------
 
@@ -327,10 +366,10 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - 31.4
      -
    * - Tap DAC (mV)
-     - 13.9
-     - 10.9
-     - 15.1
-     - 0.44 mV
+     - 15.2
+     - 14.2
+     - 15.0
+     - 0.49 mV
    * - Comparator trim at the pad, seed 1 (mV)
      - 43.0
      - 35.5
@@ -785,25 +824,23 @@ wire loads, and judges each figure against its block's own row.
      - 0.735 V
      - 15 % high
 
-47 of the 49 runs pass. Three failures at the crossings were mended in their blocks, and every bench
-was run again on the mended cells:
+All 49 runs pass in the run of commit b78ee0f. Five failures at the crossings were mended in their
+blocks on the way, and every bench was run again on the mended cells:
 
 - ff_hot_low: a slice half drew 4.3 % over its share of 8 mA, because the amplifier that holds the
-  slice copy's drain ran out of output range. Its input pair is LVT and its tail resistor halved,
-  and it is now 2.2 % over (3 % allowed).
+  slice copy's drain ran out of output range. Its input pair and load are RVT, and the folding
+  mirror carries 120 mV of degeneration. The slice half is 1.1 % over there, and 2.6 % over at FF,
+  125 C and 0.735 V, which no crossing covers (3 % allowed).
 - ss_low_passives: wclk showed a second pulse each word, because the ck168 low level rose to the
   trip point of cml2cmos's input inverters. Their trip point moved from 0.34 V to about 0.44 V.
 - ss_low_passives: the final-stage clock swung 200 mV a side in the clock bench (219 mV with the
   lane's input clock), because the rate mux's own current falls with the resistors. The ckf buffer
   pair was doubled and the mux loads raised to 850 ohm, and the bench now gives 290 mV.
-
-Two runs still fail, and signoff/pending lists both:
-
-- ss_low_passives: the tap DAC reaches 9.1 mV at the pad against the 10 mV planned, because its
-  fixed current meets a pad load that falls with the resistors. It still covers the worst subset
-  mismatch and comparator residual, about 6.4 mV.
-- ff_high_passives: the driver bench finds no operating point in its ratio 3 state at offset code
-  -31 (node iref). Its other eleven states there converge and meet their rows.
+- ss_low_passives: the tap DAC reached 9.1 mV at the pad against the 10 mV planned, because its
+  unit diode's gate voltage stood far above what the tails keep under the pads. With a wider diode
+  and tails it reaches 12.3 mV there and 14.2 mV at ss, with a 0.48 mV step at ff.
+- ff_high_passives: the driver bench found no operating point in its ratio 3 state at offset code
+  -31 (node iref). The bench now starts every state from the bias cell's own solution.
 
 The serialiser bench stays error-free at every crossing, the sense comparator resolves 0.5 mV, and
 the clock path divides correctly with wclk at 48.4 to 50 % duty.
@@ -936,8 +973,9 @@ The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 51 ps
 output at tt (sense_cmp_tb). The trim reaches of the table in Trims and calibration replace the
 first lane's figures.
 
-Not built yet
--------------
+Open items
+----------
 
-The flow of the controller and the timing of the d port are not built. signoff/pending lists them,
-and the open items of the blocks, each with its reason.
+signoff/pending is empty. The last two notes in doc/failures.rst marked open, the slow settling of
+the bias reference after an enable change and the lower lane eye since the clock-path changes,
+move no row past its limit.

@@ -32,3 +32,9 @@ export GPL_TIMING_DRIVEN = 0
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
+
+# RUN TIME
+# Nothing reads the per-step metric reports or the flow's own IR-drop estimate.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -9,8 +9,17 @@ fi
 flow_dir=$(cd "$(dirname "$0")" && pwd)
 config=$flow_dir/config.mk
 work=$(mkdir -p "$1" && cd "$1" && pwd)
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-$(nproc)}
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work")
+
+print_variable() {
+  local listing
+  if ! listing=$("${orfs[@]}" -s "print-$1"); then
+    echo "the flow cannot print $1" >&2
+    exit 1
+  fi
+  sed -n "s/^$1: //p" <<< "$listing"
+}
 
 # STOCK FLOW
 if ! "${orfs[@]}" NUM_CORES="$cores" finish > "$work/flow.log" 2>&1; then
@@ -28,7 +37,7 @@ for corner in slow fast; do
     slow) variable=WC_NLDM_LIB_FILES ;;
     fast) variable=BC_NLDM_LIB_FILES ;;
   esac
-  libraries=$("${orfs[@]}" -s "print-$variable" | sed -n "s/^$variable: //p")
+  libraries=$(print_variable "$variable")
   if [ -z "$libraries" ]; then
     echo "no Liberty in $variable" >&2
     exit 1
