@@ -98,7 +98,7 @@ ends of the window, with the word's complement in between. The clock comes from 
 cml2cmos, fed by a 640 ps CML clock through 200 ohm and loaded by the 16 flip-flops and 20 fF
 toward the logic. Each QN drives the tree's first CMOS inverter.
 
-.. list-table:: Word port at both ends of the window, d_port bench (schematic, no mismatch)
+.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit d9475e2 (schematic, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -116,15 +116,16 @@ toward the logic. Each QN drives the tree's first CMOS inverter.
      - 39.77 / 60.02
      - 40.14 / 59.78
      -
-   * - wclk 20-80 % rise at the flip-flops (ps)
-     - 18.0
-     - 30.5
-     - 11.6
+   * - Same with the wire loads doubled (design run, bits wrong 0)
+     - 39.96 / 59.89
+     - 39.67 / 59.97
+     - 39.90 / 59.92
      -
 
-Hold is the tighter end. In design runs of the same bench at ss with the hold end moved in, every
-word was still captured at 25 ps but not at 20 ps, so the 40 ps allowance keeps 15 to 20 ps at
-nominal devices. Setup still held at 30 ps.
+The wclk edge at the flip-flops rises in 18, 30.5 and 11.6 ps (20 to 80 %) at tt, ss and ff. Hold
+is the tighter end. In design runs of the same bench at ss with the hold end moved in, every word
+was still captured at 25 ps but not at 20 ps, so the 40 ps allowance keeps 15 to 20 ps at nominal
+devices. Setup still held at 30 ps.
 
 wclk sits high while the host holds the dividers in reset. Each divider samples rst on its own
 input clock and lets go of its master only while that clock is high, so the 4:2 divider's sampling
@@ -307,7 +308,7 @@ two, generated on the gate after its register. hclk and the wclk pair are asynch
 ports get 2 ns of input and output delay against hclk, every output 2 fF of load, and d the window
 of Word interface.
 
-.. list-table:: Routed controller, flow bench (routed layout with extracted parasitics)
+.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit d9475e2 (routed layout with extracted parasitics)
    :header-rows: 1
 
    * - Figure
@@ -325,8 +326,8 @@ of Word interface.
 
 The routed block has 3584 cells in 459.2 um2 of standard-cell area, and detailed routing ends
 with no violation. Its 473 registers are all the kit's asynchronous set/reset flip-flop, because
-every domain resets asynchronously. The flow takes about 9 minutes on 6 cores, 5 of them in
-detailed routing.
+every domain resets asynchronously. The flow took 7.7 minutes alone on 8 cores in a design run,
+about 5 of them in detailed routing.
 
 .. image:: plots/layout.png
    :width: 50%
@@ -376,7 +377,7 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - 58.4
      - 1.6 mV near code 0
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit 1e9abbd
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit d9475e2
    :header-rows: 1
 
    * - Figure
@@ -385,36 +386,36 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - ff
    * - Raw offset, worst seed and ratio (mV)
      - 3.93 (seed 16)
-     - 2.89 (seed 16)
+     - 2.88 (seed 16)
      - 4.88 (seed 16)
    * - Residual offset after trim, worst (mV)
      - 1.26 (seed 11)
-     - 1.14 (seed 7)
-     - 0.98 (seed 17)
+     - 1.12 (seed 7)
+     - 1.11 (seed 4)
    * - Ratio error after trim, worst (%)
-     - 1.84 (seed 19)
-     - 3.48 (seed 12)
-     - 1.24 (seed 16)
+     - 1.88 (seed 19)
+     - 3.49 (seed 8)
+     - 1.77 (seed 8)
    * - Comparator offset at the pad, parked and tap common modes (mV)
-     - -28.2 to +17.3
+     - -28.2 to +17.4
      - -26.7 to +17.0
-     - -27.0 to +18.6
+     - -27.0 to +18.7
    * - Subset mismatch at the pad, worst (mV)
-     - 2.74
-     - 2.43
-     - 3.21
-   * - Offset codes, tap codes, comparator trim codes
-     - -5..3, -5..3, -10..18
-     - -4..2, -4..2, -12..22
-     - -7..3, -4..5, -7..12
-   * - Lowest reach over seeds: offset DAC, tap DAC, comparator trim (mV)
-     - 17.8, 12.3, 45.2
-     - 17.5, 10.2, 37.6
-     - 16.8, 12.2, 60.8
-   * - Comparator residual with the parked code, worst (mV)
-     - 2.03
+     - 2.73
      - 2.45
-     - 2.99
+     - 3.20
+   * - Offset codes, tap codes, comparator trim codes
+     - -5..3, -3..4, -10..19
+     - -4..2, -3..2, -12..22
+     - -7..3, -3..5, -7..12
+   * - Lowest reach over seeds: offset DAC, tap DAC, comparator trim (mV)
+     - 17.9, 12.6, 45.2
+     - 17.5, 13.0, 37.6
+     - 16.8, 11.6, 60.6
+   * - Comparator residual with the parked code, worst (mV)
+     - 2.04
+     - 2.42
+     - 3.07
    * - Failed calibrations
      - 0
      - 0
@@ -479,7 +480,7 @@ measures those steps through the clock path, the final stage and the driver at i
 the pre-drivers see the final stage's edges on the clock path's own ckf. The model's eye is
 compared with the transistor lane's at the same corner, seed and ratio.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, CI run of commit 6c88f17
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit d9475e2
    :header-rows: 1
 
    * - Figure
@@ -487,31 +488,34 @@ compared with the transistor lane's at the same corner, seed and ratio.
      - ss
      - ff
    * - Transistor eye height (mV), schematic
-     - 65.0
-     - 53.0
-     - 63.8
+     - 59.2
+     - 50.4
+     - 59.6
    * - Model eye height (mV), model
-     - 64.1
-     - 57.5
-     - 62.9
+     - 65.3
+     - 60.0
+     - 64.0
    * - Height error against the transistors (%)
-     - 1.4
-     - 8.6
-     - 1.3
+     - 10.3
+     - 19.1
+     - 7.4
    * - Transistor eye width (UI), schematic
-     - 0.812
-     - 0.726
-     - 0.826
+     - 0.774
+     - 0.715
+     - 0.803
    * - Model eye width (UI), model
-     - 0.795
-     - 0.755
      - 0.811
+     - 0.779
+     - 0.829
+
+The model reads the eye about 6 to 10 mV higher than the transistors. Its error at ss is the
+closest row to its limit, with 0.9 % left.
 
 The link budget takes the model's eye and subtracts the stated noise and jitter at a bit error
 rate of 1e-12. The error rate it gives is an estimate under these assumptions, and a lane run of
 about 300 bits proves no low error rate.
 
-.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1 (estimate)
+.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs' parameter files of the CI run of commit d9475e2 (estimate)
    :header-rows: 1
 
    * - Item
@@ -520,14 +524,14 @@ about 300 bits proves no low error rate.
      - ff
      - Basis
    * - Eye height (mV)
-     - 64.1
-     - 57.5
-     - 62.9
+     - 65.3
+     - 60.0
+     - 64.0
      - model
    * - Eye width (UI)
-     - 0.795
-     - 0.755
      - 0.811
+     - 0.779
+     - 0.829
      - model
    * - Receiver noise (mV rms)
      - 1.0
@@ -540,35 +544,35 @@ about 300 bits proves no low error rate.
      - 0.30
      - assumed
    * - Final-stage duty-cycle error as deterministic jitter (ps)
-     - 0.49
-     - 0.60
-     - 0.56
+     - 0.64
+     - 0.78
+     - 0.51
      - schematic
    * - Height less noise at 1e-12 (mV)
+     - 51.2
+     - 45.9
      - 50.0
-     - 43.5
-     - 48.9
      - estimate
    * - Width less jitter at 1e-12 (ps)
-     - 27.1
-     - 25.4
-     - 27.7
+     - 27.6
+     - 26.2
+     - 28.4
      - estimate
    * - Voltage Q
-     - 32.1
-     - 28.8
-     - 31.5
+     - 32.7
+     - 30.0
+     - 32.0
      - estimate
    * - Bit error rate
-     - 9e-226
-     - 2e-182
-     - 1e-217
+     - 4e-234
+     - 4e-198
+     - 4e-225
      - estimate
 
 The comparator noise (1 mV rms at its input) acts only in calibration, where the model adds it to
-each strobe. The wake time (idle exit to 95 % of the swing) is 0.11, 0.19 and 0.08 ns and the
-rate-change settling 0.59, 0.61 and 0.57 ns at tt, ss and ff, far inside the 2 us of the WAKE and
-SETTLE reset values.
+each strobe. The wake time (idle exit to 95 % of the swing) is 0.14, 0.23 and 0.09 ns and the
+rate-change settling 0.51, 0.54 and 0.50 ns at tt, ss and ff (blocks bench, seed 1), far inside
+the 2 us of the WAKE and SETTLE reset values.
 
 Lane figures
 ------------
@@ -578,10 +582,8 @@ transmit pads and the channel into the 50 ohm bench receiver. Every device carri
 seed 1, and the trims hold the codes that lane_ctrl found on the model of that seed. Bits are
 compared from word 4 after the first word-clock edge (301 bits). The eye is taken from word 6
 (270 bits), because over the first nanosecond the far end still carries the level held before the
-first word through the channel's slowest skin branch. The figures below are from the wire-load run
-(`make wire-loads JOBS=6` on commit 33fadc5, that is `signoff sim signoff/lane.toml lane blocks
---corner tt,ss,ff --at wirescale=1,2`), whose runs at the estimated wire loads are the same decks
-that the sign-off run makes.
+first word through the channel's slowest skin branch. The figures below are from the clean-clone
+CI run of commit d9475e2.
 
 .. list-table::
    :header-rows: 1
@@ -594,7 +596,7 @@ that the sign-off run makes.
    * - Codes offset, tap, comparator trim
      - 1, 0, 10
      - 1, -1, 12
-     - 1, 0, 7
+     - 1, 1, 7
      -
    * - Bit errors / bits compared
      - 0 / 301
@@ -602,28 +604,28 @@ that the sign-off run makes.
      - 0 / 301
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 59.0
-     - 50.7
-     - 58.5
+     - 59.2
+     - 50.4
+     - 59.6
      - at least 40
    * - Far-end eye width (UI)
      - 0.774
-     - 0.717
-     - 0.798
+     - 0.715
+     - 0.803
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.888
-     - 0.700
-     - 1.135
+     - 0.889
+     - 0.701
+     - 1.137
      - at most 1.8 at tt (1.2 stretch)
    * - Model eye height (mV) and its error against the transistors (%)
-     - 65.1, 10.4
-     - 60.1, 18.5
-     - 63.7, 8.8
+     - 65.3, 10.3
+     - 60.0, 19.1
+     - 64.0, 7.4
      - error at most 20
    * - Clock swing at the final stage and first divider (mV a side)
      - 322.9
-     - 298.2
+     - 298.3
      - 338.8
      - at least 250
    * - Clock swing at the prescaler (mV a side)
@@ -640,7 +642,7 @@ figure still meets its row.
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
-not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 2 CPU minutes),
+not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 3 CPU minutes),
 calibrates on the model in Icarus and starts every node of the bias cell at the corner's operating
 point. The bathtub below gives the far-end opening against the sampling phase from the model (lines)
 beside the transistor lane (points), each centred on its own best phase.
@@ -658,7 +660,7 @@ the 12 slices, the sense comparator as a load, the 150 fF pads and the channel i
 receiver, at ratio 2. The 4:2 inputs carry PRBS7 from bench sources through 200 ohm, placed midway
 between the ck42 edges that sample them, from a short run of the same clock path.
 
-.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit 1e9abbd (schematic)
+.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit d9475e2 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -672,9 +674,9 @@ between the ck42 edges that sample them, from a short run of the same clock path
      - 0 / 82
      - 0 / at least 64
    * - Far-end eye height (mV) and width (UI)
-     - 153.9, 0.933
+     - 154.5, 0.933
      - 159.1, 0.928
-     - 141.1, 0.930
+     - 141.8, 0.930
      -
    * - Final-stage setup / hold margin (ps)
      - 140.7 / 18.9
@@ -682,7 +684,7 @@ between the ck42 edges that sample them, from a short run of the same clock path
      - 142.3 / 17.2
      - at least 8
 
-The half-speed run costs about 390 CPU seconds a corner, run beside the seed loop.
+The half-speed run costs about 150 CPU seconds on a quiet machine and runs beside the seed loop.
 
 Clock path
 ----------
@@ -720,7 +722,7 @@ crossings of ckf, and the blocks bench does the same in half speed. The project 
 least 8 ps. The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) covers the
 corners, the crossings and the doubled wire loads in both speeds, with nominal devices.
 
-.. list-table:: Final-stage margins in the lane (schematic, seed 1, wire-load run)
+.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit d9475e2)
    :header-rows: 1
 
    * - Margin (ps)
@@ -751,7 +753,9 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
 
 Over the timing bench's 20 cases the worst setup margin is 56.8 ps (ss, doubled wire loads, full
 speed) and the worst hold margin 16.3 ps (ss with resistors 15 % low, half speed). In half speed
-the setup margin grows by the extra 80 ps of the bit and the hold margin stays where it is.
+the setup margin grows by the extra 80 ps of the bit and the hold margin stays where it is. The
+timing bench ran on commit 33fadc5, before the bias cell's copy amplifier and the tap DAC were
+resized in commit 17fb7f1. The lane's margins above, from the later run, moved by under 0.1 ps.
 
 Offset DAC duty cycle
 ---------------------
@@ -760,7 +764,7 @@ At its end codes the offset DAC shifts the slice gates' switching point, which t
 duty-cycle error at the pad. `make offset-duty` (doc/results/offset_dac_duty.txt) runs both
 pre-driver chains, the 12 slices and both DACs with a 1010 pattern at 25 Gb/s at codes -31, 0 and
 +31, ratios 1 and 2, tt, ss and ff, with the wire loads as estimated and doubled, on the working
-tree of 20 December 2026 at 14:37 (the bias cell's later mend is not in it). The error is half the
+tree of 20 December 2026 at 14:37 (the bias cell's later mends of that day are not in it). The error is half the
 difference of the high and low times at the midpoint of the settled levels.
 
 .. list-table:: Largest duty-cycle move against code 0 (schematic, no mismatch)
@@ -849,9 +853,9 @@ Doubled wire loads
 ------------------
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
-this kit's layout step. doc/results/wire_loads.txt (`make wire-loads`, run on commit 33fadc5)
-gives every lane and blocks row at both loads, its move and the margin left to its limit with the loads
-doubled. Every lane run stays error-free.
+this kit's layout step. The sign-off run makes every lane run at both loads, so the lane rows below
+come from the clean-clone CI run of commit d9475e2, with their move against the estimated loads and
+the margin left to the limit with the loads doubled. Every lane run stays error-free.
 
 .. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
    :header-rows: 1
@@ -861,24 +865,24 @@ doubled. Every lane run stays error-free.
      - ss
      - ff
    * - Far-end eye height (mV)
-     - 58.6 (-0.3), 18.6 left
-     - 50.1 (-0.6), 10.1 left
-     - 58.4 (-0.2), 18.4 left
+     - 58.9 (-0.3), 18.9 left
+     - 50.7 (+0.3), 10.7 left
+     - 58.7 (-0.9), 18.7 left
    * - Far-end eye width (UI)
-     - 0.773 (-0.001), 0.323 left
-     - 0.713 (-0.004), 0.263 left
-     - 0.797 (-0.001), 0.347 left
+     - 0.774 (-0.001), 0.324 left
+     - 0.717 (+0.003), 0.267 left
+     - 0.797 (-0.006), 0.347 left
    * - Energy (pJ/bit)
-     - 0.888 (+0.000), 0.912 left
+     - 0.889 (+0.000), 0.911 left
      -
      -
    * - Model eye error (%)
-     - 10.8 (+0.4), 9.2 left
-     - 19.5 (+1.0), 0.5 left
-     - 8.9 (+0.1), 11.1 left
+     - 10.7 (+0.4), 9.3 left
+     - 17.9 (-1.2), 2.1 left
+     - 8.9 (+1.5), 11.1 left
    * - Final-stage clock swing (mV a side)
      - 322.8 (-0.1), 72.8 left
-     - 297.9 (-0.3), 47.9 left
+     - 298.0 (-0.3), 48.0 left
      - 338.7 (-0.1), 88.7 left
    * - Prescaler clock swing (mV a side)
      - 300.9 (-0.2), 50.9 left
@@ -889,8 +893,10 @@ doubled. Every lane run stays error-free.
      - 57.1 / 21.6 (-0.9 / +0.8)
      - 61.7 / 17.7 (-0.5 / +0.5)
 
-The stretch eye width of 0.5 UI holds at every corner with 0.21 UI to spare at ss. The model's
-agreement is the row closest to its limit, 0.5 % short of 20 % at ss with the loads doubled.
+The stretch eye width of 0.5 UI holds at every corner with 0.22 UI to spare at ss. The lane's codes
+move by one step at most between the two loads, so the eye moves with them as much as with the
+wire loads. The d_port bench captures every word at both ends of its window with the loads doubled
+(Word interface).
 
 The blocks rows at doubled loads come from a run of the blocks bench alone (`signoff sim
 signoff/lane.toml blocks --corner tt,ss,ff --at wirescale=2` on commit 5cfc20a), against the

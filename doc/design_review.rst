@@ -98,7 +98,9 @@ First review
        takes 13 to 20 CPU minutes a corner and each circuit fault reruns it at every corner. The
        blocks bench now runs its seeds in four fixed groups in parallel, and both circuit faults
        aim at the calibration bench, which measures, calibrates and trims the lane's own seed in
-       about a minute. The whole run's time is in the README.
+       about a minute. The clean-clone CI run of commit d9475e2 took 34.1 minutes on 8 cores
+       (1491 s for the rows, bound by the six lane runs, and 521 s for the faults, bound by the
+       flow's fault run), still over the 30 minutes aimed at.
 
 Second review
 -------------

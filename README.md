@@ -21,48 +21,57 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 ## Results
 
-The lane figures come from the wire-load run (`make wire-loads JOBS=6` on commit 33fadc5), which
-ran the lane bench at tt, ss and ff with the wire loads as estimated and doubled. The blocks and
-logic figures come from the clean-clone `.ci/run` of commit 1e9abbd (`signoff run
-signoff/lane.toml` whole, with an empty HOME), which makes the same lane decks. The lane runs at
-ratio 2 with mismatch seed 1 and the codes that lane_ctrl found on the model of that seed. The
-blocks rows are the worst of mismatch seeds 1 to 20, each calibrated by lane_ctrl on its own model
-and its codes applied to the transistors. Source says where a figure comes from: the schematic
-(transistors with estimated wire loads), the model, or the RTL. doc/results/wire_loads.txt gives
-every row at doubled wire loads.
+Every figure below comes from the clean-clone `.ci/run` of commit d9475e2 (`signoff run
+signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 36 of 36 rows and 4 of 4
+faults. The lane runs at ratio 2 with mismatch seed 1 and the codes that lane_ctrl found on the
+model of that seed. The blocks rows are the worst of mismatch seeds 1 to 20, each calibrated by
+lane_ctrl on its own model and its codes applied to the transistors. Source says where a figure
+comes from: the schematic (transistors with estimated wire loads), the model, the RTL, or the
+routed layout of the controller with its extracted parasitics. Rows marked "project" are the
+project's own, beside the specification's.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 301 | 0 / 301 | 0 / 301 |
-| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.0 mV | 50.7 mV | 58.5 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.774 UI | 0.717 UI | 0.798 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.773 UI | 0.713 UI | 0.797 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.888 pJ/bit | | |
-| Final-stage clock swing, a side (project row) | at least 250 mV | schematic | 322.9 mV | 298.2 mV | 338.8 mV |
-| Final-stage setup / hold margin (project rows) | at least 8 ps | schematic | 60.5 / 18.7 ps | 57.9 / 20.8 ps | 62.2 / 17.1 ps |
-| Model eye height | | model | 65.1 mV | 60.1 mV | 63.7 mV |
-| Model eye against the transistors' | at most 20 % | model and schematic | 10.4 % | 18.5 % | 8.8 % |
-| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.2 mVppd | 387.3 mVppd | 344.7 mVppd |
-| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.26 mV | 1.14 mV | 0.98 mV |
-| Raw offset, worst seed and ratio | reported | schematic | 3.93 mV | 2.89 mV | 4.88 mV |
-| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.84 % | 3.48 % | 1.24 % |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.2 mV | 50.4 mV | 59.6 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.774 UI | 0.715 UI | 0.803 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.774 UI | 0.717 UI | 0.797 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.889 pJ/bit | | |
+| Model eye height | | model | 65.3 mV | 60.0 mV | 64.0 mV |
+| Model eye against the transistors' | at most 20 % | model and schematic | 10.3 % | 19.1 % | 7.4 % |
+| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 322.9 mV | 298.3 mV | 338.8 mV |
+| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 301.2 mV | 274.7 mV | 322.8 mV |
+| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 60.5 / 18.7 ps | 57.9 / 20.8 ps | 62.2 / 17.1 ps |
+| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.8 mVppd | 387.5 mVppd | 346.0 mVppd |
+| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.26 mV | 1.12 mV | 1.11 mV |
+| Raw offset, worst seed and ratio | reported | schematic | 3.93 mV | 2.88 mV | 4.88 mV |
+| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.88 % | 3.49 % | 1.77 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
 | Half speed, 12.5 Gb/s: bit errors / bits compared | 0 / at least 64 | schematic | 0 / 82 | 0 / 82 | 0 / 82 |
-| Half-speed final-stage setup / hold margin (project rows) | at least 8 ps | schematic | 140.7 / 18.9 ps | 138.4 / 20.8 ps | 142.3 / 17.2 ps |
+| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 140.7 / 18.9 ps | 138.4 / 20.8 ps | 142.3 / 17.2 ps |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
 | Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
 | Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
+| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 390.1 mVppd | 0, 402.7 mVppd | 0, 359.0 mVppd |
+| Word port: bits wrong / words with d at both window ends (project) | 0 / at least 16 | schematic | 0 / 16 | 0 / 16 | 0 / 16 |
 | Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 18 / 3 | | |
 | Controller outputs unknown after reset | 0 | RTL | 0 | | |
+| Controller setup / hold slack, worst of slow and fast, 5 % derate | at least 0 ns | routed layout | 0.099 / 0.022 ns | | |
+| Controller detailed-route violations | 0 | routed layout | 0 | | |
 
-The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel has
-settled from the level held before the first word. Bits are compared from word 4. The eye and the
-model's agreement are lower than in the sign-off run of commit 6c88f17 (65.0 mV and 1.4 % at tt),
-and doc/failures.rst keeps that as an open item. signoff/pending lists what is still open, with
-its figure: the flow rows, the d port, the layout fault and the open items of the blocks.
-doc/datasheet.rst has the controller's registers, the calibration summary per corner, the link
-budget, the clock path, half speed, timing, duty-cycle, crossed-corner and wire-load results,
-doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
+The controller rows have one column because the flow times its own slow and fast Liberty corners:
+setup slack is 0.099 ns at slow and 0.383 ns at fast, hold slack 0.061 ns at slow and 0.022 ns at
+fast. The routed controller has 3584 cells in 459.2 um2. With the wire loads doubled, every lane
+row holds (eye 58.9, 50.7 and 58.7 mV, model error at most 17.9 %), and doc/datasheet.rst gives
+each margin's move. The eye is taken from word 6 after the first word-clock edge (270 bits), after
+the channel has settled from the level held before the first word. Bits are compared from word 4.
+
+The whole CI job took 34.1 minutes on 8 cores: 1491 s for the rows and 521 s for the four faults,
+against the 30 minutes aimed at. The six lane runs bound the rows, and the flow's fault run bounds
+the faults. signoff/pending is empty. doc/datasheet.rst has the ports, registers, modes, trims, the
+calibration summary per corner, the link budget, the clock path, half speed, timing, duty cycle,
+crossed-corner and wire-load results and the controller's layout, doc/design_review.rst the review
+of the plan, and doc/failures.rst the design failures.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
@@ -72,16 +81,25 @@ doc/design_review.rst the review of the plan, and doc/failures.rst the design fa
 
 ![Calibration trace at tt](doc/plots/training_tt.png)
 
+![Routed controller](doc/plots/layout.png)
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
-Verilog, Yosys and the ASAP7 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from
-`signoff run signoff/lane.toml` is signed off. SIGNOFF OPEN means that everything that failed is
-on the list in signoff/pending, which CI prints on every run.
+Verilog, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, and the ASAP7 kit under `PDK_ROOT`.
+Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. SIGNOFF OPEN
+means that everything that failed is on the list in signoff/pending, which CI prints on every run.
+
+Two commands set up the Python environment and run the main job, and run the tests:
+
+```
+make signoff    # sets up build/venv, then signoff run signoff/lane.toml, whole
+make test       # sets up build/venv, then the project tests
+```
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, runs the typical-corner lane through `signoff sim` (the lane takes 16 to 19 minutes a point in the CI run of commit 6c88f17, and `signoff sim` runs the estimated and the doubled wire loads side by side), prints its figures and writes the eye, model eye and training plots to doc/plots |
+| `make lane` | Sets up the Python environment, runs the typical-corner lane through `signoff sim` (`signoff sim` runs the estimated and the doubled wire loads side by side, about 15 minutes for both on a machine shared with other runs), prints its figures and writes the eye, model eye and training plots to doc/plots |
 | `make test` | Sets up the Python environment (cocotb from the package registry) and runs the project tests |
 | `make logic` | Runs the controller's cocotb cases and reset test in Icarus |
 | `make rtl-check` | Synthesises the controller with Yosys and fails on any latch |
@@ -91,6 +109,7 @@ on the list in signoff/pending, which CI prints on every run.
 | `make final-timing` | Setup and hold margins at the final stage's inputs over the corners, crossings, doubled wire loads and both speeds |
 | `make offset-duty` | Pad duty cycle at the offset DAC's end codes |
 | `make bathtub` | Draws doc/plots/bathtub.png from three lane run folders |
+| `make flow` | Runs lane_ctrl through the stock OpenROAD flow into build/flow, prints its slack and violations and copies the routed layout to doc/plots/layout.png |
 | `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole |
 
 ## Layout
@@ -102,8 +121,9 @@ on the list in signoff/pending, which CI prints on every run.
 | rtl/ | lane_ctrl, one module a file |
 | tb/ | The cocotb bench of lane_ctrl around the lane model, and the calibration entry the benches call |
 | model/ | Parameter file, channel, pulse and eye, link budget, and the lane as the controller sees it |
-| benches/ | The lane, blocks and logic command benches, block benches in benches/blocks/, and ngrun for design runs |
+| benches/ | The lane, blocks, calibration, word-port, logic and flow command benches, block benches in benches/blocks/, and ngrun for design runs |
 | lanedriver/ | Lane deck, mismatch, block measurements, measurements, netlist checks and plots |
+| flow/ | The OpenROAD flow's configuration, SDC, report step and the script that runs it |
 | signoff/ | lane.toml, the copied limits and the pending list |
-| doc/ | Datasheet, design review table, failure notes, plots |
+| doc/ | Datasheet, design review table, failure notes, attempts at closed items, sweep results, plots |
 | tests/ | Project tests, their own cases in tests/cases/ and the planted faults in tests/faults/ |
