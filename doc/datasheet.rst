@@ -898,10 +898,11 @@ move by one step at most between the two loads, so the eye moves with them as mu
 wire loads. The d_port bench captures every word at both ends of its window with the loads doubled
 (Word interface).
 
-The blocks rows at doubled loads come from a run of the blocks bench alone (`signoff sim
-signoff/lane.toml blocks --corner tt,ss,ff --at wirescale=2` on commit 5cfc20a), against the
-clean-clone sign-off run of commit 1e9abbd at the estimated loads, because the wire-load run's
-blocks runs reached their time-out. Every blocks row holds, and none moves much.
+The blocks rows at doubled loads come from a design run of the blocks bench alone on commit d9475e2
+(`signoff sim signoff/lane.toml blocks --corner tt,ss,ff --at wirescale=2`, and the same for the
+calibration bench), against the
+clean-clone CI run of the same commit at the estimated loads. Every blocks row holds, and none moves
+much. The ratio error moves most, because its worst seed's codes move by a step.
 
 .. list-table:: Blocks rows with the wire loads doubled (schematic, worst of seeds 1 to 20), move and margin left
    :header-rows: 1
@@ -911,25 +912,29 @@ blocks runs reached their time-out. Every blocks row holds, and none moves much.
      - ss
      - ff
    * - Pad swing, ratio 1 (mVppd)
-     - 378.2 (-0.0), 78.2 left
-     - 387.1 (-0.2), 87.1 left
-     - 344.6 (-0.0), 44.6 left
+     - 378.7 (-0.0), 78.7 left
+     - 387.4 (-0.1), 87.4 left
+     - 346.0 (+0.0), 46.0 left
    * - Residual offset after trim (mV)
-     - 1.02 (-0.24), 3.98 left
-     - 1.02 (-0.11), 3.98 left
-     - 0.98 (+0.00), 4.02 left
+     - 1.00 (-0.26), 4.00 left
+     - 1.03 (-0.09), 3.97 left
+     - 0.98 (-0.14), 4.02 left
    * - Ratio error after trim (%)
-     - 1.68 (-0.16), 3.32 left
-     - 3.23 (-0.25), 1.77 left
-     - 1.24 (-0.00), 3.76 left
+     - 2.16 (+0.28), 2.84 left
+     - 3.50 (+0.01), 1.50 left
+     - 1.34 (-0.43), 3.66 left
    * - Half-speed bit errors / bits, setup / hold (ps)
-     - 0 / 82, 139.9 / 19.6
+     - 0 / 82, 140.0 / 19.6
      - 0 / 82, 137.5 / 21.7
      - 0 / 82, 141.8 / 17.8
    * - Calibration failures, first-word errors, retraining
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
+   * - Lane seed (calibration bench): calibration in FAIL, pad swing at ratio 1 (mVppd)
+     - 0, 390.1 (-0.0), 90.1 left
+     - 0, 402.6 (-0.1), 102.6 left
+     - 0, 359.0 (-0.0), 59.0 left
 
 Block figures at tt
 -------------------
