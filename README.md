@@ -23,7 +23,8 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 Every figure below comes from the clean-clone `.ci/run` of commit d9475e2 (`signoff run
 signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 36 of 36 rows and 4 of 4
-faults. The lane runs at ratio 2 with mismatch seed 1 and the codes that lane_ctrl found on the
+faults. `signoff run signoff/lane.toml --release` on the same clone also ended SIGNOFF PASS. The
+lane runs at ratio 2 with mismatch seed 1 and the codes that lane_ctrl found on the
 model of that seed. The blocks rows are the worst of mismatch seeds 1 to 20, each calibrated by
 lane_ctrl on its own model and its codes applied to the transistors. Source says where a figure
 comes from: the schematic (transistors with estimated wire loads), the model, the RTL, or the
