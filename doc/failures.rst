@@ -432,6 +432,14 @@ Routing stall
    flip-flop pins, and its stubborn-tile passes ran for minutes each, growing to 3.3 GB. With
    utilisation 35 %, density 0.45 and one site of padding it routed clean.
 
+Detailed routing dominates the flow's time
+   Detailed routing took 10 of the flow's 17 minutes on 2 cores. Each full router pass costs 7 to 10
+   CPU minutes, most of it on M2 end-of-line and pin-access conflicts at the cells' M1 pins, and the
+   router always makes two such passes (694 and 44 violations, then 0). A wider floorplan, other
+   layer adjustments, a lower top layer and banning AO221x1 and OA222x2 left the first pass at 700
+   to 860 violations. The flow now skips its metric reports and IR-drop estimate and routes on
+   every core, and takes 7.7 minutes alone on 8 cores.
+
 Fast corner dropped from CORNERS is not caught
    The planned layout fault, hold repaired at the slow corner alone, leaves the design clean,
    because no hold repair happens at either corner (the worst fast hold slack is about 22 ps
