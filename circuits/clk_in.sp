@@ -12,9 +12,9 @@ Ccentre centre vss {500f*cscale} ; common-mode ground for the termination, settl
 * CML BUFFER ON VBCS
 Rloadp vdd ckp {25k/64*rscale} ; constant-swing load for the 64-fin tail
 Rloadn vdd ckn {25k/64*rscale} ; matched to Rloadp
-Npairp ckn inp common vss nmos_lvt l=21n nfin=64 ; as wide as the tail, like the replica switch, so the tail sees the replica Vds
-Npairn ckp inn common vss nmos_lvt l=21n nfin=64 ; matched to Npairp
-Ntail common vbcs vss vss nmos_lvt l=21n nfin=64 ; 0.77 mA drives the mux input and the prescaler clock in under 5 ps
+Npairp ckn inp common vss nmos_lvt l=21n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=5.248u pdej=5.248u ; as wide as the tail, like the replica switch, so the tail sees the replica Vds
+Npairn ckp inn common vss nmos_lvt l=21n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=5.248u pdej=5.248u ; matched to Npairp
+Ntail common vbcs vss vss nmos_lvt l=21n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=5.248u pdej=5.248u ; 0.77 mA drives the mux input and the prescaler clock in under 5 ps
 
 * WIRE LOADS
 Cw_inp inp vss {0.15f*wirescale}

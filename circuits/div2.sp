@@ -5,51 +5,51 @@
 * lets the master go only while the clock is high, when it holds, so the master tracks for a whole
 * low phase before the edge that starts the divider. The slave reset stays on rst, because the
 * master holds 0 whenever rst falls.
-Nrstinvp rstb rst vdd vdd pmos_lvt l=21n nfin=2 ; minimum inverter, two latch gates are its load
-Nrstinvn rstb rst vss vss nmos_lvt l=21n nfin=2 ; matched to Nrstinvp
+Nrstinvp rstb rst vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; minimum inverter, two latch gates are its load
+Nrstinvn rstb rst vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matched to Nrstinvp
 Rsamplep vdd samplep {6.4k*rscale} ; 0.1 mA latches, the swing takes the next gates below 0.25 V at ss
 Rsamplen vdd samplen {6.4k*rscale} ; matched to Rsamplep
-Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=8 ; CMOS input switches the pair fully
-Nsampletrackn samplep rstb sampletrack vss nmos_lvt l=21n nfin=8 ; matched to Nsampletrackp
-Nsampleholdp samplen samplep samplehold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
-Nsampleholdn samplep samplen samplehold vss nmos_lvt l=21n nfin=8 ; matched to Nsampleholdp
-Nsampleclocktrack sampletrack ckn vss vss nmos_rvt l=21n nfin=3 ; transparent while ck low, small clock load
-Nsampleclockhold samplehold ckp vss vss nmos_rvt l=21n nfin=5 ; stronger than the track device against its leakage at the clock low
-Nsampleset samplen rst vss vss nmos_lvt l=21n nfin=4 ; sets the latch in reset whatever the clock does
+Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; CMOS input switches the pair fully
+Nsampletrackn samplep rstb sampletrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nsampletrackp
+Nsampleholdp samplen samplep samplehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; hold pair equal to the tracking pair
+Nsampleholdn samplep samplen samplehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nsampleholdp
+Nsampleclocktrack sampletrack ckn vss vss nmos_rvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; transparent while ck low, small clock load
+Nsampleclockhold samplehold ckp vss vss nmos_rvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=0.41u pdej=0.41u ; stronger than the track device against its leakage at the clock low
+Nsampleset samplen rst vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; sets the latch in reset whatever the clock does
 
 Rreleasep vdd releasep {12.8k*rscale} ; half the sampling latch current, it has a whole clock-high phase to move
 Rreleasen vdd releasen {12.8k*rscale} ; matched to Rreleasep
-Nreleasetrackp releasen samplep releasetrack vss nmos_lvt l=21n nfin=8 ; same as the sampling latch
-Nreleasetrackn releasep samplen releasetrack vss nmos_lvt l=21n nfin=8 ; matched to Nreleasetrackp
-Nreleaseholdp releasen releasep releasehold vss nmos_lvt l=21n nfin=8 ; hold pair equal to the tracking pair
-Nreleaseholdn releasep releasen releasehold vss nmos_lvt l=21n nfin=8 ; matched to Nreleaseholdp
-Nreleaseclocktrack releasetrack ckp vss vss nmos_rvt l=21n nfin=3 ; transparent while ck high
-Nreleaseclockhold releasehold ckn vss vss nmos_rvt l=21n nfin=5 ; stronger than the track device, as in the sampling latch
-Nreleaseset releasen rst vss vss nmos_lvt l=21n nfin=4 ; sets the latch in reset whatever the clock does
-Nheldp held releasen vdd vdd pmos_lvt l=21n nfin=3 ; with the RVT nFET it trips near 0.45 V, midway in the latch swing
-Nheldn held releasen vss vss nmos_rvt l=21n nfin=2 ; pulls the master reset gate down within the clock-high phase
+Nreleasetrackp releasen samplep releasetrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; same as the sampling latch
+Nreleasetrackn releasep samplen releasetrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nreleasetrackp
+Nreleaseholdp releasen releasep releasehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; hold pair equal to the tracking pair
+Nreleaseholdn releasep releasen releasehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nreleaseholdp
+Nreleaseclocktrack releasetrack ckp vss vss nmos_rvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; transparent while ck high
+Nreleaseclockhold releasehold ckn vss vss nmos_rvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=0.41u pdej=0.41u ; stronger than the track device, as in the sampling latch
+Nreleaseset releasen rst vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; sets the latch in reset whatever the clock does
+Nheldp held releasen vdd vdd pmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; with the RVT nFET it trips near 0.45 V, midway in the latch swing
+Nheldn held releasen vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; pulls the master reset gate down within the clock-high phase
 
 * MASTER LATCH, TRANSPARENT WHILE CK LOW
 Rmp vdd mp {1600*rscale} ; 1.6k keeps the hold loop gain above 1 at the hot slow corner
 Rmn vdd mn {1600*rscale} ; matched to Rmp
-Nmastertrackp mn qn mastertrack vss nmos_lvt l=21n nfin=16 ; half the hold pair, it only has to steer its own clock device
-Nmastertrackn mp qp mastertrack vss nmos_lvt l=21n nfin=16 ; matched to Nmastertrackp
-Nmasterholdp mn mp masterhold vss nmos_lvt l=21n nfin=32 ; low density gives the hold loop a gain above 1 at hot ss
-Nmasterholdn mp mn masterhold vss nmos_lvt l=21n nfin=32 ; matched to Nmasterholdp
-Nmasterclocktrack mastertrack ckn vss vss nmos_rvt l=21n nfin=12 ; RVT for the on/off ratio at a 0.4 V clock low, smaller than the hold side
-Nmasterclockhold masterhold ckp vss vss nmos_rvt l=21n nfin=20 ; 20 against 12 keeps the held state against track leakage at 0.2 V clock swing
-Nmasterreset mp held vss vss nmos_lvt l=21n nfin=16 ; outsinks the 0.3 mA latch current so m reads 0 against the tracking pair
+Nmastertrackp mn qn mastertrack vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; half the hold pair, it only has to steer its own clock device
+Nmastertrackn mp qp mastertrack vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; matched to Nmastertrackp
+Nmasterholdp mn mp masterhold vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; low density gives the hold loop a gain above 1 at hot ss
+Nmasterholdn mp mn masterhold vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; matched to Nmasterholdp
+Nmasterclocktrack mastertrack ckn vss vss nmos_rvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=0.984u pdej=0.984u ; RVT for the on/off ratio at a 0.4 V clock low, smaller than the hold side
+Nmasterclockhold masterhold ckp vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.64u pdej=1.64u ; 20 against 12 keeps the held state against track leakage at 0.2 V clock swing
+Nmasterreset mp held vss vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; outsinks the 0.3 mA latch current so m reads 0 against the tracking pair
 
 * SLAVE LATCH, TRANSPARENT WHILE CK HIGH
 Rqp vdd qp {1600*rscale} ; 1.6k keeps the hold loop gain above 1 at the hot slow corner
 Rqn vdd qn {1600*rscale} ; matched to Rqp
-Nslavetrackp qn mp slavetrack vss nmos_lvt l=21n nfin=16 ; same as the master pair
-Nslavetrackn qp mn slavetrack vss nmos_lvt l=21n nfin=16 ; matched to Nslavetrackp
-Nslaveholdp qn qp slavehold vss nmos_lvt l=21n nfin=32 ; same as the master hold pair
-Nslaveholdn qp qn slavehold vss nmos_lvt l=21n nfin=32 ; matched to Nslaveholdp
-Nslaveclocktrack slavetrack ckp vss vss nmos_rvt l=21n nfin=12 ; same as the master track clock device
-Nslaveclockhold slavehold ckn vss vss nmos_rvt l=21n nfin=20 ; same as the master hold clock device, each clock line sees 32 fins
-Nslavereset qp rst vss vss nmos_lvt l=21n nfin=12 ; holds qp low in reset, no contention there
+Nslavetrackp qn mp slavetrack vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; same as the master pair
+Nslavetrackn qp mn slavetrack vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; matched to Nslavetrackp
+Nslaveholdp qn qp slavehold vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; same as the master hold pair
+Nslaveholdn qp qn slavehold vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; matched to Nslaveholdp
+Nslaveclocktrack slavetrack ckp vss vss nmos_rvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=0.984u pdej=0.984u ; same as the master track clock device
+Nslaveclockhold slavehold ckn vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.64u pdej=1.64u ; same as the master hold clock device, each clock line sees 32 fins
+Nslavereset qp rst vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=0.984u pdej=0.984u ; holds qp low in reset, no contention there
 
 * WIRE LOADS
 Cw_mp mp vss {0.15f*wirescale}

@@ -2,108 +2,108 @@
 
 * SWAP DECODE
 * crossp routes txn to inp (state 01), straightn routes txn to inn (state 00)
-Nswap0bp swap0b swap0 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nswap0bn swap0b swap0 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Ncrossp1 crossx swap0b vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Ncrossp2 crossp swap1 crossx vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Ncrossn1 crossp swap0b vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Ncrossn2 crossp swap1 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Ncrossbp crosspb crossp vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Ncrossbn crosspb crossp vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nstrp1 strx swap0 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nstrp2 straightn swap1 strx vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nstrn1 straightn swap0 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nstrn2 straightn swap1 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nstrbp straightnb straightn vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nstrbn straightnb straightn vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
+Nswap0bp swap0b swap0 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nswap0bn swap0b swap0 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ncrossp1 crossx swap0b vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ncrossp2 crossp swap1 crossx vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ncrossn1 crossp swap0b vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ncrossn2 crossp swap1 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ncrossbp crosspb crossp vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ncrossbn crosspb crossp vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nstrp1 strx swap0 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nstrp2 straightn swap1 strx vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nstrn1 straightn swap0 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nstrn2 straightn swap1 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nstrbp straightnb straightn vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nstrbn straightnb straightn vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
 
 * SWAP GATES
 * The pFET carries most of the signal because the pads sit within 0.25 V of vdd
-Ntpsp inp crossp txp vdd pmos_lvt l=21n nfin=4 ; about 3 kohm at 0.45 V pad, 10 ps with the input gate
-Ntpsn inp crosspb txp vss nmos_lvt l=21n nfin=2 ; helps only at the low pad level, kept small for pad load
-Ntnsp inp crosspb txn vdd pmos_lvt l=21n nfin=4 ; matches the straight path
-Ntnsn inp crossp txn vss nmos_lvt l=21n nfin=2 ; matches the straight path
-Nnnsp inn straightnb txn vdd pmos_lvt l=21n nfin=4 ; matches the inp path
-Nnnsn inn straightn txn vss nmos_lvt l=21n nfin=2 ; matches the inp path
-Nnpsp inn straightn txp vdd pmos_lvt l=21n nfin=4 ; matches the inp path
-Nnpsn inn straightnb txp vss nmos_lvt l=21n nfin=2 ; matches the inp path
+Ntpsp inp crossp txp vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; about 3 kohm at 0.45 V pad, 10 ps with the input gate
+Ntpsn inp crosspb txp vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; helps only at the low pad level, kept small for pad load
+Ntnsp inp crosspb txn vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches the straight path
+Ntnsn inp crossp txn vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches the straight path
+Nnnsp inn straightnb txn vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches the inp path
+Nnnsn inn straightn txn vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches the inp path
+Nnpsp inn straightn txp vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches the inp path
+Nnpsn inn straightnb txp vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches the inp path
 
 * STROBE BUFFER
-Nclkbp clkb cmpclk vdd vdd pmos_lvt l=21n nfin=3 ; keeps the cmpclk load near 0.3 fF
-Nclkbn clkb cmpclk vss vss nmos_lvt l=21n nfin=2 ; keeps the cmpclk load near 0.3 fF
-Nclkip clki clkb vdd vdd pmos_lvt l=21n nfin=10 ; fanout of 4 into 40 fins of tail and precharge gates
-Nclkin clki clkb vss vss nmos_lvt l=21n nfin=6 ; fanout of 4 into 40 fins of tail and precharge gates
+Nclkbp clkb cmpclk vdd vdd pmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; keeps the cmpclk load near 0.3 fF
+Nclkbn clkb cmpclk vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; keeps the cmpclk load near 0.3 fF
+Nclkip clki clkb vdd vdd pmos_lvt l=21n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=0.82u pdej=0.82u ; fanout of 4 into 40 fins of tail and precharge gates
+Nclkin clki clkb vss vss nmos_lvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; fanout of 4 into 40 fins of tail and precharge gates
 
 * STRONGARM LATCH
-Ntail tail clki vss vss nmos_lvt l=21n nfin=24 ; pulls the tail to ground within 50 ps of the strobe
-Ninp intp inp tail vss nmos_lvt l=21n nfin=32 ; 4.4 mV threshold sigma per side
-Ninn intn inn tail vss nmos_lvt l=21n nfin=32 ; 4.4 mV threshold sigma per side
-Nlatnn latn latp intp vss nmos_lvt l=21n nfin=8 ; regeneration gain, a quarter of the input pair
-Nlatpn latp latn intn vss nmos_lvt l=21n nfin=8 ; regeneration gain, a quarter of the input pair
-Nlatnp latn latp vdd vdd pmos_lvt l=21n nfin=8 ; matches the nFET latch pair
-Nlatpp latp latn vdd vdd pmos_lvt l=21n nfin=8 ; matches the nFET latch pair
-Npreip intp clki vdd vdd pmos_lvt l=21n nfin=4 ; restores the node well inside the 1 ns precharge
-Nprein intn clki vdd vdd pmos_lvt l=21n nfin=4 ; restores the node well inside the 1 ns precharge
-Nprelp latn clki vdd vdd pmos_lvt l=21n nfin=4 ; restores the node well inside the 1 ns precharge
-Npreln latp clki vdd vdd pmos_lvt l=21n nfin=4 ; restores the node well inside the 1 ns precharge
+Ntail tail clki vss vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; pulls the tail to ground within 50 ps of the strobe
+Ninp intp inp tail vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; 4.4 mV threshold sigma per side
+Ninn intn inn tail vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; 4.4 mV threshold sigma per side
+Nlatnn latn latp intp vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; regeneration gain, a quarter of the input pair
+Nlatpn latp latn intn vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; regeneration gain, a quarter of the input pair
+Nlatnp latn latp vdd vdd pmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matches the nFET latch pair
+Nlatpp latp latn vdd vdd pmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matches the nFET latch pair
+Npreip intp clki vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; restores the node well inside the 1 ns precharge
+Nprein intn clki vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; restores the node well inside the 1 ns precharge
+Nprelp latn clki vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; restores the node well inside the 1 ns precharge
+Npreln latp clki vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; restores the node well inside the 1 ns precharge
 
 * OFFSET TRIM DECODE
 * A control line low turns its varactor on, so positive codes load intp and raise the flip point
-Ntsignp trimsb trim5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Ntsignn trimsb trim5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp0pa vctp0 trim0 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp0pb vctp0 trimsb vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp0na vctp0 trim0 vsp0 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp0nb vsp0 trimsb vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp1pa vctp1 trim1 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp1pb vctp1 trimsb vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp1na vctp1 trim1 vsp1 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp1nb vsp1 trimsb vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp2pa vctp2 trim2 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp2pb vctp2 trimsb vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp2na vctp2 trim2 vsp2 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp2nb vsp2 trimsb vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp3pa vctp3 trim3 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp3pb vctp3 trimsb vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp3na vctp3 trim3 vsp3 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp3nb vsp3 trimsb vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp4pa vctp4 trim4 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp4pb vctp4 trimsb vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp4na vctp4 trim4 vsp4 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvp4nb vsp4 trimsb vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn0pa vctn0 trim0 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn0pb vctn0 trim5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn0na vctn0 trim0 vsn0 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn0nb vsn0 trim5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn1pa vctn1 trim1 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn1pb vctn1 trim5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn1na vctn1 trim1 vsn1 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn1nb vsn1 trim5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn2pa vctn2 trim2 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn2pb vctn2 trim5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn2na vctn2 trim2 vsn2 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn2nb vsn2 trim5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn3pa vctn3 trim3 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn3pb vctn3 trim5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn3na vctn3 trim3 vsn3 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn3nb vsn3 trim5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn4pa vctn4 trim4 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn4pb vctn4 trim5 vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn4na vctn4 trim4 vsn4 vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nvn4nb vsn4 trim5 vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
+Ntsignp trimsb trim5 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ntsignn trimsb trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp0pa vctp0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp0pb vctp0 trimsb vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp0na vctp0 trim0 vsp0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp0nb vsp0 trimsb vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp1pa vctp1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp1pb vctp1 trimsb vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp1na vctp1 trim1 vsp1 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp1nb vsp1 trimsb vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp2pa vctp2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp2pb vctp2 trimsb vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp2na vctp2 trim2 vsp2 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp2nb vsp2 trimsb vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp3pa vctp3 trim3 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp3pb vctp3 trimsb vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp3na vctp3 trim3 vsp3 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp3nb vsp3 trimsb vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp4pa vctp4 trim4 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp4pb vctp4 trimsb vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp4na vctp4 trim4 vsp4 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvp4nb vsp4 trimsb vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn0pa vctn0 trim0 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn0pb vctn0 trim5 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn0na vctn0 trim0 vsn0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn0nb vsn0 trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn1pa vctn1 trim1 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn1pb vctn1 trim5 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn1na vctn1 trim1 vsn1 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn1nb vsn1 trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn2pa vctn2 trim2 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn2pb vctn2 trim5 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn2na vctn2 trim2 vsn2 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn2nb vsn2 trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn3pa vctn3 trim3 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn3pb vctn3 trim5 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn3na vctn3 trim3 vsn3 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn3nb vsn3 trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn4pa vctn4 trim4 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn4pb vctn4 trim5 vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn4na vctn4 trim4 vsn4 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nvn4nb vsn4 trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
 
 * OFFSET TRIM VARACTORS
 * Gate on the integrating node and channel on the control line, so the wire loads of the control lines stay off intp and intn
-Nvarp0 vctp0 intp vctp0 vss nmos_lvt l=21n nfin=1 ; trim LSB
-Nvarp1 vctp1 intp vctp1 vss nmos_lvt l=21n nfin=2 ; binary weight
-Nvarp2 vctp2 intp vctp2 vss nmos_lvt l=21n nfin=4 ; binary weight
-Nvarp3 vctp3 intp vctp3 vss nmos_lvt l=21n nfin=8 ; binary weight
-Nvarp4 vctp4 intp vctp4 vss nmos_lvt l=21n nfin=16 ; binary weight
-Nvarn0 vctn0 intn vctn0 vss nmos_lvt l=21n nfin=1 ; trim LSB
-Nvarn1 vctn1 intn vctn1 vss nmos_lvt l=21n nfin=2 ; binary weight
-Nvarn2 vctn2 intn vctn2 vss nmos_lvt l=21n nfin=4 ; binary weight
-Nvarn3 vctn3 intn vctn3 vss nmos_lvt l=21n nfin=8 ; binary weight
-Nvarn4 vctn4 intn vctn4 vss nmos_lvt l=21n nfin=16 ; binary weight
+Nvarp0 vctp0 intp vctp0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; trim LSB
+Nvarp1 vctp1 intp vctp1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; binary weight
+Nvarp2 vctp2 intp vctp2 vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; binary weight
+Nvarp3 vctp3 intp vctp3 vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; binary weight
+Nvarp4 vctp4 intp vctp4 vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; binary weight
+Nvarn0 vctn0 intn vctn0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; trim LSB
+Nvarn1 vctn1 intn vctn1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; binary weight
+Nvarn2 vctn2 intn vctn2 vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; binary weight
+Nvarn3 vctn3 intn vctn3 vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; binary weight
+Nvarn4 vctn4 intn vctn4 vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; binary weight
 
 * CONTROL LINE DECOUPLING
 * Hold each control line with its own capacitor. Without them the varactors kick the lines by 0.13 V at the strobe, and the unequal NAND pull-ups at code 0 turned that into a 4 mV offset
@@ -120,20 +120,20 @@ Cdec_vctn4 vctn4 vss {8f*cscale} ; about 0.5 fF per varactor fin holds the kick 
 
 * OUTPUT LATCH
 * latn falls when inp wins, and the NOR latch holds the decision through the next precharge
-Nsetp setx latn vdd vdd pmos_lvt l=21n nfin=2 ; same load on both latch nodes
-Nsetn setx latn vss vss nmos_lvt l=21n nfin=2 ; same load on both latch nodes
-Nrstp rstx latp vdd vdd pmos_lvt l=21n nfin=2 ; same load on both latch nodes
-Nrstn rstx latp vss vss nmos_lvt l=21n nfin=2 ; same load on both latch nodes
-Nqp1 qx rstx vdd vdd pmos_lvt l=21n nfin=2 ; series pFETs of the NOR
-Nqp2 q qb qx vdd pmos_lvt l=21n nfin=2 ; series pFETs of the NOR
-Nqn1 q rstx vss vss nmos_lvt l=21n nfin=1 ; NOR pull-down
-Nqn2 q qb vss vss nmos_lvt l=21n nfin=1 ; NOR pull-down
-Nqbp1 qbx setx vdd vdd pmos_lvt l=21n nfin=2 ; series pFETs of the NOR
-Nqbp2 qb q qbx vdd pmos_lvt l=21n nfin=2 ; series pFETs of the NOR
-Nqbn1 qb setx vss vss nmos_lvt l=21n nfin=1 ; NOR pull-down
-Nqbn2 qb q vss vss nmos_lvt l=21n nfin=1 ; NOR pull-down
-Noutp cmpout qb vdd vdd pmos_lvt l=21n nfin=3 ; drives a flip-flop input and the route to the logic
-Noutn cmpout qb vss vss nmos_lvt l=21n nfin=2 ; drives a flip-flop input and the route to the logic
+Nsetp setx latn vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; same load on both latch nodes
+Nsetn setx latn vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; same load on both latch nodes
+Nrstp rstx latp vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; same load on both latch nodes
+Nrstn rstx latp vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; same load on both latch nodes
+Nqp1 qx rstx vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; series pFETs of the NOR
+Nqp2 q qb qx vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; series pFETs of the NOR
+Nqn1 q rstx vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; NOR pull-down
+Nqn2 q qb vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; NOR pull-down
+Nqbp1 qbx setx vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; series pFETs of the NOR
+Nqbp2 qb q qbx vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; series pFETs of the NOR
+Nqbn1 qb setx vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; NOR pull-down
+Nqbn2 qb q vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; NOR pull-down
+Noutp cmpout qb vdd vdd pmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; drives a flip-flop input and the route to the logic
+Noutn cmpout qb vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; drives a flip-flop input and the route to the logic
 
 * WIRE LOADS
 Cw_swap0b swap0b vss {0.15f*wirescale}

@@ -1,35 +1,35 @@
 .subckt slice vdd vss vbref mainp mainn postp postn enmain enpost txp txn
 
 * MAIN PAIR
-Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=40 ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
+Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; keeps the pair source near 0.3 V at ss so the tail stays saturated
+Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; keeps the pair source near 0.3 V at ss so the tail stays saturated
+Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=3.28u pdej=3.28u ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
 
 * POST PAIR
 * Crossed onto the pads so that the post stream subtracts.
-Npostp txp postp postsource vss nmos_slvt l=21n nfin=96 ; same as the main pair
-Npostn txn postn postsource vss nmos_slvt l=21n nfin=96 ; same as the main pair
-Nposttail postsource postgate vss vss nmos_lvt l=21n nfin=40 ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
+Npostp txp postp postsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; same as the main pair
+Npostn txn postn postsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; same as the main pair
+Nposttail postsource postgate vss vss nmos_lvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=3.28u pdej=3.28u ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
 
 * MAIN TAIL GATE SWITCH
 * Each enable switches its tail gate between vbref and vss, because a series switch has no headroom under the pads.
 * The main pair runs only while the post pair is off, so an enabled post pair takes the slice over.
-Nmainnandp1 mainblock enmain vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nmainnandp2 mainblock postoff vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nmainnandn1 mainblock enmain mainnand vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nmainnandn2 mainnand postoff vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nmaininvp mainpass mainblock vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Nmaininvn mainpass mainblock vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Nmainpassn vbref mainpass maingate vss nmos_lvt l=21n nfin=2 ; passes vbref with no DC current, size sets settling only
-Nmainpassp vbref mainblock maingate vdd pmos_lvt l=21n nfin=2 ; passes vbref near the top where the nFET is weak
-Nmaingnd maingate mainblock vss vss nmos_lvt l=21n nfin=2 ; holds the tail gate low when disabled
+Nmainnandp1 mainblock enmain vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nmainnandp2 mainblock postoff vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nmainnandn1 mainblock enmain mainnand vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nmainnandn2 mainnand postoff vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nmaininvp mainpass mainblock vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nmaininvn mainpass mainblock vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Nmainpassn vbref mainpass maingate vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; passes vbref with no DC current, size sets settling only
+Nmainpassp vbref mainblock maingate vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; passes vbref near the top where the nFET is weak
+Nmaingnd maingate mainblock vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; holds the tail gate low when disabled
 
 * POST TAIL GATE SWITCH
-Npostinvp postoff enpost vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Npostinvn postoff enpost vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Npostpassn vbref enpost postgate vss nmos_lvt l=21n nfin=2 ; passes vbref with no DC current, size sets settling only
-Npostpassp vbref postoff postgate vdd pmos_lvt l=21n nfin=2 ; passes vbref near the top where the nFET is weak
-Npostgnd postgate postoff vss vss nmos_lvt l=21n nfin=2 ; holds the tail gate low when disabled
+Npostinvp postoff enpost vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Npostinvn postoff enpost vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Npostpassn vbref enpost postgate vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; passes vbref with no DC current, size sets settling only
+Npostpassp vbref postoff postgate vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; passes vbref near the top where the nFET is weak
+Npostgnd postgate postoff vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; holds the tail gate low when disabled
 
 * WIRE LOADS
 Cw_txp txp vss {0.15f*wirescale}

@@ -1,17 +1,17 @@
 .subckt slice_main vdd vss vbref mainp mainn enmain txp txn
 
 * MAIN PAIR
-Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=40 ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
+Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; keeps the pair source near 0.3 V at ss so the tail stays saturated
+Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; keeps the pair source near 0.3 V at ss so the tail stays saturated
+Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=3.28u pdej=3.28u ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
 
 * TAIL GATE SWITCH
 * The enable switches the tail gate between vbref and vss, because a series switch has no headroom under the pads.
-Ninvp mainoff enmain vdd vdd pmos_lvt l=21n nfin=1 ; static control, minimum size
-Ninvn mainoff enmain vss vss nmos_lvt l=21n nfin=1 ; static control, minimum size
-Npassn vbref enmain maingate vss nmos_lvt l=21n nfin=2 ; passes vbref with no DC current, size sets settling only
-Npassp vbref mainoff maingate vdd pmos_lvt l=21n nfin=2 ; passes vbref near the top where the nFET is weak
-Ngnd maingate mainoff vss vss nmos_lvt l=21n nfin=2 ; holds the tail gate low when disabled
+Ninvp mainoff enmain vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Ninvn mainoff enmain vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; static control, minimum size
+Npassn vbref enmain maingate vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; passes vbref with no DC current, size sets settling only
+Npassp vbref mainoff maingate vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; passes vbref near the top where the nFET is weak
+Ngnd maingate mainoff vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; holds the tail gate low when disabled
 
 * WIRE LOADS
 Cw_txp txp vss {0.15f*wirescale}

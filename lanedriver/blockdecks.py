@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import lanedeck, measure
+from lanedriver import benchclock, lanedeck, measure
 from model.params import POST_ENABLES, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -673,6 +673,7 @@ def read_duty(path):
 RATE_RELEASE = 2.05e-9
 RATE_EDGE = 4.013e-9
 RATE_STOP = 10.5e-9
+RATE_CLOCK_RISE = 0.1075e-9
 # The settling moved by 0.6 ps from a 2 ps to a 4 ps largest step (ss, seed 1) for 40 % less CPU
 RATE_STEP = 4e-12
 
@@ -682,10 +683,7 @@ def rate_deck(header, netlist, waveform="rate.txt"):
     lines = ["clock path full to half speed", *includes(header, netlist), "",
              ".param period=80p", "* SUPPLY", "Vdd vdd 0 {vdd}", "",
              "* REFERENCE CURRENT, 100 UA WITH A 10 MEG SOURCE RESISTANCE", "Iref 0 iref 100u", "Rirefsource iref 0 10Meg", "",
-             "* 12.5 GHZ CLOCK, 0.6 V OPEN CIRCUIT PER SIDE BEHIND 50 OHM",
-             "Vclkp clkpsrc 0 pulse(0 0.6 0.1n 15p 15p {period/2-15p} {period})",
-             "Vclkn clknsrc 0 pulse(0.6 0 0.1n 15p 15p {period/2-15p} {period})",
-             "Rclkp clkpsrc padp 50", "Rclkn clknsrc padn 50", "",
+             *benchclock.sources(RATE_CLOCK_RISE, "padp", "padn"), "",
              "* HOST CONTROLS THROUGH 200 OHM",
              f"Vrst rstsrc 0 pwl(0 {{vdd}} {RATE_RELEASE:.5e} {{vdd}} {RATE_RELEASE + 20e-12:.5e} 0)", "Rrst rstsrc rst 200",
              f"Vhalf halfsrc 0 pwl(0 0 {RATE_EDGE:.5e} 0 {RATE_EDGE + 20e-12:.5e} {{vdd}})", "Rhalf halfsrc half 200", "",

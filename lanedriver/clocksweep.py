@@ -9,7 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import measure
+from lanedriver import benchclock, measure
+
+# First rising midpoint of the bench clock
+CLOCK_FIRST_RISE = 0.1075e-9
 
 ROOT = Path(__file__).resolve().parent.parent
 NGRUN = ROOT / "benches" / "ngrun"
@@ -64,11 +67,7 @@ def sweep_deck(release, waveform="sweep.txt", cell="circuits/div2.sp"):
         "Iref 0 iref 100u",
         "Rirefsource iref 0 10Meg",
         "",
-        "* 12.5 GHZ CLOCK, 0.6 V OPEN CIRCUIT PER SIDE BEHIND 50 OHM, 15 PS EDGES",
-        "Vclkp clkpsrc 0 pulse(0 0.6 0.1n 15p 15p {period/2-15p} {period})",
-        "Vclkn clknsrc 0 pulse(0.6 0 0.1n 15p 15p {period/2-15p} {period})",
-        "Rclkp clkpsrc padp 50",
-        "Rclkn clknsrc padn 50",
+        *benchclock.sources(CLOCK_FIRST_RISE, "padp", "padn"),
         "",
         "* HOST CONTROLS THROUGH 200 OHM, 20 PS RESET EDGE",
         f"Vrst rstsrc 0 pwl(0 0 100p {{vdd}} {release:.5e} {{vdd}} {release + 20e-12:.5e} 0)",

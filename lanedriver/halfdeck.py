@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lanedriver import lanedeck, link, measure, timing
+from lanedriver import benchclock, lanedeck, link, measure, timing
 
 UI = 80e-12                  # half speed, 12.5 Gb/s
 INPUT_PERIOD = 4 * UI        # each 4:2 input carries every fourth bit
@@ -37,11 +37,7 @@ def _common(header, netlist, bias_start, vdd):
              "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
              "Xbias vdd 0 iref_node vbcs vbref bias", ""]
     rise = EDGE / 0.8
-    width = CLOCK_PERIOD / 2 - rise
-    lines += ["* BENCH CLOCK, 50 OHM A SIDE",
-              f"Vckp ckp_src 0 pulse(0 0.4 0 {rise:.3e} {rise:.3e} {width:.4e} {CLOCK_PERIOD:.4e})",
-              f"Vckn ckn_src 0 pulse(0.4 0 0 {rise:.3e} {rise:.3e} {width:.4e} {CLOCK_PERIOD:.4e})",
-              "Rckp ckp_src ckp_pad 50", "Rckn ckn_src ckn_pad 50", "",
+    lines += [*benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad"), "",
               "* HOST RESET AND HALF SPEED",
               f"Vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE:.4e} {{vdd}} {RST_RELEASE + rise:.4e} 0)",
               "Rrst rst_src rst 100", "Vhalf half_src 0 {vdd}", "Rhalf half_src half 100", "",

@@ -1,13 +1,15 @@
 import re
 from dataclasses import dataclass, field
 
-from lanedriver import measure
+from lanedriver import benchclock, measure
 
 BIT_RATE = 25e9
 UI = 1.0 / BIT_RATE
 WORD_BITS = 16
 WORD_PERIOD = WORD_BITS * UI
 CLOCK_PERIOD = 2 * UI
+# First rising midpoint of the bench clock, from which the reset release and first wclk edge are timed
+CLOCK_FIRST_RISE = 9.375e-12
 
 LEVELS = [
     "circuits/levels/ser2.sp",
@@ -83,16 +85,10 @@ def stimulus(setup):
         "Vrx vddrx 0 {vdd}",
         "Vss vss 0 0",
         "",
-        "* BENCH CLOCK, 50 OHM A SIDE",
     ]
-    period = CLOCK_PERIOD
     rise = setup.edge / 0.8
-    width = period / 2 - rise
+    lines += benchclock.sources(CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad")
     lines += [
-        f"Vckp ckp_src 0 pulse(0 0.4 0 {rise:.3e} {rise:.3e} {width:.4e} {period:.4e})",
-        f"Vckn ckn_src 0 pulse(0.4 0 0 {rise:.3e} {rise:.3e} {width:.4e} {period:.4e})",
-        "Rckp ckp_src ckp_pad 50",
-        "Rckn ckn_src ckn_pad 50",
         "",
         "* REFERENCE CURRENT, 100 UA WITH 1 MEG SOURCE RESISTANCE",
         "Iref vdd iref_node 100u",

@@ -131,3 +131,46 @@ def device_count(netlist, name):
     """FinFETs directly inside a subcircuit (kit cells: their M or N lines)."""
     cell = netlist.subcircuits[name.lower()]
     return sum(1 for element, _ in cell.elements if element[0].upper() in "NM")
+
+
+# JUNCTION AREAS
+# Per fin, the drain or source is one fin pitch wide (27 nm) and one gate pitch less a gate width long
+# (54 - 20 nm), and its sidewall runs round that length and the 7 nm fin. Every FinFET line of the IP
+# carries nfin times these as asej, adej, psej and pdej.
+FIN_PITCH = 27e-9
+GATE_PITCH = 54e-9
+GATE_WIDTH = 20e-9
+FIN_WIDTH = 7e-9
+FIN_JUNCTION_AREA = FIN_PITCH * (GATE_PITCH - GATE_WIDTH)
+FIN_JUNCTION_PERIMETER = 2 * (GATE_PITCH - GATE_WIDTH + FIN_WIDTH)
+JUNCTION_KEYS = ("asej", "adej", "psej", "pdej")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def junction_violations(text, name="netlist"):
+    """FinFET lines whose junction areas and perimeters are missing or not nfin times the per-fin values."""
+    problems = []
+    for line in _logical_lines(text):
+        tokens = line.split()
+        if tokens[0][0].upper() != "N" or not any(re.fullmatch(r"[np]mos_\w+", t, re.I) for t in tokens):
+            continue
+        values = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+        if "nfin" not in values:
+            problems.append(f"{name}: {tokens[0]} has no nfin")
+            continue
+        fins = int(values["nfin"])
+        expected = {"asej": FIN_JUNCTION_AREA, "adej": FIN_JUNCTION_AREA,
+                    "psej": FIN_JUNCTION_PERIMETER, "pdej": FIN_JUNCTION_PERIMETER}
+        for key in JUNCTION_KEYS:
+            if key not in values:
+                problems.append(f"{name}: {tokens[0]} has no {key}")
+            elif abs(_number(values[key]) / (fins * expected[key]) - 1) > 1e-3:
+                problems.append(f"{name}: {tokens[0]} has {key}={values[key]}, not {fins} fins' worth")
+    return problems

@@ -8,7 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import measure
+from lanedriver import benchclock, measure
+
+# First rising midpoint of the bench clock
+CLOCK_FIRST_RISE = 0.1075e-9
 
 ROOT = Path(__file__).resolve().parent.parent
 NGRUN = ROOT / "benches" / "ngrun"
@@ -169,11 +172,7 @@ def sweep_deck(index, waveform="sweep.txt"):
         "Iref 0 iref 100u",
         "Rirefsource iref 0 10Meg",
         "",
-        "* 12.5 GHZ CLOCK, 0.6 V OPEN CIRCUIT PER SIDE BEHIND 50 OHM, 15 PS EDGES",
-        "Vclkp clkpsrc 0 pulse(0 0.6 0.1n 15p 15p {period/2-15p} {period})",
-        "Vclkn clknsrc 0 pulse(0.6 0 0.1n 15p 15p {period/2-15p} {period})",
-        "Rclkp clkpsrc padp 50",
-        "Rclkn clknsrc padn 50",
+        *benchclock.sources(CLOCK_FIRST_RISE, "padp", "padn"),
         "",
         "* HOST CONTROLS THROUGH 200 OHM, HALF ASYNCHRONOUS TO THE CLOCK",
         f"Vrst rstsrc 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 20e-12:.6e} 0)",

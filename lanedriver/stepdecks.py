@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lanedriver import measure
+from lanedriver import benchclock, lanedeck, measure
 from model.params import POST_ENABLES
 
 UI = 40e-12
@@ -26,10 +26,7 @@ def final_step_deck(header, netlist, ratio, waveform):
     lines = [f"final stage and driver step at ratio {ratio:g}", f".include {header}", f".include {netlist}", "",
              "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Riref vdd iref 1meg",
              "Xbias vdd 0 iref vbcs vbref bias", "",
-             "* BENCH CLOCK, 50 OHM A SIDE, 15 PS EDGES",
-             f"Vckp ckpsrc 0 pulse(0 0.4 0 18.75p 18.75p 21.25p {CLOCK_PERIOD:.4e})",
-             f"Vckn cknsrc 0 pulse(0.4 0 0 18.75p 18.75p 21.25p {CLOCK_PERIOD:.4e})",
-             "Rckp ckpsrc ckpad 50", "Rckn cknsrc cknad 50", "",
+             *benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckpad", "cknad"), "",
              "* CLOCK PATH AT FULL SPEED, DIVIDERS IN RESET",
              "Vhold hold 0 {vdd}", "Vfull full 0 0",
              "Xclkin vdd 0 ckpad cknad vbcs cinp cinn clk_in",

@@ -8,7 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import measure
+from lanedriver import benchclock, measure
+
+# First rising midpoint of the bench clock
+CLOCK_FIRST_RISE = 0.5075e-9
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT_PS = 8.0
@@ -181,11 +184,7 @@ def timing_deck(speed, data_start=None):
         "Iref 0 iref 100u",
         "Rirefsource iref 0 10Meg",
         "",
-        "* 12.5 GHZ BENCH CLOCK, 0.6 V OPEN CIRCUIT PER SIDE BEHIND 50 OHM",
-        "Vclkp clkpsrc 0 pulse(0 0.6 0.5n 15p 15p 25p 80p)",
-        "Vclkn clknsrc 0 pulse(0.6 0 0.5n 15p 15p 25p 80p)",
-        "Rclkp clkpsrc padp 50",
-        "Rclkn clknsrc padn 50",
+        *benchclock.sources(CLOCK_FIRST_RISE, "padp", "padn"),
         "",
         "* HOST CONTROLS THROUGH 200 OHM",
         f"Vrst rstsrc 0 pwl(0 0 100p {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",

@@ -126,3 +126,29 @@ def test_lane_bench_has_no_seed_loop():
     assert "samples" not in bench
     source = (ROOT / "benches/lane.py").read_text()
     assert "delvtrand" not in source and "SIGNOFF_SEED" not in source
+
+
+# JUNCTION AREAS
+
+def test_every_device_of_the_ip_carries_junction_areas():
+    files = sorted((ROOT / "circuits").rglob("*.sp"))
+    assert len(files) > 20
+    problems = [p for path in files for p in netlist.junction_violations(path.read_text(), path.name)]
+    assert problems == []
+
+
+def test_device_without_junction_areas_is_found():
+    text = ("Npair out in tail vss nmos_lvt l=21n nfin=16 ; no areas\n"
+            "Ntail tail bias vss vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u\n")
+    assert netlist.junction_violations(text) == [f"netlist: Npair has no {key}" for key in netlist.JUNCTION_KEYS]
+
+
+def test_junction_area_of_another_fin_count_is_found():
+    # 16 fins' worth of area on an 8-fin device, a factor of 2
+    text = "Ntail tail bias vss vss nmos_lvt l=21n nfin=8 asej=1.469e-14 adej=7.344e-15 psej=0.656u pdej=0.656u\n"
+    assert netlist.junction_violations(text) == ["netlist: Ntail has asej=1.469e-14, not 8 fins' worth"]
+
+
+def test_garbled_junction_value_fails():
+    with pytest.raises(ValueError):
+        netlist.junction_violations("Na d g s b nmos_lvt nfin=1 asej=x adej=1 psej=1 pdej=1\n")

@@ -21,11 +21,11 @@ Vddload vddload 0 pwl(0 0 100p {vdd})
 Iref 0 iref 100u
 Rirefsource iref 0 10Meg
 
-* 12.5 GHZ CLOCK, 0.6 V OPEN CIRCUIT PER SIDE BEHIND 50 OHM, 15 PS EDGES
-Vclkp clkpsrc 0 pulse(0 0.6 0.5n 15p 15p {period/2-15p} {period})
-Vclkn clknsrc 0 pulse(0.6 0 0.5n 15p 15p {period/2-15p} {period})
-Rclkp clkpsrc padp 50
-Rclkn clknsrc padn 50
+* BENCH CLOCK, 12.5 GHZ SINE, 0.4 V PEAK TO PEAK OPEN CIRCUIT A SIDE BEHIND 50 OHM
+Vclkp clkp_src 0 sin(0.2 0.2 1.25e+10 5.07500e-10 0 0)
+Vclkn clkn_src 0 sin(0.2 -0.2 1.25e+10 5.07500e-10 0 0)
+Rclkp clkp_src padp 50
+Rclkn clkn_src padn 50
 
 * HOST CONTROLS THROUGH 200 OHM
 * The reset falls about 25 ps after a ckf rising edge and the next ckf rising edge samples it. ck42
