@@ -10,11 +10,15 @@ Rcentrebottom centre vss {12k*rscale} ; lower leg of the centre-tap divider, 50 
 Ccentre centre vss {500f*cscale} ; common-mode ground for the termination, settles in 1 ns with the 1.7k divider
 
 * CML BUFFER ON VBCS
-Rloadp vdd ckp {25k/64*rscale} ; constant-swing load for the 64-fin tail
-Rloadn vdd ckn {25k/64*rscale} ; matched to Rloadp
-Npairp ckn inp common vss nmos_lvt l=21n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=5.248u pdej=5.248u ; as wide as the tail, like the replica switch, so the tail sees the replica Vds
-Npairn ckp inn common vss nmos_lvt l=21n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=5.248u pdej=5.248u ; matched to Npairp
-Ntail common vbcs vss vss nmos_lvt l=21n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=5.248u pdej=5.248u ; 0.77 mA drives the mux input and the prescaler clock in under 5 ps
+* The bench clock gives the pair only 0.2 V of differential drive at its crests. A pair as wide as
+* the tail left about 16 % of the tail current on its off side there, and the prescaler clock swung
+* 191 mV a side at ss with passives 0.85. The pair is now 2.7 times the tail. The loads sit 9 % above
+* the replica ratio, because at ff, 125 C and 0.665 V a wider pair gained little more swing.
+Rloadp vdd ckp {25k/44*rscale} ; 9 % above the replica ratio for the 48-fin tail
+Rloadn vdd ckn {25k/44*rscale} ; matched to Rloadp
+Npairp ckn inp common vss nmos_lvt l=21n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=10.5u pdej=10.5u ; 2.7 times the tail, so the 0.2 V crests steer it at low density
+Npairn ckp inn common vss nmos_lvt l=21n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=10.5u pdej=10.5u ; matched to Npairp
+Ntail common vbcs vss vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.936u pdej=3.936u ; 0.62 mA at tt drives the mux input and the prescaler clock
 
 * WIRE LOADS
 Cw_inp inp vss {0.15f*wirescale}
