@@ -2,8 +2,8 @@
 
 import argparse
 import json
-from dataclasses import replace
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,10 +15,9 @@ from lanedriver.environment import use_project_python  # noqa: E402
 
 use_project_python(__file__)
 
-from lanedriver import blockdecks, blocks, lanedeck, link, measure, netlist, plots, stepdecks, timing  # noqa: E402
+from lanedriver import blockdecks, blocks, lanedeck, link, measure, netlist, patterndeck, plots, timing  # noqa: E402
 from model import plots as model_plots  # noqa: E402
 from model import bathtub_plot, pulse  # noqa: E402
-from model.params import POST_ENABLES  # noqa: E402
 
 # Mismatch seed of the lane run, one of the blocks bench's seeds
 LANE_SEED = 1
@@ -43,13 +42,29 @@ def environment():
     }
 
 
+# CPU seconds of each ngspice run, by deck path
+CPU_SECONDS = {}
+
+
+def cpu_per_bit(cpu_seconds, stop, ui):
+    """CPU seconds a simulated bit period of a run that ends at stop."""
+    if cpu_seconds is None or not cpu_seconds > 0:
+        raise ValueError(f"no CPU time for the run ({cpu_seconds!r})")
+    if stop is None or ui is None or not stop > 0 or not ui > 0:
+        raise ValueError(f"stop {stop!r} s and UI {ui!r} s must be positive")
+    return cpu_seconds / (stop / ui)
+
+
 def run_ngspice(folder, deck_name):
     osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(blockdecks.SPICEINIT.format(osdi=osdi, root=ROOT))
     log_path = folder / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[Path(folder) / deck_name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     text = log_path.read_text(errors="replace").lower()
     bad = [word for word in blockdecks.LOG_ERRORS if word in text]
     if result.returncode != 0 or bad:
@@ -63,7 +78,6 @@ def calibrate(env, setup):
     block_env = blocks.environment()
     netlist_path = blocks.seeded_netlist(block_env, LANE_SEED, folder / "blocks")
     run = blocks.measure_seed(block_env, LANE_SEED, folder / "blocks", netlist=netlist_path, with_corner=True)
-    run.params.step = final_stage_steps(env, netlist_path, run.params, folder / "steps", setup.ratio)
     params_path = folder / "params.json"
     run.params.save(params_path)
     codes_path = folder / "codes.json"
@@ -87,26 +101,29 @@ def calibrate(env, setup):
     # reference takes about 8 ns to settle at ss
     (folder / "bias.sp").write_text(lanedeck.bias_deck(env["header"], netlist_path))
     setup.bias_start = lanedeck.bias_start(run_ngspice(folder, "bias.sp").read_text(errors="replace"))
+
+    # The model's pad pulses come from the lane's own codes, so they are measured after the calibration
+    run.params.pattern = pattern_section(env, netlist_path, folder / "pattern", setup)
+    run.params.save(params_path)
     return run.params, netlist_path
 
 
 
-def final_stage_steps(env, netlist_path, params, folder, ratio):
-    """The model's steps through the clock path and final stage, as the pre-drivers see them in the lane."""
-    folder.mkdir(parents=True, exist_ok=True)
-    waves = {}
-    for setting in (1.0, ratio):
-        name = f"step_ratio{setting:g}"
-        (folder / f"{name}.sp").write_text(
-            stepdecks.final_step_deck(env["header"], netlist_path, setting, f"{name}.txt"))
-        run_ngspice(folder, f"{name}.sp")
-        waves[setting] = stepdecks.read_run(folder / f"{name}.txt")
+def pattern_section(env, netlist_path, folder, setup):
+    """The model's pad pulses and driver admittance: a PRBS7 pattern through the running clock path,
+    the 4:2 and final stages and the driver at the lane's codes into the bench pads."""
+    def run(run_folder, name, text):
+        (run_folder / f"{name}.sp").write_text(text)
+        return run_ngspice(run_folder, f"{name}.sp").read_text(errors="replace")
 
-    # Share of the main pair current left on the main stream at the ratio
-    main = params.driver.main_ma
-    kept = [main[k] for k in range(12) if k < 8 or not POST_ENABLES[ratio] >> (k - 8) & 1]
-    steps = stepdecks.final_steps(waves[1.0], waves[ratio], sum(kept) / sum(main))
-    return replace(params.step, ratio=ratio, time_ps=steps.time_ps, main_mv=steps.main_mv, post_mv=steps.post_mv)
+    codes = patterndeck.Codes(offset=setup.offset_code, tap=setup.tap_code, cmptrim=setup.cmptrim_code)
+    result = patterndeck.pad_pattern(env["header"], netlist_path, env["vdd"], folder, run, setup.ratio, codes,
+                                     setup.bias_start)
+    section = patterndeck.pattern_section(result, setup.ratio, codes)
+    log(f"lane: pad pattern misfit {section.residual_mv:.2f} mV rms, driver {section.driver_r_ohm:.2f} ohm and "
+        f"{section.driver_c_ff:.1f} fF a side, 4:2 inputs {result.feed_setup_ps:.1f} / {result.feed_hold_ps:.1f} ps "
+        "from ck42")
+    return section
 
 
 def lane(env, setup):
@@ -143,6 +160,11 @@ def lane(env, setup):
     # Model eye at the same corner, seed and ratio
     model_height, model_width, far_end = pulse.lane_eye(params, ratio=setup.ratio)
     height = 1e3 * settled_eye.eye_height
+
+    # The lane's own pads through the model's channel, over the same bits
+    grid, far_from_pads = pulse.far_end_from_pads(time, signals["tx"])
+    from_pads = link.link_check(grid, far_from_pads, sent, lanedeck.UI,
+                                t_start=setup.first_wclk_edge + EYE_START_WORDS * lanedeck.WORD_PERIOD)
     figures = {
         "bit_errors": result.errors,
         "bits_checked": result.bits_checked,
@@ -156,10 +178,15 @@ def lane(env, setup):
         "final_hold_ps": margins.hold_ps,
         "model_eye_height_mv": model_height,
         "model_eye_width_ui": model_width,
+        "pad_to_far_end_eye_mv": 1e3 * from_pads.eye_height,
+        "driver_r_ohm": params.pattern.driver_r_ohm,
+        "driver_c_ff": params.pattern.driver_c_ff,
+        "pattern_misfit_mv": params.pattern.residual_mv,
     }
     # A closed transistor eye leaves the agreement row without its figure, so the row fails
     if height > 0:
         figures["model_eye_error_pct"] = measure.relative_error_pct(model_height, height)
+        figures["pad_to_far_end_error_pct"] = measure.relative_error_pct(1e3 * from_pads.eye_height, height)
     else:
         log(f"lane: the transistor eye is closed ({height:.2f} mV), so the model is not compared")
     if result.inverted or settled_eye.inverted:
@@ -186,6 +213,12 @@ def main():
     if args.words:
         setup.words = args.words
     figures = lane(env, setup)
+
+    # Cost of the lane deck alone, ngspice's own user and system time
+    cpu = CPU_SECONDS.get(env["dir"] / "lane.sp")
+    per_bit = cpu_per_bit(cpu, setup.stop, lanedeck.UI)
+    figures.update(cpu_seconds=cpu, cpu_seconds_per_bit=per_bit)
+    log(f"lane: {cpu:.1f} CPU s for {setup.stop / lanedeck.UI:.0f} bit periods, {per_bit:.3f} CPU s a bit")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

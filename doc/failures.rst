@@ -388,15 +388,28 @@ Reset sweep at a 2 ps step
    within 1.2 ps.
 
 Eye loss since the clock-path changes (open)
-   The lane at seed 1 gives 59.0 mV and 0.774 UI at tt and 50.7 mV at ss in the wire-load run,
-   against 65.0 and 53.0 mV in the sign-off run of commit 6c88f17, while the model stays at 65 and
-   60 mV, so the model's error against the transistors grew from 1.4 to 10.4 % at tt and from 8.6
-   to 18.5 % at ss (limit 20 %). The worst bits at tt are isolated bits after runs of five, and the
-   far end wanders by about 8 mV with the running disparity of each 40-bit window, while the pads
-   wander by 1.5 mV. Between the two runs the rate mux, the dividers, cml2cmos and the bias cell
-   changed, the lane starts its words 0.57 ns later, and the new devices changed seed 1's draws and
-   its codes (offset 1, tap 0, comparator trim 10 against 3, 4 and 0). Which of these moved the eye
-   has not been run down yet.
+   The lane at seed 1 gave 65.0 mV at tt and 53.0 mV at ss in the sign-off run of commit 6c88f17,
+   59.0 and 50.7 mV after the clock-path changes, and with junction areas on every device it gives
+   53.2 and 32.3 mV (lane runs of the pattern model, schematic). Nothing after the pads takes part.
+   The lane's own pad waveform passed through the model's loaded channel gives its far-end eye
+   within 0.6 % at tt, 0.8 % at ss and 0.3 % at ff, so the channel, the start-up from the level held
+   before the first word and the running disparity are all in the model. The loss lies in the pad
+   waveform, and a PRBS7 pattern through the running clock path, the 4:2 and final stages and the
+   driver shows three effects that the one-edge step deck missed, since it stepped both 4:2 outputs
+   together with the dividers held:
+
+   - Each final-stage mux passes part of its unselected input, whose latch already holds the next
+     bit, so a bit shows during the UI before its own. At the mux output this is about 16 % of a
+     bit's pulse at tt and 22 % at ss, and it reaches the pads as a bump of about 25 mV at the edge
+     that opens that UI. Taken out of the model's pulses, it would give back 2.8 mV of eye at tt and
+     7.3 mV at ss.
+   - Odd bits are shorter at the pads than even ones, by 2.6 ps at tt and 3.8 ps at ss.
+   - An edge lands with the bit after it, which the model's edge term carries and which costs 1.9 mV
+     at tt and 5.2 mV at ss.
+
+   The leak is larger at ss, where ckf swings 283 mV a side against 320 mV at tt, so the rate mux
+   and the ckf buffer are the likely clock-path changes behind it. Commit 6c88f17 was not run again
+   to split the changes, and no fix has been made.
 
 Word port
 ---------

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from lanedriver import blockdecks as decks
-from lanedriver import lanedeck, mismatch
+from lanedriver import lanedeck, mismatch, patterndeck
 from lanedriver.lanedeck import LEVELS
 from model import params as model
 from model.params import RATIOS, TAP_RATIOS, ratio_key
@@ -22,7 +22,6 @@ TAP_CODES = (-31, -16, 0, 16, 31)
 # code 12, 1.3 beyond 16 at tt), so the codes are dense where the parked codes fall.
 TRIM_CODES = (-31, -16, -12, -8, -4, 0, 4, 8, 12, 16, 31)
 TRIM_GUESS_MV = 1.5
-BENCH_PAD_FF = 150.0
 NOMINAL_RATIOS = {1.0: 1.0, 1.5: 1.5, 2.0: 2.0, 3.0: 3.0}
 STEP_RATIO = 2.0
 
@@ -279,7 +278,8 @@ def cpu_seconds():
 
 
 def measure_corner(env, netlist, folder):
-    """Step responses at ratio 2, wake time, final-stage duty-cycle error and rate-change settling."""
+    """Step responses at ratio 2 with the driver's output admittance, wake time, final-stage duty-cycle
+    error and rate-change settling."""
     folder = Path(folder)
     texts = [decks.step_deck(env.header, netlist, STEP_RATIO, step=step) for step in (2e-12, 1.5e-12, 2.5e-12)]
     # A seed whose operating point fails takes the bias cell's own as a nodeset
@@ -291,10 +291,13 @@ def measure_corner(env, netlist, folder):
     duty = decks.read_duty(folder / "duty.txt")
     decks.run(folder, "rate", decks.rate_deck(env.header, netlist))
     settle = decks.read_rate(folder / "rate.txt", env.vdd)
-    # Output resistance by calculation (the 50 ohm back termination), capacitance from the .ac
-    driver_c = step.pad_c_total_ff - BENCH_PAD_FF
+    # Output admittance from the .ac at the pads, running with codes 0
+    decks.run(folder, "impedance", patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(),
+                                                              "impedance.txt"))
+    frequency, impedance = patterndeck.read_impedance(folder / "impedance.txt")
+    driver_r, driver_c = patterndeck.output_rc(frequency, patterndeck.driver_admittance(frequency, impedance))
     return (model.Step(ratio=STEP_RATIO, time_ps=step.time_ps, main_mv=step.main_mv, post_mv=step.post_mv,
-                       driver_r_ohm=50.0 * env.rscale, driver_c_ff=driver_c),
+                       driver_r_ohm=driver_r, driver_c_ff=driver_c),
             model.Timing(dcd_ps=duty * 1e12, wake_ns=step.wake_ns, rate_settle_ns=settle * 1e9))
 
 

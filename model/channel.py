@@ -317,6 +317,11 @@ class Channel:
         load = 1 / receiver_ohm + 2j * np.pi * np.asarray(f, dtype=float) * pad_f
         return loaded_transimpedance(self.abcd(f), source_admittance, load).mean(0)
 
+    def voltage_transfer(self, f, pad_f=PAD_F, receiver_ohm=RECEIVER_OHM):
+        """Far-end over near-end differential voltage with the far pads and termination, mean of the two sides."""
+        load = 1 / receiver_ohm + 2j * np.pi * np.asarray(f, dtype=float) * pad_f
+        return loaded_voltage_transfer(self.abcd(f), load).mean(0)
+
 
 def loaded_transimpedance(abcd, source_admittance, load_admittance):
     """V2 / I for a Norton source I with its admittance at port 1 and a load at port 2.
@@ -326,6 +331,12 @@ def loaded_transimpedance(abcd, source_admittance, load_admittance):
     """
     a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
     return 1 / (source_admittance * (a + b * load_admittance) + c + d * load_admittance)
+
+
+def loaded_voltage_transfer(abcd, load_admittance):
+    """V2 / V1 with a load at port 2: V1 = (A + B YL) V2 (Pozar, section 4.4)."""
+    a, b = abcd[..., 0, 0], abcd[..., 0, 1]
+    return 1 / (a + b * load_admittance)
 
 
 def driver_admittance(f, driver_r_ohm, driver_c_ff, pad_f=PAD_F):

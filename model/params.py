@@ -106,8 +106,34 @@ class Step:
     time_ps: list
     main_mv: list
     post_mv: list
-    driver_r_ohm: float         # driver's own output resistance per side (back termination)
+    driver_r_ohm: float         # driver's own output resistance per side, from the .ac at the pads
     driver_c_ff: float          # driver's own capacitance per side at the pad, bench pad excluded
+
+
+@dataclass
+class Pattern:
+    """Pad responses to one bit launched on each ckf edge, from a PRBS7 pattern into the bench pads.
+
+    The pads carry 150 fF and 50 ohm to vdd a side. The pad differential is
+        v(t) = level + sum over bits n of (d[n] - 1/2) pulse(t - n UI) + e[n] edge(t - n UI),
+        e[n] = 4 (d[n-1] - 1/2)(d[n] - 1/2)(d[n+1] - 1/2),
+    with even_mv and even_edge_mv for the bits of even n and odd_mv and odd_edge_mv for the odd
+    ones. A pulse is the change from a 0 to a 1, with the post tap of the same bit one UI later.
+    time_ps runs from the lead before the bit's own UI. The driver's output admittance a side,
+    comparator included and bench pad excluded, is driver_r_ohm in parallel with driver_c_ff.
+    """
+
+    ratio: float
+    ui_ps: float
+    time_ps: list
+    even_mv: list
+    odd_mv: list
+    even_edge_mv: list
+    odd_edge_mv: list
+    residual_mv: float          # rms misfit of the pulses to the pattern
+    driver_r_ohm: float
+    driver_c_ff: float
+    codes: dict                 # offset, tap and cmptrim codes of the run
 
 
 @dataclass
@@ -127,6 +153,7 @@ class LaneParams:
     comparator: Comparator
     step: Step = None
     timing: Timing = None
+    pattern: Pattern = None
     notes: list = field(default_factory=list)
 
     def save(self, path):
@@ -141,7 +168,7 @@ def _transfer(data, name):
 
 
 def load(path):
-    """Read a parameter file written by a bench; every section but step and timing is required."""
+    """Read a parameter file written by a bench; every section but step, timing and pattern is required."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such parameter file")
@@ -155,8 +182,9 @@ def load(path):
         comparator["trim"] = _transfer(comparator["trim"], "trim")
         step = Step(**data["step"]) if data.get("step") else None
         timing = Timing(**data["timing"]) if data.get("timing") else None
+        pattern = Pattern(**data["pattern"]) if data.get("pattern") else None
         return LaneParams(corner=data["corner"], seed=int(data["seed"]), wirescale=float(data["wirescale"]),
                           source=data["source"], driver=Driver(**driver), comparator=Comparator(**comparator),
-                          step=step, timing=timing, notes=list(data.get("notes", [])))
+                          step=step, timing=timing, pattern=pattern, notes=list(data.get("notes", [])))
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise ValueError(f"{path}: not a lane parameter file ({error!r})") from None

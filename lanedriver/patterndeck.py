@@ -1,0 +1,332 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from lanedriver import benchclock, lanedeck, measure, timing
+from lanedriver.blockdecks import code_bits
+from model import params as model
+from model import pulse
+from model.params import POST_ENABLES
+
+UI = 40e-12
+INPUT_PERIOD = 4 * UI        # each 4:2 input carries every fourth bit
+RST_RELEASE = 1.245e-9       # as in the lane, between two bench clock edges
+CLOCK_RUN = 2.6e-9
+DATA_AFTER = 1.6e-9          # first 4:2 input change at the first ck42 rise after this
+INPUT_LAG = 0.0              # inputs start to change at a ck42 rise, midway between its sampling edges
+BITS = 272                   # two PRBS7 periods and a lead-in, a whole number of 4:2 periods
+SEED = 0x7F
+LATENCY_ROOM = 0.5e-9        # 4:2 stage, final stage, pre-drivers and slices after the last input change
+STEP = 2e-12
+EDGE = 15e-12
+BENCH_PAD = "150f"
+BENCH_LOAD_OHM = 50.0
+FEED_MARGIN = 0.3 * INPUT_PERIOD
+
+# Serial bit k rides on input (k mod 4) of the 4:2 stage, in the tree's order: the even ser2 takes
+# bits 0 and 2 of each group of four, the odd one bits 1 and 3
+INPUTS = {0: "a0", 2: "b0", 1: "a1", 3: "b1"}
+
+# Output impedance from a differential probe at the pads
+AC_POINTS = "ac lin 20 1e9 20e9"
+IMPEDANCE_BAND = (1e9, 20e9)
+
+
+@dataclass(frozen=True)
+class Codes:
+    offset: int = 0
+    tap: int = 0
+    cmptrim: int = 0
+
+
+def bits():
+    return measure.prbs7(BITS, state=SEED)
+
+
+# DECK PARTS
+
+def _driver_and_comparator(ratio, codes):
+    """Driver at the ratio with the codes, and the sense comparator idle on the pads as tx_lane has it."""
+    enables = POST_ENABLES[float(ratio)]
+    ports = ["vdd", "0", "vbcs", "vbref", "zero", "mainp", "mainn", "postp", "postn"]
+    ports += [f"post{k}" for k in range(3, -1, -1)] + ["zero"] * 12
+    ports += [f"off{k}" for k in range(5, -1, -1)] + [f"tap{k}" for k in range(5, -1, -1)] + ["txp", "txn"]
+    lines = ["* CONTROLS", "Vzero zero 0 0"]
+    lines += [f"Vpost{k} post{k} 0 {{vdd*{(enables >> k) & 1}}}" for k in range(4)]
+    for prefix, value in (("off", codes.offset), ("tap", codes.tap), ("trim", codes.cmptrim)):
+        lines += [f"V{prefix}{k} {prefix}{k} 0 {{vdd*{bit}}}" for k, bit in zip(range(5, -1, -1), code_bits(value))]
+    lines += ["", "* DRIVER, SENSE COMPARATOR IDLE, 150 FF PADS AND 50 OHM TO VDD",
+              "Xdriver " + " ".join(ports) + " driver",
+              "Xcmp vdd 0 txp txn zero zero zero " + " ".join(f"trim{k}" for k in range(5, -1, -1))
+              + " cmpout sense_cmp",
+              f"Cpadp txp 0 {BENCH_PAD}", f"Cpadn txn 0 {BENCH_PAD}",
+              f"Rfarp txp vdd {BENCH_LOAD_OHM:g}", f"Rfarn txn vdd {BENCH_LOAD_OHM:g}"]
+    return lines
+
+
+def _clock_path(header, netlist, bias_start, vdd):
+    """Supply, bias, bench clock and the full-speed clock path with the dividers released."""
+    rise = EDGE / 0.8
+    lines = [f".include {header}", f".include {netlist}", "",
+             "* SUPPLY AND REFERENCE CURRENT", "Vdd vdd 0 {vdd}",
+             "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
+             "Xbias vdd 0 iref_node vbcs vbref bias", "",
+             *benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad"), "",
+             "* HOST RESET, FULL SPEED",
+             f"Vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE:.4e} {{vdd}} {RST_RELEASE + rise:.4e} 0)",
+             "Rrst rst_src rst 100", "Vhalf half_src 0 0", "Rhalf half_src half 100", "",
+             "* CLOCK PATH",
+             "Xclkin vdd 0 ckp_pad ckn_pad vbcs cinp cinn clk_in",
+             "Xprescaler vdd 0 cinp cinn rst chalfp chalfn div2",
+             "Xratemux vdd 0 vbcs cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
+             "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2",
+             "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2", ""]
+    # The input's centre tap starts at its divider's 6/7 of vdd, because from 0 V its 500 fF take
+    # 2.5 ns to charge and the prescaler runs free until then
+    start = {net.removeprefix("xlane."): value for net, value in bias_start.items()}
+    start.update({f"xclkin.{net}": vdd * 6 / 7 for net in ("centre", "inp", "inn")})
+    return lines, ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items())
+
+
+def _input_source(name, levels, first_change):
+    """CML data source of one 4:2 input through 200 ohm, one level a 4:2 period."""
+    points = [(0.0, levels[0])]
+    for period in range(1, len(levels)):
+        if levels[period] != levels[period - 1]:
+            when = first_change + (period - 1) * INPUT_PERIOD
+            points += [(when, levels[period - 1]), (when + EDGE / 0.8, levels[period])]
+    high, low = "{vdd}", "{vdd-0.3*vdd/0.7}"
+    text_p = " ".join(f"{t:.6e} {high if v else low}" for t, v in points)
+    text_n = " ".join(f"{t:.6e} {low if v else high}" for t, v in points)
+    return [f"V{name}p {name}p_src 0 pwl({text_p})", f"R{name}p {name}p_src {name}p 200",
+            f"V{name}n {name}n_src 0 pwl({text_n})", f"R{name}n {name}n_src {name}n 200"]
+
+
+# DECKS
+
+def clock_deck(header, netlist, bias_start, vdd, waveform):
+    """Clock path with the 4:2 stage and the final stage as its loads, for the ck42 edges."""
+    lines, start = _clock_path(header, netlist, bias_start, vdd)
+    lines = ["lanedriverslice clock path at full speed, for the pattern deck"] + lines
+    lines += ["* 4:2 STAGE AND FINAL STAGE AS CLOCK LOADS, INPUTS HELD",
+              "Xload0 vdd 0 vdd vdd vdd vdd ck42n ck42p evenp evenn ser2",
+              "Xload1 vdd 0 vdd vdd vdd vdd ck42n ck42p oddp oddn ser2",
+              "Xfinal vdd 0 evenp evenn oddp oddn ckfp ckfn mainp mainn postp postn final_stage", "",
+              start, ".options klu", ".save v(ck42p) v(ck42n)",
+              f".tran {STEP:.3e} {CLOCK_RUN:.4e} uic", ".control", "run",
+              f"wrdata {waveform} v(ck42p)-v(ck42n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pattern_deck(header, netlist, bias_start, vdd, ratio, codes, first_change, waveform):
+    """PRBS7 through the 4:2 stage, final stage and driver into the bench pads, on the running clock path."""
+    lines, start = _clock_path(header, netlist, bias_start, vdd)
+    lines = [f"lanedriverslice pad pattern at ratio {ratio:g}"] + lines
+    sent = bits()
+    lines.append("* 4:2 INPUTS, ONE BIT OF EVERY FOUR EACH")
+    for offset, name in INPUTS.items():
+        lines += _input_source(name, [int(b) for b in sent[offset::4]], first_change)
+    lines += ["", "* 4:2 STAGE AND FINAL STAGE",
+              "Xser4_0 vdd 0 a0p a0n b0p b0n ck42n ck42p evenp evenn ser2",
+              "Xser4_1 vdd 0 a1p a1n b1p b1n ck42n ck42p oddp oddn ser2",
+              "Xfinal vdd 0 evenp evenn oddp oddn ckfp ckfn mainp mainn postp postn final_stage", ""]
+    lines += _driver_and_comparator(ratio, codes)
+    stop = first_change + (BITS // 4) * INPUT_PERIOD + LATENCY_ROOM
+    lines += ["", start, ".options klu",
+              ".save v(txp) v(txn) v(ckfp) v(ckfn) v(ck42p) v(ck42n) "
+              + " ".join(f"v({name}p) v({name}n)" for name in INPUTS.values()),
+              f".tran {STEP:.3e} {stop:.4e} uic", ".control", "run",
+              f"wrdata {waveform} v(txp)-v(txn) v(ckfp)-v(ckfn) v(ck42n)-v(ck42p) "
+              + " ".join(f"v({name}p)-v({name}n)" for name in INPUTS.values()),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def impedance_deck(header, netlist, ratio, codes, waveform):
+    """Small-signal pad impedance of the driver and comparator, running with a repeated 1 on both streams.
+
+    A differential probe current of 1 A goes into txp and out of txn, so v(txp)-v(txn) is the
+    differential impedance of driver, comparator and bench load together.
+    """
+    lines = [f"lanedriverslice driver output impedance at ratio {ratio:g}", f".include {header}",
+             f".include {netlist}", "", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}",
+             "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg", "Xbias vdd 0 iref_node vbcs vbref bias", "",
+             "* PRE-DRIVER INPUTS HELD AT 1 THROUGH 200 OHM, CML LEVELS",
+             "Vhigh high 0 {vdd}", "Vlow low 0 {vdd-0.3*vdd/0.7}",
+             "Rmainp high mainp 200", "Rmainn low mainn 200", "Rpostp high postp 200", "Rpostn low postn 200", ""]
+    lines += _driver_and_comparator(ratio, codes)
+    lines += ["", "* DIFFERENTIAL PROBE", "Iprobe txn txp dc 0 ac 1", "",
+              ".options klu", ".control", AC_POINTS, "let zdiff = v(txp)-v(txn)",
+              f"wrdata {waveform} real(zdiff) imag(zdiff)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RESULTS
+
+def ck42_rise_after(time, ck42, after):
+    """First rising zero crossing of the differential ck42 after a time, with a full-speed period after it."""
+    time, ck42 = np.asarray(time, float), np.asarray(ck42, float)
+    if time.ndim != 1 or time.shape != ck42.shape or time.size < 2:
+        raise ValueError("ck42 waveform must be two equal one-dimensional arrays")
+    if not np.all(np.isfinite(ck42)):
+        raise ValueError("ck42 waveform holds values that are not finite")
+    rises = timing.rising_crossings(time, ck42)
+    rises = rises[rises > after]
+    if rises.size < 3:
+        raise ValueError(f"ck42 has {rises.size} rising edges after {after:.3e} s, so the divider did not start")
+    periods = np.diff(rises[:3])
+    if np.any(np.abs(periods - INPUT_PERIOD) > 0.1 * INPUT_PERIOD):
+        raise ValueError(f"ck42 periods {np.round(periods * 1e12, 1)} ps, not the {INPUT_PERIOD * 1e12:.0f} ps "
+                         "of full speed")
+    return float(rises[0])
+
+
+WAVEFORM_COLUMNS = ["tx", "ckf", "ck42_falling", *INPUTS.values()]
+
+
+def read_pattern(path):
+    time, values = measure.read_wrdata(path, columns=2 * len(WAVEFORM_COLUMNS))
+    return time, dict(zip(WAVEFORM_COLUMNS, values.T))
+
+
+def feed_margins(time, signals, first_change):
+    """4:2 inputs against the falling ck42 edges that sample them."""
+    return timing.final_stage_margins(time, {name: signals[name] for name in INPUTS.values()},
+                                      signals["ck42_falling"], first_change)
+
+
+def read_impedance(path):
+    """Frequency and complex differential impedance from the impedance deck's wrdata file."""
+    frequency, values = measure.read_wrdata(path, columns=4)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError(f"{path}: not an impedance record over three or more rising frequencies")
+    return frequency, values[:, 0] + 1j * values[:, 1]
+
+
+def driver_admittance(f, z_differential, pad_f=150e-15, load_ohm=BENCH_LOAD_OHM):
+    """Admittance a side of driver and comparator: the probe's impedance less the bench pad and load."""
+    f = np.asarray(f, float)
+    side = 2 / np.asarray(z_differential, complex)
+    return side - 1 / load_ohm - 2j * np.pi * f * pad_f
+
+
+def output_rc(f, admittance, band=IMPEDANCE_BAND):
+    """Parallel R and C a side that fit the measured admittance over the band (ohm, fF).
+
+    G is the band's mean conductance and C the least-squares slope of the susceptance through
+    the origin.
+    """
+    f = np.asarray(f, float)
+    admittance = np.asarray(admittance, complex)
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("fewer than three impedance points inside the band")
+    omega, y = 2 * np.pi * f[inside], admittance[inside]
+    conductance = float(np.mean(y.real))
+    capacitance = float(np.sum(omega * y.imag) / np.sum(omega ** 2))
+    if not conductance > 0 or not capacitance > 0:
+        raise ValueError(f"driver conductance {conductance:.4g} S and capacitance {capacitance:.4g} F "
+                         "are not those of a back-terminated driver")
+    return 1 / conductance, capacitance * 1e15
+
+
+# RUN
+
+@dataclass
+class PadPattern:
+    time: np.ndarray             # s
+    tx: np.ndarray               # pad differential, V
+    bits: np.ndarray             # serial bits sent, bit 0 first
+    first_change: float          # first 4:2 input change, s
+    feed_setup_ps: float         # 4:2 inputs against falling ck42
+    feed_hold_ps: float
+    frequency: np.ndarray        # impedance probe, Hz
+    admittance: np.ndarray       # driver and comparator a side, S
+    driver_r_ohm: float
+    driver_c_ff: float
+
+
+def pad_pattern(header, netlist, vdd, folder, run, ratio, codes, bias_start):
+    """Pad waveform of the PRBS7 pattern and the driver's output admittance at the lane's codes.
+
+    run(folder, name, text) runs ngspice on a deck and returns its log.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    run(folder, "impedance", impedance_deck(header, netlist, ratio, codes, "impedance.txt"))
+    frequency, z_differential = read_impedance(folder / "impedance.txt")
+    admittance = driver_admittance(frequency, z_differential)
+    driver_r, driver_c = output_rc(frequency, admittance)
+
+    run(folder, "clock", clock_deck(header, netlist, bias_start, vdd, "clock.txt"))
+    time, values = measure.read_wrdata(folder / "clock.txt", columns=2)
+    first_change = ck42_rise_after(time, values[:, 0], DATA_AFTER) + INPUT_LAG
+
+    # The loads of the whole deck can start the dividers a ckf period away from the clock run, so the
+    # sources are placed again from the run's own ck42 when they land near its sampling edges
+    for attempt in range(2):
+        run(folder, "pattern", pattern_deck(header, netlist, bias_start, vdd, ratio, codes, first_change,
+                                            "pattern.txt"))
+        time, signals = read_pattern(folder / "pattern.txt")
+        feed = feed_margins(time, signals, first_change)
+        if min(feed.setup_ps, feed.hold_ps) * 1e-12 >= FEED_MARGIN:
+            break
+        if attempt:
+            raise ValueError(f"pattern deck: the 4:2 inputs change {feed.setup_ps:.1f} ps before and "
+                             f"{feed.hold_ps:.1f} ps after the ck42 edges that sample them, twice")
+        first_change += (feed.setup_ps - feed.hold_ps) / 2 * 1e-12
+    return PadPattern(time=time, tx=signals["tx"], bits=bits(), first_change=first_change,
+                      feed_setup_ps=feed.setup_ps, feed_hold_ps=feed.hold_ps, frequency=frequency,
+                      admittance=admittance, driver_r_ohm=driver_r, driver_c_ff=driver_c)
+
+
+# PAD PULSES
+
+PREFIX = 8                   # bits before bit 0, the first group of four held twice
+SETTLE_BITS = 24             # bits after the first input change before the fit starts
+SEARCH = (-4 * UI, 12 * UI)  # launch of bit 0 at the pads after the first input change
+
+
+def stream():
+    """Serial bits as the pads carry them: each 4:2 input holds its first level before the pattern
+    and its last level after it, so the first and last groups of four repeat."""
+    sent = bits()
+    return np.concatenate([np.tile(sent[:4], PREFIX // 4), sent, np.tile(sent[-4:], 4)])
+
+
+def stream_start(time, tx, serial, ui, earliest, latest, first, last, points=16):
+    """Start of the UI of serial[0] at the pads: the shift of the UI windows from first to last whose
+    mean pad values correlate best with the bits. It lies half the edge's own delay after the launch."""
+    time, tx = np.asarray(time, float), np.asarray(tx, float)
+    starts = np.arange(earliest, latest, 0.5e-12)
+    index = np.arange(first, last)
+    inside = (np.arange(points) + 0.5) / points * ui
+    instants = starts[:, None, None] + index[None, :, None] * ui + inside[None, None, :]
+    if instants[0, 0, 0] < time[0] or instants[-1, -1, -1] > time[-1]:
+        raise ValueError("the search for the pattern's start runs outside the pad record")
+    means = np.interp(instants, time, tx).mean(axis=2)
+    means -= means.mean(axis=1, keepdims=True)
+    signs = np.asarray(serial, float)[index] - 0.5
+    scores = means @ signs / (np.linalg.norm(means, axis=1) * np.linalg.norm(signs) + 1e-30)
+    best = int(np.argmax(scores))
+    if best in (0, starts.size - 1):
+        raise ValueError("the pattern's start lies at the edge of its search range")
+    if scores[best] < 0.5:
+        raise ValueError(f"the pads follow the bits sent with a correlation of {scores[best]:.2f} at best")
+    return float(starts[best])
+
+
+def pattern_section(result, ratio, codes):
+    """The parameter file's Pattern section from a pad pattern: even and odd pulses by least squares."""
+    serial = stream()
+    tx_mv = 1e3 * np.asarray(result.tx, float)
+    earliest = result.first_change + SEARCH[0] - PREFIX * UI
+    latest = result.first_change + SEARCH[1] - PREFIX * UI
+    t_first = stream_start(result.time, tx_mv, serial, UI, earliest, latest, PREFIX + SETTLE_BITS,
+                           PREFIX + BITS - 8)
+    time_ps, *pulses, misfit = pulse.bit_pulses(result.time, tx_mv, serial, t_first, UI, PREFIX + SETTLE_BITS,
+                                                PREFIX + BITS)
+    even, odd, even_edge, odd_edge = ([round(float(v), 4) for v in values] for values in pulses)
+    return model.Pattern(ratio=float(ratio), ui_ps=UI * 1e12, time_ps=[round(t, 3) for t in time_ps],
+                         even_mv=even, odd_mv=odd, even_edge_mv=even_edge, odd_edge_mv=odd_edge,
+                         residual_mv=misfit, driver_r_ohm=result.driver_r_ohm, driver_c_ff=result.driver_c_ff,
+                         codes={"offset": codes.offset, "tap": codes.tap, "cmptrim": codes.cmptrim})
