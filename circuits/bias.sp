@@ -19,8 +19,8 @@ Rpcopy vdd pcopysource {180*rscale} ; 3:10 of Rpfold
 
 * SLICE REFERENCE
 * A full slice half carries the slice current, so its tail matches a slice tail in fins and density.
-Nrefpair copydrain vdd refsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; slice pair, gate at vdd like an on pair
-Nreftail refsource refgate vss vss nmos_lvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=3.28u pdej=3.28u ; slice tail
+Nrefpair copydrain vdd refsource vss nmos_lvt l=21n nfin=112 asej=1.028e-13 adej=1.028e-13 psej=9.184u pdej=9.184u ; LVT like a slice pair, 112 fins against 128 because its gate is at vdd, 9 mV above a slice's at ss
+Nreftail refsource refgate vss vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.936u pdej=3.936u ; slice tail
 Rfilter refgate vbref {2k*rscale} ; gate-line filter, carries no DC so vbref equals the reference voltage
 Cfilter vbref vss {200f*cscale} ; holds vbref against tail kick-back, 0.4 ns with Rfilter
 

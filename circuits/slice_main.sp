@@ -1,9 +1,9 @@
 .subckt slice_main vdd vss vbref mainp mainn enmain txp txn
 
 * MAIN PAIR
-Nmainp txn mainp mainsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmainn txp mainn mainsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; keeps the pair source near 0.3 V at ss so the tail stays saturated
-Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=3.28u pdej=3.28u ; 0.667 mA from vbref, 40 fins keep the gate drive at ss under vdd
+Nmainp txn mainp mainsource vss nmos_lvt l=21n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=10.5u pdej=10.5u ; LVT keeps the on pair saturated at ss with every slice on one pad, 128 fins leave the tail 65 mV above its knee
+Nmainn txp mainn mainsource vss nmos_lvt l=21n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=10.5u pdej=10.5u ; LVT keeps the on pair saturated at ss with every slice on one pad, 128 fins leave the tail 65 mV above its knee
+Nmaintail mainsource maingate vss vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.936u pdej=3.936u ; 0.667 mA from vbref, 48 fins lower its knee so the pad level moves its current less
 
 * TAIL GATE SWITCH
 * The enable switches the tail gate between vbref and vss, because a series switch has no headroom under the pads.

@@ -10,8 +10,8 @@ Xbias vdd 0 irefpin vbcs vbref bias
 
 * SLICE HALF ON VBREF, PAD LOW 0.2 V UNDER VDD
 Vslice padlow 0 {vdd-0.2}
-Npair padlow vdd slicesource 0 nmos_slvt l=21n nfin=96
-Nslice slicesource vbref 0 0 nmos_lvt l=21n nfin=40
+Npair padlow vdd slicesource 0 nmos_lvt l=21n nfin=128
+Nslice slicesource vbref 0 0 nmos_lvt l=21n nfin=48
 
 * CML STAGES ON VBCS, SWITCH ON, OWN SUPPLY
 Vstage vstage 0 {vdd}
