@@ -189,15 +189,18 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
     lines += [f".include {CHANNEL}", ""]
     lines += stimulus(setup) + [""] + lane_instance() + [""] + far_end() + [""]
     # The bias nets start near their operating point, so the replica loop only trims them to the
-    # corner's own values before reset is released, instead of a 5 ns cold start
+    # corner's own values before reset is released, instead of a 5 ns cold start.
+    # Looser current and voltage tolerances save 6 to 14 % of the Newton iterations and moved the
+    # far end by at most 0.05 mV at tt, ss and ff. The 2 ps step stays, because a 3 ps cap moved it by 1 mV.
     lines += [
         ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in setup.bias_start.items()),
-        ".options klu",
+        ".options klu abstol=1e-7 vntol=1e-4",
         ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS)
         + " " + " ".join(f"v({n}p) v({n}n)" for n in FINAL_INPUTS),
         f".tran {setup.step:.3e} {setup.stop:.4e} uic",
         ".control",
         "run",
+        "rusage all",
         f"wrdata {waveform_file} v(rxp)-v(rxn) v(txp)-v(txn) i(Vdd) i(Vrx) v(wclk) "
         + " ".join(f"v({n})" for n in CLOCK_NETS) + " " + " ".join(f"v({n}p)-v({n}n)" for n in FINAL_INPUTS),
         ".endc",

@@ -40,3 +40,11 @@ def test_bias_values_keep_the_bias_deck_names():
     values = lanedeck.bias_values(PRINTOUT)
     assert set(values) == {"iref_node", "vbcs", "vbref", "xbias.fold", "xbias.refgate"}
     assert values["vbcs"] == pytest.approx(0.44464974436)
+
+
+def test_deck_keeps_the_2_ps_step_and_prints_its_cost():
+    lines = lanedeck.deck(lanedeck.LaneSetup(), "header.spice", "cells.spice").splitlines()
+    assert ".options klu abstol=1e-7 vntol=1e-4" in lines
+    tran = [line.split() for line in lines if line.startswith(".tran")]
+    assert tran == [[".tran", "2.000e-12", f"{lanedeck.LaneSetup().stop:.4e}", "uic"]]
+    assert lines[lines.index("run") + 1] == "rusage all"
