@@ -5,8 +5,8 @@ Rp vdd outp {312.5*rscale} ; 25k over 80 tail fins sets 0.3 V of swing
 Rn vdd outn {312.5*rscale} ; 25k over 80 tail fins sets 0.3 V of swing
 
 * PAIR
-Ninp outn inp common vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; 10 uA a fin steers fully on 0.3 V at ss, half the fins left 13 % in the off side
-Ninn outp inn common vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; 10 uA a fin steers fully on 0.3 V at ss, half the fins left 13 % in the off side
+Ninp outn inp common vss nmos_slvt l=21n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=10.5u pdej=10.5u ; 7.5 uA a fin steers fully on the mux swing at ss, 96 fins left a slower edge and 48 fins 13 % in the off side
+Ninn outp inn common vss nmos_slvt l=21n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=10.5u pdej=10.5u ; 7.5 uA a fin steers fully on the mux swing at ss, 96 fins left a slower edge and 48 fins 13 % in the off side
 
 * TAIL
 Ntail common bias vss vss nmos_lvt l=21n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=6.56u pdej=6.56u ; 0.96 mA at 12 uA a fin from vbcs
