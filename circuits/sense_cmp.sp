@@ -94,29 +94,29 @@ Nvn4nb vsn4 trim5 vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej
 
 * OFFSET TRIM VARACTORS
 * Gate on the integrating node and channel on the control line, so the wire loads of the control lines stay off intp and intn
-Nvarp0 vctp0 intp vctp0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; trim LSB
-Nvarp1 vctp1 intp vctp1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; binary weight
-Nvarp2 vctp2 intp vctp2 vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; binary weight
-Nvarp3 vctp3 intp vctp3 vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; binary weight
-Nvarp4 vctp4 intp vctp4 vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; binary weight
-Nvarn0 vctn0 intn vctn0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; trim LSB
-Nvarn1 vctn1 intn vctn1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; binary weight
-Nvarn2 vctn2 intn vctn2 vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; binary weight
-Nvarn3 vctn3 intn vctn3 vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; binary weight
-Nvarn4 vctn4 intn vctn4 vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; binary weight
+Nvarp0 vctp0 intp vctp0 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; trim LSB, two fins so code 31 reaches 1.25 times the worst seed at ss
+Nvarp1 vctp1 intp vctp1 vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; binary weight
+Nvarp2 vctp2 intp vctp2 vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; binary weight
+Nvarp3 vctp3 intp vctp3 vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; binary weight
+Nvarp4 vctp4 intp vctp4 vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; binary weight
+Nvarn0 vctn0 intn vctn0 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; trim LSB, two fins so code 31 reaches 1.25 times the worst seed at ss
+Nvarn1 vctn1 intn vctn1 vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; binary weight
+Nvarn2 vctn2 intn vctn2 vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; binary weight
+Nvarn3 vctn3 intn vctn3 vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; binary weight
+Nvarn4 vctn4 intn vctn4 vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; binary weight
 
 * CONTROL LINE DECOUPLING
 * Hold each control line with its own capacitor. Without them the varactors kick the lines by 0.13 V at the strobe, and the unequal NAND pull-ups at code 0 turned that into a 4 mV offset
 Cdec_vctp0 vctp0 vss {1f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctp1 vctp1 vss {1f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctp2 vctp2 vss {2f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctp3 vctp3 vss {4f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctp4 vctp4 vss {8f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctp1 vctp1 vss {2f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctp2 vctp2 vss {4f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctp3 vctp3 vss {8f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctp4 vctp4 vss {16f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
 Cdec_vctn0 vctn0 vss {1f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctn1 vctn1 vss {1f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctn2 vctn2 vss {2f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctn3 vctn3 vss {4f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
-Cdec_vctn4 vctn4 vss {8f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctn1 vctn1 vss {2f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctn2 vctn2 vss {4f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctn3 vctn3 vss {8f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
+Cdec_vctn4 vctn4 vss {16f*cscale} ; about 0.5 fF per varactor fin holds the kick under 10 mV
 
 * OUTPUT LATCH
 * latn falls when inp wins, and the NOR latch holds the decision through the next precharge

@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OFFSET_CODES = (-31, 0, 31)
 TAP_CODES = (-31, -16, 0, 16, 31)
 # The comparator trim is measured once a corner, at the mode seed. Its shape comes from the loading
-# of the trim varactors on the integrating nodes and is steeper near code 0 (1.65 mV a code up to
-# code 12, 1.3 beyond 16 at tt), so the codes are dense where the parked codes fall.
+# of the trim varactors on the integrating nodes and is steeper near code 0 (1.5 mV a code up to
+# code 16, 1.2 beyond at tt), so the codes are dense where the parked codes fall.
 TRIM_CODES = (-31, -16, -12, -8, -4, 0, 4, 8, 12, 16, 31)
 TRIM_GUESS_MV = 1.5
 NOMINAL_RATIOS = {1.0: 1.0, 1.5: 1.5, 2.0: 2.0, 3.0: 3.0}
