@@ -207,3 +207,56 @@ listed with the run that shows it mended.
      - 13 dB at worst, from a short ladder.
      - Kept as a package-like mismatch. The datasheet and the channel plot give S11 (`make
        channel-plot`).
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read as netlists, RTL, model and waveforms, with small cases run on copies.
+The items below are the ones on the circuits, the model and the simulation cost. Each is listed with
+the run or test that shows it mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Item
+     - Seen
+     - Repair and the run or test that shows it
+   * - Junction capacitance
+     - No FinFET of the IP carried junction areas, and the kit's model cards give none, so every
+       drain and source had zero junction capacitance.
+     - Every FinFET line in circuits/ carries asej, adej, psej and pdej from one per-fin geometry
+       (datasheet, Junction capacitance). tests/test_netlist.py fails on any device line without
+       them or with another fin count's worth. Every row was measured again in the CI run of
+       commit @CI@, and the datasheet gives each row before and after.
+   * - Bench clock level
+     - The block benches drove the clock at 0.6 V open circuit a side and the lane at 0.4 V. With
+       the lane's level the prescaler clock fell to 208 mV a side at ss with passives 0.85.
+     - One bench clock, a 12.5 GHz sine at 0.4 V peak to peak open circuit a side behind 50 ohm,
+       in every deck that drives clk_in (tests/test_benchclock.py). The clock input pair is now
+       2.7 times its tail. clock_tb gives at least 272 mV a side at the prescaler and 288 mV at
+       ckf over the corners, the four crossings and doubled wire loads, and the lane rows
+       clock_swing_final and clock_swing_prescaler hold at every corner.
+   * - Slice headroom at ss
+     - The on pair of a slice was in triode at ss and its tail 67 mV above saturation, and the
+       ratio error after trim was -3.5 % at ratio 3.
+     - 128-fin LVT pairs over 48-fin tails, with the slice reference to match. The blocks bench
+       gives 2.09 % at ss against the 2 % aimed at, with the three attempts and the cause of the
+       rest in doc/attempts/slice_headroom_ss.rst. The row's limit stays 5 %.
+   * - Model misses the driver's distortions
+     - The model summed measured steps on one clock edge and assumed the driver's output
+       resistance. Its error at ss was 19.1 %.
+     - The model fits even and odd pad pulses and an edge term to a PRBS7 pattern through the
+       running clock path, the final stage and the driver with the comparator on the pads, and
+       takes the driver's admittance from an .ac at the pads. The lane bench prints
+       pad_to_far_end_error_pct (the lane's own pads through the model's channel) and
+       model_eye_error_pct, which the project row model_agreement_tight holds to 10 % at tt, ss
+       and ff. tests/test_pattern_model.py covers the fit, the channel check on a recorded lane
+       case and a 1 ps duty error.
+   * - Lane simulation cost
+     - The lane deck took 1.65 CPU s a simulated bit at tt, and the whole CI run was estimated at
+       3.5 to 4 CPU hours.
+     - The sine bench clock removes the breakpoints at the clock's corners, and the lane deck runs
+       with looser current and voltage tolerances at the same 2 ps step. The lane bench prints
+       cpu_seconds_per_bit, and .ci/run prints the CPU time of the whole run at its end
+       (tests/test_ci_cpu_time.py).

@@ -84,6 +84,15 @@ Reference start-up at ss
    product is not affected. The lane bench starts every bias node at the corner's own operating
    point, since from typical values the reference still moved by 3 % at 4 ns.
 
+Slice pairs in triode at ss
+   With 96-fin SLVT pairs over 40-fin LVT tails the on pair sat at 0.14 V of Vds against 0.17 V of
+   saturation at ss when all twelve slices pull one pad. Its source followed the pad, and the tail
+   current moved with the pad level. The model takes the main currents at ratio 1 and the post
+   currents at ratio 3, so lane_ctrl picked tap codes about one step low, and the ratio error after
+   trim reached 3.50 % at ss. The pairs are now 128-fin LVT and the tails 48-fin LVT, with the slice
+   reference in the bias cell to match (112-fin pair, 48-fin tail). The blocks bench gives 2.09 % at
+   ss, 1.57 % at tt and 1.84 % at ff (doc/attempts/slice_headroom_ss.rst).
+
 Serialiser
 ----------
 
@@ -119,6 +128,15 @@ Hold margin at the final stage
    in the same run. The lane without them gave 59.0 mV as well, so they were not the cause of that
    loss (see Eye loss since the clock-path changes). They stay out, as the margin meets its row
    without them.
+
+Final-stage mux and latches pass the next bit
+   With junction areas the lane's far-end eye at ss fell to 32.3 mV. The tail-less mux's RVT clock
+   switches still conducted with the clock low near 0.37 V at ss. With the clock low 0.3 V under
+   vdd, the unselected pair, whose latch already holds the next bit, gave 16 % of the output at ss
+   and 26 % at ff, and the latches' RVT track switches let the next bit into the held output the
+   same way. The mux clock switches are now 80 SRAM fins over a shared 100 ohm tail resistor, which
+   leaves 1 to 2.4 % of leak, and the latch switches are SRAM (18 track and 48 hold fins). The
+   lane's eye at ss is 47.8 mV (doc/attempts/eye_height_ss.rst).
 
 Clock path and bias
 -------------------
@@ -197,6 +215,16 @@ Slice current at FF, 125 C and 0.735 V
    folding mirror bring the slice half to 2.6 % and ratio 3 to 2.9 % high there. Every crossing
    passes, with ss at ratio 1 0.8 % inside its limit (doc/attempts/slice_current_ff_hot.rst).
 
+Clock input short on the sine bench clock
+   With the bench clock (a 12.5 GHz sine, 0.4 Vppd at the pads) the clk_in pair gets only 0.2 V of
+   differential drive at its crests. A 64-fin pair on a 64-fin tail left about 16 % of the tail
+   current on its off side there, and the prescaler clock swung 191 mV a side at ss with passives
+   0.85, 223 mV at ff, 125 C and 0.665 V, and 236 mV at ss (ckf 248 mV at ss with passives 0.85).
+   Widening the pair alone stopped near 265 mV at ff, 125 C and 0.665 V. The pair now has 128 fins
+   over a 48-fin tail, and the loads are 9 % above the replica ratio. clock_tb gives at least
+   272 mV at the prescaler and 288 mV at ckf at every corner and crossing, with 0.16 mA less in
+   clk_in at tt.
+
 Sense comparator
 ----------------
 
@@ -218,6 +246,14 @@ Trim not linear in the code
    the parked code on the transistors. The blocks bench now measures the trim once a corner at
    eleven codes, and every seed takes that transfer with its own offsets. The worst residual at tt
    fell to 2.55 mV.
+
+Trim short of the worst seed at ss with junction areas
+   The junction areas raised the fixed capacitance on the integrating nodes, so each trim varactor
+   moved the threshold less. The reach at ss fell to about 21 mV, below the 22.5 mV offset of
+   mismatch seed 3 at the ratio-1.5 common mode, and that calibration ended in its fail state. The
+   varactors were doubled to 2 to 32 fins, with their control-line decoupling scaled to match. The
+   reach at ss is 34 mV, 1.5 times the worst seed, with a step of 1.1 mV
+   (doc/attempts/comparator_trim_reach.rst).
 
 Whole lane
 ----------
@@ -245,6 +281,15 @@ Bias start-up longer than the lane's lead-in
    behind 400 fF of compensation, so after 1 ns vbref had reached 0.43 V of 0.59 V and vbcs
    0.14 V of 0.43 V. The lane bench starts both nets at their typical values, and the replica loop
    trims them to the corner's own values before the host releases the divider reset.
+
+Lane solver settings
+   With junction areas and the sine bench clock, reltol=1e-2 (with abstol=1e-7 and vntol=1e-4)
+   moved the far end by 0.58 mV against the default settings, a 3 ps largest step by 1.05 mV and
+   4 ps by 2.2 mV, over the 0.5 mV allowed. At a 2 ps step the integration error at the far end is
+   of that order, so any setting that changes the time grid moves the far end by 0.2 to 2 mV. Only
+   the current and voltage tolerances are loosened (abstol=1e-7, vntol=1e-4). The grid stays, 6 to
+   14 % of the Newton iterations are saved, and the far end moves by at most 0.05 mV at tt, ss and
+   ff.
 
 Block measurements
 ------------------
@@ -387,29 +432,45 @@ Reset sweep at a 2 ps step
    positions while ck168 agreed to 0.1 ps. The reset sweep runs at 0.5 ps, and the positions agree
    within 1.2 ps.
 
-Eye loss since the clock-path changes (open)
+Eye loss since the clock-path changes
    The lane at seed 1 gave 65.0 mV at tt and 53.0 mV at ss in the sign-off run of commit 6c88f17,
-   59.0 and 50.7 mV after the clock-path changes, and with junction areas on every device it gives
-   53.2 and 32.3 mV (lane runs of the pattern model, schematic). Nothing after the pads takes part.
-   The lane's own pad waveform passed through the model's loaded channel gives its far-end eye
-   within 0.6 % at tt, 0.8 % at ss and 0.3 % at ff, so the channel, the start-up from the level held
-   before the first word and the running disparity are all in the model. The loss lies in the pad
-   waveform, and a PRBS7 pattern through the running clock path, the 4:2 and final stages and the
-   driver shows three effects that the one-edge step deck missed, since it stepped both 4:2 outputs
-   together with the dividers held:
+   59.0 and 50.7 mV after the clock-path changes, and 53.2 and 32.3 mV once every device carried
+   junction areas (lane runs of the pattern model on commit 9be021b, schematic). Nothing after the
+   pads takes part. The lane's own pad waveform passed through the model's loaded channel gives its
+   far-end eye within 0.6 % at tt, 0.8 % at ss and 0.3 % at ff, so the channel, the start-up from
+   the level held before the first word and the running disparity are all in the model, and the
+   loss lies in the pad waveform. A PRBS7 pattern through the running clock path, the 4:2 and final
+   stages and the driver shows three effects that the one-edge step deck missed, since it stepped
+   both 4:2 outputs together with the dividers held:
 
-   - Each final-stage mux passes part of its unselected input, whose latch already holds the next
-     bit, so a bit shows during the UI before its own. At the mux output this is about 16 % of a
-     bit's pulse at tt and 22 % at ss, and it reaches the pads as a bump of about 25 mV at the edge
-     that opens that UI. Taken out of the model's pulses, it would give back 2.8 mV of eye at tt and
-     7.3 mV at ss.
+   - Each final-stage mux passed part of its unselected input, whose latch already holds the next
+     bit, so a bit showed during the UI before its own: about 16 % of a bit's pulse at tt and 22 %
+     at ss at the mux output, a bump of about 25 mV at the pads. The RVT clock switches still
+     conduct with the ckf low near 0.37 V, and the clock-path changes lowered ckf at ss. The
+     junction capacitance then slowed every node around it.
    - Odd bits are shorter at the pads than even ones, by 2.6 ps at tt and 3.8 ps at ss.
-   - An edge lands with the bit after it, which the model's edge term carries and which costs 1.9 mV
-     at tt and 5.2 mV at ss.
+   - An edge lands with the bit after it, which the model's edge term carries (1.9 mV at tt and
+     5.2 mV at ss).
 
-   The leak is larger at ss, where ckf swings 283 mV a side against 320 mV at tt, so the rate mux
-   and the ckf buffer are the likely clock-path changes behind it. Commit 6c88f17 was not run again
-   to split the changes, and no fix has been made.
+   The leak was the cause, and the fix is under Final-stage mux and latches pass the next bit. The
+   lane now gives 59.5 mV at tt and 47.8 mV at ss (build/eye/lane_tt1 and lane_ss1, design runs).
+   What is left at ss is the duty error between the two ckf halves (ckf is high 1.2 ps longer than
+   half its period), which the model puts at 4 to 10 mV. Commit 6c88f17 was not run again.
+
+Model eye from one-edge pad steps
+   With junction areas the one-edge step model gave 62.6 mV at tt against the transistors' 53.2 mV
+   (17.7 %), and 58.2 mV at ss against 32.3 mV. Its deck held the dividers in reset and stepped both
+   4:2 outputs at once, so it saw neither the even and odd bits apart nor the next bit leaking
+   through the final-stage mux, and it took 50 ohm for the driver. The model now fits even and odd
+   pad pulses by least squares to a PRBS7 pattern through the running clock path at the lane's
+   codes, with the comparator on the pads, and takes the driver's admittance from an .ac at the
+   pads (48.1 ohm and 104 fF a side at tt). Its error was 0.4 to 4.0 % at tt, ss and ff.
+
+Pad pulses linear in the bits
+   Even and odd pulses alone left 5.7 mV rms of misfit on the tt pattern (8.5 mV at ss), nearly
+   all at the edges, and put the model's eye 1.9 mV above the eye of the same pulses with an edge
+   term. A pulse on the product of each bit with its two neighbours (the edge term) takes the misfit
+   to 2.0 mV at tt and 4.9 mV at ss.
 
 Word port
 ---------
