@@ -82,6 +82,47 @@ Ports
      - pad
      - line, 50 ohm back-terminated to vdd
 
+Clock input
+-----------
+
+The clock input must be a differential 12.5 GHz clock of at least 400 mVppd at the pads into the
+lane's 100 ohm termination, which is what a sine generator of 0.4 V peak to peak open circuit a side
+delivers behind 50 ohm. Every bench that drives ckp and ckn uses exactly that source (the lane, the
+block benches, the sweeps and the crossed corners; lanedriver/benchclock.py), so the clock path is
+judged at the level that the lane runs on. A sine has no corners, so ngspice sets no breakpoints on
+it, and its slowest edge is the harder case for the input buffer.
+
+.. list-table:: Clock swing a side on the bench clock, clock_tb design runs on the clock input of commit 45a5461 (schematic)
+   :header-rows: 1
+
+   * - Condition
+     - Prescaler clock (mV)
+     - Final-stage clock ckf (mV)
+   * - tt, ss, ff
+     - 315.9, 294.8, 333.3
+     - 327.3, 299.4, 345.4
+   * - ss at -40 C
+     - 303.5
+     - 317.7
+   * - ff at 125 C and 0.665 V
+     - 272.5
+     - 301.1
+   * - ss with passives 0.85
+     - 275.1
+     - 287.5
+   * - ff with passives 1.15
+     - 320.2
+     - 351.6
+   * - tt, ss, ff with doubled wire loads
+     - 315.3, 294.3, 332.9
+     - 327.2, 299.1, 345.4
+
+Each clock must keep at least 250 mV a side, because a tail-less CML latch needs about 0.3 V of
+clock swing and its off clock device conducts in both phases below 0.25 V. The clock input pair is
+2.7 times its tail, so the sine's 0.2 V crests still steer it, and its loads sit 9 % above the
+replica's ratio. The lane rows clock_swing_final and clock_swing_prescaler measure the same clocks in
+the lane run.
+
 Word interface
 --------------
 
@@ -348,7 +389,7 @@ from the four DC levels (main and post stream high or low). The comparator's tri
 measured once a corner at eleven codes on seed 1, because its shape comes from the varactors'
 loading, and every seed's flip points at the parked and the three tap common modes are its own.
 
-.. list-table:: Trim reach at the pad, driver block bench without mismatch
+.. list-table:: Trim reach at the pad at code +31, driver block bench without mismatch (design runs on the slices of commit d51a096) and the comparator's transfer on seed 1 (blocks bench of the CI run of commit fb0013c)
    :header-rows: 1
 
    * - Trim
@@ -357,27 +398,25 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - ff
      - Step at tt
    * - Offset DAC, ratio 1 (mV)
-     - 20.3
-     - 19.1
-     - 19.9
-     - 0.66 mV
-   * - Offset DAC, ratio 3 (mV)
-     - 32.0
-     - 30.1
-     - 31.4
+     - 23.1
+     - 23.3
+     - 21.9
      -
    * - Tap DAC (mV)
-     - 15.2
-     - 14.2
-     - 15.0
-     - 0.49 mV
-   * - Comparator trim at the pad, seed 1 (mV)
-     - 43.0
-     - 35.5
-     - 58.4
-     - 1.6 mV near code 0
+     - 13.3
+     - 13.3
+     - 13.0
+     -
+   * - Comparator trim at the pad, seed 1, codes -31 and +31 (mV)
+     - -40.9, +42.1
+     - -34.0, +34.0
+     - -55.1, +56.2
+     - 1.5 mV up to code 16
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit d9475e2
+The offset DAC's reach at ratio 3 and the steps of both DACs were not measured again on these
+cells. The driver bench runs are build/slices/cases/a2 (schematic).
+
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit fb0013c
    :header-rows: 1
 
    * - Figure
@@ -385,50 +424,56 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - ss
      - ff
    * - Raw offset, worst seed and ratio (mV)
-     - 3.93 (seed 16)
-     - 2.88 (seed 16)
-     - 4.88 (seed 16)
+     - 4.20 (seed 16)
+     - 3.25 (seed 16)
+     - 5.00 (seed 16)
    * - Residual offset after trim, worst (mV)
-     - 1.26 (seed 11)
-     - 1.12 (seed 7)
-     - 1.11 (seed 4)
+     - 1.22 (seed 7)
+     - 1.33 (seed 7)
+     - 1.06 (seed 7)
    * - Ratio error after trim, worst (%)
-     - 1.88 (seed 19)
-     - 3.49 (seed 8)
-     - 1.77 (seed 8)
+     - 1.50 (seed 16)
+     - 2.37 (seed 8)
+     - 1.36 (seed 4)
    * - Comparator offset at the pad, parked and tap common modes (mV)
-     - -28.2 to +17.4
-     - -26.7 to +17.0
-     - -27.0 to +18.7
+     - -21.8 to +15.0
+     - -22.5 to +15.6
+     - -22.2 to +15.8
    * - Subset mismatch at the pad, worst (mV)
-     - 2.73
-     - 2.45
-     - 3.20
+     - 2.71
+     - 2.37
+     - 3.25
    * - Offset codes, tap codes, comparator trim codes
-     - -5..3, -3..4, -10..19
-     - -4..2, -3..2, -12..22
-     - -7..3, -3..5, -7..12
+     - -5..3, -4..4, -10..15
+     - -4..2, -3..2, -12..20
+     - -6..3, -4..6, -7..11
    * - Lowest reach over seeds: offset DAC, tap DAC, comparator trim (mV)
-     - 17.9, 12.6, 45.2
-     - 17.5, 13.0, 37.6
-     - 16.8, 11.6, 60.6
+     - 20.2, 10.8, 40.9
+     - 21.3, 11.6, 33.9
+     - 18.4, 9.9, 55.1
    * - Comparator residual with the parked code, worst (mV)
-     - 2.04
-     - 2.42
-     - 3.07
+     - 2.43
+     - 2.25
+     - 2.53
    * - Failed calibrations
      - 0
      - 0
      - 0
 
 Every trim's reach covers the worst seed with margin. The offset and tap codes sit within about a
-quarter of their ranges, and the comparator trim codes reach 22 of 31 at ss.
+fifth of their ranges, and the comparator trim codes reach 20 of 31 at ss. The junction areas put
+more fixed capacitance on the comparator's integrating nodes, and its trim varactors were doubled
+to keep 1.5 times the worst seed's offset in reach at ss (doc/attempts/comparator_trim_reach.rst).
+The tap DAC's lowest reach with mismatch is 9.9 mV at ff, against 6 codes used.
 
 The comparator residual is the flip point left with the parked trim code on the transistors. It
 is up to about 3 mV because the trim step near code 0 is 1.65 to 1.85 mV and the search takes the
 upper code of its flip pair. The offset and tap codes take the mean of both swap states, so it
-cancels in them. The ratio errors are all negative and largest at ratio 3 and at ss, where the
-transition level compresses as the slice tails near the pad low level lose headroom.
+cancels in them. The ratio errors are largest at ratio 3 and at ss. The slice pairs are 128-fin LVT
+over 48-fin tails, so the on pair stays saturated at ss with every slice on one pad. What is left at
+ss (2.37 % worst, against 2 % aimed at) comes mostly from the model, which takes the main currents
+at ratio 1 and the post currents at ratio 3, where the pads sit at other levels, so lane_ctrl picks
+a tap code about one step low (doc/attempts/slice_headroom_ss.rst).
 
 Channel
 -------
@@ -474,13 +519,22 @@ Model and link budget
 
 The model (model/) reads the parameter file that its bench has just measured. It builds each side
 of the channel from the element values of channel/channel.sp as ABCD matrices with the 150 fF pads
-and the 50 ohm receiver, turns the measured pad steps into the driver's Norton current through the
-bench load, and superposes the far-end main and post pulses over PRBS7 at ratio 2. The lane bench
-measures those steps through the clock path, the final stage and the driver at its own seed, so
-the pre-drivers see the final stage's edges on the clock path's own ckf. The model's eye is
-compared with the transistor lane's at the same corner, seed and ratio.
+and the 50 ohm receiver. The lane bench runs a pattern deck at its own seed and codes: a 272-bit
+PRBS7 pattern through the 4:2 stage with the dividers running, the final stage on both ckf edges,
+the driver at the ratio and the sense comparator idle on the pads, into a bench load of 150 fF and
+50 ohm a side. The model fits even-bit and odd-bit pad pulses and an edge term (a pulse on the
+product of each bit with its two neighbours) to that pad waveform by least squares, turns them into
+the driver's Norton current with the driver admittance from an .ac at the pads, and superposes the
+far-end pulses over PRBS7. The half-rate duty error, the pre-driver's data-dependent edges and the
+comparator's load on the pads are so in the model's pulses. Other ratios and half speed still use
+the one-edge steps of the blocks bench.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit d9475e2
+Two checks run in every lane run. The lane's own pad waveform passed through the model's loaded
+channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.7 %, so the channel
+half of the model is exact to that level. The model's whole eye against the transistors' is held to
+20 % by the specification's row and to 10 % by the project's row model_agreement_tight.
+
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit fb0013c
    :header-rows: 1
 
    * - Figure
@@ -488,34 +542,42 @@ compared with the transistor lane's at the same corner, seed and ratio.
      - ss
      - ff
    * - Transistor eye height (mV), schematic
-     - 59.2
-     - 50.4
-     - 59.6
+     - 59.5
+     - 49.1
+     - 60.8
    * - Model eye height (mV), model
-     - 65.3
-     - 60.0
-     - 64.0
+     - 58.7
+     - 49.2
+     - 61.1
    * - Height error against the transistors (%)
-     - 10.3
-     - 19.1
-     - 7.4
+     - 1.4
+     - 0.4
+     - 0.4
    * - Transistor eye width (UI), schematic
-     - 0.774
-     - 0.715
-     - 0.803
+     - 0.788
+     - 0.711
+     - 0.819
    * - Model eye width (UI), model
-     - 0.811
-     - 0.779
-     - 0.829
+     - 0.780
+     - 0.718
+     - 0.816
+   * - Pad-pattern misfit (mV rms), model
+     - 2.17
+     - 6.63
+     - 1.73
+   * - Driver output resistance and capacitance a side, .ac at the pads
+     - 49.6 ohm, 126 fF
+     - 54.6 ohm, 130 fF
+     - 42.9 ohm, 125 fF
 
-The model reads the eye about 6 to 10 mV higher than the transistors. Its error at ss is the
-closest row to its limit, with 0.9 % left.
+With doubled wire loads the error is 1.4, 0.8 and 0.4 %. The misfit at ss is what the linear
+pulses and edge term leave of the pad waveform, mostly at the edges.
 
 The link budget takes the model's eye and subtracts the stated noise and jitter at a bit error
 rate of 1e-12. The error rate it gives is an estimate under these assumptions, and a lane run of
 about 300 bits proves no low error rate.
 
-.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs' parameter files of the CI run of commit d9475e2 (estimate)
+.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs of the CI run of commit fb0013c (estimate)
    :header-rows: 1
 
    * - Item
@@ -524,14 +586,14 @@ about 300 bits proves no low error rate.
      - ff
      - Basis
    * - Eye height (mV)
-     - 65.3
-     - 60.0
-     - 64.0
+     - 58.7
+     - 49.2
+     - 61.1
      - model
    * - Eye width (UI)
-     - 0.811
-     - 0.779
-     - 0.829
+     - 0.780
+     - 0.718
+     - 0.816
      - model
    * - Receiver noise (mV rms)
      - 1.0
@@ -544,35 +606,209 @@ about 300 bits proves no low error rate.
      - 0.30
      - assumed
    * - Final-stage duty-cycle error as deterministic jitter (ps)
-     - 0.64
-     - 0.78
-     - 0.51
+     - 0.41
+     - 0.49
+     - 0.32
      - schematic
    * - Height less noise at 1e-12 (mV)
-     - 51.2
-     - 45.9
-     - 50.0
+     - 44.6
+     - 35.2
+     - 47.0
      - estimate
    * - Width less jitter at 1e-12 (ps)
-     - 27.6
-     - 26.2
-     - 28.4
+     - 26.6
+     - 24.0
+     - 28.1
      - estimate
    * - Voltage Q
-     - 32.7
-     - 30.0
-     - 32.0
+     - 29.4
+     - 24.6
+     - 30.5
      - estimate
    * - Bit error rate
-     - 4e-234
-     - 4e-198
-     - 4e-225
+     - 1e-189
+     - 4e-134
+     - 5e-205
      - estimate
 
+The model's eye is the PRBS7 eye, which lines up only seven bits of the channel's history, so
+these estimates hold for PRBS7 and not for random data.
+
 The comparator noise (1 mV rms at its input) acts only in calibration, where the model adds it to
-each strobe. The wake time (idle exit to 95 % of the swing) is 0.14, 0.23 and 0.09 ns and the
-rate-change settling 0.51, 0.54 and 0.50 ns at tt, ss and ff (blocks bench, seed 1), far inside
-the 2 us of the WAKE and SETTLE reset values.
+each strobe. The wake time (idle exit to 95 % of the swing) is 0.14, 0.22 and 0.10 ns and the
+rate-change settling 0.54, 0.58 and 0.52 ns at tt, ss and ff (blocks bench of the CI run of commit
+fb0013c, seed 1), far inside the 2 us of the WAKE and SETTLE reset values.
+
+Junction capacitance
+--------------------
+
+Every FinFET of the IP carries source and drain junction areas and perimeters (asej, adej, psej,
+pdej), because the kit's model cards carry no junction parameters and BSIM-CMG gives a device no
+junction capacitance without them. The junction capacitance then comes from BSIM-CMG's default
+junction parameters. The geometry is one per fin, taken from the ASAP7 PDK Design Rule Manual
+(release 1p7, section 3.3 FIN Design Rules and section 3.4 GATE Design Rules): the fin pitch is
+27 nm (FIN.S.1), the fin 7 nm wide (FIN.W.1), the gate pitch 54 nm (GATE.S.1) and the gate 20 nm
+wide (GATE.W.1). A drain or source region is one fin pitch wide and one gate pitch less a gate width
+long, and its sidewall runs round that length and the fin.
+
+.. list-table:: Junction geometry a fin, times nfin on every device line
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area (asej, adej)
+     - 27 nm x 34 nm = 918e-18 m2
+   * - Perimeter (psej, pdej)
+     - 2 x (34 nm + 7 nm) = 82 nm
+
+Each source and drain counts the whole region, also where two devices of a stack share it, which
+errs on the high side. A one-fin device gains about 37 aF of drain capacitance at 0.35 V against
+11 aF without areas. tests/test_netlist.py fails on any device line of circuits/ without the areas
+or with another fin count's worth. The kit's launch flip-flops stay as the kit gives them, with no
+junction areas.
+
+.. list-table:: Every lane and blocks row before and after, clean-clone CI runs of commit d9475e2 (no junction areas) and commit fb0013c (junction areas and the mends below), schematic
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - Lane: bit errors / bits compared
+     - 0 / 301 to 0 / 301
+     - 0 / 301 to 0 / 301
+     - 0 / 301 to 0 / 301
+   * - Lane: far-end eye height (mV)
+     - 59.2 to 59.5
+     - 50.4 to 49.1
+     - 59.6 to 60.8
+   * - Lane: far-end eye width (UI)
+     - 0.774 to 0.788
+     - 0.715 to 0.711
+     - 0.803 to 0.819
+   * - Lane: energy (pJ/bit)
+     - 0.889 to 0.877
+     -
+     -
+   * - Lane: model eye error (%)
+     - 10.3 to 1.4
+     - 19.1 to 0.4
+     - 7.4 to 0.4
+   * - Lane: final-stage clock swing (mV a side)
+     - 322.9 to 312.1
+     - 298.3 to 285.9
+     - 338.8 to 330.3
+   * - Lane: prescaler clock swing (mV a side)
+     - 301.2 to 344.3
+     - 274.7 to 320.7
+     - 322.8 to 365.6
+   * - Lane: final-stage setup / hold (ps)
+     - 60.5 / 18.7 to 53.4 / 25.4
+     - 57.9 / 20.8 to 48.0 / 29.3
+     - 62.2 / 17.1 to 57.3 / 21.9
+   * - Lane, doubled wire loads: bit errors
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+   * - Lane, doubled wire loads: eye height (mV) and width (UI)
+     - 58.9, 0.774 to 59.3, 0.788
+     - 50.7, 0.717 to 48.0, 0.705
+     - 58.7, 0.797 to 60.0, 0.814
+   * - Lane, doubled wire loads: energy (pJ/bit)
+     - 0.889 to 0.878
+     -
+     -
+   * - Lane, doubled wire loads: model eye error (%)
+     - 10.7 to 1.4
+     - 17.9 to 0.8
+     - 8.9 to 0.4
+   * - Lane, doubled wire loads: final-stage clock swing (mV a side)
+     - 322.8 to 312.0
+     - 298.0 to 285.3
+     - 338.7 to 329.9
+   * - Lane, doubled wire loads: final-stage setup / hold (ps)
+     - 59.8 / 19.4 to 52.7 / 26.0
+     - 57.1 / 21.6 to 47.2 / 30.0
+     - 61.7 / 17.7 to 56.8 / 22.4
+   * - Blocks: pad swing at ratio 1 (mVppd)
+     - 378.8 to 378.3
+     - 387.5 to 395.5
+     - 346.0 to 344.3
+   * - Blocks: residual offset after trim (mV)
+     - 1.26 to 1.22
+     - 1.12 to 1.33
+     - 1.11 to 1.06
+   * - Blocks: raw offset (mV)
+     - 3.93 to 4.20
+     - 2.88 to 3.25
+     - 4.88 to 5.00
+   * - Blocks: ratio error after trim (%)
+     - 1.88 to 1.50
+     - 3.49 to 2.37
+     - 1.77 to 1.36
+   * - Blocks: calibrations in FAIL of 20
+     - 0 to 0
+     - 0 to 0
+     - 0 to 0
+   * - Blocks: half speed bit errors / bits
+     - 0 / 82 to 0 / 82
+     - 0 / 82 to 0 / 82
+     - 0 / 82 to 0 / 82
+   * - Blocks: half-speed setup / hold (ps)
+     - 140.7 / 18.9 to 132.6 / 26.7
+     - 138.4 / 20.8 to 128.0 / 30.7
+     - 142.3 / 17.2 to 136.3 / 23.2
+   * - Blocks: first-word errors after idle exit and rate change, retraining
+     - 0, 0, 0 to 0, 0, 0
+     - 0, 0, 0 to 0, 0, 0
+     - 0, 0, 0 to 0, 0, 0
+   * - Calibration bench: lane seed in FAIL, pad swing at ratio 1 (mVppd)
+     - 0, 390.1 to 0, 389.7
+     - 0, 402.7 to 0, 408.4
+     - 0, 359.0 to 0, 357.5
+   * - Word port: bits wrong / words
+     - 0 / 16 to 0 / 16
+     - 0 / 16 to 0 / 16
+     - 0 / 16 to 0 / 16
+
+The second run differs from the first by more than the junction areas. The clock input is driven by
+the sine bench clock and has its wider pair, the slices have their headroom at ss, the final
+stage's clock switches are SRAM, and the comparator's trim varactors are doubled. The junction
+areas alone were run on commit 9be021b in design runs of one corner each, and they moved these rows
+past their limits. Each one was mended, never eased.
+
+.. list-table:: Junction areas alone, design runs on commit 9be021b (schematic)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Mend
+   * - Lane eye height (mV)
+     - 53.2
+     - 32.3 (limit 40)
+     - 56.4
+     - SRAM clock switches in the final stage (Serialiser, doc/attempts/eye_height_ss.rst)
+   * - Lane model eye error, one-edge step model (%)
+     - 17.7
+     -
+     -
+     - Pattern model (Model and link budget)
+   * - Blocks calibrations in FAIL of 20
+     -
+     - 1 (limit 0)
+     -
+     - Comparator trim doubled (doc/attempts/comparator_trim_reach.rst)
+   * - Blocks ratio error after trim (%)
+     -
+     - 3.50
+     -
+     - Slice headroom (doc/attempts/slice_headroom_ss.rst)
+
+The lane runs are build/model/base_tt, new_ss and new_ff, and the blocks run at ss is
+build/slices/base_ss, each `signoff sim signoff/lane.toml BENCH --corner C --at wirescale=1` on
+that commit. The model's error in the ss and ff lane runs already came from the pattern model.
 
 Lane figures
 ------------
@@ -583,7 +819,7 @@ seed 1, and the trims hold the codes that lane_ctrl found on the model of that s
 compared from word 4 after the first word-clock edge (301 bits). The eye is taken from word 6
 (270 bits), because over the first nanosecond the far end still carries the level held before the
 first word through the channel's slowest skin branch. The figures below are from the clean-clone
-CI run of commit d9475e2.
+CI run of commit fb0013c.
 
 .. list-table::
    :header-rows: 1
@@ -594,9 +830,9 @@ CI run of commit d9475e2.
      - ff
      - Limit
    * - Codes offset, tap, comparator trim
-     - 1, 0, 10
-     - 1, -1, 12
-     - 1, 1, 7
+     - 0, 0, 11
+     - 1, 1, 13
+     - 1, 1, 8
      -
    * - Bit errors / bits compared
      - 0 / 301
@@ -604,47 +840,63 @@ CI run of commit d9475e2.
      - 0 / 301
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 59.2
-     - 50.4
-     - 59.6
+     - 59.5
+     - 49.1
+     - 60.8
      - at least 40
    * - Far-end eye width (UI)
-     - 0.774
-     - 0.715
-     - 0.803
+     - 0.788
+     - 0.711
+     - 0.819
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.889
-     - 0.701
-     - 1.137
+     - 0.877
+     - 0.696
+     - 1.120
      - at most 1.8 at tt (1.2 stretch)
    * - Model eye height (mV) and its error against the transistors (%)
-     - 65.3, 10.3
-     - 60.0, 19.1
-     - 64.0, 7.4
-     - error at most 20
+     - 58.7, 1.4
+     - 49.2, 0.4
+     - 61.1, 0.4
+     - error at most 20 (10 in the project's row)
+   * - The lane's own pads through the model's channel: eye (mV) and error (%)
+     - 59.7, 0.3
+     - 49.2, 0.3
+     - 61.1, 0.4
+     -
    * - Clock swing at the final stage and first divider (mV a side)
-     - 322.9
-     - 298.3
-     - 338.8
+     - 312.1
+     - 285.9
+     - 330.3
      - at least 250
    * - Clock swing at the prescaler (mV a side)
-     - 301.2
-     - 274.7
-     - 322.8
+     - 344.3
+     - 320.7
+     - 365.6
      - at least 250
+   * - CPU seconds of the lane deck, and a simulated bit (425 bit periods)
+     - 364, 0.857
+     - 369, 0.869
+     - 419, 0.987
+     -
 
-The eye and the model's agreement are lower than in the sign-off run of commit 6c88f17 (65.0,
-53.0 and 63.8 mV, errors of 1.4, 8.6 and 1.3 %), while the model stayed within 2 mV. The worst
-bits are isolated bits after runs, and the far end wanders by about 8 mV with the running
-disparity while the pads wander by 1.5 mV. doc/failures.rst keeps this as an open item. Every
-figure still meets its row.
+The eye at ss had fallen to 32.3 mV with the junction areas, because the final stage's mux passed
+part of the next bit through its RVT clock switches. With SRAM clock switches over a shared tail
+resistor it is back at 49.1 mV (doc/failures.rst, Final-stage mux and latches pass the next bit).
+The energy at ss is 0.696 pJ/bit and at ff 1.120 pJ/bit, printed but not held by a row.
+
+The lane deck runs with KLU, a 2 ps largest step and loosened current and voltage tolerances
+(abstol 1e-7, vntol 1e-4), which move the far end by at most 0.05 mV against the default
+tolerances at tt, ss and ff and save 6 to 14 % of the Newton iterations (design runs in
+build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.86 to 0.99 CPU s a
+simulated bit over the six lane runs of that CI run, against 1.65 before both changes. CPU seconds on
+a shared machine move by up to 25 % with its load.
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
 not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 3 CPU minutes),
-calibrates on the model in Icarus and starts every node of the bias cell at the corner's operating
-point. The bathtub below gives the far-end opening against the sampling phase from the model (lines)
+calibrates on the model in Icarus, starts every node of the bias cell at the corner's operating
+point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The bathtub below gives the far-end opening against the sampling phase from the model (lines)
 beside the transistor lane (points), each centred on its own best phase.
 
 .. image:: plots/bathtub.png
@@ -660,7 +912,7 @@ the 12 slices, the sense comparator as a load, the 150 fF pads and the channel i
 receiver, at ratio 2. The 4:2 inputs carry PRBS7 from bench sources through 200 ohm, placed midway
 between the ck42 edges that sample them, from a short run of the same clock path.
 
-.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit d9475e2 (schematic)
+.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit fb0013c (schematic)
    :header-rows: 1
 
    * - Figure
@@ -674,17 +926,18 @@ between the ck42 edges that sample them, from a short run of the same clock path
      - 0 / 82
      - 0 / at least 64
    * - Far-end eye height (mV) and width (UI)
-     - 154.5, 0.933
-     - 159.1, 0.928
-     - 141.8, 0.930
+     - 150.9, 0.918
+     - 156.2, 0.912
+     - 138.4, 0.920
      -
    * - Final-stage setup / hold margin (ps)
-     - 140.7 / 18.9
-     - 138.4 / 20.8
-     - 142.3 / 17.2
+     - 132.6 / 26.7
+     - 128.0 / 30.7
+     - 136.3 / 23.2
      - at least 8
 
-The half-speed run costs about 150 CPU seconds on a quiet machine and runs beside the seed loop.
+The half-speed deck runs at a 4 ps largest step with loosened tolerances, which moved its margins by
+under 0.15 ps against a 2 ps step, and costs 27 to 50 CPU seconds. It runs beside the seed loop.
 
 Clock path
 ----------
@@ -707,10 +960,10 @@ latency, but two lanes sharing the clock tree could leave a rate change one coun
 lane must therefore reset its dividers after a rate change, or take a half edge that is retimed on
 the shared prescaler.
 
-The final-stage clock now swings 298 mV a side in the lane at ss (249 mV in the run of commit
-6c88f17), after the ckf buffer pair was doubled and the mux loads raised from 600 to 850 ohm. In a
-bench driven like the lane it gives 264 mV at ss with resistors 15 % low, the crossing that set the
-loads. The rate mux draws about 1.9 mA at tt with the wider pair.
+The final-stage clock swings 285.9 mV a side in the lane at ss (CI run of commit fb0013c), after
+the ckf buffer pair was doubled and the mux loads raised from 600 to 850 ohm. On the bench clock it
+gives 287.5 mV at ss with resistors 15 % low, the crossing that set the loads (Clock input). The
+rate mux draws about 1.8 mA at tt with the wider pair.
 
 Final-stage timing
 ------------------
@@ -722,7 +975,7 @@ crossings of ckf, and the blocks bench does the same in half speed. The project 
 least 8 ps. The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) covers the
 corners, the crossings and the doubled wire loads in both speeds, with nominal devices.
 
-.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit d9475e2)
+.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit fb0013c)
    :header-rows: 1
 
    * - Margin (ps)
@@ -731,24 +984,24 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
      - ff
      - Row
    * - Setup, wire loads as estimated
-     - 60.5
-     - 57.9
-     - 62.2
+     - 53.4
+     - 48.0
+     - 57.3
      - at least 8
    * - Hold, wire loads as estimated
-     - 18.7
-     - 20.8
-     - 17.1
+     - 25.4
+     - 29.3
+     - 21.9
      - at least 8
    * - Setup, wire loads doubled
-     - 59.8
-     - 57.1
-     - 61.7
+     - 52.7
+     - 47.2
+     - 56.8
      - at least 8
    * - Hold, wire loads doubled
-     - 19.4
-     - 21.6
-     - 17.7
+     - 26.0
+     - 30.0
+     - 22.4
      - at least 8
 
 Over the timing bench's 20 cases the worst setup margin is 56.8 ps (ss, doubled wire loads, full
@@ -854,7 +1107,7 @@ Doubled wire loads
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
 this kit's layout step. The sign-off run makes every lane run at both loads, so the lane rows below
-come from the clean-clone CI run of commit d9475e2, with their move against the estimated loads and
+come from the clean-clone CI run of commit fb0013c, with their move against the estimated loads and
 the margin left to the limit with the loads doubled. Every lane run stays error-free.
 
 .. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
@@ -865,40 +1118,37 @@ the margin left to the limit with the loads doubled. Every lane run stays error-
      - ss
      - ff
    * - Far-end eye height (mV)
-     - 58.9 (-0.3), 18.9 left
-     - 50.7 (+0.3), 10.7 left
-     - 58.7 (-0.9), 18.7 left
+     - 59.3 (-0.2), 19.3 left
+     - 48.0 (-1.1), 8.0 left
+     - 60.0 (-0.8), 20.0 left
    * - Far-end eye width (UI)
-     - 0.774 (-0.001), 0.324 left
-     - 0.717 (+0.003), 0.267 left
-     - 0.797 (-0.006), 0.347 left
+     - 0.788 (-0.001), 0.338 left
+     - 0.705 (-0.006), 0.255 left
+     - 0.814 (-0.005), 0.364 left
    * - Energy (pJ/bit)
-     - 0.889 (+0.000), 0.911 left
+     - 0.878 (+0.000), 0.922 left
      -
      -
    * - Model eye error (%)
-     - 10.7 (+0.4), 9.3 left
-     - 17.9 (-1.2), 2.1 left
-     - 8.9 (+1.5), 11.1 left
+     - 1.4 (-0.0), 18.6 left
+     - 0.8 (+0.4), 19.2 left
+     - 0.4 (+0.1), 19.6 left
    * - Final-stage clock swing (mV a side)
-     - 322.8 (-0.1), 72.8 left
-     - 298.0 (-0.3), 48.0 left
-     - 338.7 (-0.1), 88.7 left
-   * - Prescaler clock swing (mV a side)
-     - 300.9 (-0.2), 50.9 left
-     - 274.2 (-0.5), 24.2 left
-     - 322.5 (-0.2), 72.5 left
+     - 312.0 (-0.1), 62.0 left
+     - 285.3 (-0.6), 35.3 left
+     - 329.9 (-0.4), 79.9 left
    * - Final-stage setup / hold (ps)
-     - 59.8 / 19.4 (-0.7 / +0.7)
-     - 57.1 / 21.6 (-0.9 / +0.8)
-     - 61.7 / 17.7 (-0.5 / +0.5)
+     - 52.7 / 26.0 (-0.6 / +0.6)
+     - 47.2 / 30.0 (-0.8 / +0.7)
+     - 56.8 / 22.4 (-0.5 / +0.5)
 
-The stretch eye width of 0.5 UI holds at every corner with 0.22 UI to spare at ss. The lane's codes
+The stretch eye width of 0.5 UI holds at every corner with 0.20 UI to spare at ss. The lane's codes
 move by one step at most between the two loads, so the eye moves with them as much as with the
 wire loads. The d_port bench captures every word at both ends of its window with the loads doubled
 (Word interface).
 
-The blocks rows at doubled loads come from a design run of the blocks bench alone on commit d9475e2
+The blocks rows at doubled loads below were not run again on the circuits with junction areas. They
+come from a design run of the blocks bench alone on commit d9475e2
 (`signoff sim signoff/lane.toml blocks --corner tt,ss,ff --at wirescale=2`, and the same for the
 calibration bench), against the
 clean-clone CI run of the same commit at the estimated loads. Every blocks row holds, and none moves
@@ -961,7 +1211,7 @@ Block figures at tt
      - 8.10
      - serialiser_tb
    * - Clock input
-     - 0.85
+     - 0.67
      - clock_tb
    * - Rate mux with the final-stage clock buffer
      - 1.87
@@ -977,7 +1227,8 @@ Block figures at tt
      - bias_tb
 
 The driver and bias figures are from the block benches of the repaired slice reference and DACs,
-the others from the first lane's block benches. The benches are in benches/blocks/ and run with
+the clock input's from clock_tb on commit 45a5461, and the others from the first lane's block
+benches. None of them was measured again with the junction areas except the clock input's. The benches are in benches/blocks/ and run with
 `make blocks CORNER=tt`.
 
 The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 51 ps from strobe to
@@ -987,6 +1238,7 @@ first lane's figures.
 Open items
 ----------
 
-signoff/pending is empty. The last two notes in doc/failures.rst marked open, the slow settling of
-the bias reference after an enable change and the lower lane eye since the clock-path changes,
-move no row past its limit.
+signoff/pending is empty. The ratio error after trim at ss is 2.37 % in the CI run of commit
+fb0013c, against the 2 % aimed at (its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst
+gives the cause. The bias reference's slow settling after an enable change stays an open note in
+doc/failures.rst and moves no row past its limit.

@@ -21,58 +21,57 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit d9475e2 (`signoff run
-signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 36 of 36 rows and 4 of 4
-faults. `signoff run signoff/lane.toml --release` on the same clone also ended SIGNOFF PASS. The
-lane runs at ratio 2 with mismatch seed 1 and the codes that lane_ctrl found on the
-model of that seed. The blocks rows are the worst of mismatch seeds 1 to 20, each calibrated by
-lane_ctrl on its own model and its codes applied to the transistors. Source says where a figure
-comes from: the schematic (transistors with estimated wire loads), the model, the RTL, or the
-routed layout of the controller with its extracted parasitics. Rows marked "project" are the
-project's own, beside the specification's.
+Every figure below comes from the clean-clone `.ci/run` of commit fb0013c (`signoff run
+signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 37 of 37 rows and 4 of 4
+faults. Every FinFET of the IP carries junction areas. The lane runs at ratio 2 with mismatch seed 1
+and the codes that lane_ctrl found on the model of that seed. The blocks rows are the worst of
+mismatch seeds 1 to 20, each calibrated by lane_ctrl on its own model and its codes applied to the
+transistors. Source says where a figure comes from: the schematic (transistors with estimated wire
+loads), the model, the RTL, or the routed layout of the controller with its extracted parasitics.
+Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 301 | 0 / 301 | 0 / 301 |
-| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.2 mV | 50.4 mV | 59.6 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.774 UI | 0.715 UI | 0.803 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.774 UI | 0.717 UI | 0.797 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.889 pJ/bit | | |
-| Model eye height | | model | 65.3 mV | 60.0 mV | 64.0 mV |
-| Model eye against the transistors' | at most 20 % | model and schematic | 10.3 % | 19.1 % | 7.4 % |
-| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 322.9 mV | 298.3 mV | 338.8 mV |
-| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 301.2 mV | 274.7 mV | 322.8 mV |
-| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 60.5 / 18.7 ps | 57.9 / 20.8 ps | 62.2 / 17.1 ps |
-| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.8 mVppd | 387.5 mVppd | 346.0 mVppd |
-| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.26 mV | 1.12 mV | 1.11 mV |
-| Raw offset, worst seed and ratio | reported | schematic | 3.93 mV | 2.88 mV | 4.88 mV |
-| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.88 % | 3.49 % | 1.77 % |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.5 mV | 49.1 mV | 60.8 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.788 UI | 0.711 UI | 0.819 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.788 UI | 0.705 UI | 0.814 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.877 pJ/bit | | |
+| Model eye height | | model | 58.7 mV | 49.2 mV | 61.1 mV |
+| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 1.4 % | 0.4 % | 0.4 % |
+| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 312.1 mV | 285.9 mV | 330.3 mV |
+| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 344.3 mV | 320.7 mV | 365.6 mV |
+| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 53.4 / 25.4 ps | 48.0 / 29.3 ps | 57.3 / 21.9 ps |
+| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.3 mVppd | 395.5 mVppd | 344.3 mVppd |
+| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.22 mV | 1.33 mV | 1.06 mV |
+| Raw offset, worst seed and ratio | reported | schematic | 4.20 mV | 3.25 mV | 5.00 mV |
+| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.50 % | 2.37 % | 1.36 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
 | Half speed, 12.5 Gb/s: bit errors / bits compared | 0 / at least 64 | schematic | 0 / 82 | 0 / 82 | 0 / 82 |
-| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 140.7 / 18.9 ps | 138.4 / 20.8 ps | 142.3 / 17.2 ps |
+| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 132.6 / 26.7 ps | 128.0 / 30.7 ps | 136.3 / 23.2 ps |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
 | Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
 | Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
-| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 390.1 mVppd | 0, 402.7 mVppd | 0, 359.0 mVppd |
+| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 389.7 mVppd | 0, 408.4 mVppd | 0, 357.5 mVppd |
 | Word port: bits wrong / words with d at both window ends (project) | 0 / at least 16 | schematic | 0 / 16 | 0 / 16 | 0 / 16 |
 | Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 18 / 3 | | |
 | Controller outputs unknown after reset | 0 | RTL | 0 | | |
 | Controller setup / hold slack, worst of slow and fast, 5 % derate | at least 0 ns | routed layout | 0.099 / 0.022 ns | | |
 | Controller detailed-route violations | 0 | routed layout | 0 | | |
 
-The controller rows have one column because the flow times its own slow and fast Liberty corners:
-setup slack is 0.099 ns at slow and 0.383 ns at fast, hold slack 0.061 ns at slow and 0.022 ns at
-fast. The routed controller has 3584 cells in 459.2 um2. With the wire loads doubled, every lane
-row holds (eye 58.9, 50.7 and 58.7 mV, model error at most 17.9 %), and doc/datasheet.rst gives
-each margin's move. The eye is taken from word 6 after the first word-clock edge (270 bits), after
-the channel has settled from the level held before the first word. Bits are compared from word 4.
+The controller rows have one column because the flow times its own slow and fast Liberty corners.
+With the wire loads doubled, every lane row holds (eye 59.3, 48.0 and 60.0 mV, model error at most
+1.4 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
+areas. The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel
+has settled from the level held before the first word. Bits are compared from word 4. The lane
+deck takes 0.84 to 0.99 CPU s a simulated bit over the six lane runs.
 
-The whole CI job took 34.1 minutes on 8 cores: 1491 s for the rows and 521 s for the four faults,
-against the 30 minutes aimed at. The six lane runs bound the rows, and the flow's fault run bounds
-the faults. signoff/pending is empty. doc/datasheet.rst has the ports, registers, modes, trims, the
-calibration summary per corner, the link budget, the clock path, half speed, timing, duty cycle,
-crossed-corner and wire-load results and the controller's layout, doc/design_review.rst the review
-of the plan, and doc/failures.rst the design failures.
+The whole CI job took 24.0 minutes on 8 cores and 8528 CPU seconds (2.37 hours), as its last line
+prints. `make crossed` ran beside it for that whole time, so the wall time is an upper bound.
+signoff/pending is empty. doc/datasheet.rst has the ports, the clock input, registers, modes,
+trims, the calibration summary per corner, the link budget, junction capacitance, the clock path,
+half speed, timing, duty cycle, crossed-corner and wire-load results and the controller's layout,
+doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
@@ -111,7 +110,7 @@ make test       # sets up build/venv, then the project tests
 | `make offset-duty` | Pad duty cycle at the offset DAC's end codes |
 | `make bathtub` | Draws doc/plots/bathtub.png from three lane run folders |
 | `make flow` | Runs lane_ctrl through the stock OpenROAD flow into build/flow, prints its slack and violations and copies the routed layout to doc/plots/layout.png |
-| `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole |
+| `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole; it prints its CPU time at the end |
 
 ## Layout
 
