@@ -896,8 +896,11 @@ The energy counts the lane's supply and the far-end termination supply, so it in
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
 not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 3 CPU minutes),
 calibrates on the model in Icarus, starts every node of the bias cell at the corner's operating
-point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The bathtub below gives the far-end opening against the sampling phase from the model (lines)
-beside the transistor lane (points), each centred on its own best phase.
+point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The bathtub
+below gives the far-end opening against the sampling phase from the model (lines) beside the
+transistor lane (points), each centred on its own best phase, from the lane runs of the CI run of
+commit fb0013c (`make bathtub`). The eye, model eye and training plots at tt in doc/plots come from
+the tt lane run of the same CI run.
 
 .. image:: plots/bathtub.png
 
