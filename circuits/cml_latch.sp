@@ -13,9 +13,10 @@ N3 qn qp y vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u 
 N4 qp qn y vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; matches N3
 
 * CLOCK SWITCHES
-* RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current.
-N5 x ckp vss vss nmos_rvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; sets the 0.25 mA of the cell with the track pair
-N6 y ckn vss vss nmos_rvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; twice N5 keeps the hold pair out of triode, 0.32 V of 0.42 V held at ss
+* SRAM because ck42's low level reaches 0.30 V at ss with resistors 15 % low, where an RVT track
+* switch conducted during hold and the next bit overwrote the held one.
+N5 x ckp vss vss nmos_sram l=21n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=0.902u pdej=0.902u ; 11 SRAM fins carry about the 0.25 mA of 8 RVT fins
+N6 y ckn vss vss nmos_sram l=21n nfin=30 asej=2.754e-14 adej=2.754e-14 psej=2.46u pdej=2.46u ; well above N5 keeps the hold pair out of triode and outweighs what N5 still lets through
 * The hold pair leaks new data through N5 while ck is low, so N6 must stay the stronger switch.
 
 * WIRE
