@@ -389,7 +389,7 @@ from the four DC levels (main and post stream high or low). The comparator's tri
 measured once a corner at eleven codes on seed 1, because its shape comes from the varactors'
 loading, and every seed's flip points at the parked and the three tap common modes are its own.
 
-.. list-table:: Trim reach at the pad at code +31, driver block bench without mismatch (design runs on the slices of commit d51a096) and the comparator's transfer on seed 1 (blocks bench of the CI run of commit fb0013c)
+.. list-table:: Trim reach at the pad at code +31, driver block bench without mismatch (design runs on the slices of commit d51a096) and the comparator's transfer on seed 1 (blocks bench of the CI run of commit 3128d6d)
    :header-rows: 1
 
    * - Trim
@@ -416,7 +416,7 @@ loading, and every seed's flip points at the parked and the three tap common mod
 The offset DAC's reach at ratio 3 and the steps of both DACs were not measured again on these
 cells. The driver bench runs are build/slices/cases/a2 (schematic).
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit fb0013c
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI runs of commits fb0013c and 3128d6d (the same figures)
    :header-rows: 1
 
    * - Figure
@@ -534,7 +534,7 @@ channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.
 half of the model is exact to that level. The model's whole eye against the transistors' is held to
 20 % by the specification's row and to 10 % by the project's row model_agreement_tight.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit fb0013c
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit 3128d6d
    :header-rows: 1
 
    * - Figure
@@ -542,42 +542,42 @@ half of the model is exact to that level. The model's whole eye against the tran
      - ss
      - ff
    * - Transistor eye height (mV), schematic
-     - 59.5
-     - 49.1
-     - 60.8
+     - 59.6
+     - 49.5
+     - 60.9
    * - Model eye height (mV), model
-     - 58.7
-     - 49.2
+     - 58.8
+     - 49.4
      - 61.1
    * - Height error against the transistors (%)
      - 1.4
-     - 0.4
-     - 0.4
+     - 0.2
+     - 0.3
    * - Transistor eye width (UI), schematic
-     - 0.788
-     - 0.711
-     - 0.819
+     - 0.789
+     - 0.714
+     - 0.820
    * - Model eye width (UI), model
-     - 0.780
-     - 0.718
-     - 0.816
+     - 0.781
+     - 0.720
+     - 0.817
    * - Pad-pattern misfit (mV rms), model
-     - 2.17
+     - 2.19
      - 6.63
-     - 1.73
+     - 1.81
    * - Driver output resistance and capacitance a side, .ac at the pads
      - 49.6 ohm, 126 fF
      - 54.6 ohm, 130 fF
      - 42.9 ohm, 125 fF
 
-With doubled wire loads the error is 1.4, 0.8 and 0.4 %. The misfit at ss is what the linear
+With doubled wire loads the error is 1.3, 0.2 and 0.4 %. The misfit at ss is what the linear
 pulses and edge term leave of the pad waveform, mostly at the edges.
 
 The link budget takes the model's eye and subtracts the stated noise and jitter at a bit error
 rate of 1e-12. The error rate it gives is an estimate under these assumptions, and a lane run of
 about 300 bits proves no low error rate.
 
-.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs of the CI run of commit fb0013c (estimate)
+.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs of the CI run of commit 3128d6d (estimate)
    :header-rows: 1
 
    * - Item
@@ -586,14 +586,14 @@ about 300 bits proves no low error rate.
      - ff
      - Basis
    * - Eye height (mV)
-     - 58.7
-     - 49.2
+     - 58.8
+     - 49.4
      - 61.1
      - model
    * - Eye width (UI)
-     - 0.780
-     - 0.718
-     - 0.816
+     - 0.781
+     - 0.720
+     - 0.817
      - model
    * - Receiver noise (mV rms)
      - 1.0
@@ -611,24 +611,24 @@ about 300 bits proves no low error rate.
      - 0.32
      - schematic
    * - Height less noise at 1e-12 (mV)
-     - 44.6
-     - 35.2
+     - 44.7
+     - 35.3
      - 47.0
      - estimate
    * - Width less jitter at 1e-12 (ps)
      - 26.6
-     - 24.0
+     - 24.1
      - 28.1
      - estimate
    * - Voltage Q
      - 29.4
-     - 24.6
+     - 24.7
      - 30.5
      - estimate
    * - Bit error rate
-     - 1e-189
-     - 4e-134
-     - 5e-205
+     - 3e-190
+     - 6e-135
+     - 3e-205
      - estimate
 
 The model's eye is the PRBS7 eye, which lines up only seven bits of the channel's history, so
@@ -637,7 +637,7 @@ these estimates hold for PRBS7 and not for random data.
 The comparator noise (1 mV rms at its input) acts only in calibration, where the model adds it to
 each strobe. The wake time (idle exit to 95 % of the swing) is 0.14, 0.22 and 0.10 ns and the
 rate-change settling 0.54, 0.58 and 0.52 ns at tt, ss and ff (blocks bench of the CI run of commit
-fb0013c, seed 1), far inside the 2 us of the WAKE and SETTLE reset values.
+3128d6d, seed 1), far inside the 2 us of the WAKE and SETTLE reset values.
 
 Junction capacitance
 --------------------
@@ -667,7 +667,7 @@ errs on the high side. A one-fin device gains about 37 aF of drain capacitance a
 or with another fin count's worth. The kit's launch flip-flops stay as the kit gives them, with no
 junction areas.
 
-.. list-table:: Every lane and blocks row before and after, clean-clone CI runs of commit d9475e2 (no junction areas) and commit fb0013c (junction areas and the mends below), schematic
+.. list-table:: Every lane and blocks row before and after, clean-clone CI runs of commit d9475e2 (no junction areas) and commit 3128d6d (junction areas and the mends below), schematic
    :header-rows: 1
 
    * - Row
@@ -679,57 +679,57 @@ junction areas.
      - 0 / 301 to 0 / 301
      - 0 / 301 to 0 / 301
    * - Lane: far-end eye height (mV)
-     - 59.2 to 59.5
-     - 50.4 to 49.1
-     - 59.6 to 60.8
+     - 59.2 to 59.6
+     - 50.4 to 49.5
+     - 59.6 to 60.9
    * - Lane: far-end eye width (UI)
-     - 0.774 to 0.788
-     - 0.715 to 0.711
-     - 0.803 to 0.819
+     - 0.774 to 0.789
+     - 0.715 to 0.714
+     - 0.803 to 0.820
    * - Lane: energy (pJ/bit)
-     - 0.889 to 0.877
+     - 0.889 to 0.874
      -
      -
    * - Lane: model eye error (%)
      - 10.3 to 1.4
-     - 19.1 to 0.4
-     - 7.4 to 0.4
+     - 19.1 to 0.2
+     - 7.4 to 0.3
    * - Lane: final-stage clock swing (mV a side)
      - 322.9 to 312.1
-     - 298.3 to 285.9
-     - 338.8 to 330.3
+     - 298.3 to 286.0
+     - 338.8 to 329.7
    * - Lane: prescaler clock swing (mV a side)
      - 301.2 to 344.3
      - 274.7 to 320.7
      - 322.8 to 365.6
    * - Lane: final-stage setup / hold (ps)
-     - 60.5 / 18.7 to 53.4 / 25.4
-     - 57.9 / 20.8 to 48.0 / 29.3
-     - 62.2 / 17.1 to 57.3 / 21.9
+     - 60.5 / 18.7 to 50.9 / 27.5
+     - 57.9 / 20.8 to 44.9 / 32.5
+     - 62.2 / 17.1 to 55.5 / 23.3
    * - Lane, doubled wire loads: bit errors
      - 0 to 0
      - 0 to 0
      - 0 to 0
    * - Lane, doubled wire loads: eye height (mV) and width (UI)
-     - 58.9, 0.774 to 59.3, 0.788
-     - 50.7, 0.717 to 48.0, 0.705
-     - 58.7, 0.797 to 60.0, 0.814
+     - 58.9, 0.774 to 59.4, 0.789
+     - 50.7, 0.717 to 48.5, 0.709
+     - 58.7, 0.797 to 60.1, 0.815
    * - Lane, doubled wire loads: energy (pJ/bit)
-     - 0.889 to 0.878
+     - 0.889 to 0.874
      -
      -
    * - Lane, doubled wire loads: model eye error (%)
-     - 10.7 to 1.4
-     - 17.9 to 0.8
+     - 10.7 to 1.3
+     - 17.9 to 0.2
      - 8.9 to 0.4
    * - Lane, doubled wire loads: final-stage clock swing (mV a side)
-     - 322.8 to 312.0
-     - 298.0 to 285.3
-     - 338.7 to 329.9
+     - 322.8 to 311.9
+     - 298.0 to 285.4
+     - 338.7 to 329.4
    * - Lane, doubled wire loads: final-stage setup / hold (ps)
-     - 59.8 / 19.4 to 52.7 / 26.0
-     - 57.1 / 21.6 to 47.2 / 30.0
-     - 61.7 / 17.7 to 56.8 / 22.4
+     - 59.8 / 19.4 to 50.1 / 28.2
+     - 57.1 / 21.6 to 44.1 / 33.2
+     - 61.7 / 17.7 to 55.1 / 23.8
    * - Blocks: pad swing at ratio 1 (mVppd)
      - 378.8 to 378.3
      - 387.5 to 395.5
@@ -755,9 +755,9 @@ junction areas.
      - 0 / 82 to 0 / 82
      - 0 / 82 to 0 / 82
    * - Blocks: half-speed setup / hold (ps)
-     - 140.7 / 18.9 to 132.6 / 26.7
-     - 138.4 / 20.8 to 128.0 / 30.7
-     - 142.3 / 17.2 to 136.3 / 23.2
+     - 140.7 / 18.9 to 130.5 / 28.8
+     - 138.4 / 20.8 to 124.9 / 33.8
+     - 142.3 / 17.2 to 134.6 / 24.4
    * - Blocks: first-word errors after idle exit and rate change, retraining
      - 0, 0, 0 to 0, 0, 0
      - 0, 0, 0 to 0, 0, 0
@@ -773,7 +773,7 @@ junction areas.
 
 The second run differs from the first by more than the junction areas. The clock input is driven by
 the sine bench clock and has its wider pair, the slices have their headroom at ss, the final
-stage's clock switches are SRAM, and the comparator's trim varactors are doubled. The junction
+stage's and the 4:2 latches' clock switches are SRAM, and the comparator's trim varactors are doubled. The junction
 areas alone were run on commit 9be021b in design runs of one corner each, and they moved these rows
 past their limits. Each one was mended, never eased.
 
@@ -819,7 +819,7 @@ seed 1, and the trims hold the codes that lane_ctrl found on the model of that s
 compared from word 4 after the first word-clock edge (301 bits). The eye is taken from word 6
 (270 bits), because over the first nanosecond the far end still carries the level held before the
 first word through the channel's slowest skin branch. The figures below are from the clean-clone
-CI run of commit fb0013c.
+CI run of commit 3128d6d.
 
 .. list-table::
    :header-rows: 1
@@ -840,34 +840,34 @@ CI run of commit fb0013c.
      - 0 / 301
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 59.5
-     - 49.1
-     - 60.8
+     - 59.6
+     - 49.5
+     - 60.9
      - at least 40
    * - Far-end eye width (UI)
-     - 0.788
-     - 0.711
-     - 0.819
+     - 0.789
+     - 0.714
+     - 0.820
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.877
-     - 0.696
-     - 1.120
+     - 0.874
+     - 0.694
+     - 1.116
      - at most 1.8 at tt (1.2 stretch)
    * - Model eye height (mV) and its error against the transistors (%)
-     - 58.7, 1.4
-     - 49.2, 0.4
-     - 61.1, 0.4
+     - 58.8, 1.4
+     - 49.4, 0.2
+     - 61.1, 0.3
      - error at most 20 (10 in the project's row)
    * - The lane's own pads through the model's channel: eye (mV) and error (%)
-     - 59.7, 0.3
-     - 49.2, 0.3
+     - 59.8, 0.3
+     - 49.6, 0.3
      - 61.1, 0.4
      -
    * - Clock swing at the final stage and first divider (mV a side)
      - 312.1
-     - 285.9
-     - 330.3
+     - 286.0
+     - 329.7
      - at least 250
    * - Clock swing at the prescaler (mV a side)
      - 344.3
@@ -875,22 +875,24 @@ CI run of commit fb0013c.
      - 365.6
      - at least 250
    * - CPU seconds of the lane deck, and a simulated bit (425 bit periods)
-     - 364, 0.857
-     - 369, 0.869
-     - 419, 0.987
+     - 395, 0.929
+     - 397, 0.934
+     - 425, 1.000
      -
 
 The eye at ss had fallen to 32.3 mV with the junction areas, because the final stage's mux passed
 part of the next bit through its RVT clock switches. With SRAM clock switches over a shared tail
-resistor it is back at 49.1 mV (doc/failures.rst, Final-stage mux and latches pass the next bit).
-The energy at ss is 0.696 pJ/bit and at ff 1.120 pJ/bit, printed but not held by a row.
+resistor it is back at 49.5 mV (doc/failures.rst, Final-stage mux and latches pass the next bit).
+The energy at ss is 0.694 pJ/bit and at ff 1.116 pJ/bit, printed but not held by a row.
 
 The lane deck runs with KLU, a 2 ps largest step and loosened current and voltage tolerances
 (abstol 1e-7, vntol 1e-4), which move the far end by at most 0.05 mV against the default
 tolerances at tt, ss and ff and save 6 to 14 % of the Newton iterations (design runs in
-build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.86 to 0.99 CPU s a
-simulated bit over the six lane runs of that CI run, against 1.65 before both changes. CPU seconds on
-a shared machine move by up to 25 % with its load.
+build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.92 to 1.01 CPU s a
+simulated bit over the six lane runs of the CI run of commit 3128d6d and 0.84 to 0.99 in that of
+commit fb0013c, against 1.65 before both changes. CPU seconds on a shared machine move by up to
+25 % with its load, and the run of commit 3128d6d shared the cores with a timing sweep for its
+first 18 minutes.
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
@@ -899,7 +901,7 @@ calibrates on the model in Icarus, starts every node of the bias cell at the cor
 point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The bathtub
 below gives the far-end opening against the sampling phase from the model (lines) beside the
 transistor lane (points), each centred on its own best phase, from the lane runs of the CI run of
-commit fb0013c (`make bathtub`). The eye, model eye and training plots at tt in doc/plots come from
+commit 3128d6d (`make bathtub`). The eye, model eye and training plots at tt in doc/plots come from
 the tt lane run of the same CI run.
 
 .. image:: plots/bathtub.png
@@ -915,7 +917,7 @@ the 12 slices, the sense comparator as a load, the 150 fF pads and the channel i
 receiver, at ratio 2. The 4:2 inputs carry PRBS7 from bench sources through 200 ohm, placed midway
 between the ck42 edges that sample them, from a short run of the same clock path.
 
-.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit fb0013c (schematic)
+.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit 3128d6d (schematic)
    :header-rows: 1
 
    * - Figure
@@ -930,13 +932,13 @@ between the ck42 edges that sample them, from a short run of the same clock path
      - 0 / at least 64
    * - Far-end eye height (mV) and width (UI)
      - 150.9, 0.918
-     - 156.2, 0.912
-     - 138.4, 0.920
+     - 156.7, 0.912
+     - 138.7, 0.918
      -
    * - Final-stage setup / hold margin (ps)
-     - 132.6 / 26.7
-     - 128.0 / 30.7
-     - 136.3 / 23.2
+     - 130.5 / 28.8
+     - 124.9 / 33.8
+     - 134.6 / 24.4
      - at least 8
 
 The half-speed deck runs at a 4 ps largest step with loosened tolerances, which moved its margins by
@@ -963,7 +965,7 @@ latency, but two lanes sharing the clock tree could leave a rate change one coun
 lane must therefore reset its dividers after a rate change, or take a half edge that is retimed on
 the shared prescaler.
 
-The final-stage clock swings 285.9 mV a side in the lane at ss (CI run of commit fb0013c), after
+The final-stage clock swings 286.0 mV a side in the lane at ss (CI run of commit 3128d6d), after
 the ckf buffer pair was doubled and the mux loads raised from 600 to 850 ohm. On the bench clock it
 gives 287.5 mV at ss with resistors 15 % low, the crossing that set the loads (Clock input). The
 rate mux draws about 1.8 mA at tt with the wider pair.
@@ -978,7 +980,7 @@ crossings of ckf, and the blocks bench does the same in half speed. The project 
 least 8 ps. The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) covers the
 corners, the crossings and the doubled wire loads in both speeds, with nominal devices.
 
-.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit fb0013c)
+.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit 3128d6d)
    :header-rows: 1
 
    * - Margin (ps)
@@ -987,31 +989,33 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
      - ff
      - Row
    * - Setup, wire loads as estimated
-     - 53.4
-     - 48.0
-     - 57.3
+     - 50.9
+     - 44.9
+     - 55.5
      - at least 8
    * - Hold, wire loads as estimated
-     - 25.4
-     - 29.3
-     - 21.9
+     - 27.5
+     - 32.5
+     - 23.3
      - at least 8
    * - Setup, wire loads doubled
-     - 52.7
-     - 47.2
-     - 56.8
+     - 50.1
+     - 44.1
+     - 55.1
      - at least 8
    * - Hold, wire loads doubled
-     - 26.0
-     - 30.0
-     - 22.4
+     - 28.2
+     - 33.2
+     - 23.8
      - at least 8
 
-Over the timing bench's 20 cases the worst setup margin is 56.8 ps (ss, doubled wire loads, full
-speed) and the worst hold margin 16.3 ps (ss with resistors 15 % low, half speed). In half speed
-the setup margin grows by the extra 80 ps of the bit and the hold margin stays where it is. The
-timing bench ran on commit 33fadc5, before the bias cell's copy amplifier and the tap DAC were
-resized in commit 17fb7f1. The lane's margins above, from the later run, moved by under 0.1 ps.
+The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases on
+commit 3128d6d, with at least 44.6 ps of setup and 23.8 ps of hold. On commit fb0013c it failed
+one case: at ss with passives 15 % low in full speed the 4:2 cells lost bits, because ck42's low
+level rose to 0.30 V and the RVT track switch of the 4:2 hold latch conducted during hold. The 4:2
+latches' clock switches are now SRAM, as in the final stage (doc/failures.rst, 4:2 latches lost
+the held bit at ss with resistors 15 % low). In half speed the setup margin grows by the extra
+80 ps of the bit, and the hold margin stays where it is.
 
 Offset DAC duty cycle
 ---------------------
@@ -1084,8 +1088,10 @@ wire loads, and judges each figure against its block's own row.
      - 0.735 V
      - 15 % high
 
-All 49 runs pass in the run of commit b78ee0f. Five failures at the crossings were mended in their
-blocks on the way, and every bench was run again on the mended cells:
+All 49 runs pass in the run of commit fb0013c, on the one bench clock and with junction areas on
+every device. The serialiser bench was run again at its seven cases on commit 3128d6d, after the
+4:2 latch change, and passes all seven (doc/results/crossed_corners_serialiser.txt). Before that, five failures at the crossings were mended in their blocks,
+on commit b78ee0f:
 
 - ff_hot_low: a slice half drew 4.3 % over its share of 8 mA, because the amplifier that holds the
   slice copy's drain ran out of output range. Its input pair and load are RVT, and the folding
@@ -1103,14 +1109,14 @@ blocks on the way, and every bench was run again on the mended cells:
   -31 (node iref). The bench now starts every state from the bias cell's own solution.
 
 The serialiser bench stays error-free at every crossing, the sense comparator resolves 0.5 mV, and
-the clock path divides correctly with wclk at 48.4 to 50 % duty.
+the clock path divides correctly with wclk at 48.1 to 49.7 % duty.
 
 Doubled wire loads
 ------------------
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
 this kit's layout step. The sign-off run makes every lane run at both loads, so the lane rows below
-come from the clean-clone CI run of commit fb0013c, with their move against the estimated loads and
+come from the clean-clone CI run of commit 3128d6d, with their move against the estimated loads and
 the margin left to the limit with the loads doubled. Every lane run stays error-free.
 
 .. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
@@ -1121,31 +1127,31 @@ the margin left to the limit with the loads doubled. Every lane run stays error-
      - ss
      - ff
    * - Far-end eye height (mV)
-     - 59.3 (-0.2), 19.3 left
-     - 48.0 (-1.1), 8.0 left
-     - 60.0 (-0.8), 20.0 left
+     - 59.4 (-0.2), 19.4 left
+     - 48.5 (-1.0), 8.5 left
+     - 60.1 (-0.8), 20.1 left
    * - Far-end eye width (UI)
-     - 0.788 (-0.001), 0.338 left
-     - 0.705 (-0.006), 0.255 left
-     - 0.814 (-0.005), 0.364 left
+     - 0.789 (-0.001), 0.339 left
+     - 0.709 (-0.006), 0.259 left
+     - 0.815 (-0.005), 0.365 left
    * - Energy (pJ/bit)
-     - 0.878 (+0.000), 0.922 left
+     - 0.874 (+0.000), 0.926 left
      -
      -
    * - Model eye error (%)
-     - 1.4 (-0.0), 18.6 left
-     - 0.8 (+0.4), 19.2 left
+     - 1.3 (-0.0), 18.7 left
+     - 0.2 (-0.0), 19.8 left
      - 0.4 (+0.1), 19.6 left
    * - Final-stage clock swing (mV a side)
-     - 312.0 (-0.1), 62.0 left
-     - 285.3 (-0.6), 35.3 left
-     - 329.9 (-0.4), 79.9 left
+     - 311.9 (-0.2), 61.9 left
+     - 285.4 (-0.6), 35.4 left
+     - 329.4 (-0.3), 79.4 left
    * - Final-stage setup / hold (ps)
-     - 52.7 / 26.0 (-0.6 / +0.6)
-     - 47.2 / 30.0 (-0.8 / +0.7)
-     - 56.8 / 22.4 (-0.5 / +0.5)
+     - 50.1 / 28.2 (-0.8 / +0.6)
+     - 44.1 / 33.2 (-0.8 / +0.8)
+     - 55.1 / 23.8 (-0.4 / +0.5)
 
-The stretch eye width of 0.5 UI holds at every corner with 0.20 UI to spare at ss. The lane's codes
+The stretch eye width of 0.5 UI holds at every corner with 0.21 UI to spare at ss. The lane's codes
 move by one step at most between the two loads, so the eye moves with them as much as with the
 wire loads. The d_port bench captures every word at both ends of its window with the loads doubled
 (Word interface).
@@ -1234,14 +1240,14 @@ the clock input's from clock_tb on commit 45a5461, and the others from the first
 benches. None of them was measured again with the junction areas except the clock input's. The benches are in benches/blocks/ and run with
 `make blocks CORNER=tt`.
 
-The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 51 ps from strobe to
-output at tt (sense_cmp_tb). The trim reaches of the table in Trims and calibration replace the
+The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 69 ps from strobe to
+output at 1 mV at tt (sense_cmp_tb in the crossed-corner run of commit fb0013c). The trim reaches of the table in Trims and calibration replace the
 first lane's figures.
 
 Open items
 ----------
 
 signoff/pending is empty. The ratio error after trim at ss is 2.37 % in the CI run of commit
-fb0013c, against the 2 % aimed at (its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst
+3128d6d, against the 2 % aimed at (its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst
 gives the cause. The bias reference's slow settling after an enable change stays an open note in
 doc/failures.rst and moves no row past its limit.

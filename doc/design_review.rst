@@ -228,7 +228,7 @@ the run or test that shows it mended.
      - Every FinFET line in circuits/ carries asej, adej, psej and pdej from one per-fin geometry
        (datasheet, Junction capacitance). tests/test_netlist.py fails on any device line without
        them or with another fin count's worth. Every row was measured again in the CI run of
-       commit fb0013c, and the datasheet gives each row before and after.
+       commit 3128d6d, and the datasheet gives each row before and after.
    * - Bench clock level
      - The block benches drove the clock at 0.6 V open circuit a side and the lane at 0.4 V. With
        the lane's level the prescaler clock fell to 208 mV a side at ss with passives 0.85.

@@ -138,6 +138,16 @@ Final-stage mux and latches pass the next bit
    leaves 1 to 2.4 % of leak, and the latch switches are SRAM (18 track and 48 hold fins). The
    lane's eye at ss is 47.8 mV (doc/attempts/eye_height_ss.rst).
 
+4:2 latches lost the held bit at ss with resistors 15 % low
+   `make final-timing` on commit fb0013c gave 13.5 ps of setup and 6.4 ps of hold at the final
+   stage's inputs at ss with passives 0.85, and three of 20 sampled main bits were wrong. The
+   dividers have no tail, so lower load resistors raised ck42's low level from 0.22 to 0.30 V. The
+   RVT track switch of the 4:2 cell's hold latch then conducted during hold, and the next bit
+   overwrote the held one up to 50 ps early. Setting either ck42's low level or the 4:2 latch
+   swing back to its ss value gave 47 and 28 ps in trial runs. The latch's clock switches are now
+   SRAM (11 track and 30 hold fins), as in the final stage, and the timing bench passes all 20
+   cases (commit 3128d6d).
+
 Clock path and bias
 -------------------
 

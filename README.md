@@ -21,7 +21,7 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit fb0013c (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of commit 3128d6d (`signoff run
 signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 37 of 37 rows and 4 of 4
 faults. Every FinFET of the IP carries junction areas. The lane runs at ratio 2 with mismatch seed 1
 and the codes that lane_ctrl found on the model of that seed. The blocks rows are the worst of
@@ -33,22 +33,22 @@ Rows marked "project" are the project's own, beside the specification's.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 301 | 0 / 301 | 0 / 301 |
-| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.5 mV | 49.1 mV | 60.8 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.788 UI | 0.711 UI | 0.819 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.788 UI | 0.705 UI | 0.814 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.877 pJ/bit | | |
-| Model eye height | | model | 58.7 mV | 49.2 mV | 61.1 mV |
-| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 1.4 % | 0.4 % | 0.4 % |
-| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 312.1 mV | 285.9 mV | 330.3 mV |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.6 mV | 49.5 mV | 60.9 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.789 UI | 0.714 UI | 0.820 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.789 UI | 0.709 UI | 0.815 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.874 pJ/bit | | |
+| Model eye height | | model | 58.8 mV | 49.4 mV | 61.1 mV |
+| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 1.4 % | 0.2 % | 0.3 % |
+| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 312.1 mV | 286.0 mV | 329.7 mV |
 | Prescaler clock swing, a side (project) | at least 250 mV | schematic | 344.3 mV | 320.7 mV | 365.6 mV |
-| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 53.4 / 25.4 ps | 48.0 / 29.3 ps | 57.3 / 21.9 ps |
+| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 50.9 / 27.5 ps | 44.9 / 32.5 ps | 55.5 / 23.3 ps |
 | Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.3 mVppd | 395.5 mVppd | 344.3 mVppd |
 | Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.22 mV | 1.33 mV | 1.06 mV |
 | Raw offset, worst seed and ratio | reported | schematic | 4.20 mV | 3.25 mV | 5.00 mV |
 | Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.50 % | 2.37 % | 1.36 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
 | Half speed, 12.5 Gb/s: bit errors / bits compared | 0 / at least 64 | schematic | 0 / 82 | 0 / 82 | 0 / 82 |
-| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 132.6 / 26.7 ps | 128.0 / 30.7 ps | 136.3 / 23.2 ps |
+| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 130.5 / 28.8 ps | 124.9 / 33.8 ps | 134.6 / 24.4 ps |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
 | Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
 | Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
@@ -60,14 +60,17 @@ Rows marked "project" are the project's own, beside the specification's.
 | Controller detailed-route violations | 0 | routed layout | 0 | | |
 
 The controller rows have one column because the flow times its own slow and fast Liberty corners.
-With the wire loads doubled, every lane row holds (eye 59.3, 48.0 and 60.0 mV, model error at most
-1.4 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
+With the wire loads doubled, every lane row holds (eye 59.4, 48.5 and 60.1 mV, model error at most
+1.3 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
 areas. The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel
 has settled from the level held before the first word. Bits are compared from word 4. The lane
-deck takes 0.84 to 0.99 CPU s a simulated bit over the six lane runs.
+deck takes 0.92 to 1.01 CPU s a simulated bit over the six lane runs, on cores that it shared with
+a timing sweep for its first 18 minutes.
 
-The whole CI job took 24.0 minutes on 8 cores and 8528 CPU seconds (2.37 hours), as its last line
-prints. `make crossed` ran beside it for that whole time, so the wall time is an upper bound.
+The whole CI job took 24.9 minutes on 8 cores and 8441 CPU seconds (2.34 hours), as its last line
+prints. `make final-timing` and the serialiser bench of `make crossed` ran beside it for its first
+18 minutes, so the wall time is an upper bound. The clean-clone run of commit fb0013c, before the
+4:2 latch change, took 24.0 minutes and 8528 CPU seconds with `make crossed` beside it.
 signoff/pending is empty. doc/datasheet.rst has the ports, the clock input, registers, modes,
 trims, the calibration summary per corner, the link budget, junction capacitance, the clock path,
 half speed, timing, duty cycle, crossed-corner and wire-load results and the controller's layout,
