@@ -119,7 +119,7 @@ class Pattern:
         e[n] = 4 (d[n-1] - 1/2)(d[n] - 1/2)(d[n+1] - 1/2),
     with even_mv and even_edge_mv for the bits of even n and odd_mv and odd_edge_mv for the odd
     ones. A pulse is the change from a 0 to a 1, with the post tap of the same bit one UI later.
-    time_ps runs from the lead before the bit's own UI. The driver's output admittance a side,
+    time_ps starts a few UI before the bit's own UI. The driver's output admittance a side,
     comparator included and bench pad excluded, is driver_r_ohm in parallel with driver_c_ff.
     """
 
