@@ -92,30 +92,32 @@ block benches, the sweeps and the crossed corners; lanedriver/benchclock.py), so
 judged at the level that the lane runs on. A sine has no corners, so ngspice sets no breakpoints on
 it, and its slowest edge is the harder case for the input buffer.
 
-.. list-table:: Clock swing a side on the bench clock, clock_tb design runs on the clock input of commit 45a5461 (schematic)
+.. list-table:: Clock swing a side on the bench clock, clock_tb of the clock crossings on commit cd6e6e1 (doc/results/crossed_corners_clock.txt, schematic)
    :header-rows: 1
 
    * - Condition
      - Prescaler clock (mV)
      - Final-stage clock ckf (mV)
    * - tt, ss, ff
-     - 315.9, 294.8, 333.3
-     - 327.3, 299.4, 345.4
+     - 316.1, 297.1, 333.3
+     - 304.9, 284.3, 317.0
    * - ss at -40 C
-     - 303.5
-     - 317.7
+     - 304.4
+     - 296.0
    * - ff at 125 C and 0.665 V
      - 272.5
-     - 301.1
+     - 286.6
    * - ss with passives 0.85
-     - 275.1
-     - 287.5
+     - 279.8
+     - 286.6
    * - ff with passives 1.15
-     - 320.2
-     - 351.6
-   * - tt, ss, ff with doubled wire loads
-     - 315.3, 294.3, 332.9
-     - 327.2, 299.1, 345.4
+     - 320.1
+     - 296.8
+
+With doubled wire loads clock_tb gave at least 294 mV at the prescaler and 299 mV at ckf at tt, ss
+and ff, in design runs on commit 45a5461, before the final stage's and the 4:2 cells' clock
+switches became SRAM. Those switches load ckf and ck42 more, and clock_tb now carries them, so its
+ckf matches the lane's (284.3 against 286.0 mV at ss).
 
 Each clock must keep at least 250 mV a side, because a tail-less CML latch needs about 0.3 V of
 clock swing and its off clock device conducts in both phases below 0.25 V. The clock input pair is
@@ -1090,7 +1092,9 @@ wire loads, and judges each figure against its block's own row.
 
 All 49 runs pass in the run of commit fb0013c, on the one bench clock and with junction areas on
 every device. The serialiser bench was run again at its seven cases on commit 3128d6d, after the
-4:2 latch change, and passes all seven (doc/results/crossed_corners_serialiser.txt). Before that, five failures at the crossings were mended in their blocks,
+4:2 latch change, and passes all seven (doc/results/crossed_corners_serialiser.txt). The clock and
+rate-mux benches were run again on commit cd6e6e1, with the SRAM clock switches as their ckf and
+ck42 loads, and pass all fourteen (doc/results/crossed_corners_clock.txt). Before that, five failures at the crossings were mended in their blocks,
 on commit b78ee0f:
 
 - ff_hot_low: a slice half drew 4.3 % over its share of 8 mA, because the amplifier that holds the
