@@ -234,9 +234,9 @@ the run or test that shows it mended.
        the lane's level the prescaler clock fell to 208 mV a side at ss with passives 0.85.
      - One bench clock, a 12.5 GHz sine at 0.4 V peak to peak open circuit a side behind 50 ohm,
        in every deck that drives clk_in (tests/test_benchclock.py). The clock input pair is now
-       2.7 times its tail. clock_tb gives at least 272 mV a side at the prescaler and 288 mV at
-       ckf over the corners, the four crossings and doubled wire loads, and the lane rows
-       clock_swing_final and clock_swing_prescaler hold at every corner.
+       2.7 times its tail. clock_tb gives at least 272 mV a side at the prescaler and 284 mV at
+       ckf over the corners and the four crossings (doc/results/crossed_corners_clock.txt), and
+       the lane rows clock_swing_final and clock_swing_prescaler hold at every corner.
    * - Slice headroom at ss
      - The on pair of a slice was in triode at ss and its tail 67 mV above saturation, and the
        ratio error after trim was -3.5 % at ratio 3.
