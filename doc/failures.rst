@@ -391,6 +391,13 @@ Blocks bench over its time budget
    group carrying its own solver settings, so the figures are those of a serial run. Both circuit
    faults aim at the calibration bench, which takes the lane's seed alone.
 
+Clock benches with stale clock loads
+   clock_tb and rate_mux_tb load ckf and ck42 with plain gate devices standing in for the final
+   stage and the 4:2 cells. They still held 84 and 48 RVT fins a side after those cells moved to
+   SRAM clock switches of 310 to 340 fins on ckf and 104 to 142 on ck42, so clock_tb read ckf at
+   299 mV at ss against 286 mV in the lane. The loads now follow the cells, and clock_tb gives
+   284 mV at ss.
+
 Measurements
 ------------
 
