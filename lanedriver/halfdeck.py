@@ -70,32 +70,12 @@ def clock_deck(header, netlist, bias_start, vdd, waveform):
     return "\n".join(lines) + "\n"
 
 
-def ck42_rise_after(time, ck42, after):
-    """First rising zero crossing of the differential ck42 after a time."""
-    time, ck42 = np.asarray(time, float), np.asarray(ck42, float)
-    if time.ndim != 1 or time.shape != ck42.shape or time.size < 2:
-        raise ValueError("ck42 waveform must be two equal one-dimensional arrays")
-    if not np.all(np.isfinite(ck42)):
-        raise ValueError("ck42 waveform holds values that are not finite")
-    rising = np.flatnonzero((ck42[:-1] < 0) & (ck42[1:] >= 0) & (time[1:] > after))
-    if rising.size < 2:
-        raise ValueError(f"ck42 has fewer than two rising edges after {after:.3e} s, so the divider did not start")
-    k = int(rising[0])
-    first = float(time[k] - ck42[k] * (time[k + 1] - time[k]) / (ck42[k + 1] - ck42[k]))
-    k = int(rising[1])
-    second = float(time[k] - ck42[k] * (time[k + 1] - time[k]) / (ck42[k + 1] - ck42[k]))
-    if abs(second - first - INPUT_PERIOD) > 0.1 * INPUT_PERIOD:
-        raise ValueError(f"ck42 period {1e12 * (second - first):.1f} ps, not the {1e12 * INPUT_PERIOD:.0f} ps "
-                         "of half speed")
-    return first
-
-
-def _input_source(name, levels, first_change):
-    """CML data source of one 4:2 input through 200 ohm, one level a period."""
+def input_source(name, levels, first_change, input_period=INPUT_PERIOD):
+    """CML data source of one 4:2 input through 200 ohm, one level an input period."""
     points = [(0.0, levels[0])]
     for period in range(1, len(levels)):
         if levels[period] != levels[period - 1]:
-            when = first_change + (period - 1) * INPUT_PERIOD
+            when = first_change + (period - 1) * input_period
             points += [(when, levels[period - 1]), (when + EDGE / 0.8, levels[period])]
     high, low = "{vdd}", "{vdd-0.3*vdd/0.7}"
     text_p = " ".join(f"{t:.6e} {high if v else low}" for t, v in points)
@@ -111,7 +91,7 @@ def half_deck(setup, header, netlist, bias_start, vdd, first_change, waveform):
     bits = setup.bits()
     lines.append("* 4:2 INPUTS, ONE BIT OF EVERY FOUR EACH")
     for offset, name in INPUTS.items():
-        lines += _input_source(name, [int(b) for b in bits[offset::4]], first_change)
+        lines += input_source(name, [int(b) for b in bits[offset::4]], first_change)
     ports = ["vdd", "0", "vbcs", "vbref", "zero", "mainp", "mainn", "postp", "postn"]
     ports += [f"post{k}" for k in range(3, -1, -1)] + ["zero"] * 24 + ["txp", "txn"]
     enables = lanedeck.POST_CODES[setup.ratio]
@@ -162,7 +142,7 @@ def half_rate(header, netlist, vdd, folder, run, setup=None):
 
     run(folder, "clock", clock_deck(header, netlist, bias_start, vdd, "clock.txt"))
     time, values = measure.read_wrdata(folder / "clock.txt", columns=2)
-    first_change = ck42_rise_after(time, values[:, 0], DATA_AFTER) + INPUT_LAG
+    first_change = timing.rise_after(time, values[:, 0], DATA_AFTER, INPUT_PERIOD) + INPUT_LAG
 
     # The loads of the whole deck can start the dividers a ckf period away from the clock run, so the
     # sources are placed again from the run's own ck42 when they land near its sampling edges

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lanedriver import benchclock, lanedeck, measure, timing
+from lanedriver import benchclock, halfdeck, lanedeck, measure, timing
 from lanedriver.blockdecks import code_bits
 from model import params as model
 from model import pulse
@@ -25,7 +25,7 @@ FEED_MARGIN = 0.3 * INPUT_PERIOD
 
 # Serial bit k rides on input (k mod 4) of the 4:2 stage, in the tree's order: the even ser2 takes
 # bits 0 and 2 of each group of four, the odd one bits 1 and 3
-INPUTS = {0: "a0", 2: "b0", 1: "a1", 3: "b1"}
+INPUTS = halfdeck.INPUTS
 
 # Output impedance from a differential probe at the pads
 AC_POINTS = "ac lin 20 1e9 20e9"
@@ -88,20 +88,6 @@ def _clock_path(header, netlist, bias_start, vdd):
     return lines, ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items())
 
 
-def _input_source(name, levels, first_change):
-    """CML data source of one 4:2 input through 200 ohm, one level a 4:2 period."""
-    points = [(0.0, levels[0])]
-    for period in range(1, len(levels)):
-        if levels[period] != levels[period - 1]:
-            when = first_change + (period - 1) * INPUT_PERIOD
-            points += [(when, levels[period - 1]), (when + EDGE / 0.8, levels[period])]
-    high, low = "{vdd}", "{vdd-0.3*vdd/0.7}"
-    text_p = " ".join(f"{t:.6e} {high if v else low}" for t, v in points)
-    text_n = " ".join(f"{t:.6e} {low if v else high}" for t, v in points)
-    return [f"V{name}p {name}p_src 0 pwl({text_p})", f"R{name}p {name}p_src {name}p 200",
-            f"V{name}n {name}n_src 0 pwl({text_n})", f"R{name}n {name}n_src {name}n 200"]
-
-
 # DECKS
 
 def clock_deck(header, netlist, bias_start, vdd, waveform):
@@ -125,7 +111,7 @@ def pattern_deck(header, netlist, bias_start, vdd, ratio, codes, first_change, w
     sent = bits()
     lines.append("* 4:2 INPUTS, ONE BIT OF EVERY FOUR EACH")
     for offset, name in INPUTS.items():
-        lines += _input_source(name, [int(b) for b in sent[offset::4]], first_change)
+        lines += halfdeck.input_source(name, [int(b) for b in sent[offset::4]], first_change, INPUT_PERIOD)
     lines += ["", "* 4:2 STAGE AND FINAL STAGE",
               "Xser4_0 vdd 0 a0p a0n b0p b0n ck42n ck42p evenp evenn ser2",
               "Xser4_1 vdd 0 a1p a1n b1p b1n ck42n ck42p oddp oddn ser2",
@@ -162,24 +148,6 @@ def impedance_deck(header, netlist, ratio, codes, waveform):
 
 
 # RESULTS
-
-def ck42_rise_after(time, ck42, after):
-    """First rising zero crossing of the differential ck42 after a time, with a full-speed period after it."""
-    time, ck42 = np.asarray(time, float), np.asarray(ck42, float)
-    if time.ndim != 1 or time.shape != ck42.shape or time.size < 2:
-        raise ValueError("ck42 waveform must be two equal one-dimensional arrays")
-    if not np.all(np.isfinite(ck42)):
-        raise ValueError("ck42 waveform holds values that are not finite")
-    rises = timing.rising_crossings(time, ck42)
-    rises = rises[rises > after]
-    if rises.size < 3:
-        raise ValueError(f"ck42 has {rises.size} rising edges after {after:.3e} s, so the divider did not start")
-    periods = np.diff(rises[:3])
-    if np.any(np.abs(periods - INPUT_PERIOD) > 0.1 * INPUT_PERIOD):
-        raise ValueError(f"ck42 periods {np.round(periods * 1e12, 1)} ps, not the {INPUT_PERIOD * 1e12:.0f} ps "
-                         "of full speed")
-    return float(rises[0])
-
 
 WAVEFORM_COLUMNS = ["tx", "ckf", "ck42_falling", *INPUTS.values()]
 
@@ -259,7 +227,7 @@ def pad_pattern(header, netlist, vdd, folder, run, ratio, codes, bias_start):
 
     run(folder, "clock", clock_deck(header, netlist, bias_start, vdd, "clock.txt"))
     time, values = measure.read_wrdata(folder / "clock.txt", columns=2)
-    first_change = ck42_rise_after(time, values[:, 0], DATA_AFTER) + INPUT_LAG
+    first_change = timing.rise_after(time, values[:, 0], DATA_AFTER, INPUT_PERIOD, edges=3) + INPUT_LAG
 
     # The loads of the whole deck can start the dividers a ckf period away from the clock run, so the
     # sources are placed again from the run's own ck42 when they land near its sampling edges

@@ -37,6 +37,23 @@ def rising_crossings(time, values):
     return _crossing_instants(time, values, index)
 
 
+def rise_after(time, values, after, period, edges=2, name="ck42"):
+    """First rising zero crossing after a time, with the next edges a period apart within 10 %."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError(f"{name} waveform must be two equal one-dimensional arrays")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} waveform holds values that are not finite")
+    rises = rising_crossings(time, values)
+    rises = rises[rises > after]
+    if rises.size < edges:
+        raise ValueError(f"{name} has {rises.size} rising edges after {after:.3e} s, so the divider did not start")
+    periods = np.diff(rises[:edges])
+    if np.any(np.abs(periods - period) > 0.1 * period):
+        raise ValueError(f"{name} periods {np.round(periods * 1e12, 1)} ps, not the {period * 1e12:.0f} ps expected")
+    return float(rises[0])
+
+
 def crossings(time, values):
     """Instants where values cross zero in either direction, linearly interpolated."""
     sign = values >= 0

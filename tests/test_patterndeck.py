@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from lanedriver import netlist, patterndeck
+from lanedriver import netlist, patterndeck, timing
 from model import pulse
 
 UI = patterndeck.UI
@@ -165,9 +165,10 @@ def test_stream_holds_the_first_and_last_groups():
 def test_ck42_rise_after_takes_the_full_speed_period():
     time = np.arange(0.0, 3e-9, 1e-12)
     ck42 = np.sin(2 * np.pi * (time - 0.1e-9) / patterndeck.INPUT_PERIOD)
-    first = patterndeck.ck42_rise_after(time, ck42, 1.6e-9)
+    first = timing.rise_after(time, ck42, 1.6e-9, patterndeck.INPUT_PERIOD, edges=3)
     assert first == pytest.approx(0.1e-9 + 10 * patterndeck.INPUT_PERIOD, abs=0.5e-12)
-    with pytest.raises(ValueError, match="full speed"):
-        patterndeck.ck42_rise_after(time, np.sin(2 * np.pi * time / (2 * patterndeck.INPUT_PERIOD)), 1.0e-9)
-    with pytest.raises(ValueError):
-        patterndeck.ck42_rise_after(time, np.full(time.size, 0.1), 1.6e-9)
+    with pytest.raises(ValueError, match="160 ps expected"):
+        timing.rise_after(time, np.sin(2 * np.pi * time / (2 * patterndeck.INPUT_PERIOD)), 1.0e-9,
+                          patterndeck.INPUT_PERIOD, edges=3)
+    with pytest.raises(ValueError, match="did not start"):
+        timing.rise_after(time, np.full(time.size, 0.1), 1.6e-9, patterndeck.INPUT_PERIOD)
