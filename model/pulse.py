@@ -167,8 +167,8 @@ def superpose(weights, pulses, samples_per_ui):
 def edge_weights(bits):
     """4 (d[n-1] - 1/2)(d[n] - 1/2)(d[n+1] - 1/2) of a repeating stream, +1/2 or -1/2 a bit.
 
-    A bit's edges move with its neighbours. Each final-stage mux passes part of its unselected
-    input, whose latch already holds the next bit, and the pre-drivers limit the sum, so an edge
+    A bit's edges move with its neighbours. The pre-drivers limit the sum, and each final-stage mux
+    still passes a little of its unselected input, whose latch already holds the next bit, so an edge
     between d[n-1] and d[n] lands with d[n+1] as well, which no sum of single-bit pulses can follow.
     """
     centred = np.asarray(bits, dtype=float) - 0.5
