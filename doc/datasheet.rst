@@ -894,7 +894,8 @@ build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.92 
 simulated bit over the six lane runs of the CI run of commit 3128d6d and 0.84 to 0.99 in that of
 commit fb0013c, against 1.65 before both changes. CPU seconds on a shared machine move by up to
 25 % with its load, and the run of commit 3128d6d shared the cores with a timing sweep for its
-first 18 minutes.
+first 18 minutes. The clean-clone CI run of commit cc37af8 ran alone, gave identical figures, and
+took 0.85 to 0.98 CPU s a bit, 2.35 CPU hours and 21.0 minutes in all.
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is

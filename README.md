@@ -68,7 +68,9 @@ deck takes 0.92 to 1.01 CPU s a simulated bit over the six lane runs, on cores t
 a timing sweep for its first 18 minutes.
 
 The whole CI job took 24.9 minutes on 8 cores and 8441 CPU seconds (2.34 hours), as its last line
-prints. `make final-timing` and the serialiser bench of `make crossed` ran beside it for its first
+prints. Its clean-clone run on commit cc37af8, which merges two deck helpers and gave every figure
+identical, ran alone on the machine in 21.0 minutes and 8455 CPU seconds (2.35 hours), with the lane
+at 0.85 to 0.98 CPU s a simulated bit. `make final-timing` and the serialiser bench of `make crossed` ran beside it for its first
 18 minutes, so the wall time is an upper bound. The clean-clone run of commit fb0013c, before the
 4:2 latch change, took 24.0 minutes and 8528 CPU seconds with `make crossed` beside it.
 signoff/pending is empty. doc/datasheet.rst has the ports, the clock input, registers, modes,
