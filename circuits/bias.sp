@@ -26,11 +26,8 @@ Cfilter vbref vss {200f*cscale} ; holds vbref against tail kick-back, 0.4 ns wit
 
 * COPY DRAIN AMPLIFIER
 * The amplifier moves the tail gate until the copy's drain meets the diode's drain. Ccopy makes the
-* copy act as a diode above the amplifier's bandwidth. At FF, 125 C and 0.735 V its input sits near
-* 0.53 V and the tail gate needs 0.43 V, so an LVT pair left its output 45 mV above its tail node and
-* the slices 5 % high. The pair and its load are RVT, which takes the tail node lower and brings the
-* load's diode nearer the output there. At SS and -40 C the tail source drops only 0.05 V and the tail
-* current falls to about 10 uA, which still holds the two drains within 6 mV.
+* copy act as a diode above the amplifier's bandwidth. The pair and its load are RVT because at FF,
+* 125 C and 0.735 V the input sits near 0.53 V while the tail gate needs 0.43 V.
 Ncopyinp copymirror copydrain copyamptail vss nmos_rvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; 32 fins keep the drain offset near 6 mV, RVT for output reach at hot FF
 Ncopyinn refgate folddrain copyamptail vss nmos_rvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; matched to Ncopyinp
 Ncopymirror copymirror copymirror vdd vdd pmos_rvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 16 fins for matching, RVT puts its gate near the output level at hot FF

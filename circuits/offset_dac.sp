@@ -8,7 +8,7 @@ Nref dense vbref vss vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 pse
 Ndense dense dense vdd vdd pmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; 4 uA a fin, 32 fins for mismatch in the Vgs difference
 Nsparse unit dense degen vdd pmos_slvt l=21n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=41.98u pdej=41.98u ; 16 times the dense fins at about half the current
 Rdegen vdd degen {2.55k*rscale} ; sets the unit, a fifth above the 16 mV reach at ff so the worst seeds keep it
-Nudiode unit unit diodesource vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; four times the old diode, matched to the doubled tails
+Nudiode unit unit diodesource vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; 16 two-fin units, the mirror input for the binary tails
 Rdiode diodesource vss {1k*rscale} ; 60 mV of degeneration halves the threshold error of the mirror
 
 * SIGN
@@ -51,10 +51,10 @@ Rpostsource4 postsource4 vss {1k*rscale} ; same degeneration as the diode
 
 * STEERING
 * A positive code (c5 low) pulls mainn and postp down, which raises txp against txn through both streams.
-Nmainpos mainn c5b mainsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 4 LVT fins pulled the bit nodes to 0.09 V at ss and the tails lost a quarter of their current
-Nmainneg mainp c5 mainsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 4 LVT fins pulled the bit nodes to 0.09 V at ss and the tails lost a quarter of their current
-Npostpos postp c5b postsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 4 LVT fins pulled the bit nodes to 0.09 V at ss and the tails lost a quarter of their current
-Npostneg postn c5 postsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 4 LVT fins pulled the bit nodes to 0.09 V at ss and the tails lost a quarter of their current
+Nmainpos mainn c5b mainsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; SLVT and 16 fins keep the bit nodes high enough for the tails at ss
+Nmainneg mainp c5 mainsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; SLVT and 16 fins keep the bit nodes high enough for the tails at ss
+Npostpos postp c5b postsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; SLVT and 16 fins keep the bit nodes high enough for the tails at ss
+Npostneg postn c5 postsum vss nmos_slvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; SLVT and 16 fins keep the bit nodes high enough for the tails at ss
 
 * WIRE LOADS
 Cw_dense dense vss {0.15f*wirescale}
