@@ -48,7 +48,7 @@ Nslavetrackn qp mn slavetrack vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.4
 Nslaveholdp qn qp slavehold vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; same as the master hold pair
 Nslaveholdn qp qn slavehold vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.624u pdej=2.624u ; matched to Nslaveholdp
 Nslaveclocktrack slavetrack ckp vss vss nmos_rvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=0.984u pdej=0.984u ; same as the master track clock device
-Nslaveclockhold slavehold ckn vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.64u pdej=1.64u ; same as the master hold clock device, each clock line sees 32 fins
+Nslaveclockhold slavehold ckn vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.64u pdej=1.64u ; same as the master hold clock device, each clock line sees 40 fins with the reset latches
 Nslavereset qp rst vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=0.984u pdej=0.984u ; holds qp low in reset, no contention there
 
 * WIRE LOADS

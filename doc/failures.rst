@@ -15,21 +15,24 @@ Series tail switch of the pre-driver
 
 Pre-driver pairs too small
    With 48 and 128 SLVT fins the off side kept about 13 % of the current at ss, and the swing was
-   498 and 452 mVppd instead of 570. The pairs were doubled to 96 and 256 fins, which gives 573 and
-   575 mVppd at ss and shortens the pad rise at ss from 17.3 to 14.8 ps.
+   498 and 452 mVppd instead of 570. The pairs were doubled to 96 and 256 fins, which gave 573 and
+   575 mVppd at ss and shortened the pad rise at ss from 17.3 to 14.8 ps. The first pre-driver's
+   pair has 128 fins since, because 96 left a slower edge.
 
 Tap DAC tails in triode
    The stack under the pads (pair, sign switch, bit switch, tail) left the tails in triode, and the
-   full scale was 0.36 mA instead of 0.54 mA. The bit switches now have twice their tail's fins,
-   the sign switches 64 fins and the pairs 48, with a 1:1 PMOS mirror.
+   full scale was 0.36 mA instead of 0.54 mA. The bit switches were given twice their tail's fins,
+   the sign switches 64 fins and the pairs 48, with a 1:1 PMOS mirror. The sign switches went to
+   128 fins and the mirror to 37:48 later (Tap DAC reach at ss).
 
 Slice tail bias at ss
    The slices carried 8.50 mA at tt, 8.93 mA at ff and 7.72 mA at ss against 8.0 mA. The diode
    that set vbref sat at its own gate voltage while the slice tails sit at 0.32 to 0.47 V of Vds
    behind their pairs, and a 25-fin LVT tail needed 0.68 V of gate at ss, above the supply. Each
-   tail now has 40 LVT fins, and iref runs through a 6:40 copy of a slice half in the bias cell,
-   so the reference tail sits near the Vds of the slice tails. The driver bench gives 8.03, 7.90
-   and 8.14 mA at ratio 1 (tt, ss, ff).
+   tail was given 40 LVT fins, and iref was run through a 6:40 copy of a slice half in the bias
+   cell, so the reference tail sat near the Vds of the slice tails. The driver bench gave 8.03,
+   7.90 and 8.14 mA at ratio 1 (tt, ss, ff). The tails went to 48 fins and the copy to a whole
+   slice half later (Slice current over mismatch seeds, Slice pairs in triode at ss).
 
 Offset DAC reach at ss
    The offset DAC reached 16.0 mV at the pad at tt but 10.3 mV at ss. The gain of the parked
@@ -57,8 +60,9 @@ Offset DAC reach over mismatch seeds
 Tap DAC reach over mismatch seeds
    The tap reach ran from 10.1 to 15.1 mV over the seeds at tt and down to 9.3 mV on one seed at
    ss. Its 3-fin reference, 6-fin pFET pair and 2-fin unit diode each gave about 4 % of spread.
-   They are four times larger at the same density, and the unit diode and tails are SLVT so the
-   pFET mirror keeps more Vds at ss. Seeds 1 to 20 at tt give 11.8 to 14.9 mV.
+   They were made four times larger at the same density, and the unit diode and tails SLVT so the
+   pFET mirror keeps more Vds at ss. Seeds 1 to 20 at tt gave 11.8 to 14.9 mV. The unit diode and
+   the pFET diode grew again later (Tap DAC reach at ss).
 
 Slice current over mismatch seeds
    The slice current at ratio 1 ran from 7.12 to 9.43 mA over the seeds at tt (7.4 % at one
@@ -79,9 +83,9 @@ Tap DAC reach at ss
    and 15.0 mV at ff with a 0.48 mV step (doc/attempts/tap_dac_reach_ss.rst).
 
 Reference start-up at ss
-   From a supply ramp the new reference settles in about 20 ns at ss, because its 12.5 uA
-   amplifier slews a 200 fF coupling capacitor. The bring-up waits 5 us before calibration, so the
-   product is not affected. The lane bench starts every bias node at the corner's own operating
+   From a supply ramp the new reference settled in about 20 ns at ss, because its amplifier, then
+   at 12.5 uA, slewed a 200 fF coupling capacitor. The bring-up waits 5 us before calibration, so
+   the product is not affected. The lane bench starts every bias node at the corner's own operating
    point, since from typical values the reference still moved by 3 % at 4 ns.
 
 Slice pairs in triode at ss
@@ -99,13 +103,14 @@ Serialiser
 Mux swing fell with unequal inputs
    With LVT clock switches a clock low of 0.4 V leaves the off switch about 36 % of the on current,
    so the idle pair pulled the mux output towards its own bit and the swing for unequal inputs was
-   43 % of that for equal ones. The clock switches are RVT and the data pair has twice their fins,
-   which brings the ratio to 0.77 at tt.
+   43 % of that for equal ones. The clock switches were made RVT and the data pair twice their
+   fins, which brought the ratio to 0.77 at tt. The final-stage mux moved to SRAM switches later
+   (Final-stage mux and latches pass the next bit).
 
 Latches lost their bit during hold
    A hold pair half the size of the track pair flipped within 30 ps when the input changed during
    hold, and at ss it flipped even with equal pairs. The hold pair now equals the track pair and
-   the hold-side clock switch has twice the fins of the track side.
+   the hold-side clock switch has at least twice the fins of the track side.
 
 8:4 and 4:2 stages sampled late in their eyes
    Sampling on the rising edge put the 8:4 and 4:2 stages about 21 ps before the next transition.
@@ -157,7 +162,7 @@ Replica error amplifier gain
 
 Bias loop stuck low
    The loop could rest at vbcs of 0.17 V with the replica at vdd, because the 2-fin pFET second
-   stage was weaker than its sink. It is now 6 fins against a 1-fin sink, and the drop is within
+   stage was weaker than its sink. It is now 6 fins against a 2-fin sink, and the drop is within
    2 % at every corner.
 
 Dividers failed at ss at first
@@ -175,7 +180,9 @@ Divide by one on a real clock
 
 Tailed buffers short of their swing
    Pairs half as wide as the tail ran at twice the replica's current density and left the tail
-   too little Vds, so the swing was 0.265 V a side. Pairs as wide as the tail give 0.303 V.
+   too little Vds, so the swing was 0.265 V a side. Pairs as wide as the tail gave 0.303 V. The
+   clk_in and ckf buffer pairs have since grown to 2.7 and 2 times their tails (Final-stage clock
+   short at ss, Clock input short on the sine bench clock).
 
 Word clock inverted during a long reset
    AC-coupled self-biased inverters in cml2cmos drifted to their trip point while ck168 was held in
@@ -183,7 +190,8 @@ Word clock inverted during a long reset
 
 vbref diode short of current
    A plain 4-fin diode sits at 0.54 V of Vds against 0.3 V in the mirror, and DIBL cut the
-   mirrored current to 0.569 mA. A 3-fin diode over a stack of 1-fin devices gives 0.673 mA.
+   mirrored current to 0.569 mA. A 3-fin diode over a stack of 1-fin devices gave 0.673 mA, until
+   the copy of a slice half replaced the diode (Slice tail bias at ss).
 
 Divider start set by the release instant
    rst pulled each divider's latches down directly, so where the release fell between two clock
@@ -213,7 +221,7 @@ Second word-clock pulse at ss with low resistors
 Slice reference high when fast and hot at low supply
    At FF, 125 C and 0.665 V with resistors 15 % low the amplifier that holds the slice copy's drain
    ran its output onto its own tail node, the copy's drain sat 20 mV low and a slice half drew
-   4.3 % too much. An LVT input pair lowers the tail node by about 50 mV, and the amplifier's tail
+   4.3 % too much. An LVT input pair lowered the tail node by about 50 mV, and the amplifier's tail
    resistor went from 16 to 8 kohm, because the LVT pair alone starved it at SS and -40 C. The
    slice half was then 2.2 % high there, but 5.2 % high at FF, 125 C and 0.735 V, which no
    crossing covers.
@@ -244,7 +252,7 @@ Offset at code 0 from the trim lines
    capacitor on each control line brings it to 0.09 mV.
 
 Trim reach larger than planned
-   Once the control lines were decoupled the varactors act in full, and the reach is 39 mV at the
+   Once the control lines were decoupled the varactors act in full, and the reach was 39 mV at the
    input at tt against about 24 mV planned, with a 1.26 mV step. It covers the comparator's own
    offset, and every driver trim takes the mean of both swap states, so the coarse step cancels
    in the codes. The revised plan keeps it.
@@ -289,8 +297,9 @@ Lane run far over its CPU budget
 Bias start-up longer than the lane's lead-in
    From a cold start vbref charges its 200 fF filter from the 100 uA reference and vbcs sits
    behind 400 fF of compensation, so after 1 ns vbref had reached 0.43 V of 0.59 V and vbcs
-   0.14 V of 0.43 V. The lane bench starts both nets at their typical values, and the replica loop
-   trims them to the corner's own values before the host releases the divider reset.
+   0.14 V of 0.43 V. The lane bench started both nets at their typical values, and the replica loop
+   trimmed them to the corner's own values before the host released the divider reset. It now
+   starts every bias node at the corner's own operating point (Reference start-up at ss).
 
 Lane solver settings
    With junction areas and the sine bench clock, reltol=1e-2 (with abstol=1e-7 and vntol=1e-4)
@@ -395,8 +404,9 @@ Clock benches with stale clock loads
    clock_tb and rate_mux_tb load ckf and ck42 with plain gate devices standing in for the final
    stage and the 4:2 cells. They still held 84 and 48 RVT fins a side after those cells moved to
    SRAM clock switches of 310 to 340 fins on ckf and 104 to 142 on ck42, so clock_tb read ckf at
-   299 mV at ss against 286 mV in the lane. The loads now follow the cells, and clock_tb gives
-   284 mV at ss.
+   299 mV at ss against 286 mV in the lane. The ckf and ck42 loads now follow the cells, and
+   clock_tb gives 284 mV at ss. ck84 and ck168 kept 48 RVT fins a side for longer, against 80 and
+   96 fins from the 8:4 cells and 192 and 160 from the 16:8 cells, and clock_tb now carries those.
 
 Measurements
 ------------

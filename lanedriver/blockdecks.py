@@ -633,7 +633,7 @@ def duty_deck(header, netlist, waveform="duty.txt"):
              "* 4:2 OUTPUTS HELD, EVEN HIGH AND ODD LOW",
              "Vevenp evenpsrc 0 {vdd}", "Vevenn evennsrc 0 {low}", "Voddp oddpsrc 0 {low}", "Voddn oddnsrc 0 {vdd}",
              "Revenp evenpsrc evenp 200", "Revenn evennsrc evenn 200", "Roddp oddpsrc oddp 200", "Roddn oddnsrc oddn 200", "",
-             "* FINAL STAGE INTO TWO PRE-DRIVER INPUTS A SIDE",
+             "* FINAL STAGE INTO THE FIRST PRE-DRIVERS, 20.3 fF A SIDE",
              "Xfinal vdd 0 evenp evenn oddp oddn ckp ckn mainp mainn postp postn final_stage",
              "Cmainp mainp 0 20.3f", "Cmainn mainn 0 20.3f", "Cpostp postp 0 20.3f", "Cpostn postn 0 20.3f", "",
              ".tran 0.5p 1.2n uic", ".control", "run",

@@ -320,7 +320,9 @@ def run(header, netlist, vdd, folder):
     kit = None
     if not defines(netlist, DATA_DRIVER):
         kit = folder / "kit_cells.spice"
-        kit.write_text(kit_cell(DATA_DRIVER, Path(os.environ.get("PDK_ROOT", "")) / KIT_NETLIST))
+        if not os.environ.get("PDK_ROOT"):
+            raise ValueError("PDK_ROOT is not set, so the kit's flip-flop netlist cannot be read")
+        kit.write_text(kit_cell(DATA_DRIVER, Path(os.environ["PDK_ROOT"]) / KIT_NETLIST))
     sequence = words()
     short = [k for k, counts in enumerate(coverage(sequence)) if min(counts.values()) == 0]
     if short:

@@ -245,6 +245,52 @@ def test_duty_error_of_a_garbled_stream_fails():
         decks.duty_error(time, signal, 0.45e-9, 40e-12)
 
 
+def duty_file(path, first, second):
+    """wrdata file of the duty deck: time and value of main, then of post."""
+    time, main = alternating(*first)
+    _, post = alternating(*second)
+    np.savetxt(path, np.column_stack([time, main, time, post]), fmt="%.6e")
+    return path
+
+
+# main 2 ps off, post 5 ps off, then the other way round
+@pytest.mark.parametrize("first, second", [((42e-12, 38e-12), (35e-12, 45e-12)),
+                                           ((35e-12, 45e-12), (42e-12, 38e-12))])
+def test_read_duty_takes_the_worse_output_in_both_orders(tmp_path, first, second):
+    assert decks.read_duty(duty_file(tmp_path / "duty.txt", first, second)) == pytest.approx(5e-12, abs=0.05e-12)
+
+
+def test_read_duty_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        decks.read_duty(tmp_path / "duty.txt")
+
+
+def test_read_duty_of_a_garbled_file_fails(tmp_path):
+    path = duty_file(tmp_path / "duty.txt", (42e-12, 38e-12), (35e-12, 45e-12))
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0] + " nan?"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="cannot parse"):
+        decks.read_duty(path)
+
+
+def test_read_duty_of_a_two_column_file_fails(tmp_path):
+    time, main = alternating(42e-12, 38e-12)
+    path = tmp_path / "duty.txt"
+    np.savetxt(path, np.column_stack([time, main]), fmt="%.6e")
+    with pytest.raises(ValueError, match="columns"):
+        decks.read_duty(path)
+
+
+def test_read_duty_with_a_stopped_output_fails(tmp_path):
+    path = duty_file(tmp_path / "duty.txt", (42e-12, 38e-12), (35e-12, 45e-12))
+    data = np.loadtxt(path)
+    data[:, 3] = 0.3
+    np.savetxt(path, data, fmt="%.6e")
+    with pytest.raises(ValueError, match="crossings"):
+        decks.read_duty(path)
+
+
 def clock(rises, stop, vdd=0.7):
     time = np.linspace(0, stop, 200001)
     wave = np.zeros_like(time)

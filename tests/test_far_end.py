@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import numpy as np
@@ -35,7 +34,6 @@ def ideal_deck(bits, main, post, wave):
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
 def test_ideal_driver_eye_at_ratio_2(tmp_path):
     bits = measure.prbs7(300)
     deck = tmp_path / "ideal.sp"
@@ -50,7 +48,6 @@ def test_ideal_driver_eye_at_ratio_2(tmp_path):
     assert 0.7 <= result.eye_width <= 0.9
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
 def test_emphasis_opens_the_eye_in_ratio_order(tmp_path):
     bits = measure.prbs7(300)
     heights = []

@@ -38,7 +38,6 @@ Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2
 * Final stage, five latches and two muxes: SRAM clock switches of 340 fins on ckfp and 310 on ckfn.
 Nfinalp 0 ckfp 0 0 nmos_sram l=21n nfin=340
 Nfinaln 0 ckfn 0 0 nmos_sram l=21n nfin=310
-* One ser2 stage on the divider output, four latch clock pairs of 12 fins.
 * The two 4:2 cells on ck42: SRAM latch switches and the RVT mux switches.
 Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=104
 Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=142

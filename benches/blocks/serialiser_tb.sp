@@ -78,7 +78,7 @@ Xtree vddtree 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck168p ck1
 Xfinal vddfinal 0 s4_0p s4_0n s4_1p s4_1n ckfp ckfn mainp mainn postp postn final_stage
 
 * PRE-DRIVER INPUTS
-* Two pre-driver inputs and their wire on each output
+* One pre-driver input and its wire on each output
 Cload_mainp mainp 0 20.3f
 Cload_mainn mainn 0 20.3f
 Cload_postp postp 0 20.3f
