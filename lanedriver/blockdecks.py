@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, lanedeck, measure
+from lanedriver import benchclock, clockloads, lanedeck, measure
 from model.params import POST_ENABLES, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -697,10 +697,7 @@ def rate_deck(header, netlist, waveform="rate.txt"):
              "Xdiv168 vdd 0 ck84p ck84n rst ck168p ck168n div2",
              "Xwclk vdd 0 ck168n ck168p wclk cml2cmos", "",
              "* LOADS OF THE FINAL STAGE, SER2 STAGES AND LAUNCH FLIP-FLOPS",
-             "Nfinalp 0 ckfp 0 0 nmos_rvt l=21n nfin=84", "Nfinaln 0 ckfn 0 0 nmos_rvt l=21n nfin=84",
-             "Nser42p 0 ck42p 0 0 nmos_rvt l=21n nfin=48", "Nser42n 0 ck42n 0 0 nmos_rvt l=21n nfin=48",
-             "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48", "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48",
-             "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48", "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48",
+             *clockloads.CELL_LOADS,
              "Cwclk wclk 0 36f", "",
              # The bias nets start near their operating point so that the replica loop settles before reset
              ".ic v(vbcs)=0.43 v(vbref)=0.59",

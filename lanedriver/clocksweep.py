@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, measure
+from lanedriver import benchclock, clockloads, measure
 
 # First rising midpoint of the bench clock
 CLOCK_FIRST_RISE = 0.1075e-9
@@ -86,14 +86,7 @@ def sweep_deck(release, waveform="sweep.txt", cell="circuits/div2.sp"):
         "Xcml2cmos vdd 0 ck168n ck168p wclk cml2cmos",
         "",
         "* LOADS OF THE FINAL STAGE, SER2 STAGES AND LAUNCH FLIP-FLOPS",
-        "Nfinalp 0 ckfp 0 0 nmos_rvt l=21n nfin=84",
-        "Nfinaln 0 ckfn 0 0 nmos_rvt l=21n nfin=84",
-        "Nser42p 0 ck42p 0 0 nmos_rvt l=21n nfin=48",
-        "Nser42n 0 ck42n 0 0 nmos_rvt l=21n nfin=48",
-        "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48",
-        "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48",
-        "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48",
-        "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48",
+        *clockloads.CELL_LOADS,
         "Nflopn flopn wclk 0 0 nmos_lvt l=21n nfin=64",
         "Nflopp flopn wclk vdd vdd pmos_lvt l=21n nfin=64",
         "Clogic wclk 0 20f",

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import blockdecks, duty, measure
+from lanedriver import blockdecks, clockloads, duty, measure
 from lanedriver.lanedeck import WORD_PERIOD
 
 BITS = 16
@@ -150,8 +150,8 @@ def deck(header, netlist, kit, changes, start_levels, stop, waveform, max_step=R
               f"Vck168n ck168n_src 0 pulse({{vdd}} {{cklow}} {CLOCK_START:.4e} {CLOCK_RAMP:.3e} {CLOCK_RAMP:.3e} "
               f"{width:.4e} {WORD_PERIOD:.4e})",
               f"Rck168p ck168p_src ck168p {CLOCK_SOURCE_OHMS}", f"Rck168n ck168n_src ck168n {CLOCK_SOURCE_OHMS}",
-              "* Clock gates of the 16:8 stage, 48 RVT fins a side as in the clock path bench",
-              "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48", "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48",
+              "* Clock gates of the 16:8 stage",
+              *[line for line in clockloads.CELL_LOADS if line.startswith("Nser168")],
               "Cw_ck168p ck168p 0 {0.15f*wirescale}", "Cw_ck168n ck168n 0 {0.15f*wirescale}", "",
               "* WORD CLOCK, WIRED AS IN THE LANE",
               "Xwclk vdd 0 ck168n ck168p wclk cml2cmos", f"Cport wclk 0 {{{PORT_LOAD}*cscale}}", "",

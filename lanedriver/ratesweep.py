@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, measure
+from lanedriver import benchclock, clockloads, measure
 
 # First rising midpoint of the bench clock
 CLOCK_FIRST_RISE = 0.1075e-9
@@ -192,16 +192,7 @@ def sweep_deck(index, waveform="sweep.txt"):
         "Xcml2cmos vdd 0 ck168n ck168p wclk cml2cmos",
         "",
         "* LOADS",
-        "* Final stage, five latches and two muxes, as 84 RVT fins of clock gate per side.",
-        "Nfinalp 0 ckfp 0 0 nmos_rvt l=21n nfin=84",
-        "Nfinaln 0 ckfn 0 0 nmos_rvt l=21n nfin=84",
-        "* One ser2 stage per divider output, four latch clock pairs of 12 fins.",
-        "Nser42p 0 ck42p 0 0 nmos_rvt l=21n nfin=48",
-        "Nser42n 0 ck42n 0 0 nmos_rvt l=21n nfin=48",
-        "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48",
-        "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48",
-        "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48",
-        "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48",
+        *clockloads.CELL_LOADS,
         "* Sixteen flip-flop clock pins (0.5 fF each) as inverter gates, plus 20 fF of logic and wire.",
         "Nflopn flopn wclk 0 0 nmos_lvt l=21n nfin=64",
         "Nflopp flopn wclk vdd vdd pmos_lvt l=21n nfin=64",

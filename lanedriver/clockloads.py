@@ -1,0 +1,21 @@
+# Clock switches of the cells on each clock net of the lane, counted from the flattened lane
+CELL_LOADS = [
+    "* Final stage, five latches and two muxes on ckf",
+    "Nfinalp 0 ckfp 0 0 nmos_sram l=21n nfin=340",
+    "Nfinaln 0 ckfn 0 0 nmos_sram l=21n nfin=310",
+    "* The two 4:2 cells on ck42, SRAM latch switches and RVT mux switches",
+    "Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=104",
+    "Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=142",
+    "Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=16",
+    "Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=16",
+    "* The 8:4 cells on ck84 and the 16:8 cells on ck168",
+    "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=80",
+    "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=96",
+    "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=192",
+    "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=160",
+]
+
+
+def devices(lines):
+    """Device lines of a deck's text, comments and blank lines left out."""
+    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
