@@ -31,6 +31,8 @@ module lane_ctrl (
   logic        clock_present;
   logic        cclk;
   logic [31:0] core_word;
+  logic [3:0]  core_source;
+  logic [3:0]  source_sync;
   logic        cmpout_sync;
 
   logic        start;
@@ -38,6 +40,7 @@ module lane_ctrl (
   logic        half_request;
   logic        idle_request;
   logic        prbs_enable;
+  logic [1:0]  pattern;
   logic        constant_ones;
   logic [15:0] wake_count;
   logic [15:0] settle_count;
@@ -78,6 +81,10 @@ module lane_ctrl (
   // HOST DOMAIN
   lane_sync cmpout_capture (.clk(hclk), .rst_n(host_rst_n), .in(cmpout), .out(cmpout_sync));
 
+  for (genvar i = 0; i < 4; i++) begin : source_capture
+    lane_sync bit_sync (.clk(hclk), .rst_n(host_rst_n), .in(core_source[i]), .out(source_sync[i]));
+  end
+
   lane_registers registers (
     .clk                 (hclk),
     .rst_n               (host_rst_n),
@@ -91,6 +98,7 @@ module lane_ctrl (
     .half_request        (half_request),
     .idle_request        (idle_request),
     .prbs_enable         (prbs_enable),
+    .pattern             (pattern),
     .wake_count          (wake_count),
     .settle_count        (settle_count),
     .clock_timeout       (clock_timeout),
@@ -119,6 +127,9 @@ module lane_ctrl (
     .ratio_select        (ratio_select),
     .half_request        (half_request),
     .idle_request        (idle_request),
+    .prbs_enable         (prbs_enable),
+    .pattern             (pattern),
+    .word_source         (source_sync),
     .clock_present       (clock_present),
     .wake_count          (wake_count),
     .settle_count        (settle_count),
@@ -156,8 +167,10 @@ module lane_ctrl (
     .cclk          (cclk),
     .rst_n         (core_rst_n),
     .prbs_enable   (prbs_enable),
+    .pattern       (pattern),
     .constant_ones (constant_ones),
-    .word          (core_word)
+    .word          (core_word),
+    .source        (core_source)
   );
 
   lane_serializer word_stage (

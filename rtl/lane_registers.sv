@@ -18,6 +18,7 @@ module lane_registers (
   output logic        half_request,
   output logic        idle_request,
   output logic        prbs_enable,
+  output logic [1:0]  pattern,
   output logic [15:0] wake_count,
   output logic [15:0] settle_count,
   output logic [15:0] clock_timeout,
@@ -83,6 +84,7 @@ module lane_registers (
       half_request  <= 1'b0;
       idle_request  <= 1'b0;
       prbs_enable   <= 1'b1;
+      pattern       <= 2'd0;
       wake_count    <= 16'd200;
       settle_count  <= 16'd200;
       clock_timeout <= 16'd1000;
@@ -97,6 +99,7 @@ module lane_registers (
             half_request <= bus_wdata[3];
             idle_request <= bus_wdata[4];
             prbs_enable  <= bus_wdata[5];
+            pattern      <= bus_wdata[7:6];
           end
           WAKE:   wake_count    <= bus_wdata[15:0];
           SETTLE: settle_count  <= bus_wdata[15:0];
@@ -135,7 +138,7 @@ module lane_registers (
       bus_rdata <= '0;
     else if (read)
       case (bus_addr)
-        CTRL:     bus_rdata <= {26'd0, prbs_enable, idle_request, half_request, ratio_select, 1'b0};
+        CTRL:     bus_rdata <= {24'd0, pattern, prbs_enable, idle_request, half_request, ratio_select, 1'b0};
         STATUS:   bus_rdata <= {20'd0, words_valid, clock_present, fail_ratio, fail_code, state};
         OFFSETS:  bus_rdata <= code_word(offset_codes);
         TAPS:     bus_rdata <= code_word(tap_codes);

@@ -10,6 +10,9 @@ module lane_sequencer (
   input  logic [1:0]  ratio_select,
   input  logic        half_request,
   input  logic        idle_request,
+  input  logic        prbs_enable,
+  input  logic [1:0]  pattern,
+  input  logic [3:0]  word_source,     // synchronised pattern, enable and constant word of the core
   input  logic        clock_present,
   input  logic [15:0] wake_count,
   input  logic [15:0] settle_count,
@@ -144,7 +147,10 @@ module lane_sequencer (
   logic signed [6:0] mean;
   logic [3:0]        divisor;
 
-  assign words_valid = state == RUN;
+  // Words are valid once the core's own report shows the run word that the host selected, which
+  // is at least two hclk cycles after the constant word and the tap configuration are released.
+  assign words_valid = state == RUN && !constant_ones && half_applied == half_request
+                       && word_source == {pattern, prbs_enable, 1'b0};
   assign calibrating = state == CMP_TRIM || state == OFFSET || state == TAP;
   assign divisor     = state == TAP ? {last_subset(ratio), 1'b0} + 4'd2 : 4'd2;
 
@@ -296,18 +302,24 @@ module lane_sequencer (
           next_state = IDLE;
 
       IDLE:
-        if (!idle_request)
+        if (half_request != half_applied)
+          next_state = RATE;
+        else if (!idle_request)
           next_state = WAKE;
 
+      // RATE leaves through IDLE while idle is requested or half has changed again, so the lane
+      // is never unparked for a cycle on its way back into RATE.
       RATE: begin
         if (timer == 20'd0)
           next_half_applied = half_request;
         if (timer > {4'd0, settle_count})
-          next_state = WAKE;
+          next_state = idle_request || half_request != half_applied ? IDLE : WAKE;
       end
 
       WAKE:
-        if (idle_request)
+        if (half_request != half_applied)
+          next_state = RATE;
+        else if (idle_request)
           next_state = IDLE;
         else if (timer >= {4'd0, wake_count})
           next_state = RUN;

@@ -15,7 +15,7 @@ module lane_watchdog #(
   logic       request;
   logic [1:0] echo;
   logic       answer;
-  logic [4:0] gap;
+  logic [$clog2(WINDOW)-1:0] gap;
   logic [2:0] trips;
 
   // ECHO IN THE WORD CLOCK DOMAIN
@@ -43,7 +43,7 @@ module lane_watchdog #(
       trips   <= '0;
       present <= 1'b0;
     end else begin
-      gap <= gap + 5'd1;
+      gap <= gap + 1'b1;
     end
 
 endmodule

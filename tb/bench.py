@@ -20,6 +20,7 @@ CTRL, STATUS, OFFSET, TAP, CMPTRIM, WAKE, SETTLE, CLOCK, BIAS, STEP, CALCOUNT, I
 ID_VALUE = 0x1A4E0001
 STATES = ("OFF", "WAIT_CLOCK", "BIAS_WAIT", "CMP_TRIM", "OFFSET", "TAP", "RUN", "IDLE", "RATE", "FAIL", "WAKE")
 RATIO_INDEX = {1.0: 0, 1.5: 1, 2.0: 2, 3.0: 3}
+PATTERN_INDEX = {7: 0, 15: 1, 31: 2}
 CODE_KEYS = {OFFSET: ("1", "1.5", "2", "3"), TAP: (None, "1.5", "2", "3"), CMPTRIM: ("parked", "1.5", "2", "3")}
 
 OUTPUTS = ("bus_rdata", "d", "half", "idle", "post", "calmask", "offset", "tap", "cmptrim", "cmpclk", "cmpswap")
@@ -88,8 +89,29 @@ class HostBus:
     async def status(self):
         return Status(await self.read(STATUS))
 
-    async def poll(self, predicate, limit_cycles, address=STATUS):
-        """Read every cycle until predicate(Status) holds. Returns the status, its access time and the one before."""
+    async def reads(self, cycles, address=STATUS):
+        """Read every cycle for cycles cycles. Returns (access time, status, half) of each read."""
+        dut = self.dut
+        await FallingEdge(dut.hclk)
+        dut.bus_valid.value = 1
+        dut.bus_write.value = 0
+        dut.bus_addr.value = address
+        seen = []
+        try:
+            for _ in range(cycles):
+                await RisingEdge(dut.hclk)
+                access = now_ps()
+                await FallingEdge(dut.hclk)
+                seen.append((access, Status(int(dut.bus_rdata.value)), int(dut.half.value)))
+        finally:
+            dut.bus_valid.value = 0
+        return seen
+
+    async def poll(self, predicate, limit_cycles, address=STATUS, seen=None):
+        """Read every cycle until predicate(Status) holds. Returns the status, its access time and the one before.
+
+        Every read goes into seen, when given, as (access time, status, half).
+        """
         dut = self.dut
         await FallingEdge(dut.hclk)
         dut.bus_valid.value = 1
@@ -102,6 +124,8 @@ class HostBus:
                 access = now_ps()
                 await FallingEdge(dut.hclk)
                 status = Status(int(dut.bus_rdata.value))
+                if seen is not None:
+                    seen.append((access, status, int(dut.half.value)))
                 if predicate(status):
                     return status, access, previous
                 previous = access
@@ -232,21 +256,22 @@ class Harness:
         self.control_word = 0b100100
         await ClockCycles(self.dut.hclk, 4)
 
-    async def control(self, start=False, ratio=None, half=None, idle=None, prbs=None):
+    async def control(self, start=False, ratio=None, half=None, idle=None, prbs=None, pattern=None):
         word = self.control_word
         index = None if ratio is None else RATIO_INDEX[float(ratio)]
-        for value, shift, width in ((index, 1, 2), (half, 3, 1), (idle, 4, 1), (prbs, 5, 1)):
+        pattern = None if pattern is None else PATTERN_INDEX[pattern]
+        for value, shift, width in ((index, 1, 2), (half, 3, 1), (idle, 4, 1), (prbs, 5, 1), (pattern, 6, 2)):
             if value is not None:
                 word = (word & ~(((1 << width) - 1) << shift)) | (int(value) << shift)
         self.control_word = word
         await self.bus.write(CTRL, word | int(start))
 
     async def bring_up(self, ratio=2.0, limit_us=1000):
-        """Start and wait for RUN or FAIL, polling every 20 hclk cycles."""
+        """Start and wait for valid words in RUN, or for FAIL, polling every 20 hclk cycles."""
         await self.control(start=True, ratio=ratio)
         for _ in range(limit_us * 1000 // (20 * HCLK_NS)):
             status = await self.bus.status()
-            if status.state in ("RUN", "FAIL"):
+            if status.state == "FAIL" or (status.state == "RUN" and status.words_valid):
                 return status
             await ClockCycles(self.dut.hclk, 20)
         raise AssertionError(f"bring-up still in {status.state} after {limit_us} us")
@@ -277,6 +302,13 @@ class Harness:
 
     def decisions(self, first=0):
         return scoreboard.group_decisions(self.strobes[first:])
+
+    def sent_words(self, since_ps, words):
+        """The first words of d captured at or after since_ps, as lane_ctrl sent them."""
+        chosen = [word for capture, word, _ in self.words if capture >= since_ps][:words]
+        if len(chosen) < words:
+            raise AssertionError(f"only {len(chosen)} words were sent after {since_ps} ps")
+        return chosen
 
     def received_bits(self, since_ps, words):
         chosen = [received for capture, _, received in self.words if capture >= since_ps][:words]

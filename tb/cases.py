@@ -3,13 +3,14 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ClockCycles, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, Timer, ValueChange
 
 from model.lane import Controls, signed_code
 from model.params import POST_ENABLES, RATIOS
 from tb import procedures, scoreboard
 from tb.bench import (BIAS, CALCOUNT, CLOCK, CMPTRIM, CTRL, HCLK_NS, ID, ID_VALUE, OFFSET, SETTLE, STATUS, STEP,
-                      TAP, WAKE, Harness, load_lane, now_ps, write_result)
+                      TAP, WAKE, WCLK_FULL_PS, WCLK_HALF_PS, Harness, load_lane, now_ps, write_result)
+from tb.procedures import MODE_LIMIT_CYCLES, running_valid
 
 CASE_NAMES = []
 CASE_LIMIT_US = 3000
@@ -17,7 +18,19 @@ CODE_TOLERANCE = 3          # codes against the noise-free reference, for 1 mV r
 OFFSET_RESIDUAL_MV = 2.0
 RATIO_ERROR_LIMIT = 0.05
 FAR_END_WORDS = 64
-SYNCHRONISER_CYCLES = 8     # allowance on a time-out for the synchronisers and the status read
+WORDS_AFTER_VALID = 48      # checked from the last status read that showed the words not valid
+STOP_NS = 100               # word-clock stop shorter than the watchdog window
+RELOCK_WORDS = 3            # words of the 32:16 stage and the core word register made before a reload
+EMPTY_HISTORY = {7: 0x00FFFFFF, 15: 0x0000FFFF, 31: 0}   # no one among each pattern's newest bits
+IDLE_READS = 400            # status reads before idle is released, twice SETTLE at reset
+START_CYCLES = 8            # allowance on the CLOCK time-out for the start write, the sequencer and the status read
+
+# A lost word clock must reach FAIL within the watchdog's window (WINDOW of lane_watchdog) and its
+# synchronisers: a round trip in flight when wclk stops (3), the sequencer and the status register
+# (2) and the stop's place within an hclk cycle (1), with 2 cycles to spare.
+WATCHDOG_WINDOW_CYCLES = 16
+WATCHDOG_SYNCHRONISER_CYCLES = 8
+CLOCK_LOSS_CYCLES = WATCHDOG_WINDOW_CYCLES + WATCHDOG_SYNCHRONISER_CYCLES
 
 
 def case_file(name):
@@ -106,15 +119,13 @@ def check_calibration(harness, codes, record):
     return searches
 
 
-async def expect_clock_failure(harness, since_ps, record, after="the clock stopped"):
-    """FAIL with code 1 and the lane parked within the CLOCK time-out after since_ps."""
-    timeout = await harness.bus.read(CLOCK)
-    limit = timeout + SYNCHRONISER_CYCLES
-    status, access, _ = await harness.bus.poll(lambda s: s.state == "FAIL", limit + 100)
+async def expect_clock_failure(harness, since_ps, record, limit, after="the clock stopped"):
+    """FAIL with code 1 and the lane parked within limit hclk cycles after since_ps."""
+    status, access, _ = await harness.bus.poll(lambda s: s.state == "FAIL", limit + 1000)
     latency = (access - since_ps) / (1000 * HCLK_NS)
-    record["note"] = f"FAIL code {status.fail_code} {latency:.0f} hclk cycles after {after} (limit {limit})"
+    record["note"] = f"FAIL code {status.fail_code} {latency:.1f} hclk cycles after {after} (limit {limit})"
     assert status.fail_code == 1, f"fail code {status.fail_code}, expected 1 (no word clock)"
-    assert latency <= limit, f"FAIL after {latency:.0f} hclk cycles, CLOCK time-out {timeout}"
+    assert latency <= limit, f"FAIL after {latency:.1f} hclk cycles, limit {limit}"
     assert_parked(harness, "in FAIL")
     late = [t for t in harness.idle_rose if t > since_ps + 1000 * HCLK_NS * limit]
     assert not late, "idle rose after the time-out"
@@ -130,6 +141,20 @@ async def restart(harness, record):
     record["note"] += ", restart to RUN"
     errors, bits = await far_end_errors(harness)
     assert errors == 0, f"{errors} bit errors in {bits} after the restart"
+
+
+async def collected_after(harness, since_ps, words):
+    """Waits for words captured from since_ps on, then stops collecting."""
+    while sum(1 for capture, _, _ in harness.words if capture >= since_ps) < words:
+        await Timer(8 * harness.word_period, "ps")
+    harness.collect_words(False)
+
+
+async def tap_steps_of_last_ratio(harness):
+    """Until the tap steps of ratio 3, the only ones with post 1111 and a calmask."""
+    dut = harness.dut
+    while not (int(dut.post.value) == POST_ENABLES[3.0] and int(dut.calmask.value) != 0):
+        await First(ValueChange(dut.post), ValueChange(dut.calmask))
 
 
 # BRING-UP AND CALIBRATION
@@ -202,6 +227,23 @@ async def tap_code_every_subset(dut, record):
     assert abs(every_error) < abs(first_error), record["note"]
 
 
+@case
+async def words_valid_in_run_configuration(dut, record):
+    harness = await ready(dut)
+    errors = {}
+    for ratio in RATIOS:
+        await harness.control(start=True, ratio=ratio)
+        await tap_steps_of_last_ratio(harness)
+        harness.collect_words(True)
+        status, _, before = await harness.bus.poll(lambda s: s.words_valid or s.state == "FAIL", MODE_LIMIT_CYCLES)
+        assert status.state == "RUN" and before is not None, f"ratio {ratio:g}: bring-up ended in {status}"
+        await collected_after(harness, before, WORDS_AFTER_VALID)
+        errors[f"{ratio:g}"] = scoreboard.prbs7_errors(harness.received_bits(before, WORDS_AFTER_VALID))
+    record["bit_errors"] = errors
+    record["note"] = f"PRBS7 errors in the {WORDS_AFTER_VALID} words from the last read without valid words: {errors}"
+    assert not any(errors.values()), record["note"]
+
+
 # CALIBRATION THAT CANNOT SUCCEED
 
 async def expect_calibration_failure(dut, record, parameter_file, fail_code, fail_ratio):
@@ -240,7 +282,8 @@ async def tap_out_of_reach(dut, record):
 async def no_word_clock_at_bring_up(dut, record):
     harness = await ready(dut, word_clock_level=1)
     await harness.control(start=True)
-    await expect_clock_failure(harness, now_ps(), record, after="start")
+    limit = await harness.bus.read(CLOCK) + START_CYCLES
+    await expect_clock_failure(harness, now_ps(), record, limit, after="start")
     status = await harness.bus.status()
     assert not status.clock_present, "STATUS reports a word clock that is not there"
     await restart(harness, record)
@@ -252,7 +295,7 @@ async def word_clock_lost_in_offset(dut, record):
     await harness.control(start=True)
     await harness.wait_state("OFFSET")
     harness.stop_word_clock(1)
-    await expect_clock_failure(harness, now_ps(), record)
+    await expect_clock_failure(harness, now_ps(), record, CLOCK_LOSS_CYCLES)
     await restart(harness, record)
 
 
@@ -262,8 +305,61 @@ async def word_clock_lost_in_run(dut, record):
     status = await harness.bring_up()
     assert status.state == "RUN", f"bring-up ended in {status}"
     harness.stop_word_clock(0)
-    await expect_clock_failure(harness, now_ps(), record)
+    await expect_clock_failure(harness, now_ps(), record, CLOCK_LOSS_CYCLES)
     await restart(harness, record)
+
+
+async def stop_word_clock_briefly(harness, clear_history=False):
+    """Holds wclk high for STOP_NS after a whole low phase, reading STATUS meanwhile and after.
+
+    Returns the reads and the time at which the clock starts again.
+    """
+    dut = harness.dut
+    await FallingEdge(dut.wclk)
+    harness.stop_word_clock(1)
+    stopped = now_ps()
+    await Timer(harness.word_period, "ps")
+    if clear_history:
+        dut.lane.core.history.value = 0
+    reads = await harness.bus.reads(STOP_NS // HCLK_NS - 3)
+    await Timer(stopped + 1000 * STOP_NS - now_ps(), "ps")
+    harness.start_word_clock()
+    restarted = now_ps()
+    reads += await harness.bus.reads(2 * WATCHDOG_WINDOW_CYCLES)
+    return [status for _, status, _ in reads], restarted
+
+
+@case
+async def word_clock_stop_100ns(dut, record):
+    """A stop shorter than the watchdog window is no clock loss: the lane stays in RUN with valid
+    words and the words go on as the recurrence. A history cleared in the stop reloads."""
+    harness = await ready(dut)
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    calcount = await harness.bus.read(CALCOUNT)
+
+    harness.collect_words(True)
+    await Timer(16 * harness.word_period, "ps")
+    reads, _ = await stop_word_clock_briefly(harness)
+    await collected_after(harness, 0, 16 + WORDS_AFTER_VALID)
+    bits = scoreboard.word_bits([word for _, word, _ in harness.words])
+    kept_errors = scoreboard.prbs7_errors(bits)
+
+    harness.collect_words(True)
+    more, restarted = await stop_word_clock_briefly(harness, clear_history=True)
+    reads += more
+    await collected_after(harness, restarted, WORDS_AFTER_VALID)
+    relock = scoreboard.relock_word(harness.sent_words(restarted, WORDS_AFTER_VALID), 7)
+
+    stopped_reads = [s for s in reads if not (s.state == "RUN" and s.words_valid and s.clock_present)]
+    calcount_change = await harness.bus.read(CALCOUNT) - calcount
+    record["note"] = (f"{len(reads) - len(stopped_reads)} of {len(reads)} reads RUN and valid, "
+                      f"{kept_errors} PRBS7 errors in {len(bits)} bits across a stop, "
+                      f"PRBS7 from word {relock} after a stop that cleared the history")
+    assert not stopped_reads, f"{record['note']}; first read {stopped_reads[0]}"
+    assert calcount_change == 0, "a short stop started a calibration"
+    assert kept_errors == 0, record["note"]
+    assert relock is not None and relock <= RELOCK_WORDS, record["note"]
 
 
 @case
@@ -340,6 +436,54 @@ async def slow_wake_and_settle(dut, record):
         assert mode["passed"], f"{mode['case']} with 1.5 us wake and settle: {mode}"
 
 
+async def rate_request_while_parked(harness, half, release_idle=False):
+    """CTRL.half written while the lane is parked, and idle released after 400 reads if asked.
+
+    Returns the reads up to the first valid one that show valid words at the old rate, whether
+    RATE was seen, and the bit errors from the last read without valid words.
+    """
+    seen = []
+    harness.collect_words(True)
+    await harness.control(half=half)
+    if release_idle:
+        seen += await harness.bus.reads(IDLE_READS)
+        await harness.control(idle=0)
+    _, _, before = await harness.bus.poll(running_valid, MODE_LIMIT_CYCLES, seen=seen)
+    await collected_after(harness, before, WORDS_AFTER_VALID)
+    old_rate = [s for _, s, applied in seen if s.words_valid and applied != half]
+    went_through_rate = any(s.state == "RATE" for _, s, _ in seen)
+    errors = scoreboard.prbs7_errors(harness.received_bits(before, WORDS_AFTER_VALID))
+    return old_rate, went_through_rate, errors
+
+
+@case
+async def rate_change_in_idle_and_wake(dut, record):
+    harness = await ready(dut)
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    calcount = await harness.bus.read(CALCOUNT)
+
+    await harness.control(idle=1)
+    await harness.bus.poll(lambda s: s.state == "IDLE", MODE_LIMIT_CYCLES)
+    idle_old, idle_rate, idle_errors = await rate_request_while_parked(harness, 1, release_idle=True)
+    half_period = harness.word_period
+
+    await harness.control(idle=1)
+    await harness.bus.poll(lambda s: s.state == "IDLE", MODE_LIMIT_CYCLES)
+    await harness.control(idle=0)
+    await harness.bus.poll(lambda s: s.state == "WAKE", MODE_LIMIT_CYCLES)
+    wake_old, wake_rate, wake_errors = await rate_request_while_parked(harness, 0)
+
+    calcount_change = await harness.bus.read(CALCOUNT) - calcount
+    record["note"] = (f"half in IDLE: RATE {'seen' if idle_rate else 'not seen'}, {len(idle_old)} valid reads at "
+                      f"full speed, {idle_errors} errors; full in WAKE: RATE {'seen' if wake_rate else 'not seen'}, "
+                      f"{len(wake_old)} valid reads at half speed, {wake_errors} errors")
+    assert idle_rate and wake_rate and not idle_old and not wake_old, record["note"]
+    assert idle_errors == 0 and wake_errors == 0, record["note"]
+    assert half_period == WCLK_HALF_PS and harness.word_period == WCLK_FULL_PS, "word clock period"
+    assert calcount_change == 0, "a rate change started a calibration"
+
+
 @case
 async def ratio_change_in_run(dut, record):
     harness = await ready(dut)
@@ -358,6 +502,57 @@ async def ratio_change_in_run(dut, record):
     assert await harness.bus.read(CALCOUNT) == 1, "a ratio change started a calibration"
     assert len(harness.strobes) == strobes, "the comparator was strobed on a ratio change"
     record["note"] = f"offset codes {codes['offset']} applied within 4 hclk cycles"
+
+
+# PATTERNS
+
+async def pattern_check(dut, record, length, first_length):
+    """The d stream against the pattern's recurrence, then a history without a one in the pattern's
+    length, which must reload."""
+    harness = await ready(dut)
+    await harness.control(pattern=first_length)
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness.collect_words(True)
+    since = now_ps()
+    if length != first_length:
+        await harness.control(pattern=length)
+        _, _, since = await harness.bus.poll(running_valid, MODE_LIMIT_CYCLES)
+        assert since is not None, f"words stayed valid from PRBS{first_length} to PRBS{length}"
+    await collected_after(harness, since, WORDS_AFTER_VALID)
+    bits = scoreboard.word_bits(harness.sent_words(since, WORDS_AFTER_VALID))
+    errors = {other: scoreboard.prbs_errors(bits, other) for other in scoreboard.PATTERNS}
+
+    harness.collect_words(True)
+    await FallingEdge(dut.lane.cclk)
+    cleared = now_ps()
+    dut.lane.core.history.value = EMPTY_HISTORY[length]
+    await collected_after(harness, cleared, WORDS_AFTER_VALID)
+    relock = scoreboard.relock_word(harness.sent_words(cleared, WORDS_AFTER_VALID), length)
+    status = await harness.bus.status()
+
+    record["bit_errors"] = errors
+    record["note"] = (f"errors in {len(bits)} bits of d against PRBS7, 15, 31: {list(errors.values())}, "
+                      f"PRBS{length} from word {relock} after its history was cleared")
+    assert errors[length] == 0, record["note"]
+    assert all(count > 0 for other, count in errors.items() if other != length), record["note"]
+    assert relock is not None and relock <= RELOCK_WORDS, record["note"]
+    assert running_valid(status), f"status {status} after the reload"
+
+
+@case
+async def pattern_prbs7(dut, record):
+    await pattern_check(dut, record, 7, 31)
+
+
+@case
+async def pattern_prbs15(dut, record):
+    await pattern_check(dut, record, 15, 15)
+
+
+@case
+async def pattern_prbs31(dut, record):
+    await pattern_check(dut, record, 31, 7)
 
 
 # REGISTERS
@@ -393,6 +588,7 @@ async def register_read_back(dut, record):
         after = await bus.read(address)
         assert after == before, f"read-only register {address} changed from {before:#x} to {after:#x}"
 
-    await bus.write(CTRL, 0b011110)
-    read = await bus.read(CTRL)
-    assert read == 0b011110, f"CTRL wrote 0x1e, read {read:#x}"
+    for value in (0b011110, 0b10011110, 0b01000000):
+        await bus.write(CTRL, value)
+        read = await bus.read(CTRL)
+        assert read == value, f"CTRL wrote {value:#x}, read {read:#x}"

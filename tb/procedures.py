@@ -91,6 +91,7 @@ async def modes(harness):
         "idle_exit_bit_errors": cases[0]["bit_errors"],
         "rate_change_bit_errors": cases[1]["bit_errors"] + cases[2]["bit_errors"],
         "retrain_count": sum(c["calcount_change"] for c in cases),
+        "passed": all(c["passed"] for c in cases),
         "cases": cases,
     }
 

@@ -118,14 +118,30 @@ def calibrate(arguments):
         raise SimulationError(f"calibration did not finish every parameter file; see {folder / 'calibrate'}")
 
 
+def mode_record(records, test_passed):
+    """The mode record with its pass flag, which holds only if the test and every mode case passed."""
+    if len(records) != 1 or not isinstance(records[0].get("cases"), list) or not records[0]["cases"]:
+        raise SimulationError("the mode cases did not run to the end")
+    record = dict(records[0])
+    failed = [case.get("case", "unnamed") for case in record["cases"] if case.get("passed") is not True]
+    record["failed_cases"] = failed
+    record["passed"] = bool(test_passed) and not failed
+    return record
+
+
 def modes(arguments):
     files = check_parameter_files([arguments.params])
     out = Path(arguments.out).resolve()
     folder = work_folder(out, "modes")
     outcomes, records = simulate(build(folder), folder, "tb.commands", "modes", {"LANE_PARAMS": files[0]}, "modes")
-    if not outcomes.get("modes") or len(records) != 1:
-        raise SimulationError(f"the mode cases did not run to the end; see {folder / 'modes'}")
-    out.write_text(json.dumps(records[0], indent=1) + "\n")
+    try:
+        record = mode_record(records, outcomes.get("modes"))
+    except SimulationError as error:
+        raise SimulationError(f"{error}; see {folder / 'modes'}") from None
+    out.write_text(json.dumps(record, indent=1) + "\n")
+    if not record["passed"]:
+        failed = ", ".join(record["failed_cases"]) or "the modes test"
+        raise SimulationError(f"mode cases failed ({failed}); see {out} and {folder / 'modes'}")
 
 
 def logic(arguments):

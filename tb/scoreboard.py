@@ -8,30 +8,55 @@ MAJORITY = 5            # ones out of eight for a decision of 1, a tie decides 0
 WORD_BITS = 16
 
 
-# PRBS7 AT THE FAR END
+# PRBS STREAMS
+
+# Length -> (a, b) of out[n] = out[n-a] ^ out[n-b]: x^7 + x^6 + 1, x^15 + x^14 + 1, x^31 + x^28 + 1
+PATTERNS = {7: (7, 6), 15: (15, 14), 31: (31, 28)}
+
 
 def word_bits(words):
     """Bit stream of 16-bit words, bit 0 of each word first."""
     return [(word >> k) & 1 for word in words for k in range(WORD_BITS)]
 
 
-def prbs7_errors(bits):
-    """Bits that differ from the PRBS7 sequence (out[n] = out[n-7] ^ out[n-6]) locked on the last 7 bits.
+def prbs_errors(bits, length):
+    """Bits that differ from the PRBS of this length locked on the stream's last bits.
 
-    The reference runs backward from the end (out[n-7] = out[n] ^ out[n-6]), so the first bits of
-    the stream are checked too. A stream ending in seven zeros, which PRBS7 never holds, counts
-    every bit as an error.
+    The reference runs backward from the end (out[n-a] = out[n] ^ out[n-b]), so the first bits of
+    the stream are checked too. A stream that ends in a run of zeros as long as the register, which
+    the sequence never holds, counts every bit as an error.
     """
-    bits = [int(b) for b in bits]
+    if length not in PATTERNS:
+        raise ValueError(f"no PRBS of length {length}")
+    a, b = PATTERNS[length]
+    bits = [int(bit) for bit in bits]
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("a PRBS stream holds only 0 and 1")
     count = len(bits)
-    if count < 14:
-        raise ValueError(f"{count} bits are too few to check PRBS7")
-    if not any(bits[-7:]):
+    if count < 2 * a:
+        raise ValueError(f"{count} bits are too few to check PRBS{length}")
+    if not any(bits[-a:]):
         return count
     reference = list(bits)
-    for n in range(count - 1, 6, -1):
-        reference[n - 7] = reference[n] ^ reference[n - 6]
-    return sum(b != r for b, r in zip(bits, reference))
+    for n in range(count - 1, a - 1, -1):
+        reference[n - a] = reference[n] ^ reference[n - b]
+    return sum(bit != expected for bit, expected in zip(bits, reference))
+
+
+def prbs7_errors(bits):
+    return prbs_errors(bits, 7)
+
+
+def relock_word(words, length):
+    """Index of the first word from which the words follow the PRBS to the end, or None."""
+    a, _ = PATTERNS[length]
+    for first in range(len(words)):
+        remaining = words[first:]
+        if WORD_BITS * len(remaining) < 2 * a:
+            break
+        if prbs_errors(word_bits(remaining), length) == 0:
+            return first
+    return None
 
 
 # DECISIONS AND SEARCHES

@@ -37,6 +37,84 @@ def test_words_send_bit_0_first():
     assert scoreboard.word_bits([0x0001, 0x8000]) == [1] + [0] * 15 + [0] * 15 + [1]
 
 
+# PRBS15 AND PRBS31
+
+TAPS = {7: (7, 6), 15: (15, 14), 31: (31, 28)}
+MIRRORED = {7: (7, 1), 15: (15, 1), 31: (31, 3)}     # reciprocal polynomials, a swapped-tap slip
+
+
+def shift_register(taps, count):
+    """Fibonacci register from all ones, oldest bit at the right, the new bit shifted in at the left."""
+    a, b = taps
+    state = (1 << a) - 1
+    bits = []
+    for _ in range(count):
+        new = ((state >> (a - 1)) ^ (state >> (b - 1))) & 1
+        state = ((state << 1) | new) & ((1 << a) - 1)
+        bits.append(new)
+    return bits
+
+
+def test_shift_register_is_the_textbook_sequence():
+    assert shift_register(TAPS[7], 127) == list(prbs7(127))
+    # x^15 + x^14 + 1 from all ones: fourteen zeros, then 1000000000000011
+    assert shift_register(TAPS[15], 30) == [0] * 14 + [1] + [0] * 13 + [1, 1]
+    # x^31 + x^28 + 1 from all ones: 28 zeros, three ones, 25 zeros, then six ones
+    assert shift_register(TAPS[31], 62) == [0] * 28 + [1] * 3 + [0] * 25 + [1] * 6
+    # PRBS15 repeats after 2^15 - 1 bits and not before, with 2^14 ones in a period
+    bits = shift_register(TAPS[15], 2 * 32767)
+    assert bits[:32767] == bits[32767:] and sum(bits[:32767]) == 16384
+    assert all(bits[:4681] != bits[period:period + 4681] for period in (7, 31, 151, 217, 1057, 4681))
+
+
+@pytest.mark.parametrize("length", [7, 15, 31])
+def test_each_pattern_checks_clean_and_counts_one_flip_once(length):
+    bits = shift_register(TAPS[length], 500)[37:]
+    assert scoreboard.prbs_errors(bits, length) == 0
+    for position in (0, length, 200, len(bits) - length - 1):
+        flipped = list(bits)
+        flipped[position] ^= 1
+        assert scoreboard.prbs_errors(flipped, length) == 1
+    # a flip among the last bits, on which the check locks, is caught but not counted once
+    bits[-1] ^= 1
+    assert scoreboard.prbs_errors(bits, length) > 1
+
+
+@pytest.mark.parametrize("length", [7, 15, 31])
+def test_wrong_polynomial_or_pattern_fails(length):
+    mirrored = shift_register(MIRRORED[length], 480)
+    assert scoreboard.prbs_errors(mirrored, length) > 100
+    for other in TAPS:
+        if other != length:
+            assert scoreboard.prbs_errors(shift_register(TAPS[other], 480), length) > 100
+
+
+@pytest.mark.parametrize("length", [7, 15, 31])
+def test_garbled_short_or_stuck_stream_fails(length):
+    with pytest.raises(ValueError):
+        scoreboard.prbs_errors(shift_register(TAPS[length], 2 * length - 1), length)
+    with pytest.raises(ValueError):
+        scoreboard.prbs_errors([0, 1, 2] * 40, length)
+    assert scoreboard.prbs_errors([0] * 96, length) == 96
+    with pytest.raises(ValueError):
+        scoreboard.prbs_errors(shift_register(TAPS[length], 96), 9)
+    bits = shift_register(TAPS[length], 480)
+    words = [int("".join(map(str, bits[16 * w:16 * w + 16])), 2) for w in range(30)]
+    assert scoreboard.prbs_errors(scoreboard.word_bits(words), length) > 100
+
+
+def test_relock_after_a_reload():
+    old = shift_register(TAPS[31], 80)
+    new = shift_register(TAPS[31], 800)
+    words = [int("".join(map(str, reversed(chunk))), 2) for chunk in
+             (old[16 * w:16 * w + 16] for w in range(3))]
+    words += [int("".join(map(str, reversed(new[16 * w:16 * w + 16]))), 2) for w in range(40)]
+    assert scoreboard.relock_word(words, 31) == 3
+    assert scoreboard.relock_word(words[3:], 31) == 0
+    assert scoreboard.relock_word(words[:3] + [0, 0] + words[3:], 31) == 5
+    assert scoreboard.relock_word([0] * 40, 31) is None
+
+
 # DECISIONS AND SEARCHES
 
 def strobe(code, swap=2):
@@ -104,6 +182,22 @@ def test_subsets_of_each_ratio():
 
 
 # RESULTS OF A RUN
+
+def mode_results(*passed):
+    return [{"idle_exit_bit_errors": 0, "cases": [{"case": f"mode{i}", "passed": p} for i, p in enumerate(passed)]}]
+
+
+def test_mode_record_keeps_each_case_outcome():
+    record = run.mode_record(mode_results(True, True), True)
+    assert record["passed"] and record["failed_cases"] == []
+    record = run.mode_record(mode_results(True, False), True)
+    assert not record["passed"] and record["failed_cases"] == ["mode1"]
+    assert not run.mode_record(mode_results(True, True), False)["passed"]
+    assert not run.mode_record([{"cases": [{"case": "idle_exit"}]}], True)["passed"]
+    for garbled in ([], [{"cases": []}], [{"cases": None}], mode_results(True) * 2):
+        with pytest.raises(run.SimulationError):
+            run.mode_record(garbled, True)
+
 
 def test_results_without_file_or_with_a_failure(tmp_path):
     with pytest.raises(run.SimulationError):
