@@ -407,9 +407,46 @@ Clock benches with stale clock loads
    299 mV at ss against 286 mV in the lane. The ckf and ck42 loads now follow the cells, and
    clock_tb gives 284 mV at ss. ck84 and ck168 kept 48 RVT fins a side for longer, against 80 and
    96 fins from the 8:4 cells and 192 and 160 from the 16:8 cells, and clock_tb now carries those.
+   The reset and rate sweeps, the blocks bench's rate deck and the word-port bench had kept the
+   old 84 and 48 fins. They all take one list of cell loads now (lanedriver/clockloads.py), which
+   a test holds against clock_tb and rate_mux_tb.
+
+Controller
+----------
+
+Words valid before the run configuration
+   Words valid was the RUN state itself. The run configuration and the release of the constant
+   word came one hclk register later, and the constant word took two more cclk registers to reach
+   the core, so all-ones words followed the first valid read (172 to 178 PRBS7 errors in 48 words
+   at the four ratios). Words valid now follows the core's own report of the word it sends,
+   synchronised back to hclk, and needs half at its requested value.
+
+Rate request in IDLE or WAKE
+   Only RUN compared half with its applied value, so a lane idled at full speed and woken after a
+   half-speed request came back at the old rate and showed one valid read before RATE. IDLE and
+   WAKE now go to RATE on a half request.
+
+Generator locked on zero
+   Nothing reloaded the PRBS history, so an upset that cleared it would have sent zero words while
+   STATUS showed RUN. A history with no one among the selected pattern's newest bits is replaced
+   by ones before the next word.
+
+Clock-loss bound from the bring-up time-out
+   The lost-clock cases took the 1000-cycle CLOCK time-out as their bound, so a watchdog window 30
+   times too long passed them. They now hold the window plus its synchronisers, 24 hclk cycles. The
+   watchdog's gap counter takes its width from the window, because the 5-bit counter could never
+   reach a longer one.
+
+Three generators as one net a bit
+   PRBS7, PRBS15 and PRBS31 written as 96 one-bit nets made a bring-up in Icarus 2.2 times slower
+   (8.4 s against 3.8 s). Vector slices, each taking only bits made before it, brought it to 2.5 s.
 
 Measurements
 ------------
+
+Mode cases without an outcome
+   The modes command wrote its record without an overall pass flag and exited 0 when a mode case
+   failed. It now writes passed and failed_cases and fails the command.
 
 Lane eye read during the channel's start-up
    The lane's eye at ss read 46.4 mV against 61.0 mV from the model, 31 % apart. Over the first
