@@ -187,8 +187,9 @@ listed with the run that shows it mended.
      - 8.50 mA at tt, 8.93 mA at ff and 7.72 mA at ss against 8.0 mA.
      - A 40-fin tail and a slice-half copy in the bias cell, whose copy amplifier is RVT with
        degeneration in the folding mirror. The driver block bench holds the slices within 3 % of
-       8.0 mA at tt, ss, ff and the crossings of `make crossed`, and at FF, 125 C and 0.735 V
-       (2.6 % high, doc/attempts/slice_current_ff_hot.rst).
+       8.0 mA at tt, ss, ff and the crossings of `make crossed`. At FF, 125 C and 0.735 V with
+       passives 15 % low, which no crossing covers, the slice half was 2.6 % high and is 3.2 %
+       high with the junction areas (doc/failures.rst, open).
    * - Offset DAC reach
      - 10.3 mV at the pad at ss.
      - A unit that follows the slice gain. The blocks bench prints each seed's reach, at least

@@ -233,6 +233,13 @@ Slice current at FF, 125 C and 0.735 V
    folding mirror bring the slice half to 2.6 % and ratio 3 to 2.9 % high there. Every crossing
    passes, with ss at ratio 1 0.8 % inside its limit (doc/attempts/slice_current_ff_hot.rst).
 
+Slice current at FF, 125 C and 0.735 V with the junction areas (open)
+   With junction areas on every device, bias_tb gives a slice half of 0.6878 mA (3.2 % high) at
+   FF, 125 C and 0.735 V with passives 15 % low, against 0.6839 mA (2.6 %) before, just above the
+   3 % the driver is held to. driver_tb there gives 8.226, 8.227 and 8.248 mA at ratios 1, 2 and
+   3, so ratio 3 is 3.1 % high. With nominal passives the slice half is 2.5 % high. No crossing of
+   `make crossed` covers this point, and no row of the lane moves with it. It is not mended.
+
 Clock input short on the sine bench clock
    With the bench clock (a 12.5 GHz sine, 0.4 Vppd at the pads) the clk_in pair gets only 0.2 V of
    differential drive at its crests. A 64-fin pair on a 64-fin tail left about 16 % of the tail
