@@ -212,8 +212,11 @@ Ratio settings
      - 133
 
 The currents and swings are the design values. The driver block bench (benches/blocks/driver_tb.sp)
-gives 401, 415 and 372 mVppd at ratio 1 at tt, ss and ff, slice currents of 8.02, 7.87 and
-8.09 mA, and a ratio of 1.996 from DC levels at ratio 2 at tt, untrimmed and without mismatch.
+gives 401, 420 and 371 mVppd at ratio 1 at tt, ss and ff, slice currents of 8.02, 7.89 and
+8.07 mA, and a ratio of 1.999, 2.000 and 2.000 from DC levels at ratio 2, untrimmed and without
+mismatch. These are design runs in a clean clone of commit f9bf798, one a corner
+(`benches/ngrun CORNER benches/blocks/driver_tb.sp build/run/driver_tb.CORNER`, run folders
+build/run/driver_tb.tt, .ss and .ff, schematic).
 
 Controller
 ----------
@@ -221,11 +224,23 @@ Controller
 lane_ctrl (rtl/) drives every CMOS input of the lane except rst and reads wclk and cmpout. The
 sequencer, the calibration engine, the time-outs and every static control of the lane run on the
 host clock hclk (100 MHz), so the logic can park the lane when the lane makes no word clock. PRBS7
-(x^7 + x^6 + 1, bit 0 first) runs on 32-bit words on cclk, which one register divides from wclk,
-and the 32:16 stage on wclk sends the low half first. hrst_n asserts asynchronously in every
-domain and is released through two registers in each. A watchdog sends a toggle through two wclk
-registers and back, and while no toggle returns for 16 hclk cycles it holds the core and word
-domains in reset. Losing wclk in any state but OFF, WAIT_CLOCK, FAIL and RATE ends in FAIL.
+(x^7 + x^6 + 1), PRBS15 (x^15 + x^14 + 1) or PRBS31 (x^31 + x^28 + 1), bit 0 first, runs on
+32-bit words on cclk, which one register divides from wclk, and the 32:16 stage on wclk sends the
+low half first. The generator keeps the last 31 bits sent, so a pattern change carries on from
+them, and a history with no one among the selected pattern's newest bits is replaced by ones
+before the next word. hrst_n asserts asynchronously in every domain and is released through two
+registers in each. A watchdog sends a toggle through two wclk registers and back, and while no
+toggle returns for 16 hclk cycles it holds the core and word domains in reset. Losing wclk in any
+state but OFF, WAIT_CLOCK, FAIL and RATE ends in FAIL.
+
+hrst_n needs no pulse longer than the flip-flops' own minimum reset pulse, because every domain
+takes it asynchronously and the word and core domains stay in reset until the watchdog has seen
+four round trips. The lane's divider reset rst is another matter, because wclk stops while rst is
+high. The host must hold rst for at least 24 hclk cycles (240 ns), which covers the watchdog's
+window and its synchronisers, so that the stop is always seen and the core and word domains start
+again from reset. A shorter stop can pass unseen, as the logic bench's 100 ns stop does. STATUS
+then stays in RUN with words valid and the words go on as the generator's sequence, but the bits
+that the lane's serialiser held at the reset can be lost.
 
 .. list-table:: Host ports
    :header-rows: 1
@@ -252,10 +267,13 @@ domains in reset. Losing wclk in any state but OFF, WAIT_CLOCK, FAIL and RATE en
    * - 0
      - CTRL
      - [0] start, writes only, restarts bring-up from any state and is the only way out of FAIL;
-       [2:1] ratio 0 to 3 for 1, 1.5, 2, 3 (2); [3] half (0); [4] idle (0); [5] PRBS enable (1)
+       [2:1] ratio 0 to 3 for 1, 1.5, 2, 3 (2); [3] half (0); [4] idle (0); [5] PRBS enable (1);
+       [7:6] pattern 0 PRBS7, 1 PRBS15, 2 PRBS31, 3 PRBS7 (0)
    * - 1
      - STATUS, read only
-     - [3:0] state; [7:4] fail code; [9:8] fail ratio; [10] wclk present; [11] words valid
+     - [3:0] state; [7:4] fail code; [9:8] fail ratio; [10] wclk present; [11] words valid, set in
+       RUN once the core reports the selected pattern with the constant word released and half
+       at its requested value
    * - 2
      - OFFSET
      - offset codes of ratio 1, 1.5, 2 and 3 in [5:0], [13:8], [21:16], [29:24] (0)
@@ -332,7 +350,16 @@ toward minus infinity. The steps are:
 
 A whole calibration takes about 99 us (256 decisions). Idle exit waits WAKE before words are
 valid, and a rate change parks the lane, switches half, waits SETTLE and leaves through WAKE.
-Neither starts a calibration, and CALCOUNT shows it.
+A rate change requested in IDLE or WAKE goes to RATE at once, and RATE returns to IDLE while idle
+is still requested or another change is pending, so the lane never shows valid words at the old
+rate. Neither idle exit nor a rate change starts a calibration, and CALCOUNT shows it.
+
+Words valid in STATUS follows the core's own report of the word it sends. The core returns its
+pattern, PRBS enable and constant-word setting through two hclk registers, and STATUS shows words
+valid in RUN only once they match the host's request and the constant word of the tap steps is
+released. After calibration this comes 3 hclk cycles after RUN, when the run configuration is
+already on the lane's pins, and a pattern change in RUN clears words valid until the new pattern
+is sent.
 
 
 
@@ -391,34 +418,50 @@ from the four DC levels (main and post stream high or low). The comparator's tri
 measured once a corner at eleven codes on seed 1, because its shape comes from the varactors'
 loading, and every seed's flip points at the parked and the three tap common modes are its own.
 
-.. list-table:: Trim reach at the pad at code +31, driver block bench without mismatch (design runs on the slices of commit d51a096) and the comparator's transfer on seed 1 (blocks bench of the CI run of commit 3128d6d)
+.. list-table:: Trim reach and step at the pad, driver block bench without mismatch (design runs on commit f9bf798, schematic) and the comparator's transfer on seed 1 (blocks bench of the clean-clone CI run of commit 3128d6d, schematic)
    :header-rows: 1
 
    * - Trim
      - tt
      - ss
      - ff
-     - Step at tt
-   * - Offset DAC, ratio 1 (mV)
+   * - Offset DAC reach at code +31, ratio 1 (mV)
      - 23.1
      - 23.3
      - 21.9
-     -
-   * - Tap DAC (mV)
+   * - Offset DAC reach at code +31, ratio 3 (mV)
+     - 36.3
+     - 36.2
+     - 34.4
+   * - Offset DAC step, ratio 1 (mV)
+     - 0.75
+     - 0.75
+     - 0.71
+   * - Tap DAC reach at code +31 (mV)
      - 13.3
      - 13.3
      - 13.0
-     -
+   * - Tap DAC step (mV)
+     - 0.43
+     - 0.43
+     - 0.42
    * - Comparator trim at the pad, seed 1, codes -31 and +31 (mV)
      - -40.9, +42.1
-     - -34.0, +34.0
+     - -33.9, +34.0
      - -55.1, +56.2
-     - 1.5 mV up to code 16
+   * - Comparator trim step from code 0 to 16, seed 1 (mV)
+     - 1.50
+     - 1.16
+     - 1.94
 
-The offset DAC's reach at ratio 3 and the steps of both DACs were not measured again on these
-cells. The driver bench runs are build/slices/cases/a2 (schematic).
+The DAC rows come from driver_tb in a clean clone of commit f9bf798, one run a corner
+(`benches/ngrun CORNER benches/blocks/driver_tb.sp build/run/driver_tb.CORNER`, run folders
+build/run/driver_tb.tt, .ss and .ff), untrimmed, with the pads parked for the offset DAC and
+constant data for the tap DAC. Code -31 reaches as far as +31 to within 0.4 mV, and a step is
+the mean over the 62 codes between the ends. The comparator rows are the trim transfer that the
+blocks bench logs at each corner (blocks/tt, ss and ff, command.log).
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI runs of commits fb0013c and 3128d6d (the same figures)
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit 3128d6d (schematic)
    :header-rows: 1
 
    * - Figure
@@ -440,7 +483,7 @@ cells. The driver bench runs are build/slices/cases/a2 (schematic).
    * - Comparator offset at the pad, parked and tap common modes (mV)
      - -21.8 to +15.0
      - -22.5 to +15.6
-     - -22.2 to +15.8
+     - -22.1 to +15.8
    * - Subset mismatch at the pad, worst (mV)
      - 2.71
      - 2.37
@@ -462,20 +505,23 @@ cells. The driver bench runs are build/slices/cases/a2 (schematic).
      - 0
      - 0
 
-Every trim's reach covers the worst seed with margin. The offset and tap codes sit within about a
-fifth of their ranges, and the comparator trim codes reach 20 of 31 at ss. The junction areas put
-more fixed capacitance on the comparator's integrating nodes, and its trim varactors were doubled
-to keep 1.5 times the worst seed's offset in reach at ss (doc/attempts/comparator_trim_reach.rst).
-The tap DAC's lowest reach with mismatch is 9.9 mV at ff, against 6 codes used.
+The table is taken from the per-seed table that the blocks bench logs at each corner (blocks/tt, ss
+and ff, command.log), with the comparator offsets from each seed's parameter file
+(params_seedN.json). Every trim's reach covers the worst seed with margin. The offset and tap
+codes sit within about a fifth of their ranges, and the comparator trim codes reach 20 of 31 at
+ss. The junction areas put more fixed capacitance on the comparator's integrating nodes, and its
+trim varactors were doubled to keep 1.5 times the worst seed's offset in reach at ss
+(doc/attempts/comparator_trim_reach.rst). The tap DAC's lowest reach with mismatch is 9.9 mV at
+ff, against 6 codes used.
 
 The comparator residual is the flip point left with the parked trim code on the transistors. It
-is up to about 3 mV because the trim step near code 0 is 1.65 to 1.85 mV and the search takes the
-upper code of its flip pair. The offset and tap codes take the mean of both swap states, so it
-cancels in them. The ratio errors are largest at ratio 3 and at ss. The slice pairs are 128-fin LVT
-over 48-fin tails, so the on pair stays saturated at ss with every slice on one pad. What is left at
-ss (2.37 % worst, against 2 % aimed at) comes mostly from the model, which takes the main currents
-at ratio 1 and the post currents at ratio 3, where the pads sit at other levels, so lane_ctrl picks
-a tap code about one step low (doc/attempts/slice_headroom_ss.rst).
+is up to about 2.5 mV because the trim step near code 0 is 1.2 to 2.3 mV (codes -4 to +4 of seed
+1's transfer) and the search takes the upper code of its flip pair. The offset and tap codes take
+the mean of both swap states, so it cancels in them. The ratio errors are largest at ratio 3 and
+at ss. The slice pairs are 128-fin LVT over 48-fin tails, so the on pair stays saturated at ss
+with every slice on one pad. What is left at ss (2.37 % worst, against 2 % aimed at) comes mostly
+from the model, which takes the main currents at ratio 1 and the post currents at ratio 3, where
+the pads sit at other levels, so lane_ctrl picks a tap code about one step low (doc/attempts/slice_headroom_ss.rst).
 
 Channel
 -------
@@ -1100,21 +1146,28 @@ on commit b78ee0f:
 
 - ff_hot_low: a slice half drew 4.3 % over its share of 8 mA, because the amplifier that holds the
   slice copy's drain ran out of output range. Its input pair and load are RVT, and the folding
-  mirror carries 120 mV of degeneration. The slice half is 1.1 % over there, and 2.6 % over at FF,
-  125 C and 0.735 V, which no crossing covers (3 % allowed).
+  mirror carries 120 mV of degeneration. The slice half is 1.8 % over there (3 % allowed). At FF,
+  125 C and 0.735 V with passives 15 % low, which no crossing covers, it is 3.2 % over in bias_tb
+  and the output stage 3.1 % over at ratio 3 in driver_tb, against 2.6 % and 2.9 % before the
+  junction areas (design runs on commit f9bf798, `ff temp=125`, run folders build/run/bias_tb.ff_hot
+  and build/run/driver_tb.ff_hot of a clean clone, schematic). With nominal passives the slice half
+  is 2.5 % over there (`rscale=1.0 cscale=1.0`, build/run/bias_tb.ff_hot_r1.0).
 - ss_low_passives: wclk showed a second pulse each word, because the ck168 low level rose to the
   trip point of cml2cmos's input inverters. Their trip point moved from 0.34 V to about 0.44 V.
 - ss_low_passives: the final-stage clock swung 200 mV a side in the clock bench (219 mV with the
   lane's input clock), because the rate mux's own current falls with the resistors. The ckf buffer
-  pair was doubled and the mux loads raised to 850 ohm, and the bench now gives 290 mV.
+  pair was doubled and the mux loads raised to 850 ohm, and the bench now gives 286.6 mV
+  (doc/results/crossed_corners_clock.txt).
 - ss_low_passives: the tap DAC reached 9.1 mV at the pad against the 10 mV planned, because its
   unit diode's gate voltage stood far above what the tails keep under the pads. With a wider diode
-  and tails it reaches 12.3 mV there and 14.2 mV at ss, with a 0.48 mV step at ff.
+  and tails it reaches at least 11.6 mV there and 13.2 mV at ss in the run of commit fb0013c,
+  with a 0.42 mV step at ff (driver_tb on commit f9bf798, Trims and calibration).
 - ff_high_passives: the driver bench found no operating point in its ratio 3 state at offset code
   -31 (node iref). The bench now starts every state from the bias cell's own solution.
 
 The serialiser bench stays error-free at every crossing, the sense comparator resolves 0.5 mV, and
-the clock path divides correctly with wclk at 48.1 to 49.7 % duty.
+the clock path divides correctly with wclk at 47.7 to 49.7 % duty in the clock crossings of commit
+cd6e6e1.
 
 Doubled wire loads
 ------------------
@@ -1203,7 +1256,7 @@ much. The ratio error moves most, because its worst seed's codes move by a step.
 Block figures at tt
 -------------------
 
-.. list-table::
+.. list-table:: Supply currents at tt, block benches on commit f9bf798 (schematic, no mismatch)
    :header-rows: 1
 
    * - Block
@@ -1213,25 +1266,28 @@ Block figures at tt
      - 8.02
      - driver_tb
    * - Pre-drivers, four stages
-     - 5.75
+     - 5.78
      - driver_tb
    * - Offset and tap DACs at code 0
-     - 0.56
+     - 0.48
      - driver_tb
    * - Final stage
-     - 3.70
+     - 3.61
      - serialiser_tb
    * - Tree 16:8, 8:4, 4:2
-     - 8.10
+     - 8.08
      - serialiser_tb
    * - Clock input
      - 0.67
      - clock_tb
    * - Rate mux with the final-stage clock buffer
-     - 1.87
+     - 1.83
      - clock_tb
-   * - Prescaler and three dividers
-     - 2.54
+   * - Prescaler
+     - 0.82
+     - clock_tb
+   * - Dividers 4:2, 8:4, 16:8
+     - 2.22
      - clock_tb
    * - cml2cmos
      - 0.04
@@ -1239,15 +1295,23 @@ Block figures at tt
    * - Bias, with the slice reference
      - 1.06
      - bias_tb
+   * - Sense comparator, strobed every 2 ns
+     - 0.008
+     - sense_cmp_tb
 
-The driver and bias figures are from the block benches of the repaired slice reference and DACs,
-the clock input's from clock_tb on commit 45a5461, and the others from the first lane's block
-benches. None of them was measured again with the junction areas except the clock input's. The benches are in benches/blocks/ and run with
-`make blocks CORNER=tt`.
+Each bench ran once at tt in a clean clone of commit f9bf798, with the command of
+`make blocks CORNER=tt` (`benches/ngrun tt benches/blocks/NAME.sp build/run/NAME.tt`, run folders
+build/run/driver_tb.tt, serialiser_tb.tt, clock_tb.tt, bias_tb.tt and sense_cmp_tb.tt). The
+driver's figures are operating points with the data held, the slices at ratio 1 and the
+pre-drivers and DACs at ratio 2. The others are averages over a transient: the checked pattern in
+serialiser_tb, four word-clock periods in clock_tb and six strobes in sense_cmp_tb.
 
 The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 69 ps from strobe to
-output at 1 mV at tt (sense_cmp_tb in the crossed-corner run of commit fb0013c). The trim reaches of the table in Trims and calibration replace the
-first lane's figures.
+output at 1 mV at tt (92 ps at ss, 53 ps at ff). These come from sense_cmp_tb in the same clean
+clone of commit f9bf798 (`benches/ngrun CORNER benches/blocks/sense_cmp_tb.sp
+build/run/sense_cmp_tb.CORNER`, run folders build/run/sense_cmp_tb.tt, .ss and .ff, schematic),
+and agree with the crossed-corner run of commit fb0013c. The comparator's trim reach at the pad is
+given in Trims and calibration.
 
 Open items
 ----------
