@@ -484,8 +484,10 @@ def main(argv=None):
             sampling[corner] = future.result()
         except (RuntimeError, ValueError) as fault:
             sampling[corner] = str(fault)
-    today = datetime.date.today().isoformat()
-    source = f"schematic (transistors), working tree of {today}"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode != 0
+    source = (f"schematic (transistors), working tree of {datetime.date.today().isoformat()} on commit "
+              f"{commit.stdout.strip() or 'unknown'}{' with local changes' if dirty else ''}")
     text, failures = report(outcome, args.corners, args.command, source, sampling)
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
