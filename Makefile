@@ -63,12 +63,30 @@ channel-plot: setup
 clean:
 	rm -rf build
 
-# Bathtub of the lane runs at tt, ss and ff, each folder holding the lane bench's bathtub.json
-BATHTUB_RUNS ?= build/signoff/lane/spec/lane/tt build/signoff/lane/spec/lane/ss build/signoff/lane/spec/lane/ff
+# Model bathtub of random data and PRBS7 at ss beside the transistor lane's eye width, from one lane
+# run folder holding params.json and bathtub.json
+BATHTUB_RUN ?= build/signoff/lane/spec/lane/ss
 
 .PHONY: bathtub
 bathtub: setup
-	$(PY) model/bathtub_plot.py --output doc/plots/bathtub.png $(BATHTUB_RUNS)
+	$(PY) model/bathtub_plot.py --output doc/plots/bathtub.png $(if $(BATHTUB_NAME),--run "$(BATHTUB_NAME)") $(BATHTUB_RUN)
+
+# Random-data and PRBS eyes (estimates) of the model's pulses of lane runs, every ratio, into doc/results
+RANDOM_EYE_RUNS ?= build/signoff/lane/spec/lane/tt build/signoff/lane/spec/lane/ss build/signoff/lane/spec/lane/ff
+
+.PHONY: random-eye
+random-eye: setup
+	$(PY) -m model.stateye $(RANDOM_EYE_RUNS) --out doc/results/random_data_eye.txt $(if $(RANDOM_EYE_NAME),--run "$(RANDOM_EYE_NAME)")
+
+# The transistor lane at one emphasis ratio at tt, ss and ff, two runs at a time, into doc/results
+RATIO ?= 3
+RATIO_RUN := build/lane-ratio-$(RATIO)
+
+.PHONY: lane-ratio
+lane-ratio: setup
+	signoff sim signoff/lane.toml lane --corner tt,ss,ff --at wirescale=1 --at ratio=$(RATIO) -j 2 --out $(RATIO_RUN) | tee $(RATIO_RUN).log
+	$(PY) -m lanedriver.laneratio $(RATIO_RUN) --ratio $(RATIO) --out doc/results/lane_ratio_$(RATIO).txt \
+	  --run "'signoff sim signoff/lane.toml lane --corner tt,ss,ff --at wirescale=1 --at ratio=$(RATIO)' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes in the working tree')"
 
 # Every block bench at tt, ss, ff and the four crossed corners, two runs at a time, into doc/results
 .PHONY: crossed

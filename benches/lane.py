@@ -17,7 +17,8 @@ use_project_python(__file__)
 
 from lanedriver import blockdecks, blocks, lanedeck, link, measure, netlist, patterndeck, plots, timing  # noqa: E402
 from model import plots as model_plots  # noqa: E402
-from model import bathtub_plot, pulse  # noqa: E402
+from model import bathtub_plot, pulse, stateye  # noqa: E402
+from model.params import ratio_key  # noqa: E402
 
 # Mismatch seed of the lane run, one of the blocks bench's seeds
 LANE_SEED = 1
@@ -129,6 +130,14 @@ def pattern_section(env, netlist_path, folder, setup):
 def lane(env, setup):
     folder = env["dir"]
     params, cells = calibrate(env, setup)
+
+    # Statistical eyes of the model's pulses at every ratio, estimates that no row holds. They need
+    # only the parameter file, so they run before the lane deck.
+    table, curves = stateye.lane_table(params, curves_at=setup.ratio)
+    stateye.record(folder / "stateye.json", env["corner"], setup.ratio, params, table, curves)
+    random_height = table[ratio_key(setup.ratio)]["random"]["1e-12"]["height_mv"]
+    log(f"lane: random-data eye at 1e-12, estimate, {random_height:.1f} mV at ratio {setup.ratio:g}")
+
     deck = lanedeck.deck(setup, env["header"], cells)
     (folder / "lane.sp").write_text(deck)
     problems = netlist.ip_violations(netlist.read(folder / "lane.sp", ROOT))
@@ -182,6 +191,7 @@ def lane(env, setup):
         "driver_r_ohm": params.pattern.driver_r_ohm,
         "driver_c_ff": params.pattern.driver_c_ff,
         "pattern_misfit_mv": params.pattern.residual_mv,
+        "random_eye_height_1e12_mv": random_height,
     }
     # A closed transistor eye leaves the agreement row without its figure, so the row fails
     if height > 0:
@@ -203,15 +213,35 @@ def lane(env, setup):
     return figures
 
 
+def lane_setup(words=None, ratio=None):
+    """Bench settings with the words and ratio given, else those of the environment, else the defaults.
+
+    signoff sim passes --at ratio=3 or --at words=12 as SIGNOFF_RATIO and SIGNOFF_WORDS.
+    """
+    setup = lanedeck.LaneSetup()
+    words = words or os.environ.get("SIGNOFF_WORDS")
+    ratio = ratio or os.environ.get("SIGNOFF_RATIO")
+    try:
+        if words:
+            setup.words = int(float(words))
+            if setup.words <= EYE_START_WORDS or setup.words != float(words):
+                raise ValueError(f"words must be a whole number above {EYE_START_WORDS}, got {words}")
+        if ratio:
+            setup.ratio = float(ratio_key(float(ratio)))
+    except ValueError as error:
+        raise SystemExit(f"lane bench: {error}") from None
+    return setup
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["lane"])
     parser.add_argument("--words", type=int, help="shorter run while designing (sign-off uses the default)")
+    parser.add_argument("--ratio", type=float, help="emphasis ratio, 2 by default")
     args = parser.parse_args()
     env = environment()
-    setup = lanedeck.LaneSetup()
-    if args.words:
-        setup.words = args.words
+    setup = lane_setup(args.words, args.ratio)
+    log(f"lane: ratio {setup.ratio:g}, {setup.words} words")
     figures = lane(env, setup)
 
     # Cost of the lane deck alone, ngspice's own user and system time

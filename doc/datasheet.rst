@@ -687,6 +687,141 @@ each strobe. The wake time (idle exit to 95 % of the swing) is 0.14, 0.22 and 0.
 rate-change settling 0.54, 0.58 and 0.52 ns at tt, ss and ff (blocks bench of the CI run of commit
 3128d6d, seed 1), far inside the 2 us of the WAKE and SETTLE reset values.
 
+Random-data margins
+-------------------
+
+The lane is checked with PRBS7, whose eye lines up only seven bits of the channel's history. At
+ratio 2 the cursors of the model's far-end pulse more than 7 UI after its main one still add up to
+about 25 mV, mostly the slow skin-effect tail, so random data can move a bit by up to 12.5 mV in a
+way that PRBS7 never shows. We estimate the eye for random data and for the longer PRBS patterns
+with a statistical eye of the model's far-end pulses (model/stateye.py, `make random-eye`, which
+writes every ratio, pattern and corner to doc/results/random_data_eye.txt).
+
+- Each bit adds plus or minus half its pulse. For random data every bit is independent and takes
+  0 and 1 with equal chance. The edge term follows each bit's two neighbours exactly, as a Markov
+  chain over the last two bits sent.
+- The even and odd pulses of the Pattern section are averaged over the parity of the sampled bit,
+  as a receiver that samples every bit at one phase sees both.
+- Receiver noise is Gaussian at 1 mV rms. Jitter is Gaussian at 0.3 ps rms plus the final stage's
+  duty-cycle error as dual-Dirac jitter, as in the link budget. At ratio 2 the even and odd pulses
+  already hold that duty error, so there it is counted twice.
+- PRBS7 and PRBS15 are enumerated over two periods, so every window comes once at each parity.
+  PRBS31 is taken as random data. Over the 31 UI around the main cursor it runs through every
+  nonzero window, and the bits further back that it ties to the sampled bit lie where the pulse
+  is below 1 mV.
+- Height is the largest vertical opening at the error rate, and width is the opening at the
+  middle threshold of that height.
+- Ratio 2 uses the lane run's Pattern section. Ratios 1.5 and 3 use the one-edge steps of the
+  blocks bench scaled by the pair currents, as the model's eye does, so their pulses hold neither
+  the even-odd duty error nor the edge term. Ratio 1 is closed for every pattern.
+
+.. list-table:: Random-data and PRBS eyes at 1e-12 from the model's pulses of the lane runs of the clean-clone CI run of commit 3128d6d (estimate)
+   :header-rows: 1
+
+   * - Ratio and pattern
+     - tt
+     - ss
+     - ff
+   * - 1.5, random data
+     - 3.6 mV, 0.154 UI
+     - closed
+     - 9.1 mV, 0.264 UI
+   * - 1.5, PRBS7
+     - 29.8 mV, 0.451 UI
+     - 22.1 mV, 0.389 UI
+     - 32.2 mV, 0.488 UI
+   * - 1.5, PRBS15
+     - 10.2 mV, 0.267 UI
+     - 1.2 mV, 0.080 UI
+     - 14.9 mV, 0.338 UI
+   * - 2, random data
+     - 28.6 mV, 0.480 UI
+     - 18.6 mV, 0.385 UI
+     - 32.9 mV, 0.532 UI
+   * - 2, PRBS7
+     - 46.3 mV, 0.634 UI
+     - 36.9 mV, 0.565 UI
+     - 48.6 mV, 0.670 UI
+   * - 2, PRBS15
+     - 32.2 mV, 0.509 UI
+     - 22.4 mV, 0.421 UI
+     - 36.0 mV, 0.556 UI
+   * - 3, random data
+     - 61.8 mV, 0.670 UI
+     - 59.2 mV, 0.661 UI
+     - 59.9 mV, 0.681 UI
+   * - 3, PRBS7
+     - 68.4 mV, 0.709 UI
+     - 67.3 mV, 0.698 UI
+     - 65.4 mV, 0.718 UI
+   * - 3, PRBS15
+     - 62.3 mV, 0.680 UI
+     - 60.0 mV, 0.673 UI
+     - 60.2 mV, 0.690 UI
+
+.. list-table:: Random-data and PRBS eyes at 1e-15 from the model's pulses of the lane runs of the clean-clone CI run of commit 3128d6d (estimate)
+   :header-rows: 1
+
+   * - Ratio and pattern
+     - tt
+     - ss
+     - ff
+   * - 1.5, random data
+     - closed
+     - closed
+     - 5.7 mV, 0.203 UI
+   * - 1.5, PRBS7
+     - 27.8 mV, 0.428 UI
+     - 20.1 mV, 0.364 UI
+     - 30.2 mV, 0.464 UI
+   * - 1.5, PRBS15
+     - 8.0 mV, 0.230 UI
+     - closed
+     - 12.7 mV, 0.305 UI
+   * - 2, random data
+     - 25.4 mV, 0.444 UI
+     - 15.3 mV, 0.343 UI
+     - 29.8 mV, 0.498 UI
+   * - 2, PRBS7
+     - 44.3 mV, 0.612 UI
+     - 34.9 mV, 0.541 UI
+     - 46.6 mV, 0.648 UI
+   * - 2, PRBS15
+     - 29.9 mV, 0.481 UI
+     - 20.1 mV, 0.391 UI
+     - 33.7 mV, 0.529 UI
+   * - 3, random data
+     - 59.1 mV, 0.643 UI
+     - 56.5 mV, 0.634 UI
+     - 57.2 mV, 0.654 UI
+   * - 3, PRBS7
+     - 66.3 mV, 0.679 UI
+     - 65.2 mV, 0.676 UI
+     - 63.3 mV, 0.696 UI
+   * - 3, PRBS15
+     - 60.0 mV, 0.656 UI
+     - 57.8 mV, 0.649 UI
+     - 57.9 mV, 0.665 UI
+
+Random data at 1e-12 leaves 28.6, 18.6 and 32.9 mV at ratio 2, against 46.3, 36.9 and 48.6 mV for
+PRBS7 under the same noise and jitter, and PRBS15 sits between them. Ratio 3 opens the random-data
+eye widest at every corner (61.8, 59.2 and 59.9 mV), because its larger post tap cancels the first
+post cursor (about -2 mV at tt, against +17 mV at ratio 2). `make lane-ratio RATIO=3` runs the
+transistor lane at ratio 3 at tt, ss and ff and writes doc/results/lane_ratio_3.txt with each
+corner's own pattern pulses and their random-data estimate.
+
+The transistor lane stays at PRBS7 with 301 bits compared, because the lane deck costs about
+1 CPU s a simulated bit, so one period of PRBS15 would take about 9 CPU hours a corner and no run
+of practical length could show an error rate near 1e-12.
+
+The bathtub below gives the model's error rate (estimate) against the sampling phase at ss and
+ratio 2 for random data and PRBS7, each from its best phase and at the threshold of its 1e-12
+opening, beside the transistor lane's eye width (0.714 UI, PRBS7, threshold-free, shaded). It comes
+from the ss lane run of the clean-clone CI run of commit 3128d6d, the model on that run's
+parameter file (`make bathtub`).
+
+.. image:: plots/bathtub.png
+
 Junction capacitance
 --------------------
 
@@ -947,13 +1082,8 @@ The energy counts the lane's supply and the far-end termination supply, so it in
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
 not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 3 CPU minutes),
 calibrates on the model in Icarus, starts every node of the bias cell at the corner's operating
-point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The bathtub
-below gives the far-end opening against the sampling phase from the model (lines) beside the
-transistor lane (points), each centred on its own best phase, from the lane runs of the CI run of
-commit 3128d6d (`make bathtub`). The eye, model eye and training plots at tt in doc/plots come from
-the tt lane run of the same CI run.
-
-.. image:: plots/bathtub.png
+point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The eye, model
+eye and training plots at tt in doc/plots come from the tt lane run of the CI run of commit 3128d6d.
 
 Half speed
 ----------

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from lanedriver import measure
-from model import plots
+from model import plots, stateye
+from model.params import load as load_params
 
 RECORD = "bathtub.json"
 CORNERS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
@@ -59,57 +60,59 @@ def read_record(path):
     return corner, curves
 
 
-def centred(phases, openings):
-    """Phases taken from the curve's best phase, which is where the eye figures place the eye centre."""
-    return phases - measure.eye_from_openings(phases, openings).phase, openings
-
-
 # PLOT
 
-def bathtub_png(path, records):
-    """Model openings as lines and the transistor lane's as points, one colour a corner."""
-    if not records:
-        raise ValueError("no bathtub record to plot")
-    corners = [corner for corner, _ in records]
-    if len(set(corners)) != len(corners):
-        raise ValueError(f"corners repeat: {', '.join(corners)}")
+def model_curves(params):
+    """Model bathtubs (estimates) of random data and PRBS7 at the ratio of the run's pattern: (ratio, curves)."""
+    ratio = params.pattern.ratio if params.pattern is not None else 2.0
+    _, curves = stateye.lane_table(params, ratios=(ratio,), patterns=("random", "prbs7"), curves_at=ratio)
+    return ratio, curves
 
+
+def bathtub_png(path, corner, ratio, curves, schematic_width_ui, run=None):
+    """log10 of the error rate against phase, each curve from its own best phase, and the schematic eye
+    width as a band about the centre."""
     plt = plots._pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    peak = 0.0
-    lines, points = [], []
-    for corner, curves in sorted(records, key=lambda item: list(CORNERS).index(item[0])):
-        colour = CORNERS[corner]
-        phases, openings = centred(*curves["model"])
-        lines += axes.plot(phases, openings, color=colour, linewidth=1.2, label=f"{corner} model")
-        phases, openings = centred(*curves["schematic"])
-        points += axes.plot(phases[::2], openings[::2], "o", color=colour, markersize=3, markerfacecolor="none",
-                            label=f"{corner} schematic")
-        peak = max(peak, *(curve[1].max() for curve in curves.values()))
-
-    top = 10 * math.ceil(max(peak, 1.0) * 1.1 / 10)
-    axes.axhline(0, color="black", linewidth=0.6)
+    half = schematic_width_ui / 2
+    axes.axvspan(-half, half, color="tab:green", alpha=0.15,
+                 label=f"schematic eye width {schematic_width_ui:.3f} UI (PRBS7, threshold-free)")
+    for pattern, style in (("random", "-"), ("prbs7", "--")):
+        curve = curves[pattern]
+        phases = np.asarray(curve["phase_ui"]) - curve["best_phase_ui"]
+        axes.plot(phases, curve["log10_ber"], style, color="tab:red" if pattern == "random" else "tab:blue",
+                  linewidth=1.3, label=f"model, {'random data' if pattern == 'random' else 'PRBS7'} (estimate)")
+    for ber in stateye.BERS:
+        axes.axhline(math.log10(ber), color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlim(-SPAN_UI, SPAN_UI)
-    axes.set_ylim(-top / 2, top)
+    axes.set_ylim(-24, 0)
     axes.set_xlabel("sampling phase from the best phase (UI)")
-    axes.set_ylabel("eye opening (mV)")
-    axes.set_title("Far-end eye opening against phase, model (lines) and schematic (points)", fontsize=10)
+    axes.set_ylabel("log10 bit error rate (estimate)")
+    title = f"Model bathtub at {corner}, ratio {ratio:g}, {stateye.NOISE_MV:g} mV rms noise and jitter (estimate)"
+    axes.set_title(title + (f"\n{run}" if run else ""), fontsize=9)
     axes.grid(True, alpha=0.3)
-    # Legend fills column by column, so model and schematic of a corner share a row
-    axes.legend(handles=lines + points, fontsize=7, ncol=2, loc="upper right")
+    axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     plots._save(plt, figure, path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Bathtub plot of lane runs at several corners")
-    parser.add_argument("runs", nargs="+", type=Path, help=f"lane run folders, each holding {RECORD}")
+    parser = argparse.ArgumentParser(description="Model bathtub of a lane run beside its transistor eye width")
+    parser.add_argument("run_folder", type=Path, help=f"lane run folder holding params.json and {RECORD}")
     parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--run", help="words naming the run, for the title")
     args = parser.parse_args(argv)
 
-    records = [read_record(run / RECORD) for run in args.runs]
+    corner, records = read_record(args.run_folder / RECORD)
+    params = load_params(args.run_folder / "params.json")
+    if params.corner != corner:
+        raise ValueError(f"{args.run_folder}: the parameter file is at {params.corner}, the bathtub record at {corner}")
+    width = measure.eye_from_openings(*records["schematic"]).width
+    if not width > 0:
+        raise ValueError(f"{args.run_folder}: the schematic eye is closed")
+    ratio, curves = model_curves(params)
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    bathtub_png(args.output, records)
+    bathtub_png(args.output, corner, ratio, curves, width, args.run)
     print(f"wrote {args.output}")
 
 

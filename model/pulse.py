@@ -216,11 +216,15 @@ def far_end_eye(pad_main, pad_post, driver_r_ohm, driver_c_ff, ui=UI, bits=PRBS_
                 pad_f=channel_model.PAD_F):
     """Far-end PRBS7 eye from pad steps on the GRID; a bit's pulse is its main pulse and its post
     pulse one UI later."""
+    return stream_eye((step_bit_pulse(pad_main, pad_post, driver_r_ohm, driver_c_ff, ui, channel, pad_f),), ui, bits)
+
+
+def step_bit_pulse(pad_main, pad_post, driver_r_ohm, driver_c_ff, ui=UI, channel=None, pad_f=channel_model.PAD_F):
+    """Far-end bit pulse from pad steps on the GRID: the main pulse and the post pulse one UI later."""
     samples = samples_per_ui(ui)
     channel = channel or channel_model.Channel.read()
     main_step, post_step = far_end_steps(pad_main, pad_post, driver_r_ohm, driver_c_ff, channel, pad_f)
-    bit_pulse = pulse_from_step(main_step, samples) + np.roll(pulse_from_step(post_step, samples), samples)
-    return stream_eye((bit_pulse,), ui, bits)
+    return pulse_from_step(main_step, samples) + np.roll(pulse_from_step(post_step, samples), samples)
 
 
 # PATTERN PULSES
@@ -316,6 +320,12 @@ def pattern_pulses(pattern, count):
 
 def pattern_eye(pattern, ui=UI, bits=PRBS_PERIOD * 4, channel=None, pad_f=channel_model.PAD_F):
     """Far-end PRBS7 eye from the even and odd pad pulses and edge pulses through the loaded channel."""
+    far = pattern_far_end(pattern, ui, channel, pad_f)
+    return stream_eye(far[:2], ui, bits, far[2:])
+
+
+def pattern_far_end(pattern, ui=UI, channel=None, pad_f=channel_model.PAD_F):
+    """Far-end even, odd, even-edge and odd-edge pulses of the Pattern section on the GRID, from the bit's launch."""
     if abs(pattern.ui_ps * 1e-12 - ui) > 1e-6 * ui:
         raise ValueError(f"the pattern was measured at a UI of {pattern.ui_ps} ps, not {ui * 1e12:g} ps")
     channel = channel or channel_model.Channel.read()
@@ -323,8 +333,7 @@ def pattern_eye(pattern, ui=UI, bits=PRBS_PERIOD * 4, channel=None, pad_f=channe
     pads, lead = pattern_pulses(pattern, count)
     f = np.fft.rfftfreq(count, GRID)
     transfer = pad_to_far_end(f, channel, pattern.driver_r_ohm, pattern.driver_c_ff, pad_f)
-    far = [np.roll(np.fft.irfft(np.fft.rfft(pad) * transfer, count), -lead) for pad in pads]
-    return stream_eye(far[:2], ui, bits, far[2:])
+    return [np.roll(np.fft.irfft(np.fft.rfft(pad) * transfer, count), -lead) for pad in pads]
 
 
 # CHANNEL FROM THE PADS
@@ -359,18 +368,24 @@ def lane_eye(params, ratio=2.0, bits=PRBS_PERIOD * 4, half=False, channel=None):
     The Pattern section serves its own ratio at full speed. Other ratios and half speed take the
     Step section's steps, scaled by the pair currents.
     """
+    pulses, edge_pulses, ui = far_end_pulses(params, ratio, half, channel)
+    result = stream_eye(pulses, ui, bits, edge_pulses)
+    return result.eye.height, result.eye.width, result
+
+
+def far_end_pulses(params, ratio=2.0, half=False, channel=None):
+    """The far-end bit pulses and edge pulses of lane_eye on the GRID, and their UI: (pulses, edge_pulses, ui)."""
     pattern = params.pattern
     if pattern is not None and not half and float(ratio) == float(pattern.ratio):
-        result = pattern_eye(pattern, UI, bits, channel)
-        return result.eye.height, result.eye.width, result
+        far = pattern_far_end(pattern, UI, channel)
+        return tuple(far[:2]), tuple(far[2:]), UI
     step = params.step
     if step is None:
         raise ValueError("the parameter file has no step section")
     count = window_count(max(step.time_ps) * 1e-12)
     main, post = lane_steps(params, ratio, count)
-    result = far_end_eye(main, post, step.driver_r_ohm, step.driver_c_ff, HALF_UI if half else UI, bits,
-                         channel)
-    return result.eye.height, result.eye.width, result
+    ui = HALF_UI if half else UI
+    return (step_bit_pulse(main, post, step.driver_r_ohm, step.driver_c_ff, ui, channel),), (), ui
 
 
 # BATHTUB

@@ -60,13 +60,6 @@ def test_record_round_trip(tmp_path):
     assert curves["schematic"][1].max() == pytest.approx(53.0, abs=0.1)
 
 
-def test_curves_are_centred_on_their_best_phase():
-    phases, openings = bathtub_plot.centred(*tent(50.0, 0.25))
-    assert phases[np.argmax(openings)] == 0.0
-    assert np.interp(0.4, phases, openings) == pytest.approx(0.0, abs=1e-9)
-    assert np.interp(-0.4, phases, openings) == pytest.approx(0.0, abs=1e-9)
-
-
 @pytest.mark.parametrize("garble", ["corner", "length", "nan", "grid", "order"])
 def test_record_refuses_garbled_curves(tmp_path, garble):
     phases, openings = tent(50.0, 0.5)
@@ -107,22 +100,59 @@ def test_record_with_a_changed_corner_raises(tmp_path):
 
 # PLOT
 
-def test_plot_of_three_corners(tmp_path):
-    runs = [write_run(tmp_path / corner, corner, peak, centre)
-            for corner, peak, centre in (("tt", 65.0, 0.3), ("ss", 53.0, 0.2), ("ff", 64.0, 0.4))]
+@pytest.fixture(scope="module")
+def lane():
+    from tests.test_model_eye import ideal_step, lane_params
+    return lane_params(ideal_step())
+
+
+def write_lane_run(folder, lane, corner="tt", width_ui=0.8):
+    folder.mkdir(parents=True, exist_ok=True)
+    lane.save(folder / "params.json")
+    bathtub_plot.bathtub_record(folder / bathtub_plot.RECORD, corner, *tent(60.0, 0.5, width_ui / 2),
+                                *tent(62.0, 0.5))
+    return folder
+
+
+def test_model_curves_open_wider_for_prbs7_than_for_random_data(lane):
+    ratio, curves = bathtub_plot.model_curves(lane)
+    assert ratio == 2.0
+    below = {name: np.sum(np.array(curve["log10_ber"]) < -12) for name, curve in curves.items()}
+    assert 0 < below["random"] < below["prbs7"]
+    assert min(curves["prbs7"]["log10_ber"]) < min(curves["random"]["log10_ber"])
+
+
+def test_plot_of_a_lane_run(tmp_path, lane):
+    run = write_lane_run(tmp_path / "tt", lane)
     output = tmp_path / "plots" / "bathtub.png"
-    bathtub_plot.main(["--output", str(output)] + [str(run) for run in runs])
+    bathtub_plot.main(["--output", str(output), "--run", "a test run", str(run)])
     assert output.read_bytes()[:8] == PNG
 
 
-def test_plot_refuses_a_missing_run(tmp_path):
-    runs = [write_run(tmp_path / "tt", "tt"), tmp_path / "ss"]
+def test_plot_refuses_a_missing_record(tmp_path, lane):
+    run = write_lane_run(tmp_path / "tt", lane)
+    (run / bathtub_plot.RECORD).unlink()
     with pytest.raises(ValueError, match="no bathtub record"):
-        bathtub_plot.main(["--output", str(tmp_path / "bathtub.png")] + [str(run) for run in runs])
+        bathtub_plot.main(["--output", str(tmp_path / "bathtub.png"), str(run)])
     assert not (tmp_path / "bathtub.png").exists()
 
 
-def test_plot_refuses_a_repeated_corner(tmp_path):
-    runs = [write_run(tmp_path / "a", "tt"), write_run(tmp_path / "b", "tt")]
-    with pytest.raises(ValueError, match="repeat"):
-        bathtub_plot.main(["--output", str(tmp_path / "bathtub.png")] + [str(run) for run in runs])
+def test_plot_refuses_a_corner_mismatch(tmp_path, lane):
+    run = write_lane_run(tmp_path / "ss", lane, corner="ss")
+    with pytest.raises(ValueError, match="parameter file is at tt"):
+        bathtub_plot.main(["--output", str(tmp_path / "bathtub.png"), str(run)])
+
+
+def test_plot_refuses_a_missing_parameter_file(tmp_path, lane):
+    run = write_lane_run(tmp_path / "tt", lane)
+    (run / "params.json").unlink()
+    with pytest.raises(ValueError, match="parameter file"):
+        bathtub_plot.main(["--output", str(tmp_path / "bathtub.png"), str(run)])
+
+
+def test_plot_refuses_a_closed_schematic_eye(tmp_path, lane):
+    run = write_lane_run(tmp_path / "tt", lane)
+    phases, openings = tent(60.0, 0.5)
+    bathtub_plot.bathtub_record(run / bathtub_plot.RECORD, "tt", phases, openings - 100.0, *tent(62.0, 0.5))
+    with pytest.raises(ValueError, match="closed"):
+        bathtub_plot.main(["--output", str(tmp_path / "bathtub.png"), str(run)])

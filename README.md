@@ -82,7 +82,7 @@ doc/design_review.rst the review of the plan, and doc/failures.rst the design fa
 
 ![Model eye beside the transistor eye at tt](doc/plots/eye_model_tt.png)
 
-![Eye opening against sampling phase, model and transistors](doc/plots/bathtub.png)
+![Model error rate against sampling phase at ss, random data and PRBS7 (estimate), beside the transistor eye width](doc/plots/bathtub.png)
 
 ![Calibration trace at tt](doc/plots/training_tt.png)
 
@@ -113,7 +113,9 @@ make test       # sets up build/venv, then the project tests
 | `make reset-sweep`, `make rate-sweep` | Sweep the divider reset release and the half edge over one clock period at tt, ss and ff |
 | `make final-timing` | Setup and hold margins at the final stage's inputs over the corners, crossings, doubled wire loads and both speeds |
 | `make offset-duty` | Pad duty cycle at the offset DAC's end codes |
-| `make bathtub` | Draws doc/plots/bathtub.png from three lane run folders |
+| `make bathtub` | Draws doc/plots/bathtub.png, the model's error rate against phase (estimate) beside the transistor eye width, from the ss lane run folder |
+| `make random-eye` | Writes doc/results/random_data_eye.txt, the model's random-data and PRBS eyes (estimates) at every ratio, from the lane run folders |
+| `make lane-ratio RATIO=3` | Runs the transistor lane at another ratio at tt, ss and ff, two runs at a time, and writes doc/results/lane_ratio_3.txt |
 | `make flow` | Runs lane_ctrl through the stock OpenROAD flow into build/flow, prints its slack and violations and copies the routed layout to doc/plots/layout.png |
 | `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole; it prints its CPU time at the end |
 
