@@ -25,7 +25,7 @@ Ns1holdn s1p s1n s1hold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 
 Ns1clocktrack s1track bn vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; transparent while b is low
 Ns1clockhold s1hold bp vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; matched to Ns1clocktrack
 
-Rselp vdd selp {4.8k*rscale} ; large swing takes the off select device below 0.25 V
+Rselp vdd selp {4.8k*rscale} ; large swing keeps the RVT driver nFET off at the latch low
 Rseln vdd seln {4.8k*rscale} ; matched to Rselp
 Nseltrackp seln s1p seltrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; same as the first select latch
 Nseltrackn selp s1n seltrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nseltrackp
@@ -33,6 +33,15 @@ Nselholdp seln selp selhold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e
 Nselholdn selp seln selhold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nselholdp
 Nselclocktrack seltrack an vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; transparent while a is low
 Nselclockhold selhold ap vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; matched to Nselclocktrack
+
+* SELECT DRIVERS
+* The select devices are driven rail to rail, because at the select latch's 0.2 V low the idle
+* device leaks about 10 uA at ss. The idle pair draws it from the output that its high input points
+* at, which swaps with every prescaler phase and moves alternate ckf edges.
+Naselinvp asel selp vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; rail swing turns the idle select device fully off
+Naselinvn asel selp vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; RVT stays off at the 0.2 V latch low
+Nbselinvp bsel seln vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Naselinvp
+Nbselinvn bsel seln vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Naselinvn
 
 * CLOCK MUX
 * The mux current is set by its own select devices, not by vbcs, so its swing follows the
@@ -43,8 +52,8 @@ Napairp muxn ap asource vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14
 Napairn muxp an asource vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; matched to Napairp
 Nbpairp muxn bp bsource vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; same as the a pair so both speeds see one delay
 Nbpairn muxp bn bsource vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; matched to Nbpairp
-Naselect asource seln vss vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; sets the mux current while a is selected
-Nbselect bsource selp vss vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; matched to Naselect
+Naselect asource asel vss vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; sets the mux current while a is selected
+Nbselect bsource bsel vss vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; matched to Naselect
 
 * FINAL-STAGE CLOCK BUFFER ON VBCS
 * The mux swings only about 0.2 V a side at ss with the lane's input clock, and a pair as wide as
@@ -69,6 +78,8 @@ Cw_s1track s1track vss {0.15f*wirescale}
 Cw_s1hold s1hold vss {0.15f*wirescale}
 Cw_selp selp vss {0.15f*wirescale}
 Cw_seln seln vss {0.15f*wirescale}
+Cw_asel asel vss {0.15f*wirescale}
+Cw_bsel bsel vss {0.15f*wirescale}
 Cw_seltrack seltrack vss {0.15f*wirescale}
 Cw_selhold selhold vss {0.15f*wirescale}
 Cw_muxp muxp vss {0.15f*wirescale}

@@ -240,6 +240,16 @@ Slice current at FF, 125 C and 0.735 V with the junction areas (open)
    3, so ratio 3 is 3.1 % high. With nominal passives the slice half is 2.5 % high. No crossing of
    `make crossed` covers this point, and no row of the lane moves with it. It is not mended.
 
+Final-stage clock alternating at the prescaler rate
+   The rate sweep on the real cell loads found a 38.6 ps ckf pulse at ss, against 39 ps, and the
+   lane's own ckf at ss had half periods of 37.6 to 41.6 ps. The rate mux's select latch pulls its
+   low output only to 0.2 V, so the idle 24-fin select device leaked about 10 uA at 125 C. The idle
+   pair drew that current from whichever mux output its high prescaler input pointed at, so the
+   outputs moved about 10 mV apart and swapped sides with every prescaler phase. Cross-coupled
+   neutralising devices removed only part of it. Two small inverters now drive the select devices
+   rail to rail, and the sweep deck gives a shortest ckf pulse of 39.5 ps at ss and 39.3 ps at tt and
+   ff. What remains comes from the idle pair's floating common source, which loads one output.
+
 Clock input short on the sine bench clock
    With the bench clock (a 12.5 GHz sine, 0.4 Vppd at the pads) the clk_in pair gets only 0.2 V of
    differential drive at its crests. A 64-fin pair on a 64-fin tail left about 16 % of the tail
