@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lanedriver.flowreports import ReportError, figures  # noqa: E402
+from lanedriver.flowsdc import ConstraintError, check_word_window  # noqa: E402
 
 DESIGN = Path("results") / "asap7" / "lane_ctrl" / "base"
+SDC = ROOT / "flow" / "constraint.sdc"
 
 
 def fail(reason):
@@ -31,6 +33,16 @@ def main():
     folder = Path(folder).resolve()
     if not os.environ.get("FLOW_HOME"):
         fail("FLOW_HOME is not set")
+
+    # WORD PORT CONSTRAINT
+    # The report step times d against the SDC's own window, so a loosened window is caught here,
+    # before the flow runs.
+    try:
+        window = check_word_window(SDC)
+    except ConstraintError as error:
+        fail(str(error))
+    print(f"flow bench: d output delays {window.max_ps:g} ps -max and {window.min_ps:g} ps -min "
+          "match the word port's window", file=sys.stderr)
 
     # FLOW
     # The stock makefile skips every step whose result exists, so a new run starts from an empty folder.

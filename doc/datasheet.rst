@@ -376,7 +376,9 @@ reports the worst slack of each.
 The SDC (in ps) holds hclk at 10 ns, wclk at 640 ps and the core clock cclk as wclk divided by
 two, generated on the gate after its register. hclk and the wclk pair are asynchronous. Host
 ports get 2 ns of input and output delay against hclk, every output 2 fF of load, and d the window
-of Word interface.
+of Word interface. The report step times d against the SDC's own window and would not see a
+loosened one, so the flow bench first reads the SDC and stops unless every bit of d carries exactly
+the output delays that follow from the d_port bench's window and the 20 ps of skew.
 
 .. list-table:: Routed controller, flow bench of the clean-clone CI run of commit d9475e2 (routed layout with extracted parasitics)
    :header-rows: 1

@@ -213,8 +213,7 @@ Review of the trained lane
 --------------------------
 
 The trained lane was read as netlists, RTL, model and waveforms, with small cases run on copies.
-The items below are the ones on the circuits, the model and the simulation cost. Each is listed with
-the run or test that shows it mended.
+Each item is listed with the run or test that shows it mended.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +253,57 @@ the run or test that shows it mended.
        model_eye_error_pct, which the project row model_agreement_tight holds to 10 % at tt, ss
        and ff. tests/test_pattern_model.py covers the fit, the channel check on a recorded lane
        case and a 1 ps duty error.
+   * - Words valid before the run configuration
+     - STATUS showed words valid one hclk cycle before the tap configuration and the constant word
+       were released. At ratio 2, 22 all-ones words followed the last read that showed not valid.
+     - Words valid follows the core's own report of the pattern, PRBS enable and constant word
+       behind the word it sends, synchronised to hclk, and needs half at its request. The logic
+       case words_valid_in_run_configuration counts PRBS7 errors in the 48 words after the last
+       read that showed not valid at ratios 1, 1.5, 2 and 3: none, against 172 to 178 on the
+       earlier RTL.
+   * - Rate change while idle
+     - RUN, idle, half speed, then idle released: the lane woke at the old rate and showed RUN and
+       valid for one read before RATE.
+     - IDLE and WAKE go to RATE on a half request. The logic case rate_change_in_idle_and_wake sees
+       RATE and no valid read at the old rate for a request in IDLE and one in WAKE, with no bit
+       errors (one valid read at the old rate each on the earlier RTL).
+   * - PRBS all-zero state and short clock stops
+     - A word-clock stop shorter than the watchdog window went unnoticed, and nothing reloaded the
+       generator from an all-zero history.
+     - A history with no one among the selected pattern's newest bits is replaced by ones. The
+       datasheet states rst of at least 24 hclk cycles. The logic case word_clock_stop_100ns stays
+       in RUN and valid through two 100 ns stops with no errors across them, and the stream is
+       PRBS7 again three words after a stop that cleared the history. The cases pattern_prbs7,
+       pattern_prbs15 and pattern_prbs31 clear each pattern's history in RUN.
+   * - Clock-loss case limits
+     - The word-clock-loss cases accepted 1008 hclk cycles before FAIL, and a 500-cycle watchdog
+       window passed them.
+     - They hold the window plus its synchronisers, 24 cycles. FAIL comes after 20.5 and 19.5
+       cycles, and a patched window of 500 cycles fails both cases.
+   * - Layout fault
+     - The fourth planted fault set d's maximum output delay to 560 ps, a slip that only tightens
+       timing, and the report step read the flow's own SDC, so a loosened d window passed unseen.
+     - The flow bench reads the SDC before the flow and stops unless every bit of d carries exactly
+       the output delays of the d_port bench's window and its 20 ps of skew (tests/test_flowsdc.py,
+       with -min 60 among its cases). The fourth fault stops the detailed router after its
+       iteration 2. The flow runs to the end with 49 violations, which fails route_violations,
+       where the clean flow on the same RTL ends with none. The d output delay fault was dropped
+       to keep the CI time.
+   * - PRBS7 hides the long channel tail
+     - PRBS7 lines up only seven bits of history, while about 13 mV of residual ISI lies beyond
+       7 UI.
+     - The model's statistical eye of its far-end pulses gives random-data, PRBS7, PRBS15 and
+       PRBS31 eyes at 1e-12 and 1e-15 for every ratio, as estimates (datasheet, Random-data
+       margins; doc/results/random_data_eye.txt). The lane bench prints the random-data height at
+       1e-12 at its own ratio, and `make lane-ratio RATIO=3` runs the transistor lane at ratio 3.
+       tests/test_stateye.py checks a two-cursor pulse against the closed form.
+   * - Stale datasheet figures
+     - Trim reach, DAC reach, driver swing and current, block currents and the sweeps came from
+       circuits that changed later, and several tables named no run.
+     - Every table names its run and commit. The driver, bias, clock, serialiser and comparator
+       benches ran again on commit f9bf798, and the reset, rate and duty sweeps and the wire-load
+       run on the commits their files name. The sweeps also showed that their clock loads were
+       stale (doc/failures.rst).
    * - Lane simulation cost
      - The lane deck took 1.65 CPU s a simulated bit at tt, and the whole CI run was estimated at
        3.5 to 4 CPU hours.

@@ -458,6 +458,15 @@ Three generators as one net a bit
    PRBS7, PRBS15 and PRBS31 written as 96 one-bit nets made a bring-up in Icarus 2.2 times slower
    (8.4 s against 3.8 s). Vector slices, each taking only bits made before it, brought it to 2.5 s.
 
+Layout slips the router absorbs
+   Floorplan and placement slips were tried as the planted layout fault on the controller of
+   commit 4f2a1fa: 45 % utilisation with density 0.6, density 0.85, no detail-placement padding,
+   aspect ratio 10 and 3.5 % utilisation. Each routed with no violation and a worst setup slack of
+   72 to 100 ps. A lowest routing layer of M3 stopped detailed routing on unroutable nets
+   (DRT-0255), and a highest of M4 stopped the floorplan, whose clock layers start at M4
+   (ODB-0137), so neither is a slip that a row catches. The planted fault stops the detailed
+   router after its iteration 2 instead, which leaves 49 violations.
+
 Measurements
 ------------
 
@@ -585,7 +594,8 @@ Clock tree crash on the core clock
 Routing stall
    At 45 % utilisation and a density of 0.6 the router was left with two M1 spacing violations at
    flip-flop pins, and its stubborn-tile passes ran for minutes each, growing to 3.3 GB. With
-   utilisation 35 %, density 0.45 and one site of padding it routed clean.
+   utilisation 35 %, density 0.45 and one site of padding it routed clean. The controller of commit
+   4f2a1fa routed clean at 45 % and 0.6 as well.
 
 Detailed routing dominates the flow's time
    Detailed routing took 10 of the flow's 17 minutes on 2 cores. Each full router pass costs 7 to 10
@@ -598,5 +608,5 @@ Detailed routing dominates the flow's time
 Fast corner dropped from CORNERS is not caught
    The planned layout fault, hold repaired at the slow corner alone, leaves the design clean,
    because no hold repair happens at either corner (the worst fast hold slack is about 22 ps
-   without it). The planted fault is an output delay of d entered as the window's end.
+   without it). The planted fault stops the detailed router after its iteration 2.
 

@@ -17,8 +17,9 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN
-# At 45 % utilisation and a density of 0.6 the router was left with two M1 spacing violations at
-# flip-flop pins that its stubborn-tile iterations did not clear, hence the spread and the padding.
+# The first controller, at 45 % utilisation and a density of 0.6, was left with two M1 spacing
+# violations at flip-flop pins that the router's stubborn-tile iterations did not clear, hence the
+# spread and the padding. A later version routed clean at those settings.
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1

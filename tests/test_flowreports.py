@@ -80,6 +80,11 @@ def test_route_takes_last_iteration():
     assert flowreports.read_route_violations(CASES / "route_left.log") == 3
 
 
+def test_route_stopped_by_its_iteration_limit():
+    # Router log of the planted fault's flow run, cut to the iteration lines
+    assert flowreports.read_route_violations(CASES / "route_end_iteration.log") == 49
+
+
 def test_unfinished_route_fails():
     with pytest.raises(ReportError, match="did not complete"):
         flowreports.read_route_violations(CASES / "route_unfinished.log")
@@ -201,7 +206,7 @@ def test_bench_fails_without_a_folder(tmp_path):
 
 # LAYOUT PICTURE
 def test_layout_png_of_a_small_gds(tmp_path):
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
     from lanedriver import layoutplot
 
     layout = db.Layout()
