@@ -284,7 +284,8 @@ def measure_corner(env, netlist, folder):
     texts = [decks.step_deck(env.header, netlist, STEP_RATIO, step=step) for step in (2e-12, 1.5e-12, 2.5e-12)]
     # A seed whose operating point fails takes the bias cell's own as a nodeset
     log, _ = decks.run_first(folder, "bias", [lanedeck.bias_deck(env.header, netlist)])
-    texts.append(decks.step_deck(env.header, netlist, STEP_RATIO, bias=lanedeck.bias_values(log)))
+    bias = lanedeck.bias_values(log)
+    texts.append(decks.step_deck(env.header, netlist, STEP_RATIO, bias=bias))
     log = decks.run(folder, "step", texts[0], fallbacks=texts[1:])
     step = decks.read_step(folder / "step.txt", log)
     decks.run(folder, "duty", decks.duty_deck(env.header, netlist))
@@ -292,8 +293,12 @@ def measure_corner(env, netlist, folder):
     decks.run(folder, "rate", decks.rate_deck(env.header, netlist))
     settle = decks.read_rate(folder / "rate.txt", env.vdd)
     # Output admittance from the .ac at the pads, running with codes 0
-    decks.run(folder, "impedance", patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(),
-                                                              "impedance.txt"))
+    # KLU found the operating point singular for a seed at ff, so the fallback uses the sparse solver
+    # from the bias cell's own operating point
+    impedance = [patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(), "impedance.txt"),
+                 patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(), "impedance.txt",
+                                            bias=bias, klu=False)]
+    decks.run(folder, "impedance", impedance[0], fallbacks=impedance[1:])
     frequency, impedance = patterndeck.read_impedance(folder / "impedance.txt")
     driver_r, driver_c = patterndeck.output_rc(frequency, patterndeck.driver_admittance(frequency, impedance))
     return (model.Step(ratio=STEP_RATIO, time_ps=step.time_ps, main_mv=step.main_mv, post_mv=step.post_mv,

@@ -128,11 +128,13 @@ def pattern_deck(header, netlist, bias_start, vdd, ratio, codes, first_change, w
     return "\n".join(lines) + "\n"
 
 
-def impedance_deck(header, netlist, ratio, codes, waveform):
+def impedance_deck(header, netlist, ratio, codes, waveform, bias=None, klu=True):
     """Small-signal pad impedance of the driver and comparator, running with a repeated 1 on both streams.
 
     A differential probe current of 1 A goes into txp and out of txn, so v(txp)-v(txn) is the
-    differential impedance of driver, comparator and bench load together.
+    differential impedance of driver, comparator and bench load together. The fallback for a seed
+    whose operating point fails takes bias, the bias deck's operating point by net
+    (lanedeck.bias_values), as a nodeset and ngspice's own sparse solver in place of KLU.
     """
     lines = [f"lanedriverslice driver output impedance at ratio {ratio:g}", f".include {header}",
              f".include {netlist}", "", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}",
@@ -141,8 +143,10 @@ def impedance_deck(header, netlist, ratio, codes, waveform):
              "Vhigh high 0 {vdd}", "Vlow low 0 {vdd-0.3*vdd/0.7}",
              "Rmainp high mainp 200", "Rmainn low mainn 200", "Rpostp high postp 200", "Rpostn low postn 200", ""]
     lines += _driver_and_comparator(ratio, codes)
-    lines += ["", "* DIFFERENTIAL PROBE", "Iprobe txn txp dc 0 ac 1", "",
-              ".options klu", ".control", AC_POINTS, "let zdiff = v(txp)-v(txn)",
+    lines += ["", "* DIFFERENTIAL PROBE", "Iprobe txn txp dc 0 ac 1", ""]
+    if bias:
+        lines += [".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in bias.items())]
+    lines += [".options klu" if klu else ".options", ".control", AC_POINTS, "let zdiff = v(txp)-v(txn)",
               f"wrdata {waveform} real(zdiff) imag(zdiff)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -220,7 +224,14 @@ def pad_pattern(header, netlist, vdd, folder, run, ratio, codes, bias_start):
     run(folder, name, text) runs ngspice on a deck and returns its log.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    run(folder, "impedance", impedance_deck(header, netlist, ratio, codes, "impedance.txt"))
+    # KLU found the operating point singular for a seed at ff, where the sparse solver from the bias
+    # cell's own operating point converges
+    bias = {net.removeprefix("xlane."): value for net, value in bias_start.items()}
+    try:
+        run(folder, "impedance", impedance_deck(header, netlist, ratio, codes, "impedance.txt"))
+    except (SystemExit, RuntimeError):
+        (folder / "impedance.log").replace(folder / "impedance.failed.log")
+        run(folder, "impedance", impedance_deck(header, netlist, ratio, codes, "impedance.txt", bias=bias, klu=False))
     frequency, z_differential = read_impedance(folder / "impedance.txt")
     admittance = driver_admittance(frequency, z_differential)
     driver_r, driver_c = output_rc(frequency, admittance)

@@ -172,3 +172,14 @@ def test_ck42_rise_after_takes_the_full_speed_period():
                           patterndeck.INPUT_PERIOD, edges=3)
     with pytest.raises(ValueError, match="did not start"):
         timing.rise_after(time, np.full(time.size, 0.1), 1.6e-9, patterndeck.INPUT_PERIOD)
+
+def test_impedance_fallback_starts_from_the_bias_point_without_klu():
+    bias = {"iref_node": 0.378, "vbcs": 0.427, "xbias.common": 0.288}
+    first = patterndeck.impedance_deck("header.spice", "cells.spice", 2.0, patterndeck.Codes(), "z.txt")
+    fallback = patterndeck.impedance_deck("header.spice", "cells.spice", 2.0, patterndeck.Codes(), "z.txt",
+                                          bias=bias, klu=False)
+    assert ".options klu" in first and ".nodeset" not in first
+    assert ".options klu" not in fallback
+    assert ".nodeset v(iref_node)=0.378 v(vbcs)=0.427 v(xbias.common)=0.288" in fallback
+    assert first.replace(".options klu", ".options") == fallback.replace(
+        ".nodeset v(iref_node)=0.378 v(vbcs)=0.427 v(xbias.common)=0.288\n", "")
