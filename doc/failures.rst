@@ -370,6 +370,14 @@ Comparator operating point at ff
    works, the flips move by at most 0.05 mV. Which seeds need it changes with every netlist edit,
    since the mismatch draws are dealt out in instance order.
 
+Impedance deck singular at ff with new mismatch draws
+   The rate mux's four new devices moved every later device's mismatch draw, since the seeded
+   netlist draws in netlist order. Seed 1's impedance deck at ff then stopped on a singular matrix
+   in KLU, with gmin and source stepping failing too, and the lane and calibration benches at ff
+   with it. ngspice's own sparse solver from the bias cell's operating point converges, and gives
+   43.0 ohm and 124 fF a side against 43.0 ohm and 124 fF with the earlier draws. The deck falls
+   back to it.
+
 Driver operating point lost on a faulted netlist
    In the CI run of commit d5e30d8 the planted tap DAC fault made seed 9's driver deck at tt fail
    its operating point on every fallback (the transient operating point stopped at node iref),
