@@ -92,32 +92,32 @@ block benches, the sweeps and the crossed corners; lanedriver/benchclock.py), so
 judged at the level that the lane runs on. A sine has no corners, so ngspice sets no breakpoints on
 it, and its slowest edge is the harder case for the input buffer.
 
-.. list-table:: Clock swing a side on the bench clock, clock_tb of the clock crossings on commit cd6e6e1 (doc/results/crossed_corners_clock.txt, schematic)
+.. list-table:: Clock swing a side on the bench clock, clock_tb of the clock crossings on commit 7053a88 (doc/results/crossed_corners_clock.txt, schematic)
    :header-rows: 1
 
    * - Condition
      - Prescaler clock (mV)
      - Final-stage clock ckf (mV)
    * - tt, ss, ff
-     - 316.1, 297.1, 333.3
-     - 304.9, 284.3, 317.0
+     - 316.1, 297.2, 333.3
+     - 305.0, 283.0, 317.0
    * - ss at -40 C
      - 304.4
      - 296.0
    * - ff at 125 C and 0.665 V
      - 272.5
-     - 286.6
+     - 285.9
    * - ss with passives 0.85
-     - 279.8
-     - 286.6
+     - 279.6
+     - 266.6
    * - ff with passives 1.15
      - 320.1
      - 296.8
 
 With doubled wire loads clock_tb gave at least 294 mV at the prescaler and 299 mV at ckf at tt, ss
 and ff, in design runs on commit 45a5461, before the final stage's and the 4:2 cells' clock
-switches became SRAM. Those switches load ckf and ck42 more, and clock_tb now carries them, so its
-ckf matches the lane's (284.3 against 286.0 mV at ss).
+switches became SRAM. Those switches load ckf and ck42 more, and clock_tb now carries them and the
+8:4 and 16:8 cells' loads on ck84 and ck168.
 
 Each clock must keep at least 250 mV a side, because a tail-less CML latch needs about 0.3 V of
 clock swing and its off clock device conducts in both phases below 0.25 V. The clock input pair is
@@ -1128,28 +1128,31 @@ under 0.15 ps against a 2 ps step, and costs 27 to 50 CPU seconds. It runs besid
 Clock path
 ----------
 
-The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt) releases rst at eight
-instants 10 ps apart over one ckf period at tt, ss and ff. In every position all dividers and wclk
+The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt, run on commit 7053a88)
+releases rst at eight instants 10 ps apart over one ckf period at tt, ss and ff. In every position all dividers and wclk
 start in step, no divided clock or wclk shows a pulse shorter than a quarter of its period, and the
 latency moves by exactly one ckf period when the release falls inside the sampling window given
 under Word interface.
 
-The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt) switches from full to
-half to full speed with both edges of half moved over one input period in 10 ps steps, at tt, ss
-and ff. No position shows a ckf gap longer than 80.5 ps or a ckf pulse shorter than 39.3 ps, the
-half-speed period is 160.0 ps, and every position counts 11 rising wclk edges, as position 0 does.
-The select changes on a prescaler edge, so where the half edge falls picks one of two prescaler
-periods for the switch. At 18 of the 24 positions the half-speed wclk comes 160 ps earlier than at
-position 0, and at ss position 2 the full-speed wclk after the round trip comes 79.3 ps earlier,
-each exactly one divider count (STEP in the file). The logic counts wclk edges and needs no fixed
+The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt, run on commit
+7053a88) switches from full to half to full speed with both edges of half moved over one input
+period in 10 ps steps, at tt, ss and ff. No position shows a ckf gap longer than 81.3 ps or a ckf
+pulse shorter than 39.3 ps, the half-speed period is 160.0 ps, and every position counts 11 rising
+wclk edges, as position 0 does. The select changes on a prescaler edge, so where the half edge
+falls picks one of two prescaler periods for the switch. At 16 of the 24 positions the half-speed
+wclk comes 160 ps earlier than at position 0, and at ss position 3 and ff position 2 the full-speed
+wclk after the round trip comes 79.5 and 79.7 ps earlier, each exactly one divider count (STEP in
+the file). The logic counts wclk edges and needs no fixed
 latency, but two lanes sharing the clock tree could leave a rate change one count apart. A second
 lane must therefore reset its dividers after a rate change, or take a half edge that is retimed on
 the shared prescaler.
 
-The final-stage clock swings 286.0 mV a side in the lane at ss (CI run of commit 3128d6d), after
-the ckf buffer pair was doubled and the mux loads raised from 600 to 850 ohm. On the bench clock it
-gives 287.5 mV at ss with resistors 15 % low, the crossing that set the loads (Clock input). The
-rate mux draws about 1.8 mA at tt with the wider pair.
+Two small inverters drive the rate mux's select devices rail to rail. At the select latch's own
+0.2 V low the idle select device leaked about 10 uA at ss, which the idle pair drew from one mux
+output, so ckf alternated between 38.5 and 41.5 ps half periods with the prescaler's phase. The
+sweep deck now gives half periods of 39.4 to 40.6 ps at ss. On the bench clock ckf swings
+266.6 mV a side at ss with resistors 15 % low (clock decks of `make crossed` on commit 7053a88,
+doc/results/crossed_corners_clock.txt), 20 mV less than before the inverters.
 
 Final-stage timing
 ------------------
@@ -1191,7 +1194,7 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
      - at least 8
 
 The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases on
-commit 3128d6d, with at least 44.6 ps of setup and 23.8 ps of hold. On commit fb0013c it failed
+commit 7053a88, with at least 44.6 ps of setup and 23.8 ps of hold. On commit fb0013c it failed
 one case: at ss with passives 15 % low in full speed the 4:2 cells lost bits, because ck42's low
 level rose to 0.30 V and the RVT track switch of the 4:2 hold latch conducted during hold. The 4:2
 latches' clock switches are now SRAM, as in the final stage (doc/failures.rst, 4:2 latches lost
