@@ -93,14 +93,15 @@ lane-ratio: setup
 crossed: setup
 	$(PY) -m lanedriver.crossed --out doc/results/crossed_corners.txt
 
-# Every lane and blocks row at wire loads x1 and x2, tt, ss and ff, from one run (about 40 minutes on 8 cores)
+# Every lane, blocks, calibration and word-port row at wire loads x1 and x2, tt, ss and ff, from one run
+# (about an hour on 8 cores)
 WIRE_RUN := build/wire-loads
 
 .PHONY: wire-loads
 wire-loads: setup
-	signoff sim signoff/lane.toml lane blocks --corner tt,ss,ff --at wirescale=1,2 $(if $(JOBS),-j $(JOBS)) --out $(WIRE_RUN) | tee $(WIRE_RUN).log
+	signoff sim signoff/lane.toml lane blocks calibration d_port --corner tt,ss,ff --at wirescale=1,2 $(if $(JOBS),-j $(JOBS)) --out $(WIRE_RUN) | tee $(WIRE_RUN).log
 	$(PY) -m lanedriver.wireloads $(WIRE_RUN)/spec/values.csv --out doc/results/wire_loads.txt \
-	  --run "'signoff sim signoff/lane.toml lane blocks --corner tt,ss,ff --at wirescale=1,2' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes in the working tree')"
+	  --run "'signoff sim signoff/lane.toml lane blocks calibration d_port --corner tt,ss,ff --at wirescale=1,2' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes in the working tree')"
 
 # Pad duty cycle at the offset DAC's end codes, tt, ss and ff at both wire loads, two runs at a time
 .PHONY: offset-duty

@@ -478,6 +478,11 @@ Layout slips the router absorbs
 Measurements
 ------------
 
+Wire-load target short of two benches
+   `make wire-loads` ran only the lane and blocks benches, while the table it writes needs every row,
+   and the calibration and word-port rows added later had no figure at doubled loads. Its
+   generator stopped on them. The target now runs those two benches as well.
+
 Mode cases without an outcome
    The modes command wrote its record without an overall pass flag and exited 0 when a mode case
    failed. It now writes passed and failed_cases and fails the command.

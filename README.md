@@ -16,7 +16,7 @@ d[15:0] -> 16 kit flip-flops on wclk -> ser 16:8 -> ser 8:4 -> ser 4:2 -> final 
         -> pre-drivers (main, post) -> 12 slices -> txp/txn -> channel -> 50 ohm receiver
            offset DAC, tap DAC, bias (constant-swing replica, iref reference), sense_cmp at the pads
 lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, enables, strobe
-          (wclk): PRBS7 words and the 32:16 stage -> d[15:0]           <- cmpout, wclk
+          (wclk): PRBS7, 15 or 31 words and the 32:16 stage -> d[15:0] <- cmpout, wclk
 ```
 
 ## Results
