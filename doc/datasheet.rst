@@ -812,6 +812,49 @@ post cursor (about -2 mV at tt, against +17 mV at ratio 2). `make lane-ratio RAT
 transistor lane at ratio 3 at tt, ss and ff and writes doc/results/lane_ratio_3.txt with each
 corner's own pattern pulses and their random-data estimate.
 
+.. list-table:: The transistor lane at ratios 2 and 3, seed 1, PRBS7, 301 bits compared at each corner (schematic), with the model's eye and the random-data estimate at 1e-12 of each run's own pattern pulses
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ratio 2, far-end eye (schematic)
+     - 58.6 mV, 0.786 UI
+     - 50.4 mV, 0.735 UI
+     - 59.6 mV, 0.815 UI
+   * - Ratio 2, model PRBS7 eye
+     - 58.3 mV
+     - 49.1 mV
+     - 59.8 mV
+   * - Ratio 2, random data at 1e-12 (estimate)
+     - 27.7 mV
+     - 16.8 mV
+     - 31.3 mV
+   * - Ratio 3, far-end eye (schematic)
+     - 74.9 mV, 0.810 UI
+     - 69.9 mV, 0.808 UI
+     - 73.4 mV, 0.836 UI
+   * - Ratio 3, model PRBS7 eye
+     - 75.2 mV
+     - 68.7 mV
+     - 72.5 mV
+   * - Ratio 3, random data at 1e-12 (estimate)
+     - 54.6 mV
+     - 46.6 mV
+     - 53.5 mV
+
+The ratio 2 rows come from the lane runs of the clean-clone CI run of commit e28b6a1 and the ratio 3
+rows from `make lane-ratio RATIO=3` on commit f06dcae (doc/results/lane_ratio_3.txt). The circuits
+of the two commits are the same. Every run is error-free. At ratio 3 the far-end eye is 14 to 20 mV
+higher than at ratio 2, and the model follows it within 1.7 %. The random-data estimate from the
+ratio 3 runs' own pulses is 4 to 11 mV under the one that the ratio 2 runs give for ratio 3 from
+their scaled steps, because the steps carry neither the duty error nor the edge term.
+
+We use ratio 3 for the project's 14 dB channel. It leaves 46.6 mV of random-data eye at 1e-12 at
+ss, where ratio 2 leaves 16.8 mV, so ratio 2 under-equalises this channel. The rows of the
+specification stay at ratio 2, as it requires.
+
 The transistor lane stays at PRBS7 with 301 bits compared, because the lane deck costs about
 1 CPU s a simulated bit, so one period of PRBS15 would take about 9 CPU hours a corner and no run
 of practical length could show an error rate near 1e-12.
@@ -1308,9 +1351,12 @@ Doubled wire loads
 ------------------
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
-this kit's layout step. The sign-off run makes every lane run at both loads, so the lane rows below
-come from the clean-clone CI run of commit 3128d6d, with their move against the estimated loads and
-the margin left to the limit with the loads doubled. Every lane run stays error-free.
+this kit's layout step. The wire-load run (doc/results/wire_loads.txt) ran the lane, blocks,
+calibration and word-port benches at both loads, tt, ss and ff, on commit f06dcae, whose circuits
+are those of the CI run of commit e28b6a1. The lane and blocks benches at tt and ss ran as one
+`signoff sim`, and ff and the two other benches as three more, because the first try's ff runs
+stopped on the impedance deck (doc/failures.rst). Every row holds with the loads doubled, and
+every lane run stays error-free.
 
 .. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
    :header-rows: 1
@@ -1320,43 +1366,33 @@ the margin left to the limit with the loads doubled. Every lane run stays error-
      - ss
      - ff
    * - Far-end eye height (mV)
-     - 59.4 (-0.2), 19.4 left
-     - 48.5 (-1.0), 8.5 left
-     - 60.1 (-0.8), 20.1 left
+     - 58.4 (-0.3), 18.4 left
+     - 50.2 (-0.1), 10.2 left
+     - 59.4 (-0.3), 19.4 left
    * - Far-end eye width (UI)
-     - 0.789 (-0.001), 0.339 left
-     - 0.709 (-0.006), 0.259 left
-     - 0.815 (-0.005), 0.365 left
+     - 0.785 (-0.001), 0.335 left
+     - 0.734 (-0.001), 0.284 left
+     - 0.812 (-0.002), 0.362 left
    * - Energy (pJ/bit)
-     - 0.874 (+0.000), 0.926 left
+     - 0.871 (-0.000), 0.929 left
      -
      -
    * - Model eye error (%)
-     - 1.3 (-0.0), 18.7 left
-     - 0.2 (-0.0), 19.8 left
+     - 0.5 (-0.0), 19.5 left
+     - 2.9 (+0.2), 17.1 left
      - 0.4 (+0.1), 19.6 left
    * - Final-stage clock swing (mV a side)
-     - 311.9 (-0.2), 61.9 left
-     - 285.4 (-0.6), 35.4 left
-     - 329.4 (-0.3), 79.4 left
+     - 318.1 (-0.5), 68.1 left
+     - 287.8 (-0.6), 37.8 left
+     - 337.4 (-0.3), 87.4 left
    * - Final-stage setup / hold (ps)
-     - 50.1 / 28.2 (-0.8 / +0.6)
-     - 44.1 / 33.2 (-0.8 / +0.8)
-     - 55.1 / 23.8 (-0.4 / +0.5)
+     - 49.9 / 27.3 (-0.7 / +0.6)
+     - 43.6 / 32.4 (-0.7 / +0.8)
+     - 55.3 / 23.3 (-0.5 / +0.5)
 
-The stretch eye width of 0.5 UI holds at every corner with 0.21 UI to spare at ss. The lane's codes
-move by one step at most between the two loads, so the eye moves with them as much as with the
-wire loads. The d_port bench captures every word at both ends of its window with the loads doubled
-(Word interface).
+The stretch eye width of 0.5 UI holds at every corner with 0.23 UI to spare at ss.
 
-The blocks rows at doubled loads below were not run again on the circuits with junction areas. They
-come from a design run of the blocks bench alone on commit d9475e2
-(`signoff sim signoff/lane.toml blocks --corner tt,ss,ff --at wirescale=2`, and the same for the
-calibration bench), against the
-clean-clone CI run of the same commit at the estimated loads. Every blocks row holds, and none moves
-much. The ratio error moves most, because its worst seed's codes move by a step.
-
-.. list-table:: Blocks rows with the wire loads doubled (schematic, worst of seeds 1 to 20), move and margin left
+.. list-table:: Blocks, calibration and word-port rows with the wire loads doubled (schematic, worst of seeds 1 to 20 unless noted), move and margin left
    :header-rows: 1
 
    * - Row
@@ -1364,29 +1400,36 @@ much. The ratio error moves most, because its worst seed's codes move by a step.
      - ss
      - ff
    * - Pad swing, ratio 1 (mVppd)
-     - 378.7 (-0.0), 78.7 left
-     - 387.4 (-0.1), 87.4 left
-     - 346.0 (+0.0), 46.0 left
+     - 378.3 (-0.0), 78.3 left
+     - 398.1 (-0.1), 98.1 left
+     - 344.0 (-0.0), 44.0 left
    * - Residual offset after trim (mV)
-     - 1.00 (-0.26), 4.00 left
-     - 1.03 (-0.09), 3.97 left
-     - 0.98 (-0.14), 4.02 left
+     - 1.48 (-0.00), 3.52 left
+     - 1.78 (+0.43), 3.22 left
+     - 0.86 (-0.21), 4.14 left
    * - Ratio error after trim (%)
-     - 2.16 (+0.28), 2.84 left
-     - 3.50 (+0.01), 1.50 left
-     - 1.34 (-0.43), 3.66 left
+     - 0.94 (-0.69), 4.06 left
+     - 2.12 (+0.01), 2.88 left
+     - 1.44 (-0.01), 3.56 left
    * - Half-speed bit errors / bits, setup / hold (ps)
-     - 0 / 82, 140.0 / 19.6
-     - 0 / 82, 137.5 / 21.7
-     - 0 / 82, 141.8 / 17.8
+     - 0 / 82, 129.1 / 29.4
+     - 0 / 82, 122.8 / 34.4
+     - 0 / 82, 133.7 / 25.2
    * - Calibration failures, first-word errors, retraining
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
-   * - Lane seed (calibration bench): calibration in FAIL, pad swing at ratio 1 (mVppd)
-     - 0, 390.1 (-0.0), 90.1 left
-     - 0, 402.6 (-0.1), 102.6 left
-     - 0, 359.0 (-0.0), 59.0 left
+   * - Lane seed: calibration in FAIL, pad swing at ratio 1 (mVppd)
+     - 0, 384.5 (-0.0), 84.5 left
+     - 0, 404.5 (-0.1), 104.5 left
+     - 0, 350.9 (-0.0), 50.9 left
+   * - Word port: bits wrong / words at both window ends
+     - 0 / 16
+     - 0 / 16
+     - 0 / 16
+
+The residual offset and the ratio error move most, because a seed's codes can move by a step
+between the two loads.
 
 Block figures at tt
 -------------------
