@@ -136,12 +136,13 @@ between wclk at the flip-flops and at the logic. The kit's slow Liberty asks und
 and 40 ps of hold of this flip-flop at slews up to 80 ps. The lane bench changes d 320 ps after
 each rising edge of wclk, in the middle of the window.
 
-The d_port bench drives each D pin through a kit inverter so that it crosses vdd/2 at exactly both
-ends of the window, with the word's complement in between. The clock comes from the lane's own
+The d_port bench drives each D pin through a kit inverter so that it crosses vdd/2 at both ends of
+the window, within 1 ps, with the word's complement in between. At ff in the CI run the late
+change came 0.78 ps after the window's end, so hold there was checked 0.78 ps loose. The clock comes from the lane's own
 cml2cmos, fed by a 640 ps CML clock through 200 ohm and loaded by the 16 flip-flops and 20 fF
 toward the logic. Each QN drives the tree's first CMOS inverter.
 
-.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit d9475e2 (schematic, no mismatch)
+.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit e28b6a1 (schematic, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -156,13 +157,13 @@ toward the logic. Each QN drives the tree's first CMOS inverter.
      - at least 16 / 0
    * - D change after the wclk edge / arrival before the next (ps)
      - 39.95 / 59.85
-     - 39.77 / 60.02
-     - 40.14 / 59.78
+     - 39.73 / 60.03
+     - 40.78 / 59.04
      -
-   * - Same with the wire loads doubled (design run, bits wrong 0)
-     - 39.96 / 59.89
-     - 39.67 / 59.97
-     - 39.90 / 59.92
+   * - Same with the wire loads doubled (wire-load run on commit f06dcae, bits wrong 0)
+     - 39.95 / 60.03
+     - 39.74 / 59.99
+     - 39.87 / 59.95
      -
 
 The wclk edge at the flip-flops rises in 18, 30.5 and 11.6 ps (20 to 80 %) at tt, ss and ff. Hold
@@ -380,26 +381,26 @@ of Word interface. The report step times d against the SDC's own window and woul
 loosened one, so the flow bench first reads the SDC and stops unless every bit of d carries exactly
 the output delays that follow from the d_port bench's window and the 20 ps of skew.
 
-.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit d9475e2 (routed layout with extracted parasitics)
+.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit e28b6a1 (routed layout with extracted parasitics)
    :header-rows: 1
 
    * - Figure
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.0987
-     - 0.3826
+     - 0.1482
+     - 0.4075
    * - Worst hold slack (ns)
-     - 0.0605
-     - 0.0223
+     - 0.0559
+     - 0.0228
    * - d port setup / hold slack (ns)
-     - 0.3283 / 0.1185
-     - 0.4493 / 0.0290
+     - 0.3354 / 0.1180
+     - 0.4530 / 0.0284
 
-The routed block has 3584 cells in 459.2 um2 of standard-cell area, and detailed routing ends
-with no violation. Its 473 registers are all the kit's asynchronous set/reset flip-flop, because
-every domain resets asynchronously. The flow took 7.7 minutes alone on 8 cores in a design run,
-about 5 of them in detailed routing.
+The routed block has 4029 cells in 511.8 um2 of standard-cell area, and detailed routing ends
+with no violation. Its 514 registers are all the kit's asynchronous set/reset flip-flop, because
+every domain resets asynchronously. In the CI run the flow took 12.8 minutes, 6.6 of them in
+detailed routing, on cores shared with other runs.
 
 .. image:: plots/layout.png
    :width: 50%
@@ -420,7 +421,7 @@ from the four DC levels (main and post stream high or low). The comparator's tri
 measured once a corner at eleven codes on seed 1, because its shape comes from the varactors'
 loading, and every seed's flip points at the parked and the three tap common modes are its own.
 
-.. list-table:: Trim reach and step at the pad, driver block bench without mismatch (design runs on commit f9bf798, schematic) and the comparator's transfer on seed 1 (blocks bench of the clean-clone CI run of commit 3128d6d, schematic)
+.. list-table:: Trim reach and step at the pad, driver block bench without mismatch (design runs on commit f9bf798, schematic) and the comparator's transfer on seed 1 (blocks bench of the clean-clone CI run of commit e28b6a1, schematic)
    :header-rows: 1
 
    * - Trim
@@ -448,13 +449,13 @@ loading, and every seed's flip points at the parked and the three tap common mod
      - 0.43
      - 0.42
    * - Comparator trim at the pad, seed 1, codes -31 and +31 (mV)
-     - -40.9, +42.1
-     - -33.9, +34.0
-     - -55.1, +56.2
+     - -42.2, +40.9
+     - -33.7, +34.0
+     - -57.1, +54.8
    * - Comparator trim step from code 0 to 16, seed 1 (mV)
-     - 1.50
+     - 1.41
      - 1.16
-     - 1.94
+     - 1.91
 
 The DAC rows come from driver_tb in a clean clone of commit f9bf798, one run a corner
 (`benches/ngrun CORNER benches/blocks/driver_tb.sp build/run/driver_tb.CORNER`, run folders
@@ -463,7 +464,7 @@ constant data for the tap DAC. Code -31 reaches as far as +31 to within 0.4 mV, 
 the mean over the 62 codes between the ends. The comparator rows are the trim transfer that the
 blocks bench logs at each corner (blocks/tt, ss and ff, command.log).
 
-.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit 3128d6d (schematic)
+.. list-table:: Calibration over seeds 1 to 20, blocks bench of the clean-clone CI run of commit e28b6a1 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -471,37 +472,37 @@ blocks bench logs at each corner (blocks/tt, ss and ff, command.log).
      - ss
      - ff
    * - Raw offset, worst seed and ratio (mV)
-     - 4.20 (seed 16)
-     - 3.25 (seed 16)
-     - 5.00 (seed 16)
+     - 4.17 (seed 11)
+     - 3.28 (seed 11)
+     - 4.97 (seed 11)
    * - Residual offset after trim, worst (mV)
-     - 1.22 (seed 7)
-     - 1.33 (seed 7)
-     - 1.06 (seed 7)
+     - 1.48 (seed 17)
+     - 1.35 (seed 18)
+     - 1.07 (seed 4)
    * - Ratio error after trim, worst (%)
-     - 1.50 (seed 16)
-     - 2.37 (seed 8)
-     - 1.36 (seed 4)
+     - 1.62 (seed 11)
+     - 2.11 (seed 8)
+     - 1.45 (seed 2)
    * - Comparator offset at the pad, parked and tap common modes (mV)
-     - -21.8 to +15.0
-     - -22.5 to +15.6
-     - -22.1 to +15.8
+     - -14.9 to +17.0
+     - -14.7 to +17.0
+     - -14.8 to +17.3
    * - Subset mismatch at the pad, worst (mV)
-     - 2.71
-     - 2.37
-     - 3.25
+     - 3.67
+     - 2.28
+     - 4.74
    * - Offset codes, tap codes, comparator trim codes
-     - -5..3, -4..4, -10..15
-     - -4..2, -3..2, -12..20
-     - -6..3, -4..6, -7..11
+     - -4..3, -4..6, -10..10
+     - -3..3, -4..4, -15..12
+     - -5..4, -4..8, -8..7
    * - Lowest reach over seeds: offset DAC, tap DAC, comparator trim (mV)
-     - 20.2, 10.8, 40.9
-     - 21.3, 11.6, 33.9
-     - 18.4, 9.9, 55.1
+     - 19.5, 10.5, 40.9
+     - 20.6, 11.2, 33.7
+     - 17.6, 9.5, 54.8
    * - Comparator residual with the parked code, worst (mV)
-     - 2.43
-     - 2.25
-     - 2.53
+     - 1.87
+     - 2.02
+     - 1.88
    * - Failed calibrations
      - 0
      - 0
@@ -509,19 +510,19 @@ blocks bench logs at each corner (blocks/tt, ss and ff, command.log).
 
 The table is taken from the per-seed table that the blocks bench logs at each corner (blocks/tt, ss
 and ff, command.log), with the comparator offsets from each seed's parameter file
-(params_seedN.json). Every trim's reach covers the worst seed with margin. The offset and tap
-codes sit within about a fifth of their ranges, and the comparator trim codes reach 20 of 31 at
-ss. The junction areas put more fixed capacitance on the comparator's integrating nodes, and its
-trim varactors were doubled to keep 1.5 times the worst seed's offset in reach at ss
-(doc/attempts/comparator_trim_reach.rst). The tap DAC's lowest reach with mismatch is 9.9 mV at
-ff, against 6 codes used.
+(params_seedN.json). Every trim's reach covers the worst seed with margin. The offset codes sit
+within a sixth of their range and the tap codes within about a quarter, and the comparator trim
+codes reach 15 of 31 at ss. The junction areas put more fixed capacitance on the comparator's
+integrating nodes, and its trim varactors were doubled to keep 1.5 times the worst seed's offset in
+reach at ss (doc/attempts/comparator_trim_reach.rst). The tap DAC's lowest reach with mismatch is
+9.5 mV at ff, against 8 codes used.
 
 The comparator residual is the flip point left with the parked trim code on the transistors. It
-is up to about 2.5 mV because the trim step near code 0 is 1.2 to 2.3 mV (codes -4 to +4 of seed
+is up to about 2 mV because the trim step near code 0 is 1.2 to 2.2 mV (codes -4 to +4 of seed
 1's transfer) and the search takes the upper code of its flip pair. The offset and tap codes take
 the mean of both swap states, so it cancels in them. The ratio errors are largest at ratio 3 and
 at ss. The slice pairs are 128-fin LVT over 48-fin tails, so the on pair stays saturated at ss
-with every slice on one pad. What is left at ss (2.37 % worst, against 2 % aimed at) comes mostly
+with every slice on one pad. What is left at ss (2.11 % worst, against 2 % aimed at) comes mostly
 from the model, which takes the main currents at ratio 1 and the post currents at ratio 3, where
 the pads sit at other levels, so lane_ctrl picks a tap code about one step low (doc/attempts/slice_headroom_ss.rst).
 
@@ -580,11 +581,11 @@ comparator's load on the pads are so in the model's pulses. Other ratios and hal
 the one-edge steps of the blocks bench.
 
 Two checks run in every lane run. The lane's own pad waveform passed through the model's loaded
-channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.7 %, so the channel
+channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.6 %, so the channel
 half of the model is exact to that level. The model's whole eye against the transistors' is held to
 20 % by the specification's row and to 10 % by the project's row model_agreement_tight.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit 3128d6d
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit e28b6a1
    :header-rows: 1
 
    * - Figure
@@ -592,42 +593,44 @@ half of the model is exact to that level. The model's whole eye against the tran
      - ss
      - ff
    * - Transistor eye height (mV), schematic
+     - 58.6
+     - 50.4
      - 59.6
-     - 49.5
-     - 60.9
    * - Model eye height (mV), model
-     - 58.8
-     - 49.4
-     - 61.1
+     - 58.3
+     - 49.1
+     - 59.8
    * - Height error against the transistors (%)
-     - 1.4
-     - 0.2
-     - 0.3
+     - 0.5
+     - 2.6
+     - 0.4
    * - Transistor eye width (UI), schematic
-     - 0.789
-     - 0.714
-     - 0.820
+     - 0.786
+     - 0.735
+     - 0.815
    * - Model eye width (UI), model
-     - 0.781
-     - 0.720
-     - 0.817
+     - 0.783
+     - 0.723
+     - 0.815
    * - Pad-pattern misfit (mV rms), model
-     - 2.19
-     - 6.63
-     - 1.81
+     - 1.94
+     - 1.74
+     - 1.86
    * - Driver output resistance and capacitance a side, .ac at the pads
-     - 49.6 ohm, 126 fF
+     - 49.7 ohm, 127 fF
      - 54.6 ohm, 130 fF
-     - 42.9 ohm, 125 fF
+     - 43.0 ohm, 125 fF
 
-With doubled wire loads the error is 1.3, 0.2 and 0.4 %. The misfit at ss is what the linear
-pulses and edge term leave of the pad waveform, mostly at the edges.
+With doubled wire loads the error is 0.5, 2.9 and 0.4 %. The misfit is what the linear pulses
+and edge term leave of the pad waveform, mostly at the edges. At ss it was 6.63 mV rms in the CI
+run of commit 3128d6d, and the rate mux's select drivers (Clock path) are the only circuit change
+between the two runs.
 
 The link budget takes the model's eye and subtracts the stated noise and jitter at a bit error
 rate of 1e-12. The error rate it gives is an estimate under these assumptions, and a lane run of
 about 300 bits proves no low error rate.
 
-.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs of the CI run of commit 3128d6d (estimate)
+.. list-table:: Link budget from the model at 25 Gb/s, ratio 2, seed 1, on the lane runs of the clean-clone CI run of commit e28b6a1 (estimate)
    :header-rows: 1
 
    * - Item
@@ -636,14 +639,14 @@ about 300 bits proves no low error rate.
      - ff
      - Basis
    * - Eye height (mV)
-     - 58.8
-     - 49.4
-     - 61.1
+     - 58.3
+     - 49.1
+     - 59.8
      - model
    * - Eye width (UI)
-     - 0.781
-     - 0.720
-     - 0.817
+     - 0.783
+     - 0.723
+     - 0.815
      - model
    * - Receiver noise (mV rms)
      - 1.0
@@ -656,38 +659,38 @@ about 300 bits proves no low error rate.
      - 0.30
      - assumed
    * - Final-stage duty-cycle error as deterministic jitter (ps)
-     - 0.41
-     - 0.49
-     - 0.32
+     - 0.75
+     - 0.97
+     - 0.74
      - schematic
    * - Height less noise at 1e-12 (mV)
-     - 44.7
-     - 35.3
-     - 47.0
+     - 44.3
+     - 35.0
+     - 45.8
      - estimate
    * - Width less jitter at 1e-12 (ps)
-     - 26.6
-     - 24.1
-     - 28.1
+     - 26.3
+     - 23.7
+     - 27.6
      - estimate
    * - Voltage Q
-     - 29.4
-     - 24.7
-     - 30.5
+     - 29.2
+     - 24.5
+     - 29.9
      - estimate
    * - Bit error rate
-     - 3e-190
-     - 6e-135
-     - 3e-205
+     - 2e-187
+     - 4e-133
+     - 7e-197
      - estimate
 
 The model's eye is the PRBS7 eye, which lines up only seven bits of the channel's history, so
 these estimates hold for PRBS7 and not for random data.
 
 The comparator noise (1 mV rms at its input) acts only in calibration, where the model adds it to
-each strobe. The wake time (idle exit to 95 % of the swing) is 0.14, 0.22 and 0.10 ns and the
-rate-change settling 0.54, 0.58 and 0.52 ns at tt, ss and ff (blocks bench of the CI run of commit
-3128d6d, seed 1), far inside the 2 us of the WAKE and SETTLE reset values.
+each strobe. The wake time (idle exit to 95 % of the swing) is 0.12, 0.18 and 0.09 ns and the
+rate-change settling 0.57, 0.60 and 0.54 ns at tt, ss and ff (blocks bench of the clean-clone CI run
+of commit e28b6a1, seed 1), far inside the 2 us of the WAKE and SETTLE reset values.
 
 Random-data margins
 -------------------
@@ -717,7 +720,7 @@ writes every ratio, pattern and corner to doc/results/random_data_eye.txt).
   blocks bench scaled by the pair currents, as the model's eye does, so their pulses hold neither
   the even-odd duty error nor the edge term. Ratio 1 is closed for every pattern.
 
-.. list-table:: Random-data and PRBS eyes at 1e-12 from the model's pulses of the lane runs of the clean-clone CI run of commit 3128d6d (estimate)
+.. list-table:: Random-data and PRBS eyes at 1e-12 from the model's pulses of the lane runs of the clean-clone CI run of commit e28b6a1 (estimate)
    :header-rows: 1
 
    * - Ratio and pattern
@@ -725,43 +728,43 @@ writes every ratio, pattern and corner to doc/results/random_data_eye.txt).
      - ss
      - ff
    * - 1.5, random data
-     - 3.6 mV, 0.154 UI
+     - 2.4 mV, 0.118 UI
      - closed
-     - 9.1 mV, 0.264 UI
+     - 7.5 mV, 0.232 UI
    * - 1.5, PRBS7
-     - 29.8 mV, 0.451 UI
-     - 22.1 mV, 0.389 UI
-     - 32.2 mV, 0.488 UI
+     - 28.4 mV, 0.435 UI
+     - 21.1 mV, 0.370 UI
+     - 30.4 mV, 0.466 UI
    * - 1.5, PRBS15
-     - 10.2 mV, 0.267 UI
-     - 1.2 mV, 0.080 UI
-     - 14.9 mV, 0.338 UI
+     - 8.9 mV, 0.243 UI
+     - 0.1 mV, 0.015 UI
+     - 13.2 mV, 0.311 UI
    * - 2, random data
-     - 28.6 mV, 0.480 UI
-     - 18.6 mV, 0.385 UI
-     - 32.9 mV, 0.532 UI
+     - 27.7 mV, 0.467 UI
+     - 16.8 mV, 0.356 UI
+     - 31.3 mV, 0.512 UI
    * - 2, PRBS7
-     - 46.3 mV, 0.634 UI
-     - 36.9 mV, 0.565 UI
-     - 48.6 mV, 0.670 UI
+     - 45.8 mV, 0.626 UI
+     - 36.5 mV, 0.555 UI
+     - 47.3 mV, 0.656 UI
    * - 2, PRBS15
-     - 32.2 mV, 0.509 UI
-     - 22.4 mV, 0.421 UI
-     - 36.0 mV, 0.556 UI
+     - 31.3 mV, 0.497 UI
+     - 20.6 mV, 0.398 UI
+     - 34.3 mV, 0.538 UI
    * - 3, random data
-     - 61.8 mV, 0.670 UI
-     - 59.2 mV, 0.661 UI
-     - 59.9 mV, 0.681 UI
+     - 59.6 mV, 0.659 UI
+     - 57.4 mV, 0.646 UI
+     - 57.2 mV, 0.668 UI
    * - 3, PRBS7
-     - 68.4 mV, 0.709 UI
-     - 67.3 mV, 0.698 UI
-     - 65.4 mV, 0.718 UI
+     - 66.5 mV, 0.697 UI
+     - 65.7 mV, 0.684 UI
+     - 62.9 mV, 0.705 UI
    * - 3, PRBS15
-     - 62.3 mV, 0.680 UI
-     - 60.0 mV, 0.673 UI
-     - 60.2 mV, 0.690 UI
+     - 60.1 mV, 0.670 UI
+     - 58.1 mV, 0.658 UI
+     - 57.5 mV, 0.676 UI
 
-.. list-table:: Random-data and PRBS eyes at 1e-15 from the model's pulses of the lane runs of the clean-clone CI run of commit 3128d6d (estimate)
+.. list-table:: Random-data and PRBS eyes at 1e-15 from the model's pulses of the lane runs of the clean-clone CI run of commit e28b6a1 (estimate)
    :header-rows: 1
 
    * - Ratio and pattern
@@ -771,44 +774,44 @@ writes every ratio, pattern and corner to doc/results/random_data_eye.txt).
    * - 1.5, random data
      - closed
      - closed
-     - 5.7 mV, 0.203 UI
+     - 4.1 mV, 0.164 UI
    * - 1.5, PRBS7
-     - 27.8 mV, 0.428 UI
-     - 20.1 mV, 0.364 UI
-     - 30.2 mV, 0.464 UI
+     - 26.5 mV, 0.411 UI
+     - 19.2 mV, 0.345 UI
+     - 28.4 mV, 0.442 UI
    * - 1.5, PRBS15
-     - 8.0 mV, 0.230 UI
+     - 6.7 mV, 0.203 UI
      - closed
-     - 12.7 mV, 0.305 UI
+     - 11.0 mV, 0.276 UI
    * - 2, random data
-     - 25.4 mV, 0.444 UI
-     - 15.3 mV, 0.343 UI
-     - 29.8 mV, 0.498 UI
+     - 24.5 mV, 0.430 UI
+     - 13.5 mV, 0.311 UI
+     - 28.2 mV, 0.477 UI
    * - 2, PRBS7
-     - 44.3 mV, 0.612 UI
-     - 34.9 mV, 0.541 UI
-     - 46.6 mV, 0.648 UI
+     - 43.8 mV, 0.603 UI
+     - 34.5 mV, 0.531 UI
+     - 45.3 mV, 0.633 UI
    * - 2, PRBS15
-     - 29.9 mV, 0.481 UI
-     - 20.1 mV, 0.391 UI
-     - 33.7 mV, 0.529 UI
+     - 29.0 mV, 0.470 UI
+     - 18.3 mV, 0.367 UI
+     - 32.0 mV, 0.510 UI
    * - 3, random data
-     - 59.1 mV, 0.643 UI
-     - 56.5 mV, 0.634 UI
-     - 57.2 mV, 0.654 UI
+     - 56.9 mV, 0.632 UI
+     - 54.7 mV, 0.619 UI
+     - 54.5 mV, 0.640 UI
    * - 3, PRBS7
-     - 66.3 mV, 0.679 UI
-     - 65.2 mV, 0.676 UI
-     - 63.3 mV, 0.696 UI
+     - 64.4 mV, 0.675 UI
+     - 63.6 mV, 0.662 UI
+     - 60.7 mV, 0.682 UI
    * - 3, PRBS15
-     - 60.0 mV, 0.656 UI
-     - 57.8 mV, 0.649 UI
-     - 57.9 mV, 0.665 UI
+     - 57.8 mV, 0.645 UI
+     - 55.9 mV, 0.634 UI
+     - 55.1 mV, 0.651 UI
 
-Random data at 1e-12 leaves 28.6, 18.6 and 32.9 mV at ratio 2, against 46.3, 36.9 and 48.6 mV for
+Random data at 1e-12 leaves 27.7, 16.8 and 31.3 mV at ratio 2, against 45.8, 36.5 and 47.3 mV for
 PRBS7 under the same noise and jitter, and PRBS15 sits between them. Ratio 3 opens the random-data
-eye widest at every corner (61.8, 59.2 and 59.9 mV), because its larger post tap cancels the first
-post cursor (about -2 mV at tt, against +17 mV at ratio 2). `make lane-ratio RATIO=3` runs the
+eye widest at every corner (59.6, 57.4 and 57.2 mV), because its larger post tap cancels the first
+post cursor (about +0.5 mV at tt at the best phase, against +17 mV at ratio 2). `make lane-ratio RATIO=3` runs the
 transistor lane at ratio 3 at tt, ss and ff and writes doc/results/lane_ratio_3.txt with each
 corner's own pattern pulses and their random-data estimate.
 
@@ -861,8 +864,8 @@ of practical length could show an error rate near 1e-12.
 
 The bathtub below gives the model's error rate (estimate) against the sampling phase at ss and
 ratio 2 for random data and PRBS7, each from its best phase and at the threshold of its 1e-12
-opening, beside the transistor lane's eye width (0.714 UI, PRBS7, threshold-free, shaded). It comes
-from the ss lane run of the clean-clone CI run of commit 3128d6d, the model on that run's
+opening, beside the transistor lane's eye width (0.735 UI, PRBS7, threshold-free, shaded). It comes
+from the ss lane run of the clean-clone CI run of commit e28b6a1, the model on that run's
 parameter file (`make bathtub`).
 
 .. image:: plots/bathtub.png
@@ -1047,7 +1050,7 @@ seed 1, and the trims hold the codes that lane_ctrl found on the model of that s
 compared from word 4 after the first word-clock edge (301 bits). The eye is taken from word 6
 (270 bits), because over the first nanosecond the far end still carries the level held before the
 first word through the channel's slowest skin branch. The figures below are from the clean-clone
-CI run of commit 3128d6d.
+CI run of commit e28b6a1.
 
 .. list-table::
    :header-rows: 1
@@ -1058,9 +1061,9 @@ CI run of commit 3128d6d.
      - ff
      - Limit
    * - Codes offset, tap, comparator trim
-     - 0, 0, 11
-     - 1, 1, 13
-     - 1, 1, 8
+     - 3, 2, -8
+     - 2, 1, -9
+     - 3, 3, -6
      -
    * - Bit errors / bits compared
      - 0 / 301
@@ -1068,67 +1071,68 @@ CI run of commit 3128d6d.
      - 0 / 301
      - 0 / at least 254
    * - Far-end eye height (mV)
+     - 58.6
+     - 50.4
      - 59.6
-     - 49.5
-     - 60.9
      - at least 40
    * - Far-end eye width (UI)
-     - 0.789
-     - 0.714
-     - 0.820
+     - 0.786
+     - 0.735
+     - 0.815
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.874
-     - 0.694
-     - 1.116
+     - 0.871
+     - 0.690
+     - 1.111
      - at most 1.8 at tt (1.2 stretch)
    * - Model eye height (mV) and its error against the transistors (%)
-     - 58.8, 1.4
-     - 49.4, 0.2
-     - 61.1, 0.3
+     - 58.3, 0.5
+     - 49.1, 2.6
+     - 59.8, 0.4
      - error at most 20 (10 in the project's row)
    * - The lane's own pads through the model's channel: eye (mV) and error (%)
-     - 59.8, 0.3
-     - 49.6, 0.3
-     - 61.1, 0.4
+     - 58.8, 0.3
+     - 50.7, 0.6
+     - 59.9, 0.4
      -
    * - Clock swing at the final stage and first divider (mV a side)
-     - 312.1
-     - 286.0
-     - 329.7
+     - 318.6
+     - 288.3
+     - 337.8
      - at least 250
    * - Clock swing at the prescaler (mV a side)
-     - 344.3
-     - 320.7
-     - 365.6
+     - 344.4
+     - 321.0
+     - 365.7
      - at least 250
    * - CPU seconds of the lane deck, and a simulated bit (425 bit periods)
-     - 395, 0.929
-     - 397, 0.934
-     - 425, 1.000
+     - 461, 1.085
+     - 452, 1.065
+     - 494, 1.162
      -
 
 The eye at ss had fallen to 32.3 mV with the junction areas, because the final stage's mux passed
 part of the next bit through its RVT clock switches. With SRAM clock switches over a shared tail
-resistor it is back at 49.5 mV (doc/failures.rst, Final-stage mux and latches pass the next bit).
-The energy at ss is 0.694 pJ/bit and at ff 1.116 pJ/bit, printed but not held by a row.
+resistor it is back at 50.4 mV (doc/failures.rst, Final-stage mux and latches pass the next bit).
+The energy at ss is 0.690 pJ/bit and at ff 1.111 pJ/bit, printed but not held by a row.
 
 The lane deck runs with KLU, a 2 ps largest step and loosened current and voltage tolerances
 (abstol 1e-7, vntol 1e-4), which move the far end by at most 0.05 mV against the default
 tolerances at tt, ss and ff and save 6 to 14 % of the Newton iterations (design runs in
-build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.92 to 1.01 CPU s a
-simulated bit over the six lane runs of the CI run of commit 3128d6d and 0.84 to 0.99 in that of
-commit fb0013c, against 1.65 before both changes. CPU seconds on a shared machine move by up to
-25 % with its load, and the run of commit 3128d6d shared the cores with a timing sweep for its
-first 18 minutes. The clean-clone CI run of commit cc37af8 ran alone, gave identical figures, and
-took 0.85 to 0.98 CPU s a bit, 2.35 CPU hours and 21.0 minutes in all.
+build/cost/). The sine bench clock sets no breakpoints, and the lane takes 1.06 to 1.17 CPU s a
+simulated bit over the six lane runs of the clean-clone CI run of commit e28b6a1 and 0.84 to 0.99
+in that of commit fb0013c, against 1.65 before both changes. CPU seconds on a shared machine move
+by up to 25 % with its load, and the run of commit e28b6a1 shared the cores with a wire-load run of
+8 processes for its whole length. The clean-clone CI run of commit cc37af8 ran alone and took 0.85
+to 0.98 CPU s a bit, 2.35 CPU hours and 21.0 minutes in all.
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
 not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 3 CPU minutes),
 calibrates on the model in Icarus, starts every node of the bias cell at the corner's operating
 point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The eye, model
-eye and training plots at tt in doc/plots come from the tt lane run of the CI run of commit 3128d6d.
+eye and training plots at tt in doc/plots come from the tt lane run of the clean-clone CI run of
+commit e28b6a1.
 
 Half speed
 ----------
@@ -1141,7 +1145,7 @@ the 12 slices, the sense comparator as a load, the 150 fF pads and the channel i
 receiver, at ratio 2. The 4:2 inputs carry PRBS7 from bench sources through 200 ohm, placed midway
 between the ck42 edges that sample them, from a short run of the same clock path.
 
-.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit 3128d6d (schematic)
+.. list-table:: Half speed, blocks bench of the clean-clone CI run of commit e28b6a1 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1155,14 +1159,14 @@ between the ck42 edges that sample them, from a short run of the same clock path
      - 0 / 82
      - 0 / at least 64
    * - Far-end eye height (mV) and width (UI)
-     - 150.9, 0.918
-     - 156.7, 0.912
-     - 138.7, 0.918
+     - 150.1, 0.919
+     - 156.4, 0.917
+     - 137.3, 0.919
      -
    * - Final-stage setup / hold margin (ps)
-     - 130.5 / 28.8
-     - 124.9 / 33.8
-     - 134.6 / 24.4
+     - 129.8 / 28.7
+     - 123.7 / 33.5
+     - 134.2 / 24.7
      - at least 8
 
 The half-speed deck runs at a 4 ps largest step with loosened tolerances, which moved its margins by
@@ -1207,7 +1211,7 @@ crossings of ckf, and the blocks bench does the same in half speed. The project 
 least 8 ps. The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) covers the
 corners, the crossings and the doubled wire loads in both speeds, with nominal devices.
 
-.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit 3128d6d)
+.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit e28b6a1)
    :header-rows: 1
 
    * - Margin (ps)
@@ -1216,24 +1220,24 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
      - ff
      - Row
    * - Setup, wire loads as estimated
-     - 50.9
-     - 44.9
-     - 55.5
+     - 50.5
+     - 44.4
+     - 55.8
      - at least 8
    * - Hold, wire loads as estimated
-     - 27.5
-     - 32.5
-     - 23.3
+     - 26.7
+     - 31.6
+     - 22.8
      - at least 8
    * - Setup, wire loads doubled
-     - 50.1
-     - 44.1
-     - 55.1
+     - 49.9
+     - 43.6
+     - 55.3
      - at least 8
    * - Hold, wire loads doubled
-     - 28.2
-     - 33.2
-     - 23.8
+     - 27.3
+     - 32.4
+     - 23.3
      - at least 8
 
 The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases on
@@ -1242,7 +1246,7 @@ one case: at ss with passives 15 % low in full speed the 4:2 cells lost bits, be
 level rose to 0.30 V and the RVT track switch of the 4:2 hold latch conducted during hold. The 4:2
 latches' clock switches are now SRAM, as in the final stage (doc/failures.rst, 4:2 latches lost
 the held bit at ss with resistors 15 % low). In half speed the setup margin grows by the extra
-80 ps of the bit, and the hold margin stays where it is.
+80 ps of the bit, and the hold margin stays within 2 ps of its full-speed value.
 
 Offset DAC duty cycle
 ---------------------
@@ -1494,7 +1498,10 @@ given in Trims and calibration.
 Open items
 ----------
 
-signoff/pending is empty. The ratio error after trim at ss is 2.37 % in the CI run of commit
-3128d6d, against the 2 % aimed at (its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst
-gives the cause. The bias reference's slow settling after an enable change stays an open note in
-doc/failures.rst and moves no row past its limit.
+signoff/pending holds one item. At FF, 125 C and 0.735 V with passives 15 % low a slice half
+draws 3.2 % over its share of 8 mA in bias_tb, against the 3 % that the crossed-corner judge allows
+(Crossed corners). No crossing covers that point, and no lane row moves with it. The ratio error
+after trim at ss is 2.11 % in the clean-clone CI run of commit e28b6a1, against the 2 % aimed at
+(its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst gives the cause. The bias
+reference's slow settling after an enable change stays an open note in doc/failures.rst and moves
+no row past its limit.

@@ -21,7 +21,7 @@ lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 3128d6d (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of commit e28b6a1 (`signoff run
 signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 37 of 37 rows and 4 of 4
 faults. Every FinFET of the IP carries junction areas. The lane runs at ratio 2 with mismatch seed 1
 and the codes that lane_ctrl found on the model of that seed. The blocks rows are the worst of
@@ -33,50 +33,57 @@ Rows marked "project" are the project's own, beside the specification's.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 301 | 0 / 301 | 0 / 301 |
-| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.6 mV | 49.5 mV | 60.9 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.789 UI | 0.714 UI | 0.820 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.789 UI | 0.709 UI | 0.815 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.874 pJ/bit | | |
-| Model eye height | | model | 58.8 mV | 49.4 mV | 61.1 mV |
-| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 1.4 % | 0.2 % | 0.3 % |
-| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 312.1 mV | 286.0 mV | 329.7 mV |
-| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 344.3 mV | 320.7 mV | 365.6 mV |
-| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 50.9 / 27.5 ps | 44.9 / 32.5 ps | 55.5 / 23.3 ps |
-| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.3 mVppd | 395.5 mVppd | 344.3 mVppd |
-| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.22 mV | 1.33 mV | 1.06 mV |
-| Raw offset, worst seed and ratio | reported | schematic | 4.20 mV | 3.25 mV | 5.00 mV |
-| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.50 % | 2.37 % | 1.36 % |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 58.6 mV | 50.4 mV | 59.6 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.786 UI | 0.735 UI | 0.815 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.784 UI | 0.734 UI | 0.812 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.871 pJ/bit | | |
+| Model eye height | | model | 58.3 mV | 49.1 mV | 59.8 mV |
+| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 0.5 % | 2.6 % | 0.4 % |
+| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 318.6 mV | 288.3 mV | 337.8 mV |
+| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 344.4 mV | 321.0 mV | 365.7 mV |
+| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 50.5 / 26.7 ps | 44.4 / 31.6 ps | 55.8 / 22.8 ps |
+| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.3 mVppd | 398.2 mVppd | 344.0 mVppd |
+| Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.48 mV | 1.35 mV | 1.07 mV |
+| Raw offset, worst seed and ratio | reported | schematic | 4.17 mV | 3.28 mV | 4.97 mV |
+| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.62 % | 2.11 % | 1.45 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
 | Half speed, 12.5 Gb/s: bit errors / bits compared | 0 / at least 64 | schematic | 0 / 82 | 0 / 82 | 0 / 82 |
-| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 130.5 / 28.8 ps | 124.9 / 33.8 ps | 134.6 / 24.4 ps |
+| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 129.8 / 28.7 ps | 123.7 / 33.5 ps | 134.2 / 24.7 ps |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
 | Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
 | Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
-| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 389.7 mVppd | 0, 408.4 mVppd | 0, 357.5 mVppd |
+| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 384.5 mVppd | 0, 404.7 mVppd | 0, 350.9 mVppd |
 | Word port: bits wrong / words with d at both window ends (project) | 0 / at least 16 | schematic | 0 / 16 | 0 / 16 | 0 / 16 |
-| Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 18 / 3 | | |
+| Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 24 / 3 | | |
 | Controller outputs unknown after reset | 0 | RTL | 0 | | |
-| Controller setup / hold slack, worst of slow and fast, 5 % derate | at least 0 ns | routed layout | 0.099 / 0.022 ns | | |
+| Controller setup / hold slack, worst of slow and fast, 5 % derate | at least 0 ns | routed layout | 0.148 / 0.023 ns | | |
 | Controller detailed-route violations | 0 | routed layout | 0 | | |
 
 The controller rows have one column because the flow times its own slow and fast Liberty corners.
-With the wire loads doubled, every lane row holds (eye 59.4, 48.5 and 60.1 mV, model error at most
-1.3 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
+With the wire loads doubled, every lane row holds (eye 58.4, 50.2 and 59.4 mV, model error at most
+2.9 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
 areas. The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel
 has settled from the level held before the first word. Bits are compared from word 4. The lane
-deck takes 0.92 to 1.01 CPU s a simulated bit over the six lane runs, on cores that it shared with
-a timing sweep for its first 18 minutes.
+deck takes 1.06 to 1.17 CPU s a simulated bit over the six lane runs.
 
-The whole CI job took 24.9 minutes on 8 cores and 8441 CPU seconds (2.34 hours), as its last line
-prints. Its clean-clone run on commit cc37af8, which merges two deck helpers and gave every figure
-identical, ran alone on the machine in 21.0 minutes and 8455 CPU seconds (2.35 hours), with the lane
-at 0.85 to 0.98 CPU s a simulated bit. `make final-timing` and the serialiser bench of `make crossed` ran beside it for its first
-18 minutes, so the wall time is an upper bound. The clean-clone run of commit fb0013c, before the
-4:2 latch change, took 24.0 minutes and 8528 CPU seconds with `make crossed` beside it.
-signoff/pending is empty. doc/datasheet.rst has the ports, the clock input, registers, modes,
-trims, the calibration summary per corner, the link budget, junction capacitance, the clock path,
-half speed, timing, duty cycle, crossed-corner and wire-load results and the controller's layout,
-doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
+PRBS7 lines up only seven bits of the channel's history. The model's statistical eye for random
+data at 1e-12 (an estimate, with 1 mV rms noise and the stated jitter) leaves 27.7, 16.8 and 31.3 mV
+at ratio 2, and ratio 3 opens it widest at every corner. The transistor lane at ratio 3 is
+error-free with far-end eyes of 74.9, 69.9 and 73.4 mV (`make lane-ratio RATIO=3` on commit
+f06dcae, doc/results/lane_ratio_3.txt), so ratio 3 is the setting for this channel. The rows of the
+specification stay at ratio 2.
+
+The whole CI job took 32.6 minutes on 8 cores and 10723 CPU seconds (2.98 hours), as its last line
+prints, and ran 662 tests. A wire-load run of 8 processes shared the machine for the whole job, so
+both times are upper bounds. The clean-clone run of commit cc37af8, before the rate mux's select
+drivers, the controller's repairs and the longer PRBS patterns, ran alone in 21.0 minutes and 8455
+CPU seconds (2.35 hours), with the lane at 0.85 to 0.98 CPU s a simulated bit. signoff/pending
+holds one item, the slice current at FF, 125 C and 0.735 V with passives 15 % low (3.2 % over its
+share of 8 mA against the crossed-corner judge's 3 %), which no crossing covers and no lane row
+moves with. doc/datasheet.rst has the ports, the clock input, registers, modes, trims, the
+calibration summary per corner, the link budget, junction capacitance, the clock path, half speed,
+timing, duty cycle, random-data margins, crossed-corner and wire-load results and the controller's
+layout, doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
@@ -108,7 +115,7 @@ make test       # sets up build/venv, then the project tests
 | `make test` | Sets up the Python environment (cocotb from the package registry) and runs the project tests |
 | `make logic` | Runs the controller's cocotb cases and reset test in Icarus |
 | `make rtl-check` | Synthesises the controller with Yosys and fails on any latch |
-| `make wire-loads JOBS=6` | Runs the lane and blocks benches at tt, ss and ff with the wire loads as estimated and doubled (about 45 minutes on 8 cores) and writes doc/results/wire_loads.txt |
+| `make wire-loads JOBS=6` | Runs the lane, blocks, calibration and word-port benches at tt, ss and ff with the wire loads as estimated and doubled (about an hour on 8 cores) and writes doc/results/wire_loads.txt |
 | `make crossed` | Runs every block bench in benches/blocks/ at the locked corners and the four crossings of the ranges, and writes doc/results/crossed_corners.txt |
 | `make reset-sweep`, `make rate-sweep` | Sweep the divider reset release and the half edge over one clock period at tt, ss and ff |
 | `make final-timing` | Setup and hold margins at the final stage's inputs over the corners, crossings, doubled wire loads and both speeds |
