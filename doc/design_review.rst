@@ -303,7 +303,10 @@ Each item is listed with the run or test that shows it mended.
      - Every table names its run and commit. The driver, bias, clock, serialiser and comparator
        benches ran again on commit f9bf798, and the reset, rate and duty sweeps and the wire-load
        run on the commits their files name. The sweeps also showed that their clock loads were
-       stale (doc/failures.rst).
+       stale, and then that ckf alternated at the prescaler rate through the rate mux's idle
+       select device, which two select inverters mended (doc/failures.rst). The clock decks of
+       `make crossed`, both sweeps, `make final-timing`, the wire-load run and the CI run were
+       made again after that change.
    * - Lane simulation cost
      - The lane deck took 1.65 CPU s a simulated bit at tt, and the whole CI run was estimated at
        3.5 to 4 CPU hours.
