@@ -1119,12 +1119,12 @@ The energy at ss is 0.690 pJ/bit and at ff 1.111 pJ/bit, printed but not held by
 The lane deck runs with KLU, a 2 ps largest step and loosened current and voltage tolerances
 (abstol 1e-7, vntol 1e-4), which move the far end by at most 0.05 mV against the default
 tolerances at tt, ss and ff and save 6 to 14 % of the Newton iterations (design runs in
-build/cost/). The sine bench clock sets no breakpoints, and the lane takes 1.06 to 1.17 CPU s a
-simulated bit over the six lane runs of the clean-clone CI run of commit e28b6a1 and 0.84 to 0.99
-in that of commit fb0013c, against 1.65 before both changes. CPU seconds on a shared machine move
-by up to 25 % with its load, and the run of commit e28b6a1 shared the cores with a wire-load run of
-8 processes for its whole length. The clean-clone CI run of commit cc37af8 ran alone and took 0.85
-to 0.98 CPU s a bit, 2.35 CPU hours and 21.0 minutes in all.
+build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.92 to 1.06 CPU s a
+simulated bit over the six lane runs of the clean-clone CI run of commit 457cb26, which ran alone
+and whose figures are those of the run of commit e28b6a1, against 1.65 before both changes. That
+run took 2.69 CPU hours and 24.0 minutes in all. CPU seconds on a shared machine move by up to 25 %
+with its load, and the run of commit e28b6a1, which shared the cores with a wire-load run, took
+1.06 to 1.17 CPU s a bit.
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is

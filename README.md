@@ -64,7 +64,8 @@ With the wire loads doubled, every lane row holds (eye 58.4, 50.2 and 59.4 mV, m
 2.9 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
 areas. The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel
 has settled from the level held before the first word. Bits are compared from word 4. The lane
-deck takes 1.06 to 1.17 CPU s a simulated bit over the six lane runs.
+deck takes 0.92 to 1.06 CPU s a simulated bit over the six lane runs of the CI run of commit
+457cb26, which ran alone.
 
 PRBS7 lines up only seven bits of the channel's history. The model's statistical eye for random
 data at 1e-12 (an estimate, with 1 mV rms noise and the stated jitter) leaves 27.7, 16.8 and 31.3 mV
@@ -73,11 +74,13 @@ error-free with far-end eyes of 74.9, 69.9 and 73.4 mV (`make lane-ratio RATIO=3
 f06dcae, doc/results/lane_ratio_3.txt), so ratio 3 is the setting for this channel. The rows of the
 specification stay at ratio 2.
 
-The whole CI job took 32.6 minutes on 8 cores and 10723 CPU seconds (2.98 hours), as its last line
-prints, and ran 662 tests. A wire-load run of 8 processes shared the machine for the whole job, so
-both times are upper bounds. The clean-clone run of commit cc37af8, before the rate mux's select
-drivers, the controller's repairs and the longer PRBS patterns, ran alone in 21.0 minutes and 8455
-CPU seconds (2.35 hours), with the lane at 0.85 to 0.98 CPU s a simulated bit. signoff/pending
+The clean-clone CI run of commit 457cb26, which changes only documents against e28b6a1, ran alone
+on the machine and gave every figure above again. It took 24.0 minutes on 8 cores and 9671 CPU
+seconds (2.69 hours), as its last line prints, and ran 662 tests. That is under the 3 hours a
+2-core machine allows, but over the 2.5 hours aimed at. The run of commit e28b6a1 shared the machine
+with a wire-load run and took 32.6 minutes and 10723 CPU seconds. The run of commit cc37af8, before
+the rate mux's select drivers, the controller's repairs, the longer PRBS patterns and the
+statistical eye, took 21.0 minutes and 8455 CPU seconds. signoff/pending
 holds one item, the slice current at FF, 125 C and 0.735 V with passives 15 % low (3.2 % over its
 share of 8 mA against the crossed-corner judge's 3 %), which no crossing covers and no lane row
 moves with. doc/datasheet.rst has the ports, the clock input, registers, modes, trims, the
