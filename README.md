@@ -81,9 +81,9 @@ seconds (2.69 hours), as its last line prints, and ran 662 tests. That is under 
 with a wire-load run and took 32.6 minutes and 10723 CPU seconds. The run of commit cc37af8, before
 the rate mux's select drivers, the controller's repairs, the longer PRBS patterns and the
 statistical eye, took 21.0 minutes and 8455 CPU seconds. signoff/pending
-holds one item, the slice current at FF, 125 C and 0.735 V with passives 15 % low (3.2 % over its
-share of 8 mA against the crossed-corner judge's 3 %), which no crossing covers and no lane row
-moves with. doc/datasheet.rst has the ports, the clock input, registers, modes, trims, the
+holds two items: the CI run's CPU time over the 2.5 hours aimed at, and the slice current at FF,
+125 C and 0.735 V with passives 15 % low (3.2 % over its share of 8 mA against the crossed-corner
+judge's 3 %), which no crossing covers and no lane row moves with. doc/datasheet.rst has the ports, the clock input, registers, modes, trims, the
 calibration summary per corner, the link budget, junction capacitance, the clock path, half speed,
 timing, duty cycle, random-data margins, crossed-corner and wire-load results and the controller's
 layout, doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
