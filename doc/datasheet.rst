@@ -1498,8 +1498,8 @@ given in Trims and calibration.
 Open items
 ----------
 
-signoff/pending holds two items. The clean-clone CI run takes 2.69 CPU hours against the 2.5 hours
-aimed at for a 2-core machine (Lane figures). At FF, 125 C and 0.735 V with passives 15 % low a slice half
+signoff/pending holds two items. The clean-clone CI run takes 2.69 to 2.92 CPU hours (two runs
+alone, of commits 457cb26 and b3a9154) against the 2.5 hours aimed at for a 2-core machine. At FF, 125 C and 0.735 V with passives 15 % low a slice half
 draws 3.2 % over its share of 8 mA in bias_tb, against the 3 % that the crossed-corner judge allows
 (Crossed corners). No crossing covers that point, and no lane row moves with it. The ratio error
 after trim at ss is 2.11 % in the clean-clone CI run of commit e28b6a1, against the 2 % aimed at

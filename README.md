@@ -76,8 +76,10 @@ specification stay at ratio 2.
 
 The clean-clone CI run of commit 457cb26, which changes only documents against e28b6a1, ran alone
 on the machine and gave every figure above again. It took 24.0 minutes on 8 cores and 9671 CPU
-seconds (2.69 hours), as its last line prints, and ran 662 tests. That is under the 3 hours a
-2-core machine allows, but over the 2.5 hours aimed at. The run of commit e28b6a1 shared the machine
+seconds (2.69 hours), as its last line prints, and ran 662 tests. A second run alone, of commit
+b3a9154 (the pending list changed), gave the same figures in 25.4 minutes and 10522 CPU seconds
+(2.92 hours), so the CPU time moves by about 9 % between runs on this machine. Both are under the
+3 hours a 2-core machine allows, the second by only 3 %, and both are over the 2.5 hours aimed at. The run of commit e28b6a1 shared the machine
 with a wire-load run and took 32.6 minutes and 10723 CPU seconds. The run of commit cc37af8, before
 the rate mux's select drivers, the controller's repairs, the longer PRBS patterns and the
 statistical eye, took 21.0 minutes and 8455 CPU seconds. signoff/pending
