@@ -215,12 +215,13 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
                 from_zero=False):
     """One transient through every state in turn; each is sampled at the end of its window.
 
-    bias ({net: volts} of the bias cell's own operating point) seeds the operating point, because on
-    some seeds the reference loop alone leaves ngspice without one.
+    bias (the bias cell's own operating point on this deck's nets, lanedeck.bias_nets) seeds the
+    operating point, because on some seeds the reference loop alone leaves ngspice without one.
     """
     plan = schedule(states)
     lines = ["driver DC states in one transient", *includes(header, netlist), "",
-             "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcs vbref bias", "",
+             "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcsclock vbref bias",
+             "Xreplica vdd 0 vbref vbcs bias_replica", "",
              "* DATA THROUGH 50 OHM, CML LEVELS", ".param vh={vdd} vl={vdd-0.3*vdd/0.7}"]
     for stream in ("main", "post"):
         bits = [getattr(s, stream) for s in states]
@@ -285,7 +286,7 @@ def run_driver(folder, header, netlist, states, first=0):
     """
     order = rotated(len(DRIVER_RUNS), first)
     log, _ = run_first(folder, "bias", [lanedeck.bias_deck(header, netlist)])
-    bias = lanedeck.bias_values(log)
+    bias = lanedeck.bias_nets(lanedeck.bias_values(log))
     texts = [driver_deck(header, netlist, states, step=DRIVER_RUNS[k][0], edge=DRIVER_RUNS[k][1],
                          options=DRIVER_RUNS[k][2], bias=bias)[0] for k in order]
     # Some seeds of a changed netlist find no operating point even from the bias cell's own, so the
@@ -542,7 +543,8 @@ def step_deck(header, netlist, ratio=2.0, waveform="step.txt", step=2e-12, bias=
     enables = POST_ENABLES[float(ratio)]
     edge = 10e-12
     lines = [f"driver wake and step responses at ratio {ratio:g}", *includes(header, netlist), "",
-             "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcs vbref bias", "",
+             "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcsclock vbref bias",
+             "Xreplica vdd 0 vbref vbcs bias_replica", "",
              "* DATA THROUGH 50 OHM, CML LEVELS", ".param vh={vdd} vl={vdd-0.3*vdd/0.7}"]
     for stream, start in (("main", MAIN_STEP), ("post", POST_STEP)):
         lines += [f"V{stream}p {stream}psrc 0 pwl(0 {{vl}} {start - edge / 2:.5e} {{vl}} {start + edge / 2:.5e} {{vh}})",

@@ -284,7 +284,7 @@ def measure_corner(env, netlist, folder):
     texts = [decks.step_deck(env.header, netlist, STEP_RATIO, step=step) for step in (2e-12, 1.5e-12, 2.5e-12)]
     # A seed whose operating point fails takes the bias cell's own as a nodeset
     log, _ = decks.run_first(folder, "bias", [lanedeck.bias_deck(env.header, netlist)])
-    bias = lanedeck.bias_values(log)
+    bias = lanedeck.bias_nets(lanedeck.bias_values(log))
     texts.append(decks.step_deck(env.header, netlist, STEP_RATIO, bias=bias))
     log = decks.run(folder, "step", texts[0], fallbacks=texts[1:])
     step = decks.read_step(folder / "step.txt", log)

@@ -28,7 +28,7 @@ SETTLE = 400e-12  # the duty cycle holds to 0.002 ps from 400 ps on at tt
 STEP = 0.5e-12  # within 0.003 ps of a 0.25 ps step at tt
 MIN_PERIODS = 4
 CELLS = ("predriver.sp", "predriver_last.sp", "slice.sp", "slice_main.sp", "offset_dac.sp", "tap_dac.sp",
-         "cmos_inv.sp", "bias.sp", "levels/driver.sp")
+         "cmos_inv.sp", "bias.sp", "bias_replica.sp", "levels/driver.sp")
 SAVED = ("v(txp)", "v(txn)", "v(xdrv.main2p)", "v(xdrv.main2n)", "v(xdrv.post2p)", "v(xdrv.post2n)")
 
 
@@ -151,7 +151,8 @@ def deck(periods=PERIODS, step=STEP, circuits="circuits"):
         *(f".include {circuits}/{cell}" for cell in CELLS), "",
         ".param posts=0 offc=0 tapc=0",
         ".param vh={vdd} vl={vdd-0.3*vdd/0.7}", "",
-        "* BIAS", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcs vbref bias", "",
+        "* BIAS", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcsclock vbref bias",
+        "Xreplica vdd 0 vbref vbcs bias_replica", "",
         "* SUPPLY", "Vdd vdd 0 {vdd}", "",
         "* DATA",
         "* 1010 at 25 Gb/s with 10 ps source edges behind 50 ohm. The post stream is the main stream",

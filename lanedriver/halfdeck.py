@@ -39,21 +39,21 @@ def _common(header, netlist, bias_start, vdd):
     lines = [f".include {header}", f".include {netlist}", f".include {lanedeck.CHANNEL}", "",
              "* SUPPLY AND REFERENCE CURRENT", "Vdd vdd 0 {vdd}", "Vrx vddrx 0 {vdd}",
              "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
-             "Xbias vdd 0 iref_node vbcs vbref bias", ""]
+             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica", ""]
     rise = EDGE / 0.8
     lines += [*benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad"), "",
               "* HOST RESET AND HALF SPEED",
               f"Vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE:.4e} {{vdd}} {RST_RELEASE + rise:.4e} 0)",
               "Rrst rst_src rst 100", "Vhalf half_src 0 {vdd}", "Rhalf half_src half 100", "",
               "* CLOCK PATH",
-              "Xclkin vdd 0 ckp_pad ckn_pad vbcs cinp cinn clk_in",
+              "Xclkin vdd 0 ckp_pad ckn_pad vbcsclock cinp cinn clk_in",
               "Xprescaler vdd 0 cinp cinn rst chalfp chalfn div2",
-              "Xratemux vdd 0 vbcs cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
+              "Xratemux vdd 0 vbcsclock cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
               "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2",
               "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2", ""]
     # The input's centre tap starts at its divider's 6/7 of vdd, because from 0 V its 500 fF take
     # 2.5 ns to charge and the prescaler runs free until then
-    start = dict((net.removeprefix("xlane."), value) for net, value in bias_start.items())
+    start = lanedeck.part_start(bias_start)
     start.update({f"xclkin.{net}": vdd * 6 / 7 for net in ("centre", "inp", "inn")})
     return lines, ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items())
 

@@ -16,13 +16,18 @@ LEVELS = [
     "circuits/levels/ser_tree.sp",
     "circuits/levels/final_stage.sp",
     "circuits/levels/driver.sp",
+    "circuits/levels/tx_clock.sp",
+    "circuits/levels/tx_data.sp",
     "circuits/levels/tx_lane.sp",
 ]
 CHANNEL = "channel/channel.sp"
 
 # Bias nets at their typical values (bias block bench); the lane bench replaces them with the
 # corner's own operating point
-BIAS_START = {"xlane.vbcs": 0.43, "xlane.vbref": 0.47}
+BIAS_START = {"xlane.vbcsclock": 0.43, "xlane.xdata.vbcs": 0.43, "xlane.vbref": 0.47}
+
+# Replica loop nodes, named as in the bias cell's lower half
+REPLICA_NODES = ("target", "replica", "common", "mirror", "stage1", "amptail")
 
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)
 POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
@@ -167,10 +172,38 @@ def bias_values(log_text):
             values[name] = float(text)
         except ValueError:
             raise ValueError(f"bias operating point: cannot read {line.strip()!r}") from None
-    missing = [net for net in ("vbcs", "vbref", "iref_node") if net not in values]
-    if missing or len(values) < 4:
-        raise ValueError(f"bias operating point: {', '.join(missing) or 'internal nodes'} not in the printout")
+    required = ["vbcs", "vbref", "iref_node", *(f"xbias.{node}" for node in REPLICA_NODES)]
+    missing = [net for net in required if net not in values]
+    if missing:
+        raise ValueError(f"bias operating point: {', '.join(missing)} not in the printout")
     return values
+
+
+def bias_nets(values):
+    """Bias deck values on the nets of a deck that is biased as the lane is.
+
+    The bias cell (Xbias) drives vbref and the clock path's vbcsclock, and the replica loop
+    (Xreplica) on vbref drives the pre-drivers' vbcs. The replica is the bias cell's lower half, so
+    its nodes start at that half's values.
+    """
+    nets = {"iref_node": values["iref_node"], "vbref": values["vbref"],
+            "vbcsclock": values["vbcs"], "vbcs": values["vbcs"]}
+    nets.update((net, value) for net, value in values.items() if net.startswith("xbias."))
+    nets.update((f"xreplica.{node}", values[f"xbias.{node}"]) for node in REPLICA_NODES)
+    return nets
+
+
+# Bias nets of a part deck against those of the lane, whose bias cell sits in tx_clock and whose
+# replica loop sits in tx_data. A name ending in a period stands for the nodes inside an instance.
+LANE_NETS = {"iref_node": "iref_node", "vbref": "xlane.vbref", "vbcsclock": "xlane.vbcsclock",
+             "vbcs": "xlane.xdata.vbcs", "xbias.": "xlane.xclock.xbias.", "xreplica.": "xlane.xdata.xreplica."}
+
+
+def _renamed(net, names):
+    for old, new in names.items():
+        if net == old or (old.endswith(".") and net.startswith(old)):
+            return new + net.removeprefix(old)
+    raise ValueError(f"bias start: {net} is not a bias net")
 
 
 def bias_start(log_text):
@@ -178,7 +211,13 @@ def bias_start(log_text):
 
     The slow reference loop then starts where it settles, instead of trimming for tens of ns.
     """
-    return {(net if net == "iref_node" else f"xlane.{net}"): value for net, value in bias_values(log_text).items()}
+    return {_renamed(net, LANE_NETS): value for net, value in bias_nets(bias_values(log_text)).items()}
+
+
+def part_start(start):
+    """Lane .ic values (bias_start) on the nets of a part deck (bias_nets)."""
+    names = {lane: part for part, lane in LANE_NETS.items()}
+    return {_renamed(net, names): value for net, value in start.items()}
 
 
 def deck(setup, header, netlist, waveform_file="lane.txt"):
@@ -210,7 +249,7 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
 
 
 # Final-stage and first-divider clock (ckf) and prescaler clock (cin), one side each
-CLOCK_NETS = ["xlane.ckfp", "xlane.cinp"]
+CLOCK_NETS = ["xlane.ckfp", "xlane.xclock.cinp"]
 # Final-stage clock and inputs, differential, for its setup and hold margins
-FINAL_INPUTS = ["xlane.ckf", "xlane.s4even", "xlane.s4odd"]
+FINAL_INPUTS = ["xlane.ckf", "xlane.xdata.s4even", "xlane.xdata.s4odd"]
 WAVEFORM_COLUMNS = ["rx", "tx", "i_vdd", "i_rx", "wclk", "ckf", "cin", "ckf_diff", "even", "odd"]

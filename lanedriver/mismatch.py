@@ -90,9 +90,10 @@ def fins(tokens):
 
 
 class _Writer:
-    def __init__(self, subcircuits, seed):
+    def __init__(self, subcircuits, seed, reseed=None):
         self.subcircuits = subcircuits
         self.random = np.random.default_rng(seed) if seed else None
+        self.reseed = {name.lower(): value for name, value in (reseed or {}).items()}
         self.first_copy = {}    # cell (lower case) -> its first copy
         self.bodies = {}        # emitted name -> (header tokens, body lines)
 
@@ -118,11 +119,24 @@ class _Writer:
                     if copy in self.bodies:
                         raise ValueError(f"two instances of {target} would share the copy {copy}")
                     self.first_copy.setdefault(target.lower(), copy)
-                    self.emit(target, copy, place)
+                    if not path and tokens[0].lower() in self.reseed:
+                        self.emit_reseeded(target, copy, place, *self.reseed[tokens[0].lower()])
+                    else:
+                        self.emit(target, copy, place)
                     position = len(tokens) - 1 - [t.lower() for t in reversed(tokens)].index(target.lower())
                     tokens = tokens[:position] + [copy] + tokens[position + 1:]
             body.append(" ".join(tokens))
         self.bodies[emitted_name.lower()] = (header, body)
+
+    def emit_reseeded(self, name, emitted_name, path, seed, skipped):
+        """One instance's subtree from its own seed, after that seed's first draws for skipped cells."""
+        main = self.random
+        if main is not None:
+            self.random = np.random.default_rng(seed)
+            for _ in range(sum(draw_count(self.subcircuits, cell) for cell in skipped)):
+                self.random.normal(0.0, 1.0)
+        self.emit(name, emitted_name, path)
+        self.random = main
 
     def text(self, name, emitted_name=None):
         header, body = self.bodies[name.lower()]
@@ -130,18 +144,49 @@ class _Writer:
         return [" ".join([header[0], emitted_name, *header[2:]]), *body, f".ends {emitted_name}", ""]
 
 
-def seeded(text, seed, top=TOP):
+def draw_count(subcircuits, name):
+    """FinFETs under one cell, every instance counted, the kit's cells excepted."""
+    cell = subcircuits[name.lower()]
+    if cell.kit:
+        return 0
+    count = 0
+    for tokens in cell.statements:
+        letter = tokens[0][0].upper()
+        if letter == "N":
+            count += 1
+        elif letter == "X":
+            target = instance_target(tokens)
+            if target.lower() not in subcircuits:
+                raise ValueError(f"{name}: {tokens[0]} uses {target}, which is not defined")
+            count += draw_count(subcircuits, target)
+    return count
+
+
+def seeded(text, seed, top=TOP, reseed=None):
     """The netlist with its own hierarchy made unique per instance and a delvtrand on every FinFET.
 
     Draws come from default_rng(seed) in depth-first order from top, then from each cell that top
     does not reach, in the order of the file. A cell's own name keeps the draws of its first
     instance under top, so a block bench and the whole lane see the same devices. Seed 0 writes
     the same hierarchy with no mismatch.
+
+    reseed maps an instance of top to (seed, cells): its subtree draws from that seed, after the
+    draws that the listed cells take first. A pair's second lane ("xdata1": (2, ["tx_clock"])) so
+    carries exactly the devices that tx_lane at seed 2 gives its tx_data.
     """
     if seed < 0:
         raise ValueError(f"seed {seed} is negative")
+    if any(value[0] < 1 for value in (reseed or {}).values()):
+        raise ValueError(f"a lane's own seed in {reseed} is not positive")
     cards, subcircuits = parse(text)
-    writer = _Writer(subcircuits, seed)
+    if reseed and not seed:
+        raise ValueError("a netlist without mismatch (seed 0) has no lane to reseed")
+    top_cell = subcircuits.get(top.lower())
+    names = {tokens[0].lower() for tokens in top_cell.statements} if top_cell else set()
+    missing = [name for name in (reseed or {}) if name.lower() not in names]
+    if missing:
+        raise ValueError(f"{top} has no instance {', '.join(missing)} to reseed")
+    writer = _Writer(subcircuits, seed, reseed)
     roots = [key for key in subcircuits if not subcircuits[key].kit]
     if top.lower() in subcircuits:
         roots.remove(top.lower())
@@ -164,7 +209,7 @@ def seeded(text, seed, top=TOP):
     return "\n".join(lines) + "\n"
 
 
-def write(sources, seed, target, top=TOP):
+def write(sources, seed, target, top=TOP, reseed=None):
     """Seeded copy of the concatenated source files (cells netlist first, then the level files)."""
     texts = []
     for source in sources:
@@ -173,5 +218,5 @@ def write(sources, seed, target, top=TOP):
             raise FileNotFoundError(f"netlist file not found: {path}")
         texts.append(path.read_text(errors="replace"))
     target = Path(target)
-    target.write_text(seeded("\n".join(texts), seed, top))
+    target.write_text(seeded("\n".join(texts), seed, top, reseed))
     return target

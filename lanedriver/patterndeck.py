@@ -70,20 +70,20 @@ def _clock_path(header, netlist, bias_start, vdd):
     lines = [f".include {header}", f".include {netlist}", "",
              "* SUPPLY AND REFERENCE CURRENT", "Vdd vdd 0 {vdd}",
              "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
-             "Xbias vdd 0 iref_node vbcs vbref bias", "",
+             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica", "",
              *benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad"), "",
              "* HOST RESET, FULL SPEED",
              f"Vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE:.4e} {{vdd}} {RST_RELEASE + rise:.4e} 0)",
              "Rrst rst_src rst 100", "Vhalf half_src 0 0", "Rhalf half_src half 100", "",
              "* CLOCK PATH",
-             "Xclkin vdd 0 ckp_pad ckn_pad vbcs cinp cinn clk_in",
+             "Xclkin vdd 0 ckp_pad ckn_pad vbcsclock cinp cinn clk_in",
              "Xprescaler vdd 0 cinp cinn rst chalfp chalfn div2",
-             "Xratemux vdd 0 vbcs cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
+             "Xratemux vdd 0 vbcsclock cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
              "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2",
              "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2", ""]
     # The input's centre tap starts at its divider's 6/7 of vdd, because from 0 V its 500 fF take
     # 2.5 ns to charge and the prescaler runs free until then
-    start = {net.removeprefix("xlane."): value for net, value in bias_start.items()}
+    start = lanedeck.part_start(bias_start)
     start.update({f"xclkin.{net}": vdd * 6 / 7 for net in ("centre", "inp", "inn")})
     return lines, ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items())
 
@@ -133,12 +133,13 @@ def impedance_deck(header, netlist, ratio, codes, waveform, bias=None, klu=True)
 
     A differential probe current of 1 A goes into txp and out of txn, so v(txp)-v(txn) is the
     differential impedance of driver, comparator and bench load together. The fallback for a seed
-    whose operating point fails takes bias, the bias deck's operating point by net
-    (lanedeck.bias_values), as a nodeset and ngspice's own sparse solver in place of KLU.
+    whose operating point fails takes bias, the bias deck's operating point on this deck's nets
+    (lanedeck.bias_nets), as a nodeset and ngspice's own sparse solver in place of KLU.
     """
     lines = [f"lanedriverslice driver output impedance at ratio {ratio:g}", f".include {header}",
              f".include {netlist}", "", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}",
-             "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg", "Xbias vdd 0 iref_node vbcs vbref bias", "",
+             "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
+             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica", "",
              "* PRE-DRIVER INPUTS HELD AT 1 THROUGH 200 OHM, CML LEVELS",
              "Vhigh high 0 {vdd}", "Vlow low 0 {vdd-0.3*vdd/0.7}",
              "Rmainp high mainp 200", "Rmainn low mainn 200", "Rpostp high postp 200", "Rpostn low postn 200", ""]
@@ -226,7 +227,7 @@ def pad_pattern(header, netlist, vdd, folder, run, ratio, codes, bias_start):
     folder.mkdir(parents=True, exist_ok=True)
     # KLU found the operating point singular for a seed at ff, where the sparse solver from the bias
     # cell's own operating point converges
-    bias = {net.removeprefix("xlane."): value for net, value in bias_start.items()}
+    bias = lanedeck.part_start(bias_start)
     try:
         run(folder, "impedance", impedance_deck(header, netlist, ratio, codes, "impedance.txt"))
     except (SystemExit, RuntimeError):

@@ -548,17 +548,19 @@ def test_table_has_one_line_a_seed():
 
 def test_driver_deck_seeds_its_operating_point_from_the_bias():
     states = [decks.DriverState(ratio=1.0, idle=1, offset=0)]
-    bias = {"iref_node": 0.4, "vbcs": 0.43, "vbref": 0.47, "xbias.fold": 0.41}
+    bias = {"iref_node": 0.4, "vbcsclock": 0.43, "vbcs": 0.44, "vbref": 0.47, "xbias.fold": 0.41,
+            "xreplica.stage1": 0.32}
     text, _ = decks.driver_deck("header.spice", "cells.spice", states, bias=bias)
     line = next(l for l in text.splitlines() if l.startswith(".nodeset"))
     assert "v(iref)=0.4" in line and "v(xbias.fold)=0.41" in line and "iref_node" not in line
+    assert "v(vbcsclock)=0.43" in line and "v(vbcs)=0.44" in line and "v(xreplica.stage1)=0.32" in line
     plain, _ = decks.driver_deck("header.spice", "cells.spice", states)
     assert ".nodeset" not in plain
 
 
 def test_driver_deck_from_zero_sets_the_bias_nodes():
     states = [decks.DriverState(ratio=1.0, idle=1, offset=0)]
-    bias = {"iref_node": 0.4, "vbcs": 0.43, "vbref": 0.47}
+    bias = {"iref_node": 0.4, "vbcsclock": 0.43, "vbcs": 0.43, "vbref": 0.47}
     text, _ = decks.driver_deck("header.spice", "cells.spice", states, bias=bias, from_zero=True)
     assert any(l.startswith(".ic ") and "v(vbref)=0.47" in l for l in text.splitlines())
     assert decks.starts_without_op(text)

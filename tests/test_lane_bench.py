@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "lane.py"
 
 BIAS_PRINTOUT = ("iref_node = 4.000000e-01\nvbcs = 4.300000e-01\nvbref = 4.680000e-01\n"
-                 "xbias.common = 2.460000e-01\n")
+                 "xbias.amptail = 1.240000e-01\nxbias.common = 2.460000e-01\nxbias.mirror = 2.780000e-01\n"
+                 "xbias.replica = 3.960000e-01\nxbias.stage1 = 3.180000e-01\nxbias.target = 4.000000e-01\n")
 CODES = {"offset": {"2": 5}, "tap": {"2": -7}, "cmptrim": {"parked": 3}}
 
 
@@ -107,7 +108,9 @@ def test_calibration_sets_the_codes_of_the_lane_ratio(calibration):
     setup = calibration.setup
     assert (setup.offset_code, setup.tap_code, setup.cmptrim_code) == (5, -7, 3)
     assert setup.levels == []
-    assert setup.bias_start["xlane.vbcs"] == pytest.approx(0.43)
+    assert setup.bias_start["xlane.vbcsclock"] == pytest.approx(0.43)
+    assert setup.bias_start["xlane.xdata.vbcs"] == pytest.approx(0.43)
+    assert setup.bias_start["xlane.xdata.xreplica.common"] == pytest.approx(0.246)
     assert setup.bias_start["xlane.vbref"] == pytest.approx(0.468)
     assert calibration.params.pattern == "pattern section"
 

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from lanedriver import lanedeck
+from lanedriver import blockdecks, duty, halfdeck, lanedeck, patterndeck, timing
 
 PRINTOUT = """Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
 iref_node = 4.1299549837e-01
@@ -8,27 +10,59 @@ n.xbias.namptail#di = 2.9774618172e-08
 vbcs = 4.4464974436e-01
 vbref = 5.2628601519e-01
 vdd = 6.6500000000e-01
+xbias.amptail = 1.2400000000e-01
+xbias.common = 2.4600000000e-01
 xbias.fold = 3.8931875217e-01
+xbias.mirror = 2.7800000000e-01
 xbias.refgate = 5.2628601862e-01
+xbias.replica = 3.9600000000e-01
+xbias.stage1 = 3.1800000000e-01
+xbias.target = 4.0000000000e-01
 """
 
 
 def test_bias_start_takes_ports_and_inner_nodes():
     start = lanedeck.bias_start(PRINTOUT)
-    assert start == {"iref_node": pytest.approx(0.41299549837), "xlane.vbcs": pytest.approx(0.44464974436),
-                     "xlane.vbref": pytest.approx(0.52628601519), "xlane.xbias.fold": pytest.approx(0.38931875217),
-                     "xlane.xbias.refgate": pytest.approx(0.52628601862)}
+    assert start["iref_node"] == pytest.approx(0.41299549837)
+    assert start["xlane.vbref"] == pytest.approx(0.52628601519)
+    assert start["xlane.xclock.xbias.fold"] == pytest.approx(0.38931875217)
+    assert start["xlane.xclock.xbias.refgate"] == pytest.approx(0.52628601862)
+    assert "xlane.vbcs" not in start and "xlane.xbias.fold" not in start
+
+
+def test_bias_start_gives_both_vbcs_nets_the_bias_cell_value():
+    start = lanedeck.bias_start(PRINTOUT)
+    assert start["xlane.vbcsclock"] == pytest.approx(0.44464974436)
+    assert start["xlane.xdata.vbcs"] == pytest.approx(0.44464974436)
+
+
+def test_replica_loop_starts_at_the_bias_cell_lower_half():
+    start = lanedeck.bias_start(PRINTOUT)
+    replica = {net.removeprefix("xlane.xdata.xreplica."): value for net, value in start.items()
+               if net.startswith("xlane.xdata.xreplica.")}
+    assert replica == {"target": pytest.approx(0.4), "replica": pytest.approx(0.396), "common": pytest.approx(0.246),
+                       "mirror": pytest.approx(0.278), "stage1": pytest.approx(0.318), "amptail": pytest.approx(0.124)}
+    # Only the replica's own nodes are copied, never the upper half of the bias cell
+    assert "xlane.xdata.xreplica.fold" not in start
+    assert len(start) == 3 + 1 + 8 + 6
 
 
 def test_bias_start_lands_in_the_deck(tmp_path):
     setup = lanedeck.LaneSetup(bias_start=lanedeck.bias_start(PRINTOUT))
     text = lanedeck.deck(setup, "header.spice", "cells.spice")
-    assert "v(xlane.xbias.refgate)=0.526286" in text and "v(xlane.vbref)=0.526286" in text
+    assert "v(xlane.xclock.xbias.refgate)=0.526286" in text and "v(xlane.vbref)=0.526286" in text
+    assert "v(xlane.xdata.xreplica.stage1)=0.318" in text and "v(xlane.xdata.vbcs)=0.44465" in text
 
 
 def test_bias_start_without_vbref_fails():
     with pytest.raises(ValueError, match="vbref"):
         lanedeck.bias_start(PRINTOUT.replace("vbref =", "vbrefx ="))
+
+
+@pytest.mark.parametrize("node", lanedeck.REPLICA_NODES)
+def test_bias_start_without_a_replica_node_fails(node):
+    with pytest.raises(ValueError, match=f"xbias.{node} not in"):
+        lanedeck.bias_start(re.sub(rf"(?m)^xbias\.{node} = .*\n", "", PRINTOUT))
 
 
 def test_bias_start_refuses_a_garbled_value():
@@ -38,8 +72,107 @@ def test_bias_start_refuses_a_garbled_value():
 
 def test_bias_values_keep_the_bias_deck_names():
     values = lanedeck.bias_values(PRINTOUT)
-    assert set(values) == {"iref_node", "vbcs", "vbref", "xbias.fold", "xbias.refgate"}
+    assert set(values) == {"iref_node", "vbcs", "vbref", "xbias.fold", "xbias.refgate",
+                           *(f"xbias.{node}" for node in lanedeck.REPLICA_NODES)}
     assert values["vbcs"] == pytest.approx(0.44464974436)
+
+
+def test_part_decks_take_the_lane_start_on_their_own_nets():
+    nets = lanedeck.part_start(lanedeck.bias_start(PRINTOUT))
+    assert nets == lanedeck.bias_nets(lanedeck.bias_values(PRINTOUT))
+    assert nets["vbcsclock"] == pytest.approx(0.44464974436) and nets["vbcs"] == pytest.approx(0.44464974436)
+    assert nets["xbias.fold"] == pytest.approx(0.38931875217) and nets["xreplica.target"] == pytest.approx(0.4)
+
+
+def test_part_start_refuses_a_net_outside_the_bias():
+    with pytest.raises(ValueError, match="xlane.xdata.s4evenp"):
+        lanedeck.part_start({"xlane.vbref": 0.5, "xlane.xdata.s4evenp": 0.6})
+    with pytest.raises(ValueError, match="xlane.vbcs "):
+        lanedeck.part_start({"xlane.vbcs": 0.43})
+
+
+def test_levels_hold_both_halves_before_the_lane():
+    levels = lanedeck.LEVELS
+    assert levels[-3:] == ["circuits/levels/tx_clock.sp", "circuits/levels/tx_data.sp", "circuits/levels/tx_lane.sp"]
+
+
+def test_lane_nets_inside_the_halves_carry_their_instance():
+    assert lanedeck.CLOCK_NETS == ["xlane.ckfp", "xlane.xclock.cinp"]
+    assert lanedeck.FINAL_INPUTS == ["xlane.ckf", "xlane.xdata.s4even", "xlane.xdata.s4odd"]
+    text = lanedeck.deck(lanedeck.LaneSetup(), "header.spice", "cells.spice")
+    assert "v(xlane.xdata.s4evenp)-v(xlane.xdata.s4evenn)" in text and "v(xlane.xclock.cinp)" in text
+
+
+# PART DECKS ARE BIASED AS THE LANE IS
+
+CLOCK_CELLS = ("clk_in", "rate_mux")
+
+
+def bias_wiring(text):
+    """Faults in the bias wiring of a part deck: the clock path on the bias cell's vbcs, the driver or
+    pre-drivers on the vbcs of a replica loop on vbref."""
+    faults = []
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    bias = [words for words in lines if words[-1] == "bias"]
+    replica = [words for words in lines if words[-1] == "bias_replica"]
+    if len(bias) != 1 or len(replica) != 1:
+        return [f"{len(bias)} bias and {len(replica)} bias_replica instances"]
+    clock_vbcs, vbref = bias[0][4:6]
+    if replica[0][1:5] != ["vdd", "0", vbref, replica[0][4]] or replica[0][4] == clock_vbcs:
+        faults.append(f"replica {' '.join(replica[0])} is not on the bias cell's vbref with its own vbcs")
+    data_vbcs = replica[0][4]
+    for words in lines:
+        if words[-1] in CLOCK_CELLS and clock_vbcs not in words:
+            faults.append(f"{words[0]} is not on the bias cell's vbcs")
+        if words[-1] in ("driver", "predriver", "predriver_last") and words[3] != data_vbcs:
+            faults.append(f"{words[0]} is not on the replica's vbcs")
+    if not any(words[-1] in ("driver", "predriver", "predriver_last") for words in lines):
+        faults.append("no driver or pre-driver")
+    return faults
+
+
+def part_decks():
+    start = lanedeck.bias_start(PRINTOUT)
+    nets = lanedeck.bias_nets(lanedeck.bias_values(PRINTOUT))
+    states = [blockdecks.DriverState()]
+    return {
+        "pattern": patterndeck.pattern_deck("h", "c", start, 0.7, 2.0, patterndeck.Codes(), 1.8e-9, "p.txt"),
+        "impedance": patterndeck.impedance_deck("h", "c", 2.0, patterndeck.Codes(), "z.txt", bias=nets),
+        "half": halfdeck.half_deck(halfdeck.HalfSetup(), "h", "c", start, 0.7, 2e-9, "half.txt"),
+        "driver": blockdecks.driver_deck("h", "c", states, bias=nets)[0],
+        "step": blockdecks.step_deck("h", "c", bias=nets),
+        "timing": timing.timing_deck(timing.SPEEDS["full"]),
+        "duty": duty.deck(),
+    }
+
+
+@pytest.mark.parametrize("name", list(part_decks()))
+def test_part_deck_feeds_the_pre_drivers_from_a_replica(name):
+    assert bias_wiring(part_decks()[name]) == []
+
+
+def test_a_driver_on_the_clock_vbcs_is_caught():
+    text = part_decks()["driver"]
+    line = next(l for l in text.splitlines() if l.startswith("Xdrv "))
+    assert bias_wiring(text.replace(line, line.replace(" vbcs ", " vbcsclock ", 1)))
+
+
+def test_a_clock_path_on_the_replica_is_caught():
+    text = part_decks()["half"]
+    assert bias_wiring(text.replace("Xclkin vdd 0 ckp_pad ckn_pad vbcsclock", "Xclkin vdd 0 ckp_pad ckn_pad vbcs"))
+
+
+def test_a_replica_on_another_reference_is_caught():
+    text = part_decks()["timing"]
+    assert bias_wiring(text.replace("Xreplica vdd 0 vbref vbcs", "Xreplica vdd 0 vbcsclock vbcs"))
+    assert bias_wiring(text.replace("Xreplica vdd 0 vbref vbcs bias_replica\n", ""))
+
+
+@pytest.mark.parametrize("name", ["pattern", "half", "driver", "step", "impedance"])
+def test_part_deck_starts_the_replica_loop(name):
+    text = part_decks()[name]
+    card = next(l for l in text.splitlines() if l.startswith((".ic ", ".nodeset ")))
+    assert "v(xreplica.stage1)=0.318" in card and "v(vbcsclock)=0.44465" in card and "v(vbcs)=0.44465" in card
 
 
 def test_deck_keeps_the_2_ps_step_and_prints_its_cost():

@@ -116,3 +116,75 @@ def test_undefined_instance_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         mismatch.write([tmp_path / "none.spice"], 1, tmp_path / "out.spice")
+
+
+# PAIR WITH A SECOND SEED
+PAIR_CELLS = """
+.subckt pairlet vdd vss a b
+N1 a b vss vss nmos_lvt l=21n nfin=4
+N2 b a vss vss nmos_lvt l=21n nfin=8
+.ends pairlet
+.subckt clockpart vdd vss a
+X1 vdd vss a a pairlet
+N3 a a vss vss nmos_lvt l=21n nfin=2
+.ends clockpart
+.subckt datapart vdd vss a
+X1 vdd vss a a pairlet
+X2 vdd vss a a pairlet
+.ends datapart
+.subckt onelane vdd vss a
+Xclock vdd vss a clockpart
+Xdata vdd vss a datapart
+.ends onelane
+.subckt twolanes vdd vss a
+Xclock vdd vss a clockpart
+Xdata0 vdd vss a datapart
+N9 a a vss vss nmos_lvt l=21n nfin=2
+Xdata1 vdd vss a datapart
+.ends twolanes
+"""
+
+
+def draws_of(text, prefix):
+    found, cell = {}, None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            cell = line.split()[1]
+        match = re.search(r"delvtrand=(\S+)", line)
+        # Cells that top does not reach are written too, under their own root's name
+        if cell is None or "__onelane" in cell or "__twolanes" in cell:
+            continue
+        if match and (cell.endswith(prefix) or f"{prefix}__" in cell):
+            found[(cell.replace(prefix, ""), line.split()[0])] = float(match.group(1))
+    return found
+
+
+def test_second_lane_carries_its_own_seed_draws():
+    pair = mismatch.seeded(PAIR_CELLS, 1, top="twolanes", reseed={"Xdata1": (2, ["clockpart"])})
+    lane1 = mismatch.seeded(PAIR_CELLS, 1, top="onelane")
+    lane2 = mismatch.seeded(PAIR_CELLS, 2, top="onelane")
+    assert len(draws_of(pair, "__xdata1")) == 4
+    assert draws_of(pair, "__xdata0") == draws_of(lane1, "__xdata")
+    assert draws_of(pair, "__xdata1") == draws_of(lane2, "__xdata")
+    assert draws_of(pair, "__xclock") == draws_of(lane1, "__xclock")
+    assert draws_of(pair, "__xdata1") != draws_of(pair, "__xdata0")
+
+
+def test_second_lane_skips_exactly_the_clock_draws():
+    # Skipping nothing shifts lane 1 by the clock part's three draws
+    pair = mismatch.seeded(PAIR_CELLS, 1, top="twolanes", reseed={"Xdata1": (2, [])})
+    lane2 = mismatch.seeded(PAIR_CELLS, 2, top="onelane")
+    assert draws_of(pair, "__xdata1") != draws_of(lane2, "__xdata")
+    assert mismatch.draw_count(mismatch.parse(PAIR_CELLS)[1], "clockpart") == 3
+
+
+def test_reseed_of_a_missing_instance_fails():
+    with pytest.raises(ValueError, match="no instance"):
+        mismatch.seeded(PAIR_CELLS, 1, top="twolanes", reseed={"Xdata2": (2, ["clockpart"])})
+
+
+def test_reseed_without_mismatch_or_with_seed_zero_fails():
+    with pytest.raises(ValueError):
+        mismatch.seeded(PAIR_CELLS, 0, top="twolanes", reseed={"Xdata1": (2, ["clockpart"])})
+    with pytest.raises(ValueError):
+        mismatch.seeded(PAIR_CELLS, 1, top="twolanes", reseed={"Xdata1": (0, ["clockpart"])})

@@ -8,7 +8,8 @@ from model import pulse
 
 UI = patterndeck.UI
 CODES = patterndeck.Codes(offset=-5, tap=3, cmptrim=18)
-BIAS = {"iref_node": 0.4, "xlane.vbcs": 0.44, "xlane.xbias.fold": 0.39}
+BIAS = {"iref_node": 0.4, "xlane.vbcsclock": 0.43, "xlane.xdata.vbcs": 0.44, "xlane.xclock.xbias.fold": 0.39,
+        "xlane.xdata.xreplica.target": 0.41}
 
 
 # DECKS
@@ -33,7 +34,8 @@ def test_pattern_deck_holds_the_lane_load_and_codes():
     # Ratio 2 enables post slices 9 to 11, and the dividers run
     assert "Vpost0 post0 0 {vdd*1}" in text and "Vpost3 post3 0 {vdd*0}" in text
     assert "Vhalf half_src 0 0" in text and "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2" in text
-    assert "v(vbcs)=0.44" in text and "v(xbias.fold)=0.39" in text
+    assert "v(vbcs)=0.44" in text and "v(vbcsclock)=0.43" in text and "v(xbias.fold)=0.39" in text
+    assert "v(xreplica.target)=0.41" in text
 
     # Every data source goes through 200 ohm to its 4:2 input
     for name in patterndeck.INPUTS.values():

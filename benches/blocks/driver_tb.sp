@@ -8,6 +8,7 @@ driver block bench
 .include circuits/tap_dac.sp
 .include circuits/cmos_inv.sp
 .include circuits/bias.sp
+.include circuits/bias_replica.sp
 .include circuits/levels/driver.sp
 
 * STATE
@@ -16,7 +17,8 @@ driver block bench
 
 * BIAS
 Iref vdd iref 100u
-Xbias vdd 0 iref vbcs vbref bias
+Xbias vdd 0 iref vbcsclock vbref bias
+Xreplica vdd 0 vbref vbcs bias_replica
 
 * BIAS NODESET
 * Every operating point after the first starts from the bias cell's solution of the first, because
@@ -25,15 +27,19 @@ Xbias vdd 0 iref vbcs vbref bias
 .param bias_iref=0.400 bias_vbref=0.468 bias_vbcs=0.430 bias_irefsource=0.200 bias_fold=0.407
 + bias_foldsource=0.200 bias_pfoldsource=0.620 bias_pcopysource=0.620 bias_folddrain=0.477 bias_copydrain=0.477
 + bias_refsource=0.372 bias_refgate=0.468 bias_copymirror=0.449 bias_copyamptail=0.254 bias_copyampsource=0.170
-+ bias_target=0.400 bias_replica=0.396 bias_common=0.246 bias_mirror=0.278 bias_stage1=0.318
-+ bias_amptail=0.124
-.nodeset v(iref)={bias_iref} v(vbref)={bias_vbref} v(vbcs)={bias_vbcs}
++ bias_target=0.400 bias_replicanode=0.396 bias_common=0.246 bias_mirror=0.278 bias_stage1=0.318
++ bias_amptail=0.124 replica_vbcs=0.430 replica_target=0.400 replica_replica=0.396 replica_common=0.246
++ replica_mirror=0.278 replica_stage1=0.318 replica_amptail=0.124
+.nodeset v(iref)={bias_iref} v(vbref)={bias_vbref} v(vbcsclock)={bias_vbcs}
 + v(xbias.irefsource)={bias_irefsource} v(xbias.fold)={bias_fold} v(xbias.foldsource)={bias_foldsource}
 + v(xbias.pfoldsource)={bias_pfoldsource} v(xbias.pcopysource)={bias_pcopysource} v(xbias.folddrain)={bias_folddrain}
 + v(xbias.copydrain)={bias_copydrain} v(xbias.refsource)={bias_refsource} v(xbias.refgate)={bias_refgate}
 + v(xbias.copymirror)={bias_copymirror} v(xbias.copyamptail)={bias_copyamptail} v(xbias.copyampsource)={bias_copyampsource}
-+ v(xbias.target)={bias_target} v(xbias.replica)={bias_replica} v(xbias.common)={bias_common}
++ v(xbias.target)={bias_target} v(xbias.replica)={bias_replicanode} v(xbias.common)={bias_common}
 + v(xbias.mirror)={bias_mirror} v(xbias.stage1)={bias_stage1} v(xbias.amptail)={bias_amptail}
++ v(vbcs)={replica_vbcs} v(xreplica.target)={replica_target} v(xreplica.replica)={replica_replica}
++ v(xreplica.common)={replica_common} v(xreplica.mirror)={replica_mirror} v(xreplica.stage1)={replica_stage1}
++ v(xreplica.amptail)={replica_amptail}
 
 * SUPPLY
 * The transients start from the operating point instead of a supply ramp, because the bias loop takes
@@ -109,7 +115,7 @@ set parked1 = $&tmp
 * bias nodeset from the parked operating point
 alterparam bias_iref=$&v(iref)
 alterparam bias_vbref=$&v(vbref)
-alterparam bias_vbcs=$&v(vbcs)
+alterparam bias_vbcs=$&v(vbcsclock)
 alterparam bias_irefsource=$&v(xbias.irefsource)
 alterparam bias_fold=$&v(xbias.fold)
 alterparam bias_foldsource=$&v(xbias.foldsource)
@@ -123,11 +129,18 @@ alterparam bias_copymirror=$&v(xbias.copymirror)
 alterparam bias_copyamptail=$&v(xbias.copyamptail)
 alterparam bias_copyampsource=$&v(xbias.copyampsource)
 alterparam bias_target=$&v(xbias.target)
-alterparam bias_replica=$&v(xbias.replica)
+alterparam bias_replicanode=$&v(xbias.replica)
 alterparam bias_common=$&v(xbias.common)
 alterparam bias_mirror=$&v(xbias.mirror)
 alterparam bias_stage1=$&v(xbias.stage1)
 alterparam bias_amptail=$&v(xbias.amptail)
+alterparam replica_vbcs=$&v(vbcs)
+alterparam replica_target=$&v(xreplica.target)
+alterparam replica_replica=$&v(xreplica.replica)
+alterparam replica_common=$&v(xreplica.common)
+alterparam replica_mirror=$&v(xreplica.mirror)
+alterparam replica_stage1=$&v(xreplica.stage1)
+alterparam replica_amptail=$&v(xreplica.amptail)
 alterparam offc=31
 reset
 op
