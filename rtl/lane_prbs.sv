@@ -1,7 +1,9 @@
 // Core word source: PRBS7, PRBS15 or PRBS31 words, the all-ones word of the tap steps, or zero.
 `timescale 1ps/1ps
 
-module lane_prbs (
+module lane_prbs #(
+  parameter logic [30:0] START = '1    // history at reset, bit 30 newest
+) (
   input  logic        cclk,
   input  logic        rst_n,
   input  logic        prbs_enable,     // host domain
@@ -63,7 +65,7 @@ module lane_prbs (
   // WORD REGISTER
   always_ff @(posedge cclk or negedge rst_n)
     if (!rst_n) begin
-      history <= '1;
+      history <= START;
       word    <= '0;
       source  <= 4'b0001;
     end else begin

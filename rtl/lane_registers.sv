@@ -1,4 +1,4 @@
-// Host bus register block.
+// Host registers of one lane: control, status, codes and the calibration count.
 `timescale 1ps/1ps
 
 module lane_registers (
@@ -6,24 +6,19 @@ module lane_registers (
   input  logic        rst_n,
 
   // HOST BUS
+  input  logic        bus_select,      // the access is in this lane's bank
   input  logic        bus_valid,
   input  logic        bus_write,
   input  logic [4:0]  bus_addr,
   input  logic [31:0] bus_wdata,
-  output logic [31:0] bus_rdata,
+  output logic [31:0] read_data,       // addressed register, zero outside this lane's bank
 
   // CONTROL
   output logic        start,
   output logic [1:0]  ratio_select,
-  output logic        half_request,
   output logic        idle_request,
   output logic        prbs_enable,
   output logic [1:0]  pattern,
-  output logic [15:0] wake_count,
-  output logic [15:0] settle_count,
-  output logic [15:0] clock_timeout,
-  output logic [15:0] bias_wait,
-  output logic [19:0] step_timeout,
 
   // CODES, FOUR 6-BIT FIELDS EACH
   output logic [23:0] offset_codes,
@@ -49,24 +44,14 @@ module lane_registers (
   localparam logic [4:0] OFFSETS  = 5'd2;
   localparam logic [4:0] TAPS     = 5'd3;
   localparam logic [4:0] CMPTRIMS = 5'd4;
-  localparam logic [4:0] WAKE     = 5'd5;
-  localparam logic [4:0] SETTLE   = 5'd6;
-  localparam logic [4:0] CLOCK    = 5'd7;
-  localparam logic [4:0] BIAS     = 5'd8;
-  localparam logic [4:0] STEP     = 5'd9;
   localparam logic [4:0] CALCOUNT = 5'd10;
-  localparam logic [4:0] ID       = 5'd11;
-
-  localparam logic [31:0] ID_VALUE = 32'h1a4e_0001;
 
   localparam logic [23:0] TAP_FIELDS = 24'hffffc0;   // ratio 1 has no tap
 
   logic [15:0] calibration_count;
   logic        write;
-  logic        read;
 
-  assign write = bus_valid && bus_write;
-  assign read  = bus_valid && !bus_write;
+  assign write = bus_valid && bus_write && bus_select;
 
   function automatic logic [31:0] code_word(input logic [23:0] codes);
     return {2'd0, codes[23:18], 2'd0, codes[17:12], 2'd0, codes[11:6], 2'd0, codes[5:0]};
@@ -76,38 +61,22 @@ module lane_registers (
     return {word[29:24], word[21:16], word[13:8], word[5:0]};
   endfunction
 
-  // CONTROL AND COUNTS
+  // CONTROL
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      start         <= 1'b0;
-      ratio_select  <= 2'd2;
-      half_request  <= 1'b0;
-      idle_request  <= 1'b0;
-      prbs_enable   <= 1'b1;
-      pattern       <= 2'd0;
-      wake_count    <= 16'd200;
-      settle_count  <= 16'd200;
-      clock_timeout <= 16'd1000;
-      bias_wait     <= 16'd500;
-      step_timeout  <= 20'd10000;
+      start        <= 1'b0;
+      ratio_select <= 2'd2;
+      idle_request <= 1'b0;
+      prbs_enable  <= 1'b1;
+      pattern      <= 2'd0;
     end else begin
       start <= write && bus_addr == CTRL && bus_wdata[0];
-      if (write)
-        case (bus_addr)
-          CTRL: begin
-            ratio_select <= bus_wdata[2:1];
-            half_request <= bus_wdata[3];
-            idle_request <= bus_wdata[4];
-            prbs_enable  <= bus_wdata[5];
-            pattern      <= bus_wdata[7:6];
-          end
-          WAKE:   wake_count    <= bus_wdata[15:0];
-          SETTLE: settle_count  <= bus_wdata[15:0];
-          CLOCK:  clock_timeout <= bus_wdata[15:0];
-          BIAS:   bias_wait     <= bus_wdata[15:0];
-          STEP:   step_timeout  <= bus_wdata[19:0];
-          default: ;
-        endcase
+      if (write && bus_addr == CTRL) begin
+        ratio_select <= bus_wdata[2:1];
+        idle_request <= bus_wdata[4];
+        prbs_enable  <= bus_wdata[5];
+        pattern      <= bus_wdata[7:6];
+      end
     end
 
   // CODES
@@ -133,24 +102,28 @@ module lane_registers (
       calibration_count <= calibration_count + 16'd1;
 
   // READ BACK
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      bus_rdata <= '0;
-    else if (read)
+  // CTRL[3] (half) belongs to the shared registers. The code words sit outside the mux, where
+  // Icarus takes a function's part selects without a warning.
+  logic [31:0] offset_word;
+  logic [31:0] tap_word;
+  logic [31:0] trim_word;
+
+  assign offset_word = code_word(offset_codes);
+  assign tap_word    = code_word(tap_codes);
+  assign trim_word   = code_word(trim_codes);
+
+  always_comb
+    if (!bus_select)
+      read_data = '0;
+    else
       case (bus_addr)
-        CTRL:     bus_rdata <= {24'd0, pattern, prbs_enable, idle_request, half_request, ratio_select, 1'b0};
-        STATUS:   bus_rdata <= {20'd0, words_valid, clock_present, fail_ratio, fail_code, state};
-        OFFSETS:  bus_rdata <= code_word(offset_codes);
-        TAPS:     bus_rdata <= code_word(tap_codes);
-        CMPTRIMS: bus_rdata <= code_word(trim_codes);
-        WAKE:     bus_rdata <= {16'd0, wake_count};
-        SETTLE:   bus_rdata <= {16'd0, settle_count};
-        CLOCK:    bus_rdata <= {16'd0, clock_timeout};
-        BIAS:     bus_rdata <= {16'd0, bias_wait};
-        STEP:     bus_rdata <= {12'd0, step_timeout};
-        CALCOUNT: bus_rdata <= {16'd0, calibration_count};
-        ID:       bus_rdata <= ID_VALUE;
-        default:  bus_rdata <= '0;
+        CTRL:     read_data = {24'd0, pattern, prbs_enable, idle_request, 1'b0, ratio_select, 1'b0};
+        STATUS:   read_data = {20'd0, words_valid, clock_present, fail_ratio, fail_code, state};
+        OFFSETS:  read_data = offset_word;
+        TAPS:     read_data = tap_word;
+        CMPTRIMS: read_data = trim_word;
+        CALCOUNT: read_data = {16'd0, calibration_count};
+        default:  read_data = '0;
       endcase
 
 endmodule

@@ -1,4 +1,4 @@
-// Bring-up, calibration and mode sequencer with the static lane controls.
+// Bring-up, calibration and mode sequencer of one lane with its static controls.
 `timescale 1ps/1ps
 
 module lane_sequencer (
@@ -8,20 +8,27 @@ module lane_sequencer (
   // CONTROL AND COUNTS
   input  logic        start,
   input  logic [1:0]  ratio_select,
-  input  logic        half_request,
   input  logic        idle_request,
   input  logic        prbs_enable,
   input  logic [1:0]  pattern,
   input  logic [3:0]  word_source,     // synchronised pattern, enable and constant word of the core
   input  logic        clock_present,
   input  logic [15:0] wake_count,
-  input  logic [15:0] settle_count,
   input  logic [15:0] clock_timeout,
   input  logic [15:0] bias_wait,
   input  logic [19:0] step_timeout,
   input  logic [23:0] offset_codes,    // four 6-bit fields, by ratio
   input  logic [23:0] tap_codes,
   input  logic [23:0] trim_codes,      // parked, then the tap configuration of each ratio
+
+  // RATE, FROM THE SHARED PART
+  input  logic        rate_steady,
+  input  logic        rate_park,
+  input  logic        rate_release,
+  input  logic        settling,
+  output logic        busy,
+  output logic        active,
+  output logic        in_rate,
 
   // STATUS AND CODE WRITES
   output logic [3:0]  state,
@@ -38,7 +45,6 @@ module lane_sequencer (
   // LANE
   input  logic        cmpout,          // synchronised
   output logic        constant_ones,
-  output logic        half,
   output logic        idle,
   output logic [3:0]  post,
   output logic [11:0] calmask,
@@ -123,7 +129,6 @@ module lane_sequencer (
   logic        retrim;         // comparator trim in the tap configuration
   logic signed [10:0] sum;
   logic [19:0] timer;
-  logic        half_applied;
   logic        search_start;
   logic        divide_start;
 
@@ -137,7 +142,6 @@ module lane_sequencer (
   logic signed [10:0] next_sum;
   logic        next_search_start;
   logic        next_divide_start;
-  logic        next_half_applied;
 
   logic              calibrating;
   logic              search_done;
@@ -149,9 +153,12 @@ module lane_sequencer (
 
   // Words are valid once the core's own report shows the run word that the host selected, which
   // is at least two hclk cycles after the constant word and the tap configuration are released.
-  assign words_valid = state == RUN && !constant_ones && half_applied == half_request
+  assign words_valid = state == RUN && !constant_ones && rate_steady
                        && word_source == {pattern, prbs_enable, 1'b0};
   assign calibrating = state == CMP_TRIM || state == OFFSET || state == TAP;
+  assign busy        = calibrating || state == WAIT_CLOCK || state == BIAS_WAIT;
+  assign active      = state == RUN || state == IDLE || state == WAKE || state == RATE;
+  assign in_rate     = state == RATE;
   assign divisor     = state == TAP ? {last_subset(ratio), 1'b0} + 4'd2 : 4'd2;
 
   lane_search search (
@@ -188,7 +195,6 @@ module lane_sequencer (
     next_sum            = sum;
     next_search_start   = 1'b0;
     next_divide_start   = 1'b0;
-    next_half_applied   = half_applied;
     calibration_started = 1'b0;
     offset_write        = 1'b0;
     tap_write           = 1'b0;
@@ -197,8 +203,8 @@ module lane_sequencer (
     write_code          = sign_magnitude(search_code);
 
     case (state)
-      OFF, FAIL:
-        next_half_applied = half_request;
+      // OFF and FAIL leave on start alone
+      OFF, FAIL: ;
 
       WAIT_CLOCK:
         if (clock_present) begin
@@ -208,8 +214,9 @@ module lane_sequencer (
           next_fail_code = FAIL_CLOCK;
         end
 
+      // Calibration never starts while the clocks settle after a rate change.
       BIAS_WAIT:
-        if (timer >= {4'd0, bias_wait}) begin
+        if (timer >= {4'd0, bias_wait} && !settling) begin
           next_state          = CMP_TRIM;
           next_ratio          = 2'd0;
           next_search_start   = 1'b1;
@@ -296,28 +303,25 @@ module lane_sequencer (
         end
 
       RUN:
-        if (half_request != half_applied)
+        if (rate_park)
           next_state = RATE;
         else if (idle_request)
           next_state = IDLE;
 
       IDLE:
-        if (half_request != half_applied)
+        if (rate_park)
           next_state = RATE;
         else if (!idle_request)
           next_state = WAKE;
 
       // RATE leaves through IDLE while idle is requested or half has changed again, so the lane
       // is never unparked for a cycle on its way back into RATE.
-      RATE: begin
-        if (timer == 20'd0)
-          next_half_applied = half_request;
-        if (timer > {4'd0, settle_count})
-          next_state = idle_request || half_request != half_applied ? IDLE : WAKE;
-      end
+      RATE:
+        if (rate_release)
+          next_state = idle_request || !rate_steady ? IDLE : WAKE;
 
       WAKE:
-        if (half_request != half_applied)
+        if (rate_park)
           next_state = RATE;
         else if (idle_request)
           next_state = IDLE;
@@ -368,7 +372,6 @@ module lane_sequencer (
       retrim       <= 1'b0;
       sum          <= '0;
       timer        <= '0;
-      half_applied <= 1'b0;
       search_start <= 1'b0;
       divide_start <= 1'b0;
     end else begin
@@ -380,7 +383,6 @@ module lane_sequencer (
       crossed      <= next_crossed;
       retrim       <= next_retrim;
       sum          <= next_sum;
-      half_applied <= next_half_applied;
       search_start <= next_search_start;
       divide_start <= next_divide_start;
 
@@ -446,7 +448,6 @@ module lane_sequencer (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       idle          <= 1'b1;
-      half          <= 1'b0;
       post          <= 4'b0111;
       calmask       <= '0;
       offset        <= '0;
@@ -456,7 +457,6 @@ module lane_sequencer (
       constant_ones <= 1'b0;
     end else begin
       idle          <= next_idle;
-      half          <= half_applied;
       post          <= next_post;
       calmask       <= next_calmask;
       offset        <= next_offset;

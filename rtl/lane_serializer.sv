@@ -1,11 +1,11 @@
-// Word-clock stage that halves the clock for the core and sends each core word in two halves.
+// Word-clock stage that sends each core word in two halves.
 `timescale 1ps/1ps
 
 module lane_serializer (
   input  logic        wclk,
   input  logic        rst_n,
+  input  logic        cclk,   // wclk halved, from the shared part
   input  logic [31:0] word,   // core domain, changes after each rising cclk
-  output logic        cclk,
   output logic [15:0] d
 );
 
@@ -14,17 +14,13 @@ module lane_serializer (
   // The core word is taken one wclk period after cclk rises, so it has a whole period to settle.
   always_ff @(posedge wclk or negedge rst_n)
     if (!rst_n) begin
-      cclk  <= 1'b0;
       upper <= '0;
       d     <= '0;
+    end else if (cclk) begin
+      d     <= word[15:0];
+      upper <= word[31:16];
     end else begin
-      cclk <= ~cclk;
-      if (cclk) begin
-        d     <= word[15:0];
-        upper <= word[31:16];
-      end else begin
-        d <= upper;
-      end
+      d <= upper;
     end
 
 endmodule

@@ -7,7 +7,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 
 from model import params
-from model.lane import Controls, Lane, signed_code
+from model.lane import NOISE_SEED, Controls, Lane, signed_code
 from tb import scoreboard
 
 HCLK_NS = 10
@@ -18,6 +18,8 @@ COMPARATOR_DELAY_PS = 100
 # REGISTERS
 CTRL, STATUS, OFFSET, TAP, CMPTRIM, WAKE, SETTLE, CLOCK, BIAS, STEP, CALCOUNT, ID = range(12)
 ID_VALUE = 0x1A4E0001
+CTRL_RESET = 0b100100       # ratio 2, PRBS on
+BANK_WORDS = 32             # pair_ctrl: bus_addr[5] selects lane 1's bank
 STATES = ("OFF", "WAIT_CLOCK", "BIAS_WAIT", "CMP_TRIM", "OFFSET", "TAP", "RUN", "IDLE", "RATE", "FAIL", "WAKE")
 RATIO_INDEX = {1.0: 0, 1.5: 1, 2.0: 2, 3.0: 3}
 PATTERN_INDEX = {7: 0, 15: 1, 31: 2}
@@ -52,10 +54,14 @@ class Status:
 # HOST BUS
 
 class HostBus:
-    """Inputs change on the falling hclk edge, the access is the next rising edge, read data the cycle after."""
+    """Inputs change on the falling hclk edge, the access is the next rising edge, read data the cycle after.
 
-    def __init__(self, dut):
+    Addresses are taken within one bank.
+    """
+
+    def __init__(self, dut, bank=0):
         self.dut = dut
+        self.base = BANK_WORDS * bank
 
     def idle(self):
         self.dut.bus_valid.value = 0
@@ -68,7 +74,7 @@ class HostBus:
         await FallingEdge(dut.hclk)
         dut.bus_valid.value = 1
         dut.bus_write.value = 1
-        dut.bus_addr.value = address
+        dut.bus_addr.value = self.base + address
         dut.bus_wdata.value = value
         await RisingEdge(dut.hclk)
         await FallingEdge(dut.hclk)
@@ -80,7 +86,7 @@ class HostBus:
         await FallingEdge(dut.hclk)
         dut.bus_valid.value = 1
         dut.bus_write.value = 0
-        dut.bus_addr.value = address
+        dut.bus_addr.value = self.base + address
         await RisingEdge(dut.hclk)
         await FallingEdge(dut.hclk)
         dut.bus_valid.value = 0
@@ -95,7 +101,7 @@ class HostBus:
         await FallingEdge(dut.hclk)
         dut.bus_valid.value = 1
         dut.bus_write.value = 0
-        dut.bus_addr.value = address
+        dut.bus_addr.value = self.base + address
         seen = []
         try:
             for _ in range(cycles):
@@ -116,7 +122,7 @@ class HostBus:
         await FallingEdge(dut.hclk)
         dut.bus_valid.value = 1
         dut.bus_write.value = 0
-        dut.bus_addr.value = address
+        dut.bus_addr.value = self.base + address
         previous = None
         try:
             for _ in range(limit_cycles):
@@ -134,97 +140,145 @@ class HostBus:
         raise AssertionError(f"status still {status} after {limit_cycles} hclk cycles")
 
 
-# HARNESS
+# WORD CLOCK
 
-class Harness:
-    def __init__(self, dut, lane):
+class WordClock:
+    """The lane's word clock, which follows half from the next rising wclk edge on."""
+
+    def __init__(self, dut):
         self.dut = dut
-        self.bus = HostBus(dut)
-        self.lane = lane
-        self.control_word = 0b100100          # reset value of CTRL: ratio 2, prbs on
-        self.word_clock_running = False
-        self.word_period = WCLK_FULL_PS
-        self.strobes = []                     # (controls, cmpout) of every strobe
-        self.words = []                       # (capture time, word sent, word received)
-        self.collector = None
-        self.idle_rose = []
+        self.running = False
+        self.period = WCLK_FULL_PS
+        self.harnesses = []                   # lanes whose models hear of each half change
 
-    async def start(self, word_clock_level=None):
-        dut = self.dut
-        self.bus.idle()
-        dut.cmpout.value = 0
-        dut.hrst_n.value = 0
-        dut.wclk_half_ps.value = WCLK_FULL_PS // 2
-        if word_clock_level is None:
-            self.start_word_clock(WCLK_FULL_PS)
-        else:
-            self.stop_word_clock(word_clock_level)
-        cocotb.start_soon(self.comparator())
-        cocotb.start_soon(self.watch_idle())
-        cocotb.start_soon(self.watch_half())
-
-    # WORD CLOCK
-
-    def start_word_clock(self, period_ps=None):
-        self.word_period = period_ps or self.word_period
-        self.dut.wclk_half_ps.value = self.word_period // 2
+    def start(self, period_ps=None):
+        self.period = period_ps or self.period
+        self.dut.wclk_half_ps.value = self.period // 2
         self.dut.wclk_run.value = 1
-        self.word_clock_running = True
+        self.running = True
 
-    def stop_word_clock(self, level):
+    def stop(self, level):
         self.dut.wclk_stop_level.value = level
         self.dut.wclk_run.value = 0
-        self.word_clock_running = False
+        self.running = False
 
     async def watch_half(self):
-        """The lane's clock follows half from the next rising wclk edge on."""
         dut = self.dut
         while True:
             await ValueChange(dut.half)
             if not dut.half.value.is_resolvable:
                 continue
             half = int(dut.half.value)
-            self.lane.half_changed(now_ps())
+            for harness in self.harnesses:
+                harness.lane.half_changed(now_ps())
             period = WCLK_HALF_PS if half else WCLK_FULL_PS
-            if self.word_clock_running:
+            if self.running:
                 await RisingEdge(dut.wclk)
-            self.word_period = period
+            self.period = period
             dut.wclk_half_ps.value = period // 2
+
+
+# HARNESS
+
+class Harness:
+    """One lane's controls, comparator and far end around its model.
+
+    suffix names the lane's ports (d0, idle0 ... on pair_ctrl) and bank its registers.
+    """
+
+    def __init__(self, dut, lane, suffix="", bank=0, clock=None):
+        self.dut = dut
+        self.suffix = suffix
+        self.bus = HostBus(dut, bank)
+        self.lane = lane
+        self.control_word = CTRL_RESET
+        self.clock = clock or WordClock(dut)
+        self.clock.harnesses.append(self)
+        self.strobes = []                     # (controls, cmpout) of every strobe
+        self.words = []                       # (capture time, word sent, word received)
+        self.collector = None
+        self.idle_rose = []
+        self.idle_fell = []
+        self.ports = {}
+
+    def port(self, name):
+        if name not in self.ports:
+            self.ports[name] = getattr(self.dut, name + self.suffix)
+        return self.ports[name]
+
+    @property
+    def word_period(self):
+        return self.clock.period
+
+    @property
+    def word_clock_running(self):
+        return self.clock.running
+
+    async def start(self, word_clock_level=None):
+        dut = self.dut
+        self.bus.idle()
+        self.port("cmpout").value = 0
+        dut.hrst_n.value = 0
+        dut.wclk_half_ps.value = WCLK_FULL_PS // 2
+        if word_clock_level is None:
+            self.start_word_clock(WCLK_FULL_PS)
+        else:
+            self.stop_word_clock(word_clock_level)
+        self.start_lane()
+        cocotb.start_soon(self.clock.watch_half())
+
+    def start_lane(self):
+        cocotb.start_soon(self.comparator())
+        cocotb.start_soon(self.watch_idle())
+
+    def resume(self):
+        """Starts the lane's watchers again in a later test, which begins without the tasks of the one before."""
+        self.collector = None
+        self.start_lane()
+
+    # WORD CLOCK
+
+    def start_word_clock(self, period_ps=None):
+        self.clock.start(period_ps)
+
+    def stop_word_clock(self, level):
+        self.clock.stop(level)
 
     # LANE MODEL
 
     def controls(self, index):
-        dut = self.dut
-        word = int(dut.d.value) if dut.d.value.is_resolvable else 0
+        d = self.port("d")
+        word = int(d.value) if d.value.is_resolvable else 0
         # The strobe has no fixed phase to the data, so successive strobes take the main and post
         # bits from positions that walk through the word.
         k = 1 + index % 15
-        return Controls(idle=int(dut.idle.value), post=int(dut.post.value), calmask=int(dut.calmask.value),
-                        offset=signed_code(int(dut.offset.value)), tap=signed_code(int(dut.tap.value)),
-                        cmptrim=signed_code(int(dut.cmptrim.value)), swap=int(dut.cmpswap.value),
+        value = {name: int(self.port(name).value) for name in ("idle", "post", "calmask", "offset", "tap",
+                                                                "cmptrim", "cmpswap")}
+        return Controls(idle=value["idle"], post=value["post"], calmask=value["calmask"],
+                        offset=signed_code(value["offset"]), tap=signed_code(value["tap"]),
+                        cmptrim=signed_code(value["cmptrim"]), swap=value["cmpswap"],
                         main_bit=(word >> k) & 1, post_bit=(word >> (k - 1)) & 1)
 
     async def comparator(self):
-        dut = self.dut
+        cmpclk, cmpout = self.port("cmpclk"), self.port("cmpout")
         while True:
-            await RisingEdge(dut.cmpclk)
+            await RisingEdge(cmpclk)
             await ReadOnly()
             controls = self.controls(len(self.strobes))
             decision = self.lane.decision(controls)
             self.strobes.append((controls, decision))
             await Timer(COMPARATOR_DELAY_PS, "ps")
-            dut.cmpout.value = decision
+            cmpout.value = decision
 
     async def watch_idle(self):
-        dut = self.dut
+        port = self.port("idle")
         while True:
-            await ValueChange(dut.idle)
-            if not dut.idle.value.is_resolvable:
+            await ValueChange(port)
+            if not port.value.is_resolvable:
                 continue
-            idle = int(dut.idle.value)
+            idle = int(port.value)
             self.lane.idle_changed(now_ps(), idle)
-            if idle:
-                self.idle_rose.append(now_ps())
+            (self.idle_rose if idle else self.idle_fell).append(now_ps())
 
     def collect_words(self, on):
         # Words are sampled only on request, because a Python wake-up on every wclk edge costs
@@ -238,12 +292,12 @@ class Harness:
 
     async def far_end(self):
         """The lane captures d on the rising wclk edge, so d is sampled half a cycle earlier."""
-        dut = self.dut
+        wclk, d, idle = self.dut.wclk, self.port("d"), self.port("idle")
         while True:
-            await FallingEdge(dut.wclk)
-            word = int(dut.d.value)
+            await FallingEdge(wclk)
+            word = int(d.value)
             capture = now_ps() + self.word_period // 2
-            received = self.lane.far_end_word(capture, word, int(dut.idle.value))
+            received = self.lane.far_end_word(capture, word, int(idle.value))
             self.words.append((capture, word, received))
 
     # SEQUENCES
@@ -253,7 +307,7 @@ class Harness:
         await ClockCycles(self.dut.hclk, cycles)
         await FallingEdge(self.dut.hclk)
         self.dut.hrst_n.value = 1
-        self.control_word = 0b100100
+        self.control_word = CTRL_RESET
         await ClockCycles(self.dut.hclk, 4)
 
     async def control(self, start=False, ratio=None, half=None, idle=None, prbs=None, pattern=None):
@@ -298,7 +352,7 @@ class Harness:
         return count
 
     def parked(self):
-        return int(self.dut.idle.value) == 1 and int(self.dut.cmpclk.value) == 0
+        return int(self.port("idle").value) == 1 and int(self.port("cmpclk").value) == 0
 
     def decisions(self, first=0):
         return scoreboard.group_decisions(self.strobes[first:])
@@ -326,8 +380,8 @@ def parameter_files():
     return files
 
 
-def load_lane(path):
-    return Lane(params.load(path))
+def load_lane(path, noise_seed=NOISE_SEED):
+    return Lane(params.load(path), noise_seed)
 
 
 def write_result(record):

@@ -64,7 +64,7 @@ async def ready(dut, parameter_file="lane_typical.json", word_clock_level=None):
 
 
 def output(harness, name):
-    value = int(getattr(harness.dut, name).value)
+    value = int(harness.port(name).value)
     return signed_code(value) if name in ("offset", "tap", "cmptrim") else value
 
 
@@ -320,7 +320,7 @@ async def stop_word_clock_briefly(harness, clear_history=False):
     stopped = now_ps()
     await Timer(harness.word_period, "ps")
     if clear_history:
-        dut.lane.core.history.value = 0
+        dut.lane.unit.core.history.value = 0
     reads = await harness.bus.reads(STOP_NS // HCLK_NS - 3)
     await Timer(stopped + 1000 * STOP_NS - now_ps(), "ps")
     harness.start_word_clock()
@@ -526,7 +526,7 @@ async def pattern_check(dut, record, length, first_length):
     harness.collect_words(True)
     await FallingEdge(dut.lane.cclk)
     cleared = now_ps()
-    dut.lane.core.history.value = EMPTY_HISTORY[length]
+    dut.lane.unit.core.history.value = EMPTY_HISTORY[length]
     await collected_after(harness, cleared, WORDS_AFTER_VALID)
     relock = scoreboard.relock_word(harness.sent_words(cleared, WORDS_AFTER_VALID), length)
     status = await harness.bus.status()

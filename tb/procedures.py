@@ -17,8 +17,7 @@ async def mode_entry(harness):
 
 
 def output_codes(harness):
-    dut = harness.dut
-    return {name: int(getattr(dut, name).value) for name in ("offset", "tap", "cmptrim", "post", "calmask")}
+    return {name: int(harness.port(name).value) for name in ("offset", "tap", "cmptrim", "post", "calmask")}
 
 
 async def mode_exit(harness, name, entry, first_valid_ps, extra):
@@ -53,7 +52,7 @@ async def idle_exit(harness, name="idle_exit", idle_ns=500):
     await harness.control(idle=1)
     status, _, _ = await harness.bus.poll(lambda s: s.state == "IDLE", MODE_LIMIT_CYCLES)
     await ClockCycles(harness.dut.hclk, 4)
-    parked = int(harness.dut.idle.value) == 1
+    parked = int(harness.port("idle").value) == 1
     not_valid = not status.words_valid
     await Timer(idle_ns, "ns")
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -209,3 +210,53 @@ def test_results_without_file_or_with_a_failure(tmp_path):
     xml.write_text("<testsuites><testsuite>")
     with pytest.raises(run.SimulationError):
         run.test_outcomes(xml)
+
+
+def pair_entry(lane, path, state="RUN"):
+    return {"params": path, "seed": lane + 1, "state": state, "fail_code": 0, "fail_ratio": 0, "offset": {"1": lane},
+            "tap": {"2": -lane}, "cmptrim": {"parked": 1}, "decisions": 256, "lane": lane}
+
+
+def test_pair_codes_keep_each_lane_on_its_own_file():
+    files = ["/a.json", "/b.json"]
+    entries = [pair_entry(0, "/a.json"), pair_entry(1, "/b.json", "FAIL")]
+    assert run.pair_codes(entries, files) == entries
+    # written lane 1 first, read back lane 0 first
+    assert run.pair_codes(entries[::-1], files) == entries
+    assert run.pair_codes([pair_entry(0, "/a.json"), pair_entry(1, "/a.json")], ["/a.json", "/a.json"])[1]["lane"] == 1
+
+
+@pytest.mark.parametrize("garbled", [
+    [], None, [pair_entry(0, "/a.json")],
+    [pair_entry(0, "/b.json"), pair_entry(1, "/a.json")],                     # files swapped
+    [pair_entry(0, "/a.json"), pair_entry(0, "/b.json")],                     # lane 1 missing
+    [pair_entry(0, "/a.json"), dict(pair_entry(1, "/b.json"), state="TAP")],
+    [pair_entry(0, "/a.json"), {k: v for k, v in pair_entry(1, "/b.json").items() if k != "cmptrim"}],
+])
+def test_garbled_pair_codes_fail(garbled):
+    with pytest.raises(run.SimulationError):
+        run.pair_codes(garbled, ["/a.json", "/b.json"])
+
+
+def test_every_logic_case_name_selects_only_itself():
+    """cocotb selects a test by a pattern that matches the end of its name."""
+    benches = run.logic_benches()
+    names = [name for bench in benches for name in bench.names + [bench.reset]]
+    assert len(names) == len(set(names))
+    for bench in benches:
+        tests = bench.names + ([bench.reset_test] if bench.reset_module == bench.cases_module else [])
+        for name in tests:
+            assert [other for other in tests if other.endswith(name)] == [name]
+    assert len(benches[1].names) >= 8 and all(name.startswith("pair_") for name in benches[1].names)
+
+
+def output_bits(path):
+    widths = re.findall(r"^\s*output\s+logic\s*(?:\[(\d+):0\])?\s*\w+", path.read_text(), re.MULTILINE)
+    return sum(int(width) + 1 if width else 1 for width in widths)
+
+
+def test_reset_fallback_counts_every_output_bit_of_each_controller():
+    rtl = Path(__file__).resolve().parent.parent / "rtl"
+    for bench in run.logic_benches():
+        assert bench.output_bits == output_bits(rtl / f"{run.CONTROLLERS[bench.top]}.sv")
+    assert output_bits(rtl / "pair_ctrl.sv") == 141
