@@ -1,4 +1,4 @@
-"""Block benches at the locked corners and at the crossings of the specification's ranges."""
+"""Block benches and the pair clock bench at the locked corners and at the crossings of the specification's ranges."""
 import argparse
 import datetime
 import hashlib
@@ -10,9 +10,12 @@ import signal
 import subprocess
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from lanedriver import pairclock
 
 ROOT = Path(__file__).resolve().parent.parent
 NGRUN = ROOT / "benches" / "ngrun"
@@ -21,8 +24,14 @@ RUNS = ROOT / "build" / "crossed"
 RESULT = ROOT / "doc" / "results" / "crossed_corners.txt"
 PARALLEL_RUNS = 2
 # Long decks start first, and a deck not named here starts before all of them
-QUICK_LAST = ("serialiser_tb", "clock_tb", "driver_tb", "rate_mux_tb", "sense_cmp_tb", "div2_tb", "bias_tb")
+QUICK_LAST = ("pair_clock", "serialiser_tb", "clock_tb", "driver_tb", "rate_mux_tb", "sense_cmp_tb", "div2_tb",
+              "bias_tb")
 RUN_TIMEOUT_S = 3600
+
+# Command benches seed their own netlist, so they run through signoff sim with the case's conditions
+# as --at settings, and their printed figures are judged as a deck's are
+CONFIGURATION = ROOT / "signoff" / "lane.toml"
+COMMAND_BENCHES = {"pair_clock": ("benches/pair_clock.py", "lanedriver/pairclock.py")}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) *= *(.*)$")
 MEASURE_FAILED = re.compile(r"^Error: measure +(\S+)")
@@ -221,6 +230,27 @@ CRITERIA = (
     Criterion("sense_cmp_tb", "delay_n1mv_ps", maximum=1000, unit="ps",
               reason="Decision within the 1 ns evaluation half of a strobe (Transmit lane architecture, Logic)"),
     Criterion("sense_cmp_tb", "supply_ua", unit="uA", reason="Reported"),
+
+    # PAIR CLOCK TREE
+    Criterion("pair_clock", "ckf_shared_swing_mv", 250, unit="mV",
+              reason=SWING_A_SIDE + ", shared ckf at the first divider"),
+    Criterion("pair_clock", "ck42_shared_swing_mv", 250, unit="mV",
+              reason=SWING_A_SIDE + ", first divider's output at the second divider"),
+    *(criterion for lane in (0, 1) for criterion in (
+        Criterion("pair_clock", f"ckf_swing_lane{lane}_mv", 250, unit="mV",
+                  reason=SWING_A_SIDE + f", lane {lane} final stage behind its local buffer"),
+        Criterion("pair_clock", f"ck42_swing_lane{lane}_mv", 250, unit="mV",
+                  reason=SWING_A_SIDE + f", lane {lane} 4:2 stage behind its local buffer"),
+        Criterion("pair_clock", f"ck84_swing_lane{lane}_mv", 250, unit="mV",
+                  reason=SWING_A_SIDE + f", lane {lane} 8:4 stage at the spine's end"),
+        Criterion("pair_clock", f"ck168_swing_lane{lane}_mv", 250, unit="mV",
+                  reason=SWING_A_SIDE + f", lane {lane} 16:8 stage at the spine's end"),
+        Criterion("pair_clock", f"final_setup_lane{lane}_ps", 8, unit="ps",
+                  reason=f"Lane {lane} final-stage setup margin, 8 ps as in the lane's timing rows"),
+        Criterion("pair_clock", f"final_hold_lane{lane}_ps", 8, unit="ps",
+                  reason=f"Lane {lane} final-stage hold margin, 8 ps as in the lane's timing rows"),
+    )),
+    Criterion("pair_clock", "cpu_seconds", unit="s", reason="Reported, CPU of the bench's ngspice runs"),
 )
 
 
@@ -364,6 +394,12 @@ def run_one(deck, case, runs, seen, lock, rerun=True):
             process.wait()
             returncode = "time-out"
         status.write_text(returncode + "\n")
+    return _verdict(name, case, rundir, seen, lock, start)
+
+
+def _verdict(name, case, rundir, seen, lock, start):
+    files = rundir / "files"
+    status = rundir / "exit_code"
     returncode = status.read_text().strip() if status.exists() else "not run"
     with lock:
         for line in files.read_text().splitlines() if files.exists() else []:
@@ -376,14 +412,65 @@ def run_one(deck, case, runs, seen, lock, rerun=True):
     return verdict
 
 
-def run_all(deck_paths, cases, runs=RUNS, parallel=PARALLEL_RUNS, progress=None, rerun=True):
+def command_files(bench, configuration=CONFIGURATION):
+    """Project files a command bench reads: its script and module, the cells it lists and the levels."""
+    benches = [b for b in tomllib.loads(Path(configuration).read_text())["bench"] if b["name"] == bench]
+    if len(benches) != 1:
+        raise ValueError(f"{configuration} holds {len(benches)} benches named {bench}")
+    cells = [f"circuits/{cell}.sp" for cell in benches[0]["cell"] if (ROOT / "circuits" / f"{cell}.sp").exists()]
+    return [*COMMAND_BENCHES[bench], *cells, *pairclock.LEVELS]
+
+
+def command_line(bench, case, out):
+    at = [word for key, value in case.conditions for word in ("--at", f"{key}={value}")]
+    return ["signoff", "sim", str(CONFIGURATION), bench, "--corner", case.models, *at, "--out", str(out)]
+
+
+def command_log(out, bench):
+    """The bench's own printout in a signoff sim folder; there must be exactly one."""
+    found = sorted((Path(out) / "spec" / bench).glob("*/command.log"))
+    if len(found) != 1:
+        raise FileNotFoundError(f"{len(found)} command logs of {bench} under {out}")
+    return found[0]
+
+
+def run_command(bench, case, runs, seen, lock, rerun=True):
+    rundir = Path(runs) / f"{bench}.{case.name}"
+    files = rundir / "files"
+    start = datetime.datetime.now()
+    status = rundir / "exit_code"
+    if rerun:
+        rundir.mkdir(parents=True, exist_ok=True)
+        status.unlink(missing_ok=True)
+        (rundir / "run.log").unlink(missing_ok=True)
+        stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%H:%M")
+        files.write_text("".join(f"{path} {fingerprint(path)} {stamp}\n" for path in command_files(bench)))
+        with open(rundir / "signoff.log", "w") as output:
+            process = subprocess.Popen(command_line(bench, case, rundir / "signoff"), cwd=ROOT, stdout=output,
+                                       stderr=subprocess.STDOUT, start_new_session=True)
+            try:
+                returncode = str(process.wait(timeout=RUN_TIMEOUT_S))
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGTERM)
+                process.wait()
+                returncode = "time-out"
+        try:
+            (rundir / "run.log").write_text(command_log(rundir / "signoff", bench).read_text(errors="replace"))
+        except FileNotFoundError:
+            pass
+        status.write_text(returncode + "\n")
+    return _verdict(bench, case, rundir, seen, lock, start)
+
+
+def run_all(deck_paths, cases, runs=RUNS, parallel=PARALLEL_RUNS, progress=None, rerun=True, commands=()):
     seen, lock = {}, threading.Lock()
     order = {name: index for index, name in enumerate(QUICK_LAST)}
-    ordered = sorted(deck_paths, key=lambda deck: order.get(Path(deck).stem, -1))
+    ordered = sorted([*deck_paths, *commands], key=lambda deck: order.get(Path(deck).stem, -1))
     jobs = [(deck, case) for deck in ordered for case in cases]
     verdicts = []
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = [pool.submit(run_one, deck, case, runs, seen, lock, rerun) for deck, case in jobs]
+        futures = [pool.submit(run_command if deck in commands else run_one, deck, case, runs, seen, lock, rerun)
+                   for deck, case in jobs]
         for future in futures:
             verdict = future.result()
             verdicts.append(verdict)
@@ -417,7 +504,8 @@ def report(verdicts, seen, when, commit, dirty, judged=None):
     again = f"{span}, judged again on {judged}" if judged else span
     changes = f"local changes in {', '.join(dirty)}" if dirty else "no local changes"
     lines = [f"Generated by `make crossed` on {when}{again}, from the working tree of that date (commit {commit} "
-             f"with {changes}), schematic block benches of benches/blocks/ run by benches/ngrun."]
+             f"with {changes}), schematic block benches of benches/blocks/ run by benches/ngrun, and the pair "
+             f"clock bench (benches/pair_clock.py) run by signoff sim."]
     lines += ["", "CASES"]
     cases = []
     for verdict in verdicts:
@@ -469,10 +557,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     deck_paths = decks()
+    commands = tuple(COMMAND_BENCHES)
     if options.deck:
         deck_paths = [d for d in deck_paths if d.stem in options.deck]
+        commands = tuple(bench for bench in commands if bench in options.deck)
     cases = [c for c in CASES if not options.case or c.name in options.case]
-    if not deck_paths or not cases:
+    if not (deck_paths or commands) or not cases:
         raise SystemExit("crossed: nothing to run")
 
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -484,8 +574,9 @@ def main(argv=None):
         run = json.loads(started.read_text())
         judged = now
     else:
+        watched = ("circuits/", "benches/", *(path for paths in COMMAND_BENCHES.values() for path in paths))
         dirty = sorted(line[3:] for line in _git("status", "--porcelain", "--untracked-files=no").splitlines()
-                       if line[3:].startswith(("circuits/", "benches/")))
+                       if line[3:].startswith(watched))
         run = {"when": now, "commit": _git("rev-parse", "--short", "HEAD") or "unknown", "dirty": dirty}
         options.runs.mkdir(parents=True, exist_ok=True)
         started.write_text(json.dumps(run))
@@ -495,7 +586,8 @@ def main(argv=None):
         for failure in verdict.failures:
             print(f"    {failure}", flush=True)
 
-    verdicts, seen = run_all(deck_paths, cases, options.runs, options.parallel, progress, not options.judge_only)
+    verdicts, seen = run_all(deck_paths, cases, options.runs, options.parallel, progress, not options.judge_only,
+                             commands)
     text = report(verdicts, seen, run["when"], run["commit"], run["dirty"], judged)
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text)

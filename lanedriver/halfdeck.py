@@ -49,8 +49,8 @@ def _common(header, netlist, bias_start, vdd):
               "Xclkin vdd 0 ckp_pad ckn_pad vbcsclock cinp cinn clk_in",
               "Xprescaler vdd 0 cinp cinn rst chalfp chalfn div2",
               "Xratemux vdd 0 vbcsclock cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
-              "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2",
-              "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2", ""]
+              "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout",
+              "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_fanout", ""]
     # The input's centre tap starts at its divider's 6/7 of vdd, because from 0 V its 500 fF take
     # 2.5 ns to charge and the prescaler runs free until then
     start = lanedeck.part_start(bias_start)

@@ -160,8 +160,8 @@ WAVEFORM = "timing.txt"
 COLUMNS = ["even", "odd", "ckf", "ck42", "s8_0", "s8_2", "s8_1", "s8_3", "main", "post"]
 CELLS = [
     "circuits/bias.sp", "circuits/bias_replica.sp", "circuits/clk_in.sp", "circuits/rate_mux.sp",
-    "circuits/div2.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp", "circuits/cml_latch_slow.sp",
-    "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp", "circuits/cml_mux_fast.sp",
+    "circuits/div2.sp", "circuits/div2_fanout.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp",
+    "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp", "circuits/cml_mux_fast.sp",
     "circuits/predriver.sp", "circuits/predriver_last.sp",
     "circuits/levels/ser2.sp", "circuits/levels/final_stage.sp",
 ]
@@ -216,9 +216,9 @@ def timing_deck(speed, data_start=None):
         "Xclkin vdd 0 padp padn vbcsclock cinp cinn clk_in",
         "Xprescale vdd 0 cinp cinn rst chalfp chalfn div2",
         "Xratemux vdd 0 vbcsclock cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
-        "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2",
+        "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout",
         "* The 8:4 divider is the other load on ck42.",
-        "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2",
+        "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_fanout",
         "",
         "* 8:4 OUTPUTS",
         "* PRBS7 slices from the bench, each changing midway between the falling ck42 crossings",

@@ -48,7 +48,8 @@ def test_built_decks_drive_clk_in_with_the_bench_clock(tmp_path, name):
 
 
 def test_every_module_that_drives_clk_in_is_covered():
-    covered = {"lanedeck", "halfdeck", "blockdecks", "timing", "clocksweep", "ratesweep", "patterndeck"}
+    covered = {"lanedeck", "halfdeck", "blockdecks", "timing", "clocksweep", "ratesweep", "patterndeck",
+               "pairdeck", "pairclock"}
     driving = {p.stem for p in (ROOT / "lanedriver").glob("*.py") if "benchclock.sources(" in p.read_text()}
     assert driving == covered
 

@@ -171,7 +171,7 @@ def test_crossings_are_the_specification_corners():
 
 
 def test_every_criterion_names_a_deck_and_a_reason():
-    names = {deck.stem for deck in crossed.decks()}
+    names = {deck.stem for deck in crossed.decks()} | set(crossed.COMMAND_BENCHES)
     for criterion in crossed.CRITERIA:
         assert criterion.deck in names, criterion
         assert criterion.reason, criterion

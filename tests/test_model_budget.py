@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import replace
 
@@ -96,3 +97,78 @@ def test_garbled_eye_raises(eye):
 def test_negative_duty_cycle_error_raises():
     with pytest.raises(ValueError):
         budget.link_budget(lane_params(dcd_ps=-1.0), (51.0, 0.69))
+
+
+# PAIR TERMS
+
+def pair(crosstalk_mv=3.0, skew_ps=-1.5):
+    return budget.PairTerms(crosstalk_mv=crosstalk_mv, skew_ps=skew_ps, corner="tt",
+                            source="schematic pads through the model's channel", run="build/pair")
+
+
+def test_crosstalk_closes_the_height_by_all_of_it():
+    alone = budget.estimate(height_mv=20.0, width_ui=0.5, ui_ps=40.0, dcd_ps=2.0)
+    crossed = budget.estimate(height_mv=20.0, width_ui=0.5, ui_ps=40.0, dcd_ps=2.0, crosstalk_mv=4.0)
+    assert crossed.q_voltage == pytest.approx(8.0)
+    assert alone.height_margin_mv - crossed.height_margin_mv == pytest.approx(4.0)
+    assert crossed.q_timing == alone.q_timing and crossed.ber > alone.ber
+
+
+def test_crosstalk_as_large_as_the_eye_closes_it():
+    assert budget.estimate(10.0, 0.5, 40.0, 1.0, crosstalk_mv=10.0).ber == 0.5
+
+
+@pytest.mark.parametrize("crosstalk", [-0.5, float("nan")])
+def test_garbled_crosstalk_raises(crosstalk):
+    with pytest.raises(ValueError):
+        budget.estimate(20.0, 0.5, 40.0, 1.0, crosstalk_mv=crosstalk)
+
+
+def test_pair_rows_carry_crosstalk_and_skew():
+    rows = budget.link_budget(lane_params(dcd_ps=0.8), (51.0, 0.69), pair=pair())
+    table = {(row[0], row[2]): row for row in rows}
+    assert table[("far-end crosstalk from the other lane, peak to peak", "mV")][1] == "3.00"
+    assert table[("eye height less crosstalk", "mV")][1] == "48.0"
+    assert table[("lane-to-lane skew at the far end", "ps")][1:] == ("-1.50", "ps", "schematic")
+    assert table[("lane-to-lane skew at the far end", "UI")][1] == "-0.037"
+    assert table[("voltage Q", "")][1] == "24.0"
+    assert table[("height less crosstalk and noise at 1e-12", "mV")][1] == f"{51.0 - 3.0 - 2 * 7.034:.1f}"
+    alone = dict((row[0], row[1]) for row in budget.link_budget(lane_params(dcd_ps=0.8), (51.0, 0.69)))
+    assert alone["voltage Q"] == "25.5" and "eye height less crosstalk" not in alone
+
+
+def test_pair_terms_do_not_serve_half_speed():
+    with pytest.raises(ValueError, match="full-speed"):
+        budget.link_budget(lane_params(), (120.0, 0.9), half=True, pair=pair())
+
+
+def pair_file(folder, **changes):
+    data = {"corner": "tt", "skew_ps": 1.25, "crosstalk_mv": 0.8, "crosstalk_source": "schematic pads, model channel",
+            "skew_source": "schematic far ends", "run": str(folder)}
+    data.update(changes)
+    (folder / "pair.json").write_text(json.dumps({k: v for k, v in data.items() if v is not None}))
+    return folder / "pair.json"
+
+
+def test_pair_terms_read_from_the_run_folder(tmp_path):
+    pair_file(tmp_path)
+    for path in (tmp_path, tmp_path / "pair.json"):
+        terms = budget.pair_terms(path)
+        assert (terms.crosstalk_mv, terms.skew_ps, terms.corner) == (0.8, 1.25, "tt")
+        assert terms.source == "schematic pads, model channel"
+
+
+@pytest.mark.parametrize("changes", [{"crosstalk_mv": None}, {"skew_ps": None}, {"crosstalk_mv": -0.1},
+                                     {"crosstalk_source": None},
+                                     {"skew_ps": "late"}, {"crosstalk_mv": float("nan")}])
+def test_garbled_pair_terms_raise(tmp_path, changes):
+    with pytest.raises(ValueError):
+        budget.pair_terms(pair_file(tmp_path, **changes))
+
+
+def test_missing_or_unreadable_pair_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        budget.pair_terms(tmp_path)
+    (tmp_path / "pair.json").write_text("{not json")
+    with pytest.raises(ValueError):
+        budget.pair_terms(tmp_path)

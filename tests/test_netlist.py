@@ -42,13 +42,13 @@ def kit_cell_text(name):
     return re.sub(r"^M", "NM", "\n".join(parts), flags=re.M)
 
 
-def cells_netlist(tmp_path, replace=None):
-    """The lane bench's cells as signoff hands them over, with an optional cell file swapped."""
+def cells_netlist(tmp_path, replace=None, cells=None):
+    """The lane bench's cells (or those given) as signoff hands them over, with an optional cell file swapped."""
     config = configuration()
     replace = replace or {}
     kit = {c["name"] for c in config.get("cell", []) if c.get("schematic") == ""}
     texts = []
-    for cell in lane_bench()["cell"]:
+    for cell in cells or lane_bench()["cell"]:
         if cell in kit:
             texts.append(kit_cell_text(cell))
         else:
@@ -127,11 +127,19 @@ def test_missing_include_fails(tmp_path):
 
 # LISTED CELLS HOLD TRANSISTORS
 
+# The spine is a route's RC ladder, so it alone holds no transistor
+WIRE_CELLS = {"spine"}
+
+
 def test_every_listed_cell_holds_transistors(tmp_path):
-    _, cells = cells_netlist(tmp_path)
+    listed = configuration()["library"]["cells"]
+    _, cells = cells_netlist(tmp_path, cells=listed)
     parsed = netlist.read(cells, ROOT)
-    for cell in configuration()["library"]["cells"]:
-        assert netlist.device_count(parsed, cell) > 0, cell
+    for cell in listed:
+        if cell in WIRE_CELLS:
+            assert {name[0].upper() for name, _ in parsed.subcircuits[cell].elements} == {"R", "C"}, cell
+        else:
+            assert netlist.device_count(parsed, cell) > 0, cell
 
 
 def test_planted_resistor_only_cell_is_found(tmp_path):

@@ -1,9 +1,10 @@
-clock path bench, clk_in to rate_mux to three div2 to cml2cmos, full speed
+clock path bench, clk_in to rate_mux to three dividers to cml2cmos, full speed
 .include corner.spice
 .include circuits/bias.sp
 .include circuits/clk_in.sp
 .include circuits/rate_mux.sp
 .include circuits/div2.sp
+.include circuits/div2_fanout.sp
 .include circuits/cml2cmos.sp
 
 .param period=80p release=6.05n
@@ -40,8 +41,8 @@ Xbias vddbias 0 iref vbcs vbref bias
 Xclkin vddclkin 0 padp padn vbcs ckp ckn clk_in
 Xprescaler vddpre 0 ckp ckn rst bp bn div2
 Xratemux vddmux 0 vbcs ckp ckn bp bn half ckfp ckfn rate_mux
-Xdiv42 vdddiv 0 ckfp ckfn rst ck42p ck42n div2
-Xdiv84 vdddiv 0 ck42p ck42n rst ck84p ck84n div2
+Xdiv42 vdddiv 0 ckfp ckfn rst ck42p ck42n div2_fanout
+Xdiv84 vdddiv 0 ck42p ck42n rst ck84p ck84n div2_fanout
 Xdiv168 vdddiv 0 ck84p ck84n rst ck168p ck168n div2
 * cml2cmos takes ck168n on its ckp input, as in the lane.
 Xcml2cmos vddc2c 0 ck168n ck168p wclk cml2cmos

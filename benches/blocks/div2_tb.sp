@@ -1,6 +1,7 @@
-div2 block bench, three dividers in a chain from an ideal-edge CML clock
+divider block bench, the lane's three dividers in a chain from an ideal-edge CML clock
 .include corner.spice
 .include circuits/div2.sp
+.include circuits/div2_fanout.sp
 
 * Lower swing to 0.2 or 0.25 to check the clock margin of the tail-less latches.
 .param period=80p swing=0.3
@@ -19,8 +20,8 @@ Vrst rstsrc 0 pwl(0 0 100p {vdd} 2.055n {vdd} 2.075n 0)
 Rrst rstsrc rst 200
 
 * DIVIDER CHAIN WITH SER2 CLOCK LOADS
-Xdiv1 vdd 0 ckp ckn rst q1p q1n div2
-Xdiv2 vdd 0 q1p q1n rst q2p q2n div2
+Xdiv1 vdd 0 ckp ckn rst q1p q1n div2_fanout
+Xdiv2 vdd 0 q1p q1n rst q2p q2n div2_fanout
 Xdiv3 vdd 0 q2p q2n rst q3p q3n div2
 Nloadp1 0 q1p 0 0 nmos_rvt l=21n nfin=48
 Nloadn1 0 q1n 0 0 nmos_rvt l=21n nfin=48
