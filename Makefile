@@ -4,6 +4,8 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
+# Idle OpenBLAS threads spin between calls, which made the tests cost five times their CPU time
+export OPENBLAS_NUM_THREADS ?= 1
 
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
@@ -93,15 +95,15 @@ lane-ratio: setup
 crossed: setup
 	$(PY) -m lanedriver.crossed --out doc/results/crossed_corners.txt
 
-# Every lane, blocks, calibration and word-port row at wire loads x1 and x2, tt, ss and ff, from one run
-# (about an hour on 8 cores)
+# Every lane, blocks, calibration, word-port and pair clock row at wire loads x1 and x2, tt, ss and ff,
+# from one run (about an hour on 8 cores)
 WIRE_RUN := build/wire-loads
 
 .PHONY: wire-loads
 wire-loads: setup
-	signoff sim signoff/lane.toml lane blocks calibration d_port --corner tt,ss,ff --at wirescale=1,2 $(if $(JOBS),-j $(JOBS)) --out $(WIRE_RUN) | tee $(WIRE_RUN).log
+	signoff sim signoff/lane.toml lane blocks calibration d_port pair_clock --corner tt,ss,ff --at wirescale=1,2 $(if $(JOBS),-j $(JOBS)) --out $(WIRE_RUN) | tee $(WIRE_RUN).log
 	$(PY) -m lanedriver.wireloads $(WIRE_RUN)/spec/values.csv --out doc/results/wire_loads.txt \
-	  --run "'signoff sim signoff/lane.toml lane blocks calibration d_port --corner tt,ss,ff --at wirescale=1,2' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes in the working tree')"
+	  --run "'signoff sim signoff/lane.toml lane blocks calibration d_port pair_clock --corner tt,ss,ff --at wirescale=1,2' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes in the working tree')"
 
 # Pad duty cycle at the offset DAC's end codes, tt, ss and ff at both wire loads, two runs at a time
 .PHONY: offset-duty
@@ -129,3 +131,20 @@ final-timing: setup
 flow: setup
 	$(PY) benches/flow.py --out build/flow
 	cp build/flow/layout.png doc/plots/layout.png
+
+# The lane pair at ss, ff, two crossings, doubled wire loads at ss and lane 0 waking at ss, two runs
+# at a time, into doc/results
+.PHONY: pair
+pair: setup
+	$(PY) -m lanedriver.pairrecord --folder build/pair --out doc/results/pair.txt
+
+# pair_ctrl through the stock flow on ASAP7 into build/pair-flow (about 11 minutes on the flow's 4
+# threads), its cells, area, slack and route violations into doc/results
+PAIR_FLOW := build/pair-flow
+
+.PHONY: pair-flow
+pair-flow: setup
+	rm -rf $(PAIR_FLOW)
+	flow/pair_run.sh $(PAIR_FLOW)
+	$(PY) flow/pair_results.py $(PAIR_FLOW) --out doc/results/pair_ctrl_flow.txt \
+	  --run "'make pair-flow' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl flow || echo ' with changes to rtl or flow in the working tree')"

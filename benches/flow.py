@@ -48,8 +48,7 @@ def main():
     # The stock makefile skips every step whose result exists, so a new run starts from an empty folder.
     work = folder / "flow"
     shutil.rmtree(work, ignore_errors=True)
-    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES") or str(os.cpu_count() or 1))
-    run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], env=environment)
+    run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)])
     if run.returncode != 0:
         fail(f"flow/run.sh exited with {run.returncode}, log in {work / 'flow.log'}")
 

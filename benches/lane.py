@@ -131,11 +131,10 @@ def lane(env, setup):
     folder = env["dir"]
     params, cells = calibrate(env, setup)
 
-    # Statistical eyes of the model's pulses at every ratio, estimates that no row holds. They need
-    # only the parameter file, so they run before the lane deck.
-    table, curves = stateye.lane_table(params, curves_at=setup.ratio)
-    stateye.record(folder / "stateye.json", env["corner"], setup.ratio, params, table, curves)
-    random_height = table[ratio_key(setup.ratio)]["random"]["1e-12"]["height_mv"]
+    # Statistical eyes of the model's pulses at the lane's ratio, estimates that no row holds. They
+    # need only the parameter file, so they run before the lane deck. `make random-eye` takes every
+    # ratio from the runs' parameter files.
+    random_height = stateye.lane_record(folder / "stateye.json", env["corner"], params, setup.ratio)
     log(f"lane: random-data eye at 1e-12, estimate, {random_height:.1f} mV at ratio {setup.ratio:g}")
 
     deck = lanedeck.deck(setup, env["header"], cells)

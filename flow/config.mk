@@ -34,6 +34,13 @@ export GPL_TIMING_DRIVEN = 0
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
+# THREADS
+# The count is fixed rather than taken from the machine, and a waiting thread sleeps instead of
+# spinning. Beside the lane simulations, 8 spinning threads took the flow from about 700 to 1400 CPU s,
+# 400 of them in global placement. The layout is the same at 1, 2, 4 and 8 threads.
+export NUM_CORES       = 4
+export OMP_WAIT_POLICY = PASSIVE
+
 # RUN TIME
 # Nothing reads the per-step metric reports or the flow's own IR-drop estimate.
 export SKIP_REPORT_METRICS = 1

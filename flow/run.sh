@@ -9,7 +9,6 @@ fi
 flow_dir=$(cd "$(dirname "$0")" && pwd)
 config=$flow_dir/config.mk
 work=$(mkdir -p "$1" && cd "$1" && pwd)
-cores=${NUM_CORES:-$(nproc)}
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work")
 
 print_variable() {
@@ -22,7 +21,7 @@ print_variable() {
 }
 
 # STOCK FLOW
-if ! "${orfs[@]}" NUM_CORES="$cores" finish > "$work/flow.log" 2>&1; then
+if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
   tail -n 20 "$work/flow.log" >&2
   echo "flow failed, log in $work/flow.log" >&2
   exit 1

@@ -9,7 +9,13 @@ NEEDED = ("numpy", "matplotlib", "cocotb")
 
 
 def use_project_python(script):
-    """Restart a bench script under the project's environment when this Python lacks its packages."""
+    """Restart a bench script under the project's environment when this Python lacks its packages.
+
+    The bench and every process it starts get one BLAS thread unless told otherwise.
+    """
+    # Idle OpenBLAS threads spin between calls, which made the model steps of a lane run cost two to
+    # five times their single-thread CPU time on a loaded machine. It must be set before numpy is imported.
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
     missing = [name for name in NEEDED if importlib.util.find_spec(name) is None]
     if not missing:
         return

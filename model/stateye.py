@@ -540,6 +540,17 @@ def record(path, corner, ratio, params, table, curves):
     Path(path).write_text(json.dumps(data) + "\n")
 
 
+def lane_record(path, corner, params, ratio):
+    """A lane run's eyes at its own ratio, every pattern and both bathtubs, written to path.
+
+    Returns the random-data eye height at the first error rate. main gives every ratio of a set of
+    runs from their parameter files, so a lane run works out its own ratio only.
+    """
+    table, curves = lane_table(params, ratios=(ratio,), curves_at=ratio)
+    record(path, corner, ratio, params, table, curves)
+    return table[f"{float(ratio):g}"]["random"][f"{BERS[0]:.0e}"]["height_mv"]
+
+
 def read_record(path):
     """A lane run's stateye.json, every curve checked."""
     path = Path(path)

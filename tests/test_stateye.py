@@ -246,6 +246,31 @@ def test_lane_table_and_record(lane, tmp_path):
         stateye.read_record(tmp_path / "missing.json")
 
 
+def test_lane_record_holds_its_own_ratio_alone(lane, tmp_path, monkeypatch):
+    # Two patterns stand in for all four, which the other tests cover, to keep the test short
+    calls = []
+    whole = stateye.lane_table
+
+    def fewer_patterns(params, **keywords):
+        calls.append(keywords)
+        return whole(params, patterns=("random", "prbs7"), **keywords)
+
+    monkeypatch.setattr(stateye, "lane_table", fewer_patterns)
+    height = stateye.lane_record(tmp_path / "stateye.json", "ss", lane, 3.0)
+    assert calls == [{"ratios": (3.0,), "curves_at": 3.0}]
+    corner, ratio, table, curves = stateye.read_record(tmp_path / "stateye.json")
+    assert (corner, ratio, list(table), set(curves)) == ("ss", 3.0, ["3"], {"random", "prbs7"})
+    assert height > 0 and height == table["3"]["random"]["1e-12"]["height_mv"]
+    assert height > table["3"]["random"]["1e-15"]["height_mv"]
+
+
+def test_lane_record_refuses_a_lane_without_timing(lane, tmp_path):
+    from dataclasses import replace
+    with pytest.raises(ValueError, match="timing"):
+        stateye.lane_record(tmp_path / "stateye.json", "tt", replace(lane, timing=None), 2.0)
+    assert not (tmp_path / "stateye.json").exists()
+
+
 def test_lane_table_needs_the_duty_cycle_error(lane):
     from dataclasses import replace
     with pytest.raises(ValueError, match="timing"):
