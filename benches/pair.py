@@ -15,7 +15,7 @@ from lanedriver.environment import use_project_python  # noqa: E402
 use_project_python(__file__)
 
 from lanedriver import blockdecks, blocks, lanedeck, link, mismatch, netlist, pairdeck, pairlink  # noqa: E402
-from lanedriver import patterndeck  # noqa: E402
+from lanedriver import patterndeck, plots  # noqa: E402
 from lanedriver.patterndeck import Codes  # noqa: E402
 
 # Mismatch seed of each lane. Lane 0 carries the lane bench's seed. Both are blocks bench seeds, so
@@ -239,6 +239,9 @@ def pair(env, setup, wake):
         figures.update({f"lane{lane}_bit_errors": bits.errors, f"lane{lane}_bits_checked": bits.bits_checked,
                         f"lane{lane}_eye_height_mv": 1e3 * eye.eye_height, f"lane{lane}_eye_width_ui": eye.eye_width,
                         f"lane{lane}_ckf_swing_mv": 1e3 * link.swing(time, signals[f"ckf{lane}"], settled)})
+        plots.eye_png(folder / f"eye_lane{lane}.png", time, signals[f"rx{lane}"], lanedeck.UI, eye,
+                      title=f"Pair, lane {lane} far end, ratio {setup.ratio:g}, {env['corner']}, "
+                            f"seed {SEEDS[lane]} (schematic)")
 
     energy = pairlink.energy_per_bit_per_lane(time, signals["i_vdd"] + signals["i_rx"], env["vdd"],
                                               setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
