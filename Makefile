@@ -145,6 +145,6 @@ PAIR_FLOW := build/pair-flow
 .PHONY: pair-flow
 pair-flow: setup
 	rm -rf $(PAIR_FLOW)
-	flow/pair_run.sh $(PAIR_FLOW)
+	flow/run.sh $(PAIR_FLOW) flow/pair_config.mk
 	$(PY) flow/pair_results.py $(PAIR_FLOW) --out doc/results/pair_ctrl_flow.txt \
 	  --run "'make pair-flow' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl flow || echo ' with changes to rtl or flow in the working tree')"

@@ -3,8 +3,6 @@
 import argparse
 import json
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,20 +55,7 @@ def cpu_per_bit(cpu_seconds, stop, ui):
 
 
 def run_ngspice(folder, deck_name):
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(blockdecks.SPICEINIT.format(osdi=osdi, root=ROOT))
-    log_path = folder / (Path(deck_name).stem + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[Path(folder) / deck_name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    text = log_path.read_text(errors="replace").lower()
-    bad = [word for word in blockdecks.LOG_ERRORS if word in text]
-    if result.returncode != 0 or bad:
-        raise SystemExit(f"ngspice failed in {folder} (exit {result.returncode}; {', '.join(bad)})")
-    return log_path
+    return blockdecks.run_bench_deck(folder, deck_name, CPU_SECONDS)
 
 
 def calibrate(env, setup):

@@ -9,6 +9,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_HOME)/flow/constraint.sdc
 export PRE_CTS_TCL        = $(PROJECT_HOME)/flow/pre_cts.tcl
 
+# Ports that the sign-off report times against the word window
+WORD_PORTS = d[*]
+
 # CORNERS
 # Synthesis maps against the slow library, every later step repairs at both corners.
 export CORNER         = WC

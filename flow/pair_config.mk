@@ -5,3 +5,4 @@ export DESIGN_NAME     = pair_ctrl
 export DESIGN_NICKNAME = pair_ctrl
 export VERILOG_FILES   = $(sort $(wildcard $(PROJECT_HOME)/rtl/lane_*.sv)) $(PROJECT_HOME)/rtl/pair_ctrl.sv
 export SDC_FILE        = $(PROJECT_HOME)/flow/pair_constraint.sdc
+WORD_PORTS             = d0[*] d1[*]

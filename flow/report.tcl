@@ -14,7 +14,7 @@ proc worst_to { ports delay } {
   return [get_property [lindex $paths 0] slack]
 }
 
-set word_ports [get_ports {d[*]}]
+set word_ports [get_ports $::env(REPORT_WORD_PORTS)]
 set report [open $::env(REPORT_FILE) w]
 puts $report "corner = $::env(REPORT_CORNER)"
 puts $report "setup_slack_ps = [format %.2f [worst_slack -max]]"

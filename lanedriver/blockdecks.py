@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,6 +76,28 @@ def run_first(folder, name, texts, allowed=()):
         with open(folder / f"{name}.failed.log", "a") as failed:
             failed.write(log)
         index = later[0]
+
+
+def run_bench_deck(folder, deck_name, cpu_seconds=None):
+    """Runs a deck already written in folder and returns its log path; a failed run stops the bench.
+
+    cpu_seconds, where given, takes ngspice's CPU time under the deck's path.
+    """
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi, root=ROOT))
+    log_path = folder / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if cpu_seconds is not None:
+        cpu_seconds[Path(folder) / deck_name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text = log_path.read_text(errors="replace").lower()
+    bad = [word for word in LOG_ERRORS if word in text]
+    if result.returncode != 0 or bad:
+        raise SystemExit(f"ngspice failed in {folder} (exit {result.returncode}; {', '.join(bad)})")
+    return log_path
 
 
 def log_faults(log, allowed=()):

@@ -3,19 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, blockdecks, clockloads, measure, mismatch, timing
+from lanedriver import benchclock, blockdecks, clockloads, lanedeck, measure, mismatch, timing
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LEVELS = [
-    "circuits/levels/ser2.sp",
-    "circuits/levels/ser_tree.sp",
-    "circuits/levels/final_stage.sp",
-    "circuits/levels/driver.sp",
-    "circuits/levels/tx_clock.sp",
-    "circuits/levels/tx_data.sp",
-    "circuits/levels/tx_pair.sp",
-]
+# The lane's levels with tx_pair in place of tx_lane, in the same order so that every mismatch draw
+# falls on the same device
+LEVELS = [*lanedeck.LEVELS[:-1], "circuits/levels/tx_pair.sp"]
 TOP = "tx_pair"
 SEEDS = (1, 2)              # lane 0 carries the lane bench's seed, and the clock path draws from it too
 LANES = (0, 1)

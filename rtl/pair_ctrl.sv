@@ -39,6 +39,8 @@ module pair_ctrl (
 
   localparam logic [31:0] ID_VALUE = 32'h1a4e_0002;
 
+  localparam logic [30:0] LANE0_START = '1;  // lane_unit's own start
+
   // Lane 1's generator starts from lane 0's PRBS7 history of 64 bits earlier, so from reset lane 1
   // sends in PRBS7 what lane 0 sent four words before.
   localparam logic [30:0] LANE1_START = 31'h70be_5734;
@@ -61,8 +63,30 @@ module pair_ctrl (
   logic [1:0]  in_rate;
   logic [1:0]  lane_select;
   logic [31:0] shared_data;
-  logic [31:0] lane0_data;
-  logic [31:0] lane1_data;
+  logic [1:0][31:0] lane_data;
+
+  // LANE PORTS
+  logic [1:0][15:0] lane_d;
+  logic [1:0]       lane_idle;
+  logic [1:0][3:0]  lane_post;
+  logic [1:0][11:0] lane_calmask;
+  logic [1:0][5:0]  lane_offset;
+  logic [1:0][5:0]  lane_tap;
+  logic [1:0][5:0]  lane_cmptrim;
+  logic [1:0]       lane_cmpclk;
+  logic [1:0][1:0]  lane_cmpswap;
+  logic [1:0]       lane_cmpout;
+
+  assign {d1, d0}             = lane_d;
+  assign {idle1, idle0}       = lane_idle;
+  assign {post1, post0}       = lane_post;
+  assign {calmask1, calmask0} = lane_calmask;
+  assign {offset1, offset0}   = lane_offset;
+  assign {tap1, tap0}         = lane_tap;
+  assign {cmptrim1, cmptrim0} = lane_cmptrim;
+  assign {cmpclk1, cmpclk0}   = lane_cmpclk;
+  assign {cmpswap1, cmpswap0} = lane_cmpswap;
+  assign lane_cmpout          = {cmpout1, cmpout0};
 
   // ADDRESS MAP
   // Bank 0 is lane_ctrl's map, lane 0's registers with the shared ones beside them, and only ID
@@ -71,7 +95,7 @@ module pair_ctrl (
 
   always_ff @(posedge hclk or negedge host_rst_n)
     if (!host_rst_n)                  bus_rdata <= '0;
-    else if (bus_valid && !bus_write) bus_rdata <= shared_data | lane0_data | lane1_data;
+    else if (bus_valid && !bus_write) bus_rdata <= shared_data | lane_data[0] | lane_data[1];
 
   lane_shared #(.LANES(2), .ID_VALUE(ID_VALUE)) shared (
     .hclk          (hclk),
@@ -103,78 +127,43 @@ module pair_ctrl (
   );
 
   // LANES
-  lane_unit lane0 (
-    .hclk          (hclk),
-    .host_rst_n    (host_rst_n),
-    .bus_select    (lane_select[0]),
-    .bus_valid     (bus_valid),
-    .bus_write     (bus_write),
-    .bus_addr      (bus_addr[4:0]),
-    .bus_wdata     (bus_wdata),
-    .read_data     (lane0_data),
-    .wclk          (wclk),
-    .cclk          (cclk),
-    .word_rst_n    (word_rst_n),
-    .core_rst_n    (core_rst_n),
-    .clock_present (clock_present),
-    .wake_count    (wake_count),
-    .clock_timeout (clock_timeout),
-    .bias_wait     (bias_wait),
-    .step_timeout  (step_timeout),
-    .rate_steady   (rate_steady),
-    .rate_park     (rate_park),
-    .rate_release  (rate_release),
-    .settling      (settling),
-    .busy          (busy[0]),
-    .active        (active[0]),
-    .in_rate       (in_rate[0]),
-    .d             (d0),
-    .idle          (idle0),
-    .post          (post0),
-    .calmask       (calmask0),
-    .offset        (offset0),
-    .tap           (tap0),
-    .cmptrim       (cmptrim0),
-    .cmpclk        (cmpclk0),
-    .cmpswap       (cmpswap0),
-    .cmpout        (cmpout0)
-  );
-
-  lane_unit #(.PRBS_START(LANE1_START)) lane1 (
-    .hclk          (hclk),
-    .host_rst_n    (host_rst_n),
-    .bus_select    (lane_select[1]),
-    .bus_valid     (bus_valid),
-    .bus_write     (bus_write),
-    .bus_addr      (bus_addr[4:0]),
-    .bus_wdata     (bus_wdata),
-    .read_data     (lane1_data),
-    .wclk          (wclk),
-    .cclk          (cclk),
-    .word_rst_n    (word_rst_n),
-    .core_rst_n    (core_rst_n),
-    .clock_present (clock_present),
-    .wake_count    (wake_count),
-    .clock_timeout (clock_timeout),
-    .bias_wait     (bias_wait),
-    .step_timeout  (step_timeout),
-    .rate_steady   (rate_steady),
-    .rate_park     (rate_park),
-    .rate_release  (rate_release),
-    .settling      (settling),
-    .busy          (busy[1]),
-    .active        (active[1]),
-    .in_rate       (in_rate[1]),
-    .d             (d1),
-    .idle          (idle1),
-    .post          (post1),
-    .calmask       (calmask1),
-    .offset        (offset1),
-    .tap           (tap1),
-    .cmptrim       (cmptrim1),
-    .cmpclk        (cmpclk1),
-    .cmpswap       (cmpswap1),
-    .cmpout        (cmpout1)
-  );
+  for (genvar lane = 0; lane < 2; lane++) begin : lanes
+    lane_unit #(.PRBS_START(lane == 0 ? LANE0_START : LANE1_START)) unit (
+      .hclk          (hclk),
+      .host_rst_n    (host_rst_n),
+      .bus_select    (lane_select[lane]),
+      .bus_valid     (bus_valid),
+      .bus_write     (bus_write),
+      .bus_addr      (bus_addr[4:0]),
+      .bus_wdata     (bus_wdata),
+      .read_data     (lane_data[lane]),
+      .wclk          (wclk),
+      .cclk          (cclk),
+      .word_rst_n    (word_rst_n),
+      .core_rst_n    (core_rst_n),
+      .clock_present (clock_present),
+      .wake_count    (wake_count),
+      .clock_timeout (clock_timeout),
+      .bias_wait     (bias_wait),
+      .step_timeout  (step_timeout),
+      .rate_steady   (rate_steady),
+      .rate_park     (rate_park),
+      .rate_release  (rate_release),
+      .settling      (settling),
+      .busy          (busy[lane]),
+      .active        (active[lane]),
+      .in_rate       (in_rate[lane]),
+      .d             (lane_d[lane]),
+      .idle          (lane_idle[lane]),
+      .post          (lane_post[lane]),
+      .calmask       (lane_calmask[lane]),
+      .offset        (lane_offset[lane]),
+      .tap           (lane_tap[lane]),
+      .cmptrim       (lane_cmptrim[lane]),
+      .cmpclk        (lane_cmpclk[lane]),
+      .cmpswap       (lane_cmpswap[lane]),
+      .cmpout        (lane_cmpout[lane])
+    );
+  end
 
 endmodule

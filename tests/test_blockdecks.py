@@ -584,3 +584,33 @@ def test_seed_groups_are_fixed_and_keep_the_order():
     # Each group starts from the caller's settings and carries its own; the caller's stay as they were
     assert sorted(seen) == [(1, 0), (2, 0), (3, 1), (4, 0), (5, 0)]
     assert env.driver_first == 0
+
+
+# BENCH DECKS
+
+def bench_ngspice(tmp_path, monkeypatch, script):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\n" + script)
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "deck.sp").write_text("* deck\n")
+
+
+def test_bench_deck_writes_its_log_and_cpu_time(tmp_path, monkeypatch):
+    bench_ngspice(tmp_path, monkeypatch, "awk 'BEGIN { for (k = 0; k < 3000000; k++) x += k }'\necho done\n")
+    cpu = {}
+    log_path = decks.run_bench_deck(tmp_path, "deck.sp", cpu)
+    assert log_path == tmp_path / "deck.log" and log_path.read_text() == "done\n"
+    assert cpu[tmp_path / "deck.sp"] > 0
+    assert "bsimcmg.osdi" in (tmp_path / ".spiceinit").read_text()
+    assert decks.run_bench_deck(tmp_path, "deck.sp") == log_path
+
+
+@pytest.mark.parametrize("script", ["echo 'Error: no such vector'\n", "echo done\nexit 1\n",
+                                    "echo 'doAnalyses: TRAN:  Timestep too small'\n"])
+def test_failed_bench_deck_stops_the_bench(tmp_path, monkeypatch, script):
+    bench_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        decks.run_bench_deck(tmp_path, "deck.sp", {})

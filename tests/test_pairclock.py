@@ -485,3 +485,9 @@ def test_crossed_fingerprints_the_pair_clock_files():
                  "circuits/local_buffer_fast.sp", "circuits/levels/tx_pair.sp"):
         assert path in files
     assert all((ROOT / path).exists() for path in files)
+
+
+def test_pair_levels_put_tx_pair_in_the_place_of_tx_lane():
+    assert pairclock.LEVELS == [level.replace("tx_lane.sp", "tx_pair.sp") for level in lanedeck.LEVELS]
+    assert "circuits/levels/tx_pair.sp" in pairclock.LEVELS
+    assert all((ROOT / level).is_file() for level in pairclock.LEVELS)

@@ -70,3 +70,24 @@ def test_report_counts_failures(tmp_path):
 def test_unknown_case_is_refused():
     with pytest.raises(SystemExit):
         pairrecord.main(["--case", "tt_cold"])
+
+
+def test_collect_writes_the_file_from_runs_already_made(tmp_path):
+    runs = tmp_path / "runs"
+    run(runs, "ss", full(lane0_eye_height_mv=47.5))
+    out = tmp_path / "pair.txt"
+    assert pairrecord.main(["--folder", str(runs), "--case", "ss", "--collect", "runs of commit abc1234",
+                            "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "from runs of commit abc1234." in text and "47.5" in text
+
+
+def test_collect_of_a_missing_run_fails(tmp_path):
+    runs = tmp_path / "runs"
+    run(runs, "ss", full())
+    out = tmp_path / "pair.txt"
+    assert pairrecord.main(["--folder", str(runs), "--case", "ss", "--case", "ff", "--collect", "x",
+                            "--out", str(out)]) == 1
+    assert "0 pair run folders" in out.read_text() and "failed: ff." in out.read_text()
+    with pytest.raises(SystemExit):
+        pairrecord.main(["--folder", str(tmp_path / "none"), "--collect", "x", "--out", str(out)])
