@@ -294,10 +294,14 @@ def measure_corner(env, netlist, folder):
     settle = decks.read_rate(folder / "rate.txt", env.vdd)
     # Output admittance from the .ac at the pads, running with codes 0
     # KLU found the operating point singular for a seed at ff, so the fallback uses the sparse solver
-    # from the bias cell's own operating point
+    # from the bias cell's own operating point. Seed 1 at ff then failed from the replica loop's
+    # inner nodes set to the bias cell's values, and converges with only its vbcs set.
+    outer = {net: value for net, value in bias.items() if not net.startswith("xreplica.")}
     impedance = [patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(), "impedance.txt"),
                  patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(), "impedance.txt",
-                                            bias=bias, klu=False)]
+                                            bias=bias, klu=False),
+                 patterndeck.impedance_deck(env.header, netlist, STEP_RATIO, patterndeck.Codes(), "impedance.txt",
+                                            bias=outer, klu=False)]
     decks.run(folder, "impedance", impedance[0], fallbacks=impedance[1:])
     frequency, impedance = patterndeck.read_impedance(folder / "impedance.txt")
     driver_r, driver_c = patterndeck.output_rc(frequency, patterndeck.driver_admittance(frequency, impedance))
