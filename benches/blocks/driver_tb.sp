@@ -105,6 +105,9 @@ Rfarn txn vdd 50
 * Each analysis makes a new plot, so results are carried in variables.
 
 * PARKED OFFSET AND OFFSET DAC AT EACH RATIO
+* Code -31 is reached by sweeping the sign bit up from code +31, so each point starts from the last.
+* A fresh op at ratio 3 and code -31 found no solution at FF, -40 C, 0.735 V with passives 15 % high,
+* from the parked nodesets or from those of code +31.
 alterparam idl=1
 alterparam posts=0
 alterparam offc=0
@@ -146,10 +149,20 @@ reset
 op
 let tmp = v(txp)-v(txn)
 set offpos1 = $&tmp
-alterparam offc=-31
+let tmp = v(vdd)
+set supply = $&tmp
+let tmp = v(vdd)/7
+set signstep = $&tmp
+alterparam offc=31
 reset
-op
-let tmp = v(txp)-v(txn)
+dc voff5 0 $supply $signstep
+let tmp = length(v(txp))-1
+set last = $&tmp
+let tmp = v(off5)[$last]-$supply
+if abs(tmp) > 1e-9
+  echo Error: sign bit sweep stopped short of vdd
+end
+let tmp = v(txp)[$last]-v(txn)[$last]
 set offneg1 = $&tmp
 alterparam posts=3
 alterparam offc=0
@@ -162,10 +175,16 @@ reset
 op
 let tmp = v(txp)-v(txn)
 set offpos15 = $&tmp
-alterparam offc=-31
+alterparam offc=31
 reset
-op
-let tmp = v(txp)-v(txn)
+dc voff5 0 $supply $signstep
+let tmp = length(v(txp))-1
+set last = $&tmp
+let tmp = v(off5)[$last]-$supply
+if abs(tmp) > 1e-9
+  echo Error: sign bit sweep stopped short of vdd
+end
+let tmp = v(txp)[$last]-v(txn)[$last]
 set offneg15 = $&tmp
 alterparam posts=7
 alterparam offc=0
@@ -178,10 +197,16 @@ reset
 op
 let tmp = v(txp)-v(txn)
 set offpos2 = $&tmp
-alterparam offc=-31
+alterparam offc=31
 reset
-op
-let tmp = v(txp)-v(txn)
+dc voff5 0 $supply $signstep
+let tmp = length(v(txp))-1
+set last = $&tmp
+let tmp = v(off5)[$last]-$supply
+if abs(tmp) > 1e-9
+  echo Error: sign bit sweep stopped short of vdd
+end
+let tmp = v(txp)[$last]-v(txn)[$last]
 set offneg2 = $&tmp
 alterparam posts=15
 alterparam offc=0
@@ -194,10 +219,16 @@ reset
 op
 let tmp = v(txp)-v(txn)
 set offpos3 = $&tmp
-alterparam offc=-31
+alterparam offc=31
 reset
-op
-let tmp = v(txp)-v(txn)
+dc voff5 0 $supply $signstep
+let tmp = length(v(txp))-1
+set last = $&tmp
+let tmp = v(off5)[$last]-$supply
+if abs(tmp) > 1e-9
+  echo Error: sign bit sweep stopped short of vdd
+end
+let tmp = v(txp)[$last]-v(txn)[$last]
 set offneg3 = $&tmp
 alterparam offc=0
 alterparam idl=0
