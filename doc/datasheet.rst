@@ -381,26 +381,31 @@ of Word interface. The report step times d against the SDC's own window and woul
 loosened one, so the flow bench first reads the SDC and stops unless every bit of d carries exactly
 the output delays that follow from the d_port bench's window and the 20 ps of skew.
 
-.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit e28b6a1 (routed layout with extracted parasitics)
+.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit 93296cf (routed layout with extracted parasitics)
    :header-rows: 1
 
    * - Figure
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.1482
-     - 0.4075
+     - 0.0730
+     - 0.3690
    * - Worst hold slack (ns)
-     - 0.0559
-     - 0.0228
-   * - d port setup / hold slack (ns)
-     - 0.3354 / 0.1180
-     - 0.4530 / 0.0284
+     - 0.0548
+     - 0.0231
+   * - d port setup / hold slack, worst of both corners (ns)
+     - 0.3432 / 0.0278
+     -
 
-The routed block has 4029 cells in 511.8 um2 of standard-cell area, and detailed routing ends
-with no violation. Its 514 registers are all the kit's asynchronous set/reset flip-flop, because
-every domain resets asynchronously. In the CI run the flow took 12.8 minutes, 6.6 of them in
-detailed routing, on cores shared with other runs.
+The routed block has 4151 cells in 525.7 um2 of standard-cell area, and detailed routing ends
+with no violation. Its registers are all the kit's asynchronous set/reset flip-flop, because every
+domain resets asynchronously. The split into a shared part and a lane part halved the setup slack
+from 0.148 ns (commit e28b6a1): the cclk register's output also carries the 32:16 stages' selects
+and enables, and the buffers that those loads need now sit ahead of the cclk tree's first inverter.
+In the CI run the flow took 8.3 minutes on its 4 threads, 5.2 of them in detailed routing, on cores
+shared with other runs. pair_ctrl goes through the same script with flow/pair_config.mk (`make
+pair-flow`, doc/results/pair_ctrl_flow.txt) to 7352 cells in 936.0 um2, with 0.0971 ns of setup
+and 0.0219 ns of hold slack and no violation. The CI flow bench signs off lane_ctrl.
 
 .. image:: plots/layout.png
    :width: 50%
@@ -686,6 +691,13 @@ about 300 bits proves no low error rate.
 
 The model's eye is the PRBS7 eye, which lines up only seven bits of the channel's history, so
 these estimates hold for PRBS7 and not for random data.
+
+In the pair each lane is the other's aggressor. model.budget.link_budget takes the pair bench's
+own crosstalk and skew (pair.json of its run) as terms. On the tt lane run and the tt pair run of
+the clean-clone CI run of commit 93296cf, the model eye of 58.8 mV and 0.786 UI loses 0.37 mV to the
+far-end crosstalk (schematic pad waveform and driver impedance through the model's channel), which
+leaves 44.4 mV of height less crosstalk and noise at 1e-12 and a bit error rate estimate of 4e-188.
+The skew of 0.002 ps is printed beside it and closes nothing.
 
 The comparator noise (1 mV rms at its input) acts only in calibration, where the model adds it to
 each strobe. The wake time (idle exit to 95 % of the swing) is 0.12, 0.18 and 0.09 ns and the
@@ -1175,24 +1187,24 @@ under 0.15 ps against a 2 ps step, and costs 27 to 50 CPU seconds. It runs besid
 Clock path
 ----------
 
-The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt, run on commit 7053a88)
+The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt, run in a clean clone of
+commit 68a070b, with div2_fanout as div42 and div84)
 releases rst at eight instants 10 ps apart over one ckf period at tt, ss and ff. In every position all dividers and wclk
 start in step, no divided clock or wclk shows a pulse shorter than a quarter of its period, and the
 latency moves by exactly one ckf period when the release falls inside the sampling window given
 under Word interface.
 
-The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt, run on commit
-7053a88) switches from full to half to full speed with both edges of half moved over one input
+The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt, run in the same clone
+of commit 68a070b) switches from full to half to full speed with both edges of half moved over one input
 period in 10 ps steps, at tt, ss and ff. No position shows a ckf gap longer than 81.3 ps or a ckf
 pulse shorter than 39.3 ps, the half-speed period is 160.0 ps, and every position counts 11 rising
 wclk edges, as position 0 does. The select changes on a prescaler edge, so where the half edge
 falls picks one of two prescaler periods for the switch. At 16 of the 24 positions the half-speed
 wclk comes 160 ps earlier than at position 0, and at ss position 3 and ff position 2 the full-speed
-wclk after the round trip comes 79.5 and 79.7 ps earlier, each exactly one divider count (STEP in
+wclk after the round trip comes 79.5 and 79.8 ps earlier, each exactly one divider count (STEP in
 the file). The logic counts wclk edges and needs no fixed
-latency, but two lanes sharing the clock tree could leave a rate change one count apart. A second
-lane must therefore reset its dividers after a rate change, or take a half edge that is retimed on
-the shared prescaler.
+latency. In the pair both lanes take their clocks from the one set of dividers, so a rate change
+moves both lanes by the same count (Pair of lanes).
 
 Two small inverters drive the rate mux's select devices rail to rail. At the select latch's own
 0.2 V low the idle select device leaked about 10 uA at ss, which the idle pair drew from one mux
@@ -1240,8 +1252,9 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
      - 23.3
      - at least 8
 
-The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases on
-commit 7053a88, with at least 44.6 ps of setup and 23.8 ps of hold. On commit fb0013c it failed
+The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases in a
+clean clone of commit 68a070b, with at least 46.9 ps of setup and 22.1 ps of hold. div2_fanout's
+faster edge moved both by about 2 ps from the 44.6 and 23.8 ps of commit 7053a88. On commit fb0013c it failed
 one case: at ss with passives 15 % low in full speed the 4:2 cells lost bits, because ck42's low
 level rose to 0.30 V and the RVT track switch of the 4:2 hold latch conducted during hold. The 4:2
 latches' clock switches are now SRAM, as in the final stage (doc/failures.rst, 4:2 latches lost
@@ -1286,9 +1299,15 @@ within -5 to +6, about a fifth of the end codes.
 Crossed corners
 ---------------
 
-`make crossed` (doc/results/crossed_corners.txt) runs every block bench in benches/blocks/ at the
-three locked corners and at four crossings of the specification's ranges, each at the estimated
-wire loads, and judges each figure against its block's own row.
+`make crossed` (doc/results/crossed_corners.txt) runs every block bench in benches/blocks/ and the
+pair clock-tree bench at the three locked corners and at four crossings of the specification's
+ranges, each at the estimated wire loads, and judges each figure against its block's own row. The
+record now comes from a clean clone of commit 68a070b, where 55 of 56 runs pass. driver_tb lost
+its operating point at ratio 3 and offset code -31 at FF, -40 C with passives 15 % high
+(doc/failures.rst). The bench now reaches that point by a sweep of the sign bit, and its seven
+cases then pass, within 0.01 mV of the record at every case that passed there (crossed.py on
+the working tree of commit 93296cf with the mended deck, run folders build/drivertb16/crossed, not
+committed). The tables below that name earlier runs keep their figures from those runs.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -1495,14 +1514,380 @@ build/run/sense_cmp_tb.CORNER`, run folders build/run/sense_cmp_tb.tt, .ss and .
 and agree with the crossed-corner run of commit fb0013c. The comparator's trim reach at the pad is
 given in Trims and calibration.
 
+Pair of lanes
+-------------
+
+tx_pair is two lanes on one clock path. tx_clock holds the input buffer, the prescaler, the rate
+mux with the shared ckf buffer, the three dividers, cml2cmos and the bias cell, which gives the
+clock path its vbcs and both lanes the slice reference vbref. Each lane's tx_data holds its launch
+flip-flops, tree, final stage, driver, DACs and comparator, and a replica loop (bias_replica) that
+gives its pre-drivers their own vbcs from vbref, so a lane leaving idle never kicks the clock
+path's tail bias. tx_lane is tx_clock with one tx_data and no spine, with the ports and rows of the
+single lane.
+
+Both lanes see the same divider phase and one wclk, because the dividers are shared, so a rate
+change moves both lanes by the same count. The clock block sits between the lanes, 20 um from each.
+Each lane takes ckf, ck42, ck84, ck168, wclk and the clock path's vbcs over its own spine and
+re-buffers ckf and ck42 in a local two-stage CML buffer on that vbcs. ck84, ck168 and wclk reach the
+lane's 8:4 and 16:8 stages and launch flip-flops directly. div42 and div84 drive both lanes and use
+div2_fanout, div2 with a stronger slave latch (1150 ohm loads, slave devices about 1.4 times
+div2's). The adjacent pads of the two lanes (txn of lane 0 beside txp of lane 1) couple through
+an estimated 5 fF. Both lanes run on the one ideal 0.7 V supply of the benches.
+
+.. list-table:: Pair clock tree parts
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Basis
+   * - Spine, each wire
+     - 20 um of M6, 237.2 ohm and 3.523 fF, four pi sections
+     - the stock flow's ASAP7 layer table (platforms/asap7/setRC.tcl in FLOW_HOME: 1.18619E-02 kohm/um, 1.76146E-01 fF/um), R and C scaled by wirescale
+   * - Local ckf buffer (local_buffer_fast)
+     - 24-fin input pair on a 0.3 mA tail, 168-fin output pair on a 1 mA tail, 298 ohm loads
+     - input 1.49, 1.24 and 1.81 fF a side at tt, ss and ff (ac at 1 GHz)
+   * - Local ck42 buffer (local_buffer)
+     - 16-fin input pair, 84-fin output pair on a 0.5 mA tail, 595 ohm loads
+     - input 1.00, 0.83 and 1.21 fF a side
+   * - Load on the shared ckf buffer
+     - 12.8 fF at tt (11.8 at ss, 14.1 at ff): first divider, two spines, two local inputs
+     - ac at the balanced clock level, against 21.9 fF for the single lane's divider and final stage
+   * - Pad coupling
+     - 5 fF, scaled by cscale
+     - estimate
+
+.. list-table:: tx_pair ports (the single lane's table gives levels)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss, ckp, ckn, iref, rst, half
+     - in
+     - as tx_lane, shared by both lanes
+   * - wclk
+     - out
+     - the one word clock of both lanes
+   * - d15_n ... d0_n, idle_n, post3_n ... post0_n, calmask11_n ... calmask0_n, off5_n ... off0_n, tap5_n ... tap0_n, trim5_n ... trim0_n, cmpclk_n, swap1_n, swap0_n
+     - in
+     - lane n's word and controls, as tx_lane's (n = 0, 1)
+   * - cmpout_n
+     - out
+     - lane n's comparator decision
+   * - txp_n, txn_n
+     - out
+     - lane n's pads
+
+pair_ctrl holds one shared part and one part per lane, and lane_ctrl is the same shared part with
+one lane's part and keeps its register map. The shared part owns the watchdog, the word-domain
+resets, the register that divides wclk into cclk, half, and the wake, settle, bring-up and step
+counts. Each lane part owns that lane's registers, sequencer, calibration, codes, idle, post and
+calmask, comparator strobe and swap, and its pattern generator and 32:16 stage.
+
+.. list-table:: pair_ctrl ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - hclk, hrst_n
+     - in
+     - as lane_ctrl
+   * - bus_valid, bus_write, bus_addr[5:0], bus_wdata[31:0]
+     - in
+     - as lane_ctrl, bus_addr[5] selects lane 1's bank
+   * - bus_rdata[31:0]
+     - out
+     - as lane_ctrl
+   * - wclk
+     - in
+     - the shared word clock
+   * - half
+     - out
+     - speed of the shared clock path
+   * - d0[15:0], d1[15:0]
+     - out
+     - each lane's word, launched on the rising edge of wclk
+   * - idle0, post0[3:0], calmask0[11:0], offset0[5:0], tap0[5:0], cmptrim0[5:0], cmpclk0, cmpswap0[1:0], and the same with 1
+     - out
+     - each lane's controls, comparator strobe and swap
+   * - cmpout0, cmpout1
+     - in
+     - each lane's comparator decision
+
+.. list-table:: pair_ctrl registers (lane_ctrl's table gives the fields)
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Lane
+   * - 0
+     - CTRL, with [3] half for both lanes
+     - 0
+   * - 1 to 4
+     - STATUS, OFFSET, TAP, CMPTRIM
+     - 0
+   * - 5 to 9
+     - WAKE, SETTLE, CLOCK, BIAS, STEP
+     - shared
+   * - 10
+     - CALCOUNT
+     - 0
+   * - 11
+     - ID, read only, 0x1a4e0002
+     - shared
+   * - 32
+     - CTRL: [0] start, [2:1] ratio, [4] idle, [5] PRBS enable, [7:6] pattern; [3] reads 0 and is ignored
+     - 1
+   * - 33 to 36
+     - STATUS, OFFSET, TAP, CMPTRIM
+     - 1
+   * - 42
+     - CALCOUNT
+     - 1
+   * - 37 to 41, 43
+     - read 0, writes ignored
+     -
+
+The host starts each lane with CTRL.start in its own bank, and both lanes calibrate at once, each
+through its own comparator. A lane whose calibration fails parks in FAIL with its code in its own
+STATUS, and the other goes on to RUN. Idle is per lane. CTRL.half in bank 0 asks for a rate change
+of both lanes. The request waits while either lane is in WAIT_CLOCK, BIAS_WAIT, CMP_TRIM, OFFSET or
+TAP. Every lane in RUN, IDLE or WAKE is then parked in RATE, half switches, and after SETTLE each
+lane goes to WAKE, or back to IDLE while the host holds it idle. A lane in OFF or FAIL takes no
+part, and no rate change starts a calibration. Lane 1's generator starts from lane 0's PRBS7
+history of 64 bits earlier (0x70be5734), so lane 1 sends what lane 0 sent four words before, and
+the aggressor's data is not the victim's.
+
+The pair bench runs the whole tx_pair deck with lane 0 on mismatch seed 1 and lane 1 on seed 2.
+Each lane's data path carries exactly the devices of the single lane at its own seed, and the
+clock path those of seed 1. Both seeds' blocks are measured and calibrated by pair_ctrl on the
+model at once, and the codes it finds are applied to the transistors. Bits are compared on both
+lanes from word 4 and the eye is taken from word 6, as in the lane bench. Skew is lane 1's mean
+far-end zero crossing less lane 0's, each crossing taken less its sent bit's index times the UI,
+over whole PRBS7 periods, so each lane's own pattern delay cancels. The crosstalk is the current
+that the aggressor's pad drives through the pad coupling (C dV/dt of its own pad waveform in the
+run) into the victim pad's admittance (its driver's R and C from an .ac at its codes, the 150 fF
+pad and the model's loaded channel), carried to the far end by the model's channel. It is given
+peak to peak at the far end. Energy per bit per lane is the pair's supply power, vdd and both
+far-end terminations, over 50 Gb/s.
+
+.. list-table:: Pair of lanes, ratio 2, 25 Gb/s a lane, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel). tt from the clean-clone CI run of commit 93296cf, the rest from `make pair` on commit 68a070b (doc/results/pair.txt)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, passives 0.85
+     - ff, 125 C, 0.665 V, passives 0.85
+     - ss, wire loads doubled
+   * - Bit errors / bits compared, lane 0
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+   * - Bit errors / bits compared, lane 1
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
+   * - Far-end eye, lane 0 (mV, UI)
+     - 60.4, 0.801
+     - 51.9, 0.746
+     - 61.7, 0.832
+     - 51.9, 0.785
+     - 56.3, 0.805
+     - 52.4, 0.751
+   * - Far-end eye, lane 1 (mV, UI)
+     - 59.3, 0.778
+     - 46.2, 0.689
+     - 61.3, 0.807
+     - 46.5, 0.726
+     - 52.8, 0.760
+     - 44.8, 0.678
+   * - Skew, lane 1 less lane 0 (ps)
+     - 0.00
+     - -0.02
+     - 0.15
+     - 0.11
+     - 0.04
+     - -0.01
+   * - Far-end crosstalk, peak to peak (mV)
+     - 0.37
+     - 0.45
+     - 0.29
+     - 0.26
+     - 0.27
+     - 0.45
+   * - Energy per bit per lane (pJ/bit)
+     - 0.867
+     - 0.687
+     - 1.110
+     - 0.794
+     - 0.890
+     - 0.684
+   * - ckf at the final stage, lane 0 / lane 1 (mV a side)
+     - 318.3 / 321.0
+     - 287.3 / 287.5
+     - 335.5 / 339.7
+     - 284.5 / 283.5
+     - 297.2 / 298.3
+     - 281.9 / 281.7
+   * - Pair deck CPU (s)
+     - 795
+     - 676
+     - 766
+     - 812
+     - 798
+     - 811
+
+The rows at tt hold each lane to no errors in at least 254 bits and an eye of at least 40 mV and
+0.45 UI, each lane's final-stage clock to 250 mV a side, and the energy to 1.8 pJ/bit a lane. The
+skew stays within 0.15 ps (0.004 UI) over every corner run, far inside the 0.1 UI aimed at, because
+the spines are equal and the local buffers' mismatch is small against their edge rate. The
+resolution of the method is about 0.05 ps. The crosstalk is under 0.5 mV everywhere, about 1 % of
+the eye, and the energy per lane at tt is within 2 % (0.867 against 0.886 pJ/bit in the same CI run) of the single lane's. Lane 1's eye at
+ss is about 6 mV below lane 0's, which is seed 2's own offset and tap codes (lane 1's codes are
+offset -2 and tap 0 at tt against lane 0's 3 and 2), not the aggressor.
+
+In the wake case at ss lane 0 leaves idle at word 8 while lane 1 sends (`make pair`, case ss_wake,
+commit 68a070b). Lane 1 has no errors in 270 bits, with a 46.0 mV and 0.688 UI eye, and the lowest
+single-period ckf swing at its final stage after the wake is 280.9 mV a side. The clock path's vbcs
+dips 0.10 mV while lane 0's own vbcs dips 15.2 mV, so the lane that wakes kicks only its own
+pre-driver bias.
+
+
+.. list-table:: Pair clock tree (pair_clock, schematic, lane 0 seed 1, lane 1 seed 2). tt, ss and ff from the clean-clone CI run of commit 93296cf, the crossings from `make crossed` on commit 68a070b (doc/results/crossed_corners.txt), the doubled wire loads from design runs on the circuits of commit 020ce95
+   :header-rows: 1
+
+   * - Figure (mV a side, ps)
+     - tt
+     - ss
+     - ff
+     - worst crossing
+     - tt, ss, ff with wire loads doubled
+   * - Shared ckf at the first divider
+     - 326.8
+     - 291.2
+     - 347.9
+     - 276.8 (ss, passives 0.85)
+     - 311.1, 271.6, 336.5
+   * - Shared ck42 at the second divider
+     - 438.4
+     - 355.6
+     - 508.1
+     - 310.7 (ss, passives 0.85)
+     - 383.8, 283.4, 448.7
+   * - ckf at each lane's final stage, worst lane
+     - 318.0
+     - 286.0
+     - 335.9
+     - 282.0 (ss, passives 0.85)
+     - 317.1, 279.7, 335.5
+   * - ck42 at each lane's 4:2 stage, worst lane
+     - 322.2
+     - 299.6
+     - 338.5
+     - 294.9 (ss, passives 0.85)
+     - 321.2, 290.0, 338.2
+   * - ck84 at each lane
+     - 493.4
+     - 387.0
+     - 564.5
+     - 328.0 (ss, passives 0.85)
+     - 440.6, 310.4, 536.2
+   * - Final-stage hold, worst lane
+     - 24.2
+     - 28.8
+     - 20.3
+     - 21.4 (ff, passives 1.15)
+     - 29.4, 35.1, 24.3
+
+Every figure of the pair's clock tree is held to 250 mV a side and 8 ps of setup and hold at tt,
+ss and ff (project rows). The fault local_buffer_narrow_output_pair, the local ckf buffer's output
+pair written with its input stage's 24 fins, takes lane 0's final-stage clock to about 200 mV at tt
+and fails pair_ckf_swing_lane0.
+
+
+The split into tx_clock and tx_data keeps every mismatch draw of the single lane on its device,
+and moved the tt figures by solver noise only, except the energy (design runs of the split alone,
+schematic: eye 58.65 to 58.71 mV, hold 26.72 to 26.72 ps, energy 0.871 to 0.877 pJ/bit for the
+replica loop's 0.17 mA and 0.05 mA more pre-driver current). div2_fanout then took about 1.5 to
+2 ps from the final-stage hold and gave it to the setup, and its stronger slaves added about 0.01
+pJ/bit. Every single-lane row and fault passes as before.
+
+.. list-table:: The single lane before and after the pair's changes (schematic, seed 1 for the lane rows, worst of 20 seeds for the blocks rows). Before: clean-clone CI run of commit b3a9154; after: clean-clone CI run of commit 93296cf
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Eye height (mV)
+     - 58.6 to 59.0
+     - 50.4 to 50.6
+     - 59.6 to 60.1
+   * - Eye width (UI)
+     - 0.786 to 0.789
+     - 0.735 to 0.735
+     - 0.815 to 0.819
+   * - Final-stage clock swing (mV a side)
+     - 318.6 to 318.0
+     - 288.3 to 287.8
+     - 337.8 to 337.2
+   * - Final-stage setup (ps)
+     - 50.5 to 52.6
+     - 44.4 to 46.8
+     - 55.8 to 57.5
+   * - Final-stage hold (ps)
+     - 26.7 to 25.2
+     - 31.6 to 29.8
+     - 22.8 to 21.5
+   * - Half-speed hold (ps)
+     - 28.7 to 26.6
+     - 33.5 to 31.1
+     - 24.7 to 23.0
+   * - Model eye error (%)
+     - 0.53 to 0.35
+     - 2.61 to 2.35
+     - 0.35 to 0.44
+   * - Pad swing, ratio 1, worst seed (mVppd)
+     - 378.3 to 378.3
+     - 398.2 to 400.1
+     - 344.0 to 344.0
+   * - Ratio error after trim, worst (%)
+     - 1.62 to 1.62
+     - 2.11 to 2.07
+     - 1.45 to 1.45
+   * - Raw offset, worst (mV)
+     - 4.17 to 4.17
+     - 3.28 to 3.28
+     - 4.97 to 4.97
+   * - Energy per bit (pJ/bit)
+     - 0.871 to 0.886
+     -
+     -
+
+We aim at a lane-to-lane skew under 0.1 UI over the corners run. No row gates skew or crosstalk.
+The link budget takes the measured crosstalk as a loss of eye height and prints the skew beside
+it (Model and link budget).
+
 Open items
 ----------
 
-signoff/pending holds two items. The clean-clone CI run takes 2.69 to 2.92 CPU hours (two runs
-alone, of commits 457cb26 and b3a9154) against the 2.5 hours aimed at for a 2-core machine. At FF, 125 C and 0.735 V with passives 15 % low a slice half
+signoff/pending holds two items. The clean-clone CI run of commit 93296cf, with the pair bench and
+the pair clock-tree bench, took 10480 CPU seconds (2.91 hours) and 40.7 minutes on 8 cores, against
+the 2.5 hours aimed at for a 2-core machine and the 30 minutes aimed at on 8 cores. It is within 3 %
+of the 3-hour limit. The pair bench started 20 minutes into the run, after the lane and blocks runs,
+and took 13 minutes. At FF, 125 C and 0.735 V with passives 15 % low a slice half
 draws 3.2 % over its share of 8 mA in bias_tb, against the 3 % that the crossed-corner judge allows
 (Crossed corners). No crossing covers that point, and no lane row moves with it. The ratio error
-after trim at ss is 2.11 % in the clean-clone CI run of commit e28b6a1, against the 2 % aimed at
+after trim at ss is 2.07 % in the clean-clone CI run of commit 93296cf, against the 2 % aimed at
 (its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst gives the cause. The bias
 reference's slow settling after an enable change stays an open note in doc/failures.rst and moves
 no row past its limit.

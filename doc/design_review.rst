@@ -314,3 +314,65 @@ Each item is listed with the run or test that shows it mended.
        with looser current and voltage tolerances at the same 2 ps step. The lane bench prints
        cpu_seconds_per_bit, and .ci/run prints the CPU time of the whole run at its end
        (tests/test_ci_cpu_time.py).
+
+Review of the pair plan
+-----------------------
+
+The plan for a second lane on the shared clock tree was reviewed by reading, against the
+specification and the figures of the trained lane, before the pair was built. Four faults were
+found and the plan was fixed. Each is listed with the run or case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A pair deck costs about 1775 CPU s a corner (two lane halves, two seeds' block measurements
+       and calibration), so CI at tt and ss would grow to 4.5 to 5 CPU hours, 135 to 150 minutes
+       on 2 cores.
+     - CI fails on a 2-core machine
+     - Only tt runs in CI. The pair bench sends 20 words (270 bits compared a lane), measures each
+       seed without the pattern deck and the statistical eye, and calibrates both lanes in one
+       pair_ctrl run. The flow runs on 4 sleeping threads and the lane's statistical eye at its
+       own ratio only, which pays for the pair's CPU. ss, ff, two crossings, doubled wire loads
+       and the wake case go through `make pair`.
+     - The CI run's printed CPU time (10480 CPU s in the clean-clone CI run of commit 93296cf, of which the pair bench took 843) and the pair bench's own cpu_seconds;
+       doc/results/pair.txt.
+   * - The shared ckf buffer drives the first divider, two spines (20 um of M2 is 925 ohm against
+       its 298 ohm) and two local-buffer inputs, 21 to 33 fF against 13 fF, and the swing at ss
+       with low resistors falls to 190 to 238 mV a side.
+     - Bit errors on both lanes at ss and crossings, seen by no listed run
+     - Each lane re-buffers ckf and ck42 in a local CML buffer whose first stage has 1.5 fF a side
+       (ck42: 1.0 fF). The spines run on M6, 237 ohm and 3.5 fF a wire. The shared ckf buffer then
+       carries 12.8 fF at tt against the single lane's 21.9 fF and keeps its size. div42 and
+       div84, which feed both lanes' 8:4 and 16:8 stages, use div2_fanout with a stronger slave
+       latch, because with doubled wire loads at ss ck42 and ck84 fell to 224 and 222 mV.
+     - pair_clock at tt, ss and ff in CI (rows pair_*_swing and pair_final_*), and at the four
+       crossings of `make crossed` and with doubled wire loads at tt, ss and ff
+       (`make crossed` on commit 68a070b, doc/results/crossed_corners.txt, and design runs at doubled loads; datasheet, Pair of lanes). The shared ckf keeps at least 271.6 mV a side, each lane's final-stage clock 279.7 mV and 4:2 clock 290.0 mV, and the final-stage hold at least 20.3 ps. The fault local_buffer_narrow_output_pair fails
+       pair_ckf_swing_lane0.
+   * - tx_clock took vbcs from one lane's bias. That lane leaving idle charges 460 fins of
+       pre-driver tail gates from the 400 fF compensation capacitor, vbcs dips about 27 mV and
+       every clock-path tail loses about 20 % for 1 to 5 ns while the other lane sends.
+     - Bit errors on the lane that is sending
+     - The bias cell sits in tx_clock and feeds the clock path alone. Each tx_data has its own
+       replica loop (bias_replica) on the shared vbref for its pre-drivers.
+     - `make pair`, case ss_wake: lane 0 leaves idle while lane 1 sends (commit 68a070b, doc/results/pair.txt). Lane 1 has no errors in 270 bits through the wake, its lowest ckf is 280.9 mV a side, and the clock path's vbcs dips 0.10 mV against lane 0's own 15.2 mV.
+   * - A rate change that idles and wakes both lanes takes a lane out of FAIL without a host
+       command, wakes a lane the host holds in idle, and parks a lane in TAP so that its tap search
+       decides on a parked driver.
+     - Logic failure
+     - The shared part only switches half. A request waits while either lane brings up or
+       calibrates. Lanes in RUN, IDLE or WAKE are parked in RATE, half switches, and each lane
+       leaves for WAKE, or for IDLE if the host holds it idle. Lanes in OFF or FAIL take no part.
+     - Logic cases pair_rate_change_with_lane_in_fail, pair_rate_change_with_lane_held_idle and
+       pair_rate_request_waits_for_calibration, beside pair_rate_change_both_lanes. All three fail
+       on a copy whose rate change parks and wakes every lane.
+
+The plan's claim that the pair's energy per lane is lower than the single lane's was not supported
+by the block currents, and the plan was changed to say that it is measured. The pair bench
+measures 0.867 pJ/bit a lane at tt against the single lane's 0.886 pJ/bit (clean-clone CI run of commit
+93296cf, schematic).

@@ -618,8 +618,78 @@ Detailed routing dominates the flow's time
    to 860 violations. The flow now skips its metric reports and IR-drop estimate and routes on
    every core, and takes 7.7 minutes alone on 8 cores.
 
+Spinning threads doubled the flow's CPU time
+   Beside the lane simulations the flow on 8 threads took 1419 CPU s, against 714 on 4 threads that
+   sleep while they wait. At 8 spinning threads global placement alone took 400 CPU s, about 11 at
+   one thread. The flow now runs on 4 threads with OMP_WAIT_POLICY=PASSIVE, fixed in its
+   configuration rather than taken from the machine, and gives the same layout at 1, 2, 4 and 8
+   threads. numpy's OpenBLAS threads spun the same way between calls. The tests took 404 CPU s
+   against 79 on one thread, so the Makefile and every bench set one BLAS thread.
+
 Fast corner dropped from CORNERS is not caught
    The planned layout fault, hold repaired at the slow corner alone, leaves the design clean,
    because no hold repair happens at either corner (the worst fast hold slack is about 22 ps
    without it). The planted fault stops the detailed router after its iteration 2.
 
+Pair of lanes
+-------------
+
+Driver bench parameter named after the new cell
+   The driver block bench stopped on an undefined parameter once the replica loop was added. Its
+   nodeset parameter for the bias cell's replica node was named bias_replica, and ngspice put that
+   parameter in place of the subcircuit name in the new Xreplica line. The parameter is now
+   bias_replicanode.
+
+Local ckf buffer output pair as wide as its tail
+   The first local buffers had a 96-fin output pair on an 84-fin tail (48 on 42 for ck42). At ss
+   with passives 15 % low the input stage swings only about 0.25 V a side, and the pair left part
+   of the tail current on its off side. The final stage's clock reached 249.9 and 250.1 mV a side
+   and the 4:2 clock 248.3 mV (pair_clock, schematic). The output pairs are now twice their tails,
+   as in the shared ckf buffer, and the same case gives 282.1 and 290.9 mV.
+
+Dividers short of swing with doubled wire loads
+   At ss with doubled wire loads the first divider drives two doubled spines and both lanes' 4:2
+   stages, and its output at the second divider fell to 224 mV a side. ck84 at both lanes fell to
+   222 mV. The 1.6 kohm slave loads of div2 were sized for one lane. div42 and div84 now use
+   div2_fanout, whose slave latch has 1150 ohm loads and larger devices in step (track pair 22
+   fins, hold pair 44, clock devices 16 and 28, reset 16), and the same case gives 283 and 310 mV.
+   The faster output edge takes about 2 ps from the final-stage hold at every corner (20.3 ps at
+   ff, lane 1). The prescaler and div168 keep div2, and div2_fanout keeps div2's device list and
+   order, so every mismatch draw stays on its device.
+
+Crosstalk fitted against the victim's own pattern
+   A least-squares fit of the victim's pad against the aggressor's edges read up to 0.84 mV of
+   far-end crosstalk, three times more one way than the other through one symmetric capacitor.
+   Both lanes send PRBS7, so products of the victim's own bits, which its driver's nonlinearity
+   makes, are shifts of the same sequence and alias onto the aggressor's bits at some lags. The
+   crosstalk is now the coupling current, C dV/dt of the aggressor's own pad waveform, into the
+   victim pad's measured admittance and the model's channel. It gives 0.36 and 0.37 mV at tt, equal
+   both ways.
+
+Rate request case read each lane too seldom
+   The case for a rate request during calibration checked that each lane went from calibration to
+   RUN, and failed on the good RTL. It read the two lanes' STATUS in turn every 4 hclk cycles, so
+   each lane was read every 8 cycles and the 2 to 3 cycles that a lane spends in RUN before the
+   waiting rate change parks it went unseen. The case now judges each lane's calibration by its own
+   32 searches and the codes they give. A calibration cut short by a rate change fails that check
+   (12 of 32 searches on a patched copy).
+
+Impedance deck at ff after the replica loop
+   The first clean-clone CI run of the pair (commit 60e37e6) lost the blocks bench and both ff lane
+   runs, because the driver impedance deck of seed 1 at ff found no operating point. With KLU it
+   failed as before, and its fallback, the sparse solver from the bias deck's point, now set the
+   replica loop's inner nodes to the bias cell's values and failed too (trouble with node
+   iref_node, gmin and source stepping failed). With only the replica's vbcs set the same deck
+   converges, to 43.0 ohm and 124 fF a side against 43.0 ohm and 125 fF before the split, and that
+   start is now the third try.
+
+Driver block bench lost its operating point at one crossing
+   Once the pre-drivers had their own replica loop, driver_tb's nodesets covered the bias cell and
+   the replica loop. At FF, -40 C, 0.735 V with passives 15 % high the operating point at ratio 3
+   with offset code -31 then failed to converge from a cold start (singular matrix, then gmin and
+   source stepping failed), and the measure read the previous point's value (`make crossed` on
+   commit 68a070b, 55 of 56 runs). The solution exists, because code +31 converges and the two
+   codes differ only in the sign bit. Each code -31 point is now reached by a DC sweep of the sign
+   bit up from code +31, so each step starts from the last, and the bench reports an error if the
+   sweep stops short of vdd. All seven driver_tb cases of crossed.py then pass, with
+   -41.18 mV of reach at that crossing against +41.17 mV.

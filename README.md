@@ -7,92 +7,107 @@ hand-written SPICE for ngspice. The output stage steers 8 mA between two 50 ohm 
 and post-tap currents a and b set the emphasis ratio (a+b)/(a-b) to 1, 1.5, 2 or 3. A SystemVerilog
 controller trims the output offset and the tap current through one sense comparator at the pads,
 and a Python model carries the channel, the eye, the link budget and the lane as the controller
-sees it.
+sees it. tx_pair puts two lanes on one clock path, with a 20 um spine and local clock buffers to
+each lane, and pair_ctrl calibrates both lanes at once and changes their rate together.
 
 ```
-ck 12.5 GHz -> clk_in -+-> div2 (prescaler) --+
-                       +--------------------> rate_mux -> ckf -> div2 -> div2 -> div2 -> cml2cmos -> wclk
-d[15:0] -> 16 kit flip-flops on wclk -> ser 16:8 -> ser 8:4 -> ser 4:2 -> final stage (main, post)
-        -> pre-drivers (main, post) -> 12 slices -> txp/txn -> channel -> 50 ohm receiver
-           offset DAC, tap DAC, bias (constant-swing replica, iref reference), sense_cmp at the pads
-lane_ctrl (hclk 100 MHz): registers, sequencer, calibration, watchdog -> codes, enables, strobe
-          (wclk): PRBS7, 15 or 31 words and the 32:16 stage -> d[15:0] <- cmpout, wclk
+tx_lane = tx_clock + tx_data
+tx_clock: ck 12.5 GHz -> clk_in -+-> div2 (prescaler) --+
+                                 +--------------------> rate_mux -> ckf -> div2_fanout -> div2_fanout -> div2 -> cml2cmos -> wclk
+          bias (iref reference, clock-path vbcs, slice reference vbref)
+tx_data:  d[15:0] -> 16 kit flip-flops on wclk -> ser 16:8 -> ser 8:4 -> ser 4:2 -> final stage (main, post)
+          -> pre-drivers (main, post) -> 12 slices -> txp/txn -> channel -> 50 ohm receiver
+          offset DAC, tap DAC, bias_replica (the pre-drivers' own vbcs), sense_cmp at the pads
+lane_ctrl (hclk 100 MHz): shared part (watchdog, rate, counts, resets) + one lane part (registers,
+          sequencer, calibration -> codes, enables, strobe; PRBS7, 15 or 31 and the 32:16 stage on wclk)
+
+tx_pair = tx_clock + 2 x (spine on M6 -> local ckf and ck42 buffers -> tx_data), pads coupled by 5 fF
+pair_ctrl: one shared part + two lane parts, bus_addr[5] selects lane 1's registers
 ```
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit e28b6a1 (`signoff run
-signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 37 of 37 rows and 4 of 4
-faults. Every FinFET of the IP carries junction areas. The lane runs at ratio 2 with mismatch seed 1
-and the codes that lane_ctrl found on the model of that seed. The blocks rows are the worst of
-mismatch seeds 1 to 20, each calibrated by lane_ctrl on its own model and its codes applied to the
-transistors. Source says where a figure comes from: the schematic (transistors with estimated wire
-loads), the model, the RTL, or the routed layout of the controller with its extracted parasitics.
-Rows marked "project" are the project's own, beside the specification's.
+Every figure below comes from the clean-clone `.ci/run` of commit 93296cf (`signoff run
+signoff/lane.toml` whole, with an empty HOME), which ended SIGNOFF PASS with 60 of 60 rows, 5 of 5
+faults and 851 tests. Every FinFET of the IP carries junction areas. The lane runs at ratio 2 with
+mismatch seed 1 and the codes that lane_ctrl found on the model of that seed. The pair runs lane 0 on
+seed 1 and lane 1 on seed 2 with the codes that pair_ctrl found on both models at once. The blocks
+rows are the worst of mismatch seeds 1 to 20, each calibrated by lane_ctrl on its own model and its
+codes applied to the transistors. Source says where a figure comes from: the schematic (transistors
+with estimated wire loads), the model, the RTL, or the routed layout of the controller with its
+extracted parasitics. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared, 25 Gb/s | 0 / at least 254 | schematic | 0 / 301 | 0 / 301 | 0 / 301 |
-| Far-end eye height, ratio 2 | at least 40 mV | schematic | 58.6 mV | 50.4 mV | 59.6 mV |
-| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.786 UI | 0.735 UI | 0.815 UI |
-| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.784 UI | 0.734 UI | 0.812 UI |
-| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.871 pJ/bit | | |
-| Model eye height | | model | 58.3 mV | 49.1 mV | 59.8 mV |
-| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 0.5 % | 2.6 % | 0.4 % |
-| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 318.6 mV | 288.3 mV | 337.8 mV |
-| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 344.4 mV | 321.0 mV | 365.7 mV |
-| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 50.5 / 26.7 ps | 44.4 / 31.6 ps | 55.8 / 22.8 ps |
-| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.3 mVppd | 398.2 mVppd | 344.0 mVppd |
+| Far-end eye height, ratio 2 | at least 40 mV | schematic | 59.0 mV | 50.6 mV | 60.1 mV |
+| Far-end eye width, ratio 2 | at least 0.45 UI | schematic | 0.789 UI | 0.735 UI | 0.819 UI |
+| Eye width, wire loads doubled (stretch) | at least 0.5 UI | schematic | 0.788 UI | 0.733 UI | 0.817 UI |
+| Energy per bit | at most 1.8 pJ/bit (1.2 stretch) | schematic | 0.886 pJ/bit |  |  |
+| Model eye against the transistors' | at most 20 % (10 % project) | model and schematic | 0.4 % | 2.3 % | 0.4 % |
+| Final-stage clock swing, a side (project) | at least 250 mV | schematic | 318.0 mV | 287.8 mV | 337.2 mV |
+| Prescaler clock swing, a side (project) | at least 250 mV | schematic | 344.3 mV | 321.0 mV | 365.6 mV |
+| Final-stage setup / hold margin (project) | at least 8 ps | schematic | 52.6 / 25.2 ps | 46.8 / 29.8 ps | 57.5 / 21.5 ps |
+| Pad swing, ratio 1, worst seed | at least 300 mVppd | schematic | 378.3 mVppd | 400.1 mVppd | 344.0 mVppd |
 | Residual offset after trim, worst seed and ratio | at most 5 mV | schematic, codes from model and RTL | 1.48 mV | 1.35 mV | 1.07 mV |
 | Raw offset, worst seed and ratio | reported | schematic | 4.17 mV | 3.28 mV | 4.97 mV |
-| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.62 % | 2.11 % | 1.45 % |
+| Ratio error after trim, worst seed and ratio | at most 5 % | schematic, codes from model and RTL | 1.62 % | 2.07 % | 1.45 % |
 | Calibrations ending in FAIL, of 20 seeds | 0 | model and RTL, schematic parameters | 0 | 0 | 0 |
 | Half speed, 12.5 Gb/s: bit errors / bits compared | 0 / at least 64 | schematic | 0 / 82 | 0 / 82 | 0 / 82 |
-| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 129.8 / 28.7 ps | 123.7 / 33.5 ps | 134.2 / 24.7 ps |
+| Half-speed final-stage setup / hold margin (project) | at least 8 ps | schematic | 132.1 / 26.6 ps | 126.6 / 31.1 ps | 136.0 / 23.0 ps |
 | Bit errors in the first word after idle exit | 0 | model and RTL | 0 | 0 | 0 |
 | Bit errors in the first word after a rate change | 0 | model and RTL | 0 | 0 | 0 |
 | Calibrations started by idle exit or a rate change | 0 | model and RTL | 0 | 0 | 0 |
-| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 384.5 mVppd | 0, 404.7 mVppd | 0, 350.9 mVppd |
+| Lane seed: calibration in FAIL, pad swing at ratio 1 (project) | 0, at least 300 mVppd | model and RTL, schematic | 0, 384.5 mVppd | 0, 404.9 mVppd | 0, 350.9 mVppd |
 | Word port: bits wrong / words with d at both window ends (project) | 0 / at least 16 | schematic | 0 / 16 | 0 / 16 | 0 / 16 |
-| Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 24 / 3 | | |
+| Logic bench failures / cases / failed calibrations reported | 0 / at least 8 / at least 1 | RTL | 0 / 35 / 4 | | |
 | Controller outputs unknown after reset | 0 | RTL | 0 | | |
-| Controller setup / hold slack, worst of slow and fast, 5 % derate | at least 0 ns | routed layout | 0.148 / 0.023 ns | | |
+| Controller setup / hold slack, worst of slow and fast, 5 % derate | at least 0 ns | routed layout | 0.073 / 0.023 ns | | |
 | Controller detailed-route violations | 0 | routed layout | 0 | | |
+| Pair clock tree: ckf at each lane's final stage, worst lane (project) | at least 250 mV | schematic | 318.0 mV | 286.0 mV | 335.9 mV |
+| Pair clock tree: ck42 at each lane's 4:2 stage, worst lane (project) | at least 250 mV | schematic | 322.2 mV | 299.6 mV | 338.5 mV |
+| Pair clock tree: shared ckf / ck42 / ck84 (project) | at least 250 mV | schematic | 326.8 / 438.4 / 493.4 mV | 291.2 / 355.6 / 387.0 mV | 347.9 / 508.1 / 564.5 mV |
+| Pair clock tree: final-stage setup / hold, worst lane (project) | at least 8 ps | schematic | 53.2 / 24.2 ps | 46.9 / 28.8 ps | 58.3 / 20.3 ps |
+| Pair: bit errors / bits compared, lane 0 and lane 1 (project) | 0 / at least 254 | schematic | 0 / 270, 0 / 270 | | |
+| Pair: far-end eye, lane 0 and lane 1 (project) | at least 40 mV and 0.45 UI | schematic | 60.4 mV 0.801 UI, 59.3 mV 0.778 UI | | |
+| Pair: ckf at each lane's final stage, running (project) | at least 250 mV | schematic | 318.3 / 321.0 mV | | |
+| Pair: energy per bit per lane (project) | at most 1.8 pJ/bit | schematic | 0.867 pJ/bit | | |
 
-The controller rows have one column because the flow times its own slow and fast Liberty corners.
-With the wire loads doubled, every lane row holds (eye 58.4, 50.2 and 59.4 mV, model error at most
-2.9 %), and doc/datasheet.rst gives each margin's move and every row before and after the junction
-areas. The eye is taken from word 6 after the first word-clock edge (270 bits), after the channel
-has settled from the level held before the first word. Bits are compared from word 4. The lane
-deck takes 0.92 to 1.06 CPU s a simulated bit over the six lane runs of the CI run of commit
-457cb26, which ran alone.
+The controller and pair rows have one column because the flow times its own slow and fast Liberty
+corners and the pair deck runs at tt in CI. `make pair` (doc/results/pair.txt, clean clone of commit
+68a070b) gives both lanes no errors in 270 bits at ss, ff, ss with passives 15 % low, ff at 125 C
+and 0.665 V, and ss with doubled wire loads, with eyes of at least 44.8 mV and 0.678 UI, skew within
+0.15 ps and far-end crosstalk under 0.5 mV. At ss lane 1 keeps sending without an error while lane 0
+leaves idle. The controller rows are lane_ctrl's; pair_ctrl goes through the same flow with `make
+pair-flow` (doc/results/pair_ctrl_flow.txt: 7352 cells, 0.097 ns setup and 0.022 ns hold slack, no
+violations). The eye is taken from word 6 after the first word-clock edge, after the channel has
+settled from the level held before the first word, and bits are compared from word 4.
 
 PRBS7 lines up only seven bits of the channel's history. The model's statistical eye for random
-data at 1e-12 (an estimate, with 1 mV rms noise and the stated jitter) leaves 27.7, 16.8 and 31.3 mV
-at ratio 2, and ratio 3 opens it widest at every corner. The transistor lane at ratio 3 is
-error-free with far-end eyes of 74.9, 69.9 and 73.4 mV (`make lane-ratio RATIO=3` on commit
-f06dcae, doc/results/lane_ratio_3.txt), so ratio 3 is the setting for this channel. The rows of the
-specification stay at ratio 2.
+data at 1e-12 (an estimate, with 1 mV rms noise and the stated jitter) leaves 28.2, 16.9 and 31.9 mV
+at ratio 2 in this run, and ratio 3 opens it widest at every corner (doc/results/random_data_eye.txt,
+commit e28b6a1). The transistor lane at ratio 3 is error-free with far-end eyes of 74.9, 69.9 and
+73.4 mV (`make lane-ratio RATIO=3` on commit f06dcae, doc/results/lane_ratio_3.txt), so ratio 3 is
+the setting for this channel. The rows of the specification stay at ratio 2.
 
-The clean-clone CI run of commit 457cb26, which changes only documents against e28b6a1, ran alone
-on the machine and gave every figure above again. It took 24.0 minutes on 8 cores and 9671 CPU
-seconds (2.69 hours), as its last line prints, and ran 662 tests. A second run alone, of commit
-b3a9154 (the pending list changed), gave the same figures in 25.4 minutes and 10522 CPU seconds
-(2.92 hours), so the CPU time moves by about 9 % between runs on this machine. Both are under the
-3 hours a 2-core machine allows, the second by only 3 %, and both are over the 2.5 hours aimed at. The run of commit e28b6a1 shared the machine
-with a wire-load run and took 32.6 minutes and 10723 CPU seconds. The run of commit cc37af8, before
-the rate mux's select drivers, the controller's repairs, the longer PRBS patterns and the
-statistical eye, took 21.0 minutes and 8455 CPU seconds. signoff/pending
-holds two items: the CI run's CPU time over the 2.5 hours aimed at, and the slice current at FF,
-125 C and 0.735 V with passives 15 % low (3.2 % over its share of 8 mA against the crossed-corner
-judge's 3 %), which no crossing covers and no lane row moves with. doc/datasheet.rst has the ports, the clock input, registers, modes, trims, the
-calibration summary per corner, the link budget, junction capacitance, the clock path, half speed,
-timing, duty cycle, random-data margins, crossed-corner and wire-load results and the controller's
-layout, doc/design_review.rst the review of the plan, and doc/failures.rst the design failures.
+The clean-clone CI run of commit 93296cf took 40.7 minutes on 8 cores and 10480 CPU seconds (2.91
+hours), as its last line prints. That is under the 3 hours a 2-core machine allows, by only 3 %, and
+over the 2.5 hours and 30 minutes aimed at. The flow now runs on 4 sleeping threads and the lane's
+statistical eye at its own ratio, which paid for most of the pair bench's 843 CPU seconds. A
+helper run of two ngspice decks shared the machine for its first ten minutes. signoff/pending holds
+two items: the CI run's time over the aim, and the slice current at FF, 125 C and 0.735 V with
+passives 15 % low (3.2 % over its share of 8 mA against the crossed-corner judge's 3 %), which no
+crossing covers and no lane row moves with. doc/datasheet.rst has the ports, the clock input,
+registers, modes, trims, the calibration summary per corner, the link budget, junction capacitance,
+the clock path, half speed, timing, duty cycle, random-data margins, crossed-corner and wire-load
+results, the controller's layout and the pair of lanes, doc/design_review.rst the review of the
+plan, and doc/failures.rst the design failures.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
 ![Model eye beside the transistor eye at tt](doc/plots/eye_model_tt.png)
+
+![Pair at tt, lane 1's far-end eye with lane 0 as its aggressor (the pair bench of the CI run of commit 93296cf)](doc/plots/eye_pair_lane1_tt.png)
 
 ![Model error rate against sampling phase at ss, random data and PRBS7 (estimate), beside the transistor eye width](doc/plots/bathtub.png)
 
@@ -120,7 +135,7 @@ make test       # sets up build/venv, then the project tests
 | `make test` | Sets up the Python environment (cocotb from the package registry) and runs the project tests |
 | `make logic` | Runs the controller's cocotb cases and reset test in Icarus |
 | `make rtl-check` | Synthesises the controller with Yosys and fails on any latch |
-| `make wire-loads JOBS=6` | Runs the lane, blocks, calibration and word-port benches at tt, ss and ff with the wire loads as estimated and doubled (about an hour on 8 cores) and writes doc/results/wire_loads.txt |
+| `make wire-loads JOBS=6` | Runs the lane, blocks, calibration, word-port and pair clock-tree benches at tt, ss and ff with the wire loads as estimated and doubled (about an hour on 8 cores) and writes doc/results/wire_loads.txt |
 | `make crossed` | Runs every block bench in benches/blocks/ at the locked corners and the four crossings of the ranges, and writes doc/results/crossed_corners.txt |
 | `make reset-sweep`, `make rate-sweep` | Sweep the divider reset release and the half edge over one clock period at tt, ss and ff |
 | `make final-timing` | Setup and hold margins at the final stage's inputs over the corners, crossings, doubled wire loads and both speeds |
@@ -128,6 +143,8 @@ make test       # sets up build/venv, then the project tests
 | `make bathtub` | Draws doc/plots/bathtub.png, the model's error rate against phase (estimate) beside the transistor eye width, from the ss lane run folder |
 | `make random-eye` | Writes doc/results/random_data_eye.txt, the model's random-data and PRBS eyes (estimates) at every ratio, from the lane run folders |
 | `make lane-ratio RATIO=3` | Runs the transistor lane at another ratio at tt, ss and ff, two runs at a time, and writes doc/results/lane_ratio_3.txt |
+| `make pair` | Runs the pair of lanes at ss, ff, two crossings, doubled wire loads at ss and lane 0 waking at ss, two runs at a time, and writes doc/results/pair.txt |
+| `make pair-flow` | Runs pair_ctrl through the stock OpenROAD flow into build/pair-flow and writes doc/results/pair_ctrl_flow.txt |
 | `make flow` | Runs lane_ctrl through the stock OpenROAD flow into build/flow, prints its slack and violations and copies the routed layout to doc/plots/layout.png |
 | `.ci/run` | The CI job: set-up, `make test`, then `signoff run signoff/lane.toml` whole; it prints its CPU time at the end |
 
@@ -135,12 +152,12 @@ make test       # sets up build/venv, then the project tests
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One leaf block a file; circuits/levels/ holds the serialiser cell, tree, final stage, driver and tx_lane, which instantiate the leaves |
+| circuits/ | One leaf block a file; circuits/levels/ holds the serialiser cell, tree, final stage, driver, tx_clock, tx_data, tx_lane and tx_pair, which instantiate the leaves |
 | channel/ | The RLGC ladder of the channel, its fit and its benches |
-| rtl/ | lane_ctrl, one module a file |
+| rtl/ | lane_ctrl and pair_ctrl, one module a file |
 | tb/ | The cocotb bench of lane_ctrl around the lane model, and the calibration entry the benches call |
 | model/ | Parameter file, channel, pulse and eye, link budget, and the lane as the controller sees it |
-| benches/ | The lane, blocks, calibration, word-port, logic and flow command benches, block benches in benches/blocks/, and ngrun for design runs |
+| benches/ | The lane, pair, pair clock-tree, blocks, calibration, word-port, logic and flow command benches, block benches in benches/blocks/, and ngrun for design runs |
 | lanedriver/ | Lane deck, mismatch, block measurements, measurements, netlist checks and plots |
 | flow/ | The OpenROAD flow's configuration, SDC, report step and the script that runs it |
 | signoff/ | lane.toml, the copied limits and the pending list |
