@@ -37,23 +37,30 @@ def case_file(name):
     return Path(os.environ["LANE_CASES"]) / name
 
 
-def case(function):
-    """A logic case: its record (name, note, figures) is written whether it passes or not."""
-    CASE_NAMES.append(function.__name__)
+def recorded(names, limit_us):
+    """A decorator of logic cases whose record (name, note, figures) is written whether they pass or
+    not, each name listed in names."""
+    def decorate(function):
+        names.append(function.__name__)
 
-    @functools.wraps(function)
-    async def run(dut):
-        record = {"case": function.__name__}
-        try:
-            await function(dut, record)
-        except Exception as error:
-            message = str(error).splitlines()[0][:200] if str(error) else ""
-            record["note"] = message if isinstance(error, AssertionError) else f"{type(error).__name__} {message}"
-            raise
-        finally:
-            write_result(record)
+        @functools.wraps(function)
+        async def run(dut):
+            record = {"case": function.__name__}
+            try:
+                await function(dut, record)
+            except Exception as error:
+                message = str(error).splitlines()[0][:200] if str(error) else ""
+                record["note"] = message if isinstance(error, AssertionError) else f"{type(error).__name__} {message}"
+                raise
+            finally:
+                write_result(record)
 
-    return cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")(run)
+        return cocotb.test(timeout_time=limit_us, timeout_unit="us")(run)
+
+    return decorate
+
+
+case = recorded(CASE_NAMES, CASE_LIMIT_US)
 
 
 async def ready(dut, parameter_file="lane_typical.json", word_clock_level=None):

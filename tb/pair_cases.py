@@ -1,4 +1,3 @@
-import functools
 import os
 
 import cocotb
@@ -9,7 +8,7 @@ from tb import procedures, scoreboard
 from tb.bench import (BIAS, CALCOUNT, CLOCK, CMPTRIM, CTRL, CTRL_RESET, ID, OFFSET, SETTLE, STEP, WAKE, WCLK_FULL_PS,
                       WCLK_HALF_PS, load_lane, now_ps, write_result)
 from tb.cases import (CLOCK_LOSS_CYCLES, FAR_END_WORDS, WORDS_AFTER_VALID, assert_run_outputs, case_file,
-                      check_calibration, mode_note)
+                      check_calibration, mode_note, recorded)
 from tb.pair import CALIBRATING, PairHarness
 from tb.procedures import MODE_LIMIT_CYCLES, running_valid
 
@@ -25,23 +24,8 @@ PAIR_ID = 0x1A4E0002
 CALIBRATION_READ_CYCLES = 4     # between status reads while a lane calibrates
 
 
-def pair_case(function):
-    """A pair logic case: its record is written whether it passes or not."""
-    PAIR_CASE_NAMES.append(function.__name__)
-
-    @functools.wraps(function)
-    async def run(dut):
-        record = {"case": function.__name__}
-        try:
-            await function(dut, record)
-        except Exception as error:
-            message = str(error).splitlines()[0][:200] if str(error) else ""
-            record["note"] = message if isinstance(error, AssertionError) else f"{type(error).__name__} {message}"
-            raise
-        finally:
-            write_result(record)
-
-    return cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")(run)
+# A pair case: its record is written whether it passes or not
+pair_case = recorded(PAIR_CASE_NAMES, CASE_LIMIT_US)
 
 
 async def ready(dut, files=(TYPICAL, SECOND), word_clock_level=None):
