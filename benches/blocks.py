@@ -144,6 +144,7 @@ def main():
     figures.update(modes)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
     if not done:
         log("blocks: every seed ended in FAIL, so no residual, ratio or swing was measured")
     return 0

@@ -51,6 +51,7 @@ def main():
     log(f"calibration: CPU s of the bench and its runs {blocks.cpu_seconds():.0f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
     return 0
 
 

@@ -35,6 +35,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
     return 0
 
 

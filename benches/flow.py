@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -70,6 +71,9 @@ def main():
         reason = (picture.stderr.strip().splitlines() or [f"exit code {picture.returncode}"])[-1]
         fail(f"layout.png not written: {reason}")
 
+    # CPU of this script, the flow's tools and the layout picture, each waited for
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["cpu_seconds_bench"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     for name, value in values.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

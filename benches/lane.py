@@ -165,8 +165,8 @@ def lane(env, setup):
         "eye_width_ui": settled_eye.eye_width,
         "eye_bits": settled_eye.bits_checked,
         "energy_pj_per_bit": 1e12 * energy,
-        "ckf_swing_mv": 1e3 * link.swing(time, signals["ckf"], settled),
-        "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled),
+        "ckf_swing_mv": 1e3 * link.swing(time, signals["ckf"], settled, lanedeck.CLOCK_PERIOD),
+        "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled, lanedeck.CLOCK_PERIOD),
         "final_setup_ps": margins.setup_ps,
         "final_hold_ps": margins.hold_ps,
         "model_eye_height_mv": model_height,
@@ -231,7 +231,7 @@ def main():
     # Cost of the lane deck alone, ngspice's own user and system time
     cpu = CPU_SECONDS.get(env["dir"] / "lane.sp")
     per_bit = cpu_per_bit(cpu, setup.stop, lanedeck.UI)
-    figures.update(cpu_seconds=cpu, cpu_seconds_per_bit=per_bit)
+    figures.update(cpu_seconds=cpu, cpu_seconds_per_bit=per_bit, cpu_seconds_bench=blocks.cpu_seconds())
     log(f"lane: {cpu:.1f} CPU s for {setup.stop / lanedeck.UI:.0f} bit periods, {per_bit:.3f} CPU s a bit")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

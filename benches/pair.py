@@ -215,8 +215,8 @@ def pair(env, setup, wake):
             "wake_lane1_bits_checked": bits.bits_checked,
             "wake_lane1_eye_height_mv": 1e3 * eye.eye_height,
             "wake_lane1_eye_width_ui": eye.eye_width,
-            "wake_lane1_ckf_swing_mv": 1e3 * pairlink.lowest_swing(time, signals["ckf1"], setup.wake, time[-1],
-                                                                   lanedeck.CLOCK_PERIOD),
+            "wake_lane1_ckf_swing_mv": 1e3 * link.swing(time, signals["ckf1"], setup.wake,
+                                                        lanedeck.CLOCK_PERIOD),
             "wake_clock_vbcs_dip_mv": 1e3 * pairlink.dip(time, signals["clock_vbcs"], setup.wake, lanedeck.WORD_PERIOD),
             "wake_lane0_vbcs_dip_mv": 1e3 * pairlink.dip(time, signals["lane0_vbcs"], setup.wake, lanedeck.WORD_PERIOD),
         })
@@ -228,7 +228,8 @@ def pair(env, setup, wake):
         eyes.append(eye)
         figures.update({f"lane{lane}_bit_errors": bits.errors, f"lane{lane}_bits_checked": bits.bits_checked,
                         f"lane{lane}_eye_height_mv": 1e3 * eye.eye_height, f"lane{lane}_eye_width_ui": eye.eye_width,
-                        f"lane{lane}_ckf_swing_mv": 1e3 * link.swing(time, signals[f"ckf{lane}"], settled)})
+                        f"lane{lane}_ckf_swing_mv": 1e3 * link.swing(time, signals[f"ckf{lane}"], settled,
+                                                                          lanedeck.CLOCK_PERIOD)})
         plots.eye_png(folder / f"eye_lane{lane}.png", time, signals[f"rx{lane}"], lanedeck.UI, eye,
                       title=f"Pair, lane {lane} far end, ratio {setup.ratio:g}, {env['corner']}, "
                             f"seed {SEEDS[lane]} (schematic)")

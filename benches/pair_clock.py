@@ -31,6 +31,7 @@ def main():
             f"{figures.final.transitions} transitions")
     figures = pairclock.printed(result)
     figures["cpu_seconds"] = cpu
+    figures["cpu_seconds_bench"] = blocks.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

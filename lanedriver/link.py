@@ -69,16 +69,33 @@ def link_check(t, v, sent, ui, t_start):
                       phases=phases, openings=openings)
 
 
-def swing(t, v, t_start):
-    """Peak-to-peak of a single-ended clock net after t_start, in the waveform's units."""
+def swing(t, v, t_start, period, t_stop=None):
+    """Lowest peak-to-peak of a single-ended clock net over whole periods from t_start to t_stop
+    (the record's end by default), in the waveform's units.
+
+    Each window spans one period and is cut at the window edges by interpolation, so a clock that
+    droops for a few cycles reads its lowest cycle, not the best of the record.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
         raise ValueError("time and value must be one-dimensional and of one length")
-    inside = t >= t_start
-    if np.count_nonzero(inside) < 16:
-        raise ValueError(f"fewer than 16 samples after {t_start}")
-    window = v[inside]
-    if not np.all(np.isfinite(window)):
+    if t.size < 16:
+        raise ValueError(f"{t.size} samples, fewer than 16")
+    if not np.all(np.isfinite(v)):
         raise ValueError("the waveform holds values that are not finite")
-    return float(window.max() - window.min())
+    t_stop = t[-1] if t_stop is None else t_stop
+    if not period > 0 or t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"period {period} must be positive and {t_start} to {t_stop} inside the waveform")
+    count = int(np.floor((t_stop - t_start) / period * (1 + 1e-9)))
+    if count < 2:
+        raise ValueError(f"fewer than two periods of {period} s between {t_start} and {t_stop}")
+    swings = []
+    for index in range(count):
+        low, high = t_start + index * period, t_start + (index + 1) * period
+        inside = (t >= low) & (t <= high)
+        if np.count_nonzero(inside) < 8:
+            raise ValueError(f"fewer than 8 samples in the period from {low}")
+        values = np.concatenate([v[inside], np.interp([low, high], t, v)])
+        swings.append(values.max() - values.min())
+    return float(min(swings))

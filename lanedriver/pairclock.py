@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, blockdecks, clockloads, lanedeck, measure, mismatch, timing
+from lanedriver import benchclock, blockdecks, clockloads, lanedeck, link, measure, mismatch, timing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -188,21 +188,18 @@ def deck(header, netlist, data_start=DATA_START, step=STEP):
 
 # MEASURES
 
-def side_swing(time, plus, minus, t_start):
-    """Smaller peak-to-peak of the two sides of a clock pair after t_start, in the waveform's units."""
+def side_swing(time, plus, minus, t_start, period):
+    """Smaller of the two sides' lowest whole-period peak-to-peak after t_start, in the waveform's units."""
     time = np.asarray(time, dtype=float)
     swings = []
     for name, values in (("plus", plus), ("minus", minus)):
         values = np.asarray(values, dtype=float)
         if values.shape != time.shape or time.ndim != 1:
             raise ValueError(f"{name} side: shape {values.shape} differs from time {time.shape}")
-        if not np.all(np.isfinite(values)):
-            raise ValueError(f"{name} side: non-finite value")
-        inside = time >= t_start
-        if np.count_nonzero(inside) < 16:
-            raise ValueError(f"{name} side: fewer than 16 samples after {t_start:.4e} s")
-        window = values[inside]
-        swings.append(float(window.max() - window.min()))
+        try:
+            swings.append(link.swing(time, values, t_start, period))
+        except ValueError as error:
+            raise ValueError(f"{name} side: {error}") from None
     return min(swings)
 
 
@@ -248,8 +245,8 @@ def lane_figures(time, wave, lane, t_start=SPEED.t_start):
     period = SPEED.ckf_period
     for name, divide in (("ckf", 1), ("ck42", 2), ("ck84", 4), ("ck168", 8)):
         toggles(time, wave[f"{name}p{s}"], wave[f"{name}n{s}"], t_start, divide * period, f"lane {lane} {name}")
-    swing = {name: 1e3 * side_swing(time, wave[f"{name}p{s}"], wave[f"{name}n{s}"], t_start)
-             for name in ("ckf", "ck42", "ck84", "ck168")}
+    swing = {name: 1e3 * side_swing(time, wave[f"{name}p{s}"], wave[f"{name}n{s}"], t_start, divide * period)
+             for name, divide in (("ckf", 1), ("ck42", 2), ("ck84", 4), ("ck168", 8))}
     wclk = np.asarray(wave[f"wclk{s}"])
     final = timing.final_stage_margins(time, {"even": wave[f"even{s}"], "odd": wave[f"odd{s}"]}, wave[f"ckf{s}"],
                                        t_start)
@@ -262,8 +259,8 @@ def lane_figures(time, wave, lane, t_start=SPEED.t_start):
 def figures_of(time, wave, t_start=SPEED.t_start):
     toggles(time, wave["ckfp"], wave["ckfn"], t_start, SPEED.ckf_period, "shared ckf")
     toggles(time, wave["ck42p"], wave["ck42n"], t_start, 2 * SPEED.ckf_period, "shared ck42")
-    return PairFigures(1e3 * side_swing(time, wave["ckfp"], wave["ckfn"], t_start),
-                       1e3 * side_swing(time, wave["ck42p"], wave["ck42n"], t_start),
+    return PairFigures(1e3 * side_swing(time, wave["ckfp"], wave["ckfn"], t_start, SPEED.ckf_period),
+                       1e3 * side_swing(time, wave["ck42p"], wave["ck42n"], t_start, 2 * SPEED.ckf_period),
                        tuple(lane_figures(time, wave, lane, t_start) for lane in LANES))
 
 

@@ -141,25 +141,6 @@ def energy_per_bit_per_lane(t, i_supply, vdd, t_start, lanes=2, lane_rate=25e9, 
 
 # CLOCK SWING AND BIAS
 
-def lowest_swing(t, v, t_from, t_to, period):
-    """Smallest peak to peak over consecutive windows of one period from t_from to t_to."""
-    t, v = _waveform(t, v, "clock")
-    if not period > 0 or t_from < t[0] or t_to > t[-1]:
-        raise ValueError(f"period {period} must be positive and {t_from} to {t_to} inside the waveform")
-    count = int(np.floor((t_to - t_from) / period * (1 + 1e-9)))
-    if count < 2:
-        raise ValueError(f"fewer than two periods of {period} s between {t_from} and {t_to}")
-    swings = []
-    for index in range(count):
-        low, high = t_from + index * period, t_from + (index + 1) * period
-        inside = (t >= low) & (t <= high)
-        if np.count_nonzero(inside) < 8:
-            raise ValueError(f"fewer than 8 samples in the period from {low}")
-        values = np.concatenate([v[inside], np.interp([low, high], t, v)])
-        swings.append(values.max() - values.min())
-    return float(min(swings))
-
-
 def dip(t, v, t_event, settle_before):
     """Mean of v over settle_before up to t_event, less its lowest value after t_event."""
     t, v = _waveform(t, v, "bias")

@@ -2,6 +2,7 @@ import argparse
 import json
 import logging
 import os
+import resource
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -32,6 +33,12 @@ class SimulationError(Exception):
 
 def log(message):
     print(message, file=sys.stderr)
+
+
+def cpu_seconds():
+    """CPU time of this process and of every Icarus run it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # SIMULATION
@@ -273,7 +280,8 @@ def logic(arguments):
     print(f"failures = {failures}")
     print(f"cases = {len(outcomes)}")
     print(f"cal_fail_reported = {cal_fail}")
-    print(f"reset_unknown_outputs = {unknown}", flush=True)
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_seconds_bench = {cpu_seconds():.1f}", flush=True)
     for name, passed in outcomes.items():
         note = next((r.get("note", "") for r in records if r.get("case") == name), "")
         log(f"{'pass' if passed else 'FAIL'}  {name}{'  ' + note if note else ''}")

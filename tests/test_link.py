@@ -67,27 +67,64 @@ def test_too_short_waveform_fails():
 
 # CLOCK SWING
 
+CLOCK = 80e-12
+
+
 def test_swing_of_a_known_clock():
     t = np.arange(0, 2e-9, 0.5e-12)
     v = 0.55 + 0.15 * np.sin(2 * np.pi * 12.5e9 * t)
-    assert link.swing(t, v, 0.5e-9) == pytest.approx(0.3, rel=0.01)
-    assert link.swing(t, 0.55 + 0.075 * np.sin(2 * np.pi * 12.5e9 * t), 0.5e-9) == pytest.approx(0.15, rel=0.01)
+    assert link.swing(t, v, 0.5e-9, CLOCK) == pytest.approx(0.3, rel=0.01)
+    assert link.swing(t, 0.55 + 0.075 * np.sin(2 * np.pi * 12.5e9 * t), 0.5e-9, CLOCK) == pytest.approx(0.15, rel=0.01)
 
 
 def test_swing_ignores_the_start_up():
     t = np.arange(0, 2e-9, 0.5e-12)
     v = 0.55 + 0.15 * np.sin(2 * np.pi * 12.5e9 * t)
     v[t < 0.4e-9] = 0.0
-    assert link.swing(t, v, 0.5e-9) == pytest.approx(0.3, rel=0.01)
+    assert link.swing(t, v, 0.5e-9, CLOCK) == pytest.approx(0.3, rel=0.01)
+
+
+def test_swing_takes_the_lowest_period_of_a_drooping_clock():
+    # Three cycles at half the swing in the middle of the record; the whole record reads 0.3
+    t = np.arange(0, 3e-9, 0.5e-12)
+    amplitude = np.where((t > 1.2e-9) & (t < 1.2e-9 + 3 * CLOCK), 0.075, 0.15)
+    v = 0.55 + amplitude * np.sin(2 * np.pi * 12.5e9 * t)
+    assert link.swing(t, v, 0.5e-9, CLOCK) == pytest.approx(0.15, abs=0.01)
+    assert link.swing(t, v, 1.6e-9, CLOCK) == pytest.approx(0.3, rel=0.01)
+
+
+def test_swing_of_a_sagging_level_takes_the_lowest_period():
+    # Both sides of a period: a clock whose low level rises for a few cycles and then recovers
+    t = np.arange(0, 3e-9, 0.5e-12)
+    wave = 0.15 * np.sin(2 * np.pi * 12.5e9 * t)
+    lift = np.where((t > 2.0e-9) & (t < 2.0e-9 + 4 * CLOCK), 0.1, 0.0)
+    v = 0.55 + wave + lift * (wave < 0)
+    assert link.swing(t, v, 0.5e-9, CLOCK) == pytest.approx(0.2, abs=0.01)
+
+
+def test_swing_finds_a_dip():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    amplitude = 0.15 - 0.03 * np.exp(-(((t - 2e-9) / 0.3e-9) ** 2))
+    v = 0.5 + amplitude * np.sin(2 * np.pi * 12.5e9 * t)
+    assert link.swing(t, v, 0.2e-9, 80e-12, 3.8e-9) == pytest.approx(0.24, abs=0.002)
+    assert link.swing(t, v, 3.0e-9, 80e-12, 3.8e-9) == pytest.approx(0.3, abs=0.003)
+
+
+def test_swing_needs_two_periods():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        link.swing(t, np.sin(t * 1e11), 0.0, 80e-12, 0.1e-9)
 
 
 def test_swing_fails_on_bad_input():
     t = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
-        link.swing(t, np.zeros(10), 0)
+        link.swing(t, np.zeros(10), 0, CLOCK)
     with pytest.raises(ValueError):
-        link.swing(t, np.zeros_like(t), 0.999e-9)
+        link.swing(t, np.zeros_like(t), 0.999e-9, CLOCK)
+    with pytest.raises(ValueError):
+        link.swing(t, np.zeros_like(t), 0, 0.0)
     v = np.zeros_like(t)
     v[-1] = np.nan
     with pytest.raises(ValueError):
-        link.swing(t, v, 0)
+        link.swing(t, v, 0, CLOCK)

@@ -70,21 +70,21 @@ def pair_wave(shared=(0.33, 0.32), shared42=(0.30, 0.36), lanes=None):
 def test_side_swing_known_answer():
     time = np.arange(0.0, 1e-9, STEP)
     plus, minus = sides(time, 0.30, 0.26, CKF)
-    assert pairclock.side_swing(time, plus, minus, 0.2e-9) == pytest.approx(0.26, abs=1e-3)
+    assert pairclock.side_swing(time, plus, minus, 0.2e-9, CKF) == pytest.approx(0.26, abs=1e-3)
 
 
 def test_side_swing_takes_the_smaller_side_in_both_orders():
     time = np.arange(0.0, 1e-9, STEP)
     plus, minus = sides(time, 0.30, 0.15, CKF)
-    assert pairclock.side_swing(time, plus, minus, 0.2e-9) == pytest.approx(0.15, abs=1e-3)
-    assert pairclock.side_swing(time, minus, plus, 0.2e-9) == pytest.approx(0.15, abs=1e-3)
+    assert pairclock.side_swing(time, plus, minus, 0.2e-9, CKF) == pytest.approx(0.15, abs=1e-3)
+    assert pairclock.side_swing(time, minus, plus, 0.2e-9, CKF) == pytest.approx(0.15, abs=1e-3)
 
 
 def test_side_swing_ignores_the_start():
     time = np.arange(0.0, 1e-9, STEP)
     plus, minus = sides(time, 0.30, 0.30, CKF)
     plus[time < 0.1e-9] = 0.0
-    assert pairclock.side_swing(time, plus, minus, 0.2e-9) == pytest.approx(0.30, abs=1e-3)
+    assert pairclock.side_swing(time, plus, minus, 0.2e-9, CKF) == pytest.approx(0.30, abs=1e-3)
 
 
 @pytest.mark.parametrize("fault", ["nan", "shape", "short"])
@@ -99,7 +99,7 @@ def test_side_swing_of_a_garbled_wave_fails(fault):
     else:
         start = time[-10]
     with pytest.raises(ValueError):
-        pairclock.side_swing(time, plus, minus, start)
+        pairclock.side_swing(time, plus, minus, start, CKF)
 
 
 def test_a_clock_at_the_wrong_rate_or_stopped_fails():

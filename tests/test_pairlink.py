@@ -167,20 +167,6 @@ def test_too_short_a_far_end_fails(far_ends):
 
 # CLOCK SWING AND BIAS
 
-def test_lowest_swing_finds_a_dip():
-    t = np.arange(0, 4e-9, 0.5e-12)
-    amplitude = 0.15 - 0.03 * np.exp(-(((t - 2e-9) / 0.3e-9) ** 2))
-    v = 0.5 + amplitude * np.sin(2 * np.pi * 12.5e9 * t)
-    assert pairlink.lowest_swing(t, v, 0.2e-9, 3.8e-9, 80e-12) == pytest.approx(0.24, abs=0.002)
-    assert pairlink.lowest_swing(t, v, 3.0e-9, 3.8e-9, 80e-12) == pytest.approx(0.3, abs=0.003)
-
-
-def test_lowest_swing_needs_two_periods():
-    t = np.arange(0, 1e-9, 0.5e-12)
-    with pytest.raises(ValueError):
-        pairlink.lowest_swing(t, np.sin(t * 1e11), 0.0, 0.1e-9, 80e-12)
-
-
 def test_dip_against_the_level_before():
     t = np.arange(0, 10e-9, 1e-12)
     v = 0.44 - 0.027 * np.exp(-np.clip(t - 5e-9, 0, None) / 1e-9) * (t > 5e-9)
