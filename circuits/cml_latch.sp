@@ -5,7 +5,7 @@ Rp vdd qp {1850*rscale} ; 0.25 mA drops 0.45 V, which leaves about 0.3 V at ss w
 Rn vdd qn {1850*rscale} ; matches Rp
 
 * TRACK PAIR
-N1 qn dp x vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; twice its clock switch, which then saturates and steers more of the current
+N1 qn dp x vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 16 fins against its clock switch's 11, so the switch saturates and the pair steers more of the current
 N2 qp dn x vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; matches N1
 
 * HOLD PAIR

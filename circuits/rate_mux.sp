@@ -64,7 +64,7 @@ Rbufp vdd ckp {25k/84*rscale} ; constant-swing load for the 84-fin tail
 Rbufn vdd ckn {25k/84*rscale} ; matched to Rbufp
 Nbufpairp ckn muxp bufcommon vss nmos_lvt l=21n nfin=168 asej=1.542e-13 adej=1.542e-13 psej=13.78u pdej=13.78u ; twice the tail, steers fully on the mux swing at ss
 Nbufpairn ckp muxn bufcommon vss nmos_lvt l=21n nfin=168 asej=1.542e-13 adej=1.542e-13 psej=13.78u pdej=13.78u ; matched to Nbufpairp
-Nbuftail bufcommon vbcs vss vss nmos_lvt l=21n nfin=84 asej=7.711e-14 adej=7.711e-14 psej=6.888u pdej=6.888u ; 1 mA drives seven clock pairs and a divider in about 4 ps
+Nbuftail bufcommon vbcs vss vss nmos_lvt l=21n nfin=84 asej=7.711e-14 adej=7.711e-14 psej=6.888u pdej=6.888u ; 1 mA drives seven clock pairs and a divider in about 6.5 ps on the single lane's ckf load
 
 * WIRE LOADS
 Cw_halfb halfb vss {0.15f*wirescale}
