@@ -39,6 +39,7 @@ module lane_ctrl (
   logic        rate_release;
   logic        settling;
   logic        busy;
+  logic        calibrating;
   logic        active;
   logic        in_rate;
 
@@ -49,32 +50,33 @@ module lane_ctrl (
     else if (bus_valid && !bus_write) bus_rdata <= shared_data | lane_data;
 
   lane_shared #(.LANES(1)) shared (
-    .hclk          (hclk),
-    .hrst_n        (hrst_n),
-    .wclk          (wclk),
-    .bus_select    (1'b1),
-    .bus_valid     (bus_valid),
-    .bus_write     (bus_write),
-    .bus_addr      (bus_addr),
-    .bus_wdata     (bus_wdata),
-    .read_data     (shared_data),
-    .host_rst_n    (host_rst_n),
-    .word_rst_n    (word_rst_n),
-    .core_rst_n    (core_rst_n),
-    .cclk          (cclk),
-    .clock_present (clock_present),
-    .wake_count    (wake_count),
-    .clock_timeout (clock_timeout),
-    .bias_wait     (bias_wait),
-    .step_timeout  (step_timeout),
-    .lane_busy     (busy),
-    .lane_active   (active),
-    .lane_in_rate  (in_rate),
-    .rate_steady   (rate_steady),
-    .rate_park     (rate_park),
-    .rate_release  (rate_release),
-    .settling      (settling),
-    .half          (half)
+    .hclk             (hclk),
+    .hrst_n           (hrst_n),
+    .wclk             (wclk),
+    .bus_select       (1'b1),
+    .bus_valid        (bus_valid),
+    .bus_write        (bus_write),
+    .bus_addr         (bus_addr),
+    .bus_wdata        (bus_wdata),
+    .read_data        (shared_data),
+    .host_rst_n       (host_rst_n),
+    .word_rst_n       (word_rst_n),
+    .core_rst_n       (core_rst_n),
+    .cclk             (cclk),
+    .clock_present    (clock_present),
+    .wake_count       (wake_count),
+    .clock_timeout    (clock_timeout),
+    .bias_wait        (bias_wait),
+    .step_timeout     (step_timeout),
+    .lane_busy        (busy),
+    .lane_calibrating (calibrating),
+    .lane_active      (active),
+    .lane_in_rate     (in_rate),
+    .rate_steady      (rate_steady),
+    .rate_park        (rate_park),
+    .rate_release     (rate_release),
+    .settling         (settling),
+    .half             (half)
   );
 
   lane_unit unit (
@@ -100,6 +102,7 @@ module lane_ctrl (
     .rate_release  (rate_release),
     .settling      (settling),
     .busy          (busy),
+    .calibrating   (calibrating),
     .active        (active),
     .in_rate       (in_rate),
     .d             (d),

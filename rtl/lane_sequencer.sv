@@ -27,6 +27,7 @@ module lane_sequencer (
   input  logic        rate_release,
   input  logic        settling,
   output logic        busy,
+  output logic        calibrating,     // in CMP_TRIM, OFFSET or TAP
   output logic        active,
   output logic        in_rate,
 
@@ -143,7 +144,6 @@ module lane_sequencer (
   logic        next_search_start;
   logic        next_divide_start;
 
-  logic              calibrating;
   logic              search_done;
   logic              search_found;
   logic signed [6:0] search_code;
@@ -214,9 +214,10 @@ module lane_sequencer (
           next_fail_code = FAIL_CLOCK;
         end
 
-      // Calibration never starts while the clocks settle after a rate change.
+      // Calibration never starts while the other lanes are parked for a rate change or the clocks
+      // settle after it, so a start in PARK does not hold the parked lanes through a calibration.
       BIAS_WAIT:
-        if (timer >= {4'd0, bias_wait} && !settling) begin
+        if (timer >= {4'd0, bias_wait} && !rate_park && !settling) begin
           next_state          = CMP_TRIM;
           next_ratio          = 2'd0;
           next_search_start   = 1'b1;
@@ -308,10 +309,12 @@ module lane_sequencer (
         else if (idle_request)
           next_state = IDLE;
 
+      // IDLE wakes only on a steady rate, so a second half write in SETTLE is never unparked for
+      // the cycle before the shared part parks the lanes again.
       IDLE:
         if (rate_park)
           next_state = RATE;
-        else if (!idle_request)
+        else if (!idle_request && rate_steady)
           next_state = WAKE;
 
       // RATE leaves through IDLE while idle is requested or half has changed again, so the lane

@@ -32,6 +32,7 @@ module lane_shared #(
 
   // RATE
   input  logic [LANES-1:0] lane_busy,       // in bring-up or calibration
+  input  logic [LANES-1:0] lane_calibrating,
   input  logic [LANES-1:0] lane_active,     // RUN, IDLE, WAKE or RATE
   input  logic [LANES-1:0] lane_in_rate,
   output logic             rate_steady,     // half applied as requested
@@ -90,7 +91,8 @@ module lane_shared #(
   // RATE
   // A change waits while any lane brings up or calibrates. With no lane running, half follows the
   // request at once. Otherwise every running lane is parked in RATE first, half switches, and the
-  // lanes leave RATE after the settle count. A lane in OFF or FAIL takes no part.
+  // lanes leave RATE after the settle count. A lane in OFF or FAIL takes no part. A lane started
+  // during PARK does not hold it, because BIAS_WAIT waits for the park and the settle to end.
   typedef enum logic [1:0] {STEADY, PARK, SETTLE} phase_t;
 
   phase_t      phase;
@@ -98,7 +100,7 @@ module lane_shared #(
   logic [16:0] timer;
   logic        lanes_parked;
 
-  assign lanes_parked = lane_busy == '0 && (lane_active & ~lane_in_rate) == '0;
+  assign lanes_parked = lane_calibrating == '0 && (lane_active & ~lane_in_rate) == '0;
   assign rate_steady  = half_applied == half_request;
   assign rate_park    = phase == PARK;
   assign settling     = phase == SETTLE;

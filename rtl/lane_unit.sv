@@ -30,6 +30,7 @@ module lane_unit #(
   input  logic        rate_release,
   input  logic        settling,
   output logic        busy,
+  output logic        calibrating,
   output logic        active,
   output logic        in_rate,
 
@@ -130,6 +131,7 @@ module lane_unit #(
     .rate_release        (rate_release),
     .settling            (settling),
     .busy                (busy),
+    .calibrating         (calibrating),
     .active              (active),
     .in_rate             (in_rate),
     .state               (state),

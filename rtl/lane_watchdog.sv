@@ -27,10 +27,11 @@ module lane_watchdog #(
 
   // ROUND TRIPS ON HCLK
   // A request toggle is sent through two wclk registers and back, so each completed trip proves
-  // wclk edges. A free-running wclk toggle sampled on hclk can alias to a constant.
+  // wclk edges. A free-running wclk toggle sampled on hclk can alias to a constant. The request
+  // leaves reset high against the echo's low, so the first trip counted is a real one.
   always_ff @(posedge hclk or negedge rst_n)
     if (!rst_n) begin
-      request <= 1'b0;
+      request <= 1'b1;
       gap     <= '0;
       trips   <= '0;
       present <= 1'b0;

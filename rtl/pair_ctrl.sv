@@ -59,6 +59,7 @@ module pair_ctrl (
   logic        rate_release;
   logic        settling;
   logic [1:0]  busy;
+  logic [1:0]  calibrating;
   logic [1:0]  active;
   logic [1:0]  in_rate;
   logic [1:0]  lane_select;
@@ -98,32 +99,33 @@ module pair_ctrl (
     else if (bus_valid && !bus_write) bus_rdata <= shared_data | lane_data[0] | lane_data[1];
 
   lane_shared #(.LANES(2), .ID_VALUE(ID_VALUE)) shared (
-    .hclk          (hclk),
-    .hrst_n        (hrst_n),
-    .wclk          (wclk),
-    .bus_select    (lane_select[0]),
-    .bus_valid     (bus_valid),
-    .bus_write     (bus_write),
-    .bus_addr      (bus_addr[4:0]),
-    .bus_wdata     (bus_wdata),
-    .read_data     (shared_data),
-    .host_rst_n    (host_rst_n),
-    .word_rst_n    (word_rst_n),
-    .core_rst_n    (core_rst_n),
-    .cclk          (cclk),
-    .clock_present (clock_present),
-    .wake_count    (wake_count),
-    .clock_timeout (clock_timeout),
-    .bias_wait     (bias_wait),
-    .step_timeout  (step_timeout),
-    .lane_busy     (busy),
-    .lane_active   (active),
-    .lane_in_rate  (in_rate),
-    .rate_steady   (rate_steady),
-    .rate_park     (rate_park),
-    .rate_release  (rate_release),
-    .settling      (settling),
-    .half          (half)
+    .hclk             (hclk),
+    .hrst_n           (hrst_n),
+    .wclk             (wclk),
+    .bus_select       (lane_select[0]),
+    .bus_valid        (bus_valid),
+    .bus_write        (bus_write),
+    .bus_addr         (bus_addr[4:0]),
+    .bus_wdata        (bus_wdata),
+    .read_data        (shared_data),
+    .host_rst_n       (host_rst_n),
+    .word_rst_n       (word_rst_n),
+    .core_rst_n       (core_rst_n),
+    .cclk             (cclk),
+    .clock_present    (clock_present),
+    .wake_count       (wake_count),
+    .clock_timeout    (clock_timeout),
+    .bias_wait        (bias_wait),
+    .step_timeout     (step_timeout),
+    .lane_busy        (busy),
+    .lane_calibrating (calibrating),
+    .lane_active      (active),
+    .lane_in_rate     (in_rate),
+    .rate_steady      (rate_steady),
+    .rate_park        (rate_park),
+    .rate_release     (rate_release),
+    .settling         (settling),
+    .half             (half)
   );
 
   // LANES
@@ -151,6 +153,7 @@ module pair_ctrl (
       .rate_release  (rate_release),
       .settling      (settling),
       .busy          (busy[lane]),
+      .calibrating   (calibrating[lane]),
       .active        (active[lane]),
       .in_rate       (in_rate[lane]),
       .d             (lane_d[lane]),
