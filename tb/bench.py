@@ -14,6 +14,7 @@ HCLK_NS = 10
 WCLK_FULL_PS = 640
 WCLK_HALF_PS = 1280
 COMPARATOR_DELAY_PS = 100
+MEASURED_EDGES = 16         # wclk periods in a period measurement
 
 # REGISTERS
 CTRL, STATUS, OFFSET, TAP, CMPTRIM, WAKE, SETTLE, CLOCK, BIAS, STEP, CALCOUNT, ID = range(12)
@@ -143,10 +144,14 @@ class HostBus:
 # WORD CLOCK
 
 class WordClock:
-    """The lane's word clock, which follows half from the next rising wclk edge on."""
+    """The lane's word clock, which follows half from the next rising wclk edge on.
 
-    def __init__(self, dut):
+    design_wclk is the controller's own wclk port, on which the period is measured.
+    """
+
+    def __init__(self, dut, design_wclk):
         self.dut = dut
+        self.design_wclk = design_wclk
         self.running = False
         self.period = WCLK_FULL_PS
         self.harnesses = []                   # lanes whose models hear of each half change
@@ -161,6 +166,14 @@ class WordClock:
         self.dut.wclk_stop_level.value = level
         self.dut.wclk_run.value = 0
         self.running = False
+
+    async def measured_period(self, edges=MEASURED_EDGES):
+        """Mean period in ps over a number of rising edges at the controller's wclk port."""
+        await RisingEdge(self.design_wclk)
+        first = now_ps()
+        for _ in range(edges):
+            await RisingEdge(self.design_wclk)
+        return (now_ps() - first) / edges
 
     async def watch_half(self):
         dut = self.dut
@@ -192,7 +205,7 @@ class Harness:
         self.bus = HostBus(dut, bank)
         self.lane = lane
         self.control_word = CTRL_RESET
-        self.clock = clock or WordClock(dut)
+        self.clock = clock or WordClock(dut, dut.lane.wclk)
         self.clock.harnesses.append(self)
         self.strobes = []                     # (controls, cmpout) of every strobe
         self.words = []                       # (capture time, word sent, word received)

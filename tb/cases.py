@@ -24,6 +24,8 @@ RELOCK_WORDS = 3            # words of the 32:16 stage and the core word registe
 EMPTY_HISTORY = {7: 0x00FFFFFF, 15: 0x0000FFFF, 31: 0}   # no one among each pattern's newest bits
 IDLE_READS = 400            # status reads before idle is released, twice SETTLE at reset
 START_CYCLES = 8            # allowance on the CLOCK time-out for the start write, the sequencer and the status read
+STEP_TIMEOUT_CYCLES = 1500  # above an offset step (about 600 cycles), below the tap step of ratio 1.5 (about 3200)
+WATCHDOG_TRIPS = 4          # TRIPS of lane_watchdog
 
 # A lost word clock must reach FAIL within the watchdog's window (WINDOW of lane_watchdog) and its
 # synchronisers: a round trip in flight when wclk stops (3), the sequencer and the status register
@@ -172,9 +174,14 @@ async def bring_up_to_run(dut, record):
     status = await harness.bring_up()
     assert status.state == "RUN", f"bring-up ended in {status}"
     assert status.fail_code == 0 and status.words_valid, f"status {status}"
-    control = await harness.bus.read(CTRL)
-    assert control == 0b100100, f"CTRL reads {control:#x} after start, start must clear itself"
     assert await harness.bus.read(CALCOUNT) == 1, "CALCOUNT is not 1 after one bring-up"
+
+    # A CTRL write without start must not calibrate again.
+    await harness.control()
+    await ClockCycles(dut.hclk, await harness.bus.read(BIAS) + START_CYCLES)
+    status = await harness.bus.status()
+    calcount = await harness.bus.read(CALCOUNT)
+    assert status.state == "RUN" and calcount == 1, f"{status}, CALCOUNT {calcount} after a CTRL write without start"
 
     codes = await harness.codes()
     record["codes"] = codes
@@ -257,6 +264,10 @@ async def expect_calibration_failure(dut, record, parameter_file, fail_code, fai
     harness = await ready(dut, parameter_file)
     status = await harness.bring_up()
     record["note"] = repr(status)
+    await expect_parked_failure(harness, record, status, fail_code, fail_ratio)
+
+
+async def expect_parked_failure(harness, record, status, fail_code, fail_ratio):
     assert status.state == "FAIL", f"bring-up ended in {status}, expected FAIL"
     assert (status.fail_code, status.fail_ratio) == (fail_code, fail_ratio), (
         f"fail code {status.fail_code} ratio {status.fail_ratio}, expected {fail_code} ratio {fail_ratio}")
@@ -283,7 +294,48 @@ async def tap_out_of_reach(dut, record):
     await expect_calibration_failure(dut, record, "lane_tap_out_of_reach.json", 4, 1)
 
 
+@case
+async def step_time_out(dut, record):
+    """STEP lies between the longest offset step and the tap step of ratio 1.5, which has ten
+    searches and a trim, so the lane times out there with FAIL code 5."""
+    harness = await ready(dut)
+    await harness.bus.write(STEP, STEP_TIMEOUT_CYCLES)
+    await harness.control(start=True)
+    await harness.wait_state("TAP", step=1)
+    entered = now_ps()
+    status, access, _ = await harness.bus.poll(lambda s: s.state != "TAP", 2 * STEP_TIMEOUT_CYCLES)
+    waited = (access - entered) / (1000 * HCLK_NS)
+    record["note"] = f"{status} {waited:.0f} hclk cycles into TAP, STEP {STEP_TIMEOUT_CYCLES}"
+    await expect_parked_failure(harness, record, status, 5, 1)
+    assert STEP_TIMEOUT_CYCLES - 4 <= waited <= STEP_TIMEOUT_CYCLES + START_CYCLES, record["note"]
+
+
 # WORD CLOCK AND RESET
+
+@case
+async def word_clock_present_after_four_trips(dut, record):
+    """With wclk running through reset, the watchdog reports the clock present on the fourth
+    answer back from the word clock domain, and counts no trip before its first request."""
+    harness = Harness(dut, load_lane(case_file("lane_typical.json")))
+    await harness.start()
+    await ClockCycles(dut.hclk, 10)
+    watchdog = dut.lane.shared.watchdog
+    assert int(watchdog.present.value) == 0, "the watchdog reports wclk in reset"
+
+    await FallingEdge(dut.hclk)
+    dut.hrst_n.value = 1
+    answer, answers = int(watchdog.answer.value), 0
+    for _ in range(4 * WATCHDOG_TRIPS):
+        await First(ValueChange(watchdog.answer), ValueChange(watchdog.present))
+        if int(watchdog.answer.value) != answer:
+            answer, answers = int(watchdog.answer.value), answers + 1
+        if int(watchdog.present.value):
+            break
+    status = await harness.bus.status()
+    record["note"] = f"clock present after {answers} answers from the word clock domain, expected {WATCHDOG_TRIPS}"
+    assert status.clock_present, f"STATUS {status} without the word clock"
+    assert answers == WATCHDOG_TRIPS, record["note"]
+
 
 @case
 async def no_word_clock_at_bring_up(dut, record):
@@ -443,6 +495,56 @@ async def slow_wake_and_settle(dut, record):
         assert mode["passed"], f"{mode['case']} with 1.5 us wake and settle: {mode}"
 
 
+@case
+async def rate_settle_longer_than_wake(dut, record):
+    """The model's clock settles 3.5 us after half switches, longer than WAKE, so the words are
+    clean from the first valid read only if the lane waits out SETTLE in RATE."""
+    harness = await ready(dut, "lane_slow_settle.json")
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    settle_ps = 1000 * harness.lane.timing().rate_settle_ns
+    wake_ps = 1000 * HCLK_NS * await harness.bus.read(WAKE)
+    assert settle_ps > wake_ps, "the model settles within WAKE, case void"
+
+    results = [await procedures.rate_change(harness, 1), await procedures.rate_change(harness, 0)]
+    record["result"] = results
+    record["note"] = "; ".join(f"{mode_note(result)}, valid {result['settle_ps'] / 1e6:.2f} us after the write"
+                               for result in results)
+    for result in results:
+        assert result["passed"], f"{result['case']} with a 3.5 us settle: {result}"
+        assert result["settle_ps"] >= settle_ps, f"{result['case']}: valid before the clock settled: {result}"
+
+
+@case
+async def second_rate_write_in_settle(dut, record):
+    """half is written back while the clocks settle from the first write: the lane stays parked
+    until the second change has settled and wakes once, at full speed."""
+    harness = await ready(dut)
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    entry = await procedures.mode_entry(harness)
+    harness.collect_words(True)
+    fell = len(harness.idle_fell)
+
+    await harness.control(half=1)
+    await harness.bus.poll(lambda s: s.state == "RATE", MODE_LIMIT_CYCLES)
+    while int(dut.half.value) != 1:
+        await ValueChange(dut.half)
+    await harness.control(half=0)
+    request = now_ps()
+    _, valid_at, before = await harness.bus.poll(running_valid, MODE_LIMIT_CYCLES)
+    period = await harness.clock.measured_period()
+    result = await procedures.mode_exit(harness, "half_then_full_in_settle", entry,
+                                        before if before is not None else request, {
+                                            "half_applied": int(dut.half.value) == 0,
+                                            "clock_period_ok": period == WCLK_FULL_PS,
+                                            "woke_once": len(harness.idle_fell) - fell == 1,
+                                            "settle_ps": valid_at - request})
+    record["result"] = result
+    record["note"] = f"{mode_note(result)}, idle fell {len(harness.idle_fell) - fell} times"
+    assert result["passed"], f"{record['note']}: {result}"
+
+
 async def rate_request_while_parked(harness, half, release_idle=False):
     """CTRL.half written while the lane is parked, and idle released after 400 reads if asked.
 
@@ -473,7 +575,7 @@ async def rate_change_in_idle_and_wake(dut, record):
     await harness.control(idle=1)
     await harness.bus.poll(lambda s: s.state == "IDLE", MODE_LIMIT_CYCLES)
     idle_old, idle_rate, idle_errors = await rate_request_while_parked(harness, 1, release_idle=True)
-    half_period = harness.word_period
+    half_period = await harness.clock.measured_period()
 
     await harness.control(idle=1)
     await harness.bus.poll(lambda s: s.state == "IDLE", MODE_LIMIT_CYCLES)
@@ -487,7 +589,9 @@ async def rate_change_in_idle_and_wake(dut, record):
                       f"{len(wake_old)} valid reads at half speed, {wake_errors} errors")
     assert idle_rate and wake_rate and not idle_old and not wake_old, record["note"]
     assert idle_errors == 0 and wake_errors == 0, record["note"]
-    assert half_period == WCLK_HALF_PS and harness.word_period == WCLK_FULL_PS, "word clock period"
+    full_period = await harness.clock.measured_period()
+    assert (half_period, full_period) == (WCLK_HALF_PS, WCLK_FULL_PS), (
+        f"wclk periods {half_period} and {full_period} ps at the controller")
     assert calcount_change == 0, "a rate change started a calibration"
 
 

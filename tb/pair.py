@@ -17,7 +17,7 @@ class PairHarness:
         if len(lanes) != LANES:
             raise ValueError(f"a pair takes {LANES} lane models, not {len(lanes)}")
         self.dut = dut
-        self.clock = WordClock(dut)
+        self.clock = WordClock(dut, dut.pair.wclk)
         self.lanes = [Harness(dut, lane, suffix=str(n), bank=n, clock=self.clock) for n, lane in enumerate(lanes)]
         self.bus = self.lanes[0].bus
 
@@ -53,6 +53,20 @@ class PairHarness:
     async def rate(self, half):
         """CTRL.half lives in bank 0."""
         await self.lanes[0].control(half=half)
+
+    async def writes(self, accesses):
+        """Writes (lane, address, value) in consecutive hclk cycles, each in its lane's bank."""
+        dut = self.dut
+        await FallingEdge(dut.hclk)
+        for lane, address, value in accesses:
+            dut.bus_valid.value = 1
+            dut.bus_write.value = 1
+            dut.bus_addr.value = self.lanes[lane].bus.base + address
+            dut.bus_wdata.value = value
+            await RisingEdge(dut.hclk)
+            await FallingEdge(dut.hclk)
+        dut.bus_valid.value = 0
+        dut.bus_write.value = 0
 
     async def statuses(self):
         return [await harness.bus.status() for harness in self.lanes]

@@ -5,8 +5,8 @@ from cocotb.triggers import ClockCycles, Timer
 
 from model.lane import NOISE_SEED
 from tb import procedures, scoreboard
-from tb.bench import (BIAS, CALCOUNT, CLOCK, CMPTRIM, CTRL, CTRL_RESET, ID, OFFSET, SETTLE, STEP, WAKE, WCLK_FULL_PS,
-                      WCLK_HALF_PS, load_lane, now_ps, write_result)
+from tb.bench import (BIAS, CALCOUNT, CLOCK, CMPTRIM, CTRL, CTRL_RESET, HCLK_NS, ID, OFFSET, SETTLE, STEP, WAKE,
+                      WCLK_FULL_PS, WCLK_HALF_PS, load_lane, now_ps, write_result)
 from tb.cases import (CLOCK_LOSS_CYCLES, FAR_END_WORDS, WORDS_AFTER_VALID, assert_run_outputs, case_file,
                       check_calibration, mode_note, recorded)
 from tb.pair import CALIBRATING, PairHarness
@@ -22,6 +22,7 @@ HELD_READS = 400            # status reads with a lane held in idle after the ot
 CTRL_HALF = 1 << 3
 PAIR_ID = 0x1A4E0002
 CALIBRATION_READ_CYCLES = 4     # between status reads while a lane calibrates
+START_LIMIT_CYCLES = 200        # beyond SETTLE and WAKE for lane 0 with lane 1 started in PARK
 
 
 # A pair case: its record is written whether it passes or not
@@ -204,6 +205,7 @@ async def rate_change(pair, half, lanes=(0, 1), others=(), seen=None):
     request = now_ps()
     found = await pair.poll(running_valid, MODE_LIMIT_CYCLES, lanes=lanes, seen=seen, also=others)
     expected_period = WCLK_HALF_PS if half else WCLK_FULL_PS
+    period = await pair.clock.measured_period()
     results = {}
     for n, (_, valid_at, before) in zip(lanes, found):
         harness = pair.lanes[n]
@@ -211,7 +213,8 @@ async def rate_change(pair, half, lanes=(0, 1), others=(), seen=None):
         extra = {"went_through_rate": "RATE" in states_seen(seen, n),
                  "parked_in_rate": len(harness.idle_rose) > rose[n],
                  "half_applied": int(pair.dut.half.value) == int(half),
-                 "clock_period_ok": pair.word_period == expected_period,
+                 "clock_period_ok": period == expected_period,
+                 "wclk_period_ps": period,
                  "settle_ps": valid_at - request}
         name = f"lane{n}_to_{'half' if half else 'full'}"
         results[n] = await procedures.mode_exit(harness, name, entries[n], first_valid, extra)
@@ -266,6 +269,52 @@ async def pair_rate_change_with_lane_held_idle(dut, record):
     record["wake"] = result
     record["note"] = f"{note}; {mode_note(result)}"
     assert result["passed"], f"lane 1 wake at the new rate: {result}"
+
+
+@pair_case
+async def pair_start_in_rate_park(dut, record):
+    """half is written and lane 1 started in the next hclk cycle, with the shared part in PARK:
+    lane 0 changes rate as it would alone, and lane 1 waits in BIAS_WAIT and calibrates at the
+    new rate."""
+    pair = await running_pair(dut)
+    first, second = pair.lanes
+    settle, wake = await first.bus.read(SETTLE), await first.bus.read(WAKE)
+    half = other_rate(pair)
+    entry = await procedures.mode_entry(first)
+    rose = len(first.idle_rose)
+    first.collect_words(True)
+    second.strobes.clear()
+
+    first.control_word = first.control_word & ~CTRL_HALF | half * CTRL_HALF
+    await pair.writes([(0, CTRL, first.control_word), (1, CTRL, second.control_word | 1)])
+    request = now_ps()
+    seen = []
+    (_, valid_at, before), = await pair.poll(running_valid, MODE_LIMIT_CYCLES, lanes=(0,), also=(1,), seen=seen)
+    period = await pair.clock.measured_period()
+    result = await procedures.mode_exit(first, f"lane0_to_{'half' if half else 'full'}", entry,
+                                        before if before is not None else request, {
+                                            "went_through_rate": "RATE" in states_seen(seen, 0),
+                                            "parked_in_rate": len(first.idle_rose) > rose,
+                                            "half_applied": int(dut.half.value) == half,
+                                            "clock_period_ok": period == (WCLK_HALF_PS if half else WCLK_FULL_PS),
+                                            "settle_ps": valid_at - request})
+    limit_ps = 1000 * HCLK_NS * (settle + wake + START_LIMIT_CYCLES)
+    note = f"{mode_note(result)}, lane 0 valid {result['settle_ps'] / 1e6:.2f} us after the writes"
+    record["result"] = result
+    record["note"] = note
+    assert result["passed"], f"lane 0: {result}"
+    assert result["settle_ps"] <= limit_ps, f"{note}, limit {limit_ps / 1e6:.2f} us"
+
+    (status, _, _), = await pair.poll(lambda s: s.state not in CALIBRATING, 100_000, lanes=(1,), seen=seen,
+                                      every=CALIBRATION_READ_CYCLES)
+    assert status.state == "RUN", f"lane 1's calibration ended in {status}"
+    early = [access for lane, access, s, applied in seen
+             if lane == 1 and s.state in ("CMP_TRIM", "OFFSET", "TAP") and applied != half]
+    lane_record = {}
+    check_calibration(second, await second.codes(), lane_record)
+    calcount = await second.bus.read(CALCOUNT)
+    record["note"] = f"{note}; lane 1 {lane_record['note']}, {len(early)} reads calibrating at the old rate"
+    assert not early and calcount == 2, f"{record['note']}, CALCOUNT {calcount}"
 
 
 # CALIBRATION THAT CANNOT SUCCEED ON ONE LANE

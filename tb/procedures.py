@@ -75,9 +75,11 @@ async def rate_change(harness, half, name=None):
     _, valid_at, before = await harness.bus.poll(running_valid, MODE_LIMIT_CYCLES)
     first_valid = before if before is not None else request
     expected_period = WCLK_HALF_PS if half else WCLK_FULL_PS
+    period = await harness.clock.measured_period()
     return await mode_exit(harness, name or f"rate_change_to_{'half' if half else 'full'}", entry, first_valid, {
         "half_applied": int(harness.dut.half.value) == int(half),
-        "clock_period_ok": harness.word_period == expected_period,
+        "clock_period_ok": period == expected_period,
+        "wclk_period_ps": period,
         "settle_ps": valid_at - request})
 
 
