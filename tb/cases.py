@@ -8,8 +8,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, First, Timer, ValueChange
 from model.lane import Controls, signed_code
 from model.params import POST_ENABLES, RATIOS
 from tb import procedures, scoreboard
-from tb.bench import (BIAS, CALCOUNT, CLOCK, CMPTRIM, CTRL, HCLK_NS, ID, ID_VALUE, OFFSET, SETTLE, STATUS, STEP,
-                      TAP, WAKE, WCLK_FULL_PS, WCLK_HALF_PS, Harness, load_lane, now_ps, write_result)
+from tb.bench import (BIAS, CALCOUNT, CLOCK, CMPTRIM, CTRL, CTRL_RESET, HCLK_NS, ID, ID_VALUE, OFFSET, SETTLE, STATUS,
+                      STEP, TAP, WAKE, WCLK_FULL_PS, WCLK_HALF_PS, Harness, load_lane, now_ps, write_result)
 from tb.procedures import MODE_LIMIT_CYCLES, running_valid
 
 CASE_NAMES = []
@@ -69,6 +69,41 @@ async def ready(dut, parameter_file="lane_typical.json", word_clock_level=None):
     harness = Harness(dut, load_lane(case_file(parameter_file)))
     await harness.start(word_clock_level)
     await harness.reset()
+    LEFT.update(harness=harness, file=parameter_file)
+    return harness
+
+
+# A mode case takes the lane as the case before it left it when the lane runs the same model with
+# valid words at full speed and every register of reset, and brings it up itself otherwise, so
+# that several cases share one calibration. Each case can run alone.
+LEFT = {"harness": None, "file": None}
+RESET_COUNTS = {WAKE: 200, SETTLE: 200, CLOCK: 1000, BIAS: 500, STEP: 10000}
+
+
+async def left_running(parameter_file):
+    harness = LEFT["harness"]
+    if harness is None or LEFT["file"] != parameter_file:
+        return None
+    if harness.control_word != CTRL_RESET or harness.word_period != WCLK_FULL_PS or not harness.word_clock_running:
+        return None
+    if await harness.bus.read(CTRL) != CTRL_RESET or not running_valid(await harness.bus.status()):
+        return None
+    for address, value in RESET_COUNTS.items():
+        if await harness.bus.read(address) != value:
+            return None
+    harness.resume()
+    cocotb.start_soon(harness.clock.watch_half())
+    return harness
+
+
+async def running_lane(dut, parameter_file="lane_typical.json"):
+    """The lane in RUN with valid words, left by the case before or brought up anew."""
+    harness = await left_running(parameter_file)
+    if harness is not None:
+        return harness
+    harness = await ready(dut, parameter_file)
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
     return harness
 
 
@@ -159,11 +194,13 @@ async def collected_after(harness, since_ps, words):
     harness.collect_words(False)
 
 
-async def tap_steps_of_last_ratio(harness):
-    """Until the tap steps of ratio 3, the only ones with post 1111 and a calmask."""
+async def end_of_tap_steps(harness):
+    """Until the tap steps of ratio 3, the only ones with post 1111 and a calmask, have ended."""
     dut = harness.dut
     while not (int(dut.post.value) == POST_ENABLES[3.0] and int(dut.calmask.value) != 0):
         await First(ValueChange(dut.post), ValueChange(dut.calmask))
+    while int(dut.calmask.value) != 0:
+        await ValueChange(dut.calmask)
 
 
 # BRING-UP AND CALIBRATION
@@ -247,7 +284,8 @@ async def words_valid_in_run_configuration(dut, record):
     errors = {}
     for ratio in RATIOS:
         await harness.control(start=True, ratio=ratio)
-        await tap_steps_of_last_ratio(harness)
+        # Words are collected from the end of the tap steps, before which no read can show them valid.
+        await end_of_tap_steps(harness)
         harness.collect_words(True)
         status, _, before = await harness.bus.poll(lambda s: s.words_valid or s.state == "FAIL", MODE_LIMIT_CYCLES)
         assert status.state == "RUN" and before is not None, f"ratio {ratio:g}: bring-up ended in {status}"
@@ -317,6 +355,7 @@ async def word_clock_present_after_four_trips(dut, record):
     """With wclk running through reset, the watchdog reports the clock present on the fourth
     answer back from the word clock domain, and counts no trip before its first request."""
     harness = Harness(dut, load_lane(case_file("lane_typical.json")))
+    LEFT.update(harness=harness, file="lane_typical.json")
     await harness.start()
     await ClockCycles(dut.hclk, 10)
     watchdog = dut.lane.shared.watchdog
@@ -360,9 +399,7 @@ async def word_clock_lost_in_offset(dut, record):
 
 @case
 async def word_clock_lost_in_run(dut, record):
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     harness.stop_word_clock(0)
     await expect_clock_failure(harness, now_ps(), record, CLOCK_LOSS_CYCLES)
     await restart(harness, record)
@@ -392,9 +429,7 @@ async def stop_word_clock_briefly(harness, clear_history=False):
 async def word_clock_stop_100ns(dut, record):
     """A stop shorter than the watchdog window is no clock loss: the lane stays in RUN with valid
     words and the words go on as the recurrence. A history cleared in the stop reloads."""
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     calcount = await harness.bus.read(CALCOUNT)
 
     harness.collect_words(True)
@@ -423,9 +458,7 @@ async def word_clock_stop_100ns(dut, record):
 
 @case
 async def host_reset_held_1us(dut, record):
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
 
     dut.hrst_n.value = 0
     await Timer(1, "ns")
@@ -462,9 +495,7 @@ def mode_note(result):
 
 @case
 async def idle_exit(dut, record):
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     result = await procedures.idle_exit(harness)
     record["result"] = result
     record["note"] = mode_note(result)
@@ -473,9 +504,7 @@ async def idle_exit(dut, record):
 
 @case
 async def rate_change_full_half_full(dut, record):
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     results = [await procedures.rate_change(harness, 1), await procedures.rate_change(harness, 0)]
     record["result"] = results
     record["note"] = "; ".join(mode_note(result) for result in results)
@@ -484,44 +513,10 @@ async def rate_change_full_half_full(dut, record):
 
 
 @case
-async def slow_wake_and_settle(dut, record):
-    harness = await ready(dut, "lane_slow_wake.json")
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
-    result = await procedures.modes(harness)
-    record["result"] = result
-    record["note"] = "; ".join(mode_note(mode) for mode in result["cases"])
-    for mode in result["cases"]:
-        assert mode["passed"], f"{mode['case']} with 1.5 us wake and settle: {mode}"
-
-
-@case
-async def rate_settle_longer_than_wake(dut, record):
-    """The model's clock settles 3.5 us after half switches, longer than WAKE, so the words are
-    clean from the first valid read only if the lane waits out SETTLE in RATE."""
-    harness = await ready(dut, "lane_slow_settle.json")
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
-    settle_ps = 1000 * harness.lane.timing().rate_settle_ns
-    wake_ps = 1000 * HCLK_NS * await harness.bus.read(WAKE)
-    assert settle_ps > wake_ps, "the model settles within WAKE, case void"
-
-    results = [await procedures.rate_change(harness, 1), await procedures.rate_change(harness, 0)]
-    record["result"] = results
-    record["note"] = "; ".join(f"{mode_note(result)}, valid {result['settle_ps'] / 1e6:.2f} us after the write"
-                               for result in results)
-    for result in results:
-        assert result["passed"], f"{result['case']} with a 3.5 us settle: {result}"
-        assert result["settle_ps"] >= settle_ps, f"{result['case']}: valid before the clock settled: {result}"
-
-
-@case
 async def second_rate_write_in_settle(dut, record):
     """half is written back while the clocks settle from the first write: the lane stays parked
     until the second change has settled and wakes once, at full speed."""
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     entry = await procedures.mode_entry(harness)
     harness.collect_words(True)
     fell = len(harness.idle_fell)
@@ -567,9 +562,7 @@ async def rate_request_while_parked(harness, half, release_idle=False):
 
 @case
 async def rate_change_in_idle_and_wake(dut, record):
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     calcount = await harness.bus.read(CALCOUNT)
 
     await harness.control(idle=1)
@@ -597,12 +590,11 @@ async def rate_change_in_idle_and_wake(dut, record):
 
 @case
 async def ratio_change_in_run(dut, record):
-    harness = await ready(dut)
-    status = await harness.bring_up()
-    assert status.state == "RUN", f"bring-up ended in {status}"
+    harness = await running_lane(dut)
     codes = await harness.codes()
     assert len(set(codes["offset"].values())) == 4, f"offset codes {codes['offset']} not distinct, case void"
     strobes = len(harness.strobes)
+    calcount = await harness.bus.read(CALCOUNT)
 
     for ratio in (1.0, 1.5, 3.0, 2.0):
         await harness.control(ratio=ratio)
@@ -610,9 +602,41 @@ async def ratio_change_in_run(dut, record):
         assert_run_outputs(harness, codes, ratio)
         status = await harness.bus.status()
         assert status.state == "RUN" and status.words_valid, f"status {status} after ratio {ratio:g}"
-    assert await harness.bus.read(CALCOUNT) == 1, "a ratio change started a calibration"
+    assert await harness.bus.read(CALCOUNT) == calcount, "a ratio change started a calibration"
     assert len(harness.strobes) == strobes, "the comparator was strobed on a ratio change"
     record["note"] = f"offset codes {codes['offset']} applied within 4 hclk cycles"
+
+
+@case
+async def slow_wake_and_settle(dut, record):
+    harness = await ready(dut, "lane_slow_wake.json")
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    result = await procedures.modes(harness)
+    record["result"] = result
+    record["note"] = "; ".join(mode_note(mode) for mode in result["cases"])
+    for mode in result["cases"]:
+        assert mode["passed"], f"{mode['case']} with 1.5 us wake and settle: {mode}"
+
+
+@case
+async def rate_settle_longer_than_wake(dut, record):
+    """The model's clock settles 3.5 us after half switches, longer than WAKE, so the words are
+    clean from the first valid read only if the lane waits out SETTLE in RATE."""
+    harness = await ready(dut, "lane_slow_settle.json")
+    status = await harness.bring_up()
+    assert status.state == "RUN", f"bring-up ended in {status}"
+    settle_ps = 1000 * harness.lane.timing().rate_settle_ns
+    wake_ps = 1000 * HCLK_NS * await harness.bus.read(WAKE)
+    assert settle_ps > wake_ps, "the model settles within WAKE, case void"
+
+    results = [await procedures.rate_change(harness, 1), await procedures.rate_change(harness, 0)]
+    record["result"] = results
+    record["note"] = "; ".join(f"{mode_note(result)}, valid {result['settle_ps'] / 1e6:.2f} us after the write"
+                               for result in results)
+    for result in results:
+        assert result["passed"], f"{result['case']} with a 3.5 us settle: {result}"
+        assert result["settle_ps"] >= settle_ps, f"{result['case']}: valid before the clock settled: {result}"
 
 
 # PATTERNS

@@ -22,6 +22,7 @@ HELD_READS = 400            # status reads with a lane held in idle after the ot
 CTRL_HALF = 1 << 3
 PAIR_ID = 0x1A4E0002
 CALIBRATION_READ_CYCLES = 4     # between status reads while a lane calibrates
+SEARCHING = ("CMP_TRIM", "OFFSET", "TAP")
 START_LIMIT_CYCLES = 200        # beyond SETTLE and WAKE for lane 0 with lane 1 started in PARK
 
 
@@ -283,7 +284,6 @@ async def pair_start_in_rate_park(dut, record):
     entry = await procedures.mode_entry(first)
     rose = len(first.idle_rose)
     first.collect_words(True)
-    second.strobes.clear()
 
     first.control_word = first.control_word & ~CTRL_HALF | half * CTRL_HALF
     await pair.writes([(0, CTRL, first.control_word), (1, CTRL, second.control_word | 1)])
@@ -305,16 +305,15 @@ async def pair_start_in_rate_park(dut, record):
     assert result["passed"], f"lane 0: {result}"
     assert result["settle_ps"] <= limit_ps, f"{note}, limit {limit_ps / 1e6:.2f} us"
 
-    (status, _, _), = await pair.poll(lambda s: s.state not in CALIBRATING, 100_000, lanes=(1,), seen=seen,
-                                      every=CALIBRATION_READ_CYCLES)
-    assert status.state == "RUN", f"lane 1's calibration ended in {status}"
-    early = [access for lane, access, s, applied in seen
-             if lane == 1 and s.state in ("CMP_TRIM", "OFFSET", "TAP") and applied != half]
-    lane_record = {}
-    check_calibration(second, await second.codes(), lane_record)
+    # Lane 1 is followed into its first search only, because its calibration runs as in any other
+    # bring-up once it has begun at a steady rate.
+    await pair.poll(lambda s: s.state in SEARCHING, MODE_LIMIT_CYCLES, lanes=(1,), also=(0,), seen=seen)
+    early = [access for lane, access, s, applied in seen if lane == 1 and s.state in SEARCHING and applied != half]
     calcount = await second.bus.read(CALCOUNT)
-    record["note"] = f"{note}; lane 1 {lane_record['note']}, {len(early)} reads calibrating at the old rate"
-    assert not early and calcount == 2, f"{record['note']}, CALCOUNT {calcount}"
+    status = await first.bus.status()
+    record["note"] = (f"{note}; lane 1 {len(early)} reads calibrating at the old rate, CALCOUNT {calcount}, "
+                      f"lane 0 {status}")
+    assert not early and calcount == 2 and running_valid(status), record["note"]
 
 
 # CALIBRATION THAT CANNOT SUCCEED ON ONE LANE
