@@ -462,6 +462,31 @@ Clock-loss bound from the bring-up time-out
    watchdog's gap counter takes its width from the window, because the 5-bit counter could never
    reach a longer one.
 
+Start written while the lanes park
+   The shared part waited in PARK for every lane to be out of bring-up, so a start written to one
+   lane of the pair in the cycle after a half request kept the other lane in RATE, idle and not
+   valid, through the whole calibration (lane 0 valid 102 us after the writes). PARK now waits only
+   for lanes in CMP_TRIM, OFFSET or TAP, and BIAS_WAIT holds while the lanes are parked, so the
+   started lane calibrates after the change at the new rate and lane 0 is valid after 4.05 us.
+
+Second rate write in SETTLE
+   A lane released from RATE while half differed again went through IDLE, and IDLE woke it in the
+   cycle before the shared part parked it again, so idle fell for one hclk cycle. IDLE now wakes
+   only when half is at its requested value.
+
+Watchdog counted a trip it never sent
+   The watchdog's request and the echo both left reset low, so the first comparison counted as a
+   completed trip and the clock was reported present after three real round trips with wclk running
+   through reset. The request now leaves reset high.
+
+Checks that could not fail
+   WAKE (2 us) outlasted every settle of the bench's lane models, so a settle count of zero passed
+   every case, and no case reached the step time-out. The start check read CTRL bit 0, which
+   always reads 0, and the clock-period checks read the testbench's own record of the period. A
+   lane model that settles in 3.5 us, a step time-out between the offset and tap step lengths, a
+   CTRL write without start after RUN, and a period measured at the controller's wclk port replace
+   them. Each fails on a copy with the fault planted.
+
 Three generators as one net a bit
    PRBS7, PRBS15 and PRBS31 written as 96 one-bit nets made a bring-up in Icarus 2.2 times slower
    (8.4 s against 3.8 s). Vector slices, each taking only bits made before it, brought it to 2.5 s.
