@@ -73,12 +73,15 @@ BATHTUB_RUN ?= build/signoff/lane/spec/lane/ss
 bathtub: setup
 	$(PY) model/bathtub_plot.py --output doc/plots/bathtub.png $(if $(BATHTUB_NAME),--run "$(BATHTUB_NAME)") $(BATHTUB_RUN)
 
-# Random-data and PRBS eyes (estimates) of the model's pulses of lane runs, every ratio, into doc/results
+# Random-data and PRBS eyes (estimates) of the model's pulses of lane runs, every ratio, into doc/results.
+# Each run's pad pattern is fitted again at every ratio from its own netlist, bias and codes, two runs
+# at a time.
 RANDOM_EYE_RUNS ?= build/signoff/lane/spec/lane/tt build/signoff/lane/spec/lane/ss build/signoff/lane/spec/lane/ff
 
 .PHONY: random-eye
 random-eye: setup
-	$(PY) -m model.stateye $(RANDOM_EYE_RUNS) --out doc/results/random_data_eye.txt $(if $(RANDOM_EYE_NAME),--run "$(RANDOM_EYE_NAME)")
+	printf '%s\n' $(RANDOM_EYE_RUNS) | xargs -P 2 -I RUN $(PY) -m lanedriver.patterndeck RUN
+	$(PY) -m model.stateye $(RANDOM_EYE_RUNS) --fits --out doc/results/random_data_eye.txt $(if $(RANDOM_EYE_NAME),--run "$(RANDOM_EYE_NAME)")
 
 # The transistor lane at one emphasis ratio at tt, ss and ff, two runs at a time, into doc/results
 RATIO ?= 3

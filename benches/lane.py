@@ -96,8 +96,8 @@ def calibrate(env, setup):
 
 
 def pattern_section(env, netlist_path, folder, setup):
-    """The model's pad pulses and driver admittance: a PRBS7 pattern through the running clock path,
-    the 4:2 and final stages and the driver at the lane's codes into the bench pads."""
+    """The model's pad pulses and driver admittance: random bits through the running clock path, the
+    4:2 and final stages and the driver at the lane's codes into the bench pads."""
     def run(run_folder, name, text):
         (run_folder / f"{name}.sp").write_text(text)
         return run_ngspice(run_folder, f"{name}.sp").read_text(errors="replace")
@@ -106,9 +106,10 @@ def pattern_section(env, netlist_path, folder, setup):
     result = patterndeck.pad_pattern(env["header"], netlist_path, env["vdd"], folder, run, setup.ratio, codes,
                                      setup.bias_start)
     section = patterndeck.pattern_section(result, setup.ratio, codes)
-    log(f"lane: pad pattern misfit {section.residual_mv:.2f} mV rms, driver {section.driver_r_ohm:.2f} ohm and "
-        f"{section.driver_c_ff:.1f} fF a side, 4:2 inputs {result.feed_setup_ps:.1f} / {result.feed_hold_ps:.1f} ps "
-        "from ck42")
+    cpu = sum(seconds for path, seconds in CPU_SECONDS.items() if path.parent == folder)
+    log(f"lane: pad pattern of {result.bits.size} random bits (seed {patterndeck.FIT_SEED}), misfit "
+        f"{section.residual_mv:.2f} mV rms, driver {section.driver_r_ohm:.2f} ohm and {section.driver_c_ff:.1f} fF "
+        f"a side, 4:2 inputs {result.feed_setup_ps:.1f} / {result.feed_hold_ps:.1f} ps from ck42, {cpu:.1f} CPU s")
     return section
 
 

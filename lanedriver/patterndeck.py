@@ -1,12 +1,17 @@
-from dataclasses import dataclass
+import argparse
+import json
+import re
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, halfdeck, lanedeck, measure, timing
+from lanedriver import benchclock, blockdecks, blocks, halfdeck, lanedeck, measure, timing
 from lanedriver.blockdecks import code_bits
 from model import params as model
 from model import pulse
-from model.params import POST_ENABLES
+from model.params import POST_ENABLES, RATIOS, ratio_key
 
 UI = 40e-12
 INPUT_PERIOD = 4 * UI        # each 4:2 input carries every fourth bit
@@ -14,8 +19,8 @@ RST_RELEASE = 1.245e-9       # as in the lane, between two bench clock edges
 CLOCK_RUN = 2.6e-9
 DATA_AFTER = 1.6e-9          # first 4:2 input change at the first ck42 rise after this
 INPUT_LAG = 0.0              # inputs start to change at a ck42 rise, midway between its sampling edges
-BITS = 272                   # two PRBS7 periods and a lead-in, a whole number of 4:2 periods
-SEED = 0x7F
+BITS = 160                   # fit record, a whole number of 4:2 periods
+FIT_SEED = 25
 LATENCY_ROOM = 0.5e-9        # 4:2 stage, final stage, pre-drivers and slices after the last input change
 STEP = 2e-12
 EDGE = 15e-12
@@ -40,7 +45,23 @@ class Codes:
 
 
 def bits():
-    return measure.prbs7(BITS, state=SEED)
+    """Random bits from a fixed seed, the pattern the pulses are fitted on.
+
+    The model is judged on the lane's PRBS7, so the fit takes bits the lane never sends. Independent
+    bits also hold runs and neighbours that PRBS7 never has, which the pulses' tail must follow for
+    the random-data eye.
+    """
+    return np.random.default_rng(FIT_SEED).integers(0, 2, BITS).astype(np.uint8)
+
+
+def judged_sequence(sent):
+    """True where sent is the lane's PRBS7 from some state, or its inverse."""
+    sent = np.asarray(sent)
+    for state in range(1, 128):
+        prbs = measure.prbs7(sent.size, state=state)
+        if np.array_equal(sent, prbs) or np.array_equal(sent, 1 - prbs):
+            return True
+    return False
 
 
 # DECK PARTS
@@ -105,7 +126,8 @@ def clock_deck(header, netlist, bias_start, vdd, waveform):
 
 
 def pattern_deck(header, netlist, bias_start, vdd, ratio, codes, first_change, waveform):
-    """PRBS7 through the 4:2 stage, final stage and driver into the bench pads, on the running clock path."""
+    """The fit pattern through the 4:2 stage, final stage and driver into the bench pads, on the running
+    clock path."""
     lines, start = _clock_path(header, netlist, bias_start, vdd)
     lines = [f"lanedriverslice pad pattern at ratio {ratio:g}"] + lines
     sent = bits()
@@ -117,7 +139,7 @@ def pattern_deck(header, netlist, bias_start, vdd, ratio, codes, first_change, w
               "Xser4_1 vdd 0 a1p a1n b1p b1n ck42n ck42p oddp oddn ser2",
               "Xfinal vdd 0 evenp evenn oddp oddn ckfp ckfn mainp mainn postp postn final_stage", ""]
     lines += _driver_and_comparator(ratio, codes)
-    stop = first_change + (BITS // 4) * INPUT_PERIOD + LATENCY_ROOM
+    stop = first_change + (len(sent) // 4) * INPUT_PERIOD + LATENCY_ROOM
     lines += ["", start, ".options klu",
               ".save v(txp) v(txn) v(ckfp) v(ckfn) v(ck42p) v(ck42n) "
               + " ".join(f"v({name}p) v({name}n)" for name in INPUTS.values()),
@@ -220,7 +242,7 @@ class PadPattern:
 
 
 def pad_pattern(header, netlist, vdd, folder, run, ratio, codes, bias_start):
-    """Pad waveform of the PRBS7 pattern and the driver's output admittance at the lane's codes.
+    """Pad waveform of the fit pattern and the driver's output admittance at the lane's codes.
 
     run(folder, name, text) runs ngspice on a deck and returns its log.
     """
@@ -266,10 +288,10 @@ SETTLE_BITS = 24             # bits after the first input change before the fit 
 SEARCH = (-4 * UI, 12 * UI)  # launch of bit 0 at the pads after the first input change
 
 
-def stream():
+def stream(sent):
     """Serial bits as the pads carry them: each 4:2 input holds its first level before the pattern
     and its last level after it, so the first and last groups of four repeat."""
-    sent = bits()
+    sent = np.asarray(sent)
     return np.concatenate([np.tile(sent[:4], PREFIX // 4), sent, np.tile(sent[-4:], 4)])
 
 
@@ -297,16 +319,91 @@ def stream_start(time, tx, serial, ui, earliest, latest, first, last, points=16)
 
 def pattern_section(result, ratio, codes):
     """The parameter file's Pattern section from a pad pattern: even and odd pulses by least squares."""
-    serial = stream()
+    if judged_sequence(result.bits):
+        raise ValueError("the pad pattern carries the lane's PRBS7, on which the model is judged")
+    serial = stream(result.bits)
+    sent = len(result.bits)
     tx_mv = 1e3 * np.asarray(result.tx, float)
     earliest = result.first_change + SEARCH[0] - PREFIX * UI
     latest = result.first_change + SEARCH[1] - PREFIX * UI
     t_first = stream_start(result.time, tx_mv, serial, UI, earliest, latest, PREFIX + SETTLE_BITS,
-                           PREFIX + BITS - 8)
+                           PREFIX + sent - 8)
     time_ps, *pulses, misfit = pulse.bit_pulses(result.time, tx_mv, serial, t_first, UI, PREFIX + SETTLE_BITS,
-                                                PREFIX + BITS)
+                                                PREFIX + sent)
     even, odd, even_edge, odd_edge = ([round(float(v), 4) for v in values] for values in pulses)
     return model.Pattern(ratio=float(ratio), ui_ps=UI * 1e12, time_ps=[round(t, 3) for t in time_ps],
                          even_mv=even, odd_mv=odd, even_edge_mv=even_edge, odd_edge_mv=odd_edge,
                          residual_mv=misfit, driver_r_ohm=result.driver_r_ohm, driver_c_ff=result.driver_c_ff,
                          codes={"offset": codes.offset, "tap": codes.tap, "cmptrim": codes.cmptrim})
+
+
+# OTHER RATIOS OF A LANE RUN
+
+LANE_SEED = 1                # the lane bench's mismatch seed
+
+
+def lane_run_codes(folder, ratio):
+    """The codes a lane run's calibration gave at a ratio, as the lane bench sets them."""
+    entry = blocks.read_codes(Path(folder) / "codes.json", 1)[0]
+    if entry["state"] != "RUN":
+        raise ValueError(f"{folder}: the calibration ended in FAIL")
+    key = ratio_key(ratio)
+    tap = blocks.code_of(entry, "tap", key) if float(ratio) != 1.0 else 0
+    return Codes(offset=blocks.code_of(entry, "offset", key), tap=tap,
+                 cmptrim=blocks.code_of(entry, "cmptrim", "parked"))
+
+
+def header_vdd(header):
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{header}: expected one .param vdd line, found {len(found)}")
+    return float(found[0])
+
+
+def pattern_path(folder, ratio):
+    return Path(folder) / "patterns" / f"ratio_{ratio_key(ratio)}.json"
+
+
+def lane_run_pattern(folder, ratio):
+    """Pattern section of a lane run's netlist, bias and codes at another ratio, written beside the run.
+
+    Returns the section and the ngspice CPU seconds of its decks.
+    """
+    folder = Path(folder).resolve()
+    header, netlist = folder / "header.spice", folder / "blocks" / f"cells_seed{LANE_SEED}.spice"
+    for path in (header, netlist, folder / "bias.log"):
+        if not path.is_file():
+            raise ValueError(f"{folder}: no {path.name}, not a lane run folder")
+    bias_start = lanedeck.bias_start((folder / "bias.log").read_text(errors="replace"))
+    codes = lane_run_codes(folder, ratio)
+    cpu = {}
+
+    def run(run_folder, name, text):
+        (run_folder / f"{name}.sp").write_text(text)
+        return blockdecks.run_bench_deck(run_folder, f"{name}.sp", cpu).read_text(errors="replace")
+
+    result = pad_pattern(header, netlist, header_vdd(header), folder / "patterns" / f"ratio_{ratio_key(ratio)}",
+                         run, ratio, codes, bias_start)
+    section = pattern_section(result, ratio, codes)
+    pattern_path(folder, ratio).write_text(json.dumps(asdict(section), indent=1) + "\n")
+    return section, sum(cpu.values())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Pad pattern pulses of lane runs at other ratios")
+    parser.add_argument("runs", nargs="+", type=Path, help="lane run folders")
+    parser.add_argument("--ratios", type=float, nargs="+", default=list(RATIOS))
+    args = parser.parse_args(argv)
+    for folder in args.runs:
+        for ratio in args.ratios:
+            section, cpu = lane_run_pattern(folder, ratio)
+            print(f"pattern: {folder} ratio {ratio:g}, misfit {section.residual_mv:.2f} mV rms, "
+                  f"{cpu:.1f} CPU s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        sys.exit(f"pattern: {error}")

@@ -188,3 +188,14 @@ def load(path):
                           step=step, timing=timing, pattern=pattern, notes=list(data.get("notes", [])))
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise ValueError(f"{path}: not a lane parameter file ({error!r})") from None
+
+
+def load_pattern(path):
+    """A Pattern section saved on its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such pattern file")
+    try:
+        return Pattern(**json.loads(path.read_text()))
+    except (TypeError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: not a pattern section ({error!r})") from None

@@ -3,14 +3,15 @@ import json
 import math
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from model import budget, pulse
-from model.params import RATIOS
+from model.params import RATIOS, ratio_key
 from model.params import load as load_params
+from model.params import load_pattern
 
 NOISE_MV = budget.RECEIVER_NOISE_MV
 RANDOM_JITTER_PS = budget.RANDOM_JITTER_PS
@@ -466,13 +467,14 @@ def bathtub(eye, threshold_mv):
 # LANE
 
 def lane_table(params, ratios=RATIOS, patterns=PATTERNS, bers=BERS, noise_mv=NOISE_MV,
-               random_jitter_ps=RANDOM_JITTER_PS, curves_at=None):
+               random_jitter_ps=RANDOM_JITTER_PS, curves_at=None, fits=None):
     """Eye height and width ESTIMATES of a lane's model pulses at each ratio, pattern and error rate.
 
-    The duty-cycle error of the parameter file is the dual-Dirac jitter. At the Pattern section's
-    ratio the even and odd pulses already carry that error, so there it is counted twice. With
-    curves_at set to a ratio, the bathtubs of random data and PRBS7 at that ratio are returned as
-    well, each at the threshold of its opening at the first error rate: (table, curves).
+    The duty-cycle error of the parameter file is the dual-Dirac jitter. Where a Pattern section
+    serves the ratio the even and odd pulses already carry that error, so there it is counted twice.
+    fits, where given, holds a Pattern section for every ratio by its key, in place of the parameter
+    file's own. With curves_at set to a ratio, the bathtubs of random data and PRBS7 at that ratio are
+    returned as well, each at the threshold of its opening at the first error rate: (table, curves).
     """
     if params.timing is None:
         raise ValueError("the parameter file has no timing section, so the duty-cycle error is unknown")
@@ -481,7 +483,12 @@ def lane_table(params, ratios=RATIOS, patterns=PATTERNS, bers=BERS, noise_mv=NOI
     deterministic = params.timing.dcd_ps
     table, curves = {}, {}
     for ratio in ratios:
-        pulses, edge_pulses, ui = pulse.far_end_pulses(params, ratio)
+        lane = params
+        if fits is not None:
+            if ratio_key(ratio) not in fits or float(fits[ratio_key(ratio)].ratio) != float(ratio):
+                raise ValueError(f"no pattern fit at ratio {ratio:g}")
+            lane = replace(params, pattern=fits[ratio_key(ratio)])
+        pulses, edge_pulses, ui = pulse.far_end_pulses(lane, ratio)
         row = table.setdefault(f"{float(ratio):g}", {})
         eyes = {}
         wanted = set(patterns) | ({"random", "prbs7"} if curves_at is not None and float(ratio) == float(curves_at)
@@ -612,6 +619,8 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", type=Path, help="lane run folders, each holding params.json")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--run", help="words naming the runs, for the file's head")
+    parser.add_argument("--fits", action="store_true",
+                        help="take each ratio's pulses from the run's patterns folder (lanedriver.patterndeck)")
     args = parser.parse_args(argv)
 
     tables, jitter, ratios = {}, {}, {}
@@ -619,7 +628,11 @@ def main(argv=None):
         params = load_params(folder / "params.json")
         if params.corner in tables:
             raise ValueError(f"corner {params.corner} comes twice")
-        tables[params.corner] = lane_table(params)
+        fits = None
+        if args.fits:
+            fits = {ratio_key(ratio): load_pattern(folder / "patterns" / f"ratio_{ratio_key(ratio)}.json")
+                    for ratio in RATIOS}
+        tables[params.corner] = lane_table(params, fits=fits)
         jitter[params.corner] = params.timing.dcd_ps
         ratios[params.corner] = params.pattern.ratio if params.pattern is not None else math.nan
         print(f"random-eye: {params.corner} done", file=sys.stderr)
@@ -636,10 +649,14 @@ def main(argv=None):
             f"{RANDOM_JITTER_PS:.2f} ps rms random jitter and the",
             "# final stage's duty-cycle error as dual-Dirac jitter (" + ", ".join(
                 f"{corner} {value:.2f} ps" for corner, value in jitter.items()) + "). Height is the largest",
-            "# vertical opening, width the opening at its middle threshold. PRBS31 is taken as random data.",
-            "# At each run's own ratio (" + ", ".join(f"{corner} {value:g}" for corner, value in ratios.items())
-            + ") the pulses are the Pattern section's even and odd pulses with",
-            "# their edge term. Other ratios take the Step section's one-edge steps scaled by the pair currents."]
+            "# vertical opening, width the opening at its middle threshold. PRBS31 is taken as random data."]
+    if args.fits:
+        head += ["# At every ratio the pulses are even and odd pulses with their edge term, fitted to random bits",
+                 "# through the run's own netlist at the codes its calibration gave for that ratio."]
+    else:
+        head += ["# At each run's own ratio (" + ", ".join(f"{corner} {value:g}" for corner, value in ratios.items())
+                 + ") the pulses are the Pattern section's even and odd pulses with",
+                 "# their edge term. Other ratios take the Step section's one-edge steps scaled by the pair currents."]
     lines = table_lines(tables)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(head + lines) + "\n")

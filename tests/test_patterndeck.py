@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from lanedriver import netlist, patterndeck, timing
+from lanedriver import lanedeck, netlist, patterndeck, timing
 from model import pulse
 
 UI = patterndeck.UI
@@ -107,9 +107,9 @@ def test_missing_impedance_record_raises(tmp_path):
 
 # PATTERN ALIGNMENT AND PULSES
 
-def pads(t_first, even_height=300.0, odd_height=280.0, inverted=False):
+def pads(t_first, even_height=300.0, odd_height=280.0, inverted=False, serial=None):
     """Pad waveform of the serial stream with first-order edges, bit n launched at t_first + n UI."""
-    serial = patterndeck.stream()
+    serial = patterndeck.stream(patterndeck.bits()) if serial is None else serial
     time = np.arange(0.0, t_first + (serial.size + 6) * UI, 0.5e-12)
     wave = np.zeros(time.size)
     for index, bit in enumerate(serial):
@@ -123,7 +123,7 @@ def pads(t_first, even_height=300.0, odd_height=280.0, inverted=False):
 def test_stream_start_finds_the_launch():
     t_first = 0.4e-9 + 7.3e-12
     time, wave = pads(t_first)
-    found = patterndeck.stream_start(time, wave, patterndeck.stream(), UI, 0.3e-9, 0.6e-9, 30, 250)
+    found = patterndeck.stream_start(time, wave, patterndeck.stream(patterndeck.bits()), UI, 0.3e-9, 0.6e-9, 30, 150)
     # Windows against the bits correlate best at the median of the edge's impulse response, 5 ln 2 ps
     assert found == pytest.approx(t_first + 5e-12 * np.log(2), abs=1e-12)
 
@@ -131,11 +131,12 @@ def test_stream_start_finds_the_launch():
 def test_stream_start_refuses_an_inverted_or_missing_stream():
     time, wave = pads(0.4e-9, inverted=True)
     with pytest.raises(ValueError):
-        patterndeck.stream_start(time, wave, patterndeck.stream(), UI, 0.3e-9, 0.5e-9, 30, 250)
+        patterndeck.stream_start(time, wave, patterndeck.stream(patterndeck.bits()), UI, 0.3e-9, 0.5e-9, 30, 150)
     with pytest.raises(ValueError):
-        patterndeck.stream_start(time, np.zeros(time.size), patterndeck.stream(), UI, 0.3e-9, 0.5e-9, 30, 250)
+        patterndeck.stream_start(time, np.zeros(time.size), patterndeck.stream(patterndeck.bits()), UI, 0.3e-9, 0.5e-9, 30,
+                                    150)
     with pytest.raises(ValueError):
-        patterndeck.stream_start(time, wave, patterndeck.stream(), UI, 0.3e-9, 2e-9, 30, 280)
+        patterndeck.stream_start(time, wave, patterndeck.stream(patterndeck.bits()), UI, 0.3e-9, 2e-9, 30, 180)
 
 
 @pytest.mark.parametrize("heights", [(300.0, 250.0), (250.0, 300.0)])
@@ -153,9 +154,44 @@ def test_pattern_section_takes_each_parity_its_own_pulse(heights):
     assert section.time_ps[0] == pytest.approx(-pulse.PATTERN_LEAD_UI * UI * 1e12)
 
 
+def pad_pattern(sent, first_change=0.4e-9):
+    time, wave = pads(first_change - patterndeck.PREFIX * UI + 10e-12, serial=patterndeck.stream(sent))
+    return patterndeck.PadPattern(time=time, tx=wave * 1e-3, bits=sent, first_change=first_change, feed_setup_ps=70.0,
+                                  feed_hold_ps=90.0, frequency=None, admittance=None, driver_r_ohm=48.0,
+                                  driver_c_ff=104.0)
+
+
+def test_fit_bits_are_no_shift_of_the_lane_prbs7():
+    sent = patterndeck.bits()
+    assert np.array_equal(sent, patterndeck.bits()) and sent.size == patterndeck.BITS
+    lane = lanedeck.LaneSetup().bits()
+    for shift in range(127):
+        shifted = np.roll(np.tile(lane[:127], 2), -shift)[:127]
+        assert not np.array_equal(np.resize(shifted, sent.size), sent)
+        assert not np.array_equal(np.resize(1 - shifted, sent.size), sent)
+    assert not patterndeck.judged_sequence(sent)
+
+
+def test_judged_sequence_finds_prbs7_from_any_state():
+    lane = lanedeck.LaneSetup().bits()
+    assert patterndeck.judged_sequence(lane[37:37 + patterndeck.BITS])
+    assert patterndeck.judged_sequence(1 - lane[5:5 + patterndeck.BITS])
+    flipped = lane[:patterndeck.BITS].copy()
+    flipped[90] ^= 1
+    assert not patterndeck.judged_sequence(flipped)
+
+
+@pytest.mark.parametrize("start", [0, 61])
+def test_pattern_section_refuses_a_fit_on_the_judged_prbs7(start):
+    sent = lanedeck.LaneSetup().bits()[start:start + patterndeck.BITS]
+    with pytest.raises(ValueError, match="PRBS7"):
+        patterndeck.pattern_section(pad_pattern(sent), 2.0, CODES)
+    assert patterndeck.pattern_section(pad_pattern(patterndeck.bits()), 2.0, CODES).residual_mv < 0.5
+
+
 def test_stream_holds_the_first_and_last_groups():
     sent = patterndeck.bits()
-    serial = patterndeck.stream()
+    serial = patterndeck.stream(sent)
     assert patterndeck.PREFIX % 4 == 0 and sent.size % 4 == 0
     assert list(serial[:patterndeck.PREFIX]) == list(sent[:4]) * (patterndeck.PREFIX // 4)
     assert list(serial[patterndeck.PREFIX:patterndeck.PREFIX + sent.size]) == list(sent)

@@ -307,3 +307,50 @@ def test_random_eye_refuses_a_missing_run(tmp_path):
     with pytest.raises(ValueError, match="no such parameter file"):
         stateye.main([str(tmp_path / "tt"), "--out", str(tmp_path / "random.txt")])
     assert not (tmp_path / "random.txt").exists()
+
+
+# A FIT AT EVERY RATIO
+
+def fit_at(ratio, height):
+    from tests.test_pattern_model import pattern, triangle
+    # Main bit and its post tap a third as high one UI later
+    time_ps, main = triangle(20.0, height)
+    shape = main - triangle(20.0 + pulse.UI * 1e12, height / 3)[1]
+    return replace_ratio(pattern(shape, shape, time_ps), ratio)
+
+
+def replace_ratio(section, ratio):
+    from dataclasses import replace
+    return replace(section, ratio=float(ratio))
+
+
+def test_lane_table_takes_each_ratio_its_own_fit(lane):
+    fits = {"2": fit_at(2.0, 400.0), "3": fit_at(3.0, 200.0)}
+    table = stateye.lane_table(lane, ratios=(2.0, 3.0), patterns=("random",), bers=(1e-12,), fits=fits)
+    high, low = (table[key]["random"]["1e-12"]["height_mv"] for key in ("2", "3"))
+    assert high > 1.8 * low > 0
+
+    # The same fits in the other order swap the heights
+    swapped = {"2": fit_at(2.0, 200.0), "3": fit_at(3.0, 400.0)}
+    table = stateye.lane_table(lane, ratios=(2.0, 3.0), patterns=("random",), bers=(1e-12,), fits=swapped)
+    assert table["2"]["random"]["1e-12"]["height_mv"] == pytest.approx(low)
+    assert table["3"]["random"]["1e-12"]["height_mv"] == pytest.approx(high)
+
+
+@pytest.mark.parametrize("fits", [{"2": None}, {"2": "ratio 3"}])
+def test_lane_table_refuses_a_missing_or_misplaced_fit(lane, fits):
+    fits = {} if fits["2"] is None else {"2": fit_at(3.0, 200.0)}
+    with pytest.raises(ValueError, match="no pattern fit at ratio 2"):
+        stateye.lane_table(lane, ratios=(2.0,), patterns=("random",), bers=(1e-12,), fits=fits)
+
+
+def test_pattern_file_round_trip_and_garbled(tmp_path):
+    from dataclasses import asdict
+    from model import params
+    section = fit_at(1.5, 150.0)
+    (tmp_path / "ratio_1.5.json").write_text(json.dumps(asdict(section)))
+    assert params.load_pattern(tmp_path / "ratio_1.5.json") == section
+    (tmp_path / "bad.json").write_text(json.dumps({"ratio": 1.5}))
+    for name in ("bad.json", "absent.json"):
+        with pytest.raises(ValueError):
+            params.load_pattern(tmp_path / name)
