@@ -47,9 +47,9 @@ class Codes:
 def bits():
     """Random bits from a fixed seed, the pattern the pulses are fitted on.
 
-    The model is judged on the lane's PRBS7, so the fit takes bits the lane never sends. Independent
-    bits also hold runs and neighbours that PRBS7 never has, which the pulses' tail must follow for
-    the random-data eye.
+    The model is judged on the lane's PRBS7, so the fit takes bits the lane never sends. PRBS7 also
+    ties every bit's edge weight to the bit 55 UI later, and its 127 windows repeat, where independent
+    bits set every pulse and edge sample by bit combinations that random data will carry.
     """
     return np.random.default_rng(FIT_SEED).integers(0, 2, BITS).astype(np.uint8)
 

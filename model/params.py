@@ -112,7 +112,7 @@ class Step:
 
 @dataclass
 class Pattern:
-    """Pad responses to one bit launched on each ckf edge, from a PRBS7 pattern into the bench pads.
+    """Pad responses to one bit launched on each ckf edge, from random bits into the bench pads.
 
     The pads carry 150 fF and 50 ohm to vdd a side. The pad differential is
         v(t) = level + sum over bits n of (d[n] - 1/2) pulse(t - n UI) + e[n] edge(t - n UI),
