@@ -1,3 +1,4 @@
+import json
 import re
 
 import numpy as np
@@ -221,3 +222,43 @@ def test_impedance_fallback_starts_from_the_bias_point_without_klu():
     assert ".nodeset v(iref_node)=0.378 v(vbcs)=0.427 v(xbias.common)=0.288" in fallback
     assert first.replace(".options klu", ".options") == fallback.replace(
         ".nodeset v(iref_node)=0.378 v(vbcs)=0.427 v(xbias.common)=0.288\n", "")
+
+
+# OTHER RATIOS OF A LANE RUN
+
+def codes_file(folder, state="RUN"):
+    entry = {"params": "params.json", "seed": 1, "state": state, "fail_code": 0, "fail_ratio": 0,
+             "offset": {"1": 3, "1.5": -4, "2": 5, "3": 2}, "tap": {"1.5": 1, "2": 7, "3": -2},
+             "cmptrim": {"parked": -8, "1.5": -10, "2": -10, "3": -9}, "decisions": 254}
+    (folder / "codes.json").write_text(json.dumps([entry]))
+
+
+def test_lane_run_codes_take_each_ratio_its_own(tmp_path):
+    codes_file(tmp_path)
+    assert patterndeck.lane_run_codes(tmp_path, 2.0) == patterndeck.Codes(offset=5, tap=7, cmptrim=-8)
+    assert patterndeck.lane_run_codes(tmp_path, 3.0) == patterndeck.Codes(offset=2, tap=-2, cmptrim=-8)
+    assert patterndeck.lane_run_codes(tmp_path, 1.0) == patterndeck.Codes(offset=3, tap=0, cmptrim=-8)
+
+
+def test_lane_run_codes_refuse_a_failed_or_missing_calibration(tmp_path):
+    with pytest.raises(ValueError):
+        patterndeck.lane_run_codes(tmp_path, 2.0)
+    codes_file(tmp_path, state="FAIL")
+    with pytest.raises(ValueError, match="FAIL"):
+        patterndeck.lane_run_codes(tmp_path, 2.0)
+
+
+def test_header_vdd_reads_one_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=0.665\n")
+    assert patterndeck.header_vdd(header) == 0.665
+    for text in ("* no supply\n", ".param vdd=0.7\n.param vdd=0.63\n", ".param vdd=high\n"):
+        header.write_text(text)
+        with pytest.raises(ValueError):
+            patterndeck.header_vdd(header)
+
+
+def test_lane_run_pattern_refuses_a_folder_that_is_no_lane_run(tmp_path):
+    codes_file(tmp_path)
+    with pytest.raises(ValueError, match="not a lane run folder"):
+        patterndeck.lane_run_pattern(tmp_path, 3.0)
