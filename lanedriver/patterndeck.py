@@ -367,7 +367,7 @@ def pattern_path(folder, ratio):
 def lane_run_pattern(folder, ratio):
     """Pattern section of a lane run's netlist, bias and codes at another ratio, written beside the run.
 
-    Returns the section and the ngspice CPU seconds of its decks.
+    Returns the section and the ngspice CPU seconds of each deck by name.
     """
     folder = Path(folder).resolve()
     header, netlist = folder / "header.spice", folder / "blocks" / f"cells_seed{LANE_SEED}.spice"
@@ -386,7 +386,7 @@ def lane_run_pattern(folder, ratio):
                          run, ratio, codes, bias_start)
     section = pattern_section(result, ratio, codes)
     pattern_path(folder, ratio).write_text(json.dumps(asdict(section), indent=1) + "\n")
-    return section, sum(cpu.values())
+    return section, {path.stem: seconds for path, seconds in cpu.items()}
 
 
 def main(argv=None):
@@ -398,7 +398,7 @@ def main(argv=None):
         for ratio in args.ratios:
             section, cpu = lane_run_pattern(folder, ratio)
             print(f"pattern: {folder} ratio {ratio:g}, misfit {section.residual_mv:.2f} mV rms, "
-                  f"{cpu:.1f} CPU s", file=sys.stderr)
+                  + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) + " CPU s", file=sys.stderr)
     return 0
 
 
