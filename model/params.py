@@ -112,7 +112,7 @@ class Step:
 
 @dataclass
 class Pattern:
-    """Pad responses to one bit launched on each ckf edge, from a PRBS7 pattern into the bench pads.
+    """Pad responses to one bit launched on each ckf edge, from random bits into the bench pads.
 
     The pads carry 150 fF and 50 ohm to vdd a side. The pad differential is
         v(t) = level + sum over bits n of (d[n] - 1/2) pulse(t - n UI) + e[n] edge(t - n UI),
@@ -188,3 +188,14 @@ def load(path):
                           step=step, timing=timing, pattern=pattern, notes=list(data.get("notes", [])))
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise ValueError(f"{path}: not a lane parameter file ({error!r})") from None
+
+
+def load_pattern(path):
+    """A Pattern section saved on its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such pattern file")
+    try:
+        return Pattern(**json.loads(path.read_text()))
+    except (TypeError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: not a pattern section ({error!r})") from None
