@@ -65,7 +65,8 @@ GROUPS = 4
 
 
 def workers():
-    return max(1, min(GROUPS, (os.cpu_count() or 1) // 2))
+    # The affinity, because os.cpu_count() counts cores that a pinned run may not use
+    return max(1, min(GROUPS, len(os.sched_getaffinity(0)) // 2))
 
 
 def groups(items):

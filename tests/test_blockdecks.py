@@ -586,6 +586,29 @@ def test_seed_groups_are_fixed_and_keep_the_order():
     assert env.driver_first == 0
 
 
+@pytest.mark.parametrize("cores, expected", [(1, 1), (2, 1), (5, 2), (8, 4), (64, 4)])
+def test_workers_follow_the_affinity(monkeypatch, cores, expected):
+    monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    monkeypatch.setattr(blocks.os, "cpu_count", lambda: 128)
+    assert blocks.workers() == expected
+
+
+def test_seed_groups_give_the_same_results_on_any_worker_count():
+    env = blocks.Environment("h", "n", "f", "tt", 0.7, 1.0, 1.0)
+
+    def work(own, item):
+        own.search_first = (own.search_first + item) % 6
+        return (item, own.search_first)
+
+    from concurrent.futures import ThreadPoolExecutor
+    results = []
+    for count in (1, 2, 4):
+        with ThreadPoolExecutor(max_workers=count) as pool:
+            results.append(blocks.in_groups(pool, env, list(range(2, 21)), work))
+    assert results[0] == results[1] == results[2]
+    assert [r[1] for r in results[0][:5]] == [2, 3, 4, 5, 2]
+
+
 # BENCH DECKS
 
 def bench_ngspice(tmp_path, monkeypatch, script):
