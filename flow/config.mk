@@ -29,6 +29,9 @@ export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.45
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# ROUTING
+export FASTROUTE_TCL = $(PROJECT_HOME)/flow/fastroute.tcl
+
 # Timing-driven global placement aborted in the rebuffer's required-time update (an assertion in
 # RequiredCmp), so placement is wirelength-driven and timing is repaired after it.
 export GPL_TIMING_DRIVEN = 0
