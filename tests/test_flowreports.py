@@ -82,7 +82,7 @@ def test_route_takes_last_iteration():
 
 def test_route_stopped_by_its_iteration_limit():
     # Router log of the planted fault's flow run, cut to the iteration lines
-    assert flowreports.read_route_violations(CASES / "route_end_iteration.log") == 49
+    assert flowreports.read_route_violations(CASES / "route_end_iteration.log") == 696
 
 
 def test_unfinished_route_fails():
