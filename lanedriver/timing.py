@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lanedriver import benchclock, measure
+from lanedriver import benchclock, clockloads, measure
 
 # First rising midpoint of the bench clock
 CLOCK_FIRST_RISE = 0.5075e-9
@@ -162,9 +162,10 @@ CELLS = [
     "circuits/bias.sp", "circuits/bias_replica.sp", "circuits/clk_in.sp", "circuits/rate_mux.sp",
     "circuits/div2.sp", "circuits/div2_fanout.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp",
     "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp", "circuits/cml_mux_fast.sp",
-    "circuits/predriver.sp", "circuits/predriver_last.sp",
+    "circuits/predriver.sp", "circuits/predriver_last.sp", "circuits/cml2cmos.sp",
     "circuits/levels/ser2.sp", "circuits/levels/final_stage.sp",
 ]
+LEVELS = ["circuits/levels/ser2.sp", "circuits/levels/final_stage.sp"]
 
 
 def _data_source(name, bits, speed, data_start):
@@ -184,16 +185,20 @@ def _data_source(name, bits, speed, data_start):
     return lines
 
 
-def timing_deck(speed, data_start=None):
-    """Clock path, the two 4:2 cells, the final stage and its pre-driver loads at one speed."""
+def timing_deck(speed, data_start=None, includes=None):
+    """Clock path, the two 4:2 cells, the final stage and its pre-driver loads at one speed.
+
+    includes are the corner's and the cells' files, by default the corner file that ngrun writes
+    and the cells of circuits/.
+    """
     data_start = speed.data_start if data_start is None else data_start
+    includes = ["corner.spice", *CELLS] if includes is None else includes
     half_level = "{vdd}" if speed.half else "0"
     bits_per_line = int((speed.stop - data_start) / (2 * speed.ckf_period)) + 2
     stream = measure.prbs7(4 * bits_per_line + 13, state=0x5A)
 
     lines = [f"final stage timing bench, clock path and 4:2 stage into the final stage, {speed.name} speed",
-             ".include corner.spice"]
-    lines += [f".include {path}" for path in CELLS]
+             *(f".include {path}" for path in includes)]
     lines += [
         "",
         "* SUPPLY AND REFERENCE",
@@ -219,6 +224,16 @@ def timing_deck(speed, data_start=None):
         "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout",
         "* The 8:4 divider is the other load on ck42.",
         "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_fanout",
+        "",
+        "* LOADS OF THE SLOWER CLOCKS, AS IN THE LANE",
+        "Xdiv168 vdd 0 ck84p ck84n rst ck168p ck168n div2",
+        "Xwclk vdd 0 ck168n ck168p wclk cml2cmos",
+        "Cwclk wclk 0 20f",
+        "* Sixteen launch flip-flop clock pins as inverter gates",
+        "Nflopn flopn wclk 0 0 nmos_lvt l=21n nfin=64",
+        "Nflopp flopn wclk vdd vdd pmos_lvt l=21n nfin=64",
+        "* Clock switches of the 8:4 and 16:8 cells",
+        *(line for line in clockloads.CELL_LOADS if line.startswith(("Nser84", "Nser168"))),
         "",
         "* 8:4 OUTPUTS",
         "* PRBS7 slices from the bench, each changing midway between the falling ck42 crossings",
@@ -297,17 +312,24 @@ def centred_start(path, speed, data_start):
     return data_start - float(np.median(offsets))
 
 
-def run_case(corner, speed, rundir, overrides=(), text=None):
+def run_case(corner, speed, rundir, overrides=(), text=None, simulate=None):
+    """Margins of one run, repeated once with the data moved to the middle of the ck42 window.
+
+    simulate(deck) runs a deck in its own folder in place of ngrun at the corner, as sign-off does.
+    """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     deck = rundir / "final_timing.sp"
     start = speed.data_start
     for attempt in range(2):
         deck.write_text(text(start) if text else timing_deck(speed, start))
-        command = [str(ROOT / "benches" / "ngrun"), corner, str(deck), str(rundir), *overrides]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngrun failed for {corner} {speed.name}: {done.stderr.strip()[-400:]}")
+        if simulate:
+            simulate(deck)
+        else:
+            command = [str(ROOT / "benches" / "ngrun"), corner, str(deck), str(rundir), *overrides]
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            if done.returncode != 0:
+                raise RuntimeError(f"ngrun failed for {corner} {speed.name}: {done.stderr.strip()[-400:]}")
         centred = centred_start(rundir / WAVEFORM, speed, start)
         if abs(centred - start) < speed.ckf_period / 4:
             break

@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -239,3 +242,83 @@ def test_report_counts_failures_and_errors():
     assert any(line.startswith("ff ") and "FAIL" in line for line in lines)
     assert "1 of 3 cases pass, FAIL" in text
     assert "worst hold 7.9 ps" in text
+
+
+# SIGN-OFF BENCH
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "final_timing.py"
+
+
+def bench_module(monkeypatch, tmp_path, waveform):
+    """The bench with its environment in tmp_path and ngspice replaced by a writer of waveform(time)."""
+    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)),
+                        ("VDD", "0.7"), ("CORNER", "tt"), ("WIRESCALE", "2.0")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    spec = importlib.util.spec_from_file_location("final_timing_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    decks = []
+
+    def run_bench_deck(folder, name, cpu_seconds=None):
+        decks.append((Path(folder) / name).read_text())
+        time = np.arange(0, 4.3e-9, STEP)
+        np.savetxt(Path(folder) / "timing.txt", np.column_stack([time] + waveform(time)), fmt="%.9e")
+
+    monkeypatch.setattr(module.blockdecks, "run_bench_deck", run_bench_deck)
+    return module, decks
+
+
+def case_columns(time, even_offset, odd_offset):
+    """ckf rising at k*80 ps, 4:2 outputs crossing the given time after a rising ckf crossing."""
+    ckf = clock(time)
+    ck42 = -0.3 * np.sin(2 * np.pi * (time - 5e-12) / (2 * PERIOD))
+    even = data(time, [k * PERIOD + even_offset for k in range(34, 52, 3)])
+    odd = data(time, [k * PERIOD + odd_offset for k in range(34, 52, 2)])
+    feed = data(time, [k * 2 * PERIOD + 85e-12 for k in range(17, 26)])
+    return [even, odd, ckf, ck42, feed, feed, feed, feed, even, odd]
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("offsets, setup, hold", [((30e-12, 50e-12), 30.0, 30.0), ((50e-12, 25e-12), 30.0, 25.0),
+                                                  ((25e-12, 50e-12), 30.0, 25.0), ((62e-12, 40e-12), 18.0, 40.0)])
+def test_bench_prints_the_worst_margins(monkeypatch, tmp_path, capsys, offsets, setup, hold):
+    module, decks = bench_module(monkeypatch, tmp_path, lambda time: case_columns(time, *offsets))
+    assert module.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["final_setup_ps"] == pytest.approx(setup, abs=0.5)
+    assert figures["final_hold_ps"] == pytest.approx(hold, abs=0.5)
+    assert figures["cpu_seconds_bench"] >= 0
+    assert len(decks) == 1
+
+
+def test_bench_deck_holds_the_sign_off_files_and_the_lane_loads(monkeypatch, tmp_path, capsys):
+    module, decks = bench_module(monkeypatch, tmp_path, lambda time: case_columns(time, 30e-12, 50e-12))
+    module.main()
+    lines = decks[0].splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert [Path(path).name for path in includes[:2]] == ["header.spice", "cells.spice"]
+    assert [Path(path).name for path in includes[2:]] == ["ser2.sp", "final_stage.sp"]
+    assert "corner.spice" not in decks[0]
+    instances = {line.split()[0] for line in lines if line.startswith(("X", "N"))}
+    assert {"Xmainfirst", "Xmainlast", "Xpostfirst", "Xpostlast", "Xdiv42", "Xdiv84", "Xdiv168", "Xwclk",
+            "Nser84p", "Nser168n", "Nflopn"} <= instances
+
+
+def test_bench_without_a_column_fails(monkeypatch, tmp_path):
+    module, _ = bench_module(monkeypatch, tmp_path, lambda time: case_columns(time, 30e-12, 50e-12)[:-1])
+    with pytest.raises(ValueError, match="columns"):
+        module.main()
+
+
+def test_bench_without_final_stage_edges_fails(monkeypatch, tmp_path):
+    def flat(time):
+        columns = case_columns(time, 30e-12, 50e-12)
+        columns[0] = columns[1] = np.full(time.shape, 0.25)
+        return columns
+
+    module, _ = bench_module(monkeypatch, tmp_path, flat)
+    with pytest.raises(ValueError, match="no data transition"):
+        module.main()
