@@ -22,8 +22,8 @@ def main():
     start = blocks.cpu_seconds()
     result = dport.run(env.header, env.netlist, env.vdd, env.folder)
     capture = result.capture
-    log(f"d_port: corner {env.corner}, {capture.words} words from the wclk edge at {result.first_edge * 1e9:.3f} ns, "
-        f"D crossings within {result.placement_ps:.2f} ps of the window ends"
+    log(f"d_port: corner {env.corner}, {capture.words} words sampled with d changing at both window ends from the "
+        f"wclk edge at {result.first_edge * 1e9:.3f} ns, D crossings within {result.placement_ps:.2f} ps of the ends"
         f"{' after re-centring' if result.recentred else ''}, {blocks.cpu_seconds() - start:.0f} CPU s")
     for bit, word in capture.misses:
         log(f"d_port: d{bit} of word {word} captured wrong")

@@ -11,7 +11,11 @@ from lanedriver.lanedeck import WORD_PERIOD
 BITS = 16
 SETUP = 60e-12               # word valid from this long before a rising wclk edge at the flip-flops
 HOLD = 40e-12                # to this long after it
-TOLERANCE = 2e-12            # largest miss of a D crossing against its window end
+TOLERANCE = 2e-12            # largest miss of a D crossing inside its window end
+# Every D change aims this far inside its window end, so that a miss of up to 1 ps either way still
+# tightens the window. A change outside the window would test less than the flow's constraint.
+AIM = 1e-12
+MIDDLE = WORD_PERIOD / 2     # offset of the extra change between two windows
 STEP = 1e-12
 # A 1 ps largest step took 14 Newton iterations a point with the kit cells' parasitics, and about
 # 80 times the CPU of a 10 ps step. At 10 ps the trapezoidal runs stopped on a time step that was too
@@ -33,8 +37,7 @@ PORT_LOAD = "20f"            # logic clock pin and route toward it, as the lane 
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
 DATA_DRIVER = "INVx1_ASAP7_75t_R"
 
-# Pairs of equal words make every bit change at both window ends, and the changes between pairs
-# rise and fall on every bit
+# Every bit takes both values over the words, so it rises and falls at both window ends
 SEED_WORDS = (0xA5C3, 0x3C96, 0x6E21, 0xD10B)
 
 
@@ -110,8 +113,11 @@ def planned_edges(first_edge, count):
 
 
 def transitions(sequence, edges, delays):
-    """D changes that hold word k from edges[k] - SETUP to edges[k] + HOLD and its complement between.
+    """D changes that hold word k from edges[k] - SETUP to edges[k] + HOLD, each AIM inside its window
+    end, and the complement of the word outside its window.
 
+    Where a bit of the next word equals the complement of this one, d changes once more half a word
+    after the edge, so that every bit of every word changes at both ends of its window.
     delays maps (bit, rising) to the time from the middle of a PWL ramp to the D crossing.
     """
     changes = []
@@ -119,10 +125,14 @@ def transitions(sequence, edges, delays):
         level = 1 - bit(sequence[0], index)
         for k, word in enumerate(sequence):
             wanted = bit(word, index)
-            for offset, value in ((-SETUP, wanted), (HOLD, 1 - wanted)):
+            steps = [(-SETUP, wanted, AIM), (HOLD, 1 - wanted, -AIM)]
+            if k + 1 < len(sequence) and bit(sequence[k + 1], index) != wanted:
+                steps.append((MIDDLE, wanted, 0.0))
+            for offset, value, inside in steps:
                 if value != level:
                     rising = value == 1
-                    changes.append(Transition(index, rising, k, offset, edges[k] + offset - delays[(index, rising)]))
+                    target = edges[k] + offset + inside
+                    changes.append(Transition(index, rising, k, offset, target - delays[(index, rising)]))
                     level = value
     return changes
 
@@ -219,7 +229,7 @@ def driver_delays(time, d, vdd):
 
 @dataclass
 class Capture:
-    words: int
+    words: int                # words whose 16 bits changed at both window ends and were sampled
     errors: int
     hold_ps: float            # least time from a rising wclk edge to the next D change, all bits and words
     setup_ps: float           # least time from a D change to the next rising wclk edge
@@ -237,40 +247,75 @@ def match_edges(rises, planned):
     return np.array(found)
 
 
+def window_ends(changes, edges):
+    """Per edge, the D change before it and after it as offsets from it (NaN where there is none).
+
+    A change counts at a window end when it lies within TOLERANCE inside it. One outside the window
+    fails, because the capture would then test less than the constraint.
+    """
+    setup = np.full(len(edges), np.nan)
+    hold = np.full(len(edges), np.nan)
+    after = np.searchsorted(changes, edges)
+    before = after > 0
+    setup[before] = edges[before] - changes[after[before] - 1]
+    later = after < len(changes)
+    hold[later] = changes[after[later]] - edges[later]
+    for offsets, end, name in ((setup, SETUP, "before"), (hold, HOLD, "after")):
+        near = np.abs(offsets - end) < WORD_PERIOD / 4
+        loose = near & (offsets > end)
+        if np.any(loose):
+            worst = float(np.max(offsets[loose]))
+            raise ValueError(f"d changes {worst * 1e12:.2f} ps {name} a wclk edge, outside the window's "
+                             f"{end * 1e12:.0f} ps")
+    at_setup = (setup <= SETUP) & (setup >= SETUP - TOLERANCE)
+    at_hold = (hold <= HOLD) & (hold >= HOLD - TOLERANCE)
+    return setup, hold, at_setup & at_hold
+
+
 def check_capture(time, wclk, d, qn, sequence, planned, vdd):
-    """Captured words at the rising wclk edges next to the planned ones, and the D offsets from them."""
+    """Captured words at the rising wclk edges next to the planned ones, and the D offsets from them.
+
+    A word counts when each of its bits changed at both ends of its window and QN was sampled half a
+    word after its edge. Planned edges past the end of the record are not sampled.
+    """
     time = np.asarray(time, float)
     wclk, d, qn = (np.asarray(x, float) for x in (wclk, d, qn))
     if d.shape != (len(time), BITS) or qn.shape != (len(time), BITS) or wclk.shape != time.shape:
         raise ValueError(f"waveforms of {len(time)} samples need wclk and {BITS} columns each of d and qn")
     if len(sequence) != len(planned) or not sequence:
         raise ValueError(f"{len(sequence)} words for {len(planned)} planned edges")
+    sampled = sum(1 for edge in planned if edge + WORD_PERIOD / 2 <= time[-1])
+    if not sampled:
+        raise ValueError(f"the run ends at {time[-1]:.4e} s, before the first word is sampled")
     rises, _ = duty.crossings(time, wclk, vdd / 2)
-    edges = match_edges(rises, planned)
-    if time[-1] < edges[-1] + WORD_PERIOD / 2:
-        raise ValueError(f"the run ends at {time[-1]:.4e} s, before the last word is sampled")
+    edges = match_edges(rises, planned[:sampled])
 
-    hold, setup = [], []
+    hold, setup, both = [], [], np.ones(len(edges), bool)
     for k in range(BITS):
         rises, falls = duty.crossings(time, d[:, k], vdd / 2)
         changes = np.sort(np.concatenate([rises, falls]))
-        after = np.searchsorted(changes, edges)
-        if after[0] == 0 or after[-1] == len(changes):
-            raise ValueError(f"d{k} does not change before the first and after the last checked edge")
-        hold.append(changes[after] - edges)
-        setup.append(edges - changes[after - 1])
+        if len(changes) == 0:
+            raise ValueError(f"d{k} never changes")
+        before, after, at_ends = window_ends(changes, edges)
+        hold.append(after[np.isfinite(after)])
+        setup.append(before[np.isfinite(before)])
+        both &= at_ends
 
     # QN half a word after the edge, on the right rail by a quarter of the supply
     samples = np.array([np.interp(edges + WORD_PERIOD / 2, time, qn[:, k]) for k in range(BITS)])
     misses = []
     for k in range(BITS):
-        for index, word in enumerate(sequence):
-            wanted_low = bit(word, k) == 1
+        for index in range(len(edges)):
+            wanted_low = bit(sequence[index], k) == 1
             level = samples[k, index]
             right = level < 0.25 * vdd if wanted_low else level > 0.75 * vdd
             if not right:
                 misses.append((k, index))
-    return Capture(len(sequence), len(misses), float(np.min(hold)) * 1e12, float(np.min(setup)) * 1e12, misses)
+    hold, setup = np.concatenate(hold), np.concatenate(setup)
+    if hold.size == 0 or setup.size == 0:
+        raise ValueError("no d change before and after the sampled edges")
+    return Capture(int(np.count_nonzero(both)), len(misses), float(np.min(hold)) * 1e12,
+                   float(np.min(setup)) * 1e12, misses)
 
 
 def placement(time, d, changes, edges, vdd):
@@ -288,18 +333,21 @@ def placement(time, d, changes, edges, vdd):
     return np.array(misses)
 
 
+def inward(changes, misses):
+    """How far each D crossing lies inside its window end, negative outside; NaN between windows."""
+    return np.array([miss if change.offset == -SETUP else -miss if change.offset == HOLD else np.nan
+                     for change, miss in zip(changes, misses)])
+
+
 def coverage(sequence):
     """Per bit, the changes at the setup end and at the hold end, rising and falling."""
     counts = []
     for k in range(BITS):
         seen = {"setup_rise": 0, "setup_fall": 0, "hold_rise": 0, "hold_fall": 0}
-        level = 1 - bit(sequence[0], k)
         for word in sequence:
             value = bit(word, k)
-            if value != level:
-                seen["setup_rise" if value else "setup_fall"] += 1
+            seen["setup_rise" if value else "setup_fall"] += 1
             seen["hold_fall" if value else "hold_rise"] += 1
-            level = 1 - value
         counts.append(seen)
     return counts
 
@@ -346,12 +394,17 @@ def run(header, netlist, vdd, folder):
         rises, _ = duty.crossings(time, wclk, vdd / 2)
         edges = match_edges(rises, planned)
         misses = placement(time, d, changes, edges, vdd)
+        depths = inward(changes, misses)
         worst = float(np.max(np.abs(misses)))
-        if worst <= TOLERANCE:
+        ends = depths[np.isfinite(depths)]
+        if np.all((ends >= 0) & (ends <= TOLERANCE)):
             break
         if attempt:
-            raise ValueError(f"D crossings miss their window ends by up to {worst * 1e12:.2f} ps after re-centring")
-        changes = [Transition(c.bit, c.rising, c.edge, c.offset, c.source - miss) for c, miss in zip(changes, misses)]
+            raise ValueError(f"D crossings lie {ends.min() * 1e12:.2f} to {ends.max() * 1e12:.2f} ps inside "
+                             f"their window ends after re-centring, not 0 to {TOLERANCE * 1e12:.0f} ps")
+        aims = {-SETUP: AIM, HOLD: -AIM}
+        changes = [Transition(c.bit, c.rising, c.edge, c.offset, c.source - miss + aims.get(c.offset, 0.0))
+                   for c, miss in zip(changes, misses)]
     capture = check_capture(time, wclk, d, qn, sequence, planned, vdd)
     return PortResult(capture, worst * 1e12, attempt == 1, first)
 

@@ -65,8 +65,8 @@ def test_clean_port_captures_every_word_at_the_window_ends():
     capture = dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
     assert capture.words == 16
     assert capture.errors == 0
-    assert capture.hold_ps == pytest.approx(40.0, abs=0.2)
-    assert capture.setup_ps == pytest.approx(60.0, abs=0.2)
+    assert capture.hold_ps == pytest.approx(39.0, abs=0.2)
+    assert capture.setup_ps == pytest.approx(59.0, abs=0.2)
 
 
 def test_one_wrong_bit_counts_exactly_one_error():
@@ -101,22 +101,48 @@ def test_inverted_wclk_is_caught():
         dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
 
 
-@pytest.mark.parametrize("shift, hold, setup", [(5e-12, 45.0, 55.0), (-5e-12, 35.0, 65.0)])
+@pytest.mark.parametrize("shift, hold, setup", [(0.5e-12, 39.5, 58.5), (-0.5e-12, 38.5, 59.5)])
 def test_offsets_have_the_right_sign(shift, hold, setup):
     time, wclk, d, qn, sequence, edges, _ = port(shift=shift)
     capture = dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
     assert capture.hold_ps == pytest.approx(hold, abs=0.2)
     assert capture.setup_ps == pytest.approx(setup, abs=0.2)
+    assert capture.words == 16
 
 
 @pytest.mark.parametrize("first, second", [(2, 13), (13, 2)])
 def test_least_offsets_are_found_in_either_bit(first, second):
-    # Change 1 of a bit is the hold end of word 0, change 2 the setup end of word 1
+    # Change 1 of a bit is the hold end of word 0, change 2 the setup end of word 1. Changes 3 and 4 ps
+    # inside their ends are no longer at them, so words 0 and 1 are not counted.
     moved = {(first, 1): -3e-12, (second, 1): -1e-12, (first, 2): 1e-12, (second, 2): 4e-12}
     time, wclk, d, qn, sequence, edges, _ = port(moved=moved)
     capture = dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
-    assert capture.hold_ps == pytest.approx(37.0, abs=0.2)
-    assert capture.setup_ps == pytest.approx(56.0, abs=0.2)
+    assert capture.hold_ps == pytest.approx(36.0, abs=0.2)
+    assert capture.setup_ps == pytest.approx(55.0, abs=0.2)
+    assert capture.words == 14
+
+
+@pytest.mark.parametrize("shift, name", [(1.5e-12, "after"), (-1.5e-12, "before")])
+def test_capture_outside_the_window_fails(shift, name):
+    # A later change leaves d valid past the hold end, an earlier one before the setup end
+    time, wclk, d, qn, sequence, edges, _ = port(shift=shift)
+    with pytest.raises(ValueError, match=f"ps {name} a wclk edge, outside"):
+        dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
+
+
+def nth(bit, edge, offset):
+    """Place of a planned change among its bit's changes."""
+    time, wclk, d, qn, sequence, edges, changes = port()
+    own = [(c.edge, c.offset) for c in changes if c.bit == bit]
+    return own.index((edge, offset))
+
+
+@pytest.mark.parametrize("bit", [0, 15])
+@pytest.mark.parametrize("end, move", [(dport.HOLD, 1.2e-12), (-dport.SETUP, -1.2e-12)])
+def test_one_loose_change_fails(bit, end, move):
+    time, wclk, d, qn, sequence, edges, _ = port(moved={(bit, nth(bit, 5, end)): move})
+    with pytest.raises(ValueError, match="outside"):
+        dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
 
 
 def test_d_without_changes_fails():
@@ -126,10 +152,18 @@ def test_d_without_changes_fails():
         dport.check_capture(time, wclk, d, qn, sequence, edges, VDD)
 
 
-def test_run_ending_early_fails():
+@pytest.mark.parametrize("end, words", [(15, 15), (10, 10), (10.6, 11)])
+def test_words_are_counted_from_the_record(end, words):
     time, wclk, d, qn, sequence, edges, _ = port()
-    keep = time < edges[-1] + 0.1e-9
-    with pytest.raises(ValueError, match="before the last word"):
+    keep = time < edges[0] + end * WORD_PERIOD
+    capture = dport.check_capture(time[keep], wclk[keep], d[keep], qn[keep], sequence, edges, VDD)
+    assert capture.words == words
+
+
+def test_record_before_the_first_sample_fails():
+    time, wclk, d, qn, sequence, edges, _ = port()
+    keep = time < edges[0] + 0.1e-9
+    with pytest.raises(ValueError, match="before the first word"):
         dport.check_capture(time[keep], wclk[keep], d[keep], qn[keep], sequence, edges, VDD)
 
 
@@ -142,14 +176,21 @@ def test_missing_column_fails():
 # D PLACEMENT
 
 def test_placement_gives_each_miss_with_its_sign():
+    assert (nth(0, 0, dport.HOLD), nth(6, 1, -dport.SETUP)) == (1, 2)
     time, wclk, d, qn, sequence, edges, changes = port(moved={(0, 1): 3e-12, (6, 2): -2.5e-12})
     misses = dport.placement(time, d, changes, edges, VDD)
     order = {(c.bit, n): index for index, c in enumerate(changes)
              for n in [sum(1 for x in changes[:index] if x.bit == c.bit)]}
-    assert misses[order[(0, 1)]] == pytest.approx(3e-12, abs=0.1e-12)
-    assert misses[order[(6, 2)]] == pytest.approx(-2.5e-12, abs=0.1e-12)
-    others = np.delete(misses, [order[(0, 1)], order[(6, 2)]])
-    assert np.max(np.abs(others)) < 0.1e-12
+    # Change 1 is a hold end, aimed 1 ps early, change 2 a setup end, aimed 1 ps late
+    assert misses[order[(0, 1)]] == pytest.approx(2e-12, abs=0.1e-12)
+    assert misses[order[(6, 2)]] == pytest.approx(-1.5e-12, abs=0.1e-12)
+    depths = dport.inward(changes, misses)
+    assert depths[order[(0, 1)]] == pytest.approx(-2e-12, abs=0.1e-12)
+    assert depths[order[(6, 2)]] == pytest.approx(-1.5e-12, abs=0.1e-12)
+    others = np.delete(depths, [order[(0, 1)], order[(6, 2)]])
+    ends = others[np.isfinite(others)]
+    assert ends.size == 2 * 16 * 16 - 2
+    assert np.max(np.abs(ends - dport.AIM)) < 0.1e-12
 
 
 def test_placement_fails_on_a_missing_change():
@@ -167,8 +208,8 @@ def test_transitions_of_two_words():
     changes = [c for c in dport.transitions([0x0001, 0x0001], edges, delays) if c.bit == 0]
     assert [(c.rising, c.edge, c.offset) for c in changes] == [
         (True, 0, -dport.SETUP), (False, 0, dport.HOLD), (True, 1, -dport.SETUP), (False, 1, dport.HOLD)]
-    assert changes[0].source == pytest.approx(1e-9 - 60e-12 - 10e-12)
-    assert changes[1].source == pytest.approx(1e-9 + 40e-12 - 14e-12)
+    assert changes[0].source == pytest.approx(1e-9 - 60e-12 + 1e-12 - 10e-12)
+    assert changes[1].source == pytest.approx(1e-9 + 40e-12 - 1e-12 - 14e-12)
 
 
 def test_words_cover_both_directions_at_both_ends():
@@ -181,11 +222,23 @@ def test_words_cover_both_directions_at_both_ends():
         assert 0 < sum(bits) < len(bits)
 
 
-def test_coverage_sees_a_bit_that_never_changes_at_setup():
-    # Only the first word arrives by a change at the setup end
-    counts = dport.coverage([0x0000, 0xFFFF, 0x0000, 0xFFFF])
-    assert counts[0]["setup_rise"] == 0 and counts[0]["setup_fall"] == 1
-    assert counts[0]["hold_rise"] == 2 and counts[0]["hold_fall"] == 2
+def test_coverage_sees_a_bit_that_never_rises_at_setup():
+    counts = dport.coverage([0x0000, 0x0001, 0x0000])
+    assert counts[0] == {"setup_rise": 1, "setup_fall": 2, "hold_rise": 2, "hold_fall": 1}
+    assert counts[1] == {"setup_rise": 0, "setup_fall": 3, "hold_rise": 3, "hold_fall": 0}
+
+
+def test_every_bit_changes_at_both_ends_of_every_word():
+    edges = dport.planned_edges(1e-9, 4)
+    delays = {(k, rising): 0.0 for k in range(dport.BITS) for rising in (True, False)}
+    changes = dport.transitions([0x00FF, 0x00FF, 0xFF00, 0x0F0F], edges, delays)
+    for k in range(dport.BITS):
+        ends = [(c.edge, c.offset) for c in changes if c.bit == k and c.offset != dport.MIDDLE]
+        assert ends == [(edge, end) for edge in range(4) for end in (-dport.SETUP, dport.HOLD)]
+    # Between words 1 and 2 only the bits that differ change in the middle as well
+    middle = sorted(c.bit for c in changes if c.offset == dport.MIDDLE and c.edge == 1)
+    assert middle == list(range(16))
+    assert sorted(c.bit for c in changes if c.offset == dport.MIDDLE and c.edge == 0) == []
 
 
 # DECK AND KIT CELL
