@@ -37,7 +37,10 @@ POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
 class LaneSetup:
     """Bench settings of one whole-lane run."""
 
-    words: int = 22
+    # Bits are compared from word 4, once the dividers, bias loop and channel have settled, and the eye
+    # from word 6. The far end reaches word 4's wclk edge at about bit 51 of the stream, so 20 words and
+    # a closing word compare 269 bits at every corner, 15 above the 254 needed, and open the eye over 237.
+    words: int = 20
     ratio: float = 2.0
     rst_release: float = 1.245e-9        # host releases the divider reset here, between clock edges
     first_wclk_edge: float = 2.267e-9     # nominal first rising wclk edge, 1.022 ns after the release at tt

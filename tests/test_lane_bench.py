@@ -119,3 +119,25 @@ def test_lane_seed_is_that_of_the_calibration_bench_and_a_blocks_seed():
     lane = load(BENCH, "lane_bench_seed")
     assert lane.LANE_SEED == load(ROOT / "benches" / "calibration.py", "calibration_bench").SEED
     assert lane.LANE_SEED in load(ROOT / "benches" / "blocks.py", "blocks_bench").SEEDS
+
+
+@pytest.mark.parametrize("latency_ui", [10, 13, 16])
+def test_default_words_compare_enough_bits(latency_ui):
+    # The far end carries bit n at first_wclk_edge + (n + 13) UI at tt; the corners move it a few UI
+    import numpy as np
+
+    from lanedriver import link
+
+    bench = load(BENCH, "lane_bench_words")
+    setup = lanedeck.LaneSetup()
+    sent = setup.bits()
+    ui = lanedeck.UI
+    time = np.arange(0, setup.stop, ui / 16)
+    index = np.floor((time - setup.first_wclk_edge) / ui).astype(int) - latency_ui
+    rx = np.where((index >= 0) & (index < sent.size), 0.2 * (2.0 * sent[np.clip(index, 0, sent.size - 1)] - 1), -0.2)
+    start = setup.first_wclk_edge
+    counted = link.link_check(time, rx, sent, ui, t_start=start + 4 * lanedeck.WORD_PERIOD)
+    eye = link.link_check(time, rx, sent, ui, t_start=start + bench.EYE_START_WORDS * lanedeck.WORD_PERIOD)
+    assert counted.errors == 0 and eye.errors == 0
+    assert 254 + 12 <= counted.bits_checked <= 254 + 32
+    assert eye.bits_checked >= 127 + 16
