@@ -40,7 +40,7 @@ class LaneSetup:
     # Bits are compared from word 4, once the dividers, bias loop and channel have settled, and the eye
     # from word 6. The far end reaches word 4's wclk edge at about bit 50 of the stream, so 20 words and
     # a closing word compare 270 bits at tt, 16 above the 254 needed, and open the eye over 238. With
-    # 19 words a few UI of latency more or less would leave 253 bits or fewer.
+    # 19 words the run would compare 253 bits at most.
     words: int = 20
     ratio: float = 2.0
     rst_release: float = 1.245e-9        # host releases the divider reset here, between clock edges
