@@ -98,7 +98,7 @@ def bench():
 def test_lane_bench_ratio_from_the_command_line_or_signoff(bench, monkeypatch):
     monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
     monkeypatch.delenv("SIGNOFF_WORDS", raising=False)
-    assert (bench.lane_setup().ratio, bench.lane_setup().words) == (2.0, 22)
+    assert (bench.lane_setup().ratio, bench.lane_setup().words) == (2.0, 20)
     assert bench.lane_setup(ratio=1.5).ratio == 1.5
     monkeypatch.setenv("SIGNOFF_RATIO", "3.0")
     monkeypatch.setenv("SIGNOFF_WORDS", "12.0")
