@@ -21,12 +21,26 @@ from lanedriver.patterndeck import Codes  # noqa: E402
 # each lane's devices are those of the single lane at its seed.
 SEEDS = (1, 2)
 # Bits are compared from word 4 after the first wclk edge, the eye from word 6, as in the lane bench.
-# 20 words leave 270 bits compared on each lane, 16 over the 254 that the lane rows ask.
+# Lane 0's 21 words up to its calibration steps leave it 270 bits compared, 16 over the 254 that the
+# lane rows ask, and lane 1 350 bits to the end of the run.
 BIT_START_WORDS = 4
 EYE_START_WORDS = 6
-WORDS = 20
+WORDS = 25
+# The wake run keeps the 20 words it had before lane 0's calibration steps
+WAKE_WORDS = 20
 # In the wake run lane 0 leaves idle at the start of word 8, so lane 1's eye holds two words before it
 WAKE_WORD = 8
+# CALIBRATION STEPS
+# Lane 0's compared window ends after word 20, where it steps calmask and post as its tap search does
+# while lane 1 goes on sending. It keeps only the first subset of the ratio's search with its post
+# tails off, then enables every slice again 1.5 words later. Re-enabling nine main and three post
+# tails is the largest kick the search gives. Lane 1 is compared for 3.5 words after that, against
+# a kick that took 1.8 ns to come back within 1 % on a shared reference.
+STEP_WORD = 21
+STEP_GAP_WORDS = 1.5
+STEPPED_WORDS = 25
+# The wake run keeps the 20 words it had before lane 0's calibration steps
+WAKE_WORDS = 20
 # The skew needs a whole PRBS7 period after the eye's start
 LEAST_WORDS = 15
 
@@ -133,6 +147,22 @@ def pair_netlist(env, folder):
 
 # FIGURES
 
+def calibration_steps(setup):
+    """Lane 0's (time, calmask, post code) steps after its compared window."""
+    first = setup.first_wclk_edge + STEP_WORD * lanedeck.WORD_PERIOD
+    subset = blockdecks.TAP_SUBSETS[setup.ratio][0]
+    return ((first, blockdecks.subset_mask(subset), "0000"),
+            (first + STEP_GAP_WORDS * lanedeck.WORD_PERIOD, 0, lanedeck.POST_CODES[setup.ratio]))
+
+
+def until(time, signals, t_stop):
+    """The waveforms up to t_stop."""
+    if t_stop is None:
+        return time, signals
+    inside = time <= t_stop
+    return time[inside], {name: values[inside] for name, values in signals.items()}
+
+
 def lane_figures(time, signals, setup, lane, eye_start):
     sent = setup.bits(lane)
     rx = signals[f"rx{lane}"]
@@ -175,6 +205,18 @@ def crosstalk_of(time, signals, nets, drivers, cscale, eye_start):
     return results
 
 
+def calibration_figures(time, signals, setup, step):
+    """Lane 1's bits and slice current while lane 0 steps its enables."""
+    bits = link.link_check(time, signals["rx1"], setup.bits(1), lanedeck.UI, t_start=step)
+    before = pairlink.mean_over(time, signals["lane1_slice"], step - lanedeck.WORD_PERIOD, step)
+    lowest = pairlink.lowest_mean(time, signals["lane1_slice"], step, time[-1], lanedeck.CLOCK_PERIOD)
+    log(f"pair: lane 1 from {1e3 * before:.3f} mA to {1e3 * lowest:.3f} mA while lane 0 steps its enables, "
+        f"{bits.errors} errors in {bits.bits_checked} bits")
+    return {"calibration_lane1_bit_errors": bits.errors, "calibration_lane1_bits_checked": bits.bits_checked,
+            "calibration_lane1_slice_ma": 1e3 * before, "calibration_lane1_slice_lowest_ma": 1e3 * lowest,
+            "calibration_lane1_slice_dip_percent": 100 * (before - lowest) / before}
+
+
 def pair(env, setup, wake):
     folder = env["dir"]
     runs = calibrate(env, setup)
@@ -203,10 +245,16 @@ def pair(env, setup, wake):
     log("pair: simulating " + str(folder / "pair.sp") + (" with lane 0 waking" if wake else ""))
     with Step("pair deck"):
         run_ngspice(folder, "pair.sp")
-    time, signals = pairdeck.read_waveforms(folder / "pair.txt")
+    whole_time, whole = pairdeck.read_waveforms(folder / "pair.txt")
     eye_start = setup.first_wclk_edge + EYE_START_WORDS * lanedeck.WORD_PERIOD
     settled = setup.first_wclk_edge + lanedeck.WORD_PERIOD
     figures = {}
+
+    # Every figure but lane 1's bits and eye ends where lane 0 starts stepping
+    step = setup.steps[0][0] if setup.steps else None
+    time, signals = until(whole_time, whole, step)
+    if step is not None:
+        figures.update(calibration_figures(whole_time, whole, setup, step))
 
     if wake:
         bits, eye = lane_figures(time, signals, setup, 1, eye_start)
@@ -224,7 +272,10 @@ def pair(env, setup, wake):
 
     eyes = []
     for lane in pairdeck.LANES:
-        bits, eye = lane_figures(time, signals, setup, lane, eye_start)
+        if lane == 1:
+            bits, eye = lane_figures(whole_time, whole, setup, lane, eye_start)
+        else:
+            bits, eye = lane_figures(time, signals, setup, lane, eye_start)
         eyes.append(eye)
         figures.update({f"lane{lane}_bit_errors": bits.errors, f"lane{lane}_bits_checked": bits.bits_checked,
                         f"lane{lane}_eye_height_mv": 1e3 * eye.eye_height, f"lane{lane}_eye_width_ui": eye.eye_width,
@@ -273,12 +324,14 @@ def main():
     args = parser.parse_args()
     env = environment()
     wake = wake_requested(args.wake)
-    words = args.words or int(float(os.environ.get("SIGNOFF_WORDS", WORDS)))
+    words = args.words or int(float(os.environ.get("SIGNOFF_WORDS", WAKE_WORDS if wake else WORDS)))
     if words < LEAST_WORDS:
         raise SystemExit(f"pair bench: {words} words leave less than a PRBS7 period after word {EYE_START_WORDS}")
     setup = pairdeck.PairSetup(words=words)
     if wake:
         setup.wake = setup.first_wclk_edge + WAKE_WORD * lanedeck.WORD_PERIOD
+    elif words >= STEPPED_WORDS:
+        setup.steps = calibration_steps(setup)
     log(f"pair: ratio {setup.ratio:g}, {setup.words} words, seeds {SEEDS[0]} and {SEEDS[1]}, lane 1's PRBS7 from "
         f"state {setup.states[1]:#04x}")
 

@@ -16,6 +16,10 @@ LANES = (0, 1)
 # lane 0's bit n - 64
 LANE1_STATE = 0x07
 STATES = (0x7F, LANE1_STATE)
+# Lane 1 sends the complement of its PRBS7. A shift of PRBS7 against PRBS7 at its best latency still
+# matches, so lanes crossed on the d bus or at the pads would pass. The complement holds 63 ones a
+# period against 64, so it is no shift of PRBS7, and an inverted far end counts as all errors.
+INVERTED = (False, True)
 # The lane that leaves idle in the wake run, its idle through 100 ohm with the data's edge
 WAKING_LANE = 0
 
@@ -45,6 +49,8 @@ class PairSetup:
     states: tuple = STATES
     wake: float = None                  # lane 0 leaves idle here, or runs throughout
     bias_start: dict = field(default_factory=dict)
+    inverted: tuple = INVERTED
+    steps: tuple = ()                   # lane 0's calibration steps as (time, calmask, post code)
 
     def lane(self, index):
         """The lane bench's settings for one lane of the pair."""
@@ -61,7 +67,8 @@ class PairSetup:
         return self.lane(0).stop
 
     def bits(self, index):
-        return self.lane(index).bits()
+        bits = self.lane(index).bits()
+        return 1 - bits if self.inverted[index] else bits
 
 
 # INNER NETS
@@ -190,6 +197,38 @@ def _idle(setup, lane):
             f"R{name} {name}_src {name} 100"]
 
 
+def _step_levels(setup):
+    """{control: [level before the first step, then after each step]} of lane 0's calibration steps."""
+    statics = _statics(setup, 0)
+    levels = {}
+    for index in range(12):
+        levels[f"calmask{index}"] = [statics[f"calmask{index}"]] + [(mask >> index) & 1 for _, mask, _ in setup.steps]
+    for index in range(4):
+        levels[f"post{index}"] = [statics[f"post{index}"]] + [int(code[3 - index]) for _, _, code in setup.steps]
+    return levels
+
+
+def _stepped(setup, lane):
+    """Lane 0's calmask and post sources through 100 ohm with the data's edge, when it steps them."""
+    if lane != 0 or not setup.steps:
+        return {}
+    times = [time for time, _, _ in setup.steps]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or times[0] <= 0:
+        raise ValueError(f"calibration steps at {times} s are not rising")
+    edge = setup.lane(0).edge / 0.8
+    stepped = {"lines": ["", "* LANE 0 CALIBRATION STEPS"]}
+    for name, levels in _step_levels(setup).items():
+        node = net(name, 0)
+        points = [(0.0, levels[0])]
+        for time, before, after in zip(times, levels, levels[1:]):
+            if after != before:
+                points += [(time, before), (time + edge, after)]
+        text = " ".join(f"{time:.6e} {{vdd*{level}}}" for time, level in points)
+        stepped["lines"] += [f"V{node} {node}_src 0 pwl({text})", f"R{node} {node}_src {node} 100"]
+        stepped[name] = True
+    return stepped
+
+
 def stimulus(setup):
     first = setup.lane(0)
     rise = first.edge / 0.8
@@ -202,11 +241,13 @@ def stimulus(setup):
               "Rrst rst_src rst 100", "", "* FULL SPEED", "Vhalf half 0 0"]
     for lane in LANES:
         lines += ["", f"* LANE {lane} CONTROLS AND CODES"] + _idle(setup, lane)
+        stepped = _stepped(setup, lane)
         lines += [f"V{net(name, lane)} {net(name, lane)} 0 {{vdd*{level}}}"
-                  for name, level in _statics(setup, lane).items()]
+                  for name, level in _statics(setup, lane).items() if name not in stepped]
+        lines += stepped.get("lines", [])
         lines += ["", f"* LANE {lane} DATA WORDS, BIT 0 SENT FIRST"]
         one = setup.lane(lane)
-        bits = one.bits()
+        bits = setup.bits(lane)
         for index in range(lanedeck.WORD_BITS):
             levels = [bits[word * lanedeck.WORD_BITS + index] for word in range(one.words)]
             lines += lanedeck._pwl_word_source(net(f"d{index}", lane), net(f"d{index}", lane), levels, one)
@@ -227,6 +268,16 @@ def far_end(lane):
 
 WAVEFORM_COLUMNS = ["rx0", "rx1", "tx0", "tx1", "sum0", "sum1", "i_vdd", "i_rx", "wclk", "ckf0", "ckf1",
                     "clock_vbcs", "lane0_vbcs", "lane1_vbcs"]
+SLICES = 12
+# Slices 9 to 12 carry a post tail besides the main one
+POST_SLICES = range(9, SLICES + 1)
+
+
+def tail_currents(lane):
+    """Drain current vectors of every slice tail of a lane."""
+    path = f"@n.xpair.xdata{lane}.xdriver.xslice"
+    return ([f"{path}{index}.nmaintail[ids]" for index in range(1, SLICES + 1)]
+            + [f"{path}{index}.nposttail[ids]" for index in POST_SLICES])
 
 
 def waveforms(nets):
@@ -247,20 +298,24 @@ def deck(setup, header, cells, nets, waveform_file="pair.txt"):
         lines += far_end(lane) + [""]
     expressions = waveforms(nets)
     saved = ["v(rxp_0)", "v(rxn_0)", "v(rxp_1)", "v(rxn_1)", "v(txp_0)", "v(txn_0)", "v(txp_1)", "v(txn_1)",
-             "i(Vdd)", "i(Vrx)", "v(wclk)"] + expressions[9:]
+             "i(Vdd)", "i(Vrx)", "v(wclk)"] + expressions[9:] + tail_currents(1)
     # Tolerances and step as the lane deck's
     lines += [".ic " + " ".join(f"v({name})={value:.6g}" for name, value in setup.bias_start.items()),
               ".options klu abstol=1e-7 vntol=1e-4",
               ".save " + " ".join(dict.fromkeys(saved)),
               f".tran {setup.lane(0).step:.3e} {setup.stop:.4e} uic",
-              ".control", "run", "rusage all", f"wrdata {waveform_file} " + " ".join(expressions), ".endc", ".end"]
+              ".control", "run", "rusage all",
+              f"wrdata {waveform_file} " + " ".join(expressions + tail_currents(1)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_waveforms(path):
-    """(time, {column: values}) of the deck's wrdata file, with each lane's pads p0, n0, p1 and n1."""
-    time, values = measure.read_wrdata(path, columns=2 * len(WAVEFORM_COLUMNS))
+    """(time, {column: values}) of the deck's wrdata file, with each lane's pads p0, n0, p1 and n1 and
+    lane 1's slice current (A, the sum of its tails' drain currents)."""
+    tails = len(tail_currents(1))
+    time, values = measure.read_wrdata(path, columns=2 * (len(WAVEFORM_COLUMNS) + tails))
     signals = dict(zip(WAVEFORM_COLUMNS, values.T))
+    signals["lane1_slice"] = values[:, len(WAVEFORM_COLUMNS):].sum(axis=1)
     for lane in LANES:
         signals[f"p{lane}"] = 0.5 * (signals[f"sum{lane}"] + signals[f"tx{lane}"])
         signals[f"n{lane}"] = 0.5 * (signals[f"sum{lane}"] - signals[f"tx{lane}"])

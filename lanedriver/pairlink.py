@@ -149,3 +149,32 @@ def dip(t, v, t_event, settle_before):
     if t_event - settle_before < t[0] or np.count_nonzero(before) < 4 or np.count_nonzero(after) < 4:
         raise ValueError(f"the waveform does not cover {settle_before} s before and some time after {t_event}")
     return float(v[before].mean() - v[after].min())
+
+
+# SLICE CURRENT
+
+def mean_over(t, v, t_from, t_to):
+    """Time average of v from t_from to t_to."""
+    t, v = _waveform(t, v, "slice current")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"{t_from} to {t_to} s is not a span inside the waveform")
+    inside = (t > t_from) & (t < t_to)
+    grid = np.concatenate([[t_from], t[inside], [t_to]])
+    values = np.interp(grid, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (t_to - t_from))
+
+
+def lowest_mean(t, v, t_from, t_to, span, grid_step=1e-12):
+    """Lowest time average of v over any span-long window from t_from to t_to.
+
+    The window takes out the data's ripple on a tail current and keeps a reference's dip, which
+    lasts many spans.
+    """
+    t, v = _waveform(t, v, "slice current")
+    if not span > 0 or not t[0] <= t_from or not t_from + span <= t_to <= t[-1]:
+        raise ValueError(f"a {span} s window does not fit from {t_from} to {t_to} s inside the waveform")
+    grid = np.arange(t_from, t_to + 0.5 * grid_step, grid_step)
+    values = np.interp(grid, t, v)
+    width = int(round(span / grid_step))
+    running = np.convolve(values, np.ones(width) / width, mode="valid")
+    return float(running.min())
