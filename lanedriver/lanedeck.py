@@ -24,7 +24,7 @@ CHANNEL = "channel/channel.sp"
 
 # Bias nets at their typical values (bias block bench); the lane bench replaces them with the
 # corner's own operating point
-BIAS_START = {"xlane.vbcsclock": 0.43, "xlane.xdata.vbcs": 0.43, "xlane.vbref": 0.47}
+BIAS_START = {"xlane.vbcsclock": 0.43, "xlane.xdata.vbcs": 0.43, "xlane.vbref": 0.47, "xlane.xdata.vbslice": 0.47}
 
 # Replica loop nodes, named as in the bias cell's lower half
 REPLICA_NODES = ("target", "replica", "common", "mirror", "stage1", "amptail")
@@ -206,18 +206,37 @@ def _renamed(net, names):
     raise ValueError(f"bias start: {net} is not a bias net")
 
 
+# Nodes of a lane's own slice reference, named and biased as those of the bias cell's upper half
+SLICE_REFERENCE_NODES = ("fold", "foldsource", "pfoldsource", "pcopysource", "folddrain", "copydrain", "refsource",
+                         "refgate", "copymirror", "copyamptail", "copyampsource")
+
+
+def slice_reference_start(values, data):
+    """.ic values of the slice reference in the tx_data instance data (such as xlane.xdata.) from
+    bias_nets values, which the bias cell's upper half sets alike."""
+    start = {f"{data}vbslice": values["vbref"]}
+    start.update((f"{data}xslicereference.{node}", values[f"xbias.{node}"]) for node in SLICE_REFERENCE_NODES
+                 if f"xbias.{node}" in values)
+    return start
+
+
 def bias_start(log_text):
     """Lane .ic values from the bias deck's printout, on the lane's own net names.
 
-    The slow reference loop then starts where it settles, instead of trimming for tens of ns.
+    The slow reference loops then start where they settle, instead of trimming for tens of ns.
     """
-    return {_renamed(net, LANE_NETS): value for net, value in bias_nets(bias_values(log_text)).items()}
+    values = bias_nets(bias_values(log_text))
+    start = {_renamed(net, LANE_NETS): value for net, value in values.items()}
+    start.update(slice_reference_start(values, "xlane.xdata."))
+    return start
 
 
 def part_start(start):
-    """Lane .ic values (bias_start) on the nets of a part deck (bias_nets)."""
+    """Lane .ic values (bias_start) on the nets of a part deck (bias_nets), which has no slice
+    reference of its own."""
     names = {lane: part for part, lane in LANE_NETS.items()}
-    return {_renamed(net, names): value for net, value in start.items()}
+    return {_renamed(net, names): value for net, value in start.items()
+            if net != "xlane.xdata.vbslice" and not net.startswith("xlane.xdata.xslicereference.")}
 
 
 def deck(setup, header, netlist, waveform_file="lane.txt"):

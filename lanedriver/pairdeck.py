@@ -169,6 +169,9 @@ def bias_start(values, nets):
             raise ValueError(f"bias start: {name} is not a bias net of the pair")
         for target in names[key]:
             start[target + name.removeprefix(key) if key.endswith(".") else target] = value
+    bias = lanedeck.bias_nets(values)
+    for lane in LANES:
+        start.update(lanedeck.slice_reference_start(bias, f"xpair.xdata{lane}."))
     return start
 
 

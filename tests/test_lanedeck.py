@@ -44,7 +44,22 @@ def test_replica_loop_starts_at_the_bias_cell_lower_half():
                        "mirror": pytest.approx(0.278), "stage1": pytest.approx(0.318), "amptail": pytest.approx(0.124)}
     # Only the replica's own nodes are copied, never the upper half of the bias cell
     assert "xlane.xdata.xreplica.fold" not in start
-    assert len(start) == 3 + 1 + 8 + 6
+    reference = {net for net in start if net.startswith("xlane.xdata.xslicereference.")}
+    assert len(start) == 3 + 1 + 8 + 6 + 1 + len(reference)
+
+
+def test_the_lane_slice_reference_starts_at_the_bias_cell_upper_half():
+    start = lanedeck.bias_start(PRINTOUT)
+    assert start["xlane.xdata.vbslice"] == pytest.approx(0.52628601519)
+    assert start["xlane.xdata.xslicereference.fold"] == pytest.approx(0.38931875217)
+    assert start["xlane.xdata.xslicereference.refgate"] == start["xlane.xclock.xbias.refgate"]
+    # The lower half stays the bias cell's and the replica's
+    assert not any(net.startswith("xlane.xdata.xslicereference.") and net.endswith(("target", "stage1"))
+                   for net in start)
+    # A part deck has no slice reference of its own
+    part = lanedeck.part_start(start)
+    assert "vbslice" not in part and not any("slicereference" in net for net in part)
+    assert part["vbref"] == pytest.approx(0.52628601519)
 
 
 def test_bias_start_lands_in_the_deck(tmp_path):

@@ -1,8 +1,9 @@
 .subckt tx_clock vdd vss ckp ckn iref rst half ckfp ckfn ck42p ck42n ck84p ck84n ck168p ck168n wclk vbref vbcs
 
 * BIAS
-* The reference and the slice reference are shared by every lane, and the clock path's vbcs comes
-* from this cell alone, so no lane's pre-drivers load it.
+* The reference and vbref are shared by every lane, and the clock path's vbcs comes from this cell
+* alone, so no lane's pre-drivers load it. No slice tail hangs on vbref, because each lane copies
+* its slice reference from iref.
 Xbias vdd vss iref vbcs vbref bias
 
 * CLOCK PATH

@@ -1,4 +1,4 @@
-.subckt tx_data vdd vss vbref ckfp ckfn ck42p ck42n ck84p ck84n ck168p ck168n wclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 idle post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0 cmpclk swap1 swap0 cmpout txp txn
+.subckt tx_data vdd vss vbref iref ckfp ckfn ck42p ck42n ck84p ck84n ck168p ck168n wclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 idle post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0 cmpclk swap1 swap0 cmpout txp txn
 
 * LAUNCH FLIP-FLOPS
 Xlaunch0 vss vdd wclk d0 dqn0 DFFHQNx1_ASAP7_75t_R
@@ -23,7 +23,7 @@ Xtree vdd vss dqn0 dqn1 dqn2 dqn3 dqn4 dqn5 dqn6 dqn7 dqn8 dqn9 dqn10 dqn11 dqn1
 Xfinal vdd vss s4evenp s4evenn s4oddp s4oddn ckfp ckfn mainp mainn postp postn final_stage
 
 * DRIVER
-Xdriver vdd vss vbcs vbref idle mainp mainn postp postn post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 txp txn driver
+Xdriver vdd vss vbcs vbslice idle mainp mainn postp postn post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 txp txn driver
 
 * SENSE COMPARATOR
 Xcmp vdd vss txp txn cmpclk swap1 swap0 trim5 trim4 trim3 trim2 trim1 trim0 cmpout sense_cmp
@@ -31,4 +31,10 @@ Xcmp vdd vss txp txn cmpclk swap1 swap0 trim5 trim4 trim3 trim2 trim1 trim0 cmpo
 * PRE-DRIVER BIAS
 * Last in the lane, so that every earlier device keeps its mismatch draw from before the split.
 Xreplica vdd vss vbref vbcs bias_replica
+
+* SLICE REFERENCE
+* The lane's slice tails and trim DACs take their own copy of the reference from iref, so another
+* lane's enables never move them. The replica keeps the shared vbref, which no lane switches.
+* Placed last for the same reason as the replica.
+Xslicereference vdd vss iref vbslice slice_reference
 .ends tx_data
