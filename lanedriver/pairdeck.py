@@ -221,6 +221,8 @@ def _stepped(setup, lane):
     edge = setup.lane(0).edge / 0.8
     stepped = {"lines": ["", "* LANE 0 CALIBRATION STEPS"]}
     for name, levels in _step_levels(setup).items():
+        if len(set(levels)) == 1:
+            continue
         node = net(name, 0)
         points = [(0.0, levels[0])]
         for time, before, after in zip(times, levels, levels[1:]):

@@ -122,12 +122,19 @@ def test_garbled_wake_setting_fails(monkeypatch, text):
 
 def test_sign_off_words_compare_enough_bits_on_each_lane():
     # Bits compared run from word 4 to the end of the run, a UI short at each end of the window
+    # Lane 0's window ends at its first calibration step, lane 1's at the end of the run
     module = load("pair_bench_words")
     setup = pairdeck.PairSetup(words=module.WORDS)
-    window = (setup.stop - setup.first_wclk_edge) / (16 * 40e-12) - module.BIT_START_WORDS
-    assert 254 + 12 <= 16 * window - 3 <= 254 + 32
-    eye_window = 16 * ((setup.stop - setup.first_wclk_edge) / (16 * 40e-12) - module.EYE_START_WORDS) - 3
+    steps = module.calibration_steps(setup)
+    lane0_end = (steps[0][0] - setup.first_wclk_edge) / (16 * 40e-12)
+    assert 254 + 12 <= 16 * (lane0_end - module.BIT_START_WORDS) - 3 <= 254 + 32
+    eye_window = 16 * (lane0_end - module.EYE_START_WORDS) - 3
     assert eye_window >= pairlink.PRBS_PERIOD + 16
+    # Lane 1 runs 3.5 words past the last step, longer than the 1.8 ns a shared reference took
+    assert setup.stop - steps[-1][0] >= 1.8e-9 + 2 * 40e-12
+    assert steps[0][1] == 0b111111111000 and steps[0][2] == "0000" and steps[1][1:] == (0, "0111")
+    wake = pairdeck.PairSetup(words=module.WAKE_WORDS)
+    assert wake.stop < setup.stop
 
 
 def test_energy_per_lane_of_a_known_draw():

@@ -109,8 +109,10 @@ def test_bias_start_covers_the_clock_bias_and_both_replica_loops(tmp_path):
         assert start[f"xpair.xdata{lane}.vbcs"] == pytest.approx(0.44464974436)
         assert start[f"xpair.xdata{lane}.xreplica.stage1"] == pytest.approx(0.318)
         assert start[f"xpair.xdata{lane}.xreplica.target"] == pytest.approx(0.4)
+        assert start[f"xpair.xdata{lane}.vbslice"] == pytest.approx(0.52628601519)
+        assert start[f"xpair.xdata{lane}.xslicereference.fold"] == pytest.approx(0.38931875217)
     assert not any(name.startswith("xlane") for name in start)
-    assert len(start) == 3 + 2 + 7 + 2 * 6
+    assert len(start) == 3 + 2 + 7 + 2 * 6 + 2 * 2
 
 
 def test_bias_start_of_a_garbled_printout_fails(tmp_path):
@@ -152,8 +154,42 @@ def test_lane_1_sends_lane_0s_words_four_words_later(deck_text):
     for word in (0, 3, 9):
         for bit in (0, 7, 15):
             assert data_level(text, f"d{bit}_0", word, setup) == lane0[16 * word + bit]
-            assert data_level(text, f"d{bit}_1", word, setup) == lane1[16 * word + bit]
+            # Lane 1 sends the complement
+            assert data_level(text, f"d{bit}_1", word, setup) == 1 - lane1[16 * word + bit]
     assert not np.array_equal(setup.bits(0), setup.bits(1))
+
+
+def test_lane_1_complement_matches_no_shift_of_lane_0():
+    setup = pairdeck.PairSetup(words=16)
+    lane0, lane1 = setup.bits(0).astype(int), setup.bits(1).astype(int)
+    assert np.array_equal(lane1, 1 - measure.prbs7(16 * 16, pairdeck.LANE1_STATE))
+    for shift in range(127):
+        agree = np.count_nonzero(lane0[shift:shift + 127] == lane1[:127])
+        # An inverted match at most, which the bit check counts as all errors
+        assert agree < 127
+
+
+def test_calibration_steps_drive_lane_0_calmask_and_post_alone(tmp_path):
+    nets = pairdeck.pair_nets(levels(tmp_path), tmp_path)
+    mask = 0b111111111000
+    setup = pairdeck.PairSetup(words=16, steps=((8e-9, mask, "0000"), (9e-9, 0, "0111")))
+    lines = pairdeck.deck(setup, "header.spice", "cells.spice", nets).splitlines()
+    source = next(line for line in lines if line.startswith("Vcalmask3_0 "))
+    assert "pwl(0.000000e+00 {vdd*0} 8.000000e-09 {vdd*0} 8.018750e-09 {vdd*1} 9.000000e-09 {vdd*1} " \
+           "9.018750e-09 {vdd*0})" in source
+    # Slices 1 to 3 keep their main pairs
+    assert next(line for line in lines if line.startswith("Vcalmask2_0 ")) == "Vcalmask2_0 calmask2_0 0 {vdd*0}"
+    post = next(line for line in lines if line.startswith("Vpost0_0 "))
+    assert "8.000000e-09 {vdd*1} 8.018750e-09 {vdd*0} 9.000000e-09 {vdd*0} 9.018750e-09 {vdd*1}" in post
+    assert "Vpost3_0 post3_0 0 {vdd*0}" in lines
+    assert "Vcalmask3_1 calmask3_1 0 {vdd*0}" in lines and "Vpost0_1 post0_1 0 {vdd*1}" in lines
+
+
+def test_calibration_steps_out_of_order_fail(tmp_path):
+    nets = pairdeck.pair_nets(levels(tmp_path), tmp_path)
+    setup = pairdeck.PairSetup(words=16, steps=((9e-9, 1, "0000"), (8e-9, 0, "0111")))
+    with pytest.raises(ValueError):
+        pairdeck.deck(setup, "header.spice", "cells.spice", nets)
 
 
 def test_each_lane_takes_its_own_codes(deck_text):
@@ -183,7 +219,8 @@ def test_deck_holds_one_pair_two_channels_and_both_bias_loops(deck_text):
     tran = next(line for line in lines if line.startswith(".tran"))
     assert float(tran.split()[2]) == pytest.approx(setup.first_wclk_edge + 17 * lanedeck.WORD_PERIOD, rel=1e-4)
     written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
-    assert written == pairdeck.waveforms(nets) and len(written) == len(pairdeck.WAVEFORM_COLUMNS)
+    assert written == pairdeck.waveforms(nets) + pairdeck.tail_currents(1)
+    assert len(pairdeck.tail_currents(1)) == 16 and "@n.xpair.xdata1.xdriver.xslice12.nposttail[ids]" in written
 
 
 def test_wake_drops_idle_of_lane_0_alone(tmp_path):
@@ -199,7 +236,7 @@ def test_wake_drops_idle_of_lane_0_alone(tmp_path):
 # WAVEFORMS
 
 def test_waveforms_are_read_by_column(tmp_path):
-    columns = len(pairdeck.WAVEFORM_COLUMNS)
+    columns = len(pairdeck.WAVEFORM_COLUMNS) + len(pairdeck.tail_currents(1))
     rows = [" ".join(f"{t:.3e} {t * (k + 1):.4e}" for k in range(columns)) for t in (0.0, 1e-12, 2e-12)]
     (tmp_path / "pair.txt").write_text("\n".join(rows) + "\n")
     time, signals = pairdeck.read_waveforms(tmp_path / "pair.txt")
@@ -207,6 +244,8 @@ def test_waveforms_are_read_by_column(tmp_path):
     tx, total = (pairdeck.WAVEFORM_COLUMNS.index(name) + 1 for name in ("tx1", "sum1"))
     assert signals["p1"][2] == pytest.approx(2e-12 * (total + tx) / 2)
     assert signals["n1"][2] == pytest.approx(2e-12 * (total - tx) / 2)
+    first = len(pairdeck.WAVEFORM_COLUMNS) + 1
+    assert signals["lane1_slice"][2] == pytest.approx(2e-12 * sum(range(first, columns + 1)))
 
 
 def test_a_short_waveform_row_fails(tmp_path):

@@ -174,3 +174,40 @@ def test_dip_against_the_level_before():
     assert pairlink.dip(t, 0.88 - v, 5e-9, 1e-9) == pytest.approx(0.0, abs=0.5e-3)
     with pytest.raises(ValueError):
         pairlink.dip(t, v, 0.5e-9, 1e-9)
+
+
+# SLICE CURRENT
+
+def test_mean_over_a_step_and_a_ramp():
+    t = np.linspace(0, 10e-9, 1001)
+    step = np.where(t < 5e-9, 8e-3, 6e-3)
+    assert pairlink.mean_over(t, step, 4e-9, 6e-9) == pytest.approx(7e-3, rel=1e-3)
+    assert pairlink.mean_over(t, 1e-3 * t / 1e-9, 2e-9, 4e-9) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_lowest_mean_keeps_a_dip_and_drops_the_ripple():
+    t = np.arange(0, 10e-9, 1e-12)
+    ripple = 0.5e-3 * np.sign(np.sin(2 * np.pi * t / 80e-12))
+    dip = 1.2e-3 * np.exp(-np.clip(t - 5e-9, 0, None) / 0.6e-9) * (t >= 5e-9)
+    current = 8e-3 + ripple - dip
+    assert pairlink.lowest_mean(t, current, 4e-9, 9e-9, 80e-12) == pytest.approx(8e-3 - 1.2e-3, abs=0.1e-3)
+    # A dip twice as deep reads twice as deep
+    deeper = 8e-3 + ripple - 2 * dip
+    assert 8e-3 - pairlink.lowest_mean(t, deeper, 4e-9, 9e-9, 80e-12) == pytest.approx(2.4e-3, abs=0.15e-3)
+    # The dip lies before the window, so the window reads the settled level
+    assert pairlink.lowest_mean(t, current, 9e-9, 9.9e-9, 80e-12) == pytest.approx(8e-3, abs=0.02e-3)
+
+
+@pytest.mark.parametrize("span, start, stop", [(0.0, 1e-9, 2e-9), (2e-9, 1e-9, 2e-9), (80e-12, 1e-9, 20e-9)])
+def test_lowest_mean_outside_the_waveform_fails(span, start, stop):
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        pairlink.lowest_mean(t, np.ones_like(t), start, stop, span)
+
+
+def test_slice_current_with_a_gap_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.ones_like(t)
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        pairlink.mean_over(t, v, 1e-9, 9e-9)
