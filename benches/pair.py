@@ -209,7 +209,9 @@ def calibration_figures(time, signals, setup, step):
     """Lane 1's bits and slice current while lane 0 steps its enables."""
     bits = link.link_check(time, signals["rx1"], setup.bits(1), lanedeck.UI, t_start=step)
     before = pairlink.mean_over(time, signals["lane1_slice"], step - lanedeck.WORD_PERIOD, step)
-    lowest = pairlink.lowest_mean(time, signals["lane1_slice"], step, time[-1], lanedeck.CLOCK_PERIOD)
+    # A word's mean takes out the pattern's ripple on the tails, 2.4 % over a ckf period at tt, and
+    # keeps a reference's dip, which lasts about three words
+    lowest = pairlink.lowest_mean(time, signals["lane1_slice"], step, time[-1], lanedeck.WORD_PERIOD)
     log(f"pair: lane 1 from {1e3 * before:.3f} mA to {1e3 * lowest:.3f} mA while lane 0 steps its enables, "
         f"{bits.errors} errors in {bits.bits_checked} bits")
     return {"calibration_lane1_bit_errors": bits.errors, "calibration_lane1_bits_checked": bits.bits_checked,
