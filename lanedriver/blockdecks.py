@@ -244,7 +244,8 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
     plan = schedule(states)
     lines = ["driver DC states in one transient", *includes(header, netlist), "",
              "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcsclock vbref bias",
-             "Xreplica vdd 0 vbref vbcs bias_replica", "",
+             "Xreplica vdd 0 vbref vbcs bias_replica",
+             lanedeck.SLICE_REFERENCE.format(iref="iref"), "",
              "* DATA THROUGH 50 OHM, CML LEVELS", ".param vh={vdd} vl={vdd-0.3*vdd/0.7}"]
     for stream in ("main", "post"):
         bits = [getattr(s, stream) for s in states]
@@ -258,7 +259,7 @@ def driver_deck(header, netlist, states, waveform="driver.txt", step=50e-12, edg
     for net in controls[0]:
         lines += [f"V{net} {net}src 0 {_pwl([c[net] for c in controls], plan.starts, 'vdd', group_delay(net), edge)}",
                   f"R{net} {net}src {net} 100"]
-    ports = ["vdd", "0", "vbcs", "vbref", "idle", "mainp", "mainn", "postp", "postn"]
+    ports = ["vdd", "0", "vbcs", "vbslice", "idle", "mainp", "mainn", "postp", "postn"]
     ports += [f"post{k}" for k in range(3, -1, -1)] + [f"calmask{k}" for k in range(11, -1, -1)]
     ports += [f"off{k}" for k in range(5, -1, -1)] + [f"tap{k}" for k in range(5, -1, -1)] + ["txp", "txn"]
     lines += ["", "* DRIVER, 150 FF PADS AND 50 OHM FAR END TO VDD",
@@ -567,7 +568,8 @@ def step_deck(header, netlist, ratio=2.0, waveform="step.txt", step=2e-12, bias=
     edge = 10e-12
     lines = [f"driver wake and step responses at ratio {ratio:g}", *includes(header, netlist), "",
              "* BIAS", "Vdd vdd 0 {vdd}", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcsclock vbref bias",
-             "Xreplica vdd 0 vbref vbcs bias_replica", "",
+             "Xreplica vdd 0 vbref vbcs bias_replica",
+             lanedeck.SLICE_REFERENCE.format(iref="iref"), "",
              "* DATA THROUGH 50 OHM, CML LEVELS", ".param vh={vdd} vl={vdd-0.3*vdd/0.7}"]
     for stream, start in (("main", MAIN_STEP), ("post", POST_STEP)):
         lines += [f"V{stream}p {stream}psrc 0 pwl(0 {{vl}} {start - edge / 2:.5e} {{vl}} {start + edge / 2:.5e} {{vh}})",
@@ -579,7 +581,7 @@ def step_deck(header, netlist, ratio=2.0, waveform="step.txt", step=2e-12, bias=
     for index in range(4):
         lines += [f"Vpost{index} post{index} 0 {{vdd*{(enables >> index) & 1}}}"]
     lines += ["Vzero zero 0 0"]
-    ports = ["vdd", "0", "vbcs", "vbref", "idle", "mainp", "mainn", "postp", "postn"]
+    ports = ["vdd", "0", "vbcs", "vbslice", "idle", "mainp", "mainn", "postp", "postn"]
     ports += [f"post{k}" for k in range(3, -1, -1)] + ["zero"] * 24 + ["txp", "txn"]
     lines += ["", "* DRIVER, 150 FF PADS AND 50 OHM FAR END TO VDD, AC PROBE ON TXP",
               "Xdrv " + " ".join(ports) + " driver",

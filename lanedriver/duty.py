@@ -28,7 +28,7 @@ SETTLE = 400e-12  # the duty cycle holds to 0.002 ps from 400 ps on at tt
 STEP = 0.5e-12  # within 0.003 ps of a 0.25 ps step at tt
 MIN_PERIODS = 4
 CELLS = ("predriver.sp", "predriver_last.sp", "slice.sp", "slice_main.sp", "offset_dac.sp", "tap_dac.sp",
-         "cmos_inv.sp", "bias.sp", "bias_replica.sp", "levels/driver.sp")
+         "cmos_inv.sp", "bias.sp", "bias_replica.sp", "slice_reference.sp", "levels/driver.sp")
 SAVED = ("v(txp)", "v(txn)", "v(xdrv.main2p)", "v(xdrv.main2n)", "v(xdrv.post2p)", "v(xdrv.post2n)")
 
 
@@ -152,7 +152,7 @@ def deck(periods=PERIODS, step=STEP, circuits="circuits"):
         ".param posts=0 offc=0 tapc=0",
         ".param vh={vdd} vl={vdd-0.3*vdd/0.7}", "",
         "* BIAS", "Iref vdd iref 100u", "Xbias vdd 0 iref vbcsclock vbref bias",
-        "Xreplica vdd 0 vbref vbcs bias_replica", "",
+        "Xreplica vdd 0 vbref vbcs bias_replica", "Xslicereference vdd 0 iref vbslice slice_reference", "",
         "* SUPPLY", "Vdd vdd 0 {vdd}", "",
         "* DATA",
         "* 1010 at 25 Gb/s with 10 ps source edges behind 50 ohm. The post stream is the main stream",
@@ -170,7 +170,7 @@ def deck(periods=PERIODS, step=STEP, circuits="circuits"):
         for bit in range(4, -1, -1):
             lines.append(f"V{name}{bit} {name}{bit} 0 "
                          f"{{vdd*(floor(abs({code})/{2 ** bit})-2*floor(abs({code})/{2 ** (bit + 1)}))}}")
-    ports = ["vdd", "0", "vbcs", "vbref", "idle", "mainp", "mainn", "postp", "postn"]
+    ports = ["vdd", "0", "vbcs", "vbslice", "idle", "mainp", "mainn", "postp", "postn"]
     ports += [f"post{k}" for k in range(3, -1, -1)] + ["low"] * 12
     ports += [f"off{k}" for k in range(5, -1, -1)] + [f"tap{k}" for k in range(5, -1, -1)] + ["txp", "txn"]
     lines += ["", "* DRIVER", "Xdrv " + " ".join(ports) + " driver", "",

@@ -40,7 +40,8 @@ def _common(header, netlist, bias_start, vdd):
     lines = [f".include {header}", f".include {netlist}", f".include {lanedeck.CHANNEL}", "",
              "* SUPPLY AND REFERENCE CURRENT", "Vdd vdd 0 {vdd}", "Vrx vddrx 0 {vdd}",
              "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
-             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica", ""]
+             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica",
+             lanedeck.SLICE_REFERENCE.format(iref="iref_node"), ""]
     rise = EDGE / 0.8
     lines += [*benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad"), "",
               "* HOST RESET AND HALF SPEED",
@@ -93,7 +94,7 @@ def half_deck(setup, header, netlist, bias_start, vdd, first_change, waveform):
     lines.append("* 4:2 INPUTS, ONE BIT OF EVERY FOUR EACH")
     for offset, name in INPUTS.items():
         lines += input_source(name, [int(b) for b in bits[offset::4]], first_change)
-    ports = ["vdd", "0", "vbcs", "vbref", "zero", "mainp", "mainn", "postp", "postn"]
+    ports = ["vdd", "0", "vbcs", "vbslice", "zero", "mainp", "mainn", "postp", "postn"]
     ports += [f"post{k}" for k in range(3, -1, -1)] + ["zero"] * 24 + ["txp", "txn"]
     enables = lanedeck.POST_CODES[setup.ratio]
     lines += ["", "* CONTROLS, UNTRIMMED", "Vzero zero 0 0"]

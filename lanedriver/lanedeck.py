@@ -29,6 +29,13 @@ BIAS_START = {"xlane.vbcsclock": 0.43, "xlane.xdata.vbcs": 0.43, "xlane.vbref": 
 # Replica loop nodes, named as in the bias cell's lower half
 REPLICA_NODES = ("target", "replica", "common", "mirror", "stage1", "amptail")
 
+# Nodes of a lane's own slice reference, named and biased as those of the bias cell's upper half
+SLICE_REFERENCE_NODES = ("fold", "foldsource", "pfoldsource", "pcopysource", "folddrain", "copydrain", "refsource",
+                         "refgate", "copymirror", "copyamptail", "copyampsource")
+
+# Every deck biased as the lane carries the lane's own slice reference, and its driver takes vbslice
+SLICE_REFERENCE = "Xslicereference vdd 0 {iref} vbslice slice_reference"
+
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)
 POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
 
@@ -187,20 +194,26 @@ def bias_nets(values):
     """Bias deck values on the nets of a deck that is biased as the lane is.
 
     The bias cell (Xbias) drives vbref and the clock path's vbcsclock, and the replica loop
-    (Xreplica) on vbref drives the pre-drivers' vbcs. The replica is the bias cell's lower half, so
-    its nodes start at that half's values.
+    (Xreplica) on vbref drives the pre-drivers' vbcs. The replica is the bias cell's lower half and
+    the lane's slice reference (Xslicereference, on vbslice) a copy of its upper half, so their
+    nodes start at those halves' values.
     """
     nets = {"iref_node": values["iref_node"], "vbref": values["vbref"],
-            "vbcsclock": values["vbcs"], "vbcs": values["vbcs"]}
+            "vbcsclock": values["vbcs"], "vbcs": values["vbcs"], "vbslice": values["vbref"]}
     nets.update((net, value) for net, value in values.items() if net.startswith("xbias."))
     nets.update((f"xreplica.{node}", values[f"xbias.{node}"]) for node in REPLICA_NODES)
+    missing = [node for node in SLICE_REFERENCE_NODES if f"xbias.{node}" not in values]
+    if missing:
+        raise ValueError(f"bias operating point: xbias.{', xbias.'.join(missing)} not in the printout")
+    nets.update((f"xslicereference.{node}", values[f"xbias.{node}"]) for node in SLICE_REFERENCE_NODES)
     return nets
 
 
 # Bias nets of a part deck against those of the lane, whose bias cell sits in tx_clock and whose
 # replica loop sits in tx_data. A name ending in a period stands for the nodes inside an instance.
 LANE_NETS = {"iref_node": "iref_node", "vbref": "xlane.vbref", "vbcsclock": "xlane.vbcsclock",
-             "vbcs": "xlane.xdata.vbcs", "xbias.": "xlane.xclock.xbias.", "xreplica.": "xlane.xdata.xreplica."}
+             "vbcs": "xlane.xdata.vbcs", "vbslice": "xlane.xdata.vbslice", "xbias.": "xlane.xclock.xbias.",
+             "xreplica.": "xlane.xdata.xreplica.", "xslicereference.": "xlane.xdata.xslicereference."}
 
 
 def _renamed(net, names):
@@ -210,37 +223,18 @@ def _renamed(net, names):
     raise ValueError(f"bias start: {net} is not a bias net")
 
 
-# Nodes of a lane's own slice reference, named and biased as those of the bias cell's upper half
-SLICE_REFERENCE_NODES = ("fold", "foldsource", "pfoldsource", "pcopysource", "folddrain", "copydrain", "refsource",
-                         "refgate", "copymirror", "copyamptail", "copyampsource")
-
-
-def slice_reference_start(values, data):
-    """.ic values of the slice reference in the tx_data instance data (such as xlane.xdata.) from
-    bias_nets values, which the bias cell's upper half sets alike."""
-    start = {f"{data}vbslice": values["vbref"]}
-    start.update((f"{data}xslicereference.{node}", values[f"xbias.{node}"]) for node in SLICE_REFERENCE_NODES
-                 if f"xbias.{node}" in values)
-    return start
-
-
 def bias_start(log_text):
     """Lane .ic values from the bias deck's printout, on the lane's own net names.
 
     The slow reference loops then start where they settle, instead of trimming for tens of ns.
     """
-    values = bias_nets(bias_values(log_text))
-    start = {_renamed(net, LANE_NETS): value for net, value in values.items()}
-    start.update(slice_reference_start(values, "xlane.xdata."))
-    return start
+    return {_renamed(net, LANE_NETS): value for net, value in bias_nets(bias_values(log_text)).items()}
 
 
 def part_start(start):
-    """Lane .ic values (bias_start) on the nets of a part deck (bias_nets), which has no slice
-    reference of its own."""
+    """Lane .ic values (bias_start) on the nets of a part deck (bias_nets)."""
     names = {lane: part for part, lane in LANE_NETS.items()}
-    return {_renamed(net, names): value for net, value in start.items()
-            if net != "xlane.xdata.vbslice" and not net.startswith("xlane.xdata.xslicereference.")}
+    return {_renamed(net, names): value for net, value in start.items()}
 
 
 def deck(setup, header, netlist, waveform_file="lane.txt"):

@@ -160,8 +160,9 @@ def pair_nets(files=None, root=ROOT):
 def bias_start(values, nets):
     """Pair .ic values from the bias deck's values (lanedeck.bias_values), for both replica loops."""
     names = {"iref_node": ["iref_node"], "vbref": [nets.vbref], "vbcsclock": [nets.clock_vbcs],
-             "vbcs": list(nets.lane_vbcs), "xbias.": ["xpair.xclock.xbias."],
-             "xreplica.": [f"xpair.xdata{lane}.xreplica." for lane in LANES]}
+             "vbcs": list(nets.lane_vbcs), "vbslice": [f"xpair.xdata{lane}.vbslice" for lane in LANES],
+             "xbias.": ["xpair.xclock.xbias."], "xreplica.": [f"xpair.xdata{lane}.xreplica." for lane in LANES],
+             "xslicereference.": [f"xpair.xdata{lane}.xslicereference." for lane in LANES]}
     start = {}
     for name, value in lanedeck.bias_nets(values).items():
         key = name if name in names else name[:name.index(".") + 1] if "." in name else None
@@ -169,9 +170,6 @@ def bias_start(values, nets):
             raise ValueError(f"bias start: {name} is not a bias net of the pair")
         for target in names[key]:
             start[target + name.removeprefix(key) if key.endswith(".") else target] = value
-    bias = lanedeck.bias_nets(values)
-    for lane in LANES:
-        start.update(lanedeck.slice_reference_start(bias, f"xpair.xdata{lane}."))
     return start
 
 

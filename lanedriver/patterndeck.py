@@ -69,7 +69,7 @@ def judged_sequence(sent):
 def _driver_and_comparator(ratio, codes):
     """Driver at the ratio with the codes, and the sense comparator idle on the pads as tx_lane has it."""
     enables = POST_ENABLES[float(ratio)]
-    ports = ["vdd", "0", "vbcs", "vbref", "zero", "mainp", "mainn", "postp", "postn"]
+    ports = ["vdd", "0", "vbcs", "vbslice", "zero", "mainp", "mainn", "postp", "postn"]
     ports += [f"post{k}" for k in range(3, -1, -1)] + ["zero"] * 12
     ports += [f"off{k}" for k in range(5, -1, -1)] + [f"tap{k}" for k in range(5, -1, -1)] + ["txp", "txn"]
     lines = ["* CONTROLS", "Vzero zero 0 0"]
@@ -91,7 +91,8 @@ def _clock_path(header, netlist, bias_start, vdd):
     lines = [f".include {header}", f".include {netlist}", "",
              "* SUPPLY AND REFERENCE CURRENT", "Vdd vdd 0 {vdd}",
              "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
-             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica", "",
+             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica",
+             lanedeck.SLICE_REFERENCE.format(iref="iref_node"), "",
              *benchclock.sources(lanedeck.CLOCK_FIRST_RISE, "ckp_pad", "ckn_pad"), "",
              "* HOST RESET, FULL SPEED",
              f"Vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE:.4e} {{vdd}} {RST_RELEASE + rise:.4e} 0)",
@@ -161,7 +162,8 @@ def impedance_deck(header, netlist, ratio, codes, waveform, bias=None, klu=True)
     lines = [f"lanedriverslice driver output impedance at ratio {ratio:g}", f".include {header}",
              f".include {netlist}", "", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}",
              "Iref vdd iref_node 100u", "Riref vdd iref_node 1meg",
-             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica", "",
+             "Xbias vdd 0 iref_node vbcsclock vbref bias", "Xreplica vdd 0 vbref vbcs bias_replica",
+             lanedeck.SLICE_REFERENCE.format(iref="iref_node"), "",
              "* PRE-DRIVER INPUTS HELD AT 1 THROUGH 200 OHM, CML LEVELS",
              "Vhigh high 0 {vdd}", "Vlow low 0 {vdd-0.3*vdd/0.7}",
              "Rmainp high mainp 200", "Rmainn low mainn 200", "Rpostp high postp 200", "Rpostn low postn 200", ""]

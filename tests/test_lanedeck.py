@@ -12,7 +12,16 @@ vbref = 5.2628601519e-01
 vdd = 6.6500000000e-01
 xbias.amptail = 1.2400000000e-01
 xbias.common = 2.4600000000e-01
+xbias.copyampsource = 1.7000000000e-01
+xbias.copyamptail = 2.5400000000e-01
+xbias.copydrain = 4.7700000000e-01
+xbias.copymirror = 4.4900000000e-01
 xbias.fold = 3.8931875217e-01
+xbias.folddrain = 4.7700000000e-01
+xbias.foldsource = 2.0000000000e-01
+xbias.pcopysource = 6.2000000000e-01
+xbias.pfoldsource = 6.2000000000e-01
+xbias.refsource = 3.7200000000e-01
 xbias.mirror = 2.7800000000e-01
 xbias.refgate = 5.2628601862e-01
 xbias.replica = 3.9600000000e-01
@@ -45,7 +54,8 @@ def test_replica_loop_starts_at_the_bias_cell_lower_half():
     # Only the replica's own nodes are copied, never the upper half of the bias cell
     assert "xlane.xdata.xreplica.fold" not in start
     reference = {net for net in start if net.startswith("xlane.xdata.xslicereference.")}
-    assert len(start) == 3 + 1 + 8 + 6 + 1 + len(reference)
+    assert len(reference) == len(lanedeck.SLICE_REFERENCE_NODES)
+    assert len(start) == 3 + 1 + 17 + 6 + 1 + len(reference)
 
 
 def test_the_lane_slice_reference_starts_at_the_bias_cell_upper_half():
@@ -56,10 +66,17 @@ def test_the_lane_slice_reference_starts_at_the_bias_cell_upper_half():
     # The lower half stays the bias cell's and the replica's
     assert not any(net.startswith("xlane.xdata.xslicereference.") and net.endswith(("target", "stage1"))
                    for net in start)
-    # A part deck has no slice reference of its own
+    # A part deck carries the lane's slice reference under its own instance name
     part = lanedeck.part_start(start)
-    assert "vbslice" not in part and not any("slicereference" in net for net in part)
+    assert part["vbslice"] == pytest.approx(0.52628601519)
+    assert part["xslicereference.refsource"] == pytest.approx(0.372)
     assert part["vbref"] == pytest.approx(0.52628601519)
+
+
+def test_a_printout_without_the_upper_half_fails():
+    lines = [line for line in PRINTOUT.splitlines() if not line.startswith("xbias.copydrain")]
+    with pytest.raises(ValueError, match="copydrain"):
+        lanedeck.bias_start("\n".join(lines))
 
 
 def test_bias_start_lands_in_the_deck(tmp_path):
@@ -87,7 +104,7 @@ def test_bias_start_refuses_a_garbled_value():
 
 def test_bias_values_keep_the_bias_deck_names():
     values = lanedeck.bias_values(PRINTOUT)
-    assert set(values) == {"iref_node", "vbcs", "vbref", "xbias.fold", "xbias.refgate",
+    assert set(values) == {"iref_node", "vbcs", "vbref", *(f"xbias.{node}" for node in lanedeck.SLICE_REFERENCE_NODES),
                            *(f"xbias.{node}" for node in lanedeck.REPLICA_NODES)}
     assert values["vbcs"] == pytest.approx(0.44464974436)
 

@@ -11,7 +11,17 @@ vbcs = 4.4464974436e-01
 vbref = 5.2628601519e-01
 xbias.amptail = 1.2400000000e-01
 xbias.common = 2.4600000000e-01
+xbias.copyampsource = 1.7000000000e-01
+xbias.copyamptail = 2.5400000000e-01
+xbias.copydrain = 4.7700000000e-01
+xbias.copymirror = 4.4900000000e-01
 xbias.fold = 3.8931875217e-01
+xbias.folddrain = 4.7700000000e-01
+xbias.foldsource = 2.0000000000e-01
+xbias.pcopysource = 6.2000000000e-01
+xbias.pfoldsource = 6.2000000000e-01
+xbias.refgate = 5.2628601862e-01
+xbias.refsource = 3.7200000000e-01
 xbias.mirror = 2.7800000000e-01
 xbias.replica = 3.9600000000e-01
 xbias.stage1 = 3.1800000000e-01
@@ -112,7 +122,7 @@ def test_bias_start_covers_the_clock_bias_and_both_replica_loops(tmp_path):
         assert start[f"xpair.xdata{lane}.vbslice"] == pytest.approx(0.52628601519)
         assert start[f"xpair.xdata{lane}.xslicereference.fold"] == pytest.approx(0.38931875217)
     assert not any(name.startswith("xlane") for name in start)
-    assert len(start) == 3 + 2 + 7 + 2 * 6 + 2 * 2
+    assert len(start) == 3 + 2 + 17 + 2 * 6 + 2 * (1 + len(lanedeck.SLICE_REFERENCE_NODES))
 
 
 def test_bias_start_of_a_garbled_printout_fails(tmp_path):

@@ -9,6 +9,7 @@ driver block bench
 .include circuits/cmos_inv.sp
 .include circuits/bias.sp
 .include circuits/bias_replica.sp
+.include circuits/slice_reference.sp
 .include circuits/levels/driver.sp
 
 * STATE
@@ -19,6 +20,7 @@ driver block bench
 Iref vdd iref 100u
 Xbias vdd 0 iref vbcsclock vbref bias
 Xreplica vdd 0 vbref vbcs bias_replica
+Xslicereference vdd 0 iref vbslice slice_reference
 
 * BIAS NODESET
 * Every operating point after the first starts from the bias cell's solution of the first, because
@@ -40,6 +42,13 @@ Xreplica vdd 0 vbref vbcs bias_replica
 + v(vbcs)={replica_vbcs} v(xreplica.target)={replica_target} v(xreplica.replica)={replica_replica}
 + v(xreplica.common)={replica_common} v(xreplica.mirror)={replica_mirror} v(xreplica.stage1)={replica_stage1}
 + v(xreplica.amptail)={replica_amptail}
+* The lane's slice reference copies the bias cell's upper half, so it starts at that half's values
+.nodeset v(vbslice)={bias_vbref} v(xslicereference.fold)={bias_fold} v(xslicereference.foldsource)={bias_foldsource}
++ v(xslicereference.pfoldsource)={bias_pfoldsource} v(xslicereference.pcopysource)={bias_pcopysource}
++ v(xslicereference.folddrain)={bias_folddrain} v(xslicereference.copydrain)={bias_copydrain}
++ v(xslicereference.refsource)={bias_refsource} v(xslicereference.refgate)={bias_refgate}
++ v(xslicereference.copymirror)={bias_copymirror} v(xslicereference.copyamptail)={bias_copyamptail}
++ v(xslicereference.copyampsource)={bias_copyampsource}
 
 * SUPPLY
 * The transients start from the operating point instead of a supply ramp, because the bias loop takes
@@ -93,7 +102,7 @@ Vcalmask1 calmask1 0 {vdd*(floor(maskc/2)-2*floor(maskc/4))}
 Vcalmask0 calmask0 0 {vdd*(floor(maskc/1)-2*floor(maskc/2))}
 
 * DRIVER
-Xdrv vdd 0 vbcs vbref idle mainp mainn postp postn post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 txp txn driver
+Xdrv vdd 0 vbcs vbslice idle mainp mainn postp postn post3 post2 post1 post0 calmask11 calmask10 calmask9 calmask8 calmask7 calmask6 calmask5 calmask4 calmask3 calmask2 calmask1 calmask0 off5 off4 off3 off2 off1 off0 tap5 tap4 tap3 tap2 tap1 tap0 txp txn driver
 
 * PADS AND FAR END
 Cpadp txp 0 150f
