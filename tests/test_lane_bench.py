@@ -13,7 +13,11 @@ BENCH = ROOT / "benches" / "lane.py"
 
 BIAS_PRINTOUT = ("iref_node = 4.000000e-01\nvbcs = 4.300000e-01\nvbref = 4.680000e-01\n"
                  "xbias.amptail = 1.240000e-01\nxbias.common = 2.460000e-01\nxbias.mirror = 2.780000e-01\n"
-                 "xbias.replica = 3.960000e-01\nxbias.stage1 = 3.180000e-01\nxbias.target = 4.000000e-01\n")
+                 "xbias.replica = 3.960000e-01\nxbias.stage1 = 3.180000e-01\nxbias.target = 4.000000e-01\n"
+                 "xbias.fold = 4.070000e-01\nxbias.foldsource = 2.000000e-01\nxbias.pfoldsource = 6.200000e-01\n"
+                 "xbias.pcopysource = 6.200000e-01\nxbias.folddrain = 4.770000e-01\nxbias.copydrain = 4.770000e-01\n"
+                 "xbias.refsource = 3.720000e-01\nxbias.refgate = 4.680000e-01\nxbias.copymirror = 4.490000e-01\n"
+                 "xbias.copyamptail = 2.540000e-01\nxbias.copyampsource = 1.700000e-01\n")
 CODES = {"offset": {"2": 5}, "tap": {"2": -7}, "cmptrim": {"parked": 3}}
 
 
