@@ -142,9 +142,7 @@ def main():
             row.applied.ratio_error_pct[ratio_key(r)] for row in done for r in RATIOS)
         figures["comparator_residual_mv"] = blocks.worst_magnitude(row.applied.comparator_residual_mv for row in done)
     figures.update(modes)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
+    blocks.print_figures(figures)
     if not done:
         log("blocks: every seed ended in FAIL, so no residual, ratio or swing was measured")
     return 0

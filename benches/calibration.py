@@ -49,9 +49,7 @@ def main():
         for line in blocks.table([blocks.Row(SEED, run.params, entry, applied)]):
             log("  " + line)
     log(f"calibration: CPU s of the bench and its runs {blocks.cpu_seconds():.0f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
+    blocks.print_figures(figures)
     return 0
 
 

@@ -33,9 +33,7 @@ def main():
         "d_hold_offset_ps": capture.hold_ps,
         "d_setup_offset_ps": capture.setup_ps,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
+    blocks.print_figures(figures)
     return 0
 
 

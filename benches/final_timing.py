@@ -37,9 +37,7 @@ def main():
         "feed_setup_ps": feed.setup_ps,
         "feed_hold_ps": feed.hold_ps,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_seconds_bench = {blocks.cpu_seconds():.1f}")
+    blocks.print_figures(figures)
     return 0
 
 

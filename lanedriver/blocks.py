@@ -278,6 +278,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def print_figures(figures):
+    """A bench's figures for signoff, then its CPU with every run it waited for."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds_bench = {cpu_seconds():.1f}")
+
+
 def measure_corner(env, netlist, folder):
     """Step responses at ratio 2 with the driver's output admittance, wake time, final-stage duty-cycle
     error and rate-change settling."""

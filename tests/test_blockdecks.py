@@ -637,3 +637,11 @@ def test_failed_bench_deck_stops_the_bench(tmp_path, monkeypatch, script):
     bench_ngspice(tmp_path, monkeypatch, script)
     with pytest.raises(SystemExit, match="ngspice failed"):
         decks.run_bench_deck(tmp_path, "deck.sp", {})
+
+
+def test_a_bench_prints_its_figures_and_then_its_cpu(capsys):
+    blocks.print_figures({"pad_swing_mvppd": 382.0, "calibration_failures": 0})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["pad_swing_mvppd = 382", "calibration_failures = 0"]
+    name, value = lines[2].split(" = ")
+    assert name == "cpu_seconds_bench" and float(value) > 0
