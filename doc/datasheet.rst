@@ -136,9 +136,11 @@ between wclk at the flip-flops and at the logic. The kit's slow Liberty asks und
 and 40 ps of hold of this flip-flop at slews up to 80 ps. The lane bench changes d 320 ps after
 each rising edge of wclk, in the middle of the window.
 
-The d_port bench drives each D pin through a kit inverter so that it crosses vdd/2 at both ends of
-the window, within 1 ps, with the word's complement in between. At ff in the CI run the late
-change came 0.78 ps after the window's end, so hold there was checked 0.78 ps loose. The clock comes from the lane's own
+The d_port bench drives each D pin through a kit inverter so that it crosses vdd/2 1 ps inside
+each end of the window, and every bit changes at both ends of every word (where the next word's bit
+equals the complement held in between, d takes one more change half a word after the edge, away
+from both ends). A change outside the window fails the capture, and d_port_words counts only the
+words whose 16 bits changed within 2 ps inside both ends and were sampled. The clock comes from the lane's own
 cml2cmos, fed by a 640 ps CML clock through 200 ohm and loaded by the 16 flip-flops and 20 fF
 toward the logic. Each QN drives the tree's first CMOS inverter.
 
@@ -231,8 +233,10 @@ low half first. The generator keeps the last 31 bits sent, so a pattern change c
 them, and a history with no one among the selected pattern's newest bits is replaced by ones
 before the next word. hrst_n asserts asynchronously in every domain and is released through two
 registers in each. A watchdog sends a toggle through two wclk registers and back, and while no
-toggle returns for 16 hclk cycles it holds the core and word domains in reset. Losing wclk in any
-state but OFF, WAIT_CLOCK, FAIL and RATE ends in FAIL.
+toggle returns for 16 hclk cycles it holds the core and word domains in reset. Its request leaves
+reset high, so no trip counts before the first toggle is sent, and STATUS shows wclk present after
+four completed round trips. Losing wclk in any state but OFF, WAIT_CLOCK, FAIL and RATE ends in
+FAIL.
 
 hrst_n needs no pulse longer than the flip-flops' own minimum reset pulse, because every domain
 takes it asynchronously and the word and core domains stay in reset until the watchdog has seen
@@ -267,7 +271,8 @@ that the lane's serialiser held at the reset can be lost.
      - Fields (reset value)
    * - 0
      - CTRL
-     - [0] start, writes only, restarts bring-up from any state and is the only way out of FAIL;
+     - [0] start, a write-one pulse that reads 0, restarts bring-up from any state and is the only
+       way out of FAIL (a CTRL write with bit 0 clear never starts a calibration);
        [2:1] ratio 0 to 3 for 1, 1.5, 2, 3 (2); [3] half (0); [4] idle (0); [5] PRBS enable (1);
        [7:6] pattern 0 PRBS7, 1 PRBS15, 2 PRBS31, 3 PRBS7 (0)
    * - 1
@@ -299,7 +304,8 @@ that the lane's serialiser held at the reset can be lost.
      - [15:0] hclk cycles of bias settling before calibration (500)
    * - 9
      - STEP
-     - [19:0] time-out of one calibration step in hclk cycles (10000)
+     - [19:0] time-out of one calibration step in hclk cycles, restarted at every state and ratio
+       change; a time-out ends in FAIL code 5 with the ratio under calibration (10000)
    * - 10
      - CALCOUNT, read only
      - [15:0] calibration passes started since reset
@@ -350,10 +356,16 @@ toward minus infinity. The steps are:
   code is the mean of both swap states over every subset.
 
 A whole calibration takes about 99 us (256 decisions). Idle exit waits WAKE before words are
-valid, and a rate change parks the lane, switches half, waits SETTLE and leaves through WAKE.
-A rate change requested in IDLE or WAKE goes to RATE at once, and RATE returns to IDLE while idle
-is still requested or another change is pending, so the lane never shows valid words at the old
-rate. Neither idle exit nor a rate change starts a calibration, and CALCOUNT shows it.
+valid, and a rate change parks the lane, switches half, waits SETTLE and leaves through WAKE, so
+words are valid SETTLE + WAKE cycles after half switches (4.05 to 4.07 us at the reset values in
+the logic bench). SETTLE must cover the clock path's own settling, because WAKE does not. A rate
+change requested in IDLE or WAKE goes to RATE at once, and RATE returns to IDLE while idle is still
+requested or another change is pending. IDLE goes on to WAKE only once idle is released and half
+equals its requested value, so a second half write during SETTLE keeps the lane parked until the
+second change has settled, and the lane wakes once. The lane never shows valid words at the old
+rate. BIAS_WAIT ends only after BIAS has elapsed and no rate change is parking or settling, so a
+lane started during a rate change calibrates at the new rate. Neither idle exit nor a rate change
+starts a calibration, and CALCOUNT shows it.
 
 Words valid in STATUS follows the core's own report of the word it sends. The core returns its
 pattern, PRBS enable and constant-word setting through two hclk registers, and STATUS shows words
@@ -575,15 +587,21 @@ Model and link budget
 
 The model (model/) reads the parameter file that its bench has just measured. It builds each side
 of the channel from the element values of channel/channel.sp as ABCD matrices with the 150 fF pads
-and the 50 ohm receiver. The lane bench runs a pattern deck at its own seed and codes: a 272-bit
-PRBS7 pattern through the 4:2 stage with the dividers running, the final stage on both ckf edges,
-the driver at the ratio and the sense comparator idle on the pads, into a bench load of 150 fF and
-50 ohm a side. The model fits even-bit and odd-bit pad pulses and an edge term (a pulse on the
-product of each bit with its two neighbours) to that pad waveform by least squares, turns them into
-the driver's Norton current with the driver admittance from an .ac at the pads, and superposes the
-far-end pulses over PRBS7. The half-rate duty error, the pre-driver's data-dependent edges and the
-comparator's load on the pads are so in the model's pulses. Other ratios and half speed still use
-the one-edge steps of the blocks bench.
+and the 50 ohm receiver. The lane bench runs a pattern deck at its own seed and codes: 160 random
+bits (numpy's default_rng(25)) through the 4:2 stage with the dividers running, the final stage on
+both ckf edges, the driver at the ratio and the sense comparator idle on the pads, into a bench load
+of 150 fF and 50 ohm a side. The model fits even-bit and odd-bit pad pulses and an edge term (a
+pulse on the product of each bit with its two neighbours) to that pad waveform by least squares,
+turns them into the driver's Norton current with the driver admittance from an .ac at the pads, and
+superposes the far-end pulses over the lane's PRBS7. The half-rate duty error, the pre-driver's
+data-dependent edges and the comparator's load on the pads are so in the model's pulses.
+
+The fit record is one the lane never sends, so the model is judged on data that it was not fitted
+on. No shift of the lane's PRBS7, or of its inverse, matches it, and the bench refuses a fit record
+that does. PRBS7 would also serve badly as a fit record, because each bit's edge weight in PRBS7
+equals the bit 55 UI later, so a fit on it cannot tell the edge term from the pulses. `make
+random-eye` fits the pattern at every ratio that its table quotes, from the netlist, bias and codes
+of each lane run. Half speed still uses the one-edge steps of the blocks bench.
 
 Two checks run in every lane run. The lane's own pad waveform passed through the model's loaded
 channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.6 %, so the channel
@@ -1519,10 +1537,13 @@ Pair of lanes
 
 tx_pair is two lanes on one clock path. tx_clock holds the input buffer, the prescaler, the rate
 mux with the shared ckf buffer, the three dividers, cml2cmos and the bias cell, which gives the
-clock path its vbcs and both lanes the slice reference vbref. Each lane's tx_data holds its launch
-flip-flops, tree, final stage, driver, DACs and comparator, and a replica loop (bias_replica) that
-gives its pre-drivers their own vbcs from vbref, so a lane leaving idle never kicks the clock
-path's tail bias. tx_lane is tx_clock with one tx_data and no spine, with the ports and rows of the
+clock path its vbcs and both lanes the reference vbref and the current iref. Each lane's tx_data
+holds its launch flip-flops, tree, final stage, driver, DACs and comparator, a replica loop
+(bias_replica) that gives its pre-drivers their own vbcs from vbref, so a lane leaving idle never
+kicks the clock path's tail bias, and its own slice reference (slice_reference, vbslice). That cell
+copies the bias cell's upper half from iref at 0.9 mA, and it feeds the lane's slice tails and trim
+DACs, so one lane's enables never move the other lane's tails. No slice tail hangs on the shared
+vbref, which no lane switches. tx_lane is tx_clock with one tx_data and no spine, with the ports and rows of the
 single lane.
 
 Both lanes see the same divider phase and one wclk, because the dividers are shared, so a rate
@@ -1653,7 +1674,8 @@ The host starts each lane with CTRL.start in its own bank, and both lanes calibr
 through its own comparator. A lane whose calibration fails parks in FAIL with its code in its own
 STATUS, and the other goes on to RUN. Idle is per lane. CTRL.half in bank 0 asks for a rate change
 of both lanes. The request waits while either lane is in WAIT_CLOCK, BIAS_WAIT, CMP_TRIM, OFFSET or
-TAP. Every lane in RUN, IDLE or WAKE is then parked in RATE, half switches, and after SETTLE each
+TAP, and once the lanes are parking it waits only for a lane in CMP_TRIM, OFFSET or TAP, so a
+start written to one lane during the park holds neither lane. Every lane in RUN, IDLE or WAKE is then parked in RATE, half switches, and after SETTLE each
 lane goes to WAKE, or back to IDLE while the host holds it idle. A lane in OFF or FAIL takes no
 part, and no rate change starts a calibration. Lane 1's generator starts from lane 0's PRBS7
 history of 64 bits earlier (0x70be5734), so lane 1 sends what lane 0 sent four words before, and
@@ -1662,8 +1684,14 @@ the aggressor's data is not the victim's.
 The pair bench runs the whole tx_pair deck with lane 0 on mismatch seed 1 and lane 1 on seed 2.
 Each lane's data path carries exactly the devices of the single lane at its own seed, and the
 clock path those of seed 1. Both seeds' blocks are measured and calibrated by pair_ctrl on the
-model at once, and the codes it finds are applied to the transistors. Bits are compared on both
-lanes from word 4 and the eye is taken from word 6, as in the lane bench. Skew is lane 1's mean
+model at once, and the codes it finds are applied to the transistors. The bench sends lane 1 the
+complement of lane 0's PRBS7 four words later, which is no shift of PRBS7, so a crossed d bus or
+pad pair reads inverted on both lanes and fails their bit checks (tests/test_pair_crossed.py on a
+recorded pair run). Bits are compared on both lanes from word 4 and the eye is taken from word 6,
+as in the lane bench. After its compared window lane 0 steps calmask and post as its tap search
+does (one three-slice subset with post off, then every slice with post 0111 1.5 words later) while
+lane 1 goes on sending to word 26, and lane 1's bits and the lowest one-word mean of its slice
+current are taken over the steps. Skew is lane 1's mean
 far-end zero crossing less lane 0's, each crossing taken less its sent bit's index times the UI,
 over whole PRBS7 periods, so each lane's own pattern delay cancels. The crosstalk is the current
 that the aggressor's pad drives through the pad coupling (C dV/dt of its own pad waveform in the

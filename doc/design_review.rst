@@ -376,3 +376,127 @@ The plan's claim that the pair's energy per lane is lower than the single lane's
 by the block currents, and the plan was changed to say that it is measured. The pair bench
 measures 0.867 pJ/bit a lane at tt against the single lane's 0.886 pJ/bit (clean-clone CI run of commit
 93296cf, schematic).
+
+Review of the pair of lanes
+---------------------------
+
+The pair was read as netlists, RTL, benches and model, and its far-end waveforms were sliced and
+folded without the project's code. Each item is listed with the run or case that shows it mended.
+The design runs named below are single-bench `signoff sim` runs at tt on the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Item
+     - Seen
+     - Repair and the run or case that shows it
+   * - Shared slice reference
+     - Both lanes' slice tails hung on one vbref behind 200 fF. A check deck at tt showed lane 0
+       re-enabling six tails dip vbref by 22.5 mV and lane 1's slice current by 14.4 % for about
+       45 bits.
+     - Each tx_data copies its own slice reference from iref (slice_reference, a copy of the bias
+       cell's upper half, about 0.9 mA a lane). The block, pattern, half-speed and duty decks bias
+       the driver from the same cell. In the pair bench lane 0 steps calmask and post as its tap
+       search does after its compared window, while lane 1 goes on sending (rows
+       pair_calibration_*). On the shared reference lane 1 fell from 7.78 to 6.64 mA (14.7 %); on
+       its own reference the lowest one-word mean is 7.90 mA against 7.94 (0.51 %), with 0 errors
+       in 77 bits (design runs on commits 74afb62 and 88bd432).
+   * - Crossed lanes pass
+     - Lane 1 sent lane 0's PRBS7 64 bits later, and a bit check that takes the best latency
+       matched either far end to either lane.
+     - The pair bench sends lane 1 the complement of its PRBS7 four words behind lane 0, which is
+       no shift of PRBS7, so crossed far ends read inverted and fail. tests/test_pair_crossed.py
+       fails the crossed far ends of a recorded pair run (tests/cases/pair_far_ends_tt.txt) and
+       shows that plain PRBS7 on lane 1 would have passed. pair_ctrl's own lane 1 generator still
+       sends lane 0's sequence 64 bits later (Open items in the datasheet).
+   * - Model judged on its own fit
+     - The pattern deck fitted the model's pulses on PRBS7 from state 0x7F, the sequence it was
+       then scored on. At ratio 3 the random-data estimate used the one-edge steps.
+     - The pulses are fitted on 160 seeded random bits (seed 25), which no shift of the lane's
+       PRBS7 matches, and a fit record equal to the lane's sequence is refused
+       (tests/test_patterndeck.py). The model is judged on the lane's PRBS7 as before. `make
+       random-eye` fits the pattern at every ratio it quotes. The one-edge steps read 4.4 mV (8 %)
+       high at ratio 3 at tt against the ratio's own fit (design run on commit 8f81708).
+   * - Clock swings over the whole record
+     - The clock-swing rows took the maximum less the minimum after 2.9 ns, so a drooping clock
+       read its best swing.
+     - Every clock-swing figure of the lane, pair and pair clock-tree benches is the lowest
+       peak-to-peak of one whole period (lanedriver/link.py swing, tests/test_link.py with a clock
+       that droops for three cycles and one whose low level sags).
+   * - A start during a rate change
+     - In pair_ctrl a start written in the cycle after a rate request held the other lane in RATE
+       for about 100 us.
+     - lanes_parked waits only for lanes in CMP_TRIM, OFFSET or TAP, and BIAS_WAIT holds while
+       the lanes are parked. Logic case pair_start_in_rate_park: lane 0 valid 4.05 us after the
+       writes, against 102.02 us on the RTL of commit 3fb5243.
+   * - Rate settling never tested
+     - WAKE outlasted every settle in the bench's model, so a SETTLE of zero passed every case, and
+       no case reached the step time-out. "start clears itself" and the clock-period check could
+       not fail.
+     - rate_settle_longer_than_wake (a model whose clock settles in 3.5 us) and step_time_out
+       (FAIL code 5 after exactly STEP cycles in TAP). Each passes the RTL and fails a copy with
+       the settle count or the time-out removed. bring_up_to_run checks that a CTRL write without
+       start leaves CALCOUNT alone, and every period check counts 16 edges of the controller's own
+       wclk port.
+   * - Word port's loose edges
+     - The d-port bench accepted a 2 ps miss of either sign and printed the planned word count.
+     - d changes 1 ps inside each window end, a change outside the window fails, and d_port_words
+       counts the words whose 16 bits changed within 2 ps inside both ends. Under that count the
+       old stimulus covered 9 of 16 words, so every bit now changes at both ends of every word
+       (tests/test_dport.py).
+   * - Leaving RATE twice
+     - A second rate write during SETTLE unparked the lane for one host cycle, and the watchdog
+       counted a free round trip after reset.
+     - IDLE goes to WAKE only with the rate steady (case second_rate_write_in_settle: idle fell
+       twice on the RTL of commit 3fb5243, once now). The watchdog's request leaves reset high,
+       so clock present takes four real trips (case word_clock_present_after_four_trips: three
+       before).
+   * - CI cost
+     - A loaded clean-clone run took 18109 CPU s and 61 minutes, and only three benches printed
+       their CPU.
+     - Every bench prints cpu_seconds_bench, the tests print theirs, and CI prints a table of
+       every run and fault rerun (lanedriver/cputable.py). The cuts and the run pinned to two
+       cores are in the next section.
+   * - Energy in the slow stages; clock swing against the latch's need
+     - The 16:8 stage draws more than the final stage, and no bench finds the ckf swing at which
+       the final stage fails.
+     - Not mended here. Both belong to the rescaling of currents by rate, which comes next.
+
+Review of the plan for energy, swing settings and the sign-off's cost
+---------------------------------------------------------------------
+
+The plan's section on energy, swing settings and the sign-off's cost was reviewed by reading.
+This work covers the items on the sign-off's cost, the doubled-load rows and the slice reference
+for each lane. The current table and the DAC references at each swing setting stay with the
+energy and swing work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 30 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Doubled loads at ss alone and long benches first would save only about 2000 of 18109 CPU s
+     - CI cannot land from 2 cores
+     - Every bench, fault rerun and the tests print their CPU. The lane deck is 20 words (392.7
+       bit periods, 270 bits compared), the flow's global router leaves M2 and M3 more room (696
+       violations after the router's first pass against 867), the route fault stops after the
+       first pass, the pattern fit is 160 bits, the logic bench's mode cases share one bring-up,
+       and the pair's rows come first among the project's
+     - The CI run pinned to two cores (datasheet, Sign-off CPU)
+   * - energy_wire2 and the gating doubled-load final-stage rows had no run once the lane ran at
+       doubled loads at ss alone
+     - A row that cannot run fails
+     - final_setup_wire2 and final_hold_wire2 come from the final_timing bench (clock path, 4:2
+       stage and final stage into its pre-drivers with the lane's clock loads) at every corner;
+       the doubled-load stretch rows of the lane hold at ss; the doubled-load energy at tt goes to
+       `make wire-loads`
+     - The CI run, final_timing at tt, ss and ff; at tt with wire loads x1 it gives 53.2 / 26.0 ps
+       against the lane's 52.6 / 25.2 ps
+   * - With one vbref per pair, a write to one lane's swing would move the other's tails
+     - Wrong swing and trims on the lane that sends
+     - Each lane's own slice reference from iref in tx_data
+     - Pair case of lane 0's enable steps (rows pair_calibration_*)

@@ -36,6 +36,19 @@ SLICE_REFERENCE_NODES = ("fold", "foldsource", "pfoldsource", "pcopysource", "fo
 # Every deck biased as the lane carries the lane's own slice reference, and its driver takes vbslice
 SLICE_REFERENCE = "Xslicereference vdd 0 {iref} vbslice slice_reference"
 
+# Clock input nodes that start at the centre tap's divider, 6/7 of vdd
+CLOCK_INPUT_NODES = ("centre", "inp", "inn")
+
+
+def clock_input_start(instance):
+    """.ic card of the clock input's centre tap and inputs in a clk_in instance (such as xlane.xclock.xclkin).
+
+    From 0 V the centre tap's 500 fF take about 3 ns to charge at ss, and the prescaler clock read
+    244 mV a side over its first periods after the first word, against about 300 mV once settled.
+    """
+    return ".ic " + " ".join(f"v({instance}.{node})={{vdd*6/7}}" for node in CLOCK_INPUT_NODES)
+
+
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)
 POST_CODES = {1.0: "0000", 1.5: "0011", 2.0: "0111", 3.0: "1111"}
 
@@ -250,6 +263,7 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
     # far end by at most 0.05 mV at tt, ss and ff. The 2 ps step stays, because a 3 ps cap moved it by 1 mV.
     lines += [
         ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in setup.bias_start.items()),
+        clock_input_start("xlane.xclock.xclkin"),
         ".options klu abstol=1e-7 vntol=1e-4",
         ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS)
         + " " + " ".join(f"v({n}p) v({n}n)" for n in FINAL_INPUTS),

@@ -304,6 +304,7 @@ def deck(setup, header, cells, nets, waveform_file="pair.txt"):
              "i(Vdd)", "i(Vrx)", "v(wclk)"] + expressions[9:] + tail_currents(1)
     # Tolerances and step as the lane deck's
     lines += [".ic " + " ".join(f"v({name})={value:.6g}" for name, value in setup.bias_start.items()),
+              lanedeck.clock_input_start("xpair.xclock.xclkin"),
               ".options klu abstol=1e-7 vntol=1e-4",
               ".save " + " ".join(dict.fromkeys(saved)),
               f".tran {setup.lane(0).step:.3e} {setup.stop:.4e} uic",
