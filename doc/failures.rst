@@ -260,6 +260,16 @@ Clock input short on the sine bench clock
    272 mV at the prescaler and 288 mV at ckf at every corner and crossing, with 0.16 mA less in
    clk_in at tt.
 
+Prescaler clock read over its start-up
+   Once the clock-swing rows took the lowest whole period instead of the whole record, the lane
+   run at ss in the clean-clone CI run of commit 7ceef79 read 244 mV a side at the prescaler
+   against the row's 250 mV, while the whole record had read 321 mV. The swing rose period by
+   period from 244 to about 300 mV over the first 3 ns after the first word, because the lane and
+   pair decks started clk_in's centre tap at 0 V, and its 500 fF charge through the 1.7 kohm
+   divider in about 1.1 ns a time constant at ss. The pattern and half-speed decks already
+   started it at the divider's 6/7 of vdd. The lane and pair decks now do too, so the rows read
+   the running clock.
+
 Sense comparator
 ----------------
 

@@ -53,11 +53,11 @@ def _common(header, netlist, bias_start, vdd):
               "Xratemux vdd 0 vbcsclock cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
               "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout",
               "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_fanout", ""]
-    # The input's centre tap starts at its divider's 6/7 of vdd, because from 0 V its 500 fF take
-    # 2.5 ns to charge and the prescaler runs free until then
+    # The clock input and its pads start where they run, because from 0 V the prescaler runs free
+    # for about 2.5 ns and then settles for several more
     start = lanedeck.part_start(bias_start)
-    start.update({f"xclkin.{net}": vdd * 6 / 7 for net in ("centre", "inp", "inn")})
-    return lines, ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items())
+    return lines, "\n".join([".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items()),
+                             lanedeck.clock_input_start("xclkin")])
 
 
 def clock_deck(header, netlist, bias_start, vdd, waveform):

@@ -40,13 +40,17 @@ SLICE_REFERENCE = "Xslicereference vdd 0 {iref} vbslice slice_reference"
 CLOCK_INPUT_NODES = ("centre", "inp", "inn")
 
 
-def clock_input_start(instance):
-    """.ic card of the clock input's centre tap and inputs in a clk_in instance (such as xlane.xclock.xclkin).
+def clock_input_start(instance, pads=("ckp_pad", "ckn_pad")):
+    """.ic card of the bench clock's pads at the source's mid level, and of the centre tap and inputs
+    of a clk_in instance (such as xlane.xclock.xclkin) at the tap's divider.
 
-    From 0 V the centre tap's 500 fF take about 3 ns to charge at ss, and the prescaler clock read
-    244 mV a side over its first periods after the first word, against about 300 mV once settled.
+    The 1 pF coupling capacitors then start at their running voltage. From 0 V they and the centre
+    tap's 500 fF settled through the 1.7 kohm divider with a time constant of about 5 ns at ss, and
+    the prescaler clock rose from 244 to 300 mV a side over the run.
     """
-    return ".ic " + " ".join(f"v({instance}.{node})={{vdd*6/7}}" for node in CLOCK_INPUT_NODES)
+    middle = benchclock.OPEN_CIRCUIT_PP / 2
+    return ".ic " + " ".join([f"v({pad})={middle:g}" for pad in pads]
+                             + [f"v({instance}.{node})={{vdd*6/7}}" for node in CLOCK_INPUT_NODES])
 
 
 # RATIO SETTINGS (post slice enables, slice 12 down to 9)

@@ -218,5 +218,5 @@ def test_deck_keeps_the_2_ps_step_and_prints_its_cost():
 def test_the_clock_input_starts_at_its_centre_tap():
     text = lanedeck.deck(lanedeck.LaneSetup(bias_start=lanedeck.bias_start(PRINTOUT)), "header.spice", "cells.spice")
     card = next(line for line in text.splitlines() if "xclkin" in line)
-    assert card == (".ic v(xlane.xclock.xclkin.centre)={vdd*6/7} v(xlane.xclock.xclkin.inp)={vdd*6/7} "
-                    "v(xlane.xclock.xclkin.inn)={vdd*6/7}")
+    assert card == (".ic v(ckp_pad)=0.2 v(ckn_pad)=0.2 v(xlane.xclock.xclkin.centre)={vdd*6/7} "
+                    "v(xlane.xclock.xclkin.inp)={vdd*6/7} v(xlane.xclock.xclkin.inn)={vdd*6/7}")
