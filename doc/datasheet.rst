@@ -144,7 +144,7 @@ words whose 16 bits changed within 2 ps inside both ends and were sampled. The c
 cml2cmos, fed by a 640 ps CML clock through 200 ohm and loaded by the 16 flip-flops and 20 fF
 toward the logic. Each QN drives the tree's first CMOS inverter.
 
-.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit e28b6a1 (schematic, no mismatch)
+.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit c9ee362 (schematic, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -152,17 +152,17 @@ toward the logic. Each QN drives the tree's first CMOS inverter.
      - ss
      - ff
      - Row
-   * - Words checked / bits captured wrong
+   * - Words sampled at both ends / bits captured wrong
      - 16 / 0
      - 16 / 0
      - 16 / 0
      - at least 16 / 0
-   * - D change after the wclk edge / arrival before the next (ps)
-     - 39.95 / 59.85
-     - 39.73 / 60.03
-     - 40.78 / 59.04
-     -
-   * - Same with the wire loads doubled (wire-load run on commit f06dcae, bits wrong 0)
+   * - Latest D change after the wclk edge / earliest arrival before the next (ps)
+     - 38.90 / 59.00
+     - 38.77 / 58.96
+     - 39.14 / 58.77
+     - within 40 / 60
+   * - The earlier bench, whose ends could miss by 2 ps either way, with the wire loads doubled (wire-load run on commit f06dcae, bits wrong 0)
      - 39.95 / 60.03
      - 39.74 / 59.99
      - 39.87 / 59.95
@@ -393,31 +393,34 @@ of Word interface. The report step times d against the SDC's own window and woul
 loosened one, so the flow bench first reads the SDC and stops unless every bit of d carries exactly
 the output delays that follow from the d_port bench's window and the 20 ps of skew.
 
-.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit 93296cf (routed layout with extracted parasitics)
+.. list-table:: Routed controller, flow bench of the clean-clone CI run of commit c9ee362 (routed layout with extracted parasitics)
    :header-rows: 1
 
    * - Figure
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.0730
-     - 0.3690
+     - 0.0716
+     - 0.3683
    * - Worst hold slack (ns)
-     - 0.0548
-     - 0.0231
+     - 0.0546
+     - 0.0234
    * - d port setup / hold slack, worst of both corners (ns)
-     - 0.3432 / 0.0278
+     - 0.3402 / 0.0289
      -
 
-The routed block has 4151 cells in 525.7 um2 of standard-cell area, and detailed routing ends
-with no violation. Its registers are all the kit's asynchronous set/reset flip-flop, because every
+The routed block has 4121 cells in 522.3 um2 of standard-cell area, and detailed routing ends
+with no violation. The global router's capacity on M2 and M3 is cut by 0.6 and 0.45 (flow/fastroute.tcl,
+against the kit's 0.25 on every layer), because the first detailed-route pass left most of its
+violations on M2 beside the cells' pins while M4 and M5 stayed almost empty. The router's first
+pass then leaves 696 violations in place of 867, and it clears them in the same four passes with
+about a fifth less CPU (design runs on commits 3fb5243 and 227ccc6). Its registers are all the kit's asynchronous set/reset flip-flop, because every
 domain resets asynchronously. The split into a shared part and a lane part halved the setup slack
 from 0.148 ns (commit e28b6a1): the cclk register's output also carries the 32:16 stages' selects
 and enables, and the buffers that those loads need now sit ahead of the cclk tree's first inverter.
-In the CI run the flow took 8.3 minutes on its 4 threads, 5.2 of them in detailed routing, on cores
-shared with other runs. pair_ctrl goes through the same script with flow/pair_config.mk (`make
-pair-flow`, doc/results/pair_ctrl_flow.txt) to 7352 cells in 936.0 um2, with 0.0971 ns of setup
-and 0.0219 ns of hold slack and no violation. The CI flow bench signs off lane_ctrl.
+In the CI run the flow bench took 619 CPU seconds. pair_ctrl goes through the same script with flow/pair_config.mk (`make
+pair-flow` on commit 5c86d3f, doc/results/pair_ctrl_flow.txt) to 7359 cells in 937.7 um2, with 0.0849 ns of setup
+and 0.0216 ns of hold slack and no violation. The CI flow bench signs off lane_ctrl.
 
 .. image:: plots/layout.png
    :width: 50%
@@ -608,7 +611,7 @@ channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.
 half of the model is exact to that level. The model's whole eye against the transistors' is held to
 20 % by the specification's row and to 10 % by the project's row model_agreement_tight.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit e28b6a1
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit c9ee362
    :header-rows: 1
 
    * - Figure
@@ -616,38 +619,66 @@ half of the model is exact to that level. The model's whole eye against the tran
      - ss
      - ff
    * - Transistor eye height (mV), schematic
-     - 58.6
-     - 50.4
-     - 59.6
+     - 61.2
+     - 51.3
+     - 63.4
    * - Model eye height (mV), model
-     - 58.3
-     - 49.1
-     - 59.8
+     - 61.0
+     - 51.2
+     - 63.5
    * - Height error against the transistors (%)
-     - 0.5
-     - 2.6
-     - 0.4
+     - 0.35
+     - 0.18
+     - 0.15
    * - Transistor eye width (UI), schematic
      - 0.786
-     - 0.735
-     - 0.815
+     - 0.728
+     - 0.816
    * - Model eye width (UI), model
      - 0.783
-     - 0.723
+     - 0.727
      - 0.815
-   * - Pad-pattern misfit (mV rms), model
-     - 1.94
-     - 1.74
-     - 1.86
+   * - Pad-pattern misfit on the fit record (mV rms), model
+     - 1.79
+     - 1.38
+     - 1.72
    * - Driver output resistance and capacitance a side, .ac at the pads
-     - 49.7 ohm, 127 fF
-     - 54.6 ohm, 130 fF
-     - 43.0 ohm, 125 fF
+     - 49.4 ohm, 128 fF
+     - 54.3 ohm, 131 fF
+     - 42.9 ohm, 126 fF
 
-With doubled wire loads the error is 0.5, 2.9 and 0.4 %. The misfit is what the linear pulses
-and edge term leave of the pad waveform, mostly at the edges. At ss it was 6.63 mV rms in the CI
-run of commit 3128d6d, and the rate mux's select drivers (Clock path) are the only circuit change
-between the two runs.
+With doubled wire loads at ss the error is 0.34 %. The misfit is what the
+linear pulses and edge term leave of the fit record's pad waveform, mostly at the edges.
+
+The error on a sequence that the model was not fitted on came in two steps. The fit on random bits
+alone raised it, and starting the pattern deck and the lane deck with their clock inputs settled
+brought it down, because both decks had carried a clock-input start-up of several nanoseconds that
+was not alike in the two.
+
+.. list-table:: Model eye error against the transistors (%), ratio 2, seed 1
+   :header-rows: 1
+
+   * - Fit record and run
+     - tt
+     - ss
+     - ff
+   * - PRBS7 from 0x7F, the sequence judged (CI run of commit 93296cf, shared slice reference)
+     - 0.35
+     - 2.3
+     - 0.44
+   * - 160 random bits, clock inputs from 0 V (CI run of commit 7ceef79 pinned to two cores)
+     - 2.00
+     - 4.57
+     - 0.62
+   * - 160 random bits, clock inputs started settled (CI run of commit c9ee362)
+     - 0.35
+     - 0.18
+     - 0.15
+
+On one lane deck at tt (design runs on commit 3fb5243, before the slice reference and the settled
+starts) the old fit gave 0.35 % and the random-bit fit 1.93 %. At ratio 3 the one-edge steps read
+the random-data eye 4.4 mV (8 %) above the ratio's own pattern fit at tt (design run on commit
+8f81708), so `make random-eye` now fits each ratio's own pattern.
 
 The link budget takes the model's eye and subtracts the stated noise and jitter at a bit error
 rate of 1e-12. The error rate it gives is an estimate under these assumptions, and a lane run of
@@ -1076,11 +1107,15 @@ Lane figures
 
 The lane bench runs the whole transistor lane at ratio 2 with PRBS7 words, through the 150 fF
 transmit pads and the channel into the 50 ohm bench receiver. Every device carries the mismatch of
-seed 1, and the trims hold the codes that lane_ctrl found on the model of that seed. Bits are
-compared from word 4 after the first word-clock edge (301 bits). The eye is taken from word 6
-(270 bits), because over the first nanosecond the far end still carries the level held before the
-first word through the channel's slowest skin branch. The figures below are from the clean-clone
-CI run of commit e28b6a1.
+seed 1, and the trims hold the codes that lane_ctrl found on the model of that seed. The run is 20
+words long and ends one word period after the last, 392.7 bit periods in all. Bits are compared from
+word 4 after the first word-clock edge (270 bits). The eye is taken from word 6 (238 bits, more than
+a PRBS7 period), because over the first nanosecond the far end still carries the level held before
+the first word through the channel's slowest skin branch. At tt the far end at word 4's edge carries
+about stream bit 50, so 20 words are the fewest that compare 254 bits with a margin for the
+corners' latency. The bench clock's pads and the clock input's centre tap start at their running
+levels, so the clock swings are those of the running lane. The figures below are from the
+clean-clone CI run of commit c9ee362.
 
 .. list-table::
    :header-rows: 1
@@ -1093,76 +1128,74 @@ CI run of commit e28b6a1.
    * - Codes offset, tap, comparator trim
      - 3, 2, -8
      - 2, 1, -9
-     - 3, 3, -6
+     - 3, 2, -5
      -
    * - Bit errors / bits compared
-     - 0 / 301
-     - 0 / 301
-     - 0 / 301
+     - 0 / 270
+     - 0 / 270
+     - 0 / 270
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 58.6
-     - 50.4
-     - 59.6
+     - 61.2
+     - 51.3
+     - 63.4
      - at least 40
    * - Far-end eye width (UI)
      - 0.786
-     - 0.735
-     - 0.815
+     - 0.728
+     - 0.816
      - at least 0.45
    * - Energy (pJ/bit)
-     - 0.871
-     - 0.690
-     - 1.111
+     - 0.922
+     - 0.734
+     - 1.172
      - at most 1.8 at tt (1.2 stretch)
    * - Model eye height (mV) and its error against the transistors (%)
-     - 58.3, 0.5
-     - 49.1, 2.6
-     - 59.8, 0.4
+     - 61.0, 0.35
+     - 51.2, 0.18
+     - 63.5, 0.15
      - error at most 20 (10 in the project's row)
    * - The lane's own pads through the model's channel: eye (mV) and error (%)
-     - 58.8, 0.3
-     - 50.7, 0.6
-     - 59.9, 0.4
+     - 61.4, 0.31
+     - 51.6, 0.57
+     - 63.6, 0.41
      -
-   * - Clock swing at the final stage and first divider (mV a side)
-     - 318.6
-     - 288.3
-     - 337.8
+   * - Clock swing at the final stage and first divider, lowest period (mV a side)
+     - 309.6
+     - 277.8
+     - 330.1
      - at least 250
-   * - Clock swing at the prescaler (mV a side)
-     - 344.4
-     - 321.0
-     - 365.7
+   * - Clock swing at the prescaler, lowest period (mV a side)
+     - 321.2
+     - 287.0
+     - 346.9
      - at least 250
-   * - CPU seconds of the lane deck, and a simulated bit (425 bit periods)
-     - 461, 1.085
-     - 452, 1.065
-     - 494, 1.162
+   * - Final-stage setup / hold (ps)
+     - 53.4 / 25.4
+     - 47.8 / 30.0
+     - 57.4 / 21.6
+     - at least 8
+   * - CPU seconds of the lane deck, and a simulated bit period
+     - 208, 0.530
+     - 207, 0.528
+     - 268, 0.684
      -
 
-The eye at ss had fallen to 32.3 mV with the junction areas, because the final stage's mux passed
-part of the next bit through its RVT clock switches. With SRAM clock switches over a shared tail
-resistor it is back at 50.4 mV (doc/failures.rst, Final-stage mux and latches pass the next bit).
-The energy at ss is 0.690 pJ/bit and at ff 1.111 pJ/bit, printed but not held by a row.
+The energy at ss and ff is printed but not held by a row. It rose from 0.886 to 0.922 pJ/bit at tt
+with each lane's own slice reference, which draws about 0.9 mA (Pair of lanes).
 
 The lane deck runs with KLU, a 2 ps largest step and loosened current and voltage tolerances
 (abstol 1e-7, vntol 1e-4), which move the far end by at most 0.05 mV against the default
-tolerances at tt, ss and ff and save 6 to 14 % of the Newton iterations (design runs in
-build/cost/). The sine bench clock sets no breakpoints, and the lane takes 0.92 to 1.06 CPU s a
-simulated bit over the six lane runs of the clean-clone CI run of commit 457cb26, which ran alone
-and whose figures are those of the run of commit e28b6a1, against 1.65 before both changes. That
-run took 2.69 CPU hours and 24.0 minutes in all. CPU seconds on a shared machine move by up to 25 %
-with its load, and the run of commit e28b6a1, which shared the cores with a wire-load run, took
-1.06 to 1.17 CPU s a bit.
+tolerances at tt, ss and ff. The sine bench clock sets no breakpoints. Before the lane deck runs,
+the bench measures seed 1's blocks, calibrates on the model in Icarus, starts every node of the bias
+cell, the replica loop and the lane's slice reference at the corner's operating point, and runs the
+model's pattern deck at the lane's codes. The whole lane bench took 323, 315 and 466 CPU seconds at
+tt, ss and ff in this run (Sign-off CPU).
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
-not counted. Before the lane deck runs, the bench measures seed 1's blocks (about 3 CPU minutes),
-calibrates on the model in Icarus, starts every node of the bias cell at the corner's operating
-point and runs the model's pattern deck at the lane's codes (about 2 CPU minutes). The eye, model
-eye and training plots at tt in doc/plots come from the tt lane run of the clean-clone CI run of
-commit e28b6a1.
+not counted. The eye, model eye and training plots at tt in doc/plots come from the tt lane run of
+the clean-clone CI run of commit c9ee362.
 
 Half speed
 ----------
@@ -1392,7 +1425,18 @@ Doubled wire loads
 ------------------
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
-this kit's layout step. The wire-load run (doc/results/wire_loads.txt) ran the lane, blocks,
+this kit's layout step. In CI the lane runs with doubled loads at ss, where the specification puts
+its rows. In the clean-clone CI run of commit c9ee362 it gave no errors in 270 bits, an eye of
+51.1 mV and 0.727 UI (against 51.3 mV and 0.728 UI with the loads as estimated), a
+model error of 0.34 % and a final-stage clock of 277.2 mV a side. The final-stage
+margins with doubled loads gate at every corner, and they come from the final_timing bench: the
+clock path, the 4:2 stage and the final stage into its pre-drivers with the lane's clock loads, no
+mismatch. It gave 52.7 / 26.6, 46.9 / 31.7 and 56.9 / 22.5 ps of setup / hold at tt, ss and ff in that run.
+At tt with the loads as estimated it gives 53.2 / 26.0 ps against the lane run's 52.6 / 25.2 ps on
+the same circuits (design runs on commit 3fb5243), so it stands in for the lane there.
+
+The tables below are from the earlier wire-load run, on circuits without each lane's own slice
+reference. The wire-load run (doc/results/wire_loads.txt) ran the lane, blocks,
 calibration and word-port benches at both loads, tt, ss and ff, on commit f06dcae, whose circuits
 are those of the CI run of commit e28b6a1. The lane and blocks benches at tt and ss ran as one
 `signoff sim`, and ff and the two other benches as three more, because the first try's ff runs
@@ -1700,7 +1744,45 @@ pad and the model's loaded channel), carried to the far end by the model's chann
 peak to peak at the far end. Energy per bit per lane is the pair's supply power, vdd and both
 far-end terminations, over 50 Gb/s.
 
-.. list-table:: Pair of lanes, ratio 2, 25 Gb/s a lane, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel). tt from the clean-clone CI run of commit 93296cf, the rest from `make pair` on commit 68a070b (doc/results/pair.txt)
+.. list-table:: The pair at tt on each lane's own slice reference, ratio 2, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel), clean-clone CI run of commit c9ee362
+   :header-rows: 1
+
+   * - Figure
+     - Lane 0
+     - Lane 1
+   * - Bit errors / bits compared
+     - 0 / 270
+     - 0 / 349
+   * - Far-end eye (mV, UI)
+     - 63.4, 0.801
+     - 62.7, 0.790
+   * - ckf at the final stage, lowest period (mV a side)
+     - 316.7
+     - 318.8
+   * - While lane 0 steps its enables: bit errors / bits, slice current before and lowest (mA), dip (%)
+     - 
+     - 0 / 77, 7.94 and 7.90, 0.51
+   * - Far-end crosstalk, peak to peak (mV)
+     - 0.38
+     - 0.38
+   * - Skew, lane 1 less lane 0 (ps)
+     - -0.33
+     - 
+   * - Energy per bit per lane (pJ/bit)
+     - 0.900
+     - 
+   * - Pair deck CPU (s)
+     - 585
+     - 
+
+On the shared slice reference (design run on commit 74afb62) lane 1's slice current fell from 7.78
+to 6.64 mA (14.7 %) while lane 0 stepped its enables, and it was still 7.02 mA a word later. The dip
+on each lane's own reference, 0.51 %, is what lane 1's own data leaves in a one-word mean (0.53 %
+with no steps at all). The skew moved from 0.00 to -0.33 ps because each lane's slice reference now
+carries its own lane's mismatch. The table below is the earlier record, on the shared slice
+reference.
+
+.. list-table:: Pair of lanes, ratio 2, 25 Gb/s a lane, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel), shared slice reference. tt from the clean-clone CI run of commit 93296cf, the rest from `make pair` on commit 68a070b (doc/results/pair.txt)
    :header-rows: 1
 
    * - Figure
@@ -1789,6 +1871,12 @@ single-period ckf swing at its final stage after the wake is 280.9 mV a side. Th
 dips 0.10 mV while lane 0's own vbcs dips 15.2 mV, so the lane that wakes kicks only its own
 pre-driver bias.
 
+
+In the clean-clone CI run of commit c9ee362, with every swing over its lowest whole period, the pair
+clock tree gave a lowest lane final-stage clock of 317.3, 276.7, 338.8 mV a side at tt, ss and ff, a
+lowest lane 4:2 clock of 326.7, 301.5, 344.4 mV, a shared ckf of 322.3, 275.2, 346.4 mV and a final-
+stage hold of at least 20.0 ps. The table below is the earlier record, whose swings took the whole
+record after 2.6 ns.
 
 .. list-table:: Pair clock tree (pair_clock, schematic, lane 0 seed 1, lane 1 seed 2). tt, ss and ff from the clean-clone CI run of commit 93296cf, the crossings from `make crossed` on commit 68a070b (doc/results/crossed_corners.txt), the doubled wire loads from design runs on the circuits of commit 020ce95
    :header-rows: 1
@@ -1905,17 +1993,105 @@ We aim at a lane-to-lane skew under 0.1 UI over the corners run. No row gates sk
 The link budget takes the measured crosstalk as a loss of eye height and prints the skew beside
 it (Model and link budget).
 
+Sign-off CPU
+------------
+
+The whole sign-off must land from a 2-core machine inside CI's 120 minutes, so we hold its CPU time
+under 9000 s. Every bench prints cpu_seconds_bench, its own CPU and that of every run it waited
+for, and the tests print theirs. CI prints the table below after the sign-off run, from the run's
+own logs (lanedriver/cputable.py). The clean-clone run of commit c9ee362, pinned to two cores with
+`taskset -c 0,1 bash .ci/run` and an empty HOME, ended with this line:
+
+``CI CPU time: 5249 s (user 5155 s, system 93 s), wall 2708 s``
+
+That is 1.46 CPU hours and 45.1 minutes. The figures come from the CI run's bench logs, and the
+tests ran beside the sign-off.
+
+.. list-table:: CPU seconds by bench, clean-clone CI run pinned to two cores (commit c9ee362)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s
+   * - lane
+     - ff 466, ss 315, ss x2 355, tt 323
+     - 1459
+   * - blocks
+     - ff 513, ss 352, tt 371
+     - 1236
+   * - pair
+     - tt 623
+     - 623
+   * - flow
+     - tt 619
+     - 619
+   * - fault reruns of flow
+     - tt 346
+     - 346
+   * - fault reruns of calibration
+     - ff 32, ss 35, tt 34, ff 50, ss 28, tt 27
+     - 206
+   * - calibration
+     - ff 54, ss 34, tt 42
+     - 130
+   * - d_port
+     - ff 38, ss 39, tt 43
+     - 120
+   * - final_timing
+     - ff x2 40, ss x2 38, tt x2 37
+     - 115
+   * - fault reruns of pair_clock
+     - ff 31, ss 29, tt 31
+     - 91
+   * - pair_clock
+     - ff 28, ss 28, tt 29
+     - 84
+   * - logic
+     - tt 64
+     - 64
+   * - fault reruns of logic
+     - tt 63
+     - 63
+   * - tests
+     - 
+     - 66
+   * - total
+     - 
+     - 5222
+
+The loaded 8-core clean-clone run of commit a4d6c76 took 18109 CPU s. By its own logs the flow took
+about 1840 s and its fault's rerun about 1760 s, the blocks bench 3758 s, the six lane decks 3833 s
+plus about 300 s of measurements before each, the pair 1005 s, d_port 464 s, calibration 362 s and
+its faults' reruns 655 s, and pair_clock 270 s with its fault 253 s. CPU seconds grow with the
+machine's load, so those figures read high against a run on two quiet cores. The cuts were these:
+
+- The lane runs with doubled wire loads at ss alone. The final-stage margins at doubled loads come
+  from the final_timing bench at every corner, and `make wire-loads` records the lane at tt and ff.
+- The lane deck is 20 words in place of 22, and the pattern fit 160 bits in place of 272.
+- The flow's global router leaves M2 and M3 more room, so the detailed router starts from 696
+  violations in place of 867, and the route fault stops the router after its first pass.
+- The logic bench's mode cases share one bring-up, and the blocks bench takes its workers from the
+  process's affinity, so on two cores it runs one seed group at a time.
+- The pair's rows stand first among the project's, so the longest single run starts right after
+  the specification's lane, blocks, logic and flow runs.
+
+An earlier pinned run of commit 7ceef79 took 6060 CPU s and 51.9 minutes, with the lane decks
+started from a cold clock input (Lane figures). Its lane runs took 2260 CPU s against 1459 here.
+
 Open items
 ----------
 
-signoff/pending holds two items. The clean-clone CI run of commit 93296cf, with the pair bench and
-the pair clock-tree bench, took 10480 CPU seconds (2.91 hours) and 40.7 minutes on 8 cores, against
-the 2.5 hours aimed at for a 2-core machine and the 30 minutes aimed at on 8 cores. It is within 3 %
-of the 3-hour limit. The pair bench started 20 minutes into the run, after the lane and blocks runs,
-and took 13 minutes. At FF, 125 C and 0.735 V with passives 15 % low a slice half
-draws 3.2 % over its share of 8 mA in bias_tb, against the 3 % that the crossed-corner judge allows
+signoff/pending holds one item. At FF, 125 C and 0.735 V with passives 15 % low a slice half draws
+3.2 % over its share of 8 mA in bias_tb, against the 3 % that the crossed-corner judge allows
 (Crossed corners). No crossing covers that point, and no lane row moves with it. The ratio error
-after trim at ss is 2.07 % in the clean-clone CI run of commit 93296cf, against the 2 % aimed at
+after trim at ss is 2.16 % in the clean-clone CI run of commit c9ee362, against the 2 % aimed at
 (its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst gives the cause. The bias
 reference's slow settling after an enable change stays an open note in doc/failures.rst and moves
 no row past its limit.
+
+These records were not made again on the circuits of commit c9ee362, which carry each lane's own
+slice reference and settled clock-input starts: `make wire-loads` (doc/results/wire_loads.txt),
+`make pair` (doc/results/pair.txt), `make crossed`, `make offset-duty`, the reset and rate sweeps
+and `make lane-ratio`. Each names the commit it ran on. pair_ctrl's own lane 1 generator still sends
+lane 0's PRBS7 64 bits later, while the pair bench sends lane 1 the complement, so a far-end checker
+that takes the best latency could not tell the lanes apart on silicon.

@@ -401,7 +401,7 @@ The design runs named below are single-bench `signoff sim` runs at tt on the com
        search does after its compared window, while lane 1 goes on sending (rows
        pair_calibration_*). On the shared reference lane 1 fell from 7.78 to 6.64 mA (14.7 %); on
        its own reference the lowest one-word mean is 7.90 mA against 7.94 (0.51 %), with 0 errors
-       in 77 bits (design runs on commits 74afb62 and 88bd432).
+       in 77 bits (design run on commit 74afb62, and the clean-clone CI run of commit c9ee362).
    * - Crossed lanes pass
      - Lane 1 sent lane 0's PRBS7 64 bits later, and a bit check that takes the best latency
        matched either far end to either lane.
@@ -423,7 +423,11 @@ The design runs named below are single-bench `signoff sim` runs at tt on the com
        read its best swing.
      - Every clock-swing figure of the lane, pair and pair clock-tree benches is the lowest
        peak-to-peak of one whole period (lanedriver/link.py swing, tests/test_link.py with a clock
-       that droops for three cycles and one whose low level sags).
+       that droops for three cycles and one whose low level sags). The new measure showed the
+       prescaler clock at ss rising from 244 mV a side after the first word, a start-up of the bench
+       clock's coupling capacitors from 0 V. The lane, pair, pattern and half-speed decks now start
+       them at their running levels, and the CI run of commit c9ee362 gives 287 mV there
+       (doc/failures.rst, Prescaler clock read over its start-up).
    * - A start during a rate change
      - In pair_ctrl a start written in the cycle after a rate request held the other lane in RATE
        for about 100 us.
@@ -486,7 +490,7 @@ energy and swing work.
        violations after the router's first pass against 867), the route fault stops after the
        first pass, the pattern fit is 160 bits, the logic bench's mode cases share one bring-up,
        and the pair's rows come first among the project's
-     - The CI run pinned to two cores (datasheet, Sign-off CPU)
+     - The clean-clone CI run of commit c9ee362 pinned to two cores: 5249 CPU s and 45.1 minutes (datasheet, Sign-off CPU)
    * - energy_wire2 and the gating doubled-load final-stage rows had no run once the lane ran at
        doubled loads at ss alone
      - A row that cannot run fails
@@ -494,8 +498,8 @@ energy and swing work.
        stage and final stage into its pre-drivers with the lane's clock loads) at every corner;
        the doubled-load stretch rows of the lane hold at ss; the doubled-load energy at tt goes to
        `make wire-loads`
-     - The CI run, final_timing at tt, ss and ff; at tt with wire loads x1 it gives 53.2 / 26.0 ps
-       against the lane's 52.6 / 25.2 ps
+     - The clean-clone CI run of commit c9ee362 runs every row; final_timing at tt with wire loads
+       x1 gives 53.2 / 26.0 ps against the lane's 52.6 / 25.2 ps (design runs on commit 3fb5243)
    * - With one vbref per pair, a write to one lane's swing would move the other's tails
      - Wrong swing and trims on the lane that sends
      - Each lane's own slice reference from iref in tx_data
