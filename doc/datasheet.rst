@@ -777,55 +777,13 @@ writes every ratio, pattern and corner to doc/results/random_data_eye.txt).
   is below 1 mV.
 - Height is the largest vertical opening at the error rate, and width is the opening at the
   middle threshold of that height.
-- Ratio 2 uses the lane run's Pattern section. Ratios 1.5 and 3 use the one-edge steps of the
-  blocks bench scaled by the pair currents, as the model's eye does, so their pulses hold neither
-  the even-odd duty error nor the edge term. Ratio 1 is closed for every pattern.
+- Every ratio uses its own pattern fit: `make random-eye` runs the pattern deck at each ratio from
+  the lane run's netlist, bias and the codes that its calibration gave for that ratio, so every
+  ratio's pulses hold the even-odd duty error and the edge term. Ratio 1 is closed for every
+  pattern. The one-edge steps that the earlier table took for ratios 1.5 and 3 read the ratio 3
+  random-data eye 4.4 mV (8 %) high at tt against its own fit (design run on commit 8f81708).
 
-.. list-table:: Random-data and PRBS eyes at 1e-12 from the model's pulses of the lane runs of the clean-clone CI run of commit e28b6a1 (estimate)
-   :header-rows: 1
-
-   * - Ratio and pattern
-     - tt
-     - ss
-     - ff
-   * - 1.5, random data
-     - 2.4 mV, 0.118 UI
-     - closed
-     - 7.5 mV, 0.232 UI
-   * - 1.5, PRBS7
-     - 28.4 mV, 0.435 UI
-     - 21.1 mV, 0.370 UI
-     - 30.4 mV, 0.466 UI
-   * - 1.5, PRBS15
-     - 8.9 mV, 0.243 UI
-     - 0.1 mV, 0.015 UI
-     - 13.2 mV, 0.311 UI
-   * - 2, random data
-     - 27.7 mV, 0.467 UI
-     - 16.8 mV, 0.356 UI
-     - 31.3 mV, 0.512 UI
-   * - 2, PRBS7
-     - 45.8 mV, 0.626 UI
-     - 36.5 mV, 0.555 UI
-     - 47.3 mV, 0.656 UI
-   * - 2, PRBS15
-     - 31.3 mV, 0.497 UI
-     - 20.6 mV, 0.398 UI
-     - 34.3 mV, 0.538 UI
-   * - 3, random data
-     - 59.6 mV, 0.659 UI
-     - 57.4 mV, 0.646 UI
-     - 57.2 mV, 0.668 UI
-   * - 3, PRBS7
-     - 66.5 mV, 0.697 UI
-     - 65.7 mV, 0.684 UI
-     - 62.9 mV, 0.705 UI
-   * - 3, PRBS15
-     - 60.1 mV, 0.670 UI
-     - 58.1 mV, 0.658 UI
-     - 57.5 mV, 0.676 UI
-
-.. list-table:: Random-data and PRBS eyes at 1e-15 from the model's pulses of the lane runs of the clean-clone CI run of commit e28b6a1 (estimate)
+.. list-table:: Random-data and PRBS eyes at 1e-12 from the model's pulses of the lane runs of the clean-clone CI run of commit c9ee362, each ratio on its own pattern fit (estimate)
    :header-rows: 1
 
    * - Ratio and pattern
@@ -835,39 +793,83 @@ writes every ratio, pattern and corner to doc/results/random_data_eye.txt).
    * - 1.5, random data
      - closed
      - closed
-     - 4.1 mV, 0.164 UI
+     - 5.3 mV, 0.183 UI
    * - 1.5, PRBS7
-     - 26.5 mV, 0.411 UI
-     - 19.2 mV, 0.345 UI
-     - 28.4 mV, 0.442 UI
+     - 24.4 mV, 0.416 UI
+     - 12.7 mV, 0.291 UI
+     - 30.4 mV, 0.478 UI
    * - 1.5, PRBS15
-     - 6.7 mV, 0.203 UI
+     - 3.4 mV, 0.137 UI
      - closed
-     - 11.0 mV, 0.276 UI
+     - 11.3 mV, 0.272 UI
    * - 2, random data
-     - 24.5 mV, 0.430 UI
-     - 13.5 mV, 0.311 UI
-     - 28.2 mV, 0.477 UI
+     - 30.5 mV, 0.480 UI
+     - 19.4 mV, 0.380 UI
+     - 34.4 mV, 0.523 UI
    * - 2, PRBS7
-     - 43.8 mV, 0.603 UI
-     - 34.5 mV, 0.531 UI
-     - 45.3 mV, 0.633 UI
+     - 48.5 mV, 0.630 UI
+     - 38.7 mV, 0.562 UI
+     - 50.9 mV, 0.661 UI
    * - 2, PRBS15
-     - 29.0 mV, 0.470 UI
-     - 18.3 mV, 0.367 UI
-     - 32.0 mV, 0.510 UI
+     - 34.3 mV, 0.510 UI
+     - 23.4 mV, 0.419 UI
+     - 37.8 mV, 0.549 UI
    * - 3, random data
-     - 56.9 mV, 0.632 UI
-     - 54.7 mV, 0.619 UI
-     - 54.5 mV, 0.640 UI
+     - 58.7 mV, 0.624 UI
+     - 50.7 mV, 0.602 UI
+     - 58.3 mV, 0.633 UI
    * - 3, PRBS7
-     - 64.4 mV, 0.675 UI
-     - 63.6 mV, 0.662 UI
-     - 60.7 mV, 0.682 UI
+     - 65.8 mV, 0.664 UI
+     - 59.8 mV, 0.645 UI
+     - 64.1 mV, 0.673 UI
    * - 3, PRBS15
-     - 57.8 mV, 0.645 UI
-     - 55.9 mV, 0.634 UI
-     - 55.1 mV, 0.651 UI
+     - 59.5 mV, 0.633 UI
+     - 51.6 mV, 0.612 UI
+     - 58.6 mV, 0.643 UI
+
+.. list-table:: Random-data and PRBS eyes at 1e-15 from the model's pulses of the lane runs of the clean-clone CI run of commit c9ee362, each ratio on its own pattern fit (estimate)
+   :header-rows: 1
+
+   * - Ratio and pattern
+     - tt
+     - ss
+     - ff
+   * - 1.5, random data
+     - closed
+     - closed
+     - 1.7 mV, 0.092 UI
+   * - 1.5, PRBS7
+     - 22.4 mV, 0.391 UI
+     - 10.7 mV, 0.260 UI
+     - 28.4 mV, 0.455 UI
+   * - 1.5, PRBS15
+     - 1.2 mV, 0.070 UI
+     - closed
+     - 9.0 mV, 0.235 UI
+   * - 2, random data
+     - 27.2 mV, 0.445 UI
+     - 16.1 mV, 0.338 UI
+     - 31.2 mV, 0.489 UI
+   * - 2, PRBS7
+     - 46.5 mV, 0.608 UI
+     - 36.6 mV, 0.538 UI
+     - 48.9 mV, 0.639 UI
+   * - 2, PRBS15
+     - 32.0 mV, 0.484 UI
+     - 21.1 mV, 0.390 UI
+     - 35.5 mV, 0.523 UI
+   * - 3, random data
+     - 55.9 mV, 0.597 UI
+     - 47.9 mV, 0.574 UI
+     - 55.5 mV, 0.605 UI
+   * - 3, PRBS7
+     - 63.7 mV, 0.642 UI
+     - 57.8 mV, 0.623 UI
+     - 61.9 mV, 0.650 UI
+   * - 3, PRBS15
+     - 57.2 mV, 0.609 UI
+     - 49.3 mV, 0.587 UI
+     - 56.2 mV, 0.618 UI
 
 Random data at 1e-12 leaves 27.7, 16.8 and 31.3 mV at ratio 2, against 45.8, 36.5 and 47.3 mV for
 PRBS7 under the same noise and jitter, and PRBS15 sits between them. Ratio 3 opens the random-data
@@ -915,18 +917,19 @@ higher than at ratio 2, and the model follows it within 1.7 %. The random-data e
 ratio 3 runs' own pulses is 4 to 11 mV under the one that the ratio 2 runs give for ratio 3 from
 their scaled steps, because the steps carry neither the duty error nor the edge term.
 
-We use ratio 3 for the project's 14 dB channel. It leaves 46.6 mV of random-data eye at 1e-12 at
-ss, where ratio 2 leaves 16.8 mV, so ratio 2 under-equalises this channel. The rows of the
+We use ratio 3 for the project's 14 dB channel. On the lane runs of the CI run of commit c9ee362,
+each ratio on its own fit, it leaves 50.7 mV of random-data eye at 1e-12 at ss, where ratio 2 leaves
+19.4 mV, so ratio 2 under-equalises this channel. The rows of the
 specification stay at ratio 2, as it requires.
 
-The transistor lane stays at PRBS7 with 301 bits compared, because the lane deck costs about
+The transistor lane stays at PRBS7 with 270 bits compared, because the lane deck costs about
 1 CPU s a simulated bit, so one period of PRBS15 would take about 9 CPU hours a corner and no run
 of practical length could show an error rate near 1e-12.
 
 The bathtub below gives the model's error rate (estimate) against the sampling phase at ss and
 ratio 2 for random data and PRBS7, each from its best phase and at the threshold of its 1e-12
-opening, beside the transistor lane's eye width (0.735 UI, PRBS7, threshold-free, shaded). It comes
-from the ss lane run of the clean-clone CI run of commit e28b6a1, the model on that run's
+opening, beside the transistor lane's eye width (0.728 UI, PRBS7, threshold-free, shaded). It comes
+from the ss lane run of the clean-clone CI run of commit c9ee362, the model on that run's
 parameter file (`make bathtub`).
 
 .. image:: plots/bathtub.png

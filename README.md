@@ -92,7 +92,7 @@ before the first word.
 The model's pad pulses are fitted on 160 seeded random bits, which the lane never sends, and the
 model is judged on the lane's PRBS7: its eye is within 0.35, 0.18 and 0.15 % of the transistors' at
 tt, ss and ff. PRBS7 lines up only seven bits of the channel's history. The model's statistical eye
-for random data at 1e-12 (an estimate, with 1 mV rms noise and the stated jitter) leaves RANDOM2
+for random data at 1e-12 (an estimate, with 1 mV rms noise and the stated jitter) leaves 30.5, 19.4 and 34.4 mV
 at ratio 2, and ratio 3 opens it widest at every corner (doc/results/random_data_eye.txt, each ratio
 fitted on its own pattern from the lane runs of this CI run). The transistor lane at ratio 3 is
 error-free with far-end eyes of 74.9, 69.9 and 73.4 mV (`make lane-ratio RATIO=3` on commit f06dcae,
