@@ -923,7 +923,7 @@ each ratio on its own fit, it leaves 50.7 mV of random-data eye at 1e-12 at ss, 
 specification stay at ratio 2, as it requires.
 
 The transistor lane stays at PRBS7 with 270 bits compared, because the lane deck costs about
-1 CPU s a simulated bit, so one period of PRBS15 would take about 9 CPU hours a corner and no run
+0.53 to 0.68 CPU s a simulated bit on two quiet cores, so one period of PRBS15 would take about 5 CPU hours a corner and no run
 of practical length could show an error rate near 1e-12.
 
 The bathtub below gives the model's error rate (estimate) against the sampling phase at ss and
