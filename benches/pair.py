@@ -39,8 +39,6 @@ WAKE_WORD = 8
 STEP_WORD = 21
 STEP_GAP_WORDS = 1.5
 STEPPED_WORDS = 25
-# The wake run keeps the 20 words it had before lane 0's calibration steps
-WAKE_WORDS = 20
 # The skew needs a whole PRBS7 period after the eye's start
 LEAST_WORDS = 15
 

@@ -266,9 +266,19 @@ Prescaler clock read over its start-up
    against the row's 250 mV, while the whole record had read 321 mV. The swing rose period by
    period from 244 to about 300 mV over the first 3 ns after the first word, because the lane and
    pair decks started clk_in's centre tap at 0 V, and its 500 fF charge through the 1.7 kohm
-   divider in about 1.1 ns a time constant at ss. The pattern and half-speed decks already
-   started it at the divider's 6/7 of vdd. The lane and pair decks now do too, so the rows read
-   the running clock.
+   divider in about 1.1 ns a time constant at ss. Starting the centre tap alone at the divider's
+   6/7 of vdd made it worse (222 mV at ss, design run on commit f6b6a80), because the 1 pF coupling
+   capacitors then started 0.2 V off their running voltage, with the bench pads at 0 V, and settled
+   with the centre tap in about 5 ns. The lane, pair, pattern and half-speed decks now start the
+   pads at the source's mid level and the centre tap and inputs at 6/7 of vdd, and the CI run of
+   commit c9ee362 reads 287 mV at ss.
+
+Model measured on the shared reference
+   Once each lane copied its own slice reference, the lane's model error at tt rose from 0.35 to
+   4.37 % (design run on commit 2d03679), because the block, pattern, half-speed and duty decks
+   still biased the driver from the bias cell's vbref, so the model's parameters were measured on
+   other devices than the lane's tails. Those decks now carry the lane's slice_reference, whose
+   devices keep the lane's mismatch draws.
 
 Sense comparator
 ----------------

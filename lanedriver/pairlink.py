@@ -167,8 +167,8 @@ def mean_over(t, v, t_from, t_to):
 def lowest_mean(t, v, t_from, t_to, span, grid_step=1e-12):
     """Lowest time average of v over any span-long window from t_from to t_to.
 
-    The window takes out the data's ripple on a tail current and keeps a reference's dip, which
-    lasts many spans.
+    The window takes out the data's ripple on a tail current and keeps most of a shared
+    reference's dip, which came back within 1 % only after about three words in a check deck at tt.
     """
     t, v = _waveform(t, v, "slice current")
     if not span > 0 or not t[0] <= t_from or not t_from + span <= t_to <= t[-1]:
