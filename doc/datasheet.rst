@@ -2078,7 +2078,9 @@ machine's load, so those figures read high against a run on two quiet cores. The
 - The pair's rows stand first among the project's, so the longest single run starts right after
   the specification's lane, blocks, logic and flow runs.
 
-An earlier pinned run of commit 7ceef79 took 6060 CPU s and 51.9 minutes, with the lane decks
+A later pinned clean-clone run of commit dc72a7b, whose only circuit change is the driver's
+reference port named vbslice, gave every figure of this run again and ended with ``CI CPU time:
+5316 s (user 5222 s, system 94 s), wall 2762 s``. An earlier pinned run of commit 7ceef79 took 6060 CPU s and 51.9 minutes, with the lane decks
 started from a cold clock input (Lane figures). Its lane runs took 2260 CPU s against 1459 here.
 
 Open items

@@ -101,7 +101,8 @@ specification stay at ratio 2.
 
 The CI run pinned to two cores ended with "CI CPU time: 5249 s (user 5155 s, system 93 s), wall
 2708 s", 1.46 CPU hours and 45.1 minutes, against the 2.5 hours and 100 minutes it must stay
-under. CI prints the CPU of every bench run, fault rerun and the tests, and doc/datasheet.rst
+under. A second pinned run, of commit dc72a7b (the driver's reference port renamed vbslice), gave
+every figure again and ended with "CI CPU time: 5316 s (user 5222 s, system 94 s), wall 2762 s". CI prints the CPU of every bench run, fault rerun and the tests, and doc/datasheet.rst
 (Sign-off CPU) tabulates them. signoff/pending holds one item, the slice current at FF, 125 C and
 0.735 V with passives 15 % low (3.2 % over its share of 8 mA against the crossed-corner judge's
 3 %), which no crossing covers and no lane row moves with. doc/datasheet.rst has the ports, the
