@@ -151,3 +151,9 @@ pair-flow: setup
 	flow/run.sh $(PAIR_FLOW) flow/pair_config.mk
 	$(PY) flow/pair_results.py $(PAIR_FLOW) --out doc/results/pair_ctrl_flow.txt \
 	  --run "'make pair-flow' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl flow || echo ' with changes to rtl or flow in the working tree')"
+
+# Final-stage bit errors against ckf's swing a side, 300 down to 150 mV, at ss and at ss with passives
+# 0.85, two ngspice runs at a time, into doc/results
+.PHONY: ckf-swing
+ckf-swing: setup
+	$(PY) -m lanedriver.ckfsweep --folder build/ckf-swing --out doc/results/ckf_swing_sweep.txt

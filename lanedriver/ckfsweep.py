@@ -1,0 +1,314 @@
+import argparse
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lanedriver import measure, pairclock, timing
+
+ROOT = Path(__file__).resolve().parent.parent
+NGRUN = ROOT / "benches" / "ngrun"
+
+SWINGS_MV = tuple(range(300, 149, -10))
+CKF_PERIOD = 80e-12
+UI = CKF_PERIOD / 2
+CKF_FIRST_RISE = 207.5e-12
+CK42_DELAY = 17e-12  # a div2 output's delay behind its clock, as in the serialiser block bench
+DATA_START = 534.5e-12  # midway between falling ck42 crossings, less half the source's 20 ps edge
+STOP = 4.4e-9
+BITS_PER_LINE = 24
+
+CASES = [
+    ("ss", "ss", ()),
+    ("ss_rc_low", "ss", ("rscale=0.85", "cscale=0.85")),
+]
+CELLS = [
+    "circuits/bias.sp", "circuits/bias_replica.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp",
+    "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp",
+    "circuits/cml_mux_fast.sp", "circuits/predriver.sp", "circuits/predriver_last.sp",
+    "circuits/levels/ser2.sp", "circuits/levels/final_stage.sp",
+]
+LINES = ["s8_0", "s8_1", "s8_2", "s8_3"]  # in the order their bits leave the final stage
+COLUMNS = ["main", "post", "ckfp", "ckfn", "ck42", *LINES]
+
+
+def sent_bits():
+    return measure.prbs7(4 * BITS_PER_LINE, state=0x5A)
+
+
+def waveform_name(swing_mv):
+    return f"swing{swing_mv}"
+
+
+def sweep_deck(swings_mv=SWINGS_MV, includes=None):
+    includes = ["corner.spice", *CELLS] if includes is None else includes
+    speed = timing.SPEEDS["full"]
+    lines = ["final stage clock swing sweep, 4:2 stage into the final stage and its pre-drivers",
+             *(f".include {path}" for path in includes)]
+    lines += [
+        "",
+        "* SUPPLY AND REFERENCE",
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Iref 0 iref 100u",
+        "Rirefsource iref 0 10Meg",
+        "Xbias vdd 0 iref vbcsclock vbref bias",
+        "",
+        "* CKF",
+        "* A sine stands in for the rate mux's output because at 12.5 GHz its CML edges keep little beyond",
+        "* the fundamental, and a fast pulse would steer the latches harder than the lane's clock does.",
+        f".param swingmv={swings_mv[0]}",
+        f"Vckfp ckfp 0 sin({{vdd-swingmv*0.5m}} {{swingmv*0.5m}} {1 / CKF_PERIOD:g} {CKF_FIRST_RISE:.4e} 0 0)",
+        f"Vckfn ckfn 0 sin({{vdd-swingmv*0.5m}} {{-swingmv*0.5m}} {1 / CKF_PERIOD:g} {CKF_FIRST_RISE:.4e} 0 0)",
+        "",
+        "* CK42",
+        ".param low={vdd-0.3*vdd/0.7} edge=15p",
+        f"Vck42p ck42p_src 0 pulse({{low}} {{vdd}} {{{CKF_FIRST_RISE + CK42_DELAY:.4e}-edge/2}} {{edge}} {{edge}} "
+        f"{{{CKF_PERIOD:.4e}-edge}} {2 * CKF_PERIOD:.4e})",
+        f"Vck42n ck42n_src 0 pulse({{vdd}} {{low}} {{{CKF_FIRST_RISE + CK42_DELAY:.4e}-edge/2}} {{edge}} {{edge}} "
+        f"{{{CKF_PERIOD:.4e}-edge}} {2 * CKF_PERIOD:.4e})",
+        "Rck42p ck42p_src ck42p 50",
+        "Rck42n ck42n_src ck42n 50",
+        "",
+        "* 8:4 OUTPUTS",
+    ]
+    sent = sent_bits()
+    for index, name in enumerate(LINES):
+        lines += timing._data_source(name, sent[index::4], speed, DATA_START)
+    lines += [
+        "",
+        "* 4:2 STAGE",
+        "Xser4_0 vdd 0 s8_0p s8_0n s8_2p s8_2n ck42n ck42p s4evenp s4evenn ser2",
+        "Xser4_1 vdd 0 s8_1p s8_1n s8_3p s8_3n ck42n ck42p s4oddp s4oddn ser2",
+        "",
+        "* FINAL STAGE AND PRE-DRIVERS",
+        "Ven ensrc 0 {vdd}",
+        "Ren ensrc run 200",
+        "Xreplica vdd 0 vbref vbcs bias_replica",
+        "Xfinal vdd 0 s4evenp s4evenn s4oddp s4oddn ckfp ckfn mainp mainn postp postn final_stage",
+        "Xmainfirst vdd 0 vbcs run mainp mainn main1p main1n predriver",
+        "Xmainlast vdd 0 vbcs run main1p main1n main2p main2n predriver_last",
+        "Xpostfirst vdd 0 vbcs run postp postn post1p post1n predriver",
+        "Xpostlast vdd 0 vbcs run post1p post1n post2p post2n predriver",
+        "* Slice gates, 12 pairs on each last stage output",
+        "Cmain2p main2p 0 {60f*cscale}",
+        "Cmain2n main2n 0 {60f*cscale}",
+        "Cpost2p post2p 0 {60f*cscale}",
+        "Cpost2n post2n 0 {60f*cscale}",
+        "",
+        "* The bias nets start near their operating point to shorten the replica loop's start.",
+        ".ic v(vbcsclock)=0.43 v(vbcs)=0.43 v(vbref)=0.47",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"foreach swing {' '.join(str(value) for value in swings_mv)}",
+        "  alterparam swingmv = $swing",
+        "  reset",
+        f"  tran 0.5p {STOP:.4e} uic",
+        "  wrdata swing$swing v(mainp)-v(mainn) v(postp)-v(postn) v(ckfp) v(ckfn) v(ck42p)-v(ck42n) "
+        + " ".join(f"v({name}p)-v({name}n)" for name in LINES),
+        "  destroy all",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# BIT ERRORS
+
+LATENCY_UI = 8  # serial bit n leaves main in the UI that starts n + 8 UI after the first ckf rise
+FIRST_CHECKED = 4  # bit 0 of each line is the level held before the data starts
+CHECKED = 90
+PHASES_PER_UI = 20
+SWING_TOLERANCE_MV = 3.0
+LANE_CKF_MV = {"ss": 278.0, "ss_rc_low": 266.0}  # the lane's final-stage clock, a side
+
+
+@dataclass(frozen=True)
+class Errors:
+    count: int  # sampled at mid-UI
+    open_ps: float  # error-free span of sampling phases around mid-UI
+
+
+@dataclass(frozen=True)
+class SwingPass:
+    swing_mv: int
+    ckf_mv: float  # measured, smaller side
+    main: Errors
+    post: Errors
+    bits: int
+
+    @property
+    def clean(self):
+        return self.main.count == 0 and self.post.count == 0
+
+
+def bit_errors(time, values, bits, first_start, ui=UI, phases=PHASES_PER_UI):
+    """Errors of a differential waveform against bits, where bits[k]'s UI starts at first_start + k*ui.
+
+    Errors are counted at mid-UI. A best phase over the whole UI would also pass an output a bit
+    early or late whose edge sits near the UI start, so the other phases only give the eye's span.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    if phases < 4 or phases % 2:
+        raise ValueError(f"phases must be even and at least 4, got {phases}")
+    counts = []
+    for phase in range(phases):
+        samples = measure.sample(time, values, first_start + phase * ui / phases, ui, bits.size)
+        counts.append(int(np.count_nonzero((samples > 0) != (bits == 1))))
+
+    # Error-free run of phases around mid-UI
+    middle = phases // 2
+    low = high = middle
+    if counts[middle] == 0:
+        while low > 0 and counts[low - 1] == 0:
+            low -= 1
+        while high < phases - 1 and counts[high + 1] == 0:
+            high += 1
+    span = high - low + 1 if counts[middle] == 0 else 0
+    return Errors(count=counts[middle], open_ps=span * ui / phases * 1e12)
+
+
+def read_pass(path, swing_mv, sent=None):
+    """Bit errors of main and post in one pass of the sweep, after checking its clocks and inputs."""
+    sent = sent_bits() if sent is None else np.asarray(sent)
+    time, values = measure.read_wrdata(path, len(COLUMNS) + 1, single_scale=True)
+    wave = dict(zip(COLUMNS, values.T))
+
+    # Clock and stimulus
+    ckf_mv = 1e3 * pairclock.side_swing(time, wave["ckfp"], wave["ckfn"], 1e-9, CKF_PERIOD)
+    if abs(ckf_mv - swing_mv) > SWING_TOLERANCE_MV:
+        raise ValueError(f"ckf swings {ckf_mv:.1f} mV a side, not the {swing_mv} mV of the pass")
+    feed = timing.final_stage_margins(time, {name: wave[name] for name in LINES}, -wave["ck42"],
+                                      DATA_START - 0.1e-9)
+    least = min(feed.setup_ps, feed.hold_ps)
+    if least < timing.FEED_LIMIT * CKF_PERIOD * 1e12:
+        raise ValueError(f"4:2 inputs change {least:.1f} ps from a falling ck42 crossing")
+
+    # Main, then post one bit late
+    checked = sent[FIRST_CHECKED:FIRST_CHECKED + CHECKED]
+    if checked.size != CHECKED:
+        raise ValueError(f"{sent.size} bits sent, {FIRST_CHECKED + CHECKED} needed")
+    start = CKF_FIRST_RISE + (FIRST_CHECKED + LATENCY_UI) * UI
+    return SwingPass(swing_mv=swing_mv, ckf_mv=ckf_mv, main=bit_errors(time, wave["main"], checked, start),
+                     post=bit_errors(time, wave["post"], checked, start + UI), bits=CHECKED)
+
+
+def bracket(passes):
+    """Lowest error-free swing and highest swing with errors, None where there is none."""
+    clean = [item.swing_mv for item in passes if item.clean]
+    failing = [item.swing_mv for item in passes if not item.clean]
+    return (min(clean) if clean else None), (max(failing) if failing else None)
+
+
+# RUNS
+
+def run_case(corner, overrides, folder, swings_mv=SWINGS_MV):
+    """One ngspice run of the whole sweep; swing to SwingPass, or to the reason it has none."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for swing in swings_mv:
+        (folder / waveform_name(swing)).unlink(missing_ok=True)
+    deck = folder / "ckf_sweep.sp"
+    deck.write_text(sweep_deck(swings_mv))
+    done = subprocess.run([str(NGRUN), corner, str(deck), str(folder), *overrides], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode:
+        reason = f"ngspice failed: {(done.stderr.strip() or 'no message')[-200:]}"
+        return {swing: reason for swing in swings_mv}
+    outcome = {}
+    for swing in swings_mv:
+        try:
+            outcome[swing] = read_pass(folder / waveform_name(swing), swing)
+        except ValueError as error:
+            outcome[swing] = str(error).splitlines()[0]
+    return outcome
+
+
+def run_all(folder, jobs=2):
+    """Both cases side by side; (results, CPU seconds of every ngspice run)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(case, corner, overrides, pool.submit(run_case, corner, overrides, Path(folder) / case))
+                   for case, corner, overrides in CASES]
+        results = [(case, corner, overrides, future.result()) for case, corner, overrides, future in futures]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+# RECORD
+
+def report(results, cpu_seconds, command):
+    lines = [f"Generated by `{command}` (lanedriver/ckfsweep.py), run on {timing.revision()}.", "",
+             "The two 4:2 cells, the final stage and its pre-drivers with the replica bias, schematic with "
+             "estimated wire loads.",
+             "ckf is an ideal sine from vdd down to vdd less the swing a side, ck42 an ideal pulse "
+             f"{CK42_DELAY * 1e12:.0f} ps behind it, and the 8:4 outputs carry PRBS7 at 25 Gb/s.",
+             f"Each pass checks {CHECKED} bits of main and of post (one bit late) at mid-UI, the UI starting "
+             f"at a ckf crossing.",
+             f"The open column is the span of sampling phases around mid-UI and within the UI with no error, "
+             f"on a grid of {UI / PHASES_PER_UI * 1e12:.0f} ps.",
+             "Errors at low swings are the finding of the sweep. The record fails when a pass cannot be read "
+             "or a swing at or above the lane's ckf has an error.", ""]
+    failures = 0
+    for case, corner, overrides, outcome in results:
+        lane = LANE_CKF_MV[case]
+        setting = f"the {corner} corner with {' '.join(overrides)}" if overrides else f"the {corner} corner"
+        lines += [f"{case}: {setting}, against the lane's ckf of {lane:.0f} mV a side",
+                  f"{'swing mV':>8} {'ckf mV':>7} {'main err':>8} {'post err':>8} {'main open ps':>12} "
+                  f"{'post open ps':>12}  result"]
+        passes = []
+        for swing, result in outcome.items():
+            if isinstance(result, str):
+                failures += 1
+                lines.append(f"{swing:8d} {'':>7} {'':>8} {'':>8} {'':>12} {'':>12}  FAIL ({result[:90]})")
+                continue
+            passes.append(result)
+            lines.append(f"{swing:8d} {result.ckf_mv:7.1f} {result.main.count:8d} {result.post.count:8d} "
+                         f"{result.main.open_ps:12.0f} {result.post.open_ps:12.0f}  "
+                         f"{'clean' if result.clean else 'errors'}")
+        lowest, highest = bracket(passes)
+        if lowest is None:
+            lines.append("No swing is free of errors.")
+        else:
+            lines.append(f"Lowest swing with no error {lowest} mV, {lane - lowest:.0f} mV under the lane's ckf.")
+        if highest is None:
+            lines.append(f"No swing down to {min(outcome)} mV has an error.")
+        else:
+            lines.append(f"Highest swing with an error {highest} mV, {lane - highest:.0f} mV under the lane's ckf.")
+            if highest >= lane:
+                failures += 1
+        lines.append("")
+    lines.append(f"CPU time of the ngspice runs: {cpu_seconds:.0f} s.")
+    if failures:
+        lines.append(f"Summary: FAIL, {failures} passes unread or lane swings with errors.")
+    else:
+        lines.append("Summary: PASS, every pass read and no error at or above the lane's ckf swing.")
+    return "\n".join(lines) + "\n", failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Final-stage bit errors against the ckf swing at ss")
+    parser.add_argument("--folder", default="build/ckf-swing")
+    parser.add_argument("--out", default="doc/results/ckf_swing_sweep.txt")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--command", default="make ckf-swing")
+    args = parser.parse_args(argv)
+
+    results, cpu_seconds = run_all(args.folder, args.jobs)
+    text, failures = report(results, cpu_seconds, args.command)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text, end="")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
