@@ -12,28 +12,26 @@ from lanedriver import measure, pairclock, timing
 
 ROOT = Path(__file__).resolve().parent.parent
 NGRUN = ROOT / "benches" / "ngrun"
+DECK = ROOT / "benches" / "ckf_swing.sp"
+DATA_FILE = "ckf_swing_data.sp"
 
+# As in the deck
 SWINGS_MV = tuple(range(300, 149, -10))
 CKF_PERIOD = 80e-12
 UI = CKF_PERIOD / 2
 CKF_FIRST_RISE = 207.5e-12
-CK42_DELAY = 17e-12  # a div2 output's delay behind its clock, as in the serialiser block bench
-DATA_START = 534.5e-12  # midway between falling ck42 crossings, less half the source's 20 ps edge
+CK42_DELAY = 17e-12
 STOP = 4.4e-9
+LINES = ["s8_0", "s8_1", "s8_2", "s8_3"]  # in the order their bits leave the final stage
+COLUMNS = ["main", "post", "ckfp", "ckfn", "ck42", *LINES]
+
+DATA_START = 534.5e-12  # midway between falling ck42 crossings, less half the source's 20 ps edge
 BITS_PER_LINE = 24
 
 CASES = [
     ("ss", "ss", ()),
     ("ss_rc_low", "ss", ("rscale=0.85", "cscale=0.85")),
 ]
-CELLS = [
-    "circuits/bias.sp", "circuits/bias_replica.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp",
-    "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp",
-    "circuits/cml_mux_fast.sp", "circuits/predriver.sp", "circuits/predriver_last.sp",
-    "circuits/levels/ser2.sp", "circuits/levels/final_stage.sp",
-]
-LINES = ["s8_0", "s8_1", "s8_2", "s8_3"]  # in the order their bits leave the final stage
-COLUMNS = ["main", "post", "ckfp", "ckfn", "ck42", *LINES]
 
 
 def sent_bits():
@@ -44,78 +42,12 @@ def waveform_name(swing_mv):
     return f"swing{swing_mv}"
 
 
-def sweep_deck(swings_mv=SWINGS_MV, includes=None):
-    includes = ["corner.spice", *CELLS] if includes is None else includes
-    speed = timing.SPEEDS["full"]
-    lines = ["final stage clock swing sweep, 4:2 stage into the final stage and its pre-drivers",
-             *(f".include {path}" for path in includes)]
-    lines += [
-        "",
-        "* SUPPLY AND REFERENCE",
-        "Vdd vdd 0 pwl(0 0 100p {vdd})",
-        "Iref 0 iref 100u",
-        "Rirefsource iref 0 10Meg",
-        "Xbias vdd 0 iref vbcsclock vbref bias",
-        "",
-        "* CKF",
-        "* A sine stands in for the rate mux's output because at 12.5 GHz its CML edges keep little beyond",
-        "* the fundamental, and a fast pulse would steer the latches harder than the lane's clock does.",
-        f".param swingmv={swings_mv[0]}",
-        f"Vckfp ckfp 0 sin({{vdd-swingmv*0.5m}} {{swingmv*0.5m}} {1 / CKF_PERIOD:g} {CKF_FIRST_RISE:.4e} 0 0)",
-        f"Vckfn ckfn 0 sin({{vdd-swingmv*0.5m}} {{-swingmv*0.5m}} {1 / CKF_PERIOD:g} {CKF_FIRST_RISE:.4e} 0 0)",
-        "",
-        "* CK42",
-        ".param low={vdd-0.3*vdd/0.7} edge=15p",
-        f"Vck42p ck42p_src 0 pulse({{low}} {{vdd}} {{{CKF_FIRST_RISE + CK42_DELAY:.4e}-edge/2}} {{edge}} {{edge}} "
-        f"{{{CKF_PERIOD:.4e}-edge}} {2 * CKF_PERIOD:.4e})",
-        f"Vck42n ck42n_src 0 pulse({{vdd}} {{low}} {{{CKF_FIRST_RISE + CK42_DELAY:.4e}-edge/2}} {{edge}} {{edge}} "
-        f"{{{CKF_PERIOD:.4e}-edge}} {2 * CKF_PERIOD:.4e})",
-        "Rck42p ck42p_src ck42p 50",
-        "Rck42n ck42n_src ck42n 50",
-        "",
-        "* 8:4 OUTPUTS",
-    ]
+def data_sources():
+    """The deck's 8:4 outputs, each line a slice of the sent PRBS7 at 6.25 Gb/s."""
     sent = sent_bits()
+    lines = []
     for index, name in enumerate(LINES):
-        lines += timing._data_source(name, sent[index::4], speed, DATA_START)
-    lines += [
-        "",
-        "* 4:2 STAGE",
-        "Xser4_0 vdd 0 s8_0p s8_0n s8_2p s8_2n ck42n ck42p s4evenp s4evenn ser2",
-        "Xser4_1 vdd 0 s8_1p s8_1n s8_3p s8_3n ck42n ck42p s4oddp s4oddn ser2",
-        "",
-        "* FINAL STAGE AND PRE-DRIVERS",
-        "Ven ensrc 0 {vdd}",
-        "Ren ensrc run 200",
-        "Xreplica vdd 0 vbref vbcs bias_replica",
-        "Xfinal vdd 0 s4evenp s4evenn s4oddp s4oddn ckfp ckfn mainp mainn postp postn final_stage",
-        "Xmainfirst vdd 0 vbcs run mainp mainn main1p main1n predriver",
-        "Xmainlast vdd 0 vbcs run main1p main1n main2p main2n predriver_last",
-        "Xpostfirst vdd 0 vbcs run postp postn post1p post1n predriver",
-        "Xpostlast vdd 0 vbcs run post1p post1n post2p post2n predriver",
-        "* Slice gates, 12 pairs on each last stage output",
-        "Cmain2p main2p 0 {60f*cscale}",
-        "Cmain2n main2n 0 {60f*cscale}",
-        "Cpost2p post2p 0 {60f*cscale}",
-        "Cpost2n post2n 0 {60f*cscale}",
-        "",
-        "* The bias nets start near their operating point to shorten the replica loop's start.",
-        ".ic v(vbcsclock)=0.43 v(vbcs)=0.43 v(vbref)=0.47",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"foreach swing {' '.join(str(value) for value in swings_mv)}",
-        "  alterparam swingmv = $swing",
-        "  reset",
-        f"  tran 0.5p {STOP:.4e} uic",
-        "  wrdata swing$swing v(mainp)-v(mainn) v(postp)-v(postn) v(ckfp) v(ckfn) v(ck42p)-v(ck42n) "
-        + " ".join(f"v({name}p)-v({name}n)" for name in LINES),
-        "  destroy all",
-        "end",
-        ".endc",
-        ".end",
-    ]
+        lines += timing._data_source(name, sent[index::4], timing.SPEEDS["full"], DATA_START)
     return "\n".join(lines) + "\n"
 
 
@@ -210,21 +142,20 @@ def bracket(passes):
 
 # RUNS
 
-def run_case(corner, overrides, folder, swings_mv=SWINGS_MV):
+def run_case(corner, overrides, folder):
     """One ngspice run of the whole sweep; swing to SwingPass, or to the reason it has none."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for swing in swings_mv:
+    for swing in SWINGS_MV:
         (folder / waveform_name(swing)).unlink(missing_ok=True)
-    deck = folder / "ckf_sweep.sp"
-    deck.write_text(sweep_deck(swings_mv))
-    done = subprocess.run([str(NGRUN), corner, str(deck), str(folder), *overrides], cwd=ROOT,
+    (folder / DATA_FILE).write_text(data_sources())
+    done = subprocess.run([str(NGRUN), corner, str(DECK), str(folder), *overrides], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode:
         reason = f"ngspice failed: {(done.stderr.strip() or 'no message')[-200:]}"
-        return {swing: reason for swing in swings_mv}
+        return {swing: reason for swing in SWINGS_MV}
     outcome = {}
-    for swing in swings_mv:
+    for swing in SWINGS_MV:
         try:
             outcome[swing] = read_pass(folder / waveform_name(swing), swing)
         except ValueError as error:

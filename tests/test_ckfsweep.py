@@ -229,32 +229,50 @@ def test_report_fails_on_an_unread_pass_and_on_errors_at_the_lane_swing():
 
 # DECK
 
+def deck():
+    return sweep.DECK.read_text()
+
+
 def test_deck_sweeps_the_swing_in_one_control_loop():
-    deck = sweep.sweep_deck()
-    loop = re.search(r"^foreach swing (.*)$", deck, re.M).group(1).split()
-    assert [int(value) for value in loop] == list(range(300, 149, -10))
-    control = deck[deck.index(".control"):]
-    for command in ("alterparam swingmv = $swing", "reset", "tran 0.5p", "wrdata swing$swing "):
+    text = deck()
+    loop = re.search(r"^foreach swing (.*)$", text, re.M).group(1).split()
+    assert tuple(int(value) for value in loop) == sweep.SWINGS_MV == tuple(range(300, 149, -10))
+    control = text[text.index(".control"):]
+    for command in ("alterparam swingmv = $swing", "reset", "destroy all"):
         assert command in control
-    assert ".param swingmv=300" in deck
+    stop = re.search(r"^  tran 0.5p (\S+) uic$", control, re.M).group(1)
+    assert stop == "4.4n" and sweep.STOP == pytest.approx(4.4e-9)
 
 
-def test_deck_clock_sits_below_vdd_by_the_swing():
-    deck = sweep.sweep_deck()
-    plus = re.search(r"^Vckfp ckfp 0 sin\((\S+) (\S+) (\S+) (\S+)", deck, re.M).groups()
-    minus = re.search(r"^Vckfn ckfn 0 sin\((\S+) (\S+) (\S+) (\S+)", deck, re.M).groups()
+def test_deck_writes_the_columns_the_reader_expects():
+    written = re.search(r"^  wrdata swing\$swing (.*)$", deck(), re.M).group(1).split()
+    names = {"v(mainp)-v(mainn)": "main", "v(postp)-v(postn)": "post", "v(ckfp)": "ckfp", "v(ckfn)": "ckfn",
+             "v(ck42p)-v(ck42n)": "ck42", **{f"v({line}p)-v({line}n)": line for line in sweep.LINES}}
+    assert [names[vector] for vector in written] == sweep.COLUMNS
+    assert sweep.waveform_name(150) == "swing150"
+
+
+def test_deck_clocks_match_the_reader():
+    text = deck()
+    assert re.search(r"^\.param swingmv=300 tfirst=207.5p$", text, re.M)
+    assert sweep.CKF_FIRST_RISE == pytest.approx(207.5e-12)
+    assert re.search(r"^\.param .* tdiv=17p$", text, re.M) and sweep.CK42_DELAY == pytest.approx(17e-12)
+    plus = re.search(r"^Vckfp ckfp 0 sin\((\S+) (\S+) (\S+) (\S+)", text, re.M).groups()
+    minus = re.search(r"^Vckfn ckfn 0 sin\((\S+) (\S+) (\S+) (\S+)", text, re.M).groups()
     assert plus[0] == minus[0] == "{vdd-swingmv*0.5m}"
     assert plus[1] == "{swingmv*0.5m}" and minus[1] == "{-swingmv*0.5m}"
-    assert float(plus[2]) == pytest.approx(12.5e9)
-    assert float(plus[3]) == pytest.approx(sweep.CKF_FIRST_RISE)
+    assert plus[2] == minus[2] == "12.5g" and 1 / sweep.CKF_PERIOD == pytest.approx(12.5e9)
+    assert plus[3] == minus[3] == "{tfirst}"
+    assert f".include {sweep.DATA_FILE}" in text
 
 
-def test_deck_data_lines_carry_the_sent_bits_in_output_order():
-    deck = sweep.sweep_deck()
+def test_data_lines_carry_the_sent_bits_in_output_order():
+    text = sweep.data_sources()
     sent = sweep.sent_bits()
     for index, name in enumerate(sweep.LINES):
-        source = re.search(rf"^V{name}p {name}p_src 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+        source = re.search(rf"^V{name}p {name}p_src 0 pwl\((.*)\)$", text, re.M).group(1).split()
         levels = source[1::2]
-        first = 1 if levels[0] == "{vdd}" else 0
-        assert first == sent[index]
+        assert (levels[0] == "{vdd}") == bool(sent[index])
         assert len(levels) == 1 + 2 * np.count_nonzero(np.diff(sent[index::4]))
+        first_change = float(source[2])
+        assert first_change == pytest.approx(sweep.DATA_START + 160e-12 * np.argmax(np.diff(sent[index::4]) != 0))
