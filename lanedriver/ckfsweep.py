@@ -98,14 +98,14 @@ def bit_errors(time, values, bits, first_start, ui=UI, phases=PHASES_PER_UI):
 
     # Error-free run of phases around mid-UI
     middle = phases // 2
+    if counts[middle]:
+        return Errors(count=counts[middle], open_ps=0.0)
     low = high = middle
-    if counts[middle] == 0:
-        while low > 0 and counts[low - 1] == 0:
-            low -= 1
-        while high < phases - 1 and counts[high + 1] == 0:
-            high += 1
-    span = high - low + 1 if counts[middle] == 0 else 0
-    return Errors(count=counts[middle], open_ps=span * ui / phases * 1e12)
+    while low > 0 and counts[low - 1] == 0:
+        low -= 1
+    while high < phases - 1 and counts[high + 1] == 0:
+        high += 1
+    return Errors(count=0, open_ps=(high - low + 1) * ui / phases * 1e12)
 
 
 def read_pass(path, swing_mv, sent=None):
