@@ -1,22 +1,22 @@
 .subckt cml_latch vdd vss dp dn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {1850*rscale} ; 0.25 mA drops 0.45 V, which leaves about 0.3 V at ss with low resistors
-Rn vdd qn {1850*rscale} ; matches Rp
+Rp vdd qp {2300*rscale} ; 0.2 mA drops 0.45 V, which leaves about 0.3 V at ss with low resistors
+Rn vdd qn {2300*rscale} ; matches Rp
 
 * TRACK PAIR
-N1 qn dp x vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; 16 fins against its clock switch's 11, so the switch saturates and the pair steers more of the current
-N2 qp dn x vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; matches N1
+N1 qn dp x vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; 13 fins against its clock switch's 9, so the switch saturates and the pair steers more of the current
+N2 qp dn x vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; matches N1
 
 * HOLD PAIR
-N3 qn qp y vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; as large as the track pair, a half-size pair lost its bit to new data at ss
-N4 qp qn y vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.312u pdej=1.312u ; matches N3
+N3 qn qp y vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; as large as the track pair, a half-size pair lost its bit to new data at ss
+N4 qp qn y vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; matches N3
 
 * CLOCK SWITCHES
 * SRAM because ck42's low level reaches 0.30 V at ss with resistors 15 % low, where an RVT track
 * switch conducted during hold and the next bit overwrote the held one.
-N5 x ckp vss vss nmos_sram l=21n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=0.902u pdej=0.902u ; 11 SRAM fins carry about the 0.25 mA of 8 RVT fins
-N6 y ckn vss vss nmos_sram l=21n nfin=30 asej=2.754e-14 adej=2.754e-14 psej=2.46u pdej=2.46u ; well above N5 keeps the hold pair out of triode and outweighs what N5 still lets through
+N5 x ckp vss vss nmos_sram l=21n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=0.738u pdej=0.738u ; 9 SRAM fins carry about 0.2 mA, ample for an 80 ps bit
+N6 y ckn vss vss nmos_sram l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; well above N5 keeps the hold pair out of triode and outweighs what N5 still lets through
 * The hold pair leaks new data through N5 while ck is low, so N6 must stay the stronger switch.
 
 * WIRE

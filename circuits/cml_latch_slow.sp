@@ -1,21 +1,21 @@
 .subckt cml_latch_slow vdd vss dp dn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {3700*rscale} ; 0.12 mA drops 0.45 V, which leaves about 0.3 V at ss with low resistors
-Rn vdd qn {3700*rscale} ; matches Rp
+Rp vdd qp {7400*rscale} ; 60 uA drops 0.44 V, which leaves about 0.3 V at ss with low resistors
+Rn vdd qn {7400*rscale} ; matches Rp
 
 * TRACK PAIR
-N1 qn dp x vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; twice its clock switch, which then saturates and steers more of the current
-N2 qp dn x vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matches N1
+N1 qn dp x vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice its clock switch, which then saturates and steers more of the current
+N2 qp dn x vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N1
 
 * HOLD PAIR
-N3 qn qp y vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; as large as the track pair, a half-size pair lost its bit to new data at ss
-N4 qp qn y vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matches N3
+N3 qn qp y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; as large as the track pair, a half-size pair lost its bit to new data at ss
+N4 qp qn y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N3
 
 * CLOCK SWITCHES
 * RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current.
-N5 x ckp vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; sets the 0.12 mA of the cell with the track pair
-N6 y ckn vss vss nmos_rvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; twice N5 keeps the hold pair out of triode, 0.32 V of 0.42 V held at ss
+N5 x ckp vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 60 uA of the cell with the track pair, ample for a 160 ps bit
+N6 y ckn vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice N5 keeps the hold pair out of triode
 * The hold pair leaks new data through N5 while ck is low, so N6 must stay the stronger switch.
 
 * WIRE

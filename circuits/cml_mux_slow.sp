@@ -1,22 +1,22 @@
 .subckt cml_mux_slow vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {3700*rscale} ; 0.12 mA is ample for 160 ps bits into a 16-fin latch input
-Rn vdd qn {3700*rscale} ; matches Rp
+Rp vdd qp {7400*rscale} ; 60 uA is ample for 160 ps bits into a 13-fin latch input
+Rn vdd qn {7400*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
-N1 qn ap x vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; twice the clock switch, which then saturates and steers more of the current
-N2 qp an x vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matches N1
+N1 qn ap x vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice the clock switch, which then saturates and steers more of the current
+N2 qp an x vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N1
 
 * PAIR B, CK LOW
-N3 qn bp y vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; same as pair A so both bits have the same levels and delay
-N4 qp bn y vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matches N3
+N3 qn bp y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; same as pair A so both bits have the same levels and delay
+N4 qp bn y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N3
 
 * CLOCK SWITCHES
 * RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current, and the
 * idle pair then pulls the output towards its own bit.
-N5 x ckp vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; sets the 0.12 mA of the cell with the data pair
-N6 y ckn vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N5
+N5 x ckp vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 60 uA of the cell with the data pair
+N6 y ckn vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N5
 
 * WIRE
 Cw_qp qp vss {0.15f*wirescale}

@@ -3,6 +3,8 @@ serialiser block bench, ser_tree and final_stage at 25 Gb/s
 .include circuits/cmos_inv.sp
 .include circuits/cml_latch.sp
 .include circuits/cml_mux.sp
+.include circuits/cml_latch_word.sp
+.include circuits/cml_mux_word.sp
 .include circuits/cml_latch_slow.sp
 .include circuits/cml_mux_slow.sp
 .include circuits/cml_latch_fast.sp
@@ -256,11 +258,12 @@ let dropfinal = dropfinal + v(vddfinal) - v(xfinal.lastoddn)
 let dropfinal = dropfinal + v(vddfinal) - v(xfinal.lateevenp)
 let dropfinal = dropfinal + v(vddfinal) - v(xfinal.lateevenn)
 let r16 = @r.xtree.xser16_0.xhold_a.rp[resistance]
+let r8 = @r.xtree.xser8_0.xhold_a.rp[resistance]
 let r4 = @r.xtree.xser4_0.xhold_a.rp[resistance]
 let rlatch = @r.xfinal.xhold_even.rp[resistance]
 let rmux = @r.xfinal.xmain.rp[resistance]
 let ser16 = drop16 / r16
-let ser8 = drop8 / r16
+let ser8 = drop8 / r8
 let ser4 = drop4 / r4
 let final = dropfinal / rlatch + (2 * v(vddfinal) - v(mainp) - v(mainn) + 2 * v(vddfinal) - v(postp) - v(postn)) / rmux
 let itree = -i(vtree)

@@ -20,14 +20,14 @@ Xinv14 vdd vss d14 bit14 cmos_inv
 Xinv15 vdd vss d15 bit15 cmos_inv
 
 * 16:8 ON CK168
-Xser16_0 vdd vss bit0 d0 bit8 d8 ck168p ck168n s16_0p s16_0n ser2_slow
-Xser16_1 vdd vss bit1 d1 bit9 d9 ck168p ck168n s16_1p s16_1n ser2_slow
-Xser16_2 vdd vss bit2 d2 bit10 d10 ck168p ck168n s16_2p s16_2n ser2_slow
-Xser16_3 vdd vss bit3 d3 bit11 d11 ck168p ck168n s16_3p s16_3n ser2_slow
-Xser16_4 vdd vss bit4 d4 bit12 d12 ck168p ck168n s16_4p s16_4n ser2_slow
-Xser16_5 vdd vss bit5 d5 bit13 d13 ck168p ck168n s16_5p s16_5n ser2_slow
-Xser16_6 vdd vss bit6 d6 bit14 d14 ck168p ck168n s16_6p s16_6n ser2_slow
-Xser16_7 vdd vss bit7 d7 bit15 d15 ck168p ck168n s16_7p s16_7n ser2_slow
+Xser16_0 vdd vss bit0 d0 bit8 d8 ck168p ck168n s16_0p s16_0n ser2_word
+Xser16_1 vdd vss bit1 d1 bit9 d9 ck168p ck168n s16_1p s16_1n ser2_word
+Xser16_2 vdd vss bit2 d2 bit10 d10 ck168p ck168n s16_2p s16_2n ser2_word
+Xser16_3 vdd vss bit3 d3 bit11 d11 ck168p ck168n s16_3p s16_3n ser2_word
+Xser16_4 vdd vss bit4 d4 bit12 d12 ck168p ck168n s16_4p s16_4n ser2_word
+Xser16_5 vdd vss bit5 d5 bit13 d13 ck168p ck168n s16_5p s16_5n ser2_word
+Xser16_6 vdd vss bit6 d6 bit14 d14 ck168p ck168n s16_6p s16_6n ser2_word
+Xser16_7 vdd vss bit7 d7 bit15 d15 ck168p ck168n s16_7p s16_7n ser2_word
 
 * 8:4 ON CK84
 * Sampled on the falling edge of ck84, midway between the ck168 edges that move the 16:8 outputs.

@@ -1,0 +1,26 @@
+.subckt cml_latch_word vdd vss dp dn ckp ckn qp qn
+
+* LOADS
+Rp vdd qp {14800*rscale} ; 30 uA drops 0.44 V, which leaves about 0.3 V at ss with low resistors
+Rn vdd qn {14800*rscale} ; matches Rp
+
+* TRACK PAIR
+N1 qn dp x vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; twice its clock switch, which then saturates and steers more of the current
+N2 qp dn x vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N1
+
+* HOLD PAIR
+N3 qn qp y vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; as large as the track pair, a half-size pair lost its bit to new data at ss
+N4 qp qn y vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N3
+
+* CLOCK SWITCHES
+* RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current.
+N5 x ckp vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; the smallest switch, about 30 uA is ample for a 320 ps bit
+N6 y ckn vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; twice N5 keeps the hold pair out of triode
+* The hold pair leaks new data through N5 while ck is low, so N6 must stay the stronger switch.
+
+* WIRE
+Cw_qp qp vss {0.15f*wirescale}
+Cw_qn qn vss {0.15f*wirescale}
+Cw_x x vss {0.15f*wirescale}
+Cw_y y vss {0.15f*wirescale}
+.ends
