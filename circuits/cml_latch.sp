@@ -1,11 +1,11 @@
 .subckt cml_latch vdd vss dp dn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {2300*rscale} ; 0.2 mA drops 0.45 V, which leaves about 0.3 V at ss with low resistors
-Rn vdd qn {2300*rscale} ; matches Rp
+Rp vdd qp {2500*rscale} ; 0.18 mA drops 0.45 V, and the held side still swings 0.35 V at ss with low resistors
+Rn vdd qn {2500*rscale} ; matches Rp
 
 * TRACK PAIR
-N1 qn dp x vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; 13 fins against its clock switch's 9, so the switch saturates and the pair steers more of the current
+N1 qn dp x vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; 13 fins against its clock switch's 8, so the switch saturates and the pair steers more of the current
 N2 qp dn x vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u pdej=1.066u ; matches N1
 
 * HOLD PAIR
@@ -15,7 +15,7 @@ N4 qp qn y vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u 
 * CLOCK SWITCHES
 * SRAM because ck42's low level reaches 0.30 V at ss with resistors 15 % low, where an RVT track
 * switch conducted during hold and the next bit overwrote the held one.
-N5 x ckp vss vss nmos_sram l=21n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=0.738u pdej=0.738u ; 9 SRAM fins carry about 0.2 mA, ample for an 80 ps bit
+N5 x ckp vss vss nmos_sram l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; 8 SRAM fins carry about 0.18 mA, ample for an 80 ps bit
 N6 y ckn vss vss nmos_sram l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; well above N5 keeps the hold pair out of triode and outweighs what N5 still lets through
 * The hold pair leaks new data through N5 while ck is low, so N6 must stay the stronger switch.
 

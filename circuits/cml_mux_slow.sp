@@ -1,8 +1,8 @@
 .subckt cml_mux_slow vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {7400*rscale} ; 60 uA is ample for 160 ps bits into a 13-fin latch input
-Rn vdd qn {7400*rscale} ; matches Rp
+Rp vdd qp {12000*rscale} ; 42 uA drops 0.5 V at tt, which leaves 0.3 V at ss with low resistors
+Rn vdd qn {12000*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
 N1 qn ap x vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice the clock switch, which then saturates and steers more of the current
@@ -13,10 +13,10 @@ N3 qn bp y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u p
 N4 qp bn y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N3
 
 * CLOCK SWITCHES
-* RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current, and the
-* idle pair then pulls the output towards its own bit.
-N5 x ckp vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 60 uA of the cell with the data pair
-N6 y ckn vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N5
+* SRAM for a low current a fin, and because a CML clock low at 0.4 V leaves an LVT switch with a
+* third of its on current, and the idle pair then pulls the output towards its own bit.
+N5 x ckp vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 42 uA of the cell with the data pair, ample for 160 ps bits into a 13-fin latch input
+N6 y ckn vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N5
 
 * WIRE
 Cw_qp qp vss {0.15f*wirescale}

@@ -1,8 +1,8 @@
 .subckt cml_mux_word vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {14800*rscale} ; 30 uA drops 0.44 V, like the latches before it
-Rn vdd qn {14800*rscale} ; matches Rp
+Rp vdd qp {25000*rscale} ; 21 uA drops 0.51 V at tt, which leaves 0.3 V at ss with low resistors
+Rn vdd qn {25000*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
 N1 qn ap x vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; twice the clock switch, which then saturates and steers more of the current
@@ -13,10 +13,10 @@ N3 qn bp y vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u p
 N4 qp bn y vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N3
 
 * CLOCK SWITCHES
-* RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current, and the
-* idle pair then pulls the output towards its own bit.
-N5 x ckp vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; sets the 30 uA of the cell with the data pair
-N6 y ckn vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; matches N5
+* SRAM for the lowest current a fin, and because a CML clock low at 0.4 V leaves an LVT switch with a
+* third of its on current, and the idle pair then pulls the output towards its own bit.
+N5 x ckp vss vss nmos_sram l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; sets the 21 uA of the cell with the data pair
+N6 y ckn vss vss nmos_sram l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; matches N5
 
 * WIRE
 Cw_qp qp vss {0.15f*wirescale}

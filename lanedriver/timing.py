@@ -161,7 +161,8 @@ COLUMNS = ["even", "odd", "ckf", "ck42", "s8_0", "s8_2", "s8_1", "s8_3", "main",
 CELLS = [
     "circuits/bias.sp", "circuits/bias_replica.sp", "circuits/clk_in.sp", "circuits/rate_mux.sp",
     "circuits/div2.sp", "circuits/div2_fanout.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp",
-    "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp", "circuits/cml_mux_fast.sp",
+    "circuits/cml_latch_word.sp", "circuits/cml_mux_word.sp", "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp",
+    "circuits/cml_latch_fast.sp", "circuits/cml_mux_fast.sp",
     "circuits/predriver.sp", "circuits/predriver_last.sp", "circuits/cml2cmos.sp",
     "circuits/levels/ser2.sp", "circuits/levels/final_stage.sp",
 ]
