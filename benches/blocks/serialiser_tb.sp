@@ -131,9 +131,13 @@ echo post_swing_mvppd = $&swingpost
 
 * STAGE CURRENTS
 * Every cell current flows through its two loads, so a stage's current is the sum of their drops over R.
+* Each stage's muxes carry larger loads than its latches, so their drops are summed apart.
 let drop16 = 0 * vmain
 let drop8 = 0 * vmain
 let drop4 = 0 * vmain
+let mux16 = 0 * vmain
+let mux8 = 0 * vmain
+let mux4 = 0 * vmain
 let dropfinal = 0 * vmain
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_0.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_0.heldan)
@@ -141,112 +145,112 @@ let drop16 = drop16 + v(vddtree) - v(xtree.xser16_0.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_0.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_0.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_0.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_0p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_0n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_0p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_0n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_1.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_1.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_1.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_1.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_1.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_1.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_1p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_1n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_1p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_1n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_2.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_2.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_2.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_2.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_2.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_2.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_2p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_2n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_2p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_2n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_3.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_3.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_3.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_3.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_3.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_3.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_3p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_3n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_3p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_3n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_4.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_4.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_4.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_4.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_4.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_4.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_4p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_4n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_4p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_4n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_5.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_5.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_5.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_5.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_5.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_5.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_5p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_5n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_5p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_5n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_6.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_6.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_6.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_6.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_6.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_6.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_6p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_6n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_6p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_6n)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_7.heldap)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_7.heldan)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_7.retimedbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_7.retimedbn)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_7.heldbp)
 let drop16 = drop16 + v(vddtree) - v(xtree.xser16_7.heldbn)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_7p)
-let drop16 = drop16 + v(vddtree) - v(xtree.s16_7n)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_7p)
+let mux16 = mux16 + v(vddtree) - v(xtree.s16_7n)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_0.heldap)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_0.heldan)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_0.retimedbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_0.retimedbn)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_0.heldbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_0.heldbn)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_0p)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_0n)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_0p)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_0n)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_1.heldap)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_1.heldan)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_1.retimedbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_1.retimedbn)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_1.heldbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_1.heldbn)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_1p)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_1n)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_1p)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_1n)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_2.heldap)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_2.heldan)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_2.retimedbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_2.retimedbn)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_2.heldbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_2.heldbn)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_2p)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_2n)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_2p)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_2n)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_3.heldap)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_3.heldan)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_3.retimedbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_3.retimedbn)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_3.heldbp)
 let drop8 = drop8 + v(vddtree) - v(xtree.xser8_3.heldbn)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_3p)
-let drop8 = drop8 + v(vddtree) - v(xtree.s8_3n)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_3p)
+let mux8 = mux8 + v(vddtree) - v(xtree.s8_3n)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_0.heldap)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_0.heldan)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_0.retimedbp)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_0.retimedbn)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_0.heldbp)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_0.heldbn)
-let drop4 = drop4 + v(vddtree) - v(s4_0p)
-let drop4 = drop4 + v(vddtree) - v(s4_0n)
+let mux4 = mux4 + v(vddtree) - v(s4_0p)
+let mux4 = mux4 + v(vddtree) - v(s4_0n)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_1.heldap)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_1.heldan)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_1.retimedbp)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_1.retimedbn)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_1.heldbp)
 let drop4 = drop4 + v(vddtree) - v(xtree.xser4_1.heldbn)
-let drop4 = drop4 + v(vddtree) - v(s4_1p)
-let drop4 = drop4 + v(vddtree) - v(s4_1n)
+let mux4 = mux4 + v(vddtree) - v(s4_1p)
+let mux4 = mux4 + v(vddtree) - v(s4_1n)
 let dropfinal = dropfinal + v(vddfinal) - v(xfinal.heldevenp)
 let dropfinal = dropfinal + v(vddfinal) - v(xfinal.heldevenn)
 let dropfinal = dropfinal + v(vddfinal) - v(xfinal.retimedoddp)
@@ -260,11 +264,14 @@ let dropfinal = dropfinal + v(vddfinal) - v(xfinal.lateevenn)
 let r16 = @r.xtree.xser16_0.xhold_a.rp[resistance]
 let r8 = @r.xtree.xser8_0.xhold_a.rp[resistance]
 let r4 = @r.xtree.xser4_0.xhold_a.rp[resistance]
+let rmux16 = @r.xtree.xser16_0.xmux.rp[resistance]
+let rmux8 = @r.xtree.xser8_0.xmux.rp[resistance]
+let rmux4 = @r.xtree.xser4_0.xmux.rp[resistance]
 let rlatch = @r.xfinal.xhold_even.rp[resistance]
 let rmux = @r.xfinal.xmain.rp[resistance]
-let ser16 = drop16 / r16
-let ser8 = drop8 / r8
-let ser4 = drop4 / r4
+let ser16 = drop16 / r16 + mux16 / rmux16
+let ser8 = drop8 / r8 + mux8 / rmux8
+let ser4 = drop4 / r4 + mux4 / rmux4
 let final = dropfinal / rlatch + (2 * v(vddfinal) - v(mainp) - v(mainn) + 2 * v(vddfinal) - v(postp) - v(postn)) / rmux
 let itree = -i(vtree)
 let ifinal = -i(vfinal)
