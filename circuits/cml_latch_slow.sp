@@ -1,7 +1,7 @@
 .subckt cml_latch_slow vdd vss dp dn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {10000*rscale} ; 47 uA drops 0.47 V, and the held side still swings 0.38 V at ss with low resistors
+Rp vdd qp {10000*rscale} ; 47 uA drops 0.47 V, and the held side still swings 0.39 V at ss with low resistors
 Rn vdd qn {10000*rscale} ; matches Rp
 
 * TRACK PAIR

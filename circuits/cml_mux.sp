@@ -1,7 +1,7 @@
 .subckt cml_mux vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {2800*rscale} ; 0.18 mA drops 0.5 V at tt, which leaves 0.3 V at ss with low resistors for the final stage
+Rp vdd qp {2800*rscale} ; 0.17 mA drops 0.48 V at tt, which leaves 0.31 V at ss with low resistors for the final stage
 Rn vdd qn {2800*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
@@ -15,7 +15,7 @@ N4 qp bn y vss nmos_lvt l=21n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=1.066u 
 * CLOCK SWITCHES
 * RVT because a CML clock low at 0.4 V leaves an LVT switch with a third of its on current, and the
 * idle pair then pulls the output towards its own bit.
-N5 x ckp vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; sets the 0.18 mA of the cell with the data pair, which settles a fast latch input well inside the 80 ps bit
+N5 x ckp vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; sets the 0.17 mA of the cell with the data pair, which settles a fast latch input well inside the 80 ps bit
 N6 y ckn vss vss nmos_rvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=0.492u pdej=0.492u ; matches N5
 
 * WIRE

@@ -1,7 +1,7 @@
 .subckt cml_mux_slow vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {12000*rscale} ; 42 uA drops 0.5 V at tt, which leaves 0.3 V at ss with low resistors
+Rp vdd qp {12000*rscale} ; 39 uA drops 0.47 V at tt, which leaves 0.31 V at ss with low resistors
 Rn vdd qn {12000*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
@@ -15,7 +15,7 @@ N4 qp bn y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u p
 * CLOCK SWITCHES
 * SRAM for a low current a fin, and because a CML clock low at 0.4 V leaves an LVT switch with a
 * third of its on current, and the idle pair then pulls the output towards its own bit.
-N5 x ckp vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 42 uA of the cell with the data pair, ample for 160 ps bits into a 13-fin latch input
+N5 x ckp vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 39 uA of the cell with the data pair, ample for 160 ps bits into a 13-fin latch input
 N6 y ckn vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matches N5
 
 * WIRE

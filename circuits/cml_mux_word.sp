@@ -1,7 +1,7 @@
 .subckt cml_mux_word vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {25000*rscale} ; 21 uA drops 0.51 V at tt, which leaves 0.3 V at ss with low resistors
+Rp vdd qp {25000*rscale} ; 19 uA drops 0.48 V at tt, which leaves 0.32 V at ss with low resistors
 Rn vdd qn {25000*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
@@ -15,7 +15,7 @@ N4 qp bn y vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u p
 * CLOCK SWITCHES
 * SRAM for the lowest current a fin, and because a CML clock low at 0.4 V leaves an LVT switch with a
 * third of its on current, and the idle pair then pulls the output towards its own bit.
-N5 x ckp vss vss nmos_sram l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; sets the 21 uA of the cell with the data pair
+N5 x ckp vss vss nmos_sram l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; sets the 19 uA of the cell with the data pair
 N6 y ckn vss vss nmos_sram l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; matches N5
 
 * WIRE

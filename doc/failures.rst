@@ -153,6 +153,15 @@ Final-stage mux and latches pass the next bit
    SRAM (11 track and 30 hold fins), as in the final stage, and the timing bench passes all 20
    cases (commit 3128d6d).
 
+Tree mux outputs short of their swing at ss with resistors 15 % low
+   The serialiser block bench at ss with resistors 15 % low gave 244, 277 and 275 mV a side at the
+   16:8, 8:4 and 4:2 mux outputs on commit 035bbc3, and 245, 280 and 262 mV with the first
+   rate-sized cells (commit 6042391), while every latch node swung at least 362 mV. A mux has no
+   hold phase, so it carries only its clock switch's current, 10 % under a latch's average at tt
+   and 21 % under at ss, and it had the latches' load. Each tree mux now has its own load, about
+   0.5 V of drop at tt (25k, 12k and 2.8k ohm), which gives 316, 313 and 312 mV a side there
+   (commit e065a37).
+
 Clock path and bias
 -------------------
 
