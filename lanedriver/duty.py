@@ -27,8 +27,8 @@ PERIODS = 16
 SETTLE = 400e-12  # the duty cycle holds to 0.002 ps from 400 ps on at tt
 STEP = 0.5e-12  # within 0.003 ps of a 0.25 ps step at tt
 MIN_PERIODS = 4
-CELLS = ("predriver.sp", "predriver_last.sp", "slice.sp", "slice_main.sp", "offset_dac.sp", "tap_dac.sp",
-         "cmos_inv.sp", "bias.sp", "bias_replica.sp", "slice_reference.sp", "levels/driver.sp")
+CELLS = ("predriver.sp", "predriver_post.sp", "predriver_last.sp", "slice.sp", "slice_main.sp", "offset_dac.sp",
+         "tap_dac.sp", "cmos_inv.sp", "bias.sp", "bias_replica.sp", "slice_reference.sp", "levels/driver.sp")
 SAVED = ("v(txp)", "v(txn)", "v(xdrv.main2p)", "v(xdrv.main2n)", "v(xdrv.post2p)", "v(xdrv.post2n)")
 
 

@@ -162,7 +162,7 @@ CELLS = [
     "circuits/bias.sp", "circuits/bias_replica.sp", "circuits/clk_in.sp", "circuits/rate_mux.sp",
     "circuits/div2.sp", "circuits/div2_fanout.sp", "circuits/cml_latch.sp", "circuits/cml_mux.sp",
     "circuits/cml_latch_slow.sp", "circuits/cml_mux_slow.sp", "circuits/cml_latch_fast.sp", "circuits/cml_mux_fast.sp",
-    "circuits/predriver.sp", "circuits/predriver_last.sp", "circuits/cml2cmos.sp",
+    "circuits/predriver.sp", "circuits/predriver_post.sp", "circuits/predriver_last.sp", "circuits/cml2cmos.sp",
     "circuits/levels/ser2.sp", "circuits/levels/final_stage.sp",
 ]
 LEVELS = ["circuits/levels/ser2.sp", "circuits/levels/final_stage.sp"]
@@ -251,7 +251,7 @@ def timing_deck(speed, data_start=None, includes=None):
         "Xfinal vdd 0 s4evenp s4evenn s4oddp s4oddn ckfp ckfn mainp mainn postp postn final_stage",
         "Xmainfirst vdd 0 vbcs run mainp mainn main1p main1n predriver",
         "Xmainlast vdd 0 vbcs run main1p main1n main2p main2n predriver_last",
-        "Xpostfirst vdd 0 vbcs run postp postn post1p post1n predriver",
+        "Xpostfirst vdd 0 vbcs run postp postn post1p post1n predriver_post",
         "Xpostlast vdd 0 vbcs run post1p post1n post2p post2n predriver",
         "* Slice gates, 12 pairs on each last stage output",
         "Cmain2p main2p 0 {60f*cscale}",

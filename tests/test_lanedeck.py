@@ -156,9 +156,9 @@ def bias_wiring(text):
     for words in lines:
         if words[-1] in CLOCK_CELLS and clock_vbcs not in words:
             faults.append(f"{words[0]} is not on the bias cell's vbcs")
-        if words[-1] in ("driver", "predriver", "predriver_last") and words[3] != data_vbcs:
+        if words[-1] in ("driver", "predriver", "predriver_post", "predriver_last") and words[3] != data_vbcs:
             faults.append(f"{words[0]} is not on the replica's vbcs")
-    if not any(words[-1] in ("driver", "predriver", "predriver_last") for words in lines):
+    if not any(words[-1] in ("driver", "predriver", "predriver_post", "predriver_last") for words in lines):
         faults.append("no driver or pre-driver")
     return faults
 

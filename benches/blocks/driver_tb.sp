@@ -1,6 +1,7 @@
 driver block bench
 .include corner.spice
 .include circuits/predriver.sp
+.include circuits/predriver_post.sp
 .include circuits/predriver_last.sp
 .include circuits/slice.sp
 .include circuits/slice_main.sp
@@ -347,6 +348,10 @@ meas tran m1p find v(xdrv.main1p) at=$&tb
 meas tran m1n find v(xdrv.main1n) at=$&tb
 meas tran m2p find v(xdrv.main2p) at=$&tb
 meas tran m2n find v(xdrv.main2n) at=$&tb
+meas tran q1p find v(xdrv.post1p) at=$&tb
+meas tran q1n find v(xdrv.post1n) at=$&tb
+meas tran q2p find v(xdrv.post2p) at=$&tb
+meas tran q2n find v(xdrv.post2n) at=$&tb
 meas tran padlow find v(txn) at=$&tb
 let tmp = r1one-r1zero
 set swing1 = $&tmp
@@ -356,6 +361,10 @@ let tmp = m1p-m1n
 set pre1 = $&tmp
 let tmp = m2p-m2n
 set pre2 = $&tmp
+let tmp = q1p-q1n
+set post1 = $&tmp
+let tmp = q2p-q2n
+set post2 = $&tmp
 set padlow = $&padlow
 let vm = v(xdrv.main2p)-v(xdrv.main2n)
 let ta = tcross-60p
@@ -405,6 +414,8 @@ let rise_10_90_ps = $rise1*1e12
 let gate_rise_10_90_ps = $gaterise*1e12
 let predriver1_mvppd = 2000*$pre1
 let predriver2_mvppd = 2000*$pre2
+let post_predriver1_mvppd = 2000*$post1
+let post_predriver2_mvppd = 2000*$post2
 let pad_low_mv = $padlow*1000
 let trans_high_mv = otrans*1000
 let trans_low_mv = ztrans*1000
@@ -431,6 +442,7 @@ print parked_offset_ratio2_mv offset_reach_pos_ratio2_mv offset_reach_neg_ratio2
 print parked_offset_ratio3_mv offset_reach_pos_ratio3_mv offset_reach_neg_ratio3_mv
 print offset_step_ratio1_mv tap_reach_pos_mv tap_reach_neg_mv tap_step_mv
 print swing_ratio1_mvppd rise_10_90_ps gate_rise_10_90_ps predriver1_mvppd predriver2_mvppd pad_low_mv
+print post_predriver1_mvppd post_predriver2_mvppd
 print trans_high_mv trans_low_mv steady_high_mv steady_low_mv ratio2_tran dc_ab_mv dc_amb_mv ratio2_dc calmask_null_mv
 print i_slices_ratio1_ma i_slices_ratio2_ma i_slices_ratio3_ma tail_vds_ratio1_mv tail_gm_gds_ratio1 vbref_mv
 print i_predrivers_ma i_dacs_zero_ma i_dacs_full_ma i_total_ma

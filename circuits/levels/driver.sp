@@ -18,7 +18,7 @@ Xmask11 vdd vss calmask11 mainon11 cmos_inv
 * PRE-DRIVERS
 Xmainfirst vdd vss vbcs run mainp mainn main1p main1n predriver
 Xmainlast vdd vss vbcs run main1p main1n main2p main2n predriver_last
-Xpostfirst vdd vss vbcs run postp postn post1p post1n predriver
+Xpostfirst vdd vss vbcs run postp postn post1p post1n predriver_post
 Xpostlast vdd vss vbcs run post1p post1n post2p post2n predriver
 
 * MAIN-ONLY SLICES
