@@ -1,21 +1,23 @@
 .subckt slice_reference vdd vss iref vbslice
 
 * IREF COPY
-* Gated from the bias cell's iref diode, so each lane draws its own 200 uA and no lane's tail kick
+* Gated from the bias cell's iref diode, so each lane draws its own 100 uA and no lane's tail kick
 * reaches another lane's reference.
-Nfold fold iref foldsource vss nmos_slvt l=21n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=15.74u pdej=15.74u ; 2:1 copy of the 96-fin iref diode, 200 uA, as the bias cell's
-Rnfold foldsource vss {1k*rscale} ; half of the diode's 2k, so the copy tracks its degeneration
+Nfold fold iref foldsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; 1:1 copy of the 96-fin iref diode, 100 uA, half the bias cell's fold
+Rnfold foldsource vss {2k*rscale} ; the diode's own 2k, so the copy tracks its degeneration
 
 * FOLDING MIRROR
-Npfold folddrain fold pfoldsource vdd pmos_slvt l=21n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=15.74u pdej=15.74u ; as the bias cell's fold, 3:10 to the copy
-Rpfold vdd pfoldsource {600*rscale} ; 120 mV of degeneration, as the bias cell's
-Rfold folddrain fold {350*rscale} ; 70 mV lift puts the copy's drain near the pad low level
-Npcopy copydrain fold pcopysource vdd pmos_slvt l=21n nfin=640 asej=5.875e-13 adej=5.875e-13 psej=52.48u pdej=52.48u ; 667 uA into the slice-half copy, one slice's current
-Rpcopy vdd pcopysource {180*rscale} ; 3:10 of Rpfold
+* Every device and resistor below is half the bias cell's upper half at the same density, so each
+* node sits at that half's voltage and the lane deck can start it from the bias cell's solution.
+Npfold folddrain fold pfoldsource vdd pmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; half the bias cell's fold, 3:10 to the copy
+Rpfold vdd pfoldsource {1.2k*rscale} ; 120 mV of degeneration at 100 uA, as the bias cell's
+Rfold folddrain fold {700*rscale} ; 70 mV lift puts the copy's drain near the pad low level
+Npcopy copydrain fold pcopysource vdd pmos_slvt l=21n nfin=320 asej=2.938e-13 adej=2.938e-13 psej=26.24u pdej=26.24u ; 333 uA into the half-size slice copy
+Rpcopy vdd pcopysource {360*rscale} ; 3:10 of Rpfold
 
 * SLICE REFERENCE
-Nrefpair copydrain vdd refsource vss nmos_lvt l=21n nfin=112 asej=1.028e-13 adej=1.028e-13 psej=9.184u pdej=9.184u ; slice pair with its gate at vdd, 112 fins as the bias cell's
-Nreftail refsource refgate vss vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=3.936u pdej=3.936u ; a slice tail, 48 fins
+Nrefpair copydrain vdd refsource vss nmos_lvt l=21n nfin=56 asej=5.141e-14 adej=5.141e-14 psej=4.592u pdej=4.592u ; half the bias cell's 112-fin pair, gate at vdd
+Nreftail refsource refgate vss vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.968u pdej=1.968u ; half a slice tail at a slice tail's density
 Rfilter refgate vbslice {2k*rscale} ; gate-line filter, carries no DC
 Cfilter vbslice vss {200f*cscale} ; holds vbslice against this lane's own tail kick-back, 0.4 ns with Rfilter
 
