@@ -7,8 +7,9 @@ Nfold fold iref foldsource vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813
 Rnfold foldsource vss {2k*rscale} ; the diode's own 2k, so the copy tracks its degeneration
 
 * FOLDING MIRROR
-* Every device and resistor below is half the bias cell's upper half at the same density, so each
-* node sits at that half's voltage and the lane deck can start it from the bias cell's solution.
+* The fold, the copy and the slice replica are half the bias cell's at the same densities, so every
+* node sits at that half's voltage and the lane deck can start it from the bias cell's solution. The
+* halved fins raise the slice current's mismatch from 2.8 % to 4.0 % at one sigma (tt).
 Npfold folddrain fold pfoldsource vdd pmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=7.872u pdej=7.872u ; half the bias cell's fold, 3:10 to the copy
 Rpfold vdd pfoldsource {1.2k*rscale} ; 120 mV of degeneration at 100 uA, as the bias cell's
 Rfold folddrain fold {700*rscale} ; 70 mV lift puts the copy's drain near the pad low level
