@@ -8,11 +8,11 @@ CELL_LOADS = [
     "Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=142",
     "Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=16",
     "Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=16",
-    "* The 8:4 cells on ck84 and the 16:8 cells on ck168",
-    "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=80",
-    "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=96",
-    "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=192",
-    "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=160",
+    "* The 8:4 cells on ck84 and the 16:8 cells on ck168, at the tree's reduced currents",
+    "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48",
+    "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48",
+    "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48",
+    "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48",
 ]
 
 

@@ -56,7 +56,8 @@ def sweep_deck(release, waveform="sweep.txt", cell="circuits/div2.sp"):
         ".include circuits/clk_in.sp",
         ".include circuits/rate_mux.sp",
         f".include {cell}",
-        ".include circuits/div2_fanout.sp",
+        ".include circuits/div2_medium.sp",
+        ".include circuits/div2_slow.sp",
         ".include circuits/cml2cmos.sp",
         "",
         f".param period={CLOCK_PERIOD:.4e}",
@@ -81,9 +82,9 @@ def sweep_deck(release, waveform="sweep.txt", cell="circuits/div2.sp"):
         "Xclkin vdd 0 padp padn vbcs ckp ckn clk_in",
         "Xprescaler vdd 0 ckp ckn rst bp bn div2",
         "Xratemux vdd 0 vbcs ckp ckn bp bn half ckfp ckfn rate_mux",
-        "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout",
-        "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_fanout",
-        "Xdiv168 vdd 0 ck84p ck84n rst ck168p ck168n div2",
+        "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_medium",
+        "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_slow",
+        "Xdiv168 vdd 0 ck84p ck84n rst ck168p ck168n div2_slow",
         "Xcml2cmos vdd 0 ck168n ck168p wclk cml2cmos",
         "",
         "* LOADS OF THE FINAL STAGE, SER2 STAGES AND LAUNCH FLIP-FLOPS",
@@ -455,7 +456,7 @@ def main(argv=None):
     parser.add_argument("--out", help="results file")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--cell", default="circuits/div2.sp",
-                        help="file of div2 (prescaler and 16:8 divider), to compare another version")
+                        help="file of div2 (the prescaler), to compare another version")
     parser.add_argument("--command", default="make reset-sweep", help="command named in the results file")
     parser.add_argument("--judge-only", metavar="WHEN",
                         help="judge the waveforms already in the run folder, made at WHEN, without running ngspice")

@@ -7,9 +7,9 @@ from lanedriver import benchclock, blockdecks, clockloads, lanedeck, link, measu
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The lane's levels with tx_pair in place of tx_lane, in the same order so that every mismatch draw
-# falls on the same device
-LEVELS = [*lanedeck.LEVELS[:-1], "circuits/levels/tx_pair.sp"]
+# The lane's levels with the shared clock path and tx_pair in place of tx_lane, in the same order so
+# that every mismatch draw falls on the same device
+LEVELS = [*lanedeck.LEVELS[:-1], "circuits/levels/tx_clock_shared.sp", "circuits/levels/tx_pair.sp"]
 TOP = "tx_pair"
 SEEDS = (1, 2)              # lane 0 carries the lane bench's seed, and the clock path draws from it too
 LANES = (0, 1)

@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TOP = "tx_pair"
 PAIR_LEVEL = "circuits/levels/tx_pair.sp"
+SHARED_CLOCK_LEVEL = "circuits/levels/tx_clock_shared.sp"
 # Level files of the pair: the lane's without tx_lane, and tx_pair
-LEVELS = [level for level in lanedeck.LEVELS if Path(level).name != "tx_lane.sp"] + [PAIR_LEVEL]
+LEVELS = [level for level in lanedeck.LEVELS if Path(level).name != "tx_lane.sp"] + [SHARED_CLOCK_LEVEL, PAIR_LEVEL]
 LANES = (0, 1)
 # Lane 1's PRBS7 starts as pair_ctrl's lane 1 generator does, four words behind lane 0: its bit n is
 # lane 0's bit n - 64

@@ -101,8 +101,8 @@ def _clock_path(header, netlist, bias_start, vdd):
              "Xclkin vdd 0 ckp_pad ckn_pad vbcsclock cinp cinn clk_in",
              "Xprescaler vdd 0 cinp cinn rst chalfp chalfn div2",
              "Xratemux vdd 0 vbcsclock cinp cinn chalfp chalfn half ckfp ckfn rate_mux",
-             "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout",
-             "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_fanout", ""]
+             "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_medium",
+             "Xdiv84 vdd 0 ck42p ck42n rst ck84p ck84n div2_slow", ""]
     # The clock input and its pads start where they run, because from 0 V the prescaler runs free
     # for about 2.5 ns and then settles for several more
     start = lanedeck.part_start(bias_start)

@@ -277,7 +277,7 @@ def test_each_lane_takes_its_own_clocks(seeded, tmp_path):
 
 def test_parts_come_from_the_seeded_pair(seeded):
     found = pairclock.copies(seeded.read_text())
-    assert found["clock"] == "tx_clock__xclock"
+    assert found["clock"] == "tx_clock_shared__xclock"
     assert found[1]["final"] == "final_stage__xdata1__xfinal"
     assert found[0]["ckfbuffer"] == "local_buffer_fast__xckfbuffer0"
     assert found[1]["mainlast"] == "predriver_last__xdata1__xdriver__xmainlast"
@@ -314,7 +314,7 @@ def test_lanes_carry_the_single_lane_draws_of_their_seeds(cells, seeded, tmp_pat
                      "predriver_last__xdata{}__xdriver__xmainlast", "bias_replica__xdata{}__xreplica"):
             found = draws(pair, part.format(lane))
             assert found and found == draws(single[seed], part.format(""))
-    for part in ("rate_mux__xclock__xratemux", "div2_fanout__xclock__xdiv84"):
+    for part in ("rate_mux__xclock__xratemux", "div2__xclock__xprescale"):
         assert draws(pair, part) and draws(pair, part) == draws(single[1], part)
     assert draws(pair, "local_buffer_fast__xckfbuffer0") != draws(pair, "local_buffer_fast__xckfbuffer1")
 

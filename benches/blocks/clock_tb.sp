@@ -4,7 +4,8 @@ clock path bench, clk_in to rate_mux to three dividers to cml2cmos, full speed
 .include circuits/clk_in.sp
 .include circuits/rate_mux.sp
 .include circuits/div2.sp
-.include circuits/div2_fanout.sp
+.include circuits/div2_medium.sp
+.include circuits/div2_slow.sp
 .include circuits/cml2cmos.sp
 
 .param period=80p release=6.05n
@@ -14,7 +15,9 @@ Vddbias vddbias 0 pwl(0 0 100p {vdd})
 Vddclkin vddclkin 0 pwl(0 0 100p {vdd})
 Vddmux vddmux 0 pwl(0 0 100p {vdd})
 Vddpre vddpre 0 pwl(0 0 100p {vdd})
-Vdddiv vdddiv 0 pwl(0 0 100p {vdd})
+Vdddiv42 vdddiv42 0 pwl(0 0 100p {vdd})
+Vdddiv84 vdddiv84 0 pwl(0 0 100p {vdd})
+Vdddiv168 vdddiv168 0 pwl(0 0 100p {vdd})
 Vddc2c vddc2c 0 pwl(0 0 100p {vdd})
 Vddload vddload 0 pwl(0 0 100p {vdd})
 
@@ -41,9 +44,9 @@ Xbias vddbias 0 iref vbcs vbref bias
 Xclkin vddclkin 0 padp padn vbcs ckp ckn clk_in
 Xprescaler vddpre 0 ckp ckn rst bp bn div2
 Xratemux vddmux 0 vbcs ckp ckn bp bn half ckfp ckfn rate_mux
-Xdiv42 vdddiv 0 ckfp ckfn rst ck42p ck42n div2_fanout
-Xdiv84 vdddiv 0 ck42p ck42n rst ck84p ck84n div2_fanout
-Xdiv168 vdddiv 0 ck84p ck84n rst ck168p ck168n div2
+Xdiv42 vdddiv42 0 ckfp ckfn rst ck42p ck42n div2_medium
+Xdiv84 vdddiv84 0 ck42p ck42n rst ck84p ck84n div2_slow
+Xdiv168 vdddiv168 0 ck84p ck84n rst ck168p ck168n div2_slow
 * cml2cmos takes ck168n on its ckp input, as in the lane.
 Xcml2cmos vddc2c 0 ck168n ck168p wclk cml2cmos
 
@@ -56,11 +59,11 @@ Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=104
 Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=142
 Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=16
 Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=16
-* The 8:4 cells on ck84 and the 16:8 cells on ck168, RVT clock switches as counted in the lane
-Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=80
-Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=96
-Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=192
-Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=160
+* The 8:4 cells on ck84 and the 16:8 cells on ck168, at the tree's reduced currents
+Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48
+Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48
+Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48
+Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48
 * Sixteen flip-flop clock pins (0.5 fF each) as inverter gates, plus 20 fF of logic and wire.
 Nflopn flopn wclk 0 0 nmos_lvt l=21n nfin=64
 Nflopp flopn wclk vddload vddload pmos_lvt l=21n nfin=64
@@ -98,12 +101,16 @@ Clogic wclk 0 20f
 .meas tran i_clkin avg i(Vddclkin) from=7.94n to=10.5n
 .meas tran i_ratemux avg i(Vddmux) from=7.94n to=10.5n
 .meas tran i_prescaler avg i(Vddpre) from=7.94n to=10.5n
-.meas tran i_dividers avg i(Vdddiv) from=7.94n to=10.5n
+.meas tran i_div42 avg i(Vdddiv42) from=7.94n to=10.5n
+.meas tran i_div84 avg i(Vdddiv84) from=7.94n to=10.5n
+.meas tran i_div168 avg i(Vdddiv168) from=7.94n to=10.5n
 .meas tran i_cml2cmos avg i(Vddc2c) from=7.94n to=10.5n
 
 * CLOCK-TO-OUTPUT DELAY OF THE 4:2 DIVIDER, RUNNING
-.meas tran t_ckf_run when par('v(ckfp)-v(ckfn)')=0 rise=1 td=9.02n
-.meas tran t_ck42_run when par('v(ck42p)-v(ck42n)')=0 cross=1 td=9.02n
+* Both searches start midway between a ck42 crossing and the next ckf rise, about 30 ps from each,
+* so a few ps of delay never pairs a ckf edge with the ck42 crossing before it.
+.meas tran t_ckf_run when par('v(ckfp)-v(ckfn)')=0 rise=1 td=8.97n
+.meas tran t_ck42_run when par('v(ck42p)-v(ck42n)')=0 cross=1 td=8.97n
 .meas tran delay_ckf_to_ck42_run param='t_ck42_run-t_ckf_run'
 
 * START AFTER RESET RELEASE
@@ -126,7 +133,10 @@ Clogic wclk 0 20f
 .meas tran supply_clkin_ma param='-1000*i_clkin'
 .meas tran supply_ratemux_ma param='-1000*i_ratemux'
 .meas tran supply_prescaler_ma param='-1000*i_prescaler'
-.meas tran supply_dividers3_ma param='-1000*i_dividers'
+.meas tran supply_div42_ma param='-1000*i_div42'
+.meas tran supply_div84_ma param='-1000*i_div84'
+.meas tran supply_div168_ma param='-1000*i_div168'
+.meas tran supply_dividers3_ma param='-1000*(i_div42+i_div84+i_div168)'
 .meas tran supply_cml2cmos_ma param='-1000*i_cml2cmos'
 
 .end

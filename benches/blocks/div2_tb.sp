@@ -1,7 +1,7 @@
 divider block bench, the lane's three dividers in a chain from an ideal-edge CML clock
 .include corner.spice
-.include circuits/div2.sp
-.include circuits/div2_fanout.sp
+.include circuits/div2_medium.sp
+.include circuits/div2_slow.sp
 
 * Lower swing to 0.2 or 0.25 to check the clock margin of the tail-less latches.
 .param period=80p swing=0.3
@@ -20,9 +20,9 @@ Vrst rstsrc 0 pwl(0 0 100p {vdd} 2.055n {vdd} 2.075n 0)
 Rrst rstsrc rst 200
 
 * DIVIDER CHAIN WITH SER2 CLOCK LOADS
-Xdiv1 vdd 0 ckp ckn rst q1p q1n div2_fanout
-Xdiv2 vdd 0 q1p q1n rst q2p q2n div2_fanout
-Xdiv3 vdd 0 q2p q2n rst q3p q3n div2
+Xdiv1 vdd 0 ckp ckn rst q1p q1n div2_medium
+Xdiv2 vdd 0 q1p q1n rst q2p q2n div2_slow
+Xdiv3 vdd 0 q2p q2n rst q3p q3n div2_slow
 Nloadp1 0 q1p 0 0 nmos_rvt l=21n nfin=48
 Nloadn1 0 q1n 0 0 nmos_rvt l=21n nfin=48
 Nloadp2 0 q2p 0 0 nmos_rvt l=21n nfin=48

@@ -4,7 +4,7 @@ rate change bench, clk_in and prescaler into rate_mux, full to half to full spee
 .include circuits/clk_in.sp
 .include circuits/rate_mux.sp
 .include circuits/div2.sp
-.include circuits/div2_fanout.sp
+.include circuits/div2_medium.sp
 
 .param period=80p release=4.05n halfon=5.013n halfoff=7.537n
 
@@ -33,7 +33,7 @@ Xbias vdd 0 iref vbcs vbref bias
 Xclkin vdd 0 padp padn vbcs ckp ckn clk_in
 Xprescaler vdd 0 ckp ckn rst bp bn div2
 Xratemux vddmux 0 vbcs ckp ckn bp bn half ckfp ckfn rate_mux
-Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout
+Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_medium
 
 * LOADS
 * Final stage, five latches and two muxes: SRAM clock switches of 340 fins on ckfp and 310 on ckfn.

@@ -10,8 +10,8 @@ Xbias vdd vss iref vbcs vbref bias
 Xclkin vdd vss ckp ckn vbcs cinp cinn clk_in
 Xprescale vdd vss cinp cinn rst chalfp chalfn div2
 Xratemux vdd vss vbcs cinp cinn chalfp chalfn half ckfp ckfn rate_mux
-Xdiv42 vdd vss ckfp ckfn rst ck42p ck42n div2_fanout
-Xdiv84 vdd vss ck42p ck42n rst ck84p ck84n div2_fanout
-Xdiv168 vdd vss ck84p ck84n rst ck168p ck168n div2
+Xdiv42 vdd vss ckfp ckfn rst ck42p ck42n div2_medium
+Xdiv84 vdd vss ck42p ck42n rst ck84p ck84n div2_slow
+Xdiv168 vdd vss ck84p ck84n rst ck168p ck168n div2_slow
 Xwclk vdd vss ck168n ck168p wclk cml2cmos
 .ends tx_clock
