@@ -738,3 +738,15 @@ Driver block bench lost its operating point at one crossing
    bit up from code +31, so each step starts from the last, and the bench reports an error if the
    sweep stops short of vdd. All seven driver_tb cases of crossed.py then pass, with
    -41.18 mV of reach at that crossing against +41.17 mV.
+
+4:2 divider at three quarters of div2
+   A 4:2 divider with three quarters of div2's fins and 2.1k loads drew 0.62 mA at tt, but ck42
+   kept only 295 mV a side at ss with resistors 15 % low (clock_tb). Its load, the 4:2 cells'
+   126 fins a phase, does not shrink with the divider, so the output time constant grew by a third
+   and the edge no longer settled within the 80 ps half period. div2_medium has seven eighths of
+   div2's fins with 1.83k loads, and ck42 keeps 314 mV a side there.
+
+Running 4:2 delay paired the wrong edges
+   clock_tb's running ckf to ck42 delay searched both edges from 9.02 ns, 0.3 ps after a ck42
+   crossing. With the 4:2 divider 2 ps slower the search found the crossing before the ckf rise
+   and read -61 ps. Both searches now start about 30 ps from either edge.
