@@ -482,12 +482,13 @@ def test_crossed_judges_a_pair_clock_folder_again(tmp_path):
 def test_crossed_fingerprints_the_pair_clock_files():
     files = crossed.command_files("pair_clock")
     for path in ("benches/pair_clock.py", "lanedriver/pairclock.py", "circuits/spine.sp",
-                 "circuits/local_buffer_fast.sp", "circuits/levels/tx_pair.sp"):
+                 "circuits/local_buffer_fast.sp", "circuits/levels/tx_pair.sp", "circuits/levels/tx_clock_shared.sp"):
         assert path in files
     assert all((ROOT / path).exists() for path in files)
 
 
-def test_pair_levels_put_tx_pair_in_the_place_of_tx_lane():
-    assert pairclock.LEVELS == [level.replace("tx_lane.sp", "tx_pair.sp") for level in lanedeck.LEVELS]
+def test_pair_levels_put_the_shared_clock_and_tx_pair_in_the_place_of_tx_lane():
+    assert pairclock.LEVELS == [*lanedeck.LEVELS[:-1], "circuits/levels/tx_clock_shared.sp", "circuits/levels/tx_pair.sp"]
+    assert lanedeck.LEVELS[-1] == "circuits/levels/tx_lane.sp"
     assert "circuits/levels/tx_pair.sp" in pairclock.LEVELS
     assert all((ROOT / level).is_file() for level in pairclock.LEVELS)

@@ -34,7 +34,7 @@ def test_pattern_deck_holds_the_lane_load_and_codes():
 
     # Ratio 2 enables post slices 9 to 11, and the dividers run
     assert "Vpost0 post0 0 {vdd*1}" in text and "Vpost3 post3 0 {vdd*0}" in text
-    assert "Vhalf half_src 0 0" in text and "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_fanout" in text
+    assert "Vhalf half_src 0 0" in text and "Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_medium" in text
     assert "v(vbcs)=0.44" in text and "v(vbcsclock)=0.43" in text and "v(xbias.fold)=0.39" in text
     assert "v(xreplica.target)=0.41" in text
 
