@@ -7,9 +7,9 @@
 * master holds 0 whenever rst falls.
 Nrstinvp rstb rst vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; minimum inverter, two latch gates are its load
 Nrstinvn rstb rst vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matched to Nrstinvp
-Rsamplep vdd samplep {12.8k*rscale} ; 0.05 mA, the clock phases it moves in are 80 ps or longer
+Rsamplep vdd samplep {12.8k*rscale} ; half of div2's current with half its devices, so the latch keeps div2's speed
 Rsamplen vdd samplen {12.8k*rscale} ; matched to Rsamplep
-Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; half the fast latch, at its current density
+Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; half of div2's, at its current density
 Nsampletrackn samplep rstb sampletrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nsampletrackp
 Nsampleholdp samplen samplep samplehold vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; hold pair equal to the tracking pair
 Nsampleholdn samplep samplen samplehold vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nsampleholdp
@@ -41,7 +41,7 @@ Nmasterclockhold masterhold ckp vss vss nmos_rvt l=21n nfin=5 asej=4.59e-15 adej
 Nmasterreset mp held vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; outsinks the 75 uA latch current so m reads 0 against the tracking pair
 
 * SLAVE LATCH, TRANSPARENT WHILE CK HIGH
-Rqp vdd qp {6.4k*rscale} ; as the master, the tree's 48 fins a phase settle in about a fifth of a half period
+Rqp vdd qp {6.4k*rscale} ; as the master, 48 tree fins a phase settle within about a sixth of a ck84 half period
 Rqn vdd qn {6.4k*rscale} ; matched to Rqp
 Nslavetrackp qn mp slavetrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; same as the master pair
 Nslavetrackn qp mn slavetrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nslavetrackp
