@@ -7,25 +7,25 @@
 * master holds 0 whenever rst falls.
 Nrstinvp rstb rst vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; minimum inverter, two latch gates are its load
 Nrstinvn rstb rst vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; matched to Nrstinvp
-Rsamplep vdd samplep {12.8k*rscale} ; half of div2's current with half its devices, so the latch keeps div2's speed
-Rsamplen vdd samplen {12.8k*rscale} ; matched to Rsamplep
-Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; half of div2's, at its current density
-Nsampletrackn samplep rstb sampletrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nsampletrackp
-Nsampleholdp samplen samplep samplehold vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; hold pair equal to the tracking pair
-Nsampleholdn samplep samplen samplehold vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nsampleholdp
-Nsampleclocktrack sampletrack ckn vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; transparent while ck low, small clock load
-Nsampleclockhold samplehold ckp vss vss nmos_rvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; stronger than the track device against its leakage at the clock low
-Nsampleset samplen rst vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the latch in reset whatever the clock does
+Rsamplep vdd samplep {6.4k*rscale} ; as in div2, because ckf runs as fast as the prescaler's clock
+Rsamplen vdd samplen {6.4k*rscale} ; matched to Rsamplep
+Nsampletrackp samplen rst sampletrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; CMOS input switches the pair fully
+Nsampletrackn samplep rstb sampletrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nsampletrackp
+Nsampleholdp samplen samplep samplehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; hold pair equal to the tracking pair
+Nsampleholdn samplep samplen samplehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nsampleholdp
+Nsampleclocktrack sampletrack ckn vss vss nmos_rvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; transparent while ck low, small clock load
+Nsampleclockhold samplehold ckp vss vss nmos_rvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=0.41u pdej=0.41u ; stronger than the track device against its leakage at the clock low
+Nsampleset samplen rst vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; sets the latch in reset whatever the clock does
 
-Rreleasep vdd releasep {25.6k*rscale} ; half the sampling latch current, it has a whole clock-high phase to move
-Rreleasen vdd releasen {25.6k*rscale} ; matched to Rreleasep
-Nreleasetrackp releasen samplep releasetrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; same as the sampling latch
-Nreleasetrackn releasep samplen releasetrack vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nreleasetrackp
-Nreleaseholdp releasen releasep releasehold vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; hold pair equal to the tracking pair
-Nreleaseholdn releasep releasen releasehold vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matched to Nreleaseholdp
-Nreleaseclocktrack releasetrack ckp vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; transparent while ck high
-Nreleaseclockhold releasehold ckn vss vss nmos_rvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; stronger than the track device, as in the sampling latch
-Nreleaseset releasen rst vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the latch in reset whatever the clock does
+Rreleasep vdd releasep {12.8k*rscale} ; half the sampling latch current, it has a whole clock-high phase to move
+Rreleasen vdd releasen {12.8k*rscale} ; matched to Rreleasep
+Nreleasetrackp releasen samplep releasetrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; same as the sampling latch
+Nreleasetrackn releasep samplen releasetrack vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nreleasetrackp
+Nreleaseholdp releasen releasep releasehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; hold pair equal to the tracking pair
+Nreleaseholdn releasep releasen releasehold vss nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=0.656u pdej=0.656u ; matched to Nreleaseholdp
+Nreleaseclocktrack releasetrack ckp vss vss nmos_rvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; transparent while ck high
+Nreleaseclockhold releasehold ckn vss vss nmos_rvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=0.41u pdej=0.41u ; stronger than the track device, as in the sampling latch
+Nreleaseset releasen rst vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; sets the latch in reset whatever the clock does
 Nheldp held releasen vdd vdd pmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=0.246u pdej=0.246u ; with the RVT nFET it trips near 0.45 V, midway in the latch swing
 Nheldn held releasen vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; pulls the master reset gate down within the clock-high phase
 
@@ -48,7 +48,7 @@ Nslavetrackn qp mn slavetrack vss nmos_lvt l=21n nfin=14 asej=1.285e-14 adej=1.2
 Nslaveholdp qn qp slavehold vss nmos_lvt l=21n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=2.296u pdej=2.296u ; same as the master hold pair
 Nslaveholdn qp qn slavehold vss nmos_lvt l=21n nfin=28 asej=2.57e-14 adej=2.57e-14 psej=2.296u pdej=2.296u ; matched to Nslaveholdp
 Nslaveclocktrack slavetrack ckp vss vss nmos_rvt l=21n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=0.82u pdej=0.82u ; same as the master track clock device
-Nslaveclockhold slavehold ckn vss vss nmos_rvt l=21n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.476u pdej=1.476u ; same as the master hold clock device, each clock line sees 33 fins with the reset latches
+Nslaveclockhold slavehold ckn vss vss nmos_rvt l=21n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.476u pdej=1.476u ; same as the master hold clock device, each clock line sees 36 fins with the reset latches
 Nslavereset qp rst vss vss nmos_lvt l=21n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=0.902u pdej=0.902u ; holds qp low in reset, no contention there
 
 * WIRE LOADS

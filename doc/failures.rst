@@ -750,3 +750,11 @@ Running 4:2 delay paired the wrong edges
    clock_tb's running ckf to ck42 delay searched both edges from 9.02 ns, 0.3 ps after a ck42
    crossing. With the 4:2 divider 2 ps slower the search found the crossing before the ckf rise
    and read -61 ps. Both searches now start about 30 ps from either edge.
+
+Reset latches of the 4:2 divider at half current
+   With its reset latches at half current and half size, as in the slower dividers, the 4:2
+   divider failed the reset sweep. At ss a release 65 ps after a ckf edge started ck42 on the
+   usual edge but 7 ps late, and at ff no position found an operating point (timestep too small at
+   node rst). The 4:2 divider is clocked by ckf, as fast as the prescaler's clock, so its reset
+   latches need div2's 0.1 and 0.05 mA. With them restored every position of the sweep passes at
+   tt, ss and ff.

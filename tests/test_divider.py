@@ -83,7 +83,7 @@ def clock_fins(name):
     return fins["ckp"], fins["ckn"]
 
 
-@pytest.mark.parametrize("name, expected", [("div2", (40, 40)), ("div2_medium", (33, 33)), ("div2_slow", (13, 13))])
+@pytest.mark.parametrize("name, expected", [("div2", (40, 40)), ("div2_medium", (36, 36)), ("div2_slow", (13, 13))])
 def test_divider_loads_its_two_clock_inputs_equally(name, expected):
     assert clock_fins(name) == expected
 
