@@ -277,7 +277,7 @@ def test_each_lane_takes_its_own_clocks(seeded, tmp_path):
 
 def test_parts_come_from_the_seeded_pair(seeded):
     found = pairclock.copies(seeded.read_text())
-    assert found["clock"] == "tx_clock__xclock"
+    assert found["clock"] == "tx_clock_shared__xclock"
     assert found[1]["final"] == "final_stage__xdata1__xfinal"
     assert found[0]["ckfbuffer"] == "local_buffer_fast__xckfbuffer0"
     assert found[1]["mainlast"] == "predriver_last__xdata1__xdriver__xmainlast"
@@ -314,7 +314,7 @@ def test_lanes_carry_the_single_lane_draws_of_their_seeds(cells, seeded, tmp_pat
                      "predriver_last__xdata{}__xdriver__xmainlast", "bias_replica__xdata{}__xreplica"):
             found = draws(pair, part.format(lane))
             assert found and found == draws(single[seed], part.format(""))
-    for part in ("rate_mux__xclock__xratemux", "div2_fanout__xclock__xdiv84"):
+    for part in ("rate_mux__xclock__xratemux", "div2__xclock__xprescale"):
         assert draws(pair, part) and draws(pair, part) == draws(single[1], part)
     assert draws(pair, "local_buffer_fast__xckfbuffer0") != draws(pair, "local_buffer_fast__xckfbuffer1")
 
@@ -482,12 +482,13 @@ def test_crossed_judges_a_pair_clock_folder_again(tmp_path):
 def test_crossed_fingerprints_the_pair_clock_files():
     files = crossed.command_files("pair_clock")
     for path in ("benches/pair_clock.py", "lanedriver/pairclock.py", "circuits/spine.sp",
-                 "circuits/local_buffer_fast.sp", "circuits/levels/tx_pair.sp"):
+                 "circuits/local_buffer_fast.sp", "circuits/levels/tx_pair.sp", "circuits/levels/tx_clock_shared.sp"):
         assert path in files
     assert all((ROOT / path).exists() for path in files)
 
 
-def test_pair_levels_put_tx_pair_in_the_place_of_tx_lane():
-    assert pairclock.LEVELS == [level.replace("tx_lane.sp", "tx_pair.sp") for level in lanedeck.LEVELS]
+def test_pair_levels_put_the_shared_clock_and_tx_pair_in_the_place_of_tx_lane():
+    assert pairclock.LEVELS == [*lanedeck.LEVELS[:-1], "circuits/levels/tx_clock_shared.sp", "circuits/levels/tx_pair.sp"]
+    assert lanedeck.LEVELS[-1] == "circuits/levels/tx_lane.sp"
     assert "circuits/levels/tx_pair.sp" in pairclock.LEVELS
     assert all((ROOT / level).is_file() for level in pairclock.LEVELS)
