@@ -24,7 +24,7 @@ STEP = 1e-12
 RUNS = ((5e-12, "trap"), (10e-12, "gear"), (2e-12, "gear"))
 
 # 16:8 clock as the divider drives cml2cmos: high at vdd, low between 0.16 and 0.21 V over the
-# corners (a div2 on the lane's ck168 loads), about 20 ps 10-90 % edges
+# corners (div2_slow on the lane's ck168 loads), about 20 ps 10-90 % edges
 CLOCK_LOW = 0.19
 CLOCK_RAMP = 25e-12
 CLOCK_SOURCE_OHMS = 200
@@ -171,9 +171,9 @@ def deck(header, netlist, kit, changes, start_levels, stop, waveform, max_step=R
     for k in range(BITS):
         lines += [f"Vsource{k} a{k} 0 {_pwl(changes, k, start_levels[k])}",
                   f"Xdriver{k} 0 vdd a{k} d{k} {DATA_DRIVER}", f"Cw_d{k} d{k} 0 {{0.15f*wirescale}}"]
-    lines += ["", "* SER_TREE INPUTS", "* Each QN drives the tree's cmos_inv and the gate of one slow latch input pair (8 LVT fins)."]
+    lines += ["", "* SER_TREE INPUTS", "* Each QN drives the tree's cmos_inv and the gate of one 16:8 latch input pair (2 LVT fins)."]
     for k in range(BITS):
-        lines += [f"Xinv{k} vdd 0 dqn{k} bit{k} cmos_inv", f"Nlatch{k} 0 dqn{k} 0 0 nmos_lvt l=21n nfin=8",
+        lines += [f"Xinv{k} vdd 0 dqn{k} bit{k} cmos_inv", f"Nlatch{k} 0 dqn{k} 0 0 nmos_lvt l=21n nfin=2",
                   f"Cw_dqn{k} dqn{k} 0 {{0.15f*wirescale}}"]
     vectors = ["v(wclk)"] + [f"v(d{k})" for k in range(BITS)] + [f"v(dqn{k})" for k in range(BITS)]
     lines += ["", f".options klu method={method}", ".save " + " ".join(vectors),

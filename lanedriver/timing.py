@@ -182,7 +182,7 @@ def _data_source(name, bits, speed, data_start):
                 t = data_start + (k - 1) * bit
                 points += [f"{t:.4e} {level[bits[k - 1]]}", f"{t + edge:.4e} {level[bits[k]]}"]
         lines.append(f"V{name}{side} {name}{side}_src 0 pwl({' '.join(points)})")
-        lines.append(f"R{name}{side} {name}{side}_src {name}{side} {{3700*rscale}}")
+        lines.append(f"R{name}{side} {name}{side}_src {name}{side} {{12000*rscale}}")
     return lines
 
 
