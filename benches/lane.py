@@ -147,9 +147,10 @@ def lane(env, setup):
                                     t_start=setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD,
                                     bit_rate=lanedeck.BIT_RATE, drawn_is_negative=True)
 
-    # Final-stage inputs against the ckf edges that sample them, once the tree carries words
+    # Final-stage inputs and the tree's hand-offs against the clock edges that sample them, once the tree carries words
     margins = timing.final_stage_margins(time, {"even": signals["even"], "odd": signals["odd"]},
                                          signals["ckf_diff"], setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD)
+    handoffs = timing.handoff_margins(time, signals, setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD)
 
     # Model eye at the same corner, seed and ratio
     model_height, model_width, far_end = pulse.lane_eye(params, ratio=setup.ratio)
@@ -170,6 +171,10 @@ def lane(env, setup):
         "cin_swing_mv": 1e3 * link.swing(time, signals["cin"], settled, lanedeck.CLOCK_PERIOD),
         "final_setup_ps": margins.setup_ps,
         "final_hold_ps": margins.hold_ps,
+        "handoff84_setup_ps": handoffs["s16"].setup_ps,
+        "handoff84_hold_ps": handoffs["s16"].hold_ps,
+        "handoff42_setup_ps": handoffs["s8"].setup_ps,
+        "handoff42_hold_ps": handoffs["s8"].hold_ps,
         "model_eye_height_mv": model_height,
         "model_eye_width_ui": model_width,
         "pad_to_far_end_eye_mv": 1e3 * from_pads.eye_height,

@@ -270,13 +270,14 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
         clock_input_start("xlane.xclock.xclkin"),
         ".options klu abstol=1e-7 vntol=1e-4",
         ".save v(rxp) v(rxn) v(txp) v(txn) i(Vdd) i(Vrx) v(wclk) " + " ".join(f"v({n})" for n in CLOCK_NETS)
-        + " " + " ".join(f"v({n}p) v({n}n)" for n in FINAL_INPUTS),
+        + " " + " ".join(f"v({n}p) v({n}n)" for n in FINAL_INPUTS + HANDOFF_NETS),
         f".tran {setup.step:.3e} {setup.stop:.4e} uic",
         ".control",
         "run",
         "rusage all",
         f"wrdata {waveform_file} v(rxp)-v(rxn) v(txp)-v(txn) i(Vdd) i(Vrx) v(wclk) "
-        + " ".join(f"v({n})" for n in CLOCK_NETS) + " " + " ".join(f"v({n}p)-v({n}n)" for n in FINAL_INPUTS),
+        + " ".join(f"v({n})" for n in CLOCK_NETS) + " "
+        + " ".join(f"v({n}p)-v({n}n)" for n in FINAL_INPUTS + HANDOFF_NETS),
         ".endc",
         ".end",
     ]
@@ -287,4 +288,8 @@ def deck(setup, header, netlist, waveform_file="lane.txt"):
 CLOCK_NETS = ["xlane.ckfp", "xlane.xclock.cinp"]
 # Final-stage clock and inputs, differential, for its setup and hold margins
 FINAL_INPUTS = ["xlane.ckf", "xlane.xdata.s4even", "xlane.xdata.s4odd"]
-WAVEFORM_COLUMNS = ["rx", "tx", "i_vdd", "i_rx", "wclk", "ckf", "cin", "ckf_diff", "even", "odd"]
+# Tree clocks and the 16:8 and 8:4 outputs, differential, for the margins of the hand-offs inside the tree
+TREE = "xlane.xdata.xtree"
+HANDOFF_COLUMNS = ["ck84", "ck42", *(f"s16_{index}" for index in range(8)), *(f"s8_{index}" for index in range(4))]
+HANDOFF_NETS = ["xlane.ck84", "xlane.ck42", *(f"{TREE}.{name}" for name in HANDOFF_COLUMNS[2:])]
+WAVEFORM_COLUMNS = ["rx", "tx", "i_vdd", "i_rx", "wclk", "ckf", "cin", "ckf_diff", "even", "odd", *HANDOFF_COLUMNS]

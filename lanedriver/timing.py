@@ -138,6 +138,32 @@ def _check_signal(name, values, time):
         raise ValueError(f"{name}: non-finite value")
 
 
+# TREE HAND-OFFS
+
+# Lines of each hand-off inside the serialiser tree and the clock that samples them. The 8:4 and 4:2
+# cells take the inverted clock as their ckp, so they sample on its falling crossings.
+HANDOFFS = {
+    "s16": ("ck84", [f"s16_{index}" for index in range(8)]),
+    "s8": ("ck42", [f"s8_{index}" for index in range(4)]),
+}
+
+
+def handoff_margins(time, signals, t_start):
+    """Worst margins of the 16:8 outputs against the falling ck84 and of the 8:4 outputs against the
+    falling ck42, as {"s16": Margins, "s8": Margins}."""
+    margins = {}
+    for stage, (clock, lines) in HANDOFFS.items():
+        missing = [name for name in (clock, *lines) if name not in signals]
+        if missing:
+            raise ValueError(f"{', '.join(missing)} not in the waveforms")
+        falling = -np.asarray(signals[clock], dtype=float)
+        try:
+            margins[stage] = final_stage_margins(time, {name: signals[name] for name in lines}, falling, t_start)
+        except ValueError as error:
+            raise ValueError(f"{stage} lines against the falling {clock}: {error}") from None
+    return margins
+
+
 # TIMING DECK
 
 @dataclass(frozen=True)

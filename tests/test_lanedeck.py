@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -133,6 +134,39 @@ def test_lane_nets_inside_the_halves_carry_their_instance():
     assert lanedeck.FINAL_INPUTS == ["xlane.ckf", "xlane.xdata.s4even", "xlane.xdata.s4odd"]
     text = lanedeck.deck(lanedeck.LaneSetup(), "header.spice", "cells.spice")
     assert "v(xlane.xdata.s4evenp)-v(xlane.xdata.s4evenn)" in text and "v(xlane.xclock.cinp)" in text
+
+
+
+def test_tree_handoffs_are_written_in_column_order():
+    lines = lanedeck.deck(lanedeck.LaneSetup(), "header.spice", "cells.spice").splitlines()
+    written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    assert len(written) == len(lanedeck.WAVEFORM_COLUMNS)
+    column = dict(zip(lanedeck.WAVEFORM_COLUMNS, written))
+    assert column["ck84"] == "v(xlane.ck84p)-v(xlane.ck84n)"
+    assert column["ck42"] == "v(xlane.ck42p)-v(xlane.ck42n)"
+    assert column["s16_5"] == "v(xlane.xdata.xtree.s16_5p)-v(xlane.xdata.xtree.s16_5n)"
+    assert column["s8_3"] == "v(xlane.xdata.xtree.s8_3p)-v(xlane.xdata.xtree.s8_3n)"
+    saved = next(line for line in lines if line.startswith(".save")).split()[1:]
+    assert all(f"v({net}{side})" in saved for net in lanedeck.HANDOFF_NETS for side in "pn")
+    measured = {name for clock, names in timing.HANDOFFS.values() for name in (clock, *names)}
+    assert measured == set(lanedeck.HANDOFF_COLUMNS)
+
+
+def test_tree_handoffs_sample_on_the_falling_clocks():
+    # The 8:4 and 4:2 cells take the inverted clock as ckp, which handoff_margins relies on
+    levels = Path(__file__).resolve().parent.parent / "circuits" / "levels"
+    cells = {words[0]: words for words in (line.split() for line in (levels / "ser_tree.sp").read_text().splitlines())
+             if words and words[0].startswith("Xser")}
+    for index in range(4):
+        assert cells[f"Xser8_{index}"][7:12] == ["ck84n", "ck84p", f"s8_{index}p", f"s8_{index}n", "ser2_slow"]
+        assert cells[f"Xser8_{index}"][3:7] == [f"s16_{index}p", f"s16_{index}n", f"s16_{index + 4}p", f"s16_{index + 4}n"]
+    for index in range(2):
+        assert cells[f"Xser4_{index}"][7:9] == ["ck42n", "ck42p"]
+    assert {f"s8_{index}p" for index in range(4)} <= set(cells["Xser4_0"] + cells["Xser4_1"])
+    data = next(line.split() for line in (levels / "tx_data.sp").read_text().splitlines() if line.startswith("Xtree "))
+    assert data[-9:-5] == ["ck84p", "ck84n", "ck42p", "ck42n"]
+    lane = next(line.split() for line in (levels / "tx_lane.sp").read_text().splitlines() if line.startswith("Xdata "))
+    assert {"ck84p", "ck84n", "ck42p", "ck42n"} <= set(lane)
 
 
 # PART DECKS ARE BIASED AS THE LANE IS

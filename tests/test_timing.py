@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lanedriver.timing import (SPEEDS, CaseResult, Margins, centred_start, final_stage_margins, read_case, report,
-                               timing_deck)
+from lanedriver.timing import (SPEEDS, CaseResult, Margins, centred_start, final_stage_margins, handoff_margins,
+                               read_case, report, timing_deck)
 
 PERIOD = 80e-12
 STEP = 0.25e-12
@@ -173,6 +173,92 @@ def test_start_outside_waveform_raises():
     even = data(time, [5 * PERIOD + 20e-12])
     with pytest.raises(ValueError, match="outside"):
         final_stage_margins(time, {"even": even}, clock(time), t_start=3e-9)
+
+
+# TREE HAND-OFFS
+
+def tree(time, s16_offsets=None):
+    """ck84 falling at k*320 ps and ck42 at k*160 ps. The 16:8 lines cross 100 ps (or their own
+    offsets) after a falling ck84, and the 8:4 lines 50 ps after a falling ck42 that falls alone."""
+    s16_offsets = s16_offsets or [100e-12] * 8
+    signals = {"ck84": -clock(time, 4 * PERIOD), "ck42": -clock(time, 2 * PERIOD)}
+    for index, offset in enumerate(s16_offsets):
+        signals[f"s16_{index}"] = data(time, [k * 4 * PERIOD + offset for k in range(2 + index % 3, 12, 2)])
+    for index in range(4):
+        signals[f"s8_{index}"] = data(time, [(2 * k + 1) * 2 * PERIOD + 50e-12 for k in range(1 + index % 2, 11, 2)])
+    return signals
+
+
+def test_handoffs_known_answer():
+    time = axis(4e-9)
+    margins = handoff_margins(time, tree(time), t_start=0.2e-9)
+    assert margins["s16"].hold_ps == pytest.approx(100.0, abs=0.3)
+    assert margins["s16"].setup_ps == pytest.approx(220.0, abs=0.3)
+    assert margins["s8"].hold_ps == pytest.approx(50.0, abs=0.3)
+    assert margins["s8"].setup_ps == pytest.approx(110.0, abs=0.3)
+    assert margins["s8"].transitions == 2 * (len(range(1, 11, 2)) + len(range(2, 11, 2)))
+
+
+@pytest.mark.parametrize("clock_name, stage, hold, setup", [("ck84", "s16", 260.0, 60.0), ("ck42", "s8", 130.0, 30.0)])
+def test_handoffs_sample_on_the_falling_clock(clock_name, stage, hold, setup):
+    time = axis(4e-9)
+    signals = tree(time)
+    signals[clock_name] = -signals[clock_name]
+    margins = handoff_margins(time, signals, t_start=0.2e-9)
+    assert margins[stage].hold_ps == pytest.approx(hold, abs=0.3)
+    assert margins[stage].setup_ps == pytest.approx(setup, abs=0.3)
+
+
+def test_each_handoff_takes_its_own_clock():
+    # With the clocks swapped the 16:8 lines see a falling edge every 160 ps, and the 8:4 lines fall
+    # 210 ps after a ck84 edge
+    time = axis(4e-9)
+    signals = tree(time)
+    signals["ck84"], signals["ck42"] = signals["ck42"], signals["ck84"]
+    margins = handoff_margins(time, signals, t_start=0.2e-9)
+    assert margins["s16"].hold_ps == pytest.approx(100.0, abs=0.3)
+    assert margins["s16"].setup_ps == pytest.approx(60.0, abs=0.3)
+    assert margins["s8"].hold_ps == pytest.approx(210.0, abs=0.3)
+    assert margins["s8"].setup_ps == pytest.approx(110.0, abs=0.3)
+
+
+@pytest.mark.parametrize("late, early", [(1, 6), (6, 1)])
+def test_handoff_worst_line_in_both_orders(late, early):
+    time = axis(4e-9)
+    offsets = [100e-12] * 8
+    offsets[late], offsets[early] = 290e-12, 35e-12
+    margins = handoff_margins(time, tree(time, offsets), t_start=0.2e-9)
+    assert margins["s16"].setup_ps == pytest.approx(30.0, abs=0.3)
+    assert margins["s16"].setup_input == f"s16_{late}"
+    assert margins["s16"].hold_ps == pytest.approx(35.0, abs=0.3)
+    assert margins["s16"].hold_input == f"s16_{early}"
+
+
+@pytest.mark.parametrize("name", ["ck84", "ck42", "s16_7", "s8_3"])
+def test_handoff_without_a_line_fails(name):
+    time = axis(4e-9)
+    signals = tree(time)
+    del signals[name]
+    with pytest.raises(ValueError, match=name):
+        handoff_margins(time, signals, t_start=0.2e-9)
+
+
+@pytest.mark.parametrize("name", ["ck42", "s16_3"])
+def test_handoff_with_a_garbled_line_fails(name):
+    time = axis(4e-9)
+    signals = tree(time)
+    signals[name] = signals[name].copy()
+    signals[name][200] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        handoff_margins(time, signals, t_start=0.2e-9)
+
+
+def test_handoff_without_clock_edges_fails():
+    time = axis(4e-9)
+    signals = tree(time)
+    signals["ck84"] = np.full(time.shape, 0.3)
+    with pytest.raises(ValueError, match="falling ck84"):
+        handoff_margins(time, signals, t_start=0.2e-9)
 
 
 # DECK AND WAVEFORM FILE
