@@ -14,7 +14,7 @@ from lanedriver.environment import use_project_python  # noqa: E402
 use_project_python(__file__)
 
 from lanedriver import blockdecks, blocks, lanedeck, link, mismatch, netlist, pairdeck, pairlink  # noqa: E402
-from lanedriver import patterndeck, plots  # noqa: E402
+from lanedriver import patterndeck, plots, timing  # noqa: E402
 from lanedriver.patterndeck import Codes  # noqa: E402
 
 # Mismatch seed of each lane. Lane 0 carries the lane bench's seed. Both are blocks bench seeds, so
@@ -173,6 +173,18 @@ def lane_figures(time, signals, setup, lane, eye_start):
     return bits, eye
 
 
+def handoff_figures(time, signals, setup, lane):
+    """Setup and hold of a lane's 16:8 to 8:4 and 8:4 to 4:2 hand-offs, once its tree carries words."""
+    prefix = f"lane{lane}_"
+    own = {name.removeprefix(prefix): values for name, values in signals.items() if name.startswith(prefix)}
+    margins = timing.handoff_margins(time, own, setup.first_wclk_edge + 2 * lanedeck.WORD_PERIOD)
+    figures = {}
+    for stage, name in (("s16", "handoff84"), ("s8", "handoff42")):
+        figures[f"{prefix}{name}_setup_ps"] = margins[stage].setup_ps
+        figures[f"{prefix}{name}_hold_ps"] = margins[stage].hold_ps
+    return figures
+
+
 def driver_rc(env, folder, cells, ratio, codes, bias):
     """A lane's driver output R and C a side (ohm, fF), running at its codes, from the .ac at its pads."""
     texts = [patterndeck.impedance_deck(env["header"], cells, ratio, codes, "impedance.txt"),
@@ -277,6 +289,7 @@ def pair(env, setup, wake):
         else:
             bits, eye = lane_figures(time, signals, setup, lane, eye_start)
         eyes.append(eye)
+        figures.update(handoff_figures(time, signals, setup, lane))
         figures.update({f"lane{lane}_bit_errors": bits.errors, f"lane{lane}_bits_checked": bits.bits_checked,
                         f"lane{lane}_eye_height_mv": 1e3 * eye.eye_height, f"lane{lane}_eye_width_ui": eye.eye_width,
                         f"lane{lane}_ckf_swing_mv": 1e3 * link.swing(time, signals[f"ckf{lane}"], settled,

@@ -86,6 +86,7 @@ class PairNets:
     ckf: tuple            # each lane's ckfp at its final stage
     lane_vbcs: tuple      # each lane's pre-driver vbcs
     coupling: Coupling
+    tree_clocks: tuple = ()  # each lane's {"ck84": (p, n), "ck42": (p, n)} at its tree
 
 
 COUPLING_VALUE = re.compile(r"^\{(\d*\.?\d+(?:e-?\d+)?)([fp])\*cscale\}$", re.I)
@@ -154,7 +155,9 @@ def pair_nets(files=None, root=ROOT):
     return PairNets(vbref=outside(clock["vbref"]), clock_vbcs=outside(clock["vbcs"]),
                     ckf=tuple(outside(connections["ckfp"]) for connections in data),
                     lane_vbcs=tuple(f"xpair.xdata{lane}.vbcs" for lane in LANES),
-                    coupling=_coupling(parsed.subcircuits[TOP]))
+                    coupling=_coupling(parsed.subcircuits[TOP]),
+                    tree_clocks=tuple({clock: tuple(outside(connections[clock + side]) for side in "pn")
+                                       for clock in ("ck84", "ck42")} for connections in data))
 
 
 def bias_start(values, nets):
@@ -269,8 +272,10 @@ def far_end(lane):
 
 # DECK
 
+# Each lane's tree clocks and 16:8 and 8:4 outputs follow as lane0_ck84 and so on
+HANDOFF_COLUMNS = [f"lane{lane}_{name}" for lane in LANES for name in lanedeck.HANDOFF_COLUMNS]
 WAVEFORM_COLUMNS = ["rx0", "rx1", "tx0", "tx1", "sum0", "sum1", "i_vdd", "i_rx", "wclk", "ckf0", "ckf1",
-                    "clock_vbcs", "lane0_vbcs", "lane1_vbcs"]
+                    "clock_vbcs", "lane0_vbcs", "lane1_vbcs", *HANDOFF_COLUMNS]
 SLICES = 12
 # Slices 9 to 12 carry a post tail besides the main one
 POST_SLICES = range(9, SLICES + 1)
@@ -283,12 +288,27 @@ def tail_currents(lane):
             + [f"{path}{index}.nposttail[ids]" for index in POST_SLICES])
 
 
+def handoff_sides(nets):
+    """The p and n nets of each lane's tree clocks and 16:8 and 8:4 outputs, in HANDOFF_COLUMNS order."""
+    if len(nets.tree_clocks) != len(LANES):
+        raise ValueError(f"tree clocks of {len(nets.tree_clocks)} lanes, not {len(LANES)}")
+    sides = []
+    for lane, clocks in zip(LANES, nets.tree_clocks):
+        for name in lanedeck.HANDOFF_COLUMNS:
+            if name in clocks:
+                sides.append(clocks[name])
+            else:
+                sides.append(tuple(f"xpair.xdata{lane}.xtree.{name}{side}" for side in "pn"))
+    return sides
+
+
 def waveforms(nets):
     """The expressions written for WAVEFORM_COLUMNS, in their order."""
     return (["v(rxp_0)-v(rxn_0)", "v(rxp_1)-v(rxn_1)", "v(txp_0)-v(txn_0)", "v(txp_1)-v(txn_1)",
              "v(txp_0)+v(txn_0)", "v(txp_1)+v(txn_1)", "i(Vdd)", "i(Vrx)", "v(wclk)"]
             + [f"v({name})" for name in nets.ckf] + [f"v({nets.clock_vbcs})"]
-            + [f"v({name})" for name in nets.lane_vbcs])
+            + [f"v({name})" for name in nets.lane_vbcs]
+            + [f"v({p})-v({n})" for p, n in handoff_sides(nets)])
 
 
 def deck(setup, header, cells, nets, waveform_file="pair.txt"):
@@ -301,7 +321,9 @@ def deck(setup, header, cells, nets, waveform_file="pair.txt"):
         lines += far_end(lane) + [""]
     expressions = waveforms(nets)
     saved = ["v(rxp_0)", "v(rxn_0)", "v(rxp_1)", "v(rxn_1)", "v(txp_0)", "v(txn_0)", "v(txp_1)", "v(txn_1)",
-             "i(Vdd)", "i(Vrx)", "v(wclk)"] + expressions[9:] + tail_currents(1)
+             "i(Vdd)", "i(Vrx)", "v(wclk)"]
+    saved += [f"v({name})" for name in (*nets.ckf, nets.clock_vbcs, *nets.lane_vbcs)]
+    saved += [f"v({name})" for sides in handoff_sides(nets) for name in sides] + tail_currents(1)
     # Tolerances and step as the lane deck's
     lines += [".ic " + " ".join(f"v({name})={value:.6g}" for name, value in setup.bias_start.items()),
               lanedeck.clock_input_start("xpair.xclock.xclkin"),

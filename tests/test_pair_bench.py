@@ -145,3 +145,54 @@ def test_energy_per_lane_of_a_known_draw():
     assert pairlink.energy_per_bit_per_lane(t, np.full(t.size, -10e-3), 0.7, 1e-9, lanes=1) == pytest.approx(0.28e-12)
     with pytest.raises(ValueError):
         pairlink.energy_per_bit_per_lane(t, np.full(t.size, 10e-3), 0.7, 1e-9)
+
+
+# TREE HAND-OFFS
+
+def toggles(time, instants):
+    """A line that crosses zero at each instant, with 10 ps linear edges."""
+    level = np.full(time.shape, -0.25)
+    sign = 1
+    for instant in instants:
+        level = level + sign * 0.5 * np.clip((time - instant) / 10e-12 + 0.5, 0, 1)
+        sign = -sign
+    return level
+
+
+def pair_tree(time, lane, s16_offset, s8_offset):
+    period = 160e-12
+    signals = {f"lane{lane}_ck84": -np.sin(2 * np.pi * time / (2 * period)),
+               f"lane{lane}_ck42": -np.sin(2 * np.pi * time / period)}
+    for index in range(8):
+        instants = [k * 2 * period + s16_offset for k in range(3 + index % 2, 20, 2)]
+        signals[f"lane{lane}_s16_{index}"] = toggles(time, instants)
+    for index in range(4):
+        signals[f"lane{lane}_s8_{index}"] = toggles(time, [k * period + s8_offset for k in range(5 + index, 36, 3)])
+    return signals
+
+
+@pytest.mark.parametrize("lane", [0, 1])
+def test_each_lane_hand_offs_come_from_its_own_tree(lane):
+    module = load("pair_bench_handoffs")
+    time = np.arange(0, 7e-9, 0.25e-12)
+    signals = {**pair_tree(time, lane, 90e-12, 40e-12), **pair_tree(time, 1 - lane, 250e-12, 130e-12),
+               "lane0_vbcs": np.zeros(time.shape)}
+    setup = SimpleNamespace(first_wclk_edge=0.1e-9)
+    figures = module.handoff_figures(time, signals, setup, lane)
+    assert figures == pytest.approx({f"lane{lane}_handoff84_setup_ps": 230.0, f"lane{lane}_handoff84_hold_ps": 90.0,
+                                     f"lane{lane}_handoff42_setup_ps": 120.0, f"lane{lane}_handoff42_hold_ps": 40.0},
+                                    abs=0.3)
+    other = module.handoff_figures(time, signals, setup, 1 - lane)
+    assert other[f"lane{1 - lane}_handoff84_hold_ps"] == pytest.approx(250.0, abs=0.3)
+    assert other[f"lane{1 - lane}_handoff42_setup_ps"] == pytest.approx(30.0, abs=0.3)
+
+
+def test_a_lane_without_its_tree_fails():
+    module = load("pair_bench_handoffs")
+    time = np.arange(0, 7e-9, 0.25e-12)
+    signals = pair_tree(time, 0, 90e-12, 40e-12)
+    del signals["lane0_s8_1"]
+    with pytest.raises(ValueError, match="s8_1"):
+        module.handoff_figures(time, signals, SimpleNamespace(first_wclk_edge=0.1e-9), 0)
+    with pytest.raises(ValueError, match="ck84"):
+        module.handoff_figures(time, pair_tree(time, 0, 90e-12, 40e-12), SimpleNamespace(first_wclk_edge=0.1e-9), 1)

@@ -75,6 +75,20 @@ def test_inner_nets_come_from_the_instance_lines(tmp_path):
     assert nets.lane_vbcs == ("xpair.xdata0.vbcs", "xpair.xdata1.vbcs")
 
 
+def test_each_lane_tree_is_recorded_on_its_own_clocks(tmp_path):
+    nets = pairdeck.pair_nets(levels(tmp_path), tmp_path)
+    assert nets.tree_clocks[0] == {"ck84": ("xpair.ck84p", "xpair.ck84n"), "ck42": ("xpair.ck42_0p", "xpair.ck42_0n")}
+    assert nets.tree_clocks[1]["ck42"] == ("xpair.ck42_1p", "xpair.ck42_1n")
+    column = dict(zip(pairdeck.WAVEFORM_COLUMNS, pairdeck.waveforms(nets)))
+    assert column["lane1_ck42"] == "v(xpair.ck42_1p)-v(xpair.ck42_1n)"
+    assert column["lane0_s16_6"] == "v(xpair.xdata0.xtree.s16_6p)-v(xpair.xdata0.xtree.s16_6n)"
+    assert column["lane1_s8_2"] == "v(xpair.xdata1.xtree.s8_2p)-v(xpair.xdata1.xtree.s8_2n)"
+    text = pairdeck.deck(pairdeck.PairSetup(words=16), "header.spice", "cells.spice", nets)
+    saved = next(line for line in text.splitlines() if line.startswith(".save")).split()
+    assert {"v(xpair.ck42_1n)", "v(xpair.xdata1.xtree.s16_0p)", "v(xpair.xdata0.xtree.s8_3n)"} <= set(saved)
+    assert not any("-" in name for name in saved)
+
+
 def test_the_pad_coupling_is_found_with_its_value(tmp_path):
     coupling = pairdeck.pair_nets(levels(tmp_path), tmp_path).coupling
     assert coupling.farads == pytest.approx(5e-15)
