@@ -119,6 +119,8 @@ SWING_A_SIDE = ("A tail-less latch's clock pair needs 250 mV a side, and below t
 HALVES = "A divide-by-two output rises once every two input periods, and a missing or extra edge moves it a period"
 SLICE_TOTAL = "Output stage carries 8.0 mA within 3 % at every corner (Transmit lane architecture, Data path and output stage)"
 OFFSET_REACH = "Offset DAC reaches at least 16 mV at the pad at every corner and ratio (Transmit lane architecture, Trim and calibration)"
+TREE_SWING = ("Lowest swing a side of a tree stage's outputs, which tail-less latches take as data "
+              "(Transmit lane architecture, Currents by rate)")
 ONE = "A positive input must decide 1 (rail within 10 %)"
 ZERO = "A negative input must decide 0 (rail within 10 %)"
 
@@ -144,7 +146,7 @@ CRITERIA = (
                      "at least 250 mV a side (design review finding 3)"),
     Criterion("bias_tb", "drop16_v", 0.25, unit="V",
               reason="Same as drop84_v for a small stage, so the replica holds at both sizes"),
-    Criterion("bias_tb", "bias_supply_ma", unit="mA", reason="Reported, 1.06 mA at tt in the datasheet"),
+    Criterion("bias_tb", "bias_supply_ma", unit="mA", reason="Reported, the bias cell and one lane's slice reference"),
 
     # CLOCK PATH
     Criterion("clock_tb", "ckf_swing_mv", 250, unit="mV", reason=SWING_A_SIDE + ", final stage and first divider"),
@@ -187,7 +189,10 @@ CRITERIA = (
     Criterion("serialiser_tb", "main_errors", maximum=0, reason="Main stream bit errors at 25 Gb/s, none allowed"),
     Criterion("serialiser_tb", "post_errors", maximum=0, reason="Post stream (d[n-1]) bit errors, none allowed"),
     Criterion("serialiser_tb", "main_swing_mvppd", unit="mVppd", reason="Reported"),
-    Criterion("serialiser_tb", "current_ma_final", unit="mA", reason="Reported, 3.70 mA at tt in the datasheet"),
+    Criterion("serialiser_tb", "current_ma_final", unit="mA", reason="Reported"),
+    Criterion("serialiser_tb", "swing_mv_ser16", 300, unit="mV", reason=TREE_SWING + ", 16:8 outputs into the 8:4 latches"),
+    Criterion("serialiser_tb", "swing_mv_ser8", 300, unit="mV", reason=TREE_SWING + ", 8:4 outputs into the 4:2 latches"),
+    Criterion("serialiser_tb", "swing_mv_ser4", 300, unit="mV", reason=TREE_SWING + ", 4:2 outputs into the final stage"),
 
     # DRIVER
     Criterion("driver_tb", "swing_ratio1_mvppd", 300, unit="mVppd",

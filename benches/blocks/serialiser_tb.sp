@@ -129,6 +129,32 @@ let swingpost = 1000 * (posthigh - postlow)
 echo main_swing_mvppd = $&swingmain
 echo post_swing_mvppd = $&swingpost
 
+* STAGE SWINGS
+* Lowest swing a side over every output line of each stage, which the next stage's tail-less latches
+* must see at 0.3 V or more.
+foreach stage ser16 ser8 ser4
+  let lowest_$stage = 1
+end
+foreach line xtree.s16_0p xtree.s16_0n xtree.s16_1p xtree.s16_1n xtree.s16_2p xtree.s16_2n xtree.s16_3p xtree.s16_3n xtree.s16_4p xtree.s16_4n xtree.s16_5p xtree.s16_5n xtree.s16_6p xtree.s16_6n xtree.s16_7p xtree.s16_7n
+  meas tran linehigh max v($line) from=$&tfirst to=$&tlast
+  meas tran linelow min v($line) from=$&tfirst to=$&tlast
+  let lowest_ser16 = min(lowest_ser16, linehigh - linelow)
+end
+foreach line xtree.s8_0p xtree.s8_0n xtree.s8_1p xtree.s8_1n xtree.s8_2p xtree.s8_2n xtree.s8_3p xtree.s8_3n
+  meas tran linehigh max v($line) from=$&tfirst to=$&tlast
+  meas tran linelow min v($line) from=$&tfirst to=$&tlast
+  let lowest_ser8 = min(lowest_ser8, linehigh - linelow)
+end
+foreach line s4_0p s4_0n s4_1p s4_1n
+  meas tran linehigh max v($line) from=$&tfirst to=$&tlast
+  meas tran linelow min v($line) from=$&tfirst to=$&tlast
+  let lowest_ser4 = min(lowest_ser4, linehigh - linelow)
+end
+foreach stage ser16 ser8 ser4
+  let mv = 1000 * lowest_$stage
+  echo swing_mv_$stage = $&mv
+end
+
 * STAGE CURRENTS
 * Every cell current flows through its two loads, so a stage's current is the sum of their drops over R.
 * Each stage's muxes carry larger loads than its latches, so their drops are summed apart.
