@@ -54,16 +54,16 @@ Xcml2cmos vddc2c 0 ck168n ck168p wclk cml2cmos
 * Final stage, five latches and two muxes: SRAM clock switches of 340 fins on ckfp and 310 on ckfn.
 Nfinalp 0 ckfp 0 0 nmos_sram l=21n nfin=340
 Nfinaln 0 ckfn 0 0 nmos_sram l=21n nfin=310
-* The two 4:2 cells on ck42: SRAM latch switches and the RVT mux switches.
-Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=104
-Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=142
-Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=16
-Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=16
-* The 8:4 cells on ck84 and the 16:8 cells on ck168, at the tree's reduced currents
-Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=48
-Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=48
-Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=48
-Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=48
+* The two 4:2 cells on ck42: SRAM latch switches with their dummies, and the RVT mux switches.
+Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=112
+Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=112
+Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=12
+Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=12
+* The 8:4 cells on ck84 and the 16:8 cells on ck168, SRAM switches and dummies at the reduced currents
+Nser84p 0 ck84p 0 0 nmos_sram l=21n nfin=48
+Nser84n 0 ck84n 0 0 nmos_sram l=21n nfin=48
+Nser168p 0 ck168p 0 0 nmos_sram l=21n nfin=48
+Nser168n 0 ck168n 0 0 nmos_sram l=21n nfin=48
 * Sixteen flip-flop clock pins (0.5 fF each) as inverter gates, plus 20 fF of logic and wire.
 Nflopn flopn wclk 0 0 nmos_lvt l=21n nfin=64
 Nflopp flopn wclk vddload vddload pmos_lvt l=21n nfin=64

@@ -39,11 +39,11 @@ Xdiv42 vdd 0 ckfp ckfn rst ck42p ck42n div2_medium
 * Final stage, five latches and two muxes: SRAM clock switches of 340 fins on ckfp and 310 on ckfn.
 Nfinalp 0 ckfp 0 0 nmos_sram l=21n nfin=340
 Nfinaln 0 ckfn 0 0 nmos_sram l=21n nfin=310
-* The two 4:2 cells on ck42: SRAM latch switches and the RVT mux switches.
-Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=104
-Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=142
-Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=16
-Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=16
+* The two 4:2 cells on ck42: SRAM latch switches with their dummies, and the RVT mux switches.
+Nser42p 0 ck42p 0 0 nmos_sram l=21n nfin=112
+Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=112
+Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=12
+Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=12
 
 .tran 0.5p 10n uic
 
