@@ -55,54 +55,52 @@ def write(path, time, columns):
 
 # BIT ERRORS
 
-def test_clean_waveform_known_answer():
+FIRST = 0.2e-9
+
+
+def stream(edge_after=DELAY):
+    """Forty sent bits and a clean output whose crossings come edge_after into each UI."""
     bits = sweep.sent_bits()[:40]
     time = np.arange(0, 2.5e-9, STEP)
-    first = 0.2e-9
-    wave = nrz(time, bits, first + sweep.UI + DELAY, sweep.UI)
-    errors = sweep.bit_errors(time, wave, bits, first)
+    return bits, time, nrz(time, bits, FIRST + sweep.UI + edge_after, sweep.UI)
+
+
+def test_clean_waveform_known_answer():
+    bits, time, wave = stream()
+    errors = sweep.bit_errors(time, wave, bits, FIRST)
     assert errors.count == 0
     # Open from the first grid phase past the 6 ps crossing to the end of the UI
     assert errors.open_ps == pytest.approx(32.0)
 
 
 def test_late_edge_is_counted_at_mid_ui():
-    bits = sweep.sent_bits()[:40]
-    time = np.arange(0, 2.5e-9, STEP)
-    first = 0.2e-9
-    on_time = nrz(time, bits, first + sweep.UI + 18e-12, sweep.UI)
-    late = nrz(time, bits, first + sweep.UI + 22e-12, sweep.UI)
-    assert sweep.bit_errors(time, on_time, bits, first).open_ps == pytest.approx(20.0)
-    errors = sweep.bit_errors(time, late, bits, first)
+    bits, time, on_time = stream(18e-12)
+    late = stream(22e-12)[2]
+    assert sweep.bit_errors(time, on_time, bits, FIRST).open_ps == pytest.approx(20.0)
+    errors = sweep.bit_errors(time, late, bits, FIRST)
     assert errors.count == np.count_nonzero(np.diff(bits))
     assert errors.open_ps == 0.0
 
 
 def test_flipped_bits_are_counted_once_each():
-    bits = sweep.sent_bits()[:40]
-    time = np.arange(0, 2.5e-9, STEP)
-    first = 0.2e-9
-    wave = nrz(time, bits, first + sweep.UI + DELAY, sweep.UI)
+    bits, time, wave = stream()
     labels = bits.copy()
     labels[[5, 17, 30]] ^= 1
-    errors = sweep.bit_errors(time, wave, labels, first)
+    errors = sweep.bit_errors(time, wave, labels, FIRST)
     assert errors.count == 3
     assert errors.open_ps == 0.0
 
 
 def test_inverted_waveform_fails():
-    bits = sweep.sent_bits()[:40]
-    time = np.arange(0, 2.5e-9, STEP)
-    first = 0.2e-9
-    wave = nrz(time, bits, first + sweep.UI + DELAY, sweep.UI)
-    assert sweep.bit_errors(time, -wave, bits, first).count == bits.size
+    bits, time, wave = stream()
+    assert sweep.bit_errors(time, -wave, bits, FIRST).count == bits.size
 
 
 def test_bits_outside_the_waveform_fail():
     bits = sweep.sent_bits()[:40]
     time = np.arange(0, 1.0e-9, STEP)
     with pytest.raises(ValueError, match="outside"):
-        sweep.bit_errors(time, np.zeros(time.shape), bits, 0.2e-9)
+        sweep.bit_errors(time, np.zeros(time.shape), bits, FIRST)
 
 
 # PASS RECORDS
