@@ -1,8 +1,8 @@
 .subckt cml_latch_slow vdd vss dp dn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {10000*rscale} ; 47 uA drops 0.47 V, and the held side still swings 0.39 V at ss with low resistors
-Rn vdd qn {10000*rscale} ; matches Rp
+Rp vdd qp {8000*rscale} ; 62 uA at tt drops 0.5 V, a full swing into the mux
+Rn vdd qn {8000*rscale} ; matches Rp
 
 * TRACK PAIR
 N1 qn dp x vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice its clock switch, which then saturates and steers more of the current
@@ -13,10 +13,10 @@ N3 qn qp y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u p
 N4 qp qn y vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; matches N3
 
 * CLOCK SWITCHES
-* SRAM for a low current a fin, and because a CML clock low at 0.4 V leaves an LVT switch with a
-* third of its on current.
-N5 x ckp vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; sets the 47 uA of the cell with the track pair, ample for a 160 ps bit
-N6 y ckn vss vss nmos_sram l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice N5 keeps the hold pair out of triode
+* RVT, because SRAM switches leave both tails nearly off while ck84 crosses at ss, and the held bit
+* then rests on the hold pair's offset alone.
+N5 x ckp vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; ample for a 160 ps bit
+N6 y ckn vss vss nmos_rvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=0.328u pdej=0.328u ; twice N5 keeps the hold pair out of triode
 * The hold pair leaks new data through N5 while ck is low, so N6 must stay the stronger switch.
 
 * WIRE

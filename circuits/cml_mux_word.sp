@@ -1,8 +1,8 @@
 .subckt cml_mux_word vdd vss ap an bp bn ckp ckn qp qn
 
 * LOADS
-Rp vdd qp {25000*rscale} ; 19 uA drops 0.48 V at tt, which leaves 0.32 V at ss with low resistors
-Rn vdd qn {25000*rscale} ; matches Rp
+Rp vdd qp {27000*rscale} ; 19 uA drops 0.51 V at tt, which leaves 0.32 V at ss with low resistors behind the RVT latches
+Rn vdd qn {27000*rscale} ; matches Rp
 
 * PAIR A, CK HIGH
 N1 qn ap x vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; twice the clock switch, which then saturates and steers more of the current

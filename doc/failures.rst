@@ -162,6 +162,25 @@ Tree mux outputs short of their swing at ss with resistors 15 % low
    0.5 V of drop at tt (25k, 12k and 2.8k ohm), which gives 316, 313 and 312 mV a side there
    (commit e065a37).
 
+16:8 latches on SRAM switches lost a bit in the pair at ss
+   With the 16:8 and 8:4 latches on one- and two-fin SRAM clock switches, lane 1 of the pair at ss
+   (seed 2) lost 12 of 349 bits, always the same bit of the word. Its 16:8 retiming latch for bit 12
+   took the wrong value at each rising ck168 edge. An SRAM switch is nearly off while the clock
+   crosses mid-level at ss, so both tails of the latch let go together, the outputs rose towards
+   vdd, and the tracked difference fell to about 30 mV, under the hold pair's 37 mV offset. The
+   16:8 and 8:4 latches now have RVT switches, as the slow latches had before, and lane 1 sends
+   with no error at ss (design run of the pair at ss). The muxes keep their SRAM switches, which
+   hold no state.
+
+Serialiser tree with mismatch at ss with passives 15 % low
+   The serialiser block bench with every device of the tree and final stage drawn from a mismatch
+   seed loses a few bits at ss, 125 C, 0.665 V with resistors and capacitors 15 % low. On the
+   present cells 7 of 10 seeds lose 1 to 6 of 128 bits. The same seeds pass at ss with the
+   corner's own passives, and on commit 035bbc3, before the tree's currents were cut, 3 of 4 seeds
+   tried there lost 2 to 9 bits. The first wrong values appear on the 16:8 outputs. Equal track
+   and hold switches of two RVT fins with 4-fin pairs cut it to 5 of 10 seeds. The lane's and the
+   pair's seeds pass at that crossing (make pair). This is open in signoff/pending.
+
 Clock path and bias
 -------------------
 

@@ -8,11 +8,15 @@ CELL_LOADS = [
     "Nser42n 0 ck42n 0 0 nmos_sram l=21n nfin=112",
     "Nmux42p 0 ck42p 0 0 nmos_rvt l=21n nfin=12",
     "Nmux42n 0 ck42n 0 0 nmos_rvt l=21n nfin=12",
-    "* The 8:4 cells on ck84 and the 16:8 cells on ck168, SRAM switches and dummies at the reduced currents",
-    "Nser84p 0 ck84p 0 0 nmos_sram l=21n nfin=48",
-    "Nser84n 0 ck84n 0 0 nmos_sram l=21n nfin=48",
-    "Nser168p 0 ck168p 0 0 nmos_sram l=21n nfin=48",
-    "Nser168n 0 ck168n 0 0 nmos_sram l=21n nfin=48",
+    "* The 8:4 cells on ck84 and the 16:8 cells on ck168, RVT latch switches with their dummies and SRAM mux switches",
+    "Nser84p 0 ck84p 0 0 nmos_rvt l=21n nfin=40",
+    "Nser84muxp 0 ck84p 0 0 nmos_sram l=21n nfin=8",
+    "Nser84n 0 ck84n 0 0 nmos_rvt l=21n nfin=40",
+    "Nser84muxn 0 ck84n 0 0 nmos_sram l=21n nfin=8",
+    "Nser168p 0 ck168p 0 0 nmos_rvt l=21n nfin=40",
+    "Nser168muxp 0 ck168p 0 0 nmos_sram l=21n nfin=8",
+    "Nser168n 0 ck168n 0 0 nmos_rvt l=21n nfin=40",
+    "Nser168muxn 0 ck168n 0 0 nmos_sram l=21n nfin=8",
 ]
 
 

@@ -157,7 +157,8 @@ def impedance_deck(header, netlist, ratio, codes, waveform, bias=None, klu=True)
     A differential probe current of 1 A goes into txp and out of txn, so v(txp)-v(txn) is the
     differential impedance of driver, comparator and bench load together. The fallback for a seed
     whose operating point fails takes bias, the bias deck's operating point on this deck's nets
-    (lanedeck.bias_nets), as a nodeset and ngspice's own sparse solver in place of KLU.
+    (lanedeck.bias_nets), as a nodeset, ngspice's own sparse solver in place of KLU and 1 Tohm from
+    every node to ground.
     """
     lines = [f"lanedriverslice driver output impedance at ratio {ratio:g}", f".include {header}",
              f".include {netlist}", "", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}",
@@ -171,7 +172,7 @@ def impedance_deck(header, netlist, ratio, codes, waveform, bias=None, klu=True)
     lines += ["", "* DIFFERENTIAL PROBE", "Iprobe txn txp dc 0 ac 1", ""]
     if bias:
         lines += [".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in bias.items())]
-    lines += [".options klu" if klu else ".options", ".control", AC_POINTS, "let zdiff = v(txp)-v(txn)",
+    lines += [".options klu" if klu else ".options rshunt=1e12", ".control", AC_POINTS, "let zdiff = v(txp)-v(txn)",
               f"wrdata {waveform} real(zdiff) imag(zdiff)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

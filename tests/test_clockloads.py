@@ -20,7 +20,8 @@ def test_block_benches_carry_the_cell_loads():
 def test_final_stage_load_is_unequal_as_in_the_cells():
     fins = {line.split()[0]: int(line.split("nfin=")[1]) for line in clockloads.devices(clockloads.CELL_LOADS)}
     assert (fins["Nfinalp"], fins["Nfinaln"]) == (340, 310)
-    assert (fins["Nser168p"], fins["Nser168n"]) == (48, 48)
+    assert (fins["Nser168p"], fins["Nser168n"]) == (40, 40)
+    assert (fins["Nser168muxp"], fins["Nser168muxn"]) == (8, 8)
 
 
 def test_devices_drops_comments_and_blank_lines():

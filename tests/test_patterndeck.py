@@ -220,7 +220,8 @@ def test_impedance_fallback_starts_from_the_bias_point_without_klu():
     assert ".options klu" in first and ".nodeset" not in first
     assert ".options klu" not in fallback
     assert ".nodeset v(iref_node)=0.378 v(vbcs)=0.427 v(xbias.common)=0.288" in fallback
-    assert first.replace(".options klu", ".options") == fallback.replace(
+    assert ".options rshunt=1e12" in fallback and "rshunt" not in first
+    assert first.replace(".options klu", ".options rshunt=1e12") == fallback.replace(
         ".nodeset v(iref_node)=0.378 v(vbcs)=0.427 v(xbias.common)=0.288\n", "")
 
 

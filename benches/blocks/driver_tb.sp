@@ -51,6 +51,11 @@ Xslicereference vdd 0 iref vbslice slice_reference
 + v(xslicereference.copymirror)={bias_copymirror} v(xslicereference.copyamptail)={bias_copyamptail}
 + v(xslicereference.copyampsource)={bias_copyampsource}
 
+* CONVERGENCE
+* Every node carries 1 Tohm to ground. Without it the operating points at FF, -40 C, 0.735 V with
+* passives 15 % high found no solution (node iref), from a comparator node that floats between strobes.
+.options rshunt=1e12
+
 * SUPPLY
 * The transients start from the operating point instead of a supply ramp, because the bias loop takes
 * nanoseconds to start from zero and the driver holds no latch.

@@ -13,7 +13,7 @@ Xhold_a vdd vss ap an ckn ckp heldap heldan cml_latch_slow
 Xretime_b vdd vss bp bn ckn ckp retimedbp retimedbn cml_latch_slow
 Xhold_b vdd vss retimedbp retimedbn ckp ckn heldbp heldbn cml_latch_slow
 Xmux vdd vss heldap heldan heldbp heldbn ckp ckn qp qn cml_mux_slow
-Ndummy vss ckn vss vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; 4 less 2 fins, 12 a phase
+Ndummy vss ckn vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=0.164u pdej=0.164u ; 4 less 2 latch fins, 12 a phase with the mux
 .ends
 
 * Same cell on the word-rate leaf cells for the 16:8 stage
@@ -22,5 +22,5 @@ Xhold_a vdd vss ap an ckn ckp heldap heldan cml_latch_word
 Xretime_b vdd vss bp bn ckn ckp retimedbp retimedbn cml_latch_word
 Xhold_b vdd vss retimedbp retimedbn ckp ckn heldbp heldbn cml_latch_word
 Xmux vdd vss heldap heldan heldbp heldbn ckp ckn qp qn cml_mux_word
-Ndummy vss ckn vss vss nmos_sram l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; 2 less 1 fin, 6 a phase
+Ndummy vss ckn vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=0.082u pdej=0.082u ; 2 less 1 latch fin, 6 a phase with the mux
 .ends
