@@ -767,6 +767,16 @@ Driver block bench lost its operating point at one crossing
    sweep stops short of vdd. All seven driver_tb cases of crossed.py then pass, with
    -41.18 mV of reach at that crossing against +41.17 mV.
 
+Driver block bench and impedance deck lost their operating points at ff
+   After the slice reference was halved and the pre-drivers resized, every device of a seeded
+   netlist drew new mismatch values. driver_tb then found no operating point at ff (node iref) on
+   commit 035bbc3, and at ff with passives 15 % high on commit fe2839c, and the pair's impedance
+   deck for seed 2 at ff failed with KLU and with the sparse solver from the bias nodeset (singular
+   matrix at a comparator node). The comparator's internal nodes float between strobes. driver_tb
+   now ties every node to ground through 1 Tohm and starts each operating point with gmin stepping,
+   and the impedance deck's fallback adds the same 1 Tohm. Both then converge at every corner and
+   crossing, and the driver's figures at tt are unchanged to seven digits.
+
 4:2 divider at three quarters of div2
    A 4:2 divider with three quarters of div2's fins and 2.1k loads drew 0.62 mA at tt, but ck42
    kept only 295 mV a side at ss with resistors 15 % low (clock_tb). Its load, the 4:2 cells'

@@ -52,9 +52,10 @@ Xslicereference vdd 0 iref vbslice slice_reference
 + v(xslicereference.copyampsource)={bias_copyampsource}
 
 * CONVERGENCE
-* Every node carries 1 Tohm to ground. Without it the operating points at FF, -40 C, 0.735 V with
-* passives 15 % high found no solution (node iref), from a comparator node that floats between strobes.
-.options rshunt=1e12
+* Every node carries 1 Tohm to ground, and each operating point starts with gmin stepping. Without
+* them the operating points at ff, and at ff with passives 15 % high, found no solution (node iref),
+* from comparator nodes that float between strobes.
+.options rshunt=1e12 noopiter
 
 * SUPPLY
 * The transients start from the operating point instead of a supply ramp, because the bias loop takes
