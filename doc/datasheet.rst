@@ -119,8 +119,12 @@ and ff, in design runs on commit 45a5461, before the final stage's and the 4:2 c
 switches became SRAM. Those switches load ckf and ck42 more, and clock_tb now carries them and the
 8:4 and 16:8 cells' loads on ck84 and ck168.
 
-Each clock must keep at least 250 mV a side, because a tail-less CML latch needs about 0.3 V of
-clock swing and its off clock device conducts in both phases below 0.25 V. The clock input pair is
+Each clock must keep at least 250 mV a side, because a tail-less CML latch was designed for about
+0.3 V of clock swing and its off clock device conducts in both phases below 0.25 V. The final stage
+itself holds out further. A sweep of its clock swing at ss (`make ckf-swing`, Final-stage timing)
+loses no bit down to 160 mV a side, and down to 200 mV with passives 15 % low. The lane's ckf of
+278.9 mV at ss (CI run of commit 7222440) and the clock bench's 266.8 mV at ss with passives 15 %
+low (`make crossed` on commit 7222440) keep 119 and 67 mV over the lowest clean swing. The clock input pair is
 2.7 times its tail, so the sine's 0.2 V crests still steer it, and its loads sit 9 % above the
 replica's ratio. The lane rows clock_swing_final and clock_swing_prescaler measure the same clocks in
 the lane run.
@@ -1118,7 +1122,7 @@ the first word through the channel's slowest skin branch. At tt the far end at w
 about stream bit 50, so 20 words are the fewest that compare 254 bits with a margin for the
 corners' latency. The bench clock's pads and the clock input's centre tap start at their running
 levels, so the clock swings are those of the running lane. The figures below are from the
-clean-clone CI run of commit c9ee362.
+clean-clone CI run of commit 7222440.
 
 .. list-table::
    :header-rows: 1
@@ -1129,9 +1133,9 @@ clean-clone CI run of commit c9ee362.
      - ff
      - Limit
    * - Codes offset, tap, comparator trim
-     - 3, 2, -8
-     - 2, 1, -9
-     - 3, 2, -5
+     - 1, -2, -9
+     - 1, -2, -12
+     - 2, -3, -7
      -
    * - Bit errors / bits compared
      - 0 / 270
@@ -1139,66 +1143,78 @@ clean-clone CI run of commit c9ee362.
      - 0 / 270
      - 0 / at least 254
    * - Far-end eye height (mV)
-     - 61.2
-     - 51.3
-     - 63.4
+     - 62.8
+     - 53.7
+     - 64.5
      - at least 40
    * - Far-end eye width (UI)
-     - 0.786
-     - 0.728
-     - 0.816
+     - 0.802
+     - 0.747
+     - 0.831
      - at least 0.45
    * - Energy (pJ/bit)
+     - 0.743
+     - 0.609
      - 0.922
-     - 0.734
-     - 1.172
-     - at most 1.8 at tt (1.2 stretch)
+     - at most 1.8 at tt (1.2 stretch, 0.75 project)
    * - Model eye height (mV) and its error against the transistors (%)
-     - 61.0, 0.35
-     - 51.2, 0.18
-     - 63.5, 0.15
+     - 62.4, 0.59
+     - 53.6, 0.28
+     - 64.4, 0.12
      - error at most 20 (10 in the project's row)
    * - The lane's own pads through the model's channel: eye (mV) and error (%)
-     - 61.4, 0.31
-     - 51.6, 0.57
-     - 63.6, 0.41
+     - 62.9, 0.24
+     - 54.0, 0.52
+     - 64.7, 0.43
      -
    * - Clock swing at the final stage and first divider, lowest period (mV a side)
-     - 309.6
-     - 277.8
-     - 330.1
+     - 311.2
+     - 278.9
+     - 330.0
      - at least 250
    * - Clock swing at the prescaler, lowest period (mV a side)
      - 321.2
-     - 287.0
+     - 286.9
      - 346.9
      - at least 250
    * - Final-stage setup / hold (ps)
-     - 53.4 / 25.4
-     - 47.8 / 30.0
-     - 57.4 / 21.6
+     - 50.5 / 28.4
+     - 45.1 / 33.3
+     - 54.7 / 24.6
      - at least 8
+   * - 16:8 to 8:4 hand-off setup / hold (ps)
+     - 100.4 / 207.8
+     - 90.5 / 209.7
+     - 108.9 / 202.0
+     - at least 8 (project)
+   * - 8:4 to 4:2 hand-off setup / hold (ps)
+     - 25.8 / 125.3
+     - 17.2 / 129.8
+     - 32.2 / 119.5
+     - at least 8 (project)
    * - CPU seconds of the lane deck, and a simulated bit period
-     - 208, 0.530
-     - 207, 0.528
-     - 268, 0.684
+     - 268, 0.682
+     - 256, 0.652
+     - 295, 0.751
      -
 
-The energy at ss and ff is printed but not held by a row. It rose from 0.886 to 0.922 pJ/bit at tt
-with each lane's own slice reference, which draws about 0.9 mA (Pair of lanes).
+The energy fell from 0.922 to 0.743 pJ/bit at tt with every stage at its rate's current (Block
+figures at tt). The project holds it at 0.75 pJ/bit or less at tt. The energy at ss and ff is
+printed but not held by a row. The codes differ from the earlier run's because adding and resizing
+devices changed every mismatch draw of seed 1.
 
 The lane deck runs with KLU, a 2 ps largest step and loosened current and voltage tolerances
 (abstol 1e-7, vntol 1e-4), which move the far end by at most 0.05 mV against the default
 tolerances at tt, ss and ff. The sine bench clock sets no breakpoints. Before the lane deck runs,
 the bench measures seed 1's blocks, calibrates on the model in Icarus, starts every node of the bias
 cell, the replica loop and the lane's slice reference at the corner's operating point, and runs the
-model's pattern deck at the lane's codes. The whole lane bench took 323, 315 and 466 CPU seconds at
+model's pattern deck at the lane's codes. The whole lane bench took 388, 376 and 415 CPU seconds at
 tt, ss and ff in this run (Sign-off CPU).
 
 The energy counts the lane's supply and the far-end termination supply, so it includes the part of
 the slice current that arrives through the receiver's 50 ohm loads. The bench clock's own power is
 not counted. The eye, model eye and training plots at tt in doc/plots come from the tt lane run of
-the clean-clone CI run of commit c9ee362.
+the clean-clone CI run of commit 7222440.
 
 Half speed
 ----------
@@ -1241,18 +1257,20 @@ under 0.15 ps against a 2 ps step, and costs 27 to 50 CPU seconds. It runs besid
 Clock path
 ----------
 
-The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt, run in a clean clone of
-commit 68a070b, with div2_fanout as div42 and div84)
-releases rst at eight instants 10 ps apart over one ckf period at tt, ss and ff. In every position all dividers and wclk
-start in step, no divided clock or wclk shows a pulse shorter than a quarter of its period, and the
-latency moves by exactly one ckf period when the release falls inside the sampling window given
-under Word interface.
+The reset sweep (`make reset-sweep`, doc/results/divider_reset_sweep.txt, on commit 7222440, with
+the lane's div2_medium as div42 and div2_slow as div84 and div168) releases rst at eight instants
+10 ps apart over one ckf period at tt, ss and ff. In every position all dividers and wclk start in
+step, no divided clock or wclk shows a pulse shorter than a quarter of its period, and the latency
+moves by exactly one ckf period when the release falls inside the sampling window given under Word
+interface. The first ck84 edge comes 49.7, 56.9 and 44.3 ps after its ckf edge at tt, ss and ff,
+against 37.1, 43.3 and 32.4 ps with div2_fanout on commit 035bbc3, because div2_slow runs at a
+quarter of div2's current.
 
-The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt, run in the same clone
-of commit 68a070b) switches from full to half to full speed with both edges of half moved over one input
-period in 10 ps steps, at tt, ss and ff. No position shows a ckf gap longer than 81.3 ps or a ckf
-pulse shorter than 39.3 ps, the half-speed period is 160.0 ps, and every position counts 11 rising
-wclk edges, as position 0 does. The select changes on a prescaler edge, so where the half edge
+The rate-change sweep (`make rate-sweep`, doc/results/rate_change_sweep.txt, on commit 7222440)
+switches from full to half to full speed with both edges of half moved over one input period in
+10 ps steps, at tt, ss and ff. No position shows a ckf gap longer than 81.3 ps or a ckf pulse
+shorter than 39.3 ps, the half-speed period is 160.0 ps, and every position counts 11 rising wclk
+edges, as position 0 does. The select changes on a prescaler edge, so where the half edge
 falls picks one of two prescaler periods for the switch. At 16 of the 24 positions the half-speed
 wclk comes 160 ps earlier than at position 0, and at ss position 3 and ff position 2 the full-speed
 wclk after the round trip comes 79.5 and 79.8 ps earlier, each exactly one divider count (STEP in
@@ -1277,7 +1295,7 @@ crossings of ckf, and the blocks bench does the same in half speed. The project 
 least 8 ps. The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) covers the
 corners, the crossings and the doubled wire loads in both speeds, with nominal devices.
 
-.. list-table:: Final-stage margins in the lane (schematic, seed 1, clean-clone CI run of commit e28b6a1)
+.. list-table:: Final-stage margins (schematic, clean-clone CI run of commit 7222440); the lane at seed 1, the timing bench with nominal devices
    :header-rows: 1
 
    * - Margin (ps)
@@ -1285,35 +1303,86 @@ corners, the crossings and the doubled wire loads in both speeds, with nominal d
      - ss
      - ff
      - Row
-   * - Setup, wire loads as estimated
-     - 50.5
-     - 44.4
-     - 55.8
+   * - Setup / hold in the lane, wire loads as estimated
+     - 50.5 / 28.4
+     - 45.1 / 33.3
+     - 54.7 / 24.6
      - at least 8
-   * - Hold, wire loads as estimated
-     - 26.7
-     - 31.6
-     - 22.8
-     - at least 8
-   * - Setup, wire loads doubled
-     - 49.9
-     - 43.6
-     - 55.3
-     - at least 8
-   * - Hold, wire loads doubled
-     - 27.3
-     - 32.4
-     - 23.3
+   * - Setup / hold in the lane, wire loads doubled
+     -
+     - 43.3 / 34.3
+     -
+     -
+   * - Setup / hold in the timing bench, wire loads doubled
+     - 49.1 / 30.0
+     - 42.7 / 35.7
+     - 53.6 / 25.5
      - at least 8
 
-The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases in a
-clean clone of commit 68a070b, with at least 46.9 ps of setup and 22.1 ps of hold. div2_fanout's
-faster edge moved both by about 2 ps from the 44.6 and 23.8 ps of commit 7053a88. On commit fb0013c it failed
-one case: at ss with passives 15 % low in full speed the 4:2 cells lost bits, because ck42's low
-level rose to 0.30 V and the RVT track switch of the 4:2 hold latch conducted during hold. The 4:2
-latches' clock switches are now SRAM, as in the final stage (doc/failures.rst, 4:2 latches lost
-the held bit at ss with resistors 15 % low). In half speed the setup margin grows by the extra
-80 ps of the bit, and the hold margin stays within 2 ps of its full-speed value.
+The lane bench also measures the tree's two inner hand-offs, where lower currents slow the edges:
+the 16:8 outputs at the 8:4 inputs against the falling ck84 that samples them, and the 8:4 outputs
+at the 4:2 inputs against the falling ck42. The project holds both at 8 ps at tt, ss and ff.
+
+.. list-table:: Tree hand-off margins in the lane (schematic, seed 1, clean-clone CI run of commit 7222440)
+   :header-rows: 1
+
+   * - Margin (ps)
+     - tt
+     - ss
+     - ff
+     - ss, wire loads doubled
+   * - 16:8 to 8:4, setup / hold
+     - 100.4 / 207.8
+     - 90.5 / 209.7
+     - 108.9 / 202.0
+     - 80.9 / 218.1
+   * - 8:4 to 4:2, setup / hold
+     - 25.8 / 125.3
+     - 17.2 / 129.8
+     - 32.2 / 119.5
+     - 12.1 / 134.1
+
+The 8:4 to 4:2 setup is the tightest margin of the lane. The 8:4 outputs move a 8:4 divider delay
+and a mux delay after the ck42 edge that clocks div84, and the lane's div84 is div2_slow at a
+quarter of div2's current, so at ss they arrive 63 ps into the 80 ps before the falling ck42. The
+pair's 8:4 divider is div2_fanout and leaves 43 ps at tt. With doubled wire loads at ss the lane
+keeps 12.1 ps, which no row holds. A faster lane div84 (div2_medium, about 0.6 mA more) would
+restore the pair's margin, at about 0.016 pJ/bit.
+
+The final stage was designed for about 0.3 V of clock swing a side. `make ckf-swing`
+(doc/results/ckf_swing_sweep.txt, on commit 7222440) drives the two 4:2 cells, the final stage and
+its pre-drivers from an ideal sine ckf whose swing a side a control loop steps from 300 down to
+150 mV, and checks 90 bits of main and post at each step.
+
+.. list-table:: Final stage against its clock swing (schematic, nominal devices, ideal ckf and ck42)
+   :header-rows: 1
+
+   * - Case
+     - Lowest swing with no error (mV a side)
+     - Highest swing with an error (mV a side)
+     - The lane's ckf there (mV a side)
+   * - ss
+     - 160
+     - 150
+     - 278.9 (lane, CI run of commit 7222440)
+   * - ss, passives 15 % low
+     - 200
+     - 190
+     - 266.8 (clock_tb, `make crossed` on commit 7222440)
+
+The post stream loses its first bit before the main stream in both cases. ck42 stays ideal in the
+sweep, where in the lane it comes from a divider on ckf, so the sweep gives the final stage's own
+margin, not the clock path's.
+
+The timing bench (`make final-timing`, doc/results/final_stage_timing.txt) passes all 20 cases on
+commit 7222440, with at least 42.7 ps of setup and 24.9 ps of hold, against 46.9 and 22.1 ps on
+commit 68a070b. The 4:2 divider at seven eighths of div2 puts ck42 about 2.6 ps later (design run
+of the lane at tt), and the 4:2 cells at their lower current move the data a little more. On commit fb0013c it failed one case: at ss with passives 15 % low in full
+speed the 4:2 cells lost bits, because ck42's low level rose to 0.30 V and the RVT track switch of
+the 4:2 hold latch conducted during hold. The 4:2 latches' clock switches are SRAM, as in the final
+stage (doc/failures.rst, 4:2 latches lost the held bit at ss with resistors 15 % low). In half
+speed the setup margin grows by the extra 80 ps of the bit, and the hold margin stays within 2 ps
+of its full-speed value.
 
 Offset DAC duty cycle
 ---------------------
@@ -1321,11 +1390,11 @@ Offset DAC duty cycle
 At its end codes the offset DAC shifts the slice gates' switching point, which turns into
 duty-cycle error at the pad. `make offset-duty` (doc/results/offset_dac_duty.txt) runs both
 pre-driver chains, the 12 slices and both DACs with a 1010 pattern at 25 Gb/s at codes -31, 0 and
-+31, ratios 1 and 2, tt, ss and ff, with the wire loads as estimated and doubled, on the working
-tree of 20 December 2026 at 14:37 (the bias cell's later mends of that day are not in it). The error is half the
-difference of the high and low times at the midpoint of the settled levels.
++31, ratios 1 and 2, tt, ss and ff, with the wire loads as estimated and doubled, on commit
+7222440. The error is half the difference of the high and low times at the midpoint of the settled
+levels.
 
-.. list-table:: Largest duty-cycle move against code 0 (schematic, no mismatch)
+.. list-table:: Largest duty-cycle move against code 0 (schematic, no mismatch), `make offset-duty` on commit 7222440
    :header-rows: 1
 
    * - Corner
@@ -1333,19 +1402,21 @@ difference of the high and low times at the midpoint of the settled levels.
      - Ratio 2 (ps)
      - Allowance (ps)
    * - tt
-     - 0.60
      - 0.77
+     - 1.08
      - 4.0
    * - ss
-     - 0.83
-     - 1.09
+     - 1.05
+     - 1.43
      - 4.0
    * - ff
-     - 0.43
-     - 0.54
+     - 0.56
+     - 0.80
      - 4.0
 
-Doubling the wire loads moves these by under 0.02 ps. The post chain's last pre-driver has 2.75
+Doubling the wire loads moves these by under 0.01 ps. The moves grew by about a third from the
+record of 20 December 2026 (0.60 and 0.77 ps at tt), and the cause was not run down. The post
+chain's last pre-driver has 2.75
 times the load resistance of the main chain's, so the DAC's equal currents shift the post gates
 2.6 times as far as the main gates, and ratio 2 moves more than ratio 1. Trained offset codes sit
 within -5 to +6, about a fifth of the end codes.
@@ -1356,12 +1427,13 @@ Crossed corners
 `make crossed` (doc/results/crossed_corners.txt) runs every block bench in benches/blocks/ and the
 pair clock-tree bench at the three locked corners and at four crossings of the specification's
 ranges, each at the estimated wire loads, and judges each figure against its block's own row. The
-record now comes from a clean clone of commit 68a070b, where 55 of 56 runs pass. driver_tb lost
-its operating point at ratio 3 and offset code -31 at FF, -40 C with passives 15 % high
-(doc/failures.rst). The bench now reaches that point by a sweep of the sign bit, and its seven
-cases then pass, within 0.01 mV of the record at every case that passed there (crossed.py on
-the working tree of commit 93296cf with the mended deck, run folders build/drivertb16/crossed, not
-committed). The tables below that name earlier runs keep their figures from those runs.
+record comes from commit 7222440, where 55 of 56 runs pass. driver_tb found no operating point at
+ff (node iref). The bench now ties every node to ground through 1 Tohm and starts each operating
+point with gmin stepping, and its seven cases then pass on commit 353d8d2
+(doc/results/crossed_corners_driver.txt), with the same figures at tt to seven digits. The
+serialiser's three tree stages keep at least 311 mV a side at every case (319, 311 and 312 mV at ss
+with passives 15 % low), and the make crossed judge now holds them at 300 mV. The tables below that
+name earlier runs keep their figures from those runs.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -1429,24 +1501,18 @@ Doubled wire loads
 
 Every local net of every block carries 0.15 fF times wirescale, and doubling it stands in for
 this kit's layout step. In CI the lane runs with doubled loads at ss, where the specification puts
-its rows. In the clean-clone CI run of commit c9ee362 it gave no errors in 270 bits, an eye of
-51.1 mV and 0.727 UI (against 51.3 mV and 0.728 UI with the loads as estimated), a
-model error of 0.34 % and a final-stage clock of 277.2 mV a side. The final-stage
-margins with doubled loads gate at every corner, and they come from the final_timing bench: the
-clock path, the 4:2 stage and the final stage into its pre-drivers with the lane's clock loads, no
-mismatch. It gave 52.7 / 26.6, 46.9 / 31.7 and 56.9 / 22.5 ps of setup / hold at tt, ss and ff in that run.
-At tt with the loads as estimated it gives 53.2 / 26.0 ps against the lane run's 52.6 / 25.2 ps on
-the same circuits (design runs on commit 3fb5243), so it stands in for the lane there.
+its rows. In the clean-clone CI run of commit 7222440 it gave no errors in 270 bits, an eye of
+53.6 mV and 0.747 UI (against 53.7 mV and 0.747 UI with the loads as estimated), a model error of
+0.32 % and a final-stage clock of 278.2 mV a side. The final-stage margins with doubled loads gate
+at every corner and come from the final_timing bench: the clock path, the 4:2 stage and the final
+stage into its pre-drivers with the lane's clock loads, no mismatch. It gave 49.1 / 30.0, 42.7 /
+35.7 and 53.6 / 25.5 ps of setup / hold at tt, ss and ff in that run.
 
-The tables below are from the earlier wire-load run, on circuits without each lane's own slice
-reference. The wire-load run (doc/results/wire_loads.txt) ran the lane, blocks,
-calibration and word-port benches at both loads, tt, ss and ff, on commit f06dcae, whose circuits
-are those of the CI run of commit e28b6a1. The lane and blocks benches at tt and ss ran as one
-`signoff sim`, and ff and the two other benches as three more, because the first try's ff runs
-stopped on the impedance deck (doc/failures.rst). Every row holds with the loads doubled, and
-every lane run stays error-free.
+`make wire-loads` (doc/results/wire_loads.txt, on commit 7222440) ran the lane, blocks, calibration,
+word-port and pair clock-tree benches at both loads at tt, ss and ff. Every row holds with the loads
+doubled and every lane run stays error-free. The figures that move most are below.
 
-.. list-table:: Lane rows with the wire loads doubled (schematic, seed 1), move against the estimated loads and margin left
+.. list-table:: Rows with the wire loads doubled (schematic), move against the estimated loads and margin left at x2, `make wire-loads` on commit 7222440
    :header-rows: 1
 
    * - Row
@@ -1454,126 +1520,206 @@ every lane run stays error-free.
      - ss
      - ff
    * - Far-end eye height (mV)
-     - 58.4 (-0.3), 18.4 left
-     - 50.2 (-0.1), 10.2 left
-     - 59.4 (-0.3), 19.4 left
-   * - Far-end eye width (UI)
-     - 0.785 (-0.001), 0.335 left
-     - 0.734 (-0.001), 0.284 left
-     - 0.812 (-0.002), 0.362 left
+     - 62.6 (-0.2), 22.6 left
+     - 53.6 (-0.1), 13.6 left
+     - 64.3 (-0.2), 24.3 left
    * - Energy (pJ/bit)
-     - 0.871 (-0.000), 0.929 left
+     - 0.7435 (+0.0001), 0.0065 left of 0.75
      -
      -
-   * - Model eye error (%)
-     - 0.5 (-0.0), 19.5 left
-     - 2.9 (+0.2), 17.1 left
-     - 0.4 (+0.1), 19.6 left
-   * - Final-stage clock swing (mV a side)
-     - 318.1 (-0.5), 68.1 left
-     - 287.8 (-0.6), 37.8 left
-     - 337.4 (-0.3), 87.4 left
    * - Final-stage setup / hold (ps)
-     - 49.9 / 27.3 (-0.7 / +0.6)
-     - 43.6 / 32.4 (-0.7 / +0.8)
-     - 55.3 / 23.3 (-0.5 / +0.5)
+     - 49.7 / 29.0 (-0.8 / +0.6)
+     - 43.3 / 34.3 (-1.9 / +1.0)
+     - 54.1 / 25.1 (-0.6 / +0.5)
+   * - 8:4 to 4:2 hand-off setup (ps)
+     - 21.7 (-4.1), 13.7 left
+     - 12.1 (-5.1), 4.1 left
+     - 29.1 (-3.1), 21.1 left
+   * - Residual offset, worst seed (mV)
+     - 1.66 (+0.48), 3.34 left
+     - 1.37 (-0.03), 3.63 left
+     - 1.19 (-0.18), 3.81 left
+   * - Pair clock tree, shared ckf (mV a side)
+     - 303.6 (-18.7), 53.6 left
+     - 254.2 (-21.0), 4.2 left
+     - 333.7 (-12.6), 83.7 left
+   * - Pair clock tree, lane final-stage setup, lane 0 (ps)
+     - 44.7 (-6.9)
+     - 36.5 (-8.2)
+     - 51.6 (-5.6)
 
-The stretch eye width of 0.5 UI holds at every corner with 0.23 UI to spare at ss.
-
-.. list-table:: Blocks, calibration and word-port rows with the wire loads doubled (schematic, worst of seeds 1 to 20 unless noted), move and margin left
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss
-     - ff
-   * - Pad swing, ratio 1 (mVppd)
-     - 378.3 (-0.0), 78.3 left
-     - 398.1 (-0.1), 98.1 left
-     - 344.0 (-0.0), 44.0 left
-   * - Residual offset after trim (mV)
-     - 1.48 (-0.00), 3.52 left
-     - 1.78 (+0.43), 3.22 left
-     - 0.86 (-0.21), 4.14 left
-   * - Ratio error after trim (%)
-     - 0.94 (-0.69), 4.06 left
-     - 2.12 (+0.01), 2.88 left
-     - 1.44 (-0.01), 3.56 left
-   * - Half-speed bit errors / bits, setup / hold (ps)
-     - 0 / 82, 129.1 / 29.4
-     - 0 / 82, 122.8 / 34.4
-     - 0 / 82, 133.7 / 25.2
-   * - Calibration failures, first-word errors, retraining
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-   * - Lane seed: calibration in FAIL, pad swing at ratio 1 (mVppd)
-     - 0, 384.5 (-0.0), 84.5 left
-     - 0, 404.5 (-0.1), 104.5 left
-     - 0, 350.9 (-0.0), 50.9 left
-   * - Word port: bits wrong / words at both window ends
-     - 0 / 16
-     - 0 / 16
-     - 0 / 16
-
-The residual offset and the ratio error move most, because a seed's codes can move by a step
-between the two loads.
+The shared ckf of the pair's clock tree at the first divider keeps only 4.2 mV over the 250 mV of
+its row at ss with doubled loads, because the spines' doubled wire hangs on it. The row holds the
+estimated loads, and the lane final-stage clocks behind the local buffers keep 267.9 mV there.
 
 Block figures at tt
 -------------------
 
-.. list-table:: Supply currents at tt, block benches on commit f9bf798 (schematic, no mismatch)
+Each CML stage's current is set by its rate and load. The output slices, the final stage and the
+last pre-drivers run at 12.5 GHz and keep their currents. The tree stages behind them carry a
+half, a quarter and an eighth of that rate, so their currents fall until each output still settles
+within a small part of its bit and every tail-less stage keeps at least 0.3 V a side at ss with
+resistors 15 % low, as the latches it feeds need.
+
+.. list-table:: Supply currents at tt, block benches (schematic, no mismatch), before on commit 035bbc3 and after on commit 7222440
    :header-rows: 1
 
    * - Block
-     - Supply current (mA)
+     - Rate
+     - Before (mA)
+     - After (mA)
      - Bench
    * - Output slices
+     - 12.5 GHz
+     - 8.02
      - 8.02
      - driver_tb
-   * - Pre-drivers, four stages
+   * - Pre-drivers, main and post, two stages each
+     - 12.5 GHz
      - 5.78
-     - driver_tb
-   * - Offset and tap DACs at code 0
-     - 0.48
+     - 5.27
      - driver_tb
    * - Final stage
+     - 12.5 GHz
+     - 3.61
      - 3.61
      - serialiser_tb
-   * - Tree 16:8, 8:4, 4:2
-     - 8.08
+   * - 4:2 stage
+     - 6.25 GHz
+     - 2.02
+     - 1.51
      - serialiser_tb
+   * - 8:4 stage
+     - 3.125 GHz
+     - 2.02
+     - 0.90
+     - serialiser_tb
+   * - 16:8 stage
+     - 1.5625 GHz
+     - 4.04
+     - 0.89
+     - serialiser_tb
+   * - Dividers 4:2, 8:4, 16:8
+     -
+     - 1.00, 0.72, 0.76
+     - 0.77, 0.19, 0.23
+     - clock_tb
+   * - Offset and tap DACs at code 0
+     -
+     - 0.48
+     - 0.48
+     - driver_tb
    * - Clock input
+     -
+     - 0.67
      - 0.67
      - clock_tb
    * - Rate mux with the final-stage clock buffer
+     -
+     - 1.83
      - 1.83
      - clock_tb
    * - Prescaler
+     -
+     - 0.82
      - 0.82
      - clock_tb
-   * - Dividers 4:2, 8:4, 16:8
-     - 2.22
-     - clock_tb
    * - cml2cmos
+     -
+     - 0.04
      - 0.04
      - clock_tb
-   * - Bias, with the slice reference
+   * - Bias cell
+     -
      - 1.06
+     - 1.06
+     - clock_tb
+   * - Slice reference of one lane
+     -
+     - 0.89
+     - 0.46
      - bias_tb
-   * - Sense comparator, strobed every 2 ns
-     - 0.008
-     - sense_cmp_tb
+   * - Sum
+     -
+     - 33.76
+     - 26.75
+     -
+   * - Lane run, energy per bit (supply current)
+     -
+     - 0.922 pJ/bit (32.9 mA)
+     - 0.743 pJ/bit (26.6 mA)
+     - lane
 
-Each bench ran once at tt in a clean clone of commit f9bf798, with the command of
-`make blocks CORNER=tt` (`benches/ngrun tt benches/blocks/NAME.sp build/run/NAME.tt`, run folders
-build/run/driver_tb.tt, serialiser_tb.tt, clock_tb.tt, bias_tb.tt and sense_cmp_tb.tt). The
-driver's figures are operating points with the data held, the slices at ratio 1 and the
-pre-drivers and DACs at ratio 2. The others are averages over a transient: the checked pattern in
-serialiser_tb, four word-clock periods in clock_tb and six strobes in sense_cmp_tb.
+The sum leaves out the replica loop, the comparator, the launch flip-flops and the lane's
+trimmed codes, which the lane run includes. The lane run's energy is from the clean-clone CI runs
+of commit c9ee362 (before) and 7222440 (after), and the project holds it at 0.75 pJ/bit or less at
+tt (row energy_by_rate).
+
+.. list-table:: Tree stages (schematic, serialiser_tb on commit 7222440 with ideal clocks)
+   :header-rows: 1
+
+   * - Stage
+     - Latch current and load
+     - Mux current and load
+     - Lowest swing a side at tt (mV)
+     - Lowest swing a side at ss, resistors 15 % low (mV)
+   * - 16:8 (cml_latch_word, cml_mux_word)
+     - 31 uA, 16k
+     - 19 uA, 27k
+     - 489
+     - 319
+   * - 8:4 (cml_latch_slow, cml_mux_slow)
+     - 62 uA, 8k
+     - 39 uA, 12k
+     - 483
+     - 311
+   * - 4:2 (cml_latch, cml_mux)
+     - 0.19 mA, 2.5k
+     - 0.17 mA, 2.8k
+     - 486
+     - 312
+
+- The 16:8 and 8:4 latches have RVT clock switches of one and two fins (hold switch twice the
+  track switch), the smallest that carry these currents. SRAM switches, which carry less a fin,
+  lost a bit in the pair at ss (doc/failures.rst). The muxes hold no state and keep SRAM switches
+  of one and two fins. A mux carries only its clock switch's current, less than a latch's average,
+  so each mux has its own load of about 0.5 V drop at tt.
+- Each ser2 cell puts two hold switches on its ckp and one on its ckn, so a dummy gate of the same
+  device type on ckn loads both phases equally. In each lane ck168 and ck84 carry 40 RVT and
+  8 SRAM fins a phase and ck42 112 SRAM and 12 RVT fins a phase, where ck168p saw 192 fins against
+  160 and ck42n 158 against 120 before. make crossed holds every stage's lowest swing at 300 mV at
+  every corner and crossing.
+- The lane's 4:2 divider is div2_medium (seven eighths of div2, 1.83k loads) with div2's reset
+  latches, because ckf clocks it as fast as the prescaler's clock. The 8:4 and 16:8 dividers are
+  div2_slow, div2 at a quarter of its fins with 6.4k loads, so the hold loop gain stays div2's,
+  with reset latches at half current. In the pair the 8:4 divider drives both lanes' 8:4 stages and
+  the 16:8 divider through their spines, the load that the lane's 8:4 divider carried before, so
+  the pair's clock level tx_clock_shared keeps div2_fanout, div2_fanout and div2.
+- The post chain's first pre-driver (predriver_post) drives the four post slices' last stage, half
+  the main chain's load, so it runs at half the current (0.48 mA) with half the devices and twice
+  the load resistance, at the same swing and time constant.
+- Each lane's slice reference copies iref 1:1 and feeds a half-size copy of a slice half at the
+  slices' current density, 0.46 mA in place of 0.89. Every node keeps its voltage and the slice
+  current is unchanged at tt, ss and ff (driver_tb and bias_tb), but the reference's own mismatch
+  grows. With one sigma of threshold shift on each of its devices (25 mV over the square root of
+  the fins, design run at tt) the slice current spreads 4.0 % where it spread 2.8 %. The 20-seed
+  pad swing rows hold with it (Lane figures).
+- At ratio 1 the post chain carries no data. Parking its pre-drivers and the post half of the
+  final stage there would save about 3.4 mA more, but needs an enable in the final stage and is
+  not built.
+
+Each bench ran once at tt with the command of `make blocks CORNER=tt` (`benches/ngrun tt
+benches/blocks/NAME.sp DIR`), on a checkout of commit 035bbc3 (before) and of commit 7222440
+(after). The dividers' own currents before are from clock_tb with a supply for each divider on the
+cells and loads of commit 035bbc3 (design run); together they read 2.48 mA, as the before run's
+single divider supply does. The driver's figures are operating points with the data held, the
+slices at ratio 1 and the pre-drivers and DACs at ratio 2. The others are averages over a
+transient: the checked pattern in serialiser_tb and four word-clock periods in clock_tb. The bias
+cell's figure is clock_tb's, and the slice reference's is bias_tb's supply less the bias cell. The
+comparator, strobed every 2 ns, draws 0.008 mA (sense_cmp_tb on commit f9bf798).
 
 The comparator decides correctly at 0.5 mV of input at tt, ss and ff, with 69 ps from strobe to
-output at 1 mV at tt (92 ps at ss, 53 ps at ff). These come from sense_cmp_tb in the same clean
+output at 1 mV at tt (92 ps at ss, 53 ps at ff). These come from sense_cmp_tb in a clean
 clone of commit f9bf798 (`benches/ngrun CORNER benches/blocks/sense_cmp_tb.sp
 build/run/sense_cmp_tb.CORNER`, run folders build/run/sense_cmp_tb.tt, .ss and .ff, schematic),
 and agree with the crossed-corner run of commit fb0013c. The comparator's trim reach at the pad is
@@ -1582,16 +1728,17 @@ given in Trims and calibration.
 Pair of lanes
 -------------
 
-tx_pair is two lanes on one clock path. tx_clock holds the input buffer, the prescaler, the rate
+tx_pair is two lanes on one clock path. tx_clock_shared holds the input buffer, the prescaler, the rate
 mux with the shared ckf buffer, the three dividers, cml2cmos and the bias cell, which gives the
 clock path its vbcs and both lanes the reference vbref and the current iref. Each lane's tx_data
 holds its launch flip-flops, tree, final stage, driver, DACs and comparator, a replica loop
 (bias_replica) that gives its pre-drivers their own vbcs from vbref, so a lane leaving idle never
 kicks the clock path's tail bias, and its own slice reference (slice_reference, vbslice). That cell
-copies the bias cell's upper half from iref at 0.9 mA, and it feeds the lane's slice tails and trim
-DACs, so one lane's enables never move the other lane's tails. No slice tail hangs on the shared
-vbref, which no lane switches. tx_lane is tx_clock with one tx_data and no spine, with the ports and rows of the
-single lane.
+copies iref into a half-size copy of the bias cell's upper half at 0.46 mA, and it feeds the lane's
+slice tails and trim DACs, so one lane's enables never move the other lane's tails. No slice tail
+hangs on the shared vbref, which no lane switches. tx_lane is tx_clock with one tx_data and no
+spine, with the ports and rows of the single lane. tx_clock differs from tx_clock_shared only in its
+dividers, which are sized for one lane's load (Block figures at tt).
 
 Both lanes see the same divider phase and one wclk, because the dividers are shared, so a rate
 change moves both lanes by the same count. The clock block sits between the lanes, 20 um from each.
@@ -1747,7 +1894,7 @@ pad and the model's loaded channel), carried to the far end by the model's chann
 peak to peak at the far end. Energy per bit per lane is the pair's supply power, vdd and both
 far-end terminations, over 50 Gb/s.
 
-.. list-table:: The pair at tt on each lane's own slice reference, ratio 2, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel), clean-clone CI run of commit c9ee362
+.. list-table:: The pair at tt, ratio 2, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel), clean-clone CI run of commit 7222440
    :header-rows: 1
 
    * - Figure
@@ -1757,39 +1904,41 @@ far-end terminations, over 50 Gb/s.
      - 0 / 270
      - 0 / 349
    * - Far-end eye (mV, UI)
-     - 63.4, 0.801
-     - 62.7, 0.790
+     - 63.7, 0.808
+     - 61.4, 0.797
    * - ckf at the final stage, lowest period (mV a side)
-     - 316.7
-     - 318.8
+     - 310.1
+     - 312.0
+   * - 16:8 to 8:4 and 8:4 to 4:2 hand-off setup / hold (ps)
+     - 99.7 / 209.3, 42.9 / 109.7
+     - 100.9 / 205.1, 42.7 / 109.4
    * - While lane 0 steps its enables: bit errors / bits, slice current before and lowest (mA), dip (%)
-     - 
-     - 0 / 77, 7.94 and 7.90, 0.51
+     -
+     - 0 / 77, 7.93 and 7.90, 0.47
    * - Far-end crosstalk, peak to peak (mV)
      - 0.38
      - 0.38
    * - Skew, lane 1 less lane 0 (ps)
-     - -0.33
-     - 
+     - 0.25
+     -
    * - Energy per bit per lane (pJ/bit)
-     - 0.900
-     - 
+     - 0.752
+     -
    * - Pair deck CPU (s)
-     - 585
-     - 
+     - 763
+     -
 
-On the shared slice reference (design run on commit 74afb62) lane 1's slice current fell from 7.78
-to 6.64 mA (14.7 %) while lane 0 stepped its enables, and it was still 7.02 mA a word later. The dip
-on each lane's own reference, 0.51 %, is what lane 1's own data leaves in a one-word mean (0.53 %
-with no steps at all). The skew moved from 0.00 to -0.33 ps because each lane's slice reference now
-carries its own lane's mismatch. The table below is the earlier record, on the shared slice
-reference.
+The energy per lane fell from 0.900 pJ/bit (clean-clone CI run of commit c9ee362) with the currents
+by rate. On the shared slice reference (design run on commit 74afb62) lane 1's slice current fell
+from 7.78 to 6.64 mA (14.7 %) while lane 0 stepped its enables. On each lane's own reference the
+dip is 0.47 %, what lane 1's own data leaves in a one-word mean. The pair's 8:4 divider is
+div2_fanout, faster than the lane's div2_slow, so the pair's 8:4 to 4:2 setup margin is 43 ps
+against the lane's 26 ps at tt.
 
-.. list-table:: Pair of lanes, ratio 2, 25 Gb/s a lane, lane 0 on seed 1 and lane 1 on seed 2 (schematic; crosstalk through the model's channel), shared slice reference. tt from the clean-clone CI run of commit 93296cf, the rest from `make pair` on commit 68a070b (doc/results/pair.txt)
+.. list-table:: Pair of lanes at the other corners, ratio 2 (schematic; crosstalk through the model's channel), `make pair` on commit 7222440 (doc/results/pair.txt)
    :header-rows: 1
 
    * - Figure
-     - tt
      - ss
      - ff
      - ss, passives 0.85
@@ -1801,84 +1950,59 @@ reference.
      - 0 / 270
      - 0 / 270
      - 0 / 270
-     - 0 / 270
    * - Bit errors / bits compared, lane 1
-     - 0 / 270
-     - 0 / 270
-     - 0 / 270
-     - 0 / 270
-     - 0 / 270
-     - 0 / 270
+     - 0 / 349
+     - 0 / 349
+     - 0 / 349
+     - 0 / 349
+     - 0 / 349
    * - Far-end eye, lane 0 (mV, UI)
-     - 60.4, 0.801
-     - 51.9, 0.746
-     - 61.7, 0.832
-     - 51.9, 0.785
-     - 56.3, 0.805
-     - 52.4, 0.751
+     - 55.5, 0.763
+     - 64.7, 0.833
+     - 55.0, 0.799
+     - 59.7, 0.810
+     - 56.4, 0.770
    * - Far-end eye, lane 1 (mV, UI)
-     - 59.3, 0.778
-     - 46.2, 0.689
-     - 61.3, 0.807
-     - 46.5, 0.726
-     - 52.8, 0.760
-     - 44.8, 0.678
-   * - Skew, lane 1 less lane 0 (ps)
-     - 0.00
-     - -0.02
-     - 0.15
-     - 0.11
-     - 0.04
-     - -0.01
-   * - Far-end crosstalk, peak to peak (mV)
-     - 0.37
-     - 0.45
-     - 0.29
-     - 0.26
-     - 0.27
-     - 0.45
+     - 51.1, 0.739
+     - 63.2, 0.824
+     - 51.7, 0.783
+     - 55.9, 0.794
+     - 51.0, 0.739
+   * - Skew (ps), crosstalk (mV)
+     - 0.11, 0.45
+     - 0.34, 0.29
+     - -0.00, 0.27
+     - 0.15, 0.28
+     - 0.12, 0.45
    * - Energy per bit per lane (pJ/bit)
-     - 0.867
-     - 0.687
-     - 1.110
-     - 0.794
-     - 0.890
-     - 0.684
-   * - ckf at the final stage, lane 0 / lane 1 (mV a side)
-     - 318.3 / 321.0
-     - 287.3 / 287.5
-     - 335.5 / 339.7
-     - 284.5 / 283.5
-     - 297.2 / 298.3
-     - 281.9 / 281.7
-   * - Pair deck CPU (s)
-     - 795
-     - 676
-     - 766
-     - 812
-     - 798
-     - 811
+     - 0.609
+     - 0.939
+     - 0.699
+     - 0.770
+     - 0.608
+   * - ckf at the final stage, lane 0 and lane 1 (mV a side)
+     - 277.2, 276.1
+     - 328.0, 331.2
+     - 273.7, 271.2
+     - 288.3, 288.2
+     - 271.9, 270.6
+
+With lane 0 leaving idle at word 8 at ss, lane 1 sends 270 bits with no error and a 51.1 mV eye, its
+ckf keeps 276.1 mV, and lane 0's own vbcs dips 14.3 mV. make pair ran beside the other records'
+make targets in one checkout, so its file names the commit "with changes in the working tree": the
+changes were those records being written, not circuits.
 
 The rows at tt hold each lane to no errors in at least 254 bits and an eye of at least 40 mV and
 0.45 UI, each lane's final-stage clock to 250 mV a side, and the energy to 1.8 pJ/bit a lane. The
-skew stays within 0.15 ps (0.004 UI) over every corner run, far inside the 0.1 UI aimed at, because
-the spines are equal and the local buffers' mismatch is small against their edge rate. The
-resolution of the method is about 0.05 ps. The crosstalk is under 0.5 mV everywhere, about 1 % of
-the eye, and the energy per lane at tt is within 2 % (0.867 against 0.886 pJ/bit in the same CI run) of the single lane's. Lane 1's eye at
-ss is about 6 mV below lane 0's, which is seed 2's own offset and tap codes (lane 1's codes are
-offset -2 and tap 0 at tt against lane 0's 3 and 2), not the aggressor.
+skew stays within 0.34 ps over every corner run, far inside the 0.1 UI aimed at, because the spines
+are equal and the local buffers' mismatch is small against their edge rate. The crosstalk is under
+0.5 mV everywhere, about 1 % of the eye. Lane 1's eye at ss is about 4 mV below lane 0's, which is
+seed 2's own offset and tap codes, not the aggressor.
 
-In the wake case at ss lane 0 leaves idle at word 8 while lane 1 sends (`make pair`, case ss_wake,
-commit 68a070b). Lane 1 has no errors in 270 bits, with a 46.0 mV and 0.688 UI eye, and the lowest
-single-period ckf swing at its final stage after the wake is 280.9 mV a side. The clock path's vbcs
-dips 0.10 mV while lane 0's own vbcs dips 15.2 mV, so the lane that wakes kicks only its own
-pre-driver bias.
-
-
-In the clean-clone CI run of commit c9ee362, with every swing over its lowest whole period, the pair
-clock tree gave a lowest lane final-stage clock of 317.3, 276.7, 338.8 mV a side at tt, ss and ff, a
-lowest lane 4:2 clock of 326.7, 301.5, 344.4 mV, a shared ckf of 322.3, 275.2, 346.4 mV and a final-
-stage hold of at least 20.0 ps. The table below is the earlier record, whose swings took the whole
+In the clean-clone CI run of commit 7222440, with every swing over its lowest whole period, the pair
+clock tree gave a lowest lane final-stage clock of 311.1, 274.6, 329.3 mV a side at tt, ss and ff, a
+lowest lane 4:2 clock of 332.8, 306.0, 351.6 mV, a shared ckf of 322.3, 275.2, 346.4 mV, ck84 of
+499.8, 392.8, 573.4 mV, ck168 of 513.5, 433.1, 576.6 mV and a final-stage hold of at least 20.8 ps. The table below is the earlier record, whose swings took the whole
 record after 2.6 ns.
 
 .. list-table:: Pair clock tree (pair_clock, schematic, lane 0 seed 1, lane 1 seed 2). tt, ss and ff from the clean-clone CI run of commit 93296cf, the crossings from `make crossed` on commit 68a070b (doc/results/crossed_corners.txt), the doubled wire loads from design runs on the circuits of commit 020ce95
@@ -2002,65 +2126,67 @@ Sign-off CPU
 The whole sign-off must land from a 2-core machine inside CI's 120 minutes, so we hold its CPU time
 under 9000 s. Every bench prints cpu_seconds_bench, its own CPU and that of every run it waited
 for, and the tests print theirs. CI prints the table below after the sign-off run, from the run's
-own logs (lanedriver/cputable.py). The clean-clone run of commit c9ee362, pinned to two cores with
+own logs (lanedriver/cputable.py). The clean-clone run of commit 7222440, pinned to two cores with
 `taskset -c 0,1 bash .ci/run` and an empty HOME, ended with this line:
 
-``CI CPU time: 5249 s (user 5155 s, system 93 s), wall 2708 s``
+``CI CPU time: 6147 s (user 6041 s, system 106 s), wall 3137 s``
 
-That is 1.46 CPU hours and 45.1 minutes. The figures come from the CI run's bench logs, and the
-tests ran beside the sign-off.
+That is 1.71 CPU hours and 52.3 minutes. The figures come from the CI run's bench logs, and the
+tests ran beside the sign-off. The other six cores ran the records of `make wire-loads`, `make pair`,
+`make crossed` and the sweeps at the same time, so every figure reads high against a quiet machine.
+The pinned run of commit c9ee362 on an otherwise idle machine took 5249 s.
 
-.. list-table:: CPU seconds by bench, clean-clone CI run pinned to two cores (commit c9ee362)
+.. list-table:: CPU seconds by bench, clean-clone CI run pinned to two cores (commit 7222440)
    :header-rows: 1
 
    * - Bench
      - Runs
      - CPU s
    * - lane
-     - ff 466, ss 315, ss x2 355, tt 323
-     - 1459
+     - ff 415, ss 376, ss x2 372, tt 388
+     - 1551
    * - blocks
-     - ff 513, ss 352, tt 371
-     - 1236
+     - ff 584, ss 422, tt 422
+     - 1429
    * - pair
-     - tt 623
-     - 623
+     - tt 819
+     - 819
    * - flow
-     - tt 619
-     - 619
+     - tt 731
+     - 731
    * - fault reruns of flow
-     - tt 346
-     - 346
-   * - fault reruns of calibration
-     - ff 32, ss 35, tt 34, ff 50, ss 28, tt 27
-     - 206
-   * - calibration
-     - ff 54, ss 34, tt 42
-     - 130
+     - tt 393
+     - 393
    * - d_port
-     - ff 38, ss 39, tt 43
-     - 120
+     - ff 125, ss 55, tt 60
+     - 240
+   * - fault reruns of calibration
+     - ff 36, ss 43, tt 42, ff 30, ss 38, tt 38
+     - 226
    * - final_timing
-     - ff x2 40, ss x2 38, tt x2 37
-     - 115
-   * - fault reruns of pair_clock
-     - ff 31, ss 29, tt 31
-     - 91
+     - ff x2 44, ss x2 45, tt x2 48
+     - 137
+   * - calibration
+     - ff 40, ss 47, tt 48
+     - 134
    * - pair_clock
-     - ff 28, ss 28, tt 29
-     - 84
-   * - logic
-     - tt 64
-     - 64
+     - ff 43, ss 53, tt 34
+     - 131
+   * - fault reruns of pair_clock
+     - ff 40, ss 34, tt 37
+     - 110
    * - fault reruns of logic
-     - tt 63
-     - 63
+     - tt 70
+     - 70
+   * - logic
+     - tt 68
+     - 68
    * - tests
-     - 
-     - 66
+     -
+     - 75
    * - total
-     - 
-     - 5222
+     -
+     - 6114
 
 The loaded 8-core clean-clone run of commit a4d6c76 took 18109 CPU s. By its own logs the flow took
 about 1840 s and its fault's rerun about 1760 s, the blocks bench 3758 s, the six lane decks 3833 s
@@ -2086,17 +2212,39 @@ started from a cold clock input (Lane figures). Its lane runs took 2260 CPU s ag
 Open items
 ----------
 
-signoff/pending holds one item. At FF, 125 C and 0.735 V with passives 15 % low a slice half draws
-3.2 % over its share of 8 mA in bias_tb, against the 3 % that the crossed-corner judge allows
-(Crossed corners). No crossing covers that point, and no lane row moves with it. The ratio error
-after trim at ss is 2.16 % in the clean-clone CI run of commit c9ee362, against the 2 % aimed at
-(its row's limit is 5 %), and doc/attempts/slice_headroom_ss.rst gives the cause. The bias
-reference's slow settling after an enable change stays an open note in doc/failures.rst and moves
-no row past its limit.
+signoff/pending holds two items.
 
-These records were not made again on the circuits of commit c9ee362, which carry each lane's own
-slice reference and settled clock-input starts: `make wire-loads` (doc/results/wire_loads.txt),
-`make pair` (doc/results/pair.txt), `make crossed`, `make offset-duty`, the reset and rate sweeps
-and `make lane-ratio`. Each names the commit it ran on. pair_ctrl's own lane 1 generator still sends
-lane 0's PRBS7 64 bits later, while the pair bench sends lane 1 the complement, so a far-end checker
-that takes the best latency could not tell the lanes apart on silicon.
+- At FF, 125 C and 0.735 V with passives 15 % low a slice half draws 3.2 % over its share of 8 mA
+  in bias_tb, against the 3 % that the crossed-corner judge allows (Crossed corners). No crossing
+  covers that point, and no lane row moves with it.
+- The serialiser tree and final stage with every device drawn from a mismatch seed lose 1 to 6 of
+  128 bits in serialiser_tb at ss with passives 15 % low for 7 of 10 seeds (design runs on the
+  cells of commit 7222440). The same seeds pass at ss with the corner's own passives, 3 of 4 seeds
+  tried lost bits there on commit 035bbc3 as well, and the lane's and the pair's seeds pass at that
+  crossing (`make pair`). The first wrong values appear on the 16:8 outputs (doc/failures.rst).
+
+Other open points:
+
+- The ratio error after trim at ss is 2.69 % in the clean-clone CI run of commit 7222440, against
+  the 2 % aimed at (its row's limit is 5 %). doc/attempts/slice_headroom_ss.rst gives the cause.
+- The lane's 8:4 to 4:2 hand-off keeps 12.1 ps of setup at ss with doubled wire loads, which no row
+  holds (Final-stage timing).
+- The half-current slice reference spreads the slice current 4.0 % at one sigma of its own
+  mismatch, against 2.8 % before (Block figures at tt).
+- Parking the post chain at ratio 1 would save about 3.4 mA more and is not built.
+- The bias reference's slow settling after an enable change stays an open note in
+  doc/failures.rst and moves no row past its limit.
+- pair_ctrl's own lane 1 generator still sends lane 0's PRBS7 64 bits later, while the pair bench
+  sends lane 1 the complement, so a far-end checker that takes the best latency could not tell the
+  lanes apart on silicon.
+
+These records were made again on commit 7222440, in one checkout beside the CI run: `make
+wire-loads`, `make pair`, `make crossed` (55 of 56 runs; driver_tb at ff found no operating point,
+and its seven runs pass on commit 353d8d2, doc/results/crossed_corners_driver.txt), `make
+offset-duty`, `make reset-sweep`, `make rate-sweep`, `make final-timing` and `make ckf-swing`. `make
+lane-ratio` (doc/results/lane_ratio_3.txt, commit f06dcae), `make random-eye` and the bathtub
+(lane runs of commit c9ee362) and `make pair-flow` (commit 5c86d3f, no RTL change since) were not
+made again. The word-port, controller layout, model and random-data tables name the CI run of
+commit c9ee362 that made them. The records of commit 7222440 ran in one checkout at the same time,
+so several name the commit "with changes in the working tree" or "with local changes": those
+changes were the other records being written, not circuits.

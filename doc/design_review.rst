@@ -471,9 +471,9 @@ Review of the plan for energy, swing settings and the sign-off's cost
 ---------------------------------------------------------------------
 
 The plan's section on energy, swing settings and the sign-off's cost was reviewed by reading.
-This work covers the items on the sign-off's cost, the doubled-load rows and the slice reference
-for each lane. The current table and the DAC references at each swing setting stay with the
-energy and swing work.
+The sign-off's cost, the doubled-load rows and the slice reference for each lane were covered
+first, then the current table with the currents by rate. The DAC references at each swing setting
+stay with the swing work.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +504,13 @@ energy and swing work.
      - Wrong swing and trims on the lane that sends
      - Each lane's own slice reference from iref in tx_data
      - Pair case of lane 0's enable steps (rows pair_calibration_*)
+   * - The plan's current table summed 32.6 mA now against 31.6 in its total, and the post
+       pre-driver's halving saves 0.48 mA, not 1
+     - The plan overstated the saving
+     - Both columns on the block benches' basis. The post chain's first pre-driver at half
+       current saves 0.51 mA (5.78 to 5.27 mA), and the tree, dividers and slice reference make
+       up the rest
+     - The datasheet's block-current table (Block figures at tt): 33.76 mA before on commit 035bbc3
+       and 26.75 mA after on commit 7222440, block benches at tt; the lane run's energy at tt
+       falls from 0.922 to 0.743 pJ/bit (clean-clone CI runs of commits c9ee362 and 7222440, row
+       energy_by_rate)
