@@ -148,7 +148,7 @@ words whose 16 bits changed within 2 ps inside both ends and were sampled. The c
 cml2cmos, fed by a 640 ps CML clock through 200 ohm and loaded by the 16 flip-flops and 20 fF
 toward the logic. Each QN drives the tree's first CMOS inverter.
 
-.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit c9ee362 (schematic, no mismatch)
+.. list-table:: Word port at both ends of the window, d_port bench of the clean-clone CI run of commit 7222440 (schematic, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -162,9 +162,9 @@ toward the logic. Each QN drives the tree's first CMOS inverter.
      - 16 / 0
      - at least 16 / 0
    * - Latest D change after the wclk edge / earliest arrival before the next (ps)
-     - 38.90 / 59.00
-     - 38.77 / 58.96
-     - 39.14 / 58.77
+     - 38.93 / 58.86
+     - 38.74 / 59.04
+     - 39.28 / 58.54
      - within 40 / 60
    * - The earlier bench, whose ends could miss by 2 ps either way, with the wire loads doubled (wire-load run on commit f06dcae, bits wrong 0)
      - 39.95 / 60.03
@@ -615,7 +615,7 @@ channel (far-end over pad voltage) gives the lane's far-end eye within 0.3 to 0.
 half of the model is exact to that level. The model's whole eye against the transistors' is held to
 20 % by the specification's row and to 10 % by the project's row model_agreement_tight.
 
-.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit c9ee362
+.. list-table:: Model against the transistor lane, ratio 2, seed 1, clean-clone CI run of commit 7222440
    :header-rows: 1
 
    * - Figure
@@ -623,35 +623,35 @@ half of the model is exact to that level. The model's whole eye against the tran
      - ss
      - ff
    * - Transistor eye height (mV), schematic
-     - 61.2
-     - 51.3
-     - 63.4
+     - 62.8
+     - 53.7
+     - 64.5
    * - Model eye height (mV), model
-     - 61.0
-     - 51.2
-     - 63.5
+     - 62.4
+     - 53.6
+     - 64.4
    * - Height error against the transistors (%)
-     - 0.35
-     - 0.18
-     - 0.15
+     - 0.59
+     - 0.28
+     - 0.12
    * - Transistor eye width (UI), schematic
-     - 0.786
-     - 0.728
-     - 0.816
+     - 0.802
+     - 0.747
+     - 0.831
    * - Model eye width (UI), model
-     - 0.783
-     - 0.727
-     - 0.815
+     - 0.798
+     - 0.745
+     - 0.828
    * - Pad-pattern misfit on the fit record (mV rms), model
-     - 1.79
-     - 1.38
-     - 1.72
+     - 2.06
+     - 1.89
+     - 1.85
    * - Driver output resistance and capacitance a side, .ac at the pads
-     - 49.4 ohm, 128 fF
-     - 54.3 ohm, 131 fF
-     - 42.9 ohm, 126 fF
+     - 49.5 ohm, 126 fF
+     - 54.1 ohm, 130 fF
+     - 42.9 ohm, 124 fF
 
-With doubled wire loads at ss the error is 0.34 %. The misfit is what the
+With doubled wire loads at ss the error is 0.32 %. The misfit is what the
 linear pulses and edge term leave of the fit record's pad waveform, mostly at the edges.
 
 The error on a sequence that the model was not fitted on came in two steps. The fit on random bits
@@ -678,6 +678,10 @@ was not alike in the two.
      - 0.35
      - 0.18
      - 0.15
+   * - 160 random bits, every stage at its rate's current (CI run of commit 7222440)
+     - 0.59
+     - 0.28
+     - 0.12
 
 On one lane deck at tt (design runs on commit 3fb5243, before the slice reference and the settled
 starts) the old fit gave 0.35 % and the random-bit fit 1.93 %. At ratio 3 the one-edge steps read
@@ -1703,7 +1707,8 @@ tt (row energy_by_rate).
   current is unchanged at tt, ss and ff (driver_tb and bias_tb), but the reference's own mismatch
   grows. With one sigma of threshold shift on each of its devices (25 mV over the square root of
   the fins, design run at tt) the slice current spreads 4.0 % where it spread 2.8 %. The 20-seed
-  pad swing rows hold with it (Lane figures).
+  pad swing row holds with it, at 378.2, 395.3 and 344.5 mVppd worst at tt, ss and ff in the CI run
+  of commit 7222440.
 - At ratio 1 the post chain carries no data. Parking its pre-drivers and the post half of the
   final stage there would save about 3.4 mA more, but needs an enable in the final stage and is
   not built.
@@ -2244,7 +2249,7 @@ and its seven runs pass on commit 353d8d2, doc/results/crossed_corners_driver.tx
 offset-duty`, `make reset-sweep`, `make rate-sweep`, `make final-timing` and `make ckf-swing`. `make
 lane-ratio` (doc/results/lane_ratio_3.txt, commit f06dcae), `make random-eye` and the bathtub
 (lane runs of commit c9ee362) and `make pair-flow` (commit 5c86d3f, no RTL change since) were not
-made again. The word-port, controller layout, model and random-data tables name the CI run of
-commit c9ee362 that made them. The records of commit 7222440 ran in one checkout at the same time,
+made again. The controller layout and random-data tables name the CI run of commit c9ee362 that
+made them. The records of commit 7222440 ran in one checkout at the same time,
 so several name the commit "with changes in the working tree" or "with local changes": those
 changes were the other records being written, not circuits.
