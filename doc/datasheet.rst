@@ -2139,7 +2139,9 @@ own logs (lanedriver/cputable.py). The clean-clone run of commit 7222440, pinned
 That is 1.71 CPU hours and 52.3 minutes. The figures come from the CI run's bench logs, and the
 tests ran beside the sign-off. The other six cores ran the records of `make wire-loads`, `make pair`,
 `make crossed` and the sweeps at the same time, so every figure reads high against a quiet machine.
-The pinned run of commit c9ee362 on an otherwise idle machine took 5249 s.
+The pinned run of commit c9ee362 on an otherwise idle machine took 5249 s. A second pinned clean-clone run, of commit 192c28e (the docs and records after 7222440 and driver_tb's gmin stepping, which CI does not run), on an otherwise idle machine, ended SIGNOFF PASS with 68 of 68 rows, 5 of 5 faults and 979 tests, and with ``CI CPU time: 5792 s (user 5696 s, system 96 s), wall 3001 s``, 1.61 CPU hours and 50.0 minutes. Against the quiet run of commit c9ee362 its lane runs took 227 s more (1686 s), the
+pair 98 s more (721 s), d_port 98 s more (218 s) and the blocks bench 64 s more (1300 s). The lane
+and pair decks now record the tree's hand-off lines as well.
 
 .. list-table:: CPU seconds by bench, clean-clone CI run pinned to two cores (commit 7222440)
    :header-rows: 1

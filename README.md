@@ -111,7 +111,7 @@ the setting for this channel. The rows of the specification stay at ratio 2.
 The CI run pinned to two cores ended with "CI CPU time: 6147 s (user 6041 s, system 106 s), wall
 3137 s", 1.71 CPU hours and 52.3 minutes, against the 2.5 hours and 100 minutes it must stay under,
 with the records of `make wire-loads`, `make pair`, `make crossed` and the sweeps running on the
-machine's other six cores. CI prints the CPU of every bench run, fault rerun and the tests, and
+machine's other six cores. A second pinned clean-clone run, of commit 192c28e (the docs and records after 7222440 and driver_tb's gmin stepping, which CI does not run), on an otherwise idle machine, ended SIGNOFF PASS with 68 of 68 rows, 5 of 5 faults and 979 tests, and with "CI CPU time: 5792 s (user 5696 s, system 96 s), wall 3001 s", 1.61 CPU hours and 50.0 minutes. CI prints the CPU of every bench run, fault rerun and the tests, and
 doc/datasheet.rst (Sign-off CPU) tabulates them. signoff/pending holds two items: the slice current
 at FF, 125 C and 0.735 V with passives 15 % low (3.2 % over its share of 8 mA against the
 crossed-corner judge's 3 %), and the serialiser tree with mismatch at ss with passives 15 % low,
