@@ -169,7 +169,9 @@ Tree mux outputs short of their swing at ss with resistors 15 % low
    crosses mid-level at ss, so both tails of the latch let go together, the outputs rose towards
    vdd, and the tracked difference fell to about 30 mV, under the hold pair's 37 mV offset. The
    16:8 and 8:4 latches now have RVT switches, as the slow latches had before, and lane 1 sends
-   with no error at ss (design run of the pair at ss). The muxes keep their SRAM switches, which
+   with no error at ss (design run of the pair at ss on the cells of commit 7222440, with the
+   16:8 mux load still at 25k, and `make pair` on commit 7222440). The muxes keep their SRAM
+   switches, which
    hold no state.
 
 Serialiser tree with mismatch at ss with passives 15 % low
