@@ -171,8 +171,7 @@ Tree mux outputs short of their swing at ss with resistors 15 % low
    16:8 and 8:4 latches now have RVT switches, as the slow latches had before, and lane 1 sends
    with no error at ss (design run of the pair at ss on the cells of commit 7222440, with the
    16:8 mux load still at 25k, and `make pair` on commit 7222440). The muxes keep their SRAM
-   switches, which
-   hold no state.
+   switches, which hold no state.
 
 Serialiser tree with mismatch at ss with passives 15 % low
    The serialiser block bench with every device of the tree and final stage drawn from a mismatch
